@@ -1,0 +1,483 @@
+#!/usr/bin/env python3
+"""Lane bench: PRBS7 through the channel and pads into rx_lane, in ngspice (transistors).
+
+Run with the project's venv python; imports only the standard library and numpy.
+
+Modes
+- Under signoff (command bench): $SIGNOFF_HEADER (corner .lib lines, .temp, .param vdd) and
+  $SIGNOFF_NETLIST (the leaf cells' subcircuits) are included as they are, the run folder is
+  $SIGNOFF_DIR, the corner is $SIGNOFF_CORNER and SPICE_USERINIT_DIR comes from the environment.
+- Standalone (`make lane`, no SIGNOFF_* set): the script writes the header of --corner tt|slow|fast
+  and a .spiceinit with the kit's osdi lines into build/lane/<corner>/ (suffix -ch18 for the 18 dB
+  channel, -standin for the stand-in lane) and concatenates build/netlist/CELL.spice of the leaf
+  cells (xschem's commented **.subckt/**.ends lines made live).
+- --standin: the behavioural development stand-in benches/standin/rx_lane.sp replaces every block
+  (and benches/standin/channel_rc.sp replaces the channel while channel/channel.sp is missing or with
+  --standin-channel). Never used by signoff.
+
+Deck (deck.cir in the run folder)
+- Transmitter: PRBS7 (benches/prbs.py: a(n) = a(n-6) xor a(n-7), generator x^7 + x^6 + 1, seed
+  0x7F, i.e. the first seven bits are ones) as two PWL sources, one per side, around a 0.90 V common
+  mode. Each side's source EMF swings +-400 mV, behind 50 ohm (100 ohm differential source): into a
+  matched 100 ohm load that is +-200 mV a side, 800 mVppd differential. Edges are linear ramps of
+  30 ps from 0 to 100 % (24 ps 10-90 %), centred on the bit boundaries: TX bit k occupies
+  [k UI, (k+1) UI], UI = 1/1.5 GHz, its edges cross the common mode at k UI. Bit 0 is also the DC
+  level before t = 0. The sources feed the channel's txp/txn; its rxp/rxn are padp/padn.
+- Clocks: four 750 MHz CMOS phases 0 V / vdd from PULSE sources, linear 50 ps edges (0-100 %),
+  50 % duty, each behind 50 ohm into ck0 ck90 ck180 ck270. Phase code p (0..127, 1/64 UI a step over
+  the 2 UI period) puts the 50 % crossing of ck0's rising source EMF at
+      t = 2 UI + p UI/64 + 2 m UI    (m = 0, 1, 2, ...)
+  i.e. p UI/64 after a TX bit boundary of even index (bit boundary 0 at t = 0 at the transmitter);
+  ck90, ck180, ck270 follow at +UI/2, +UI, +3 UI/2. Before its first rising edge each source is 0 V.
+  The lane's samplers decide at the rising edges of the buffered c0 and c180, a buffer delay later.
+- Reference current: an ideal 100 uA current source from the vdd net into iref.
+- Codes: every code pin through 1 kohm to the vdd net (bit 1) or to ground (bit 0).
+- Supply: one source {vdd} on the vdd net. Counted power: all that this source delivers, i.e. the
+  lane's vdd port (clock buffers and dividers are inside the lane), the 100 uA of iref and the code
+  resistors' current. Not counted: the clock sources and the transmitter, which are the bench's.
+- .tran with a 5 ps maximum step up to sim_bits UI; output by wrdata (text, one time column).
+
+Measurement (benches/lanemeasure.py)
+- Words: d0..d7 are read at the middle of each ckd period (between consecutive rising crossings
+  of vdd/2; the lane changes them after ckd rises), d0 earliest, and strung into one stream.
+- Preamble: the first PREAMBLE = 64 received bits (8 words from the first full ckd period) are
+  skipped; the rest are compared ("bits"). The compared window is [edge of the first compared word,
+  edge after the last one]; its length is bits x UI.
+- Alignment: the compared stream is searched against the sent PRBS7 over 128 offsets (one period
+  and one more): received bit i is sent bit (i + alignment) mod 127 of the period starting at the
+  seed. No offset with at most 10 % mismatches means no lock: alignment = -1 and every compared bit
+  counts as an error.
+- Eye: at each rising crossing of vdd/2 of v(xlane.c0) in the compared window the even summer
+  v(xlane.xdfe.sep, xlane.xdfe.sen) is read, at v(xlane.c180) the odd summer (sop, son). The
+  instants of both, in time order, form one stream of samples; the sent bit of sample j is found by
+  aligning the signs of the samples to the sent PRBS7 in the same way (sample j is sent bit
+  (j + q) mod 127, q the best offset). Height = min over 1-bits - max over 0-bits at the instant;
+  width = span of time shifts (1/64 UI grid, interpolated) around the instant over which the height
+  stays positive. The figure is the worse summer: the lower height and the lower width.
+- Energy: integral of vdd x (-i(vvdd)) over the compared window, divided by its length in UI.
+- CPU: user + system time of the ngspice child (getrusage), divided by sim_bits.
+
+Codes: until the logic supplies them, codes_for(corner) returns the default table DEFAULT_CODES of
+this script (stated by the printed code_* lines); command-line options override single entries.
+"""
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+import lanemeasure as lm  # noqa: E402
+from prbs import prbs7, PRBS7_SEED, PRBS7_PERIOD  # noqa: E402
+
+UI = 1.0 / 1.5e9
+TX_CM = 0.90          # V, transmitter common mode
+TX_EMF = 0.40         # V, each side's EMF amplitude (+-200 mV a side into a matched load)
+TX_RS = 50.0          # ohm a side
+TX_EDGE = 30e-12      # s, 0-100 % linear
+CK_EDGE = 50e-12      # s, 0-100 % linear
+CK_RS = 50.0          # ohm
+IREF = 100e-6         # A
+R_CODE = 1e3          # ohm
+MAXSTEP = 5e-12       # s
+PREAMBLE = 64         # received bits skipped
+DEFAULT_BITS = 416    # simulated bits (sim_bits): about 330 compared
+
+CELLS = ["rx_term", "rx_ctle", "rx_bias", "rx_sum", "rx_idac", "rx_latch", "rx_mux", "rx_c2c",
+         "rx_dff", "rx_clkbuf"]
+LEVELS = ["spice/rx_tap1.sp", "spice/rx_dfe.sp", "spice/rx_demux4.sp", "spice/rx_clk.sp",
+          "spice/rx_lane.sp"]
+
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+CORNERS = {
+    "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", temp=27, vdd=1.2),
+    "slow": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", temp=105, vdd=1.14),
+    "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", temp=-40, vdd=1.26),
+}
+
+# code name -> (pin prefix, bits, signed)
+CODE_FIELDS = {
+    "ctle_c": ("ctle_c", 3, False),
+    "ctle_r": ("ctle_r", 2, False),
+    "t1": ("t1_", 7, True),
+    "t2": ("t2_", 6, True),
+    "t3": ("t3_", 6, True),
+    "offe": ("offe_", 7, True),
+    "offo": ("offo_", 7, True),
+    "th": ("th_", 7, True),
+}
+CODE_ORDER = list(CODE_FIELDS) + ["phase"]
+
+_ZERO = dict(ctle_c=0, ctle_r=0, t1=0, t2=0, t3=0, offe=0, offo=0, th=0, phase=0)
+# Default table: the values used until the logic, trained on the model, supplies the codes.
+DEFAULT_CODES = {"tt": dict(_ZERO), "slow": dict(_ZERO), "fast": dict(_ZERO)}
+# The behavioural stand-in's own codes (benches/standin/rx_lane.sp: tap LSB 2 mV at the summer).
+STANDIN_CODES = dict(ctle_c=0, ctle_r=0, t1=20, t2=6, t3=3, offe=0, offo=0, th=0, phase=60)
+
+
+def codes_for(corner, channel=15):
+    """Codes and clock phase for a corner: the default table DEFAULT_CODES (channel not yet used)."""
+    if corner not in DEFAULT_CODES:
+        raise ValueError(f"no codes for corner {corner}")
+    return dict(DEFAULT_CODES[corner])
+
+
+def code_bits(name, value):
+    """{pin: 0/1} of a code; sign-magnitude (top bit = sign, 1 = negative) for the signed ones."""
+    prefix, nbits, signed = CODE_FIELDS[name]
+    value = int(value)
+    mag_bits = nbits - 1 if signed else nbits
+    mag = abs(value)
+    if mag >= (1 << mag_bits) or (value < 0 and not signed):
+        raise ValueError(f"code {name} = {value} out of range")
+    pins = {f"{prefix}{i}": (mag >> i) & 1 for i in range(mag_bits)}
+    if signed:
+        pins[f"{prefix}{nbits - 1}"] = 1 if value < 0 else 0
+    return pins
+
+
+# ---------------------------------------------------------------- deck
+
+def header_text(corner):
+    c = CORNERS[corner]
+    return "\n".join([
+        f"* {corner} (written by benches/lane.py for a standalone run)",
+        f".lib {MODELS}/cornerMOSlv.lib {c['mos']}",
+        f".lib {MODELS}/cornerMOShv.lib {c['mos']}",
+        f".lib {MODELS}/cornerRES.lib {c['res']}",
+        f".lib {MODELS}/cornerCAP.lib {c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib {c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib {c['dio']}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        ""])
+
+
+SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [
+    f"osdi {OSDI}/{n}.osdi" for n in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]) + "\n"
+
+
+def cells_text(cells, netdir):
+    """The leaf cells' xschem netlists as live subcircuits (raises if one is missing)."""
+    out = ["* leaf cells from build/netlist (standalone run)"]
+    for c in cells:
+        p = netdir / f"{c}.spice"
+        if not p.exists():
+            raise FileNotFoundError(f"netlist {p} missing (make netlists)")
+        for ln in p.read_text().splitlines():
+            s = ln.strip()
+            if s.startswith("**.subckt") or s.startswith("**.ends"):
+                ln = s[2:]
+            elif s.lower() == ".end":
+                continue
+            out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def pwl_points(bits, amp, cm):
+    """PWL (t, v) of one side: cm + amp for 1 and cm - amp for 0, TX_EDGE ramps centred on k UI."""
+    lv = [cm + amp if b else cm - amp for b in bits]
+    pts = [(0.0, lv[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            pts.append((k * UI - TX_EDGE / 2, lv[k - 1]))
+            pts.append((k * UI + TX_EDGE / 2, lv[k]))
+    return pts
+
+
+def pwl_line(name, np_, nn, pts):
+    body = [f"{name} {np_} {nn} PWL("]
+    for i in range(0, len(pts), 4):
+        body.append("+ " + " ".join(f"{t:.6e} {v:.6f}" for t, v in pts[i:i + 4]))
+    body.append("+ )")
+    return "\n".join(body)
+
+
+SAVE = ["v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "v(d5)", "v(d6)", "v(d7)", "v(ckd)",
+        "v(xlane.c0)", "v(xlane.c180)", "v(xlane.xdfe.sep)", "v(xlane.xdfe.sen)",
+        "v(xlane.xdfe.sop)", "v(xlane.xdfe.son)", "i(vvdd)"]
+OUTFILE = "lane.txt"
+
+
+def lane_ports():
+    p = ["padp", "padn", "ck0", "ck90", "ck180", "ck270", "iref",
+         "ctle_c0", "ctle_c1", "ctle_c2", "ctle_r0", "ctle_r1"]
+    p += [f"t1_{i}" for i in range(7)] + [f"t2_{i}" for i in range(6)] + [f"t3_{i}" for i in range(6)]
+    p += [f"offe_{i}" for i in range(7)] + [f"offo_{i}" for i in range(7)] + [f"th_{i}" for i in range(7)]
+    p += [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(8)] + [f"err{i}" for i in range(4)]
+    p += ["ckd", "ckw", "vdd", "0"]
+    return p
+
+
+def deck_text(includes, channel, sim_bits, codes):
+    tstop = sim_bits * UI
+    bits = prbs7(sim_bits, PRBS7_SEED)
+    L = [f"* island-latch lane bench deck, written by benches/lane.py: PRBS7 seed 0x{PRBS7_SEED:02X}, "
+         f"{sim_bits} bits, channel{channel}, phase {codes['phase']}"]
+    L += ["* TX: PRBS7 a(n) = a(n-6) xor a(n-7) from the seed; bit k on [k UI, (k+1) UI]; each side +-400 mV EMF",
+          "*   around 0.90 V behind 50 ohm (+-200 mV a side, 800 mVppd into a matched 100 ohm load);",
+          "*   30 ps linear edges (0-100 %) centred on the bit boundaries.",
+          "* Clocks: 750 MHz 0/vdd PULSE, 50 ps edges (0-100 %), 50 ohm; ck0 rises (50 %) at 2 UI + phase UI/64",
+          "*   + 2 m UI, ck90 ck180 ck270 at +UI/2 +UI +3UI/2.",
+          f"* iref: {IREF * 1e6:g} uA source from the vdd net. Codes: 1 kohm to vdd or ground.",
+          "* Counted supply: vvdd (the lane's vdd, iref, code resistors); clock and TX sources are not counted.",
+          f"* stop time {tstop:.6e} s ({sim_bits} UI), maximum step {MAXSTEP:g} s."]
+    L += [f".include {p}" for p in includes]
+    L += ["", "* supply (counted: all that vvdd delivers, iref and code resistors included)",
+          "vvdd vdd 0 {vdd}",
+          f"iiref vdd iref {IREF:g}",
+          "", "* transmitter: +-400 mV EMF a side around 0.90 V behind 50 ohm, 30 ps 0-100 % edges",
+          pwl_line("vtxp", "txep", "0", pwl_points(bits, TX_EMF, TX_CM)),
+          pwl_line("vtxn", "txen", "0", pwl_points(1 - bits, TX_EMF, TX_CM)),
+          f"rtxp txep txp {TX_RS:g}", f"rtxn txen txn {TX_RS:g}",
+          f"xch txp txn padp padn 0 channel{channel}",
+          "", "* clocks: 50 % crossing of ck0's rising edge at 2 UI + phase UI/64 (+ 2 m UI)"]
+    per = 2 * UI
+    for i, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        t50 = 2 * UI + codes["phase"] * UI / 64 + i * UI / 2
+        L.append(f"v{name} {name}e 0 PULSE(0 {{vdd}} {t50 - CK_EDGE / 2:.6e} {CK_EDGE:g} {CK_EDGE:g} "
+                 f"{UI - CK_EDGE:.6e} {per:.6e})")
+        L.append(f"r{name} {name}e {name} {CK_RS:g}")
+    L += ["", "* codes: 1 kohm to vdd (1) or ground (0)"]
+    for name in CODE_FIELDS:
+        for pin, b in code_bits(name, codes[name]).items():
+            L.append(f"rc_{pin} {pin} {'vdd' if b else '0'} {R_CODE:g}")
+    ports = lane_ports()
+    L += ["", "xlane"]
+    for i in range(0, len(ports), 12):
+        L.append("+ " + " ".join(ports[i:i + 12]))
+    L.append("+ rx_lane")
+    L += ["", ".save " + " ".join(SAVE),
+          f".tran {MAXSTEP:g} {tstop:.6e} 0 {MAXSTEP:g}",
+          ".control", "set wr_singlescale", "set wr_vecnames", "run",
+          f"wrdata {OUTFILE} " + " ".join(SAVE), "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+# ---------------------------------------------------------------- run
+
+LOG_ERRORS = [re.compile(p, re.I) for p in (
+    r"\berror\b", r"timestep too small", r"simulation\(s\) aborted", r"no such vector",
+    r"\bfatal\b", r"cannot recover", r"singular matrix")]
+
+
+def fail(msg, code=1):
+    print(f"lane.py: FAIL: {msg}", file=sys.stderr)
+    sys.exit(code)
+
+
+def run_ngspice(run_dir, env):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(run_dir / "ngspice.log", "w") as log:
+        rc = subprocess.call(["ngspice", "-b", "deck.cir"], cwd=run_dir, stdout=log,
+                             stderr=subprocess.STDOUT, env=env)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (run_dir / "cpu.txt").write_text(f"{cpu:.3f}\n")
+    text = (run_dir / "ngspice.log").read_text(errors="replace")
+    if rc != 0:
+        fail(f"ngspice exited with {rc} (see {run_dir / 'ngspice.log'})")
+    for ln in text.splitlines():
+        for p in LOG_ERRORS:
+            if p.search(ln):
+                fail(f"ngspice reported: {ln.strip()} (see {run_dir / 'ngspice.log'})")
+    return cpu
+
+
+# ---------------------------------------------------------------- measurement
+
+def measure(data, vdd, sim_bits, preamble=PREAMBLE):
+    t = data["time"]
+    half = vdd / 2
+    words, edges, marginal = lm.sample_words(t, [data[f"v(d{i})"] for i in range(8)], data["v(ckd)"], half)
+    nwords = len(edges) - 1
+    if preamble % 8:
+        raise lm.MeasureError("the preamble must be whole words")
+    w0 = preamble // 8
+    if nwords <= w0:
+        raise lm.MeasureError(f"only {nwords} words received, none after the {preamble}-bit preamble")
+    rx = words[preamble:]
+    ta, tb = edges[w0], edges[nwords]
+    ref = prbs7(len(rx) + PRBS7_PERIOD, PRBS7_SEED)
+    al = lm.align(rx, ref)
+    res = dict(bits=len(rx), words=nwords, window_s=[ta, tb], marginal_reads=marginal,
+               best_offset=al.offset, best_errors=al.errors, locked=bool(al.locked))
+    res["errors"] = al.errors if al.locked else len(rx)
+    res["alignment"] = al.offset if al.locked else -1
+    inv = lm.align(1 - rx, ref)
+    res["inverted_locks"] = bool(inv.locked)
+
+    # eye: sampling instants in the compared window, with room for +-0.5 UI shifts
+    lo, hi = max(ta, t[0] + UI), min(tb, t[-1] - UI)
+    tc0 = lm.crossings(t, data["v(xlane.c0)"], half)
+    tc1 = lm.crossings(t, data["v(xlane.c180)"], half)
+    tc0 = tc0[(tc0 >= lo) & (tc0 < hi)]
+    tc1 = tc1[(tc1 >= lo) & (tc1 < hi)]
+    if len(tc0) < 8 or len(tc1) < 8:
+        raise lm.MeasureError(f"too few buffered clock edges in the window (c0 {len(tc0)}, c180 {len(tc1)})")
+    ts = np.concatenate((tc0, tc1))
+    lab = np.concatenate((np.zeros(len(tc0), int), np.ones(len(tc1), int)))
+    order = np.argsort(ts, kind="stable")
+    ts, lab = ts[order], lab[order]
+    if np.any(lab[1:] == lab[:-1]):
+        raise lm.MeasureError("c0 and c180 rising edges do not alternate")
+    ve = data["v(xlane.xdfe.sep)"] - data["v(xlane.xdfe.sen)"]
+    vo = data["v(xlane.xdfe.sop)"] - data["v(xlane.xdfe.son)"]
+    x = np.where(lab == 0, np.interp(ts, t, ve), np.interp(ts, t, vo))
+    signs = (x > 0).astype(np.uint8)
+    eref = prbs7(len(signs) + PRBS7_PERIOD, PRBS7_SEED)
+    eal = lm.align(signs, eref)
+    sbits = eref[eal.offset:eal.offset + len(signs)]
+    he, we = lm.eye(t, ve, ts[lab == 0], sbits[lab == 0], UI)
+    ho, wo = lm.eye(t, vo, ts[lab == 1], sbits[lab == 1], UI)
+    h, w = lm.worse_eye((he, we), (ho, wo))
+    res.update(eye_height_mv=h, eye_width_ui=w, eye_even=[he, we], eye_odd=[ho, wo],
+               eye_offset=eal.offset, eye_sign_errors=eal.errors, eye_samples=len(signs),
+               eye_locked=bool(eal.locked))
+    p = -vdd * data["i(vvdd)"]
+    res["energy_pj_per_bit"] = lm.energy(t, p, ta, tb, (tb - ta) / UI)
+    res["mean_power_mw"] = res["energy_pj_per_bit"] * 1e-12 / UI * 1e3
+    return res
+
+
+# ---------------------------------------------------------------- main
+
+def parse(argv):
+    ap = argparse.ArgumentParser(description="PRBS7 lane bench (see the module header)")
+    ap.add_argument("--corner", choices=sorted(CORNERS), default="tt", help="standalone corner (default tt)")
+    ap.add_argument("--channel", type=int, choices=[15, 18], default=15)
+    ap.add_argument("--bits", type=int, default=DEFAULT_BITS, help="simulated bits, preamble included")
+    ap.add_argument("--phase", type=int, help="clock phase code 0..127 (1/64 UI)")
+    for name in CODE_FIELDS:
+        ap.add_argument("--" + name.replace("_", "-"), dest=name, type=int, help=f"{name} code override")
+    ap.add_argument("--standin", action="store_true", help="behavioural development stand-in lane")
+    ap.add_argument("--standin-channel", action="store_true", help="RC stand-in channel (development)")
+    ap.add_argument("--out", help="run folder (standalone; default build/lane/<corner>[-ch18][-standin])")
+    ap.add_argument("--reuse", action="store_true", help="measure the run folder's existing output")
+    return ap.parse_args(argv)
+
+
+def main(argv=None):
+    a = parse(argv)
+    signoff = bool(os.environ.get("SIGNOFF_DIR"))
+    env = dict(os.environ)
+    if signoff:
+        for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not os.environ.get(k) or not Path(os.environ[k]).exists():
+                fail(f"{k} not set or missing under signoff")
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            fail("SIGNOFF_VDD not set")
+        if a.standin or a.standin_channel:
+            fail("the stand-in is for development only, never under signoff")
+    else:
+        corner = a.corner
+        vdd = CORNERS[corner]["vdd"]
+        suffix = ("-ch18" if a.channel == 18 else "") + ("-standin" if a.standin else "")
+        run_dir = Path(a.out) if a.out else ROOT / "build" / "lane" / (corner + suffix)
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    codes = dict(STANDIN_CODES) if a.standin else codes_for(corner, a.channel)
+    source = "stand-in table STANDIN_CODES" if a.standin else "default table DEFAULT_CODES (codes_for)"
+    over = [k for k in CODE_ORDER if getattr(a, k) is not None]
+    for k in over:
+        codes[k] = getattr(a, k)
+    if not 0 <= codes["phase"] <= 127:
+        fail("phase out of 0..127")
+    for k in CODE_FIELDS:
+        code_bits(k, codes[k])  # range check
+    sim_bits = a.bits
+    tstop = sim_bits * UI
+    print(f"lane.py: codes from the {source}" + (f", overridden: {' '.join(over)}" if over else ""),
+          file=sys.stderr)
+
+    if not a.reuse:
+        incs = []
+        if signoff:
+            incs += [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+        else:
+            (run_dir / "header.spice").write_text(header_text(corner))
+            (run_dir / ".spiceinit").write_text(SPICEINIT)
+            env["SPICE_USERINIT_DIR"] = str(run_dir)
+            env.setdefault("PDK_ROOT", "/opt/pdk")
+            env["PDK"] = "ihp-sg13g2"
+            incs.append(str(run_dir / "header.spice"))
+            if not a.standin:
+                try:
+                    (run_dir / "cells.spice").write_text(cells_text(CELLS, ROOT / "build" / "netlist"))
+                except FileNotFoundError as e:
+                    fail(str(e))
+                incs.append(str(run_dir / "cells.spice"))
+        if a.standin:
+            incs.append(str(HERE / "standin" / "rx_lane.sp"))
+        else:
+            for lv in LEVELS:
+                p = ROOT / lv
+                if not p.exists():
+                    fail(f"{lv} missing")
+                incs.append(str(p))
+        ch = ROOT / "channel" / "channel.sp"
+        if a.standin_channel or (a.standin and not ch.exists()):
+            print("lane.py: using the RC stand-in channel benches/standin/channel_rc.sp", file=sys.stderr)
+            ch = HERE / "standin" / "channel_rc.sp"
+        elif not ch.exists():
+            fail("channel/channel.sp missing")
+        incs.append(str(ch))
+        (run_dir / "deck.cir").write_text(deck_text(incs, a.channel, sim_bits, codes))
+        out = run_dir / OUTFILE
+        if out.exists():
+            out.unlink()
+        cpu = run_ngspice(run_dir, env)
+    else:
+        try:
+            cpu = float((run_dir / "cpu.txt").read_text())
+        except (OSError, ValueError):
+            fail("--reuse: no cpu.txt in the run folder")
+
+    try:
+        data = lm.read_wrdata(run_dir / OUTFILE, SAVE, t_stop=tstop)
+        res = measure(data, vdd, sim_bits)
+    except lm.MeasureError as e:
+        fail(str(e), 2)
+    res.update(cpu_s=cpu, sim_bits=sim_bits, corner=corner, channel=a.channel, codes=codes,
+               standin=a.standin)
+    (run_dir / "measure.json").write_text(json.dumps(res, indent=1, default=float) + "\n")
+    if not res["locked"]:
+        print(f"lane.py: no lock: best offset {res['best_offset']} leaves {res['best_errors']} of "
+              f"{res['bits']} bits wrong" + ("; the inverted stream locks (polarity)" if res["inverted_locks"] else ""),
+              file=sys.stderr)
+    print(f"lane.py: run folder {run_dir}; even eye {res['eye_even'][0]:.1f} mV {res['eye_even'][1]:.3f} UI, "
+          f"odd eye {res['eye_odd'][0]:.1f} mV {res['eye_odd'][1]:.3f} UI; mean power "
+          f"{res['mean_power_mw']:.2f} mW", file=sys.stderr)
+
+    print(f"bits = {res['bits']}")
+    print(f"errors = {res['errors']}")
+    print(f"alignment = {res['alignment']}")
+    print(f"eye_height_mv = {res['eye_height_mv']:.2f}")
+    print(f"eye_width_ui = {res['eye_width_ui']:.4f}")
+    print(f"energy_pj_per_bit = {res['energy_pj_per_bit']:.3f}")
+    print(f"cpu_s_per_bit = {cpu / sim_bits:.4f}")
+    print(f"sim_bits = {sim_bits}")
+    for k in CODE_FIELDS:
+        print(f"code_{k} = {codes[k]}")
+    print(f"phase = {codes['phase']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,242 @@
+"""Measurement functions of the lane bench (benches/lane.py): pure functions on arrays.
+
+python3 standard library and numpy only. Every function raises MeasureError (a ValueError) when
+its input cannot give a figure; none of them returns a default in place of a measurement.
+
+Conventions
+- Bits are 0/1 integers. A received stream is compared bit by bit with a sent reference:
+  received[i] against sent[i + offset].
+- Times in seconds, voltages in volts; eye() returns its height in mV and its width in UI;
+  energy() returns pJ per bit.
+"""
+import math
+from collections import namedtuple
+
+import numpy as np
+
+from prbs import prbs7, PRBS7_PERIOD  # noqa: F401  (re-exported for the bench and the tests)
+
+
+class MeasureError(ValueError):
+    """A measurement could not be made from its input."""
+
+
+Alignment = namedtuple("Alignment", "offset errors compared locked")
+
+LOCK_FRACTION = 0.10  # aligned if at most this fraction of the compared bits differ
+
+
+# ---------------------------------------------------------------- files
+
+def _norm(name):
+    """Vector name as ngspice writes it in a wrdata header, lower case, without v( )."""
+    s = name.strip().lower()
+    if s.startswith("v(") and s.endswith(")") and "," not in s:
+        s = s[2:-1]
+    return s
+
+
+def read_wrdata(path, names, t_stop=None):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    names: the vectors given to wrdata, in order. Returns a dict: "time" and each name -> numpy
+    array. Raises MeasureError when the file is missing or empty, its header does not name these
+    vectors, a line is short, long or not numeric, time does not increase, or (t_stop given) the
+    data stop before t_stop.
+    """
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as f:
+            text = f.read()
+    except FileNotFoundError:
+        raise MeasureError(f"wrdata file missing: {path}")
+    except (OSError, UnicodeDecodeError) as e:
+        raise MeasureError(f"wrdata file unreadable: {path}: {e}")
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    if not lines:
+        raise MeasureError(f"wrdata file empty: {path}")
+    head = lines[0].split()
+    want = ["time"] + [_norm(n) for n in names]
+    if [_norm(h) for h in head] != want:
+        raise MeasureError(f"wrdata header {head} does not match {want}: {path}")
+    ncol = len(want)
+    if not text.endswith("\n"):
+        raise MeasureError(f"wrdata file truncated (no final newline): {path}")
+    rows = []
+    for k, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != ncol:
+            raise MeasureError(f"wrdata line {k} has {len(parts)} fields, not {ncol}: {path}")
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError:
+            raise MeasureError(f"wrdata line {k} is not numeric: {path}")
+    if len(rows) < 2:
+        raise MeasureError(f"wrdata file has {len(rows)} data lines: {path}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"wrdata file holds a non-finite value: {path}")
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"wrdata time goes backwards: {path}")
+    if t_stop is not None and t[-1] < t_stop * (1 - 1e-6):
+        raise MeasureError(f"wrdata stops at {t[-1]:.6g} s, before the stop time {t_stop:.6g} s: {path}")
+    out = {"time": t}
+    for i, n in enumerate(names):
+        out[n] = data[:, i + 1]
+    return out
+
+
+# ---------------------------------------------------------------- waveforms
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (upwards if rising, else downwards), linearly interpolated."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    if rising:
+        idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    v0, v1 = v[idx], v[idx + 1]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-v0) / (v1 - v0)
+
+
+def sample_words(t, dvecs, ckd, vth):
+    """Receive the lane's words: one word per ckd period.
+
+    dvecs: the 8 waveforms d0..d7 (d0 earliest). For each pair of consecutive rising crossings of
+    ckd through vth, each d is read at the middle of the period (the words change after ckd rises).
+    Returns (bits, edges, marginal): bits in time order (word k's d0..d7 at bits[8k:8k+8]), edges the
+    rising crossings (word k lies between edges[k] and edges[k+1]), marginal the count of reads
+    within 10 % of vdd (2 * vth) of the threshold.
+    """
+    if len(dvecs) != 8:
+        raise MeasureError("sample_words: need the 8 vectors d0..d7")
+    edges = crossings(t, ckd, vth, rising=True)
+    if len(edges) < 2:
+        raise MeasureError("sample_words: ckd has fewer than two rising edges")
+    mids = 0.5 * (edges[:-1] + edges[1:])
+    vals = np.array([np.interp(mids, t, d) for d in dvecs])  # 8 x words
+    bits = (vals > vth).astype(np.uint8).T.reshape(-1)
+    marginal = int(np.sum(np.abs(vals - vth) < 0.2 * vth))
+    return bits, edges, marginal
+
+
+# ---------------------------------------------------------------- bits
+
+def count_errors(received, sent, offset=0):
+    """Mismatches between received[i] and sent[i + offset] over their overlap (an int).
+
+    With equal lengths and offset 0 the count does not depend on the order of the arguments.
+    Raises MeasureError when the two do not overlap.
+    """
+    a = np.asarray(received).astype(np.int64).ravel()
+    b = np.asarray(sent).astype(np.int64).ravel()
+    if offset >= 0:
+        n = min(len(a), len(b) - offset)
+        x, y = a[:n], b[offset:offset + n]
+    else:
+        n = min(len(a) + offset, len(b))
+        x, y = a[-offset:-offset + n], b[:n]
+    if n <= 0:
+        raise MeasureError("count_errors: the streams do not overlap")
+    return int(np.count_nonzero(x != y))
+
+
+def align(received, sent, lock_fraction=LOCK_FRACTION):
+    """Best alignment of received against sent: received[i] compared with sent[i + offset].
+
+    Searches every offset 0 .. len(sent) - len(received) (give sent at least one PRBS period longer
+    than received to cover a whole period) and returns Alignment(offset, errors, compared, locked)
+    for the offset with the fewest mismatches (the smallest such offset). locked is False when even
+    that offset leaves more than lock_fraction of the bits wrong: then there is no alignment.
+    """
+    a = np.asarray(received).astype(np.int64).ravel()
+    b = np.asarray(sent).astype(np.int64).ravel()
+    n = len(a)
+    if n == 0:
+        raise MeasureError("align: no received bits")
+    if len(b) < n:
+        raise MeasureError("align: the sent reference is shorter than the received stream")
+    best = None
+    for o in range(len(b) - n + 1):
+        e = int(np.count_nonzero(a != b[o:o + n]))
+        if best is None or e < best[1]:
+            best = (o, e)
+    o, e = best
+    return Alignment(o, e, n, e <= lock_fraction * n)
+
+
+# ---------------------------------------------------------------- eye
+
+def eye_height(t, v, t_samp, bits):
+    """min over 1-bits minus max over 0-bits of v at the instants t_samp (volts)."""
+    bits = np.asarray(bits).astype(bool)
+    if bits.all() or not bits.any():
+        raise MeasureError("eye: the bits need both values")
+    x = np.interp(t_samp, t, v)
+    return float(np.min(x[bits]) - np.max(x[~bits]))
+
+
+def eye(t, v, t_samp, bits, ui, steps=64, span=0.5):
+    """Eye of the differential waveform v(t) at its sampling instants t_samp.
+
+    bits: the value (0/1) of the bit that each instant samples. The height at a shift s is
+    eye_height at t_samp + s; the figure's height is that at s = 0 (in mV). The width is the span of
+    shifts around 0, on a grid of ui/steps and interpolated linearly between grid points, over which
+    the height stays positive, limited to +-span UI (in UI; 0 when the height at 0 is not positive).
+    Returns (height_mv, width_ui). Sampling instants whose shifted time leaves the waveform are
+    an error.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    t_samp = np.asarray(t_samp, float)
+    if len(t_samp) == 0:
+        raise MeasureError("eye: no sampling instants")
+    if len(bits) != len(t_samp):
+        raise MeasureError("eye: bits and sampling instants differ in number")
+    if t_samp.min() - span * ui < t[0] or t_samp.max() + span * ui > t[-1]:
+        raise MeasureError("eye: the shifted instants leave the waveform")
+    m = int(round(span * steps))
+    shifts = np.arange(-m, m + 1) / steps  # in UI
+    h = np.array([eye_height(t, v, t_samp + s * ui, bits) for s in shifts])
+    h0 = h[m]
+    if h0 <= 0:
+        return h0 * 1e3, 0.0
+    right = shifts[-1]
+    for k in range(m + 1, 2 * m + 1):
+        if h[k] <= 0:
+            right = shifts[k - 1] + (shifts[k] - shifts[k - 1]) * h[k - 1] / (h[k - 1] - h[k])
+            break
+    left = shifts[0]
+    for k in range(m - 1, -1, -1):
+        if h[k] <= 0:
+            left = shifts[k + 1] - (shifts[k + 1] - shifts[k]) * h[k + 1] / (h[k + 1] - h[k])
+            break
+    return h0 * 1e3, float(right - left)
+
+
+def worse_eye(*eyes):
+    """The worse of several (height, width) eyes: the lowest height and the lowest width."""
+    if not eyes:
+        raise MeasureError("worse_eye: no eye")
+    return min(e[0] for e in eyes), min(e[1] for e in eyes)
+
+
+# ---------------------------------------------------------------- energy
+
+def energy(t, p, t0, t1, bits):
+    """Energy per bit in pJ: the integral of the power p(t) (W) from t0 to t1, divided by bits.
+
+    The integral is trapezoidal on the samples, with p interpolated linearly at t0 and t1.
+    """
+    t = np.asarray(t, float)
+    p = np.asarray(p, float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"energy: window {t0:.4g}..{t1:.4g} s outside the data {t[0]:.4g}..{t[-1]:.4g} s")
+    if not bits > 0 or not math.isfinite(bits):
+        raise MeasureError("energy: the bit count must be positive")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    pp = np.concatenate(([np.interp(t0, t, p)], p[inside], [np.interp(t1, t, p)]))
+    e = float(np.sum(0.5 * (pp[1:] + pp[:-1]) * np.diff(tt)))
+    return e / bits * 1e12

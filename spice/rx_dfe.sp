@@ -1,0 +1,104 @@
+* rx_dfe: half-rate 3-tap direct-feedback DFE with edge and error samplers (IHP SG13G2,
+* hand-written level, tt-tested). Holds:
+*   xtap1      rx_tap1: both summers with tap/offset DACs, both data latches (the tap-one loop)
+*   xff1e xff1o  rx_mux slaves completing each data latch into FF1 (transparent while its own
+*              clock is high): de = even FF1 (after c0 rises), do = odd FF1 (after c180 rises)
+*   xf2me xf2se  FF2 even: rx_mux master (transparent while c0 low) + slave (while c0 high)
+*   xf2mo xf2so  FF2 odd, the same on c180
+*   xle90 xse90  edge e(2k): rx_latch on c90 from the odd summer + rx_mux slave -> ee
+*   xle270 xse270 edge e(2k+1): rx_latch on c270 from the even summer + rx_mux slave -> eo
+*   xler xser  error: rx_latch on c0 reading the even summer through its threshold resistors
+*              (thp thn) + rx_mux slave -> er
+*   xdth xdthc threshold DACs (rx_idac, code th): xdth sinks I from thp (sign 0) or thn
+*              (sign 1) through the summer's 1.5 kohm resistor, shifting the error latch's
+*              decision level by I*1.5k; xdthc, same code, sinks the same I from the opposite
+*              summer output, so the summer's differential output (data and edge paths) is
+*              unchanged (its CM drops by I*Rload). Sign 0: error latch decides 1 when
+*              (sep - sen) > threshold.
+* Tap wiring (architecture.md): even summer: tap 1 = odd latch, tap 2 = even FF1, tap 3 = odd FF2;
+*                               odd summer:  tap 1 = even latch, tap 2 = odd FF1, tap 3 = even FF2.
+* rx_mux ports ap an bp bn sel selb outp outn vbn vdd vss: output = a while sel high; b tied to
+* its own output makes a latch transparent while sel is high.
+*
+* Ports (in order): inp inn (CTLE output), c0 c90 c180 c270 (buffered CMOS clocks),
+*   t1_0..t1_6 t2_0..t2_5 t3_0..t3_5 offe_0..6 offo_0..6 th_0..6 (codes, CMOS, top bit sign),
+*   dep den dop don eep een eop eon erp ern (CML flip-flop outputs), vbn (summers and DACs),
+*   vbs (latches and muxes), vdd vss.
+* Nets: sep sen (even summer output), sop son (odd summer output).
+* Wire-load estimate (0.2 fF/um, plain C to vss on nets crossing blocks at this level):
+*   clocks c0 c90 c180 c270 inside rx_dfe: 150 um = 30 fF each;
+*   latch and flip-flop outputs (CML): 100 um = 20 fF each; th code nets 50 um = 10 fF each;
+*   threshold nets thp thn: 50 um = 10 fF. Nets inside rx_tap1 are loaded there.
+* First-cut figures at tt, with first drafts of rx_mux and rx_c2c (deck build/work/dfe/bench.py,
+*   150 bits of PRBS7 through a 4-tap FIR and a 0.27 ns RC,
+*   76 mV diff peak at CM 0.95 V through 500 ohm; clocks 40 ps edges through 50 ohm; each output into an
+*   rx_c2c): cursors at the summers h0..h3 = 41, 20, 9.4, 4.6 mV; codes t1 8, t2 7, t3 4 leave residual
+*   cursors below 0.7 mV; inner eye at the sampling edge 72 mV (even) and 75 mV (odd) against 7 and 12 mV with
+*   the taps at 0; FF1 outputs match all 142 bits. Error sampler with th 10 (29 mV nominal) fitted threshold
+*   37.6 mV. Supply current of rx_dfe 6.5 mA.
+.subckt rx_dfe inp inn c0 c90 c180 c270 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6
++ t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
++ offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
++ th_0 th_1 th_2 th_3 th_4 th_5 th_6 dep den dop don eep een eop eon erp ern vbn vbs vdd vss
+xtap1 inp inn c0 c180 dep den f2op f2on dop don f2ep f2en
++ t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
++ offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
++ sep sen sop son thp thn lep len lop lon vbn vbs vdd vss rx_tap1
+* FF1 slaves
+xff1e lep len dep den c0 c180 dep den vbs vdd vss rx_mux
+xff1o lop lon dop don c180 c0 dop don vbs vdd vss rx_mux
+* FF2 even (on c0) -> tap 3 of the odd summer
+xf2me dep den m2ep m2en c180 c0 m2ep m2en vbs vdd vss rx_mux
+xf2se m2ep m2en f2ep f2en c0 c180 f2ep f2en vbs vdd vss rx_mux
+* FF2 odd (on c180) -> tap 3 of the even summer
+xf2mo dop don m2op m2on c0 c180 m2op m2on vbs vdd vss rx_mux
+xf2so m2op m2on f2op f2on c180 c0 f2op f2on vbs vdd vss rx_mux
+* edge samplers
+xle90 sop son c90 l90p l90n vbs vdd vss rx_latch
+xse90 l90p l90n eep een c90 c270 eep een vbs vdd vss rx_mux
+xle270 sep sen c270 l270p l270n vbs vdd vss rx_latch
+xse270 l270p l270n eop eon c270 c90 eop eon vbs vdd vss rx_mux
+* error sampler with threshold DACs
+xler thp thn c0 lerp lern vbs vdd vss rx_latch
+xser lerp lern erp ern c0 c180 erp ern vbs vdd vss rx_mux
+xdth th_0 th_1 th_2 th_3 th_4 th_5 th_6 thp thn vbn vdd vss rx_idac
+xdthc th_0 th_1 th_2 th_3 th_4 th_5 th_6 sen sep vbn vdd vss rx_idac
+* wire loads
+cw_c0 c0 vss 30f
+cw_c90 c90 vss 30f
+cw_c180 c180 vss 30f
+cw_c270 c270 vss 30f
+cw_dep dep vss 20f
+cw_den den vss 20f
+cw_dop dop vss 20f
+cw_don don vss 20f
+cw_m2ep m2ep vss 20f
+cw_m2en m2en vss 20f
+cw_m2op m2op vss 20f
+cw_m2on m2on vss 20f
+cw_f2ep f2ep vss 20f
+cw_f2en f2en vss 20f
+cw_f2op f2op vss 20f
+cw_f2on f2on vss 20f
+cw_l90p l90p vss 20f
+cw_l90n l90n vss 20f
+cw_l270p l270p vss 20f
+cw_l270n l270n vss 20f
+cw_lerp lerp vss 20f
+cw_lern lern vss 20f
+cw_eep eep vss 20f
+cw_een een vss 20f
+cw_eop eop vss 20f
+cw_eon eon vss 20f
+cw_erp erp vss 20f
+cw_ern ern vss 20f
+cw_thp thp vss 10f
+cw_thn thn vss 10f
+cw_th_0 th_0 vss 10f
+cw_th_1 th_1 vss 10f
+cw_th_2 th_2 vss 10f
+cw_th_3 th_3 vss 10f
+cw_th_4 th_4 vss 10f
+cw_th_5 th_5 vss 10f
+cw_th_6 th_6 vss 10f
+.ends rx_dfe

@@ -1,0 +1,78 @@
+# island-latch: architecture and block interfaces
+
+This page fixes what the blocks share: supplies, bias, signal levels, clock phases, timing and
+instance and net names. Each block's own header gives its topology and sizes; where a header and this
+page disagree, the block is wrong or this page must change with it in the same commit.
+
+## Supplies, bias and codes
+- One supply `vdd` (1.2 V, 1.14 to 1.26 V over corners) and ground `vss`. Every resistor body
+  (rppd, rsil) ties to `vss`; every NMOS bulk to `vss`, every PMOS bulk to `vdd`.
+- Reference current: the bench pushes **100 uA** from `vdd` into `iref`. `rx_bias` mirrors it into
+  the NMOS tail bias `vbn`: a diode-connected unit device **nfet W = 4 um, L = 0.5 um, ng = 2**
+  carries the 100 uA. Every CML tail in the lane is that same unit device (W = 4 um, L = 0.5 um,
+  ng = 2) with its gate on `vbn`, so a tail of N units carries N x 100 uA at its drain voltage;
+  half a unit (W = 2 um, ng = 1) is the smallest step (50 uA). rx_bias drives several `vbn`
+  branches (one per block) so that a block's tail noise and kickback stay out of the others.
+- Code bits are CMOS levels on `vdd`: 1 = vdd, 0 = vss. Sign-magnitude: the top bit is the sign
+  (1 = negative), bit 0 the LSB of the magnitude.
+
+## Signal path and levels
+```
+ padp/padn -> rx_term -> inp/inn (CM 0.90 V from the transmitter; rx_term's centre tap is decoupled)
+   -> rx_ctle (CML, output CM about 0.95 V, linear, about 0.3 V diff peak at most)
+   -> rx_sum even / rx_sum odd (CML, linear, output CM 0.85 to 0.95 V)
+   -> samplers rx_latch (pseudo-CML: CML input, CMOS clock; CML output, swing >= 0.5 Vppd)
+   -> rx_mux flip-flops (CML) -> taps 2 and 3, and rx_c2c (CML to CMOS) -> rx_demux4 (CMOS)
+```
+- CML logic nets between DFE cells (latch and mux outputs, tap inputs): high near vdd, low about
+  vdd - 0.3 V on each side (0.6 Vppd differential), common mode about 1.05 V.
+- Summer outputs are linear, with the DFE taps summed as currents into one resistive load.
+
+## Clocks and timing (UI = 666.7 ps, clock period 2 UI = 1333.3 ps)
+- The bench drives `ck0 ck90 ck180 ck270` (750 MHz, CMOS, 0 to vdd, real source impedance and edges).
+  `rx_clk` buffers each phase (`rx_clkbuf`) into `c0 c90 c180 c270`, which drive the samplers and the
+  demultiplexers, and divides buffered `c0` by 4 into `ckd` (187.5 MHz) and `ckd` by 2 into `ckw`.
+- Every sampler decides on the **rising edge** of its clock and holds its decision while that clock is
+  high (1 UI); it tracks while its clock is low.
+  - even data latch: `c0`; odd data latch: `c180`. Bit n even is decided at the rising edge of c0,
+    bit n+1 (odd) 1 UI later at the rising edge of c180.
+  - edge latches: edge e(2k), between even bit 2k and odd bit 2k+1, is taken at the rising edge of
+    `c90` from the **odd** summer, whose tap one already holds d(2k) from the even latch, so that the
+    transition it sees is DFE-corrected; edge e(2k+1) is taken at `c270` from the **even** summer.
+  - error latch: `c0` on the even summer, threshold from the `th` DAC.
+- Tap one: the even data latch output (holding d(n) while c0 is high) drives tap 1 of the odd summer;
+  the odd latch drives tap 1 of the even summer. The tap-one loop delay (clock to latch output, tap
+  pair and summer settling) must stay below 1 UI.
+- Taps two and three: per phase, the data latch (master: tracks while its clock is low) is completed
+  into a flip-flop FF1 by an `rx_mux` wired as the slave latch (transparent while the clock is high),
+  so FF1 changes just after its phase's rising edge and holds 2 UI. A second flip-flop FF2 on the same
+  clock (an rx_mux master transparent while the clock is low, an rx_mux slave transparent while it is
+  high) delays FF1 by 2 UI. At its sampling instant the even summer then sees d(n-1) = odd latch,
+  d(n-2) = even FF1 and d(n-3) = odd FF2; the odd summer d(n-1) = even latch, d(n-2) = odd FF1 and
+  d(n-3) = even FF2. The DFE subtracts: with taps of the channel's sign, the sign bit of a tap code
+  is 0 for the usual positive post-cursor ISI.
+- The five sampler streams leave rx_dfe as CML flip-flop outputs, at 750 Mb/s each:
+  `de` (even data, changes after c0 rises), `do` (odd data, after c180), `ee` (edge e(2k), after c90),
+  `eo` (edge e(2k+1), after c270), `er` (error, even bits, after c0); each goes through one `rx_c2c`
+  and one `rx_demux4` (`din ck ckr ckd q0..q3`, q0 earliest). The demultiplexer retimes its stream on
+  `ck`, the phase 1 UI after the stream's own, and shifts it on `ckr`: de ck c180 ckr c180; do ck c0
+  ckr c180; ee ck c270 ckr c270; eo ck c90 ckr c270; er ck c180 ckr c180. With shift registers on
+  c180 and c270 only, every transfer to ckd (divided from c0) has margin and the five words hold the
+  same bits.
+
+## Lane outputs
+- `d0..d7`, `e0..e7`, `err0..err3`, `ckd`, `ckw` as in blocks.md: d0 earliest; even bits in d0 d2 d4
+  d6; e(k) between d(k) and d(k+1); err(j) belongs to d(2j). They change after ckd rises.
+
+## Names the benches probe
+- rx_lane instances: `xterm` (rx_term), `xctle` (rx_ctle), `xdfe` (rx_dfe), `xclk` (rx_clk),
+  `xbias` (rx_bias), `xc2c_de xc2c_do xc2c_ee xc2c_eo xc2c_er`, `xdm_de xdm_do xdm_ee xdm_eo xdm_er`.
+- rx_lane nets: `inp inn` (CTLE input), `cp cn` (CTLE output), `c0 c90 c180 c270` (buffered clocks).
+- rx_dfe holds `xtap1` (rx_tap1); the summer outputs are the rx_dfe nets `sep sen` (even) and
+  `sop son` (odd), so that a bench reads v(xlane.xdfe.sep).
+
+## Wire loads
+Each level's header states its estimate once. Nets that cross a block carry a plain capacitor to vss
+of the estimated wire capacitance (0.2 fF per um of route; the level's header gives each length
+class), since extraction would give the same kind of element. Designed capacitors are the kit's
+cap_cmim.
