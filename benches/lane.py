@@ -23,25 +23,31 @@ Deck (deck.cir in the run folder)
   30 ps from 0 to 100 % (24 ps 10-90 %), centred on the bit boundaries: TX bit k occupies
   [k UI, (k+1) UI], UI = 1/1.5 GHz, its edges cross the common mode at k UI. Bit 0 is also the DC
   level before t = 0. The sources feed the channel's txp/txn; its rxp/rxn are padp/padn.
-- Clocks: four 750 MHz CMOS phases 0 V / vdd from PULSE sources, linear 50 ps edges (0-100 %),
-  50 % duty, each behind 50 ohm into ck0 ck90 ck180 ck270. Phase code p (0..127, 1/64 UI a step over
-  the 2 UI period) puts the 50 % crossing of ck0's rising source EMF at
-      t = 2 UI + p UI/64 + 2 m UI    (m = 0, 1, 2, ...)
+- Clocks: four 750 MHz CMOS phases 0 V / vdd, each an EMF behind 50 ohm into ck0 ck90 ck180 ck270,
+  of the form vdd (1 + tanh(K sin(2 pi (t - t50) / 2 UI))) / 2 with K = CK_K = 12: 50 % duty, edges of
+  39 ps from 10 to 90 %, flat tops (an EMF with smooth edges rather than a PULSE, whose corners put
+  four breakpoints a period into every source and cost the simulation about three times its steps).
+  Phase code p (0..127, 1/64 UI a step over the 2 UI period) puts the 50 % crossing of ck0's rising
+  source EMF at
+      t50 = 2 UI + p UI/64 + 2 m UI    (m = ..., -1, 0, 1, ...)
   i.e. p UI/64 after a TX bit boundary of even index (bit boundary 0 at t = 0 at the transmitter);
-  ck90, ck180, ck270 follow at +UI/2, +UI, +3 UI/2. Before its first rising edge each source is 0 V.
+  ck90, ck180, ck270 follow at +UI/2, +UI, +3 UI/2. The clocks run from t = 0.
   The lane's samplers decide at the rising edges of the buffered c0 and c180, a buffer delay later.
 - Reference current: an ideal 100 uA current source from the vdd net into iref.
 - Codes: every code pin through 1 kohm to the vdd net (bit 1) or to ground (bit 0).
 - Supply: one source {vdd} on the vdd net. Counted power: all that this source delivers, i.e. the
   lane's vdd port (clock buffers and dividers are inside the lane), the 100 uA of iref and the code
   resistors' current. Not counted: the clock sources and the transmitter, which are the bench's.
-- .tran with a 5 ps maximum step up to sim_bits UI; output by wrdata (text, one time column).
+- .tran with a 10 ps maximum step up to sim_bits UI (against a 5 ps step the summer outputs move by
+  at most 1.5 mV and CMOS edges by about 3 ps); output by wrdata (text, one time column).
 
 Measurement (benches/lanemeasure.py)
 - Words: d0..d7 are read at the middle of each ckd period (between consecutive rising crossings
   of vdd/2; the lane changes them after ckd rises), d0 earliest, and strung into one stream.
-- Preamble: the first PREAMBLE = 64 received bits (8 words from the first full ckd period) are
-  skipped; the rest are compared ("bits"). The compared window is [edge of the first compared word,
+- Preamble: the first PREAMBLE = 24 received bits (3 words from the first full ckd period, which
+  starts about 5 UI after t = 0) are skipped: the first word holds bits sent before the pattern
+  began, and the bias, CTLE and DFE start from the operating point, so one word more than the
+  latency would need and one for margin; the rest are compared ("bits"). The compared window is [edge of the first compared word,
   edge after the last one]; its length is bits x UI.
 - Alignment: the compared stream is searched against the sent PRBS7 over 128 offsets (one period
   and one more): received bit i is sent bit (i + alignment) mod 127 of the period starting at the
@@ -57,8 +63,12 @@ Measurement (benches/lanemeasure.py)
 - Energy: integral of vdd x (-i(vvdd)) over the compared window, divided by its length in UI.
 - CPU: user + system time of the ngspice child (getrusage), divided by sim_bits.
 
-Codes: until the logic supplies them, codes_for(corner) returns the default table DEFAULT_CODES of
-this script (stated by the printed code_* lines); command-line options override single entries.
+Codes: until the training logic supplies them, codes_for(corner) returns the table CODES of this
+script, made by the codes procedure of benches/lanecodes.py (a least-squares cursor fit of a lane
+run's summer outputs at a grid of sampling shifts; its module header states the procedure), applied
+at each corner to a run with all taps and offsets at 0 and then to a run with the codes it gave.
+Each entry names the runs. Command-line options override single entries; every run prints the codes
+it used (code_* and phase).
 """
 import argparse
 import json
@@ -83,13 +93,13 @@ TX_CM = 0.90          # V, transmitter common mode
 TX_EMF = 0.40         # V, each side's EMF amplitude (+-200 mV a side into a matched load)
 TX_RS = 50.0          # ohm a side
 TX_EDGE = 30e-12      # s, 0-100 % linear
-CK_EDGE = 50e-12      # s, 0-100 % linear
+CK_K = 12.0           # clock EMF vdd/2 (1 + tanh(CK_K sin(2 pi t / 2 UI))): 39 ps 10-90 %
 CK_RS = 50.0          # ohm
 IREF = 100e-6         # A
 R_CODE = 1e3          # ohm
-MAXSTEP = 5e-12       # s
-PREAMBLE = 64         # received bits skipped
-DEFAULT_BITS = 416    # simulated bits (sim_bits): about 330 compared
+MAXSTEP = 10e-12      # s (see the module header)
+PREAMBLE = 24         # received bits skipped
+DEFAULT_BITS = 296    # simulated bits (sim_bits): 288 received, 264 compared
 
 CELLS = ["rx_term", "rx_ctle", "rx_bias", "rx_sum", "rx_idac", "rx_latch", "rx_mux", "rx_c2c",
          "rx_dff", "rx_clkbuf"]
@@ -118,17 +128,26 @@ CODE_FIELDS = {
 CODE_ORDER = list(CODE_FIELDS) + ["phase"]
 
 _ZERO = dict(ctle_c=0, ctle_r=0, t1=0, t2=0, t3=0, offe=0, offo=0, th=0, phase=0)
-# Default table: the values used until the logic, trained on the model, supplies the codes.
-DEFAULT_CODES = {"tt": dict(_ZERO), "slow": dict(_ZERO), "fast": dict(_ZERO)}
+# Codes table of the codes procedure (benches/lanecodes.py); figures are schematic (transistor) runs.
+# tt: CTLE r=3 c=7 (largest boost) chosen over r=2 c=5 and r=3 c=4, whose zero-tap fits at phase 32
+#   (160 bits each) predicted 332 and 306 mV against 373 mV; fit of the zero-tap run at r=3 c=7:
+#   h0 190, h1 21, h2 -4.9, h3 -2.4 mV (even summer) at a shift of +0.156 UI -> phase 42; th clipped
+#   to 63 (h0 is above the threshold DAC's 173 mV full scale).
+# slow, fast: not yet fitted; they carry the tt codes.
+CODES = {
+    "tt": dict(ctle_c=7, ctle_r=3, t1=8, t2=-4, t3=-2, offe=2, offo=2, th=63, phase=42),
+}
+CODES["slow"] = dict(CODES["tt"])
+CODES["fast"] = dict(CODES["tt"])
 # The behavioural stand-in's own codes (benches/standin/rx_lane.sp: tap LSB 2 mV at the summer).
 STANDIN_CODES = dict(ctle_c=0, ctle_r=0, t1=20, t2=6, t3=3, offe=0, offo=0, th=0, phase=60)
 
 
 def codes_for(corner, channel=15):
-    """Codes and clock phase for a corner: the default table DEFAULT_CODES (channel not yet used)."""
-    if corner not in DEFAULT_CODES:
+    """Codes and clock phase for a corner from the table CODES (the 18 dB channel uses the same)."""
+    if corner not in CODES:
         raise ValueError(f"no codes for corner {corner}")
-    return dict(DEFAULT_CODES[corner])
+    return dict(CODES[corner])
 
 
 def code_bits(name, value):
@@ -220,7 +239,8 @@ def lane_ports():
     return p
 
 
-def deck_text(includes, channel, sim_bits, codes):
+def deck_text(includes, channel, sim_bits, codes, maxstep=None):
+    maxstep = maxstep or MAXSTEP
     tstop = sim_bits * UI
     bits = prbs7(sim_bits, PRBS7_SEED)
     L = [f"* island-latch lane bench deck, written by benches/lane.py: PRBS7 seed 0x{PRBS7_SEED:02X}, "
@@ -228,11 +248,12 @@ def deck_text(includes, channel, sim_bits, codes):
     L += ["* TX: PRBS7 a(n) = a(n-6) xor a(n-7) from the seed; bit k on [k UI, (k+1) UI]; each side +-400 mV EMF",
           "*   around 0.90 V behind 50 ohm (+-200 mV a side, 800 mVppd into a matched 100 ohm load);",
           "*   30 ps linear edges (0-100 %) centred on the bit boundaries.",
-          "* Clocks: 750 MHz 0/vdd PULSE, 50 ps edges (0-100 %), 50 ohm; ck0 rises (50 %) at 2 UI + phase UI/64",
+          "* Clocks: 750 MHz 0/vdd EMF vdd(1+tanh(12 sin(2 pi (t-t50)/2UI)))/2 (39 ps 10-90 %), 50 ohm;",
+          "*   ck0 rises (50 %) at t50 = 2 UI + phase UI/64",
           "*   + 2 m UI, ck90 ck180 ck270 at +UI/2 +UI +3UI/2.",
           f"* iref: {IREF * 1e6:g} uA source from the vdd net. Codes: 1 kohm to vdd or ground.",
           "* Counted supply: vvdd (the lane's vdd, iref, code resistors); clock and TX sources are not counted.",
-          f"* stop time {tstop:.6e} s ({sim_bits} UI), maximum step {MAXSTEP:g} s."]
+          f"* stop time {tstop:.6e} s ({sim_bits} UI), maximum step {maxstep:g} s."]
     L += [f".include {p}" for p in includes]
     L += ["", "* supply (counted: all that vvdd delivers, iref and code resistors included)",
           "vvdd vdd 0 {vdd}",
@@ -246,8 +267,7 @@ def deck_text(includes, channel, sim_bits, codes):
     per = 2 * UI
     for i, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
         t50 = 2 * UI + codes["phase"] * UI / 64 + i * UI / 2
-        L.append(f"v{name} {name}e 0 PULSE(0 {{vdd}} {t50 - CK_EDGE / 2:.6e} {CK_EDGE:g} {CK_EDGE:g} "
-                 f"{UI - CK_EDGE:.6e} {per:.6e})")
+        L.append(f"b{name} {name}e 0 v={{vdd}}*(0.5+0.5*tanh({CK_K:g}*sin({2 * np.pi / per:.9e}*(time-{t50:.9e}))))")
         L.append(f"r{name} {name}e {name} {CK_RS:g}")
     L += ["", "* codes: 1 kohm to vdd (1) or ground (0)"]
     for name in CODE_FIELDS:
@@ -259,9 +279,9 @@ def deck_text(includes, channel, sim_bits, codes):
         L.append("+ " + " ".join(ports[i:i + 12]))
     L.append("+ rx_lane")
     L += ["", ".save " + " ".join(SAVE),
-          f".tran {MAXSTEP:g} {tstop:.6e} 0 {MAXSTEP:g}",
+          f".tran {maxstep:g} {tstop:.6e} 0 {maxstep:g}",
           ".control", "set wr_singlescale", "set wr_vecnames", "run",
-          f"wrdata {OUTFILE} " + " ".join(SAVE), "quit", ".endc", ".end", ""]
+          f"wrdata {OUTFILE} " + " ".join(SAVE), "rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(L)
 
 
@@ -361,6 +381,7 @@ def parse(argv):
     ap.add_argument("--phase", type=int, help="clock phase code 0..127 (1/64 UI)")
     for name in CODE_FIELDS:
         ap.add_argument("--" + name.replace("_", "-"), dest=name, type=int, help=f"{name} code override")
+    ap.add_argument("--maxstep", type=float, help="maximum time step in ps (development; default MAXSTEP)")
     ap.add_argument("--standin", action="store_true", help="behavioural development stand-in lane")
     ap.add_argument("--standin-channel", action="store_true", help="RC stand-in channel (development)")
     ap.add_argument("--out", help="run folder (standalone; default build/lane/<corner>[-ch18][-standin])")
@@ -393,7 +414,7 @@ def main(argv=None):
     run_dir.mkdir(parents=True, exist_ok=True)
 
     codes = dict(STANDIN_CODES) if a.standin else codes_for(corner, a.channel)
-    source = "stand-in table STANDIN_CODES" if a.standin else "default table DEFAULT_CODES (codes_for)"
+    source = "stand-in table STANDIN_CODES" if a.standin else "table CODES of the codes procedure (codes_for)"
     over = [k for k in CODE_ORDER if getattr(a, k) is not None]
     for k in over:
         codes[k] = getattr(a, k)
@@ -438,7 +459,7 @@ def main(argv=None):
         elif not ch.exists():
             fail("channel/channel.sp missing")
         incs.append(str(ch))
-        (run_dir / "deck.cir").write_text(deck_text(incs, a.channel, sim_bits, codes))
+        (run_dir / "deck.cir").write_text(deck_text(incs, a.channel, sim_bits, codes, a.maxstep * 1e-12 if a.maxstep else None))
         out = run_dir / OUTFILE
         if out.exists():
             out.unlink()

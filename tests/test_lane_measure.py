@@ -4,6 +4,7 @@ Synthetic signals with known answers: planted bit errors, shifted streams, an NR
 height and width, constant and pulsed supply power, broken wrdata files, and a whole synthetic lane
 output (words, clocks, summers, supply current) through lane.measure().
 """
+import re
 import sys
 from pathlib import Path
 
@@ -289,9 +290,9 @@ def test_measure_synthetic_lane():
     data, sent, _ = synthetic_lane()
     r = lane.measure(data, 1.2, 416)
     nwords = r["words"]
-    assert r["bits"] == (nwords - 8) * 8 and r["bits"] >= 254
+    assert r["bits"] == (nwords - lane.PREAMBLE // 8) * 8 and r["bits"] >= 254
     assert r["errors"] == 2 and r["locked"]
-    assert r["alignment"] == (64 - 20) % 127
+    assert r["alignment"] == (lane.PREAMBLE - 20) % 127
     assert r["eye_height_mv"] == pytest.approx(300.0, abs=0.1)   # odd summer: 2 x 150 mV
     assert r["eye_even"][0] == pytest.approx(400.0, abs=0.1)
     assert r["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
@@ -372,15 +373,32 @@ def test_deck_sources():
     t_a, v_a, t_b, v_b = (float(x) for x in lines[i + 1].split()[3:7])
     assert t_a == pytest.approx(7 * UI - 15e-12, abs=1e-15) and v_a == pytest.approx(1.3)
     assert t_b == pytest.approx(7 * UI + 15e-12, abs=1e-15) and v_b == pytest.approx(0.5)
-    # ck0: 50 % of the rising edge at 2 UI + 32 UI/64 = 2.5 UI; ck180 one UI later
-    ck0 = next(ln for ln in lines if ln.startswith("vck0 ")).split()
-    ck180 = next(ln for ln in lines if ln.startswith("vck180 ")).split()
-    assert float(ck0[5]) + 25e-12 == pytest.approx(2.5 * UI, abs=1e-15)
-    assert float(ck180[5]) + 25e-12 == pytest.approx(3.5 * UI, abs=1e-15)
-    assert float(ck0[9].rstrip(")")) == pytest.approx(2 * UI, abs=1e-15)
+    # ck0: 50 % of the rising edge at 2 UI + 32 UI/64 = 2.5 UI; ck180 one UI later; period 2 UI
+    def clock(name):
+        ln = next(ln for ln in lines if ln.startswith(f"b{name} "))
+        m = re.fullmatch(r"b\S+ (\S+) 0 v=\{vdd\}\*\(0\.5\+0\.5\*tanh\(([\d.eE+-]+)\*sin\(([\d.eE+-]+)"
+                         r"\*\(time-([\d.eE+-]+)\)\)\)\)", ln)
+        assert m and m.group(1) == f"{name}e"
+        k, w, t50 = (float(m.group(i)) for i in (2, 3, 4))
+        return lambda t: 1.2 * (0.5 + 0.5 * np.tanh(k * np.sin(w * (t - t50))))
+    ck0, ck180 = clock("ck0"), clock("ck180")
+    for m_ in (0, 3):
+        t50 = 2.5 * UI + 2 * m_ * UI
+        assert ck0(t50) == pytest.approx(0.6, abs=1e-6)
+        assert ck0(t50 + 5e-12) > 0.6 > ck0(t50 - 5e-12)          # rising there
+        assert ck0(t50 + UI / 2) > 1.19 and ck0(t50 - UI / 2) < 0.01
+        assert ck180(t50 + UI) == pytest.approx(0.6, abs=1e-6)
+        assert ck180(t50 + UI + 5e-12) > 0.6
+    # 10-90 % rise of about 39 ps
+    tt = np.linspace(2.5 * UI - 100e-12, 2.5 * UI + 100e-12, 20001)
+    v = ck0(tt)
+    rise = tt[np.argmax(v > 0.9 * 1.2)] - tt[np.argmax(v > 0.1 * 1.2)]
+    assert rise == pytest.approx(39e-12, abs=2e-12)
+    for name in ("ck0", "ck90", "ck180", "ck270"):
+        assert f"r{name} {name}e {name} 50" in lines
     # codes: ctle_c = 5 -> c0 c2 high; t1 = -3 -> t1_0 t1_1 and the sign t1_6 high
     high = {ln.split()[1] for ln in lines if ln.startswith("rc_") and ln.split()[2] == "vdd"}
     assert high == {"ctle_c0", "ctle_c2", "ctle_r0", "t1_0", "t1_1", "t1_6"}
     assert "iiref vdd iref 0.0001" in lines and "vvdd vdd 0 {vdd}" in lines
-    assert any(ln.startswith(".tran 5e-12 4.266667e-08") for ln in lines)
+    assert any(ln.startswith(".tran 1e-11 4.266667e-08") for ln in lines)
     assert ".temp" not in d
