@@ -66,9 +66,9 @@ Measurement (benches/lanemeasure.py)
 Codes: until the training logic supplies them, codes_for(corner) returns the table CODES of this
 script, made by the codes procedure of benches/lanecodes.py (a least-squares cursor fit of a lane
 run's summer outputs at a grid of sampling shifts; its module header states the procedure), applied
-at each corner to a run with all taps and offsets at 0 and then to a run with the codes it gave.
-Each entry names the runs. Command-line options override single entries; every run prints the codes
-it used (code_* and phase).
+at each corner to a run with all taps, offsets and threshold at 0 (the table's comment names the
+runs); fitting a run made with the table's codes shows the cursors left over. Command-line options
+override single entries; every run prints the codes it used (code_* and phase).
 """
 import argparse
 import json
@@ -128,17 +128,21 @@ CODE_FIELDS = {
 CODE_ORDER = list(CODE_FIELDS) + ["phase"]
 
 _ZERO = dict(ctle_c=0, ctle_r=0, t1=0, t2=0, t3=0, offe=0, offo=0, th=0, phase=0)
-# Codes table of the codes procedure (benches/lanecodes.py); figures are schematic (transistor) runs.
-# tt: CTLE r=3 c=7 (largest boost) chosen over r=2 c=5 and r=3 c=4, whose zero-tap fits at phase 32
-#   (160 bits each) predicted 332 and 306 mV against 373 mV; fit of the zero-tap run at r=3 c=7:
-#   h0 190, h1 21, h2 -4.9, h3 -2.4 mV (even summer) at a shift of +0.156 UI -> phase 42; th clipped
-#   to 63 (h0 is above the threshold DAC's 173 mV full scale).
-# slow, fast: not yet fitted; they carry the tt codes.
+# Codes table of the codes procedure (benches/lanecodes.py); figures are schematic (transistor) runs of
+# 160 bits with taps, offsets and threshold at 0, phase 32, CTLE r=3 c=7 (zero-tap eyes 236 mV tt,
+# 257 mV slow, 201 mV fast, no errors in 88, 128 and 128 compared bits).
+# CTLE: r=3 c=7 (largest boost) chosen at tt over r=2 c=5 and r=3 c=4, whose zero-tap fits predicted
+#   332 and 306 mV against 373 mV with ideal taps.
+# Fitted cursors at the chosen shift (even summer, mV): tt h0 190 h1 21 h2 -4.9 h3 -2.4 (+0.156 UI);
+#   slow h0 198 h1 25 h2 -7.3 h3 -5.3 (+0.094 UI); fast h0 175 h1 16 h2 -0.8 h3 0.6 (+0.234 UI).
+#   th is clipped to 63 where h0 exceeds the threshold DAC's range (about 173 mV at tt).
 CODES = {
     "tt": dict(ctle_c=7, ctle_r=3, t1=8, t2=-4, t3=-2, offe=2, offo=2, th=63, phase=42),
+    "slow": dict(ctle_c=7, ctle_r=3, t1=10, t2=-6, t3=-4, offe=2, offo=2, th=63, phase=38),
+    "fast": dict(ctle_c=7, ctle_r=3, t1=6, t2=-1, t3=1, offe=2, offo=2, th=60, phase=47),
 }
-CODES["slow"] = dict(CODES["tt"])
-CODES["fast"] = dict(CODES["tt"])
+
+
 # The behavioural stand-in's own codes (benches/standin/rx_lane.sp: tap LSB 2 mV at the summer).
 STANDIN_CODES = dict(ctle_c=0, ctle_r=0, t1=20, t2=6, t3=3, offe=0, offo=0, th=0, phase=60)
 

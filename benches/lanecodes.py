@@ -21,8 +21,8 @@ lane.txt and measure.json):
    (the even and odd summers' mean); offe, offo = run offset + c / LSB(off) of each summer;
    th = h(0) / LSB(th). LSBs in mV at the summer output, from the rx_idac table at tt
    (cells/rx_idac.sch): tap 1 interpolated in (code, mV) = (0, 0) (1, 2.57) (32, 76.7) (63, 136.6);
-   taps 2 and 3 1.29 mV; offset 1.29 mV; threshold 2.92 mV. Since the LSBs are tt figures, the
-   procedure is applied twice (the second time to a run with the first codes) at each corner.
+   taps 2 and 3 1.29 mV; offset 1.29 mV; threshold 2.92 mV. These are tt figures, so the codes of
+   the other corners are approximate; fitting a run made with the codes shows what is left.
 
 Usage: lanecodes.py RUN_FOLDER  (prints the fitted cursors and the codes as `name = value`).
 """

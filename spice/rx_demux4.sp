@@ -9,17 +9,19 @@
 *   q0 is the earliest bit of the four, q3 the latest.
 * Chain: din -> xr (ck) -> r -> xs0 (ckr) -> s0 -> xs1 -> s1 -> xs2 -> s2 -> xs3 -> s3;
 *        parallel load on ckd: s3 -> q0, s2 -> q1, s1 -> q2, s0 -> q3 (outputs hold 4 clock periods).
-* Why the retiming stage: ckd rises about 0.36 ns (tt) after c0. A shift register clocked by c0 or c90
-* changes within 0.2 ns of that edge, and the c90 stream's newest bit arrives after it; the lane
-* therefore moves every shift register onto c180 or c270, whose outputs change at least 0.37 ns from
+* Why the retiming stage: ckd rises about 0.39 ns (tt) after c0. A shift register clocked by c0 or c90
+* changes within 0.25 ns of that edge, and the c90 stream's newest bit arrives after it; the lane
+* therefore moves every shift register onto c180 or c270, whose outputs change at least 0.31 ns from
 * ckd at tt, ss and ff, and the retiming flip-flop keeps the bits of all five streams in one word.
 * Lane wiring (ck, ckr): de (c180, c180), er (c180, c180), ee (c270, c270), do (c0, c180), eo (c90, c270).
-* Measured (rx_clk + five rx_demux4, bench tb_lane.py of the clocks run folder, 11 words = 220 bits
-* per corner, streams changing 100 to 300 ps after their phase): words correct at tt, ss and ff (and at
-* 1.125 GHz at tt); smallest spacing of a shift-register change to ckd 448 ps at tt, 366 ps at ss,
-* 460 ps at ff
-* (rx_dff needs 10 ps setup, 30/40 ps hold); retiming r -> ckr (do, eo) at least 407 ps; q0..q3
-* change 215 to 255 ps (tt) after ckd; supply current of one rx_demux4 113.5 uA at tt.
+* Measured (schematic; rx_clk + five rx_demux4 with the 12-transistor rx_dff, bench tb_dm.py of the
+* flip-flop run folder, 12 words = 240 bits per corner, streams changing 100 to 500 ps after their
+* phase): words correct at tt, ss and ff (and at 1.125 GHz at tt, streams 100 to 300 ps after their
+* phase); each stream settles at least 160 ps before its retiming edge; smallest spacing of a
+* shift-register change to ckd 413 ps at tt, 318 ps at ss, 480 ps at ff (rx_dff needs 44/64 ps setup
+* at tt/ss, under 6 ps hold); retiming r -> ckr (do, eo) at least 449 ps, same-clock r -> ckr (de, ee,
+* er) at least 99 ps; q0..q3 change 184 to 192 ps (tt) after ckd; supply current of one rx_demux4
+* 38 uA at tt.
 * Wire loads (0.2 fF/um): r and s0..s3 between adjacent flip-flops 10 um = 2 fF each; local clock
 * spines ck, ckr, ckd inside the block 25 um = 5 fF each. The outputs q0..q3 and the input din are
 * loaded at the level above (lane routes).

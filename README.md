@@ -46,7 +46,25 @@ Every figure names the run that made it and where it comes from. "Schematic" mea
 of the xschem leaf netlists and the hand-written SPICE levels, with estimated wire loads; nothing here comes
 from an extracted layout or from a model yet.
 
-RESULTS_TABLE
+Run: `signoff run signoff/lane.toml` of 2026-12-19 (all figures schematic; the lane bench `benches/lane.py`
+simulates 296 bits a corner, of which 264 are compared after a 24-bit preamble; codes and phase from the
+table of the codes procedure, printed by each run).
+
+| Figure | tt | slow (ss, 1.14 V, 105 C) | fast (ff, 1.26 V, -40 C) | Specification's row |
+|---|---|---|---|---|
+| PRBS7 errors / bits compared, pads and 15 dB channel | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors, at least 254 bits |
+| eye height at the worse summer output, DFE on | 360.7 mV | 361.7 mV | 328.5 mV | at least 60 mV (slow, extracted) |
+| eye width at the worse summer output, DFE on | 0.940 UI | 0.931 UI | 0.955 UI | at least 0.35 UI (slow, extracted) |
+| energy per bit from 1.2 V, clock buffers included | 9.32 pJ | 7.82 pJ | 10.74 pJ | at most 48 pJ (tt) |
+| CTLE boost at 750 MHz over DC, largest code | | 8.88 dB | | at least 5 dB (slow) |
+| differential return loss, DC to 750 MHz, pad included | 29.6 dB | 25.1 dB | 25.5 dB | at least 14 dB |
+| CPU seconds per simulated bit (benchmark, no row) | 4.14 | 3.99 | 4.23 | |
+
+The eye rows are met on the schematic; the specification holds them on the extracted tap-one loop, which is
+not drawn yet. The summers limit near +-0.26 V differential, so the summer eye is large next to the few tens
+of millivolts left at the pads. The codes (CTLE r=3 c=7, taps, offsets, threshold) and the clock phase come
+from a stated stand-in procedure (`benches/lanecodes.py`: a least-squares cursor fit of a lane run with the
+taps at zero), not yet from the training logic.
 
 A run of a few hundred bits shows that the lane carries the pattern; it proves no error rate.
 
@@ -62,6 +80,7 @@ CI prints.
 
 ```
 make lane     # the lane at the typical corner (PRBS7 through channel and pads): prints errors, bits, eye, energy
+              # (one ngspice run of about 20 CPU minutes; folder build/lane/tt)
 make test     # the test suite (pytest)
 ```
 

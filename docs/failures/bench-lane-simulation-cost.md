@@ -17,5 +17,7 @@ the same 750 MHz CMOS phases with 39 ps 10-90 % edges and flat tops, but no brea
 10 ps: against 5 ps the summer outputs moved by at most 1.5 mV (0.13 mV rms) and the CMOS edges by about
 3 ps over a 12 ns stretch of the lane, while 20 ps moved the summers by up to 4.3 mV. The preamble went
 from 64 to 24 received bits (the words are right from the second word on at tt) and the run from 416 to
-296 simulated bits (264 compared). Measured: 6.7 CPU s a simulated bit at tt with six runs sharing the
-machine (160-bit runs). The flip-flop's transistor count is the remaining lever.
+296 simulated bits (264 compared): 6.3 CPU s a simulated bit at tt (31 minutes). Last, rx_dff went from
+24 to 12 transistors (a dynamic master-slave cell, its own header gives the storage margin): 4.1 CPU s a
+bit at tt, 4.0 at slow and 4.2 at fast, about 20 minutes a corner (`signoff run signoff/lane.toml`, three
+corners on four cores, 21 minutes in all).
