@@ -106,8 +106,9 @@ CELLS = ["rx_term", "rx_ctle", "rx_bias", "rx_sum", "rx_idac", "rx_latch", "rx_m
 LEVELS = ["spice/rx_tap1.sp", "spice/rx_dfe.sp", "spice/rx_demux4.sp", "spice/rx_clk.sp",
           "spice/rx_lane.sp"]
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
 CORNERS = {
     "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", temp=27, vdd=1.2),
     "slow": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", temp=105, vdd=1.14),
@@ -136,6 +137,10 @@ _ZERO = dict(ctle_c=0, ctle_r=0, t1=0, t2=0, t3=0, offe=0, offo=0, th=0, phase=0
 # Fitted cursors at the chosen shift (even summer, mV): tt h0 190 h1 21 h2 -4.9 h3 -2.4 (+0.156 UI);
 #   slow h0 198 h1 25 h2 -7.3 h3 -5.3 (+0.094 UI); fast h0 175 h1 16 h2 -0.8 h3 0.6 (+0.234 UI).
 #   th is clipped to 63 where h0 exceeds the threshold DAC's range (about 173 mV at tt).
+# Check at tt (lane run of 296 bits with these codes, `signoff sim signoff/lane.toml lane --corner tt`):
+#   cursors left at the sampling instant h1 -0.7, h2 1.0, h3 0.4 mV (even summer); slow and fast (the
+#   same bench in `signoff run signoff/lane.toml`): h1 0.6 and -1.2, h2 0.4 and 0.5, h3 0.4 and -0.9 mV
+#   (even), h1 -4.1 and -3.9 mV on the odd summer.
 CODES = {
     "tt": dict(ctle_c=7, ctle_r=3, t1=8, t2=-4, t3=-2, offe=2, offo=2, th=63, phase=42),
     "slow": dict(ctle_c=7, ctle_r=3, t1=10, t2=-6, t3=-4, offe=2, offo=2, th=63, phase=38),
@@ -439,7 +444,7 @@ def main(argv=None):
             (run_dir / "header.spice").write_text(header_text(corner))
             (run_dir / ".spiceinit").write_text(SPICEINIT)
             env["SPICE_USERINIT_DIR"] = str(run_dir)
-            env.setdefault("PDK_ROOT", "/opt/pdk")
+            env.setdefault("PDK_ROOT", PDK_ROOT)
             env["PDK"] = "ihp-sg13g2"
             incs.append(str(run_dir / "header.spice"))
             if not a.standin:

@@ -23,6 +23,9 @@ lane.txt and measure.json):
    (cells/rx_idac.sch): tap 1 interpolated in (code, mV) = (0, 0) (1, 2.57) (32, 76.7) (63, 136.6);
    taps 2 and 3 1.29 mV; offset 1.29 mV; threshold 2.92 mV. These are tt figures, so the codes of
    the other corners are approximate; fitting a run made with the codes shows what is left.
+   The shift and phase step hold for a run with the taps at 0; with taps on, the feedback moves with
+   the clock but not with the shifted read-out, so for such a run only the cursors at the sampling
+   instant itself (printed as cursors_at_instant_*) say how well the taps match.
 
 Usage: lanecodes.py RUN_FOLDER  (prints the fitted cursors and the codes as `name = value`).
 """
@@ -134,7 +137,6 @@ def main(argv=None):
         print(__doc__.split("\n\n")[-1], file=sys.stderr)
         return 2
     run = Path(argv[0])
-    sys.path.insert(0, str(HERE))
     import lane  # noqa: E402
     try:
         meta = json.loads((run / "measure.json").read_text())
@@ -164,6 +166,9 @@ def main(argv=None):
     for name, f in (("even", best["even"]), ("odd", best["odd"])):
         c, h = f
         print(f"cursors_{name}_mv = " + " ".join(f"h{k}:{v*1e3:.2f}" for k, v in sorted(h.items())) + f" c:{c*1e3:.2f}")
+    at0 = next(r for r in res if r["shift_ui"] == 0)
+    for name, f in (("even", at0["even"]), ("odd", at0["odd"])):
+        print(f"cursors_at_instant_{name}_mv = " + " ".join(f"h{k}:{v*1e3:.2f}" for k, v in sorted(f[1].items())))
     print(f"shift_ui = {best['shift_ui']:.4f}")
     print(f"predicted_height_mv = {best['height']*1e3:.2f}")
     for k in ("ctle_c", "ctle_r", "t1", "t2", "t3", "offe", "offo", "th", "phase"):
