@@ -46,7 +46,7 @@ Every figure names the run that made it and where it comes from. "Schematic" mea
 of the xschem leaf netlists and the hand-written SPICE levels, with estimated wire loads; nothing here comes
 from an extracted layout or from a model yet.
 
-Run: `signoff run signoff/lane.toml` of 2026-12-19 (all figures schematic; the lane bench `benches/lane.py`
+Run: `signoff run signoff/lane.toml` of 2026-12-19, run twice with the same figures (all figures schematic; the lane bench `benches/lane.py`
 simulates 296 bits a corner, of which 264 are compared after a 24-bit preamble; codes and phase from the
 table of the codes procedure, printed by each run).
 
@@ -58,7 +58,7 @@ table of the codes procedure, printed by each run).
 | energy per bit from 1.2 V, clock buffers included | 9.32 pJ | 7.82 pJ | 10.74 pJ | at most 48 pJ (tt) |
 | CTLE boost at 750 MHz over DC, largest code | | 8.88 dB | | at least 5 dB (slow) |
 | differential return loss, DC to 750 MHz, pad included | 29.6 dB | 25.1 dB | 25.5 dB | at least 14 dB |
-| CPU seconds per simulated bit (benchmark, no row) | 4.14 | 3.99 | 4.23 | |
+| CPU seconds per simulated bit (benchmark, no row; varies with the machine's load) | 4.1 to 4.5 | 4.0 to 4.3 | 4.2 to 4.6 | |
 
 The eye rows are met on the schematic; the specification holds them on the extracted tap-one loop, which is
 not drawn yet. The summers limit near +-0.26 V differential, so the summer eye is large next to the few tens
