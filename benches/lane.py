@@ -45,9 +45,10 @@ Measurement (benches/lanemeasure.py)
 - Words: d0..d7 are read at the middle of each ckd period (between consecutive rising crossings
   of vdd/2; the lane changes them after ckd rises), d0 earliest, and strung into one stream.
 - Preamble: the first PREAMBLE = 24 received bits (3 words from the first full ckd period, which
-  starts about 5 UI after t = 0) are skipped: the first word holds bits sent before the pattern
-  began, and the bias, CTLE and DFE start from the operating point, so one word more than the
-  latency would need and one for margin; the rest are compared ("bits"). The compared window is [edge of the first compared word,
+  starts about 5 UI after t = 0) are skipped. The first word holds bits sent before the pattern
+  began; the bias, CTLE and DFE start from the operating point, and at tt the second word is
+  already right, so the third word is margin. The rest are compared ("bits"). The compared
+  window is [edge of the first compared word,
   edge after the last one]; its length is bits x UI.
 - Alignment: the compared stream is searched against the sent PRBS7 over 128 offsets (one period
   and one more): received bit i is sent bit (i + alignment) mod 127 of the period starting at the
