@@ -48,8 +48,7 @@ Measurement (benches/lanemeasure.py)
   starts about 5 UI after t = 0) are skipped. The first word holds bits sent before the pattern
   began; the bias, CTLE and DFE start from the operating point, and at tt the second word is
   already right, so the third word is margin. The rest are compared ("bits"). The compared
-  window is [edge of the first compared word,
-  edge after the last one]; its length is bits x UI.
+  window is [edge of the first compared word, edge after the last one]; its length is bits x UI.
 - Alignment: the compared stream is searched against the sent PRBS7 over 128 offsets (one period
   and one more): received bit i is sent bit (i + alignment) mod 127 of the period starting at the
   seed. No offset with at most 10 % mismatches means no lock: alignment = -1 and every compared bit
