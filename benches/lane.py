@@ -60,6 +60,10 @@ Measurement (benches/lanemeasure.py)
   (j + q) mod 127, q the best offset). Height = min over 1-bits - max over 0-bits at the instant;
   width = span of time shifts (1/64 UI grid, interpolated) around the instant over which the height
   stays positive. The figure is the worse summer: the lower height and the lower width.
+- Edges: e0..e7 are read like the data words (the same ckd periods); e(k) lies between d(k) and
+  d(k + 1), e7 between d7 and the next word's d0. Over the compared bits, an edge sample between two
+  equal received data bits must equal them: edge_mismatches counts those that do not, edge_samples
+  the positions judged (lanemeasure.edge_mismatches). Edges at transitions are not judged.
 - Energy: integral of vdd x (-i(vvdd)) over the compared window, divided by its length in UI.
 - CPU: user + system time of the ngspice child (getrusage), divided by sim_bits.
 
@@ -232,7 +236,8 @@ def pwl_line(name, np_, nn, pts):
     return "\n".join(body)
 
 
-SAVE = ["v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "v(d5)", "v(d6)", "v(d7)", "v(ckd)",
+SAVE = ["v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "v(d5)", "v(d6)", "v(d7)",
+        "v(e0)", "v(e1)", "v(e2)", "v(e3)", "v(e4)", "v(e5)", "v(e6)", "v(e7)", "v(ckd)",
         "v(xlane.c0)", "v(xlane.c180)", "v(xlane.xdfe.sep)", "v(xlane.xdfe.sen)",
         "v(xlane.xdfe.sop)", "v(xlane.xdfe.son)", "i(vvdd)"]
 OUTFILE = "lane.txt"
@@ -346,6 +351,13 @@ def measure(data, vdd, sim_bits, preamble=PREAMBLE):
     res["alignment"] = al.offset if al.locked else -1
     inv = lm.align(1 - rx, ref)
     res["inverted_locks"] = bool(inv.locked)
+
+    # edges: e(k) of a word lies between its d(k) and d(k + 1) (e7 before the next word's d0)
+    ebits, eedges, emarg = lm.sample_words(t, [data[f"v(e{i})"] for i in range(8)], data["v(ckd)"], half)
+    if len(eedges) != len(edges) or not np.allclose(eedges, edges):
+        raise lm.MeasureError("edge words and data words are read on different ckd edges")
+    mism, nsame = lm.edge_mismatches(rx, ebits[preamble:])
+    res.update(edge_mismatches=mism, edge_samples=nsame, edge_marginal_reads=emarg)
 
     # eye: sampling instants in the compared window, with room for +-0.5 UI shifts
     lo, hi = max(ta, t[0] + UI), min(tb, t[-1] - UI)
@@ -500,6 +512,8 @@ def main(argv=None):
     print(f"alignment = {res['alignment']}")
     print(f"eye_height_mv = {res['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {res['eye_width_ui']:.4f}")
+    print(f"edge_mismatches = {res['edge_mismatches']}")
+    print(f"edge_samples = {res['edge_samples']}")
     print(f"energy_pj_per_bit = {res['energy_pj_per_bit']:.3f}")
     print(f"cpu_s_per_bit = {cpu / sim_bits:.4f}")
     print(f"sim_bits = {sim_bits}")

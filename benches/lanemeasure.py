@@ -166,6 +166,32 @@ def align(received, sent, lock_fraction=LOCK_FRACTION):
     return Alignment(o, e, n, e <= lock_fraction * n)
 
 
+# ---------------------------------------------------------------- edges
+
+def edge_mismatches(data_bits, edge_bits):
+    """Edge samples that contradict the data around them: returns (mismatches, samples).
+
+    data_bits and edge_bits are the lane's received streams in time order, of equal length, with
+    edge_bits[k] taken between data_bits[k] and data_bits[k + 1]. Where data_bits[k] equals
+    data_bits[k + 1] there is no transition, so the edge sample between them must equal both;
+    samples counts those positions (k = 0 .. n - 2) and mismatches those whose edge bit differs.
+    Edge samples at transitions carry the clock's phase error and are not judged.
+    """
+    d = np.asarray(data_bits).astype(np.int64).ravel()
+    e = np.asarray(edge_bits).astype(np.int64).ravel()
+    if len(d) != len(e):
+        raise MeasureError(f"edge_mismatches: {len(d)} data bits against {len(e)} edge bits")
+    if len(d) < 2:
+        raise MeasureError("edge_mismatches: fewer than two bits")
+    if np.any((d != 0) & (d != 1)) or np.any((e != 0) & (e != 1)):
+        raise MeasureError("edge_mismatches: bits must be 0 or 1")
+    same = d[:-1] == d[1:]
+    samples = int(np.count_nonzero(same))
+    if samples == 0:
+        raise MeasureError("edge_mismatches: no two equal neighbouring data bits to judge an edge by")
+    return int(np.count_nonzero(same & (e[:-1] != d[:-1]))), samples
+
+
 # ---------------------------------------------------------------- eye
 
 def eye_height(t, v, t_samp, bits):

@@ -256,7 +256,8 @@ def square(t, t_rise, period, vdd, edge=20e-12):
     return np.interp(t, tk, vk)
 
 
-def synthetic_lane(n_bits=416, latency=20, planted=(70, 150), amp_e=0.2, amp_o=0.15, vdd=1.2):
+def synthetic_lane(n_bits=416, latency=20, planted=(70, 150), amp_e=0.2, amp_o=0.15, vdd=1.2,
+                   edge_planted=()):
     """A lane output as ngspice would write it: received bit r = sent bit r - latency (ones before),
     words of 8 on ckd (edges at 1 ns + 8 m UI, words change 100 ps after), planted errors at
     received indices; both summers carry sent bit k centred on its sampler edge 3 ns + k UI (c0 for
@@ -267,12 +268,18 @@ def synthetic_lane(n_bits=416, latency=20, planted=(70, 150), amp_e=0.2, amp_o=0
     rx = np.ones(8 * nw, dtype=np.uint8)
     rx[latency:] = sent[:8 * nw - latency]
     rx = flip(rx, [p for p in planted])
+    # edge stream: between equal data bits the edge equals them; at a transition it takes the later
+    # bit (a clock sampling late); edge_planted flips chosen edge bits
+    ed = np.append(rx[1:], rx[-1])
+    ed = flip(ed, [p for p in edge_planted])
     data = {"time": t}
     wstart = 1e-9 + 8 * UI * np.arange(nw) + 100e-12
+    idx = np.searchsorted(wstart, t, side="right") - 1
     for i in range(8):
         lv = vdd * rx[np.arange(nw) * 8 + i].astype(float)
-        idx = np.searchsorted(wstart, t, side="right") - 1
         data[f"v(d{i})"] = np.where(idx >= 0, lv[np.clip(idx, 0, None)], 0.0)
+        le = vdd * ed[np.arange(nw) * 8 + i].astype(float)
+        data[f"v(e{i})"] = np.where(idx >= 0, le[np.clip(idx, 0, None)], 0.0)
     data["v(ckd)"] = square(t, 1e-9, 8 * UI, vdd)
     data["v(xlane.c0)"] = square(t, 3e-9, 2 * UI, vdd)
     data["v(xlane.c180)"] = square(t, 3e-9 + UI, 2 * UI, vdd)
@@ -297,6 +304,53 @@ def test_measure_synthetic_lane():
     assert r["eye_even"][0] == pytest.approx(400.0, abs=0.1)
     assert r["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
     assert r["energy_pj_per_bit"] == pytest.approx(1.2 * 10e-3 * UI * 1e12, rel=1e-6)
+
+
+def test_measure_synthetic_lane_edges():
+    """Edge words: no mismatch when every edge between equal bits equals them; planted edge flips
+    between equal bits are counted, flips at transitions are not judged."""
+    data, _, _ = synthetic_lane(planted=())
+    r = lane.measure(data, 1.2, 416)
+    assert r["edge_mismatches"] == 0
+    rx = np.array([1] * 20 + list(prbs7(416)), dtype=np.uint8)  # as synthetic_lane's received stream
+    comp = rx[lane.PREAMBLE:lane.PREAMBLE + r["bits"]]
+    assert r["edge_samples"] == int(np.count_nonzero(comp[:-1] == comp[1:]))
+    # pick two compared positions without a transition after them and one with a transition
+    base = lane.PREAMBLE
+    same = [k for k in range(10, r["bits"] - 2) if comp[k] == comp[k + 1]]
+    trans = [k for k in range(10, r["bits"] - 2) if comp[k] != comp[k + 1]]
+    data2, _, _ = synthetic_lane(planted=(), edge_planted=(base + same[0], base + same[5], base + trans[0]))
+    r2 = lane.measure(data2, 1.2, 416)
+    assert r2["edge_mismatches"] == 2
+    assert r2["edge_samples"] == r["edge_samples"]
+
+
+def test_edge_mismatches_known_counts():
+    d = [1, 1, 0, 0, 0, 1, 0, 1, 1]
+    e = [1, 0, 0, 1, 1, 0, 1, 1, 0]   # judged k: 0 (1 ok), 2 (0 ok), 3 (1 against 0: miss), 7 (1 ok)
+    assert lm.edge_mismatches(d, e) == (1, 4)
+    e2 = [0, 0, 1, 1, 1, 0, 1, 0, 0]  # every judged edge flipped: all four miss; transitions ignored
+    assert lm.edge_mismatches(d, e2) == (4, 4)
+    e3 = list(d[1:]) + [0]            # edges equal to the later bit: no miss
+    assert lm.edge_mismatches(d, e3) == (0, 4)
+
+
+def test_edge_mismatches_bad_input_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.edge_mismatches([1, 1, 0], [1, 1])          # lengths differ
+    with pytest.raises(lm.MeasureError):
+        lm.edge_mismatches([1], [1])                   # too short
+    with pytest.raises(lm.MeasureError):
+        lm.edge_mismatches([1, 0, 1, 0], [1, 0, 1, 0])  # no equal neighbours
+    with pytest.raises(lm.MeasureError):
+        lm.edge_mismatches([1, 2, 1], [1, 1, 1])        # garbled bit
+
+
+def test_measure_without_edges_fails():
+    data, _, _ = synthetic_lane(planted=())
+    del data["v(e3)"]
+    with pytest.raises(KeyError):
+        lane.measure(data, 1.2, 416)
 
 
 def test_measure_synthetic_lane_swapped_amplitudes():
