@@ -410,8 +410,8 @@ def parse(argv):
     return ap.parse_args(argv)
 
 
-def main(argv=None):
-    a = parse(argv)
+def run_context(corner_arg=None, out=None, channel=15, standin=False, standin_channel=False):
+    """(signoff, run_dir, corner, vdd, env) of a run: under signoff from its variables, else standalone."""
     signoff = bool(os.environ.get("SIGNOFF_DIR"))
     env = dict(os.environ)
     if signoff:
@@ -424,31 +424,40 @@ def main(argv=None):
             vdd = float(os.environ["SIGNOFF_VDD"])
         except (KeyError, ValueError):
             fail("SIGNOFF_VDD not set")
-        if a.standin or a.standin_channel:
+        if standin or standin_channel:
             fail("the stand-in is for development only, never under signoff")
     else:
-        corner = a.corner
+        corner = corner_arg or "tt"
         vdd = CORNERS[corner]["vdd"]
-        suffix = ("-ch18" if a.channel == 18 else "") + ("-standin" if a.standin else "")
-        run_dir = Path(a.out) if a.out else ROOT / "build" / "lane" / (corner + suffix)
+        suffix = ("-ch18" if channel == 18 else "") + ("-standin" if standin else "")
+        run_dir = Path(out) if out else ROOT / "build" / "lane" / (corner + suffix)
     run_dir = run_dir.resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    return signoff, run_dir, corner, vdd, env
 
-    codes = dict(STANDIN_CODES) if a.standin else codes_for(corner, a.channel)
-    source = "stand-in table STANDIN_CODES" if a.standin else "table CODES of the codes procedure (codes_for)"
-    over = [k for k in CODE_ORDER if getattr(a, k) is not None]
-    for k in over:
-        codes[k] = getattr(a, k)
-    if not 0 <= codes["phase"] <= 127:
+
+def check_codes(codes):
+    """Range check of a codes dict (every code field and the phase); fails the run when out of range."""
+    if not 0 <= int(codes["phase"]) <= 127:
         fail("phase out of 0..127")
     for k in CODE_FIELDS:
-        code_bits(k, codes[k])  # range check
-    sim_bits = a.bits
-    tstop = sim_bits * UI
-    print(f"lane.py: codes from the {source}" + (f", overridden: {' '.join(over)}" if over else ""),
-          file=sys.stderr)
+        try:
+            code_bits(k, codes[k])
+        except (KeyError, ValueError) as e:
+            fail(f"code {k}: {e}")
 
-    if not a.reuse:
+
+def simulate_and_measure(run_dir, corner, vdd, codes, env, signoff, channel=15, sim_bits=DEFAULT_BITS,
+                         standin=False, standin_channel=False, maxstep=None, reuse=False):
+    """Write the deck into run_dir, run ngspice on it and measure its output; returns the figures.
+
+    Under signoff the deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST; standalone it writes the
+    corner's header, a .spiceinit and the leaf cells' netlists into run_dir. Fails the run (exit) on
+    any simulation or measurement error.
+    """
+    check_codes(codes)
+    tstop = sim_bits * UI
+    if not reuse:
         incs = []
         if signoff:
             incs += [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
@@ -459,13 +468,13 @@ def main(argv=None):
             env.setdefault("PDK_ROOT", PDK_ROOT)
             env["PDK"] = "ihp-sg13g2"
             incs.append(str(run_dir / "header.spice"))
-            if not a.standin:
+            if not standin:
                 try:
                     (run_dir / "cells.spice").write_text(cells_text(CELLS, ROOT / "build" / "netlist"))
                 except FileNotFoundError as e:
                     fail(str(e))
                 incs.append(str(run_dir / "cells.spice"))
-        if a.standin:
+        if standin:
             incs.append(str(HERE / "standin" / "rx_lane.sp"))
         else:
             for lv in LEVELS:
@@ -474,13 +483,13 @@ def main(argv=None):
                     fail(f"{lv} missing")
                 incs.append(str(p))
         ch = ROOT / "channel" / "channel.sp"
-        if a.standin_channel or (a.standin and not ch.exists()):
+        if standin_channel or (standin and not ch.exists()):
             print("lane.py: using the RC stand-in channel benches/standin/channel_rc.sp", file=sys.stderr)
             ch = HERE / "standin" / "channel_rc.sp"
         elif not ch.exists():
             fail("channel/channel.sp missing")
         incs.append(str(ch))
-        (run_dir / "deck.cir").write_text(deck_text(incs, a.channel, sim_bits, codes, a.maxstep * 1e-12 if a.maxstep else None))
+        (run_dir / "deck.cir").write_text(deck_text(incs, channel, sim_bits, codes, maxstep))
         out = run_dir / OUTFILE
         if out.exists():
             out.unlink()
@@ -496,8 +505,8 @@ def main(argv=None):
         res = measure(data, vdd, sim_bits)
     except lm.MeasureError as e:
         fail(str(e), 2)
-    res.update(cpu_s=cpu, sim_bits=sim_bits, corner=corner, channel=a.channel, codes=codes,
-               standin=a.standin)
+    res.update(cpu_s=cpu, sim_bits=sim_bits, corner=corner, channel=channel, codes=dict(codes),
+               standin=standin)
     (run_dir / "measure.json").write_text(json.dumps(res, indent=1, default=float) + "\n")
     if not res["locked"]:
         print(f"lane.py: no lock: best offset {res['best_offset']} leaves {res['best_errors']} of "
@@ -506,7 +515,11 @@ def main(argv=None):
     print(f"lane.py: run folder {run_dir}; even eye {res['eye_even'][0]:.1f} mV {res['eye_even'][1]:.3f} UI, "
           f"odd eye {res['eye_odd'][0]:.1f} mV {res['eye_odd'][1]:.3f} UI; mean power "
           f"{res['mean_power_mw']:.2f} mW", file=sys.stderr)
+    return res
 
+
+def print_figures(res, codes):
+    """The lane's figures as `name = value` lines for signoff (and the codes and phase used)."""
     print(f"bits = {res['bits']}")
     print(f"errors = {res['errors']}")
     print(f"alignment = {res['alignment']}")
@@ -515,11 +528,26 @@ def main(argv=None):
     print(f"edge_mismatches = {res['edge_mismatches']}")
     print(f"edge_samples = {res['edge_samples']}")
     print(f"energy_pj_per_bit = {res['energy_pj_per_bit']:.3f}")
-    print(f"cpu_s_per_bit = {cpu / sim_bits:.4f}")
-    print(f"sim_bits = {sim_bits}")
+    print(f"cpu_s_per_bit = {res['cpu_s'] / res['sim_bits']:.4f}")
+    print(f"sim_bits = {res['sim_bits']}")
     for k in CODE_FIELDS:
         print(f"code_{k} = {codes[k]}")
     print(f"phase = {codes['phase']}")
+
+
+def main(argv=None):
+    a = parse(argv)
+    signoff, run_dir, corner, vdd, env = run_context(a.corner, a.out, a.channel, a.standin, a.standin_channel)
+    codes = dict(STANDIN_CODES) if a.standin else codes_for(corner, a.channel)
+    source = "stand-in table STANDIN_CODES" if a.standin else "table CODES of the codes procedure (codes_for)"
+    over = [k for k in CODE_ORDER if getattr(a, k) is not None]
+    for k in over:
+        codes[k] = getattr(a, k)
+    print(f"lane.py: codes from the {source}" + (f", overridden: {' '.join(over)}" if over else ""),
+          file=sys.stderr)
+    res = simulate_and_measure(run_dir, corner, vdd, codes, env, signoff, a.channel, a.bits, a.standin,
+                               a.standin_channel, a.maxstep * 1e-12 if a.maxstep else None, a.reuse)
+    print_figures(res, codes)
     return 0
 
 
