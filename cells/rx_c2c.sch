@@ -13,17 +13,20 @@ Topology: NMOS input pair M1 (gate inn) / M2 (gate inp), an NMOS pair because a 
  mirrored 2:1 by M8, pulls o down: o is a push-pull node with equal up and down currents. One inverter
  MI2P/MI2N drives out (the swapped input gates keep the polarity).
 Sizes and reasons:
- RT rppd w=1u l=7u (1.9 kohm): about 200 uA in the pair. M1/M2 4u/0.13u ng=2: 8 fF on the CML net.
+ RT rppd w=1u l=7u (1.9 kohm): the pair's current. M1/M2 4u/0.13u ng=2.
  M3/M4/M6 4u/0.13u ng=2, M5 8u ng=2; M7 2u ng=2, M8 4u ng=2: equal pull-up and pull-down on o.
- MI2P/MI2N 6u/3u: 60-80 ps 20-80 edges into a CMOS input plus 20 fF.
-Characterised (build/work/samplers: c2c_tb.py with 1.2/0.9 V inputs through 560 ohm + 40 fF, ff_tb.py on
- a real FF1 output; load: an inverter 1u/2u + 20 fF), tt / ss / ff:
- input zero crossing to out at vdd/2: 163-165 ps tt, 205-212 ss, 131-134 ff.
- in the flip-flop chain: c0 (50%) to out at vdd/2: 272-278 ps tt, 350-353 ss, 227-237 ff (200 mV at the
-  latch input); 378-394 ps tt, 488-502 ss, 315-335 ff (20 mV).
- duty-cycle distortion at 750 Mb/s: 2-7 ps (clean input), 1-17 ps on the FF1 output (high longer).
- out 20-80 rise: 59-70 ps tt, 80-97 ps ss, 48-57 ps ff. Input capacitance 8 fF each side.
- current from vdd: 360-385 uA tt, 280-305 uA ss, 470-510 uA ff.} -40 -540 0 0 0.3 0.3 {}
+ MI2P/MI2N 6u/3u: drives one rx_demux4 din pin (one rx_dff d pin) and the lane's 10 fF of route.
+ The tail is the resistor RT (self-biased), not a MOS device: there is no tail saturation to keep; the
+ lowest voltage across RT in the lane is 344 / 291 / 403 mV (benches/clk_tails.sp, tt / slow / fast).
+Measured (schematic), tt / slow / fast:
+ in the flip-flop chain (benches/clk_ffchain.sp: every output of rx_dfe into one rx_c2c and on into the
+  din pin of its rx_demux4 (the retiming rx_dff) with 10 fF of route each side; the figures are of the de
+  and do converters on the two FF1 outputs): FF1 zero crossing to out at vdd/2 172-177 / 221-224 / 139-149 ps;
+  duty-cycle distortion (mean falling minus mean rising delay, high pulses longer) 5.0 / 1.7 / 8.9 ps;
+  out 20-80 rise 49 / 62 / 40 ps; current from vdd 341 / 258 / 458 uA (mean of the five converters).
+ input capacitance (benches/clk_mux.sp, .ac at 100 MHz, inp at the CML high): 16.1 / 15.2 / 17.3 fF.
+ Not rerun: the first cut's figures at 20 mV latch input and with clean 1.2/0.9 V inputs (development
+  benches outside the repository) are withdrawn.} -40 -540 0 0 0.3 0.3 {}
 C {ipin.sym} -200 300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 340 0 0 {name=p2 lab=inn}
 C {opin.sym} -200 380 0 0 {name=p3 lab=out}

@@ -17,42 +17,41 @@ switched by clk alone cannot write a full level at 1.2 V, and a C2MOS master flo
 opens (failure notes: rx_dff with single-transistor switches on clk alone writes no 0 into its master;
 rx_dff with a C2MOS master and a transmission-gate slave loses its data at clk rise).
 Sizes (L = 0.13 um unless stated; as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um)):
-- MNC 0.3 / MPC 0.5 um: drives only the MN1 and MP2 gates (about 1 fF), so ckb follows clk within 30 ps
-  (tt), which bounds the windows in which both gates of a latch conduct; small for a small clk pin.
+- MNC 0.3 / MPC 0.5 um: drives only the MN1 and MP2 gates (about 1 fF), so ckb follows clk closely,
+  which bounds the windows in which both gates of a latch conduct; small for a small clk pin.
 - MP1 0.8 / MN1 0.4 um: MP1 (gate clk) closes first and carries the rising write of m, so it is the wider
-  one: rising setup for at most +10 % clk to q 64 ps at tt against 74 ps with 0.5/0.5 um.
+  one (the rising-d setup is the longer one; see below).
 - MNM 0.3 / MPM 0.6 um: small gate load on m (a quick write); drives only the slave gate and s.
 - MN2 / MP2 0.3 um: s is only the MNS/MPS gates; settles well within the clk-high half; small for clk.
-- MNS 0.5 / MPS 1 um at L = 0.25 um: the longer channel sets clk to q near the previous cell's (0.15 to
-  0.17 ns) instead of 0.09/0.12 ns at L = 0.13 um, so the demultiplexer outputs keep their timing after
-  ckd; its gates (about 2 fF) are the slave's storage; the width drives q's load: the next d pin (about
-  1.5 fF), 2 to 10 fF of wire or logic input, the output inverter.
+- MNS 0.5 / MPS 1 um at L = 0.25 um: the longer channel slows q a little so that the demultiplexer
+  outputs change well after ckd (q0..q3 182-188 ps after ckd at tt, benches/clk_demux.sp); its gates
+  (about 2 fF) are the slave's storage; the width drives q's load: the next d pin, 2 to 10 fF of wire or
+  logic input, the output inverter.
 - MNO 0.3 / MPO 0.6 um: qb drives at most one d pin plus 4 fF of wire (rx_clk); unused in rx_demux4.
 Wire loads: every internal net lies inside the cell (a few um, well under 1 fF) and carries no wire
 capacitor; the outputs' wires belong to the level above.
-Measured (schematic, transistor simulation; benches in the flip-flop run folder; tt / ss 105 C 1.14 V /
-ff -40 C 1.26 V):
-- clk pin (tb_cin.py, charge per clk edge / vdd): 2.9 / 2.8 / 3.0 fF (the 24-transistor cell: 3.0 fF).
-- tb_ff.py (clk from rx_clkbuf into 150 fF, d from an inverter of q's strength, q and qb each into an
-  rx_dff d pin plus 2 / 4 fF): clk to q (q rising / falling) 134/148, 188/213, 99/103 ps; setup (d 50 %
-  to clk 50 %, captured right) d rising 44 / 64 / 28 ps, d falling 15 / 23 / 9 ps, or for at most +10 %
-  clk to q 64 / 84 / 48 and 36 / 43 / 30 ps; hold: every d change from 4 / 6 / 1 ps after clk on keeps
-  the old value; over each clk-low half (master open, MP2 closing last) s moves at most 0.18 V from its
-  rail and q at most 0.2 V (kickback of the load's d pin), q never flips.
-- storage (tb_hold.py: 10 MHz clock, d held opposite to the stored value for the whole half period):
-  ss 105 C: m and s move under 1 mV in the 2.67 ns ckd half period and 8 mV in 50 ns; q is still right
-  after 5 us (m then at 0.61 V), a leakage margin over 1800 times the 2.67 ns. Leakiest point of the
-  -40 to 105 C range (ff, 105 C, 1.26 V; not a sign-off corner): first wrong q after 388 ns, 145 times
-  the 2.67 ns; tt 105 C: q right after 1 us.
-- in rx_clk and rx_demux4 (tb_dm.py: 750 MHz smooth-edge clocks through 50 ohm, lane loads, CMOS streams
-  changing 100 to 500 ps after their phase, 12 words per corner): divider right (ckd rises 384 / 531 /
-  284 ps after c0, duty 0.50; ckw changes once per ckd period, 356-369 ps after ckd at tt); rx_clk plus
-  five rx_demux4: all 60 words right at each corner; smallest spacings: stream to its retiming edge
-  160 ps, shift-register change to ckd 413 / 318 / 480 ps; q0..q3 change 184-192 / 254-269 / 130-137 ps
-  after ckd; one rx_demux4 draws 38 uA at tt (104 uA with the 24-transistor cell); also all right at
-  1.125 GHz at tt (streams 100 to 300 ps after their phase).
-- simulation cost (tb_dm.py, rx_clk plus one rx_demux4, 12 words, tt): 140 CPU s (the 24-transistor
-  cell: 245 s); rx_clk plus five rx_demux4: 519 to 557 CPU s (1022 s).} -600 -1500 0 0 0.3 0.3 {}
+Measured (schematic, transistor simulation), tt / slow (ss 1.14 V 105 C) / fast (ff 1.26 V -40 C):
+- benches/clk_dff.sp (clk from rx_clkbuf carrying about 150 fF, 750 MHz; d from an inverter of q's
+  strength; q into an rx_dff d pin and 2 fF, qb into 4 fF; d changes swept in 3 ps steps from 40 ps
+  after to 119 ps before the clk edge, each polarity):
+  clk pin 2.68 / 2.58 / 2.80 fF (charge over a rising edge / vdd);
+  clk to q at 119 ps setup, q rising / falling: 135/147, 199/212, 98/102 ps;
+  setup (captured right from there on): d rising 39 / 60 / 26 ps, d falling 11 / 14 / 9 ps;
+  setup for clk to q within +10 %: d rising 66 / 88 / 47 ps, d falling 51 / 68 / 37 ps;
+  hold: every d change from 35 / 54 / 23 ps (d rising) and 8 / 11 / 6 ps (d falling) BEFORE the clk
+  edge on keeps the old value (a negative hold time: the cell decides slightly before clk reaches vdd/2).
+- storage (benches/clk_dff.sp run B: the slave holds s = 1 with mb = 0 opposite to it for 2 us (clk
+  low), then the master holds m = 1 with d = 0 opposite to it for 2 us (clk high)): q right over both
+  windows at all three corners, a margin of at least 750 times the 2.667 ns that a lane flip-flop holds
+  (half a ckd period); over the first 2.667 ns the master node moves 1.1 / 1.3 / 1.1 mV, the slave node
+  under 0.2 mV; after 2 us the stored highs are still m 1.19 / 1.09 / 1.26 V, s 1.18 / 1.12 / 1.20 V.
+  Hot end: slow is at 105 C (above). The leakiest point of the -40 to 105 C range, fast at 105 C
+  (signoff sim signoff/lane.toml clk_dff --corner fast --at temp=105; not a sign-off corner): the
+  slave holds the 2 us, the master loses its 1 after 1427 ns, 535 times the 2.667 ns.
+- in rx_clk (benches/clk_clocks.sp): divider right over 4 ckd periods at each corner (ckd rises 411 /
+  568 / 304 ps after c0, duty 0.50; ckw changes once per ckd period, 287-385 / 416-528 / 264-285 ps
+  after ckd).
+- in five rx_demux4 (benches/clk_demux.sp): see spice/rx_demux4.sp.} -600 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -500 -660 0 0 {name=p1 lab=d}
 C {ipin.sym} -500 -620 0 0 {name=p2 lab=clk}
 C {opin.sym} -500 -580 0 0 {name=p3 lab=q}

@@ -11,24 +11,29 @@ sel/selb are full-swing CMOS clocks (0..vdd, complementary; the lane uses c0/c18
  (high vdd, low vdd - 0.3 V, CM 1.05 V).
 Latch use: bp=outp, bn=outn makes the b pair cross-coupled: transparent while sel is high, holding while sel is
  low. Slave of a data latch on c0: a = latch output, sel=c0 selb=c180. FF2 master: sel=c180 selb=c0.
-Topology: tail MT (4 units of the 4u/0.5u ng=2 vbn device) feeds NMOS steering switches MSA (gate sel) to the
+Topology: tail MT (3 units of the 4u/0.5u ng=2 vbn device) feeds NMOS steering switches MSA (gate sel) to the
  a pair MA1/MA2 and MSB (gate selb) to the b pair MB1/MB2; rppd loads RLP/RLN to vdd. ap pulls outn low.
 Sizes and reasons:
- MT 4 units: about 365 uA. RL rppd w=1u l=2.9u, 820 ohm: 0.30 V per side.
- MA1/MA2 4u/0.13u ng=2: the a input is a full CML swing; small, so that it loads the data latch lightly (the
-  latch is 20 ps faster than with 8u, flip-flop delay unchanged).
- MB1/MB2 16u/0.13u ng=8: gm*R about 1.8 as the hold (cross-coupled) pair.
- MSA/MSB 6u/0.13u ng=2: about 60 mV drop with the gate at vdd.
-Characterised (build/work/samplers: mux_tb.py, ff_tb.py, cin2_tb.py), tt / ss / ff:
- selector (a, b from 1.2/0.9 V sources through 820 ohm; load two tap pairs 6u + one pair 8u + 20 fF):
-  right at every sample; sel edge (50%) to output zero crossing 51-64 ps tt, 52-72 ss, 48-61 ff.
- flip-flop chain at 750 MHz, PRBS7 input (rx_latch on c0 -> rx_mux slave FF1 -> rx_mux master+slave FF2;
-  latch and FF outputs each load two tap pairs 6u + 20 fF, FF1 also FF2 and rx_c2c): no errors at 20 mV and
-  200 mV, tt ss ff. c0 (50%) to FF1 at 50% of swing: 20 mV in: 310-316 ps tt, 406-414 ss, 275-281 ff;
-  200 mV in: 152-154 ps tt, 195-197 ss, 139-141 ff. FF2 follows FF1 by one clock period.
- output levels: tt 1.204 / 0.891 V; ss 1.142 / 0.819; ff 1.265 / 0.966.
- input capacitance, each side: ap 8 fF, bp 22 fF (b pair off); sel pin 5.6 fF.
- current from vdd: 365 uA tt, 330 uA ss, 385 uA ff.} -40 -665 0 0 0.3 0.3 {}
+ MT 3 units: about 290 uA (mux_ua below). RL rppd w=1u l=3.9u, about 1.1 kohm: 0.30 V per side.
+ MA1/MA2 8u/0.13u ng=4 and MSA/MSB 16u/0.13u ng=4: wide enough that the tail stays in saturation at slow
+  while tracking (the a pair's on device has its gate at the CML high, vdd, so its source sits a Vgs below
+  vdd and the switch drop comes off that); the first cut (4 units, 820 ohm, a pair 4u, switches 6u) had
+  its tail 0.09 V below vdsat at slow (failure note: rx_mux tail out of saturation at the slow corner).
+ MB1/MB2 16u/0.13u ng=8: the hold (cross-coupled) pair, gm*R well above 1 (an estimate; the held levels
+  below come from the chain bench).
+Measured (schematic), tt / slow / fast:
+ tail headroom (benches/clk_tails.sp, all nine rx_mux of rx_dfe in operation): vds - vdsat of MT tracking
+  178-180 / 47-50 / 296-297 mV, holding 221-224 / 92-94 / 337-340 mV.
+ selector (benches/clk_mux.sp: a and b static CML sources behind 1.1 kohm, sel/selb from rx_clkbuf at
+  750 MHz; load an FF2-master rx_mux a pair, an rx_c2c and 20 fF per side): right in every half period;
+  sel edge (vdd/2) to output zero crossing 78-87 ps / 81-89 / 78-85 ps; output high 1.193 / 1.129 /
+  1.256 V, low 0.897 / 0.822 / 0.973 V; current 289 / 276 / 301 uA; pin capacitance (sel high, .ac):
+  ap 7.2 / 7.7 / 7.0 fF (a pair on), bp 14.7 / 14.1 / 15.3 fF (b pair off); sel pin 19.9 / 19.1 / 20.1 fF.
+ flip-flop chain in rx_dfe (benches/clk_ffchain.sp: rx_latch on c0 -> rx_mux slave FF1 -> rx_mux master +
+  slave FF2, every load of rx_dfe, FF1 also into rx_c2c; 28 bits of PRBS7, latch input at least 97 / 90 /
+  95 mV): no wrong bit (55 FF1 and FF2 bits); c0 or c180 (vdd/2) to FF1 zero crossing 127-131 / 146-151 /
+  118-122 ps; FF2 follows FF1 by 1301-1304 / 1286-1291 / 1308-1311 ps (one clock period); FF1 held
+  levels high at least 1.195 / 1.134 / 1.256 V, low at most 0.888 / 0.808 / 0.968 V.} -40 -665 0 0 0.3 0.3 {}
 C {ipin.sym} -200 300 0 0 {name=p1 lab=ap}
 C {ipin.sym} -200 340 0 0 {name=p2 lab=an}
 C {ipin.sym} -200 380 0 0 {name=p3 lab=bp}
@@ -40,18 +45,18 @@ C {opin.sym} -200 580 0 0 {name=p8 lab=outn}
 C {ipin.sym} -200 620 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -200 660 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -200 700 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RLP w=1e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RLP w=1e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=outp}
-C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RLN w=1e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RLN w=1e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 330 0 0 {name=l4 sig_type=std_logic lab=outn}
-C {sym/nfet.sym} 480 300 0 0 {name=MA1 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} 480 300 0 0 {name=MA1 w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 C {lab_pin.sym} 500 270 0 0 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 500 330 0 0 {name=l6 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 460 300 0 0 {name=l7 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 500 300 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 720 300 0 0 {name=MA2 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} 720 300 0 0 {name=MA2 w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 C {lab_pin.sym} 740 270 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 740 330 0 0 {name=l10 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 700 300 0 0 {name=l11 sig_type=std_logic lab=an}
@@ -66,17 +71,17 @@ C {lab_pin.sym} 1220 270 0 0 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1220 330 0 0 {name=l18 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1180 300 0 0 {name=l19 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1220 300 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1440 300 0 0 {name=MSA w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {sym/nfet.sym} 1440 300 0 0 {name=MSA w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
 C {lab_pin.sym} 1460 270 0 0 {name=l21 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1460 330 0 0 {name=l22 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1420 300 0 0 {name=l23 sig_type=std_logic lab=sel}
 C {lab_pin.sym} 1460 300 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1680 300 0 0 {name=MSB w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {sym/nfet.sym} 1680 300 0 0 {name=MSB w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
 C {lab_pin.sym} 1700 270 0 0 {name=l25 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1700 330 0 0 {name=l26 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1660 300 0 0 {name=l27 sig_type=std_logic lab=selb}
 C {lab_pin.sym} 1700 300 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1920 300 0 0 {name=MT w=4u l=0.5u ng=2 m=4 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} 1920 300 0 0 {name=MT w=4u l=0.5u ng=2 m=3 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 1940 270 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1940 330 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 300 0 0 {name=l31 sig_type=std_logic lab=vbn}

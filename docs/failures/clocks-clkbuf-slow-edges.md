@@ -6,4 +6,5 @@
 - Cause: the first inverter drove the wide second stage at a fanout of about 7, so the internal
   node x1 itself had 70 to 100 ps edges, and the output cannot switch much faster than its input.
 - Fix: four inverters tapered by about 3 (0.75/1.5, 2.25/4.5, 6/12, 18/36 um): 46 ps rise, 43 ps
-  fall into 150 fF at tt, 63/59 ps at ss (bench tb_dff.py in the clocks run folder).
+  fall into 150 fF at tt, 63/59 ps at ss (a development bench that was not committed). The buffer
+  was later widened for the real phase load (clocks-clkbuf-phase-load.md; benches/clk_clocks.sp).

@@ -10,7 +10,8 @@
   so at least one phase sits close to ckd, and the c90 stream's newest bit is sampled after it.
 - Fix: rx_demux4 samples din with a retiming flip-flop on ck and clocks its 4-stage shift register
   on a second clock ckr (new port). The lane uses ckr = c180 or c270 only (de, er: c180/c180;
-  ee: c270/c270; do: c0/c180; eo: c90/c270): all shift registers then change 0.45 to 0.85 ns away
-  from ckd, and one ckd edge loads d0..d7, e0..e7, err0..err3 of the same word (checked on
-  transistors at tt and ss in the clocks bench tb_lane.py; smallest spacing of a shift-register
-  change to ckd 448 ps at tt, 366 ps at ss).
+  ee: c270/c270; do: c0/c180; eo: c90/c270): all shift registers then change well away
+  from ckd, and one ckd edge loads d0..d7, e0..e7, err0..err3 of the same word. benches/clk_demux.sp
+  (rx_clk and the five rx_demux4 as in the lane, streams 100 to 500 ps after their phase): all five
+  words in one alignment and no wrong bit at tt, slow and fast; smallest spacing of a shift-register
+  change to ckd 397 ps at tt, 297 ps at slow, 467 ps at fast.
