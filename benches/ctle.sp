@@ -1,61 +1,90 @@
-* ctle: rx_ctle between rx_term and its next stage, largest boost code, differential .ac
-* Lane-like surroundings: the transmitter (two 50 ohm sources, 0.90 V common mode, DC-coupled),
-* 200 fF of pad and ESD capacitance on each pad, rx_term, rx_ctle on vbn1 of rx_bias (100 uA into iref),
-* and as its load two summer input pairs (nfet W=8u L=0.13u each side, own 200 uA tail on vbn2,
-* 1.2 kohm drain loads) plus 20 fF of wire on each CTLE output, until rx_sum exists.
-* Figures: boost_db (gain at 750 MHz minus gain at 1 MHz, CTLE input inp/inn to output cp/cn),
-* dc_gain_db (gain at 1 MHz), peak_hz (frequency of the largest gain), ctle_supply_ua (current from
-* the CTLE's own vdd pin), ctle_out_cm (output common mode), ctle_in_cm (input common mode), vbn.
-* The cells (rx_term, rx_ctle, rx_bias) and the models come from the run (schematic netlists).
-.param vdd=1.2
+ctle: rx_ctle between rx_term and its real load, the largest-boost code and the chosen code (.ac)
+.include spice/rx_tap1.sp
+* Supplies: vdd from {vdd}; 100 uA into rx_bias's iref (vbn1 CTLE, vbn2 summers and DACs, vbn3 muxes).
+* Stimulus: per copy the transmitter's two 50 ohm sources (0.90 V common mode, DC-coupled, ac +-0.5 V),
+*   200 fF of pad and ESD capacitance on each pad.
+* Device under test: two copies of rx_term + rx_ctle: copy a at the largest boost (ctle_c 7, ctle_r 3,
+*   every bit 1), copy b at the code chosen for the 15 dB trace (ctle_c 5, ctle_r 2). Copy a's CTLE
+*   has its own supply source (vddc) for its current.
+* Load: on each CTLE output the whole rx_tap1 (both rx_sum summers with their rx_idac DACs and both
+*   data latches; codes 0, clocks low through 50 ohm, tap 2/3 data at CML levels through 530 ohm)
+*   and 20 fF of wire per output.
+* Analysis: one .op (printed first) and one .ac (the .op is the ac analysis's operating point).
+* Measures: boost_db (gain at 750 MHz minus gain at 1 MHz, CTLE input inp/inn to output cp/cn,
+*   copy a), dc_gain_db, gain750_db, peak_hz, peak_gain_db (copy a); boost_chosen_db and
+*   dc_gain_chosen_db (copy b); boost_left_db = boost_db - boost_chosen_db (boost in reserve for the
+*   18 dB trace); ctle_supply_ua (copy a's supply current), ctle_out_cm, ctle_in_cm, vbn.
+* supplies
 Vsup vdd 0 {vdd}
-Vsupc vddc 0 {vdd}
 Iref vdd iref 100u
 xbias iref vbn1 vbn2 vbn3 vbn4 vdd 0 rx_bias
-* transmitter and pads
-Vtp tp 0 dc 0.9 ac 0.5
-Vtn tn 0 dc 0.9 ac 0.5 180
-Rtp tp padp 50
-Rtn tn padn 50
-Cpp padp 0 200f
-Cpn padn 0 200f
-xterm padp padn inp inn vdd 0 rx_term
-* largest boost: every code bit 1
-Vc0 c0 0 {vdd}
-Vc1 c1 0 {vdd}
-Vc2 c2 0 {vdd}
-Vr0 r0 0 {vdd}
-Vr1 r1 0 {vdd}
-xctle inp inn cp cn c0 c1 c2 r0 r1 vbn1 vddc 0 rx_ctle
-* next stage: two summer input pairs and the wire
-xse cp cn vbn2 vdd 0 sumpair
-xso cp cn vbn2 vdd 0 sumpair
-Cwp cp 0 20f
-Cwn cn 0 20f
-.subckt sumpair ip in vb vdd vss
-XMA da ip t vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=1.36p ad=1.52p ps=10.04u pd=8.76u
-XMB db in t vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=1.36p ad=1.52p ps=10.04u pd=8.76u
-XMT t vb vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-RA vdd da 1.2k
-RB vdd db 1.2k
-.ends
+* load sources: tap-2/3 data levels and the held clock of the rx_tap1 load
+Vhi dhi 0 {vdd}
+Vlo dlo 0 {vdd-0.31}
+Vck ck0 0 0
+Rck ck0 ck 50
+Vsupc vddc 0 {vdd}
+* stimulus
+* copy a: transmitter and pads
+Vtap atp 0 dc 0.9 ac 0.5
+Vtan atn 0 dc 0.9 ac 0.5 180
+Ratp atp apadp 50
+Ratn atn apadn 50
+Capp apadp 0 200f
+Capn apadn 0 200f
+* copy b: transmitter and pads
+Vtbp btp 0 dc 0.9 ac 0.5
+Vtbn btn 0 dc 0.9 ac 0.5 180
+Rbtp btp bpadp 50
+Rbtn btn bpadn 50
+Cbpp bpadp 0 200f
+Cbpn bpadn 0 200f
+* device under test
+* copy a: ctle_c 7, ctle_r 3
+xaterm apadp apadn ainp ainn vdd 0 rx_term
+xactle ainp ainn acp acn vdd vdd vdd vdd vdd vbn1 vddc 0 rx_ctle
+* copy b: ctle_c 5, ctle_r 2
+xbterm bpadp bpadn binp binn vdd 0 rx_term
+xbctle binp binn bcp bcn vdd 0 vdd 0 vdd vbn1 vdd 0 rx_ctle
+* load
+xatap acp acn ck ck aa1 aa2 aa1 aa2 aa1 aa2 aa1 aa2
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ asep asen asop ason athp athn alep alen alop alon vbn2 vbn3 vdd 0 rx_tap1
+Raa1 dhi aa1 530
+Raa2 dlo aa2 530
+Caw1 acp 0 20f
+Caw2 acn 0 20f
+xbtap bcp bcn ck ck ba1 ba2 ba1 ba2 ba1 ba2 ba1 ba2
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bsep bsen bsop bson bthp bthn blep blen blop blon vbn2 vbn3 vdd 0 rx_tap1
+Rba1 dhi ba1 530
+Rba2 dlo ba2 530
+Cbw1 bcp 0 20f
+Cbw2 bcn 0 20f
+* analysis and measures
 .control
 op
 let ictle = -i(vsupc)*1e6
-let ocm = (v(cp)+v(cn))/2
-let icm = (v(inp)+v(inn))/2
+let ocm = (v(acp)+v(acn))/2
+let icm = (v(ainp)+v(ainn))/2
 let vbn = v(vbn1)
 echo "ctle_supply_ua = $&ictle"
 echo "ctle_out_cm = $&ocm"
 echo "ctle_in_cm = $&icm"
 echo "vbn = $&vbn"
 ac dec 100 1e5 1e10
-let h = (v(cp)-v(cn))/(v(inp)-v(inn))
+let h = (v(acp)-v(acn))/(v(ainp)-v(ainn))
 let hdb = db(h)
+let hb = (v(bcp)-v(bcn))/(v(binp)-v(binn))
+let hbdb = db(hb)
 let g1 = -999
 let g750 = -999
+let b1 = -999
+let b750 = -999
 meas ac g1 find hdb at=1e6
 meas ac g750 find hdb at=750e6
+meas ac b1 find hbdb at=1e6
+meas ac b750 find hbdb at=750e6
 let f = real(frequency)
 let ib = 0
 let k = 0
@@ -73,6 +102,15 @@ if g1 > -998
     echo "boost_db = $&bst"
     echo "dc_gain_db = $&g1"
     echo "gain750_db = $&g750"
+    if b1 > -998
+      if b750 > -998
+        let bstb = b750 - b1
+        let left = bst - bstb
+        echo "boost_chosen_db = $&bstb"
+        echo "dc_gain_chosen_db = $&b1"
+        echo "boost_left_db = $&left"
+      end
+    end
   end
 end
 echo "peak_hz = $&fpk"

@@ -133,22 +133,26 @@ CODE_FIELDS = {
 CODE_ORDER = list(CODE_FIELDS) + ["phase"]
 
 _ZERO = dict(ctle_c=0, ctle_r=0, t1=0, t2=0, t3=0, offe=0, offo=0, th=0, phase=0)
-# Codes table of the codes procedure (benches/lanecodes.py); figures are schematic (transistor) runs of
-# 160 bits with taps, offsets and threshold at 0, phase 32, CTLE r=3 c=7 (zero-tap eyes 236 mV tt,
-# 257 mV slow, 201 mV fast, no errors in 88, 128 and 128 compared bits).
-# CTLE: r=3 c=7 (largest boost) chosen at tt over r=2 c=5 and r=3 c=4, whose zero-tap fits predicted
-#   332 and 306 mV against 373 mV with ideal taps.
-# Fitted cursors at the chosen shift (even summer, mV): tt h0 190 h1 21 h2 -4.9 h3 -2.4 (+0.156 UI);
-#   slow h0 198 h1 25 h2 -7.3 h3 -5.3 (+0.094 UI); fast h0 175 h1 16 h2 -0.8 h3 0.6 (+0.234 UI).
-#   th is clipped to 63 where h0 exceeds the threshold DAC's range (about 173 mV at tt).
-# Check at tt (lane run of 296 bits with these codes, `signoff sim signoff/lane.toml lane --corner tt`):
-#   cursors left at the sampling instant h1 -0.7, h2 1.0, h3 0.4 mV (even summer); slow and fast (the
-#   same bench in `signoff run signoff/lane.toml`): h1 0.6 and -1.2, h2 0.4 and 0.5, h3 0.4 and -0.9 mV
-#   (even), h1 -4.1 and -3.9 mV on the odd summer.
+# Codes table of the codes procedure (benches/lanecodes.py, with its per-corner DAC steps from
+# benches/blk_dac.sp); figures are schematic (transistor) runs of 160 bits with taps, offsets and
+# threshold at 0, phase 32, CTLE r=2 c=5 (runs of the standalone script,
+# `lane.py --corner X --bits 160 --t1 0 --t2 0 --t3 0 --offe 0 --offo 0 --th 0
+# --ctle-c 5 --ctle-r 2 --phase 32`): zero-tap eyes 95 mV tt, 129 mV slow, 56 mV fast, no errors in
+# 128 compared bits at each corner.
+# CTLE: r=2 c=5 for the 15 dB trace (boost 6.7 dB at tt, 2.3 dB below the largest code r=3 c=7, left
+#   for the 18 dB trace; benches/ctle.sp); h2 and h3 come out positive at every corner. Zero-tap runs
+#   at tt of r2 c4, r3 c4 and r2 c6 predicted 186, 183 and 217 mV against 202 mV for r2 c5.
+# Fitted cursors at the chosen shift (even summer, mV): tt h0 110 h1 25 h2 6.5 h3 4.2 (+0.156 UI);
+#   slow h0 114 h1 25 h2 4.2 h3 2.4 (+0.094 UI); fast h0 105 h1 25 h2 9.1 h3 5.4 (+0.250 UI);
+#   predicted eyes with ideal taps 202, 211 and 187 mV.
+# Check (296 bits with these codes, `signoff sim signoff/lane.toml lane --corner X`, schematic): errors 0 of
+#   264 compared at tt, slow and fast; eye at the worse summer 196.7 mV 0.917 UI (tt), 197.2 mV 0.950 UI
+#   (slow), 185.7 mV 0.877 UI (fast); energy 9.45, 7.85, 11.26 pJ/bit; cursors left at the sampling
+#   instant (lanecodes.py on those runs) |h1| <= 1.9, |h2| <= 1.3, |h3| <= 0.7 mV on both summers.
 CODES = {
-    "tt": dict(ctle_c=7, ctle_r=3, t1=8, t2=-4, t3=-2, offe=2, offo=2, th=63, phase=42),
-    "slow": dict(ctle_c=7, ctle_r=3, t1=10, t2=-6, t3=-4, offe=2, offo=2, th=63, phase=38),
-    "fast": dict(ctle_c=7, ctle_r=3, t1=6, t2=-1, t3=1, offe=2, offo=2, th=60, phase=47),
+    "tt": dict(ctle_c=5, ctle_r=2, t1=22, t2=11, t3=8, offe=2, offo=3, th=29, phase=42),
+    "slow": dict(ctle_c=5, ctle_r=2, t1=24, t2=7, t3=5, offe=2, offo=2, th=32, phase=38),
+    "fast": dict(ctle_c=5, ctle_r=2, t1=20, t2=15, t3=9, offe=2, offo=3, th=26, phase=48),
 }
 
 

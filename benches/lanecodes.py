@@ -19,10 +19,11 @@ lane.txt and measure.json):
    and the chosen shift s* is the one with the largest predicted height.
 4. Codes. phase = run phase + round(64 s*) (mod 128); tap k = run tap k + h(k) / LSB(k) at s*
    (the even and odd summers' mean); offe, offo = run offset + c / LSB(off) of each summer;
-   th = h(0) / LSB(th). LSBs in mV at the summer output, from the rx_idac table at tt
-   (cells/rx_idac.sch): tap 1 interpolated in (code, mV) = (0, 0) (1, 2.57) (32, 76.7) (63, 136.6);
-   taps 2 and 3 1.29 mV; offset 1.29 mV; threshold 2.92 mV. These are tt figures, so the codes of
-   the other corners are approximate; fitting a run made with the codes shows what is left.
+   th = h(0) / LSB(th). LSBs in mV at the summer output (the threshold's at the error latch input),
+   per corner, from benches/blk_dac.sp (`signoff sim signoff/lane.toml blk_dac --corner X`; table
+   LSBS below): tap 1 (two rx_idac in parallel) and the threshold interpolated in (code, mV) points,
+   taps 2 and 3 and the offset (two rx_idac in parallel) one LSB each. A run of a corner not in the
+   table uses the tt figures. Fitting a run made with the codes shows what is left.
    The shift and phase step hold for a run with the taps at 0; with taps on, the feedback moves with
    the clock but not with the shifted read-out, so for such a run only the cursors at the sampling
    instant itself (printed as cursors_at_instant_*) say how well the taps match.
@@ -44,22 +45,45 @@ from prbs import prbs7, PRBS7_SEED, PRBS7_PERIOD  # noqa: E402
 UI = 1.0 / 1.5e9
 PRE, POST = 1, 6
 SKIP_UI = 24
-TAP1_CURVE = ([0, 1, 32, 63], [0.0, 2.57, 76.7, 136.6])   # code -> mV (two rx_idac in parallel)
-LSB_T23 = 1.29
-LSB_OFF = 1.29
-LSB_TH = 2.92
+# DAC steps at the summer output (mV), benches/blk_dac.sp at each corner (schematic): tap 1 and the
+# threshold as (codes, mV) curves, the others as one LSB.
+LSBS = {
+    "tt": dict(t1=([0, 1, 32, 63], [0.0, 1.133, 35.17, 68.32]), t23=0.566, off=1.134,
+               th=([0, 1, 16, 63], [0.0, 3.99, 62.41, 244.2])),
+    "slow": dict(t1=([0, 1, 32, 63], [0.0, 1.034, 32.07, 62.20]), t23=0.517, off=1.035,
+                 th=([0, 1, 16, 63], [0.0, 3.68, 57.51, 225.1])),
+    "fast": dict(t1=([0, 1, 32, 63], [0.0, 1.207, 37.44, 72.85]), t23=0.603, off=1.208,
+                 th=([0, 1, 16, 63], [0.0, 4.19, 65.49, 256.1])),
+}
+TAP1_CURVE = LSBS["tt"]["t1"]
+LSB_T23 = LSBS["tt"]["t23"]
+LSB_OFF = LSBS["tt"]["off"]
+LSB_TH = LSBS["tt"]["th"][1][3] / 63.0     # mean step over the full scale at tt
 
 
-def tap1_code(mv):
-    """Tap-1 code (signed) for a tap of mv at the summer output, from TAP1_CURVE."""
-    codes, vals = TAP1_CURVE
+def _lsbs(corner):
+    return LSBS.get(corner, LSBS["tt"])
+
+
+def _code(mv, curve):
+    codes, vals = curve
     mag = float(np.interp(abs(mv), vals, codes, right=codes[-1]))
     return int(np.sign(mv) * round(mag))
 
 
-def tap1_mv(code):
-    codes, vals = TAP1_CURVE
+def tap1_code(mv, corner="tt"):
+    """Tap-1 code (signed) for a tap of mv at the summer output, from the corner's tap-1 curve."""
+    return _code(mv, _lsbs(corner)["t1"])
+
+
+def tap1_mv(code, corner="tt"):
+    codes, vals = _lsbs(corner)["t1"]
     return float(np.sign(code) * np.interp(abs(code), codes, vals))
+
+
+def th_code(mv, corner="tt"):
+    """Threshold code for a data level of mv (at the error latch input), from the corner's curve."""
+    return _code(mv, _lsbs(corner)["th"])
 
 
 def symbols(bits):
@@ -113,17 +137,19 @@ def analyse(t, ve, vo, tc0, tc1, grid=64, span=0.5):
     return res
 
 
-def codes_from(fit, run_codes):
-    """New codes from the chosen fit and the codes of the run that was fitted (mV figures inside)."""
+def codes_from(fit, run_codes, corner="tt"):
+    """New codes from the chosen fit and the codes of the run that was fitted (mV figures inside),
+    with the DAC steps of the run's corner."""
     fe, fo = fit["even"], fit["odd"]
+    lsb = _lsbs(corner)
     h = {k: 0.5 * (fe[1][k] + fo[1][k]) * 1e3 for k in fe[1]}
     c = dict(run_codes)
-    c["t1"] = tap1_code(tap1_mv(run_codes["t1"]) + h[1])
-    c["t2"] = int(round(run_codes["t2"] + h[2] / LSB_T23))
-    c["t3"] = int(round(run_codes["t3"] + h[3] / LSB_T23))
-    c["offe"] = int(round(run_codes["offe"] + fe[0] * 1e3 / LSB_OFF))
-    c["offo"] = int(round(run_codes["offo"] + fo[0] * 1e3 / LSB_OFF))
-    c["th"] = int(round(h[0] / LSB_TH))
+    c["t1"] = tap1_code(tap1_mv(run_codes["t1"], corner) + h[1], corner)
+    c["t2"] = int(round(run_codes["t2"] + h[2] / lsb["t23"]))
+    c["t3"] = int(round(run_codes["t3"] + h[3] / lsb["t23"]))
+    c["offe"] = int(round(run_codes["offe"] + fe[0] * 1e3 / lsb["off"]))
+    c["offo"] = int(round(run_codes["offo"] + fo[0] * 1e3 / lsb["off"]))
+    c["th"] = th_code(h[0], corner)
     c["phase"] = int(run_codes["phase"] + round(fit["shift_ui"] * 64)) % 128
     lim = dict(t1=63, t2=31, t3=31, offe=63, offo=63, th=63)
     for k, v in lim.items():
@@ -162,7 +188,7 @@ def main(argv=None):
         he = r["even"][1]
         print(f"# shift {r['shift_ui']:+.3f} UI: h0 {he[0]*1e3:6.1f} h-1 {he[-1]*1e3:6.1f} h1 {he[1]*1e3:6.1f} "
               f"h2 {he[2]*1e3:6.1f} h3 {he[3]*1e3:6.1f} h4 {he[4]*1e3:6.1f} mV (even); predicted {r['height']*1e3:6.1f} mV")
-    codes = codes_from(best, meta["codes"])
+    codes = codes_from(best, meta["codes"], meta.get("corner", "tt"))
     for name, f in (("even", best["even"]), ("odd", best["odd"])):
         c, h = f
         print(f"cursors_{name}_mv = " + " ".join(f"h{k}:{v*1e3:.2f}" for k, v in sorted(h.items())) + f" c:{c*1e3:.2f}")

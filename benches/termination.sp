@@ -1,42 +1,47 @@
-* termination: differential return loss into padp/padn, rx_term with rx_ctle behind it
-* Two 50 ohm sources (0.90 V common mode, +-0.5 V ac, i.e. 1 V differential from 100 ohm) drive the pads;
-* 200 fF of pad and ESD capacitance from each pad to vss; rx_term; rx_ctle (largest boost code, which
-* does not change its gate load) on vbn1 of rx_bias (100 uA into iref), loaded by two summer input pairs
-* and 20 fF of wire per output as in benches/ctle.sp.
+termination: differential return loss into padp/padn, rx_term with rx_ctle and its real load behind it
+.include spice/rx_tap1.sp
+* Supplies: vdd from {vdd}; 100 uA into rx_bias's iref.
+* Stimulus: two 50 ohm sources (0.90 V common mode, +-0.5 V ac, i.e. 1 V differential from 100 ohm);
+*   200 fF of pad and ESD capacitance from each pad to vss.
+* Device under test: rx_term; rx_ctle behind it at the largest boost code (its gate load does not
+*   depend on the code).
+* Load: the whole rx_tap1 on the CTLE outputs (as in benches/ctle.sp) and 20 fF of wire per output.
+* Analysis: one .ac.
 * Zdiff = v(padp,padn) / i, i = current into padp = v(tp,padp)/50; Sdd11 = (Zdiff-100)/(Zdiff+100).
-* Figure: return_loss_db, the lowest -20 log10|Sdd11| from 1 MHz to 750 MHz; also zdiff_dc_ohm (at 1 MHz).
-* The cells and the models come from the run.
-.param vdd=1.2
+* Measures: return_loss_db, the lowest -20 log10|Sdd11| from 1 MHz to 750 MHz; zdiff_dc_ohm (at 1 MHz).
+* supplies
 Vsup vdd 0 {vdd}
 Iref vdd iref 100u
 xbias iref vbn1 vbn2 vbn3 vbn4 vdd 0 rx_bias
-Vtp tp 0 dc 0.9 ac 0.5
-Vtn tn 0 dc 0.9 ac 0.5 180
-Rtp tp padp 50
-Rtn tn padn 50
-Cpp padp 0 200f
-Cpn padn 0 200f
-xterm padp padn inp inn vdd 0 rx_term
-Vc0 c0 0 {vdd}
-Vc1 c1 0 {vdd}
-Vc2 c2 0 {vdd}
-Vr0 r0 0 {vdd}
-Vr1 r1 0 {vdd}
-xctle inp inn cp cn c0 c1 c2 r0 r1 vbn1 vdd 0 rx_ctle
-xse cp cn vbn2 vdd 0 sumpair
-xso cp cn vbn2 vdd 0 sumpair
-Cwp cp 0 20f
-Cwn cn 0 20f
-.subckt sumpair ip in vb vdd vss
-XMA da ip t vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=1.36p ad=1.52p ps=10.04u pd=8.76u
-XMB db in t vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=1.36p ad=1.52p ps=10.04u pd=8.76u
-XMT t vb vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-RA vdd da 1.2k
-RB vdd db 1.2k
-.ends
+* load sources: tap-2/3 data levels and the held clock of the rx_tap1 load
+Vhi dhi 0 {vdd}
+Vlo dlo 0 {vdd-0.31}
+Vck ck0 0 0
+Rck ck0 ck 50
+* stimulus
+* copy a: transmitter and pads
+Vtap atp 0 dc 0.9 ac 0.5
+Vtan atn 0 dc 0.9 ac 0.5 180
+Ratp atp apadp 50
+Ratn atn apadn 50
+Capp apadp 0 200f
+Capn apadn 0 200f
+* device under test
+* copy a: ctle_c 7, ctle_r 3
+xaterm apadp apadn ainp ainn vdd 0 rx_term
+xactle ainp ainn acp acn vdd vdd vdd vdd vdd vbn1 vdd 0 rx_ctle
+* load
+xatap acp acn ck ck aa1 aa2 aa1 aa2 aa1 aa2 aa1 aa2
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ asep asen asop ason athp athn alep alen alop alon vbn2 vbn3 vdd 0 rx_tap1
+Raa1 dhi aa1 530
+Raa2 dlo aa2 530
+Caw1 acp 0 20f
+Caw2 acn 0 20f
+* analysis and measures
 .control
 ac dec 100 1e6 1e9
-let zd = (v(padp)-v(padn)) / ((v(tp)-v(padp))/50)
+let zd = (v(apadp)-v(apadn)) / ((v(atp)-v(apadp))/50)
 let sdd = (zd - 100) / (zd + 100)
 let rl = -20*log10(abs(sdd))
 let zmag = abs(zd)

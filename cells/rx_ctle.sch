@@ -16,10 +16,10 @@ C {ipin.sym} -400 320 0 0 {name=p9 lab=ctle_r1}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=vbn}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RLP w=2u l=6.58u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RLP w=2u l=3.9u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=outn}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RLN w=2u l=6.58u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RLN w=2u l=3.9u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=outp}
 C {sym/nfet.sym} 0 0 0 0 {name=M1 w=40u l=0.13u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u}
@@ -32,12 +32,12 @@ C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 220 30 0 0 {name=l10 lab=sn}
 C {lab_pin.sym} 180 0 0 0 {name=l11 lab=inn}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
-C {sym/nfet.sym} 0 200 0 0 {name=MT1 w=4u l=0.5u ng=2 m=3 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} 0 200 0 0 {name=MT1 w=16u l=0.5u ng=8 m=3 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 20 230 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l15 lab=vbn}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=vss}
-C {sym/nfet.sym} 200 200 0 0 {name=MT2 w=4u l=0.5u ng=2 m=3 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} 200 200 0 0 {name=MT2 w=16u l=0.5u ng=8 m=3 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
 C {lab_pin.sym} 220 170 0 0 {name=l17 lab=sn}
 C {lab_pin.sym} 220 230 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 180 200 0 0 {name=l19 lab=vbn}
@@ -151,45 +151,37 @@ C {lab_pin.sym} 2020 230 0 0 {name=l100 lab=vss}
 C {lab_pin.sym} 1980 200 0 0 {name=l101 lab=ctle_c2}
 C {lab_pin.sym} 2020 200 0 0 {name=l102 lab=vss}
 T {rx_ctle: one source-degenerated CML CTLE stage with switched rppd and cap_cmim degeneration.
-Ports: inp inn outp outn ctle_c0 ctle_c1 ctle_c2 ctle_r0 ctle_r1 vbn vdd vss.  vbn from rx_bias vbn1.
+Ports: inp inn outp outn ctle_c0 ctle_c1 ctle_c2 ctle_r0 ctle_r1 vbn vdd vss.  vbn from rx_bias vbn1 (unit B).
 outp-outn = +gain x (inp-inn): M1 (gate inp) drives outn, M2 (gate inn) drives outp.
-Input pair M1 M2: nfet W=40u L=0.13u ng=8 at 282 uA each (tt): gm 3.95 mS, gm/Id 14, Vgs 0.53 V, so the
-sources sit at 0.37 V with the 0.90 V input common mode and the tails keep Vds 0.36 V over Vdsat 0.31 V at slow.
-Split tails MT1 (sp) MT2 (sn): 3 units each (unit nfet W=4u L=0.5u ng=2 on vbn, m=3), 300 uA nominal,
-282 uA measured at Vds 0.37 V.
-Loads RLP RLN: rppd w=2u l=6.58u, 880 ohm to vdd: 0.25 V drop, output CM 0.95 V at tt; gm RL = 3.5 is the
-high-frequency gain; output pole with two summer pairs and 20 fF wire estimated near 2.5 GHz.
+Input pair M1 M2: nfet W=40u L=0.13u ng=8 at about 270 uA each (tt): Vgs 0.52 V, so the sources sit at 0.38 V
+with the 0.90 V input common mode.
+Split tails MT1 (sp) MT2 (sn): 3 units each of the rx_bias unit B (nfet 16u/0.5u ng=8 on vbn1, m=3), 300 uA
+nominal; vdsat 0.20 V at slow against vds 0.38 V (benches/blk_headroom.sp: vds - vdsat 0.22 V tt, 0.19 V
+slow, 0.25 V fast).
+Loads RLP RLN: rppd w=2u l=3.9u, 540 ohm to vdd: 0.15 V drop, output CM 1.05 V at tt, which gives the
+summers' input pairs and tails their headroom; the lower load (880 ohm in the first cut) also keeps the
+signal at the summer (h0 about 110 mV) well inside the summer's 1 dB compression point (rx_sum header).
 Degeneration between sp and sn, conductance G = G_base + G0 x (3 - r), r = 2 ctle_r1 + ctle_r0:
   RS0 rppd w=1u l=5.545u (1.5 kohm) always; RA0P-MR0-RA0N: 2 x rppd w=1u l=10.68u (5.6 kohm) through MR0
   (W=4u); RA1P-MR1-RA1N: 2 x rppd w=1u l=5.2u (2.8 kohm) through MR1 (W=8u ng=2). The switches sit in the
-  middle (differential virtual ground, 0.37 V) and are gated by the inverted bits rb0 rb1 (inverters MPI/MNI,
+  middle (differential virtual ground) and are gated by the inverted bits rb0 rb1 (inverters MPI/MNI,
   pfet 1u, nfet 0.5u): a bit at 1 opens its parallel branch, so more degeneration, lower DC gain, more boost.
-  r=3 leaves 1.5 kohm: DC gain about 2 RL/(Rs + 2/gm) = -2 dB, boost limit 1 + gm Rs/2 = 4 (12 dB).
 Degeneration capacitors, binary in c = 4 ctle_c2 + 2 ctle_c1 + ctle_c0: each bit is two cap_cmim in series
 through an NMOS switch, sp-CCkP-xckp-MCk-xckn-CCkN-sn, caps 12.5u x 12.5u (234 fF) with m = 1, 2, 4, switch W
 = 4u, 8u, 16u (Ron x C the same), so 117, 234, 468 fF between the sources. Two small pull-downs (W=0.5u)
 per bit hold xckp/xckn at vss while the bit is 1, so the switch sees Vgs = vdd; when the bit is 0 the nodes
 float behind the open switch and only junction capacitance remains (code 0 is flat).
-At r=3 c=7: zero near 130 MHz (1.5 kohm, 819 fF), pole near 520 MHz, measured peak 1.1 GHz.
-Linearity (DC sweep of the pad voltage): at 400 mVppd differential the output is within 1.5 % of linear
-at tt, slow and fast (flat and largest boost codes; 0.44 Vppd out at flat), at 600 mVppd within 4 %.
-Measured (benches/ctle.sp: rx_term, rx_bias, two summer input pairs and 20 fF wire per output), r=3 c=7:
-  corner  boost 750M  DC gain  peak      supply  out CM
-  tt      8.7 dB      -2.0 dB  1.10 GHz  563 uA  0.951 V
-  slow    8.9 dB      -2.0 dB  0.98 GHz  552 uA  0.869 V
-  fast    8.3 dB      -2.0 dB  1.23 GHz  574 uA  1.032 V
-Flat code (all bits 0): -3 dB bandwidth 2.56 GHz tt, 2.42 GHz slow, 2.71 GHz fast (-0.4 dB at 750 MHz).
-Boost at 750 MHz over 1 MHz (dB) for each code; DC gain per r (c does not change it):
-  tt    r0 DC +1.0: -0.4 0.4 1.7 2.9 3.9 4.6 5.1 5.5   (c = 0..7)
-        r1 DC +0.2: -0.4 0.7 2.3 3.6 4.7 5.4 6.0 6.4
-        r2 DC -0.8: -0.4 1.1 3.1 4.6 5.7 6.4 7.0 7.4
-        r3 DC -2.0: -0.3 1.8 4.2 5.8 7.0 7.8 8.3 8.7
-  slow  r0 DC +0.9: -0.4 0.7 2.2 3.5 4.4 5.0 5.5 5.8
-        r1 DC +0.2: -0.4 1.0 2.9 4.2 5.2 5.8 6.3 6.6
-        r2 DC -0.8: -0.4 1.5 3.7 5.2 6.2 6.8 7.3 7.6
-        r3 DC -2.0: -0.4 2.3 4.8 6.4 7.4 8.1 8.5 8.9
-  fast  r0 DC +1.1: -0.3 0.2 1.2 2.3 3.2 4.0 4.6 5.0
-        r1 DC +0.3: -0.3 0.4 1.7 2.9 4.0 4.8 5.4 5.9
-        r2 DC -0.7: -0.3 0.7 2.4 3.8 5.0 5.8 6.5 6.9
-        r3 DC -2.0: -0.3 1.2 3.4 5.0 6.3 7.2 7.8 8.3
-} -400 -1004 0 0 0.3 0.3 {}
+Code for the 15 dB trace (register reset value): ctle_r = 2, ctle_c = 5. It leaves the cursors h2 and h3
+positive at every corner (lane zero-tap runs of the codes table in benches/lane.py) and keeps boost in
+reserve for the 18 dB trace (boost_left_db below). Zero-tap lane runs at tt (benches/lane.py --bits 160,
+taps/offsets/th 0, phase 32, then benches/lanecodes.py): predicted eye with ideal taps 202 mV for r2 c5,
+186 mV r2 c4, 183 mV r3 c4, 217 mV r2 c6 (h2 3.5 mV, h3 2.6 mV, less boost left): r2 c5 keeps the larger
+reserve for a 7 % smaller predicted eye.
+Measured (benches/ctle.sp: rx_term, rx_bias, the whole rx_tap1 as load with 20 fF wire per output, ac from
+the line; largest code r=3 c=7 and the chosen code r=2 c=5):
+  corner  boost 750M  DC gain   peak      supply  out CM   | r2c5: boost  DC gain   left for 18 dB
+  tt      8.92 dB     -5.93 dB  1.20 GHz  539 uA  1.055 V  |       6.66   -4.71 dB  2.27 dB
+  slow    9.04 dB     -6.20 dB  1.02 GHz  472 uA  0.999 V  |       7.04   -5.02 dB  2.00 dB
+  fast    8.50 dB     -5.76 dB  1.38 GHz  587 uA  1.117 V  |       6.00   -4.51 dB  2.49 dB
+  (boost: gain at 750 MHz over 1 MHz; supply: copy a's CTLE current, the tails' 6 units of unit B, which
+  carry 91 / 80 / 98 uA each at tt / slow / fast: rx_bias header.)} -400 -1004 0 0 0.3 0.3 {}

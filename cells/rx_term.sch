@@ -35,7 +35,7 @@ T {rx_term: 100 ohm differential rppd termination with a decoupled centre tap.
 Ports: padp padn inp inn vdd vss.
 Topology: RTP padp-ct and RTN padn-ct, 50 ohm each (rppd w=10u l=1.655u: 260 ohm/sq x 0.165 sq + 7 ohm heads;
 10 um wide for the transmitter's +-4 mA and for ESD current). Centre tap ct decoupled to vss by CCT
-(cap_cmim 36.5u x 36.5u, about 2.0 pF: below 0.5 ohm... 100 ohm at 800 kHz and up, so a common-mode step on the
+(cap_cmim 36.5u x 36.5u, about 2.0 pF: about 100 ohm at 800 MHz and less above, so a common-mode step on the
 line sees a low impedance) and held at 0.75 vdd (0.90 V at 1.2 V) by RDT (vdd-ct, unit rppd w=0.5u l=58.1u,
 m=3: 9.9 kohm) over RDB (ct-vss, the same unit, m=1: 29.6 kohm); the divider draws 30 uA and only sets ct
 while the line is idle: the DC-coupled transmitter (0.90 V common mode) overrides its 7.4 kohm.
@@ -43,10 +43,11 @@ Secondary isolation: RSP padp-inp and RSN padn-inn, 50 ohm each (rppd w=4u l=0.5
 CTLE gates (about 60 fF each): pole far above 10 GHz, and it limits the CDM current into the gates.
 rppd moves +-9 to 10 % over the res corners (wcs 286, bcs 234 ohm/sq, and its temperature coefficient):
 the termination is centred at 100 ohm at tt, so the corners sit at 109 and 91.5 ohm.
-Measured (benches/termination.sp, 200 fF pad capacitance on each pad, rx_ctle behind):
+Measured (benches/termination.sp, 200 fF pad capacitance on each pad, rx_ctle and its real load, the whole
+rx_tap1, behind):
   corner  Zdiff at 1 MHz  return loss worst to 750 MHz
-  tt      100.0 ohm       29.6 dB
-  slow    109.0 ohm       25.1 dB   (ss, 1.14 V, 105 C, res/cap wcs)
-  fast     91.5 ohm       25.5 dB   (ff, 1.26 V, -40 C, res/cap bcs)
+  tt      100.0 ohm       30.1 dB
+  slow    109.0 ohm       25.3 dB   (ss, 1.14 V, 105 C, res/cap wcs)
+  fast     91.5 ohm       25.6 dB   (ff, 1.26 V, -40 C, res/cap bcs)
 The worst point is at 750 MHz (pad capacitance); at least 14 dB is required.
 } -400 -476 0 0 0.3 0.3 {}

@@ -1,5 +1,5 @@
 * rx_dfe: half-rate 3-tap direct-feedback DFE with edge and error samplers (IHP SG13G2,
-* hand-written level, tt-tested). Holds:
+* hand-written level). Holds:
 *   xtap1      rx_tap1: both summers with tap/offset DACs, both data latches (the tap-one loop)
 *   xff1e xff1o  rx_mux slaves completing each data latch into FF1 (transparent while its own
 *              clock is high): de = even FF1 (after c0 rises), do = odd FF1 (after c180 rises)
@@ -9,12 +9,15 @@
 *   xle270 xse270 edge e(2k+1): rx_latch on c270 from the even summer + rx_mux slave -> eo
 *   xler xser  error: rx_latch on c0 reading the even summer through its threshold resistors
 *              (thp thn) + rx_mux slave -> er
-*   xdth xdthc threshold DACs (rx_idac, code th): xdth sinks I from thp (sign 0) or thn
-*              (sign 1) through the summer's 1.5 kohm resistor, shifting the error latch's
-*              decision level by I*1.5k; xdthc, same code, sinks the same I from the opposite
-*              summer output, so the summer's differential output (data and edge paths) is
-*              unchanged (its CM drops by I*Rload). Sign 0: error latch decides 1 when
-*              (sep - sen) > threshold.
+*   xdth0 xdth1  threshold DACs (two rx_idac in parallel, code th): sink I from thp (sign 0) or thn
+*              (sign 1) through the summer's 2.7 kohm resistor, shifting the error latch's decision
+*              level by I x 2.7k; their off current (dump) goes straight onto sep.
+*   xdthc0 xdthc1 compensating DACs, same code: sink the same I from the opposite summer output, dump
+*              onto sen. Each summer output then carries the two cells' full scale at every code: the
+*              summer's differential output and its common mode do not move with th. Sign 0: error
+*              latch decides 1 when (sep - sen) > threshold.
+* Bias: every rx_latch (data in rx_tap1, edge, error) and the summers and DACs on vbn (rx_bias vbn2,
+*   tail unit B); the rx_mux flip-flops on vbs (rx_bias vbn3, tail unit A).
 * Tap wiring (architecture.md): even summer: tap 1 = odd latch, tap 2 = even FF1, tap 3 = odd FF2;
 *                               odd summer:  tap 1 = even latch, tap 2 = odd FF1, tap 3 = even FF2.
 * rx_mux ports ap an bp bn sel selb outp outn vbn vdd vss: output = a while sel high; b tied to
@@ -22,20 +25,16 @@
 *
 * Ports (in order): inp inn (CTLE output), c0 c90 c180 c270 (buffered CMOS clocks),
 *   t1_0..t1_6 t2_0..t2_5 t3_0..t3_5 offe_0..6 offo_0..6 th_0..6 (codes, CMOS, top bit sign),
-*   dep den dop don eep een eop eon erp ern (CML flip-flop outputs), vbn (summers and DACs),
-*   vbs (latches and muxes), vdd vss.
+*   dep den dop don eep een eop eon erp ern (CML flip-flop outputs), vbn (summers, DACs and
+*   latches), vbs (flip-flops), vdd vss.
 * Nets: sep sen (even summer output), sop son (odd summer output).
 * Wire-load estimate (0.2 fF/um, plain C to vss on nets crossing blocks at this level):
 *   clocks c0 c90 c180 c270 inside rx_dfe: 150 um = 30 fF each;
 *   latch and flip-flop outputs (CML): 100 um = 20 fF each; th code nets 50 um = 10 fF each;
 *   threshold nets thp thn: 50 um = 10 fF. Nets inside rx_tap1 are loaded there.
-* First-cut figures at tt, with first drafts of rx_mux and rx_c2c (deck build/work/dfe/bench.py,
-*   150 bits of PRBS7 through a 4-tap FIR and a 0.27 ns RC,
-*   76 mV diff peak at CM 0.95 V through 500 ohm; clocks 40 ps edges through 50 ohm; each output into an
-*   rx_c2c): cursors at the summers h0..h3 = 41, 20, 9.4, 4.6 mV; codes t1 8, t2 7, t3 4 leave residual
-*   cursors below 0.7 mV; inner eye at the sampling edge 72 mV (even) and 75 mV (odd) against 7 and 12 mV with
-*   the taps at 0; FF1 outputs match all 142 bits. Error sampler with th 10 (29 mV nominal) fitted threshold
-*   37.6 mV. Supply current of rx_dfe 6.5 mA.
+* Figures: benches/blk_dac.sp (threshold steps at the error latch input), benches/blk_headroom.sp
+*   (every tail's vds - vdsat, bias levels), benches/blk_loop.sp (tap-one loop delay, in the whole
+*   rx_dfe); the lane bench (benches/lane.py) runs this level in the lane.
 .subckt rx_dfe inp inn c0 c90 c180 c270 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6
 + t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
@@ -54,15 +53,17 @@ xf2se m2ep m2en f2ep f2en c0 c180 f2ep f2en vbs vdd vss rx_mux
 xf2mo dop don m2op m2on c0 c180 m2op m2on vbs vdd vss rx_mux
 xf2so m2op m2on f2op f2on c180 c0 f2op f2on vbs vdd vss rx_mux
 * edge samplers
-xle90 sop son c90 l90p l90n vbs vdd vss rx_latch
+xle90 sop son c90 l90p l90n vbn vdd vss rx_latch
 xse90 l90p l90n eep een c90 c270 eep een vbs vdd vss rx_mux
-xle270 sep sen c270 l270p l270n vbs vdd vss rx_latch
+xle270 sep sen c270 l270p l270n vbn vdd vss rx_latch
 xse270 l270p l270n eop eon c270 c90 eop eon vbs vdd vss rx_mux
 * error sampler with threshold DACs
-xler thp thn c0 lerp lern vbs vdd vss rx_latch
+xler thp thn c0 lerp lern vbn vdd vss rx_latch
 xser lerp lern erp ern c0 c180 erp ern vbs vdd vss rx_mux
-xdth th_0 th_1 th_2 th_3 th_4 th_5 th_6 thp thn vbn vdd vss rx_idac
-xdthc th_0 th_1 th_2 th_3 th_4 th_5 th_6 sen sep vbn vdd vss rx_idac
+xdth0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 thp thn sep vbn vdd vss rx_idac
+xdth1 th_0 th_1 th_2 th_3 th_4 th_5 th_6 thp thn sep vbn vdd vss rx_idac
+xdthc0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 sen sep sen vbn vdd vss rx_idac
+xdthc1 th_0 th_1 th_2 th_3 th_4 th_5 th_6 sen sep sen vbn vdd vss rx_idac
 * wire loads
 cw_c0 c0 vss 30f
 cw_c90 c90 vss 30f

@@ -1,11 +1,32 @@
-# dfe-error-threshold-offset: error sampler decides about 8 mV above its threshold code
+# dfe-error-threshold-offset: error sampler decides above its threshold code
 
-- Symptom: in the rx_dfe PRBS bench at tt (build/work/dfe/bench.py, errcheck.py), the error sampler's
-  decisions are best explained by a threshold of 54.9 mV for th = 16 and 37.6 mV for th = 10, where the
-  DAC gives 2.92 mV/LSB at the error latch (46.7 and 29.2 mV): a constant excess of about 8 mV.
-  With the scratch latch-output stages used before, the excess was 2 mV.
-- Cause: not established. Not checked yet: the error latch's memory of its previous decision (it sees
-  mostly large negative inputs), and the 1.48 kohm threshold resistor with the latch input capacitance
-  (error path -3 dB at 1.58 GHz against 2.09 GHz at the summer output).
-- Fix: none yet. The LMS loop adapts th around it; the eye height read from the th code is then about
-  3 LSB low at tt.
+- Symptom: in the first rx_dfe PRBS bench at tt the error sampler's decisions were best explained by a
+  threshold about 8 mV above the DAC's static threshold (54.9 mV for th = 16 against 46.7 mV). With the
+  present cells, benches/blk_errth.sp (the whole rx_dfe; alternately -120 mV, a data 0, and a data 1
+  stepped through the threshold, as the error sampler sees in data mode; th = 16) puts the flip at a
+  summer output of 68.8 / 63.7 / 71.8 mV (tt / slow / fast) against the static 62.4 / 57.5 / 65.5 mV of
+  benches/blk_dac.sp (dac_th_16_mv): +6.4 / +6.1 / +6.4 mV. Of that, the error latch itself needs
+  +3.7 / +4.3 / +3.4 mV at its own input thp - thn at the clock edge (err_latch_in_mv), and the DAC
+  path's shift at the instant exceeds its static value by +2.7 / +1.9 / +3.0 mV (err_static_mv).
+- Tried (development runs at tt of a smaller deck: the even summer with its DACs, the data, c270 edge
+  and error latches and their rx_mux slaves, the same input pattern):
+  (1) the data latch's kickback at the error latch's sampling edge, the first suspect: with the data
+  latch's clock held low (tracking, no edge) the flip point moves by 0.7 mV, towards more excess: not
+  the cause. (2) Memory of the previous large negative input: with the previous input also at the
+  threshold the error latch still needs about +2 mV: not the input's history. (3) Unequal capacitance
+  on thp (the sinking DAC's switch node) and thn: dummy DAC cells mirroring it on the other side change
+  nothing. (4) The error latch's FF1 slave (rx_mux xser, sel = c0, the latch's own clock): with the
+  slave's select held (its a pair never switching) the error latch flips at thp - thn = -0.9 mV
+  instead of +4.5 mV, i.e. 5.4 mV of the excess goes; 40 fF more on the latch outputs removes 1 mV.
+- Cause: the FF1 slave's a pair, whose gates are the latch outputs, turns on at the same edge at which
+  the latch decides, while the slave's outputs still hold the previous bit; its turn-on kicks the latch
+  outputs toward the previous decision during the decision (the hysteresis that the offset bench found
+  in the data paths: failure note "the data latch favours its previous decision"). In data mode the
+  error sampler's previous decision is mostly 0 (every data 0 and most data 1 lie below the
+  threshold), so it needs more input for a 1. A smaller remainder (about +1.5 to +2.5 mV at tt)
+  is the DAC path's: the decision-dependent kick charge of the error latch flows through the 2.7 kohm
+  threshold resistors (err_static_mv above dac_th_16_mv).
+- Fix: not made. The remedy lies in the flip-flop after the latch (rx_mux: a smaller a pair, or a slave
+  select that turns the a pair on after the latch's aperture, or a buffer between latch and slave); the
+  same change removes the data paths' hysteresis. Until then the LMS loop adapts th around the excess,
+  and the data level read from the th code is low by about 6 mV (1.5 steps).
