@@ -44,9 +44,11 @@ module rx_ctrl (
     output logic        cal_fail,
     output logic [15:0] prbs_err
 );
-    // CTLE code after reset (capacitor code, degeneration code).
-    localparam logic [2:0] CTLE_C_RESET = 3'd7;
-    localparam logic [1:0] CTLE_R_RESET = 2'd3;
+    // CTLE code after reset (capacitor code, degeneration code): r = 2, c = 5 equalises the 15 dB trace
+    // and leaves 2.0 to 2.5 dB of boost below the largest code (r = 3, c = 7) for a lossier one
+    // (benches/ctle.sp at both codes, tt / slow / fast).
+    localparam logic [2:0] CTLE_C_RESET = 3'd5;
+    localparam logic [1:0] CTLE_R_RESET = 2'd2;
 
     logic rstd_n, rstw_n;
     rx_rstsync u_rsd (.clk(ckd), .rst_n(rst_n), .rst_sync_n(rstd_n));

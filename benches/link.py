@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Lane and model script: block simulations, the link model, the training logic on it, and (bench
+`lane`) the whole transistor lane at the codes and phase that the logic found.
+
+One script serves two command benches of signoff/lane.toml:
+- `link.py model`: at the run's corner,
+  1. block simulations (model/blocksim.py, transistors, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
+     at the CTLE code that the logic's register resets to (rtl/rx_ctrl.sv, CTLE_C_RESET and
+     CTLE_R_RESET), giving the corner's model parameters (params.json in the run folder);
+  2. training run A: rx_ctrl (RTL, Icarus under cocotb, tb/train.py) from reset on the model with
+     the front end's simulated noise and 0.01 UI rms random jitter, no frequency offset and no
+     sinusoidal jitter (the transistor lane bench has neither): its final codes and phase are the
+     lane's;
+  3. training run B: the same with a 200 ppm frequency offset and 0.2 UIpp sinusoidal jitter at
+     1 MHz; its data samples' phase errors over the words after lock feed the error-rate estimate
+     (model/ber.py), printed with its assumptions;
+  4. training run C: as B with 0.4 UIpp (the stretch estimate);
+  5. the model's eye at the summer outputs for run A's codes and phase (model/eye.py, the lane
+     bench's measure).
+  Figures: train_ui (the longest of runs A, B and C, each from the release of reset to cal_done and
+  locked both high; a run that never gets there prints nan, which fails the row), ber_log10,
+  ber_sj04_log10, the codes and phase of run A (code_*, phase), model_eye_height_mv,
+  model_eye_width_ui, and the runs' states.
+- `link.py lane`: all of the above, then the corner's whole transistor deck (benches/lane.py) with
+  run A's codes and phase, its figures (errors, bits, eye, edges, energy) and
+  model_eye_error_pct = 100 |model eye height - transistor eye height| / transistor eye height.
+
+Standalone (no SIGNOFF_DIR): `link.py model --corner tt` writes its header and netlists into
+build/link/<bench>-<corner>/ as benches/lane.py does.
+Seeds: the model's random draws (noise, jitter, sampler offsets) use $SIGNOFF_SEED (default 1).
+Every failure of a step (an ngspice error, a measure that did not run, a training that did not
+finish, a code out of range) exits non-zero.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
+
+import lane  # noqa: E402
+
+TRAIN_CKD_LIMIT = 18750          # ckd periods of 8 UI: the specification's 150,000 UI
+POST_WORDS = 2000                # words after lock over which runs B and C collect phase errors
+RJ_UI_RMS = 0.01
+SJ_HZ = 1e6
+PPM = 200.0
+RUNS = {
+    "A": dict(ppm=0.0, sj_uipp=0.0, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0),
+    "B": dict(ppm=PPM, sj_uipp=0.2, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0),
+    "C": dict(ppm=PPM, sj_uipp=0.4, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0),
+}
+CODE_KEYS = ["ctle_c", "ctle_r", "t1", "t2", "t3", "offe", "offo", "th"]
+
+
+class LinkError(RuntimeError):
+    """A step of the script could not give its figure."""
+
+
+def ctle_reset_code(path=ROOT / "rtl" / "rx_ctrl.sv"):
+    """(ctle_c, ctle_r): the CTLE register's reset value, read from the localparams of rx_ctrl."""
+    text = Path(path).read_text()
+    vals = {}
+    for name, width in (("CTLE_C_RESET", 3), ("CTLE_R_RESET", 2)):
+        m = re.findall(rf"localparam\s+logic\s*\[\s*{width - 1}\s*:\s*0\s*\]\s*{name}\s*=\s*{width}'d(\d+)\s*;", text)
+        if len(m) != 1:
+            raise LinkError(f"{path}: expected one localparam {name} = {width}'dN, found {len(m)}")
+        v = int(m[0])
+        if v >= 1 << width:
+            raise LinkError(f"{path}: {name} = {v} does not fit {width} bits")
+        vals[name] = v
+    return vals["CTLE_C_RESET"], vals["CTLE_R_RESET"]
+
+
+def lane_codes(train_result):
+    """The lane bench's codes dict (signed codes and phase) from a training result; checks ranges."""
+    c = train_result.get("codes") or {}
+    missing = [k for k in CODE_KEYS if k not in c]
+    if missing:
+        raise LinkError(f"the training result lacks the codes {missing}")
+    codes = {k: int(c[k]) for k in CODE_KEYS}
+    codes["phase"] = int(train_result["phase"])
+    for k in lane.CODE_FIELDS:
+        lane.code_bits(k, codes[k])          # raises ValueError when out of range
+    if not 0 <= codes["phase"] <= 127:
+        raise LinkError(f"phase {codes['phase']} out of 0..127")
+    return codes
+
+
+def eye_error_pct(model_mv, lane_mv):
+    """Magnitude of the model's eye-height error against the transistors', in % of the latter."""
+    if not (math.isfinite(model_mv) and math.isfinite(lane_mv)):
+        raise LinkError("eye error: a height is not finite")
+    if lane_mv <= 0:
+        raise LinkError(f"eye error: the transistor eye height {lane_mv:.2f} mV is not positive")
+    return 100.0 * abs(model_mv - lane_mv) / lane_mv
+
+
+def worst_train_ui(results):
+    """The longest train_ui of the runs; nan when any run did not train within the limit."""
+    vals = [r.get("train_ui") for r in results]
+    if not vals:
+        raise LinkError("no training runs")
+    if any(v is None or not math.isfinite(float(v)) for v in vals):
+        return float("nan")
+    return float(max(vals))
+
+
+def parse(argv):
+    ap = argparse.ArgumentParser(description="lane and model script (see the module header)")
+    ap.add_argument("bench", choices=["model", "lane"])
+    ap.add_argument("--corner", choices=sorted(lane.CORNERS), default="tt", help="standalone corner")
+    ap.add_argument("--channel", type=int, choices=[15, 18], default=15)
+    ap.add_argument("--bits", type=int, default=lane.DEFAULT_BITS, help="lane: simulated bits")
+    ap.add_argument("--out", help="standalone run folder (default build/link/<bench>-<corner>)")
+    return ap.parse_args(argv)
+
+
+def main(argv=None):
+    a = parse(argv)
+    out = a.out or (None if os.environ.get("SIGNOFF_DIR") else
+                    str(ROOT / "build" / "link" / f"{a.bench}-{a.corner}{'-ch18' if a.channel == 18 else ''}"))
+    signoff, run_dir, corner, vdd, env = lane.run_context(a.corner, out, a.channel)
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+    t_start = time.time()
+
+    from model.blocksim import run_block_sims, standalone_env  # noqa: F401
+    from model.params import save_params
+    from model import ber as mber
+    from model.eye import model_eye
+    import train
+
+    ctle_c, ctle_r = ctle_reset_code()
+    bdir = run_dir / "blocks"
+    bdir.mkdir(parents=True, exist_ok=True)
+    if signoff:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    else:
+        header = run_dir / "header.spice"
+        header.write_text(lane.header_text(corner))
+        (run_dir / ".spiceinit").write_text(lane.SPICEINIT)
+        netlist = run_dir / "cells.spice"
+        netlist.write_text(lane.cells_text(lane.CELLS, ROOT / "build" / "netlist"))
+        os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
+        os.environ.setdefault("PDK_ROOT", lane.PDK_ROOT)
+        os.environ["PDK"] = "ihp-sg13g2"
+    params = run_block_sims(bdir, header, netlist, channel=a.channel, ctle_c=ctle_c, ctle_r=ctle_r)
+    pfile = run_dir / "params.json"
+    save_params(params, pfile)
+    t_blocks = time.time()
+
+    results = {}
+    for name, imp in RUNS.items():
+        r = train.run_training(str(pfile), dict(imp, noise=True), seed=seed, ckd_limit=TRAIN_CKD_LIMIT,
+                               out_dir=str(run_dir / "train"), post_words=POST_WORDS)
+        results[name] = r
+        (run_dir / f"train_{name}.json").write_text(json.dumps(r, default=float) + "\n")
+        if r.get("ctle_written"):
+            raise LinkError(f"run {name}: the CTLE code of the block simulations is not the RTL's reset value")
+        print(f"# run {name} ({imp}): train_ui {r['train_ui']}, cal_done {r['cal_done']}, "
+              f"cal_fail {r['cal_fail']}, locked {r['locked']}, prbs_err {r['prbs_err']}", file=sys.stderr)
+    t_train = time.time()
+
+    a_run = results["A"]
+    if not (a_run["cal_done"] and a_run["locked"] and not a_run["cal_fail"]):
+        raise LinkError("run A did not end trained and locked: no codes for the lane")
+    codes = lane_codes(a_run)
+    if (codes["ctle_c"], codes["ctle_r"]) != (ctle_c, ctle_r):
+        raise LinkError("the RTL's CTLE code is not the one the block simulations used")
+
+    figs = {"train_ui": worst_train_ui(list(results.values()))}
+    for name in RUNS:
+        figs[f"train_ui_run_{name.lower()}"] = results[name]["train_ui"]
+    for name, fig, label in (("B", "ber_log10", "0.2 UIpp SJ at 1 MHz, 200 ppm"),
+                             ("C", "ber_sj04_log10", "0.4 UIpp SJ at 1 MHz, 200 ppm")):
+        r = results[name]
+        pe = r.get("phase_errors_ui") or []
+        if not (r["cal_done"] and r["locked"]) or len(pe) == 0:
+            raise LinkError(f"run {name} did not lock, or gave no phase errors: no estimate")
+        rcodes = lane_codes(r)
+        figs[fig] = mber.ber_log10(params, rcodes, pe, rj_ui_rms=RJ_UI_RMS)
+        print("# " + mber.assumptions_text(params, RJ_UI_RMS, None, len(pe), label))
+    eye = model_eye(params, codes, codes["phase"])
+    figs["model_eye_height_mv"] = eye["height_mv"]
+    figs["model_eye_width_ui"] = eye["width_ui"]
+    t_model = time.time()
+
+    print(f"# {a.bench} at {corner}: block simulations {t_blocks - t_start:.0f} s, training {t_train - t_blocks:.0f} s, "
+          f"estimates and eye {t_model - t_train:.0f} s (wall)", file=sys.stderr)
+    for k, v in figs.items():
+        print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {'nan' if v is None else v}")
+    if a.bench == "model":
+        for k in lane.CODE_FIELDS:
+            print(f"code_{k} = {codes[k]}")
+        print(f"phase = {codes['phase']}")
+        return 0
+
+    lane_dir = run_dir / "lane"
+    lane_dir.mkdir(exist_ok=True)
+    print(f"lane.py: codes and phase from the RTL trained on the model (run A): {codes}", file=sys.stderr)
+    res = lane.simulate_and_measure(lane_dir, corner, vdd, codes, env, signoff, a.channel, a.bits)
+    lane.print_figures(res, codes)
+    print(f"model_eye_error_pct = {eye_error_pct(eye['height_mv'], res['eye_height_mv']):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LinkError, ValueError, RuntimeError, FileNotFoundError) as e:
+        print(f"link.py: FAIL: {e}", file=sys.stderr)
+        sys.exit(1)

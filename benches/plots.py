@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Plots of the datasheet, each from one named run (generated PNGs; this script is their generator).
+
+    plots.py training RUN_FOLDER OUT.png   training trace (model): t1 t2 t3 th, offsets and phase against
+                                          UI from reset, from RUN_FOLDER/train_A.json of benches/link.py
+    plots.py eyes LANE_FOLDER OUT.png      eyes at both summer outputs (transistors) from a lane run folder
+                                          (lane.txt and measure.json of benches/lane.py): two UI of the
+                                          summer difference around each sampling instant of the compared
+                                          window, coloured by the sent bit
+
+The title of each plot names the folder it was made from; the README and datasheet name the run.
+"""
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import lane  # noqa: E402
+import lanemeasure as lm  # noqa: E402
+from prbs import prbs7, PRBS7_SEED, PRBS7_PERIOD  # noqa: E402
+
+UI = lane.UI
+
+
+def plot_training(run_dir, out):
+    r = json.loads((Path(run_dir) / "train_A.json").read_text())
+    cols = r["trace_columns"]
+    tr = np.array(r["trace"], float)
+    if tr.ndim != 2 or tr.shape[1] != len(cols) or len(tr) < 2:
+        raise SystemExit("plots.py: the training trace is empty or garbled")
+    c = {name: tr[:, i] for i, name in enumerate(cols)}
+    ui = c["ckd"] * 8
+    fig, ax = plt.subplots(3, 1, figsize=(7.5, 6.5), sharex=True)
+    for k in ("t1", "t2", "t3"):
+        ax[0].step(ui, c[k], where="post", label=k)
+    ax[0].set_ylabel("tap code")
+    ax[0].legend(loc="upper left", ncol=3, fontsize=8)
+    ax[1].step(ui, c["th"], where="post", label="th", color="k")
+    ax[1].step(ui, c["offe"], where="post", label="offe")
+    ax[1].step(ui, c["offo"], where="post", label="offo")
+    ax[1].set_ylabel("code")
+    ax[1].legend(loc="upper left", ncol=3, fontsize=8)
+    ax[2].step(ui, c["phase"], where="post", label="phase", color="tab:purple")
+    ax[2].step(ui, c["locked"] * 10, where="post", label="locked x 10", color="tab:gray")
+    ax[2].set_ylabel("phase code (1/64 UI)")
+    ax[2].set_xlabel("UI from reset")
+    ax[2].legend(loc="upper left", ncol=2, fontsize=8)
+    for name_t in r.get("states", []):
+        for a in ax:
+            a.axvline(name_t[0] * 8, color="0.8", lw=0.6)
+        ax[0].annotate(name_t[1], (name_t[0] * 8, ax[0].get_ylim()[1]), fontsize=7, rotation=90, va="top")
+    if r.get("train_ui"):
+        for a in ax:
+            a.axvline(r["train_ui"], color="tab:red", lw=1.0, ls="--")
+    fig.suptitle(f"Training on the model (RTL in Icarus), {Path(run_dir).name}: trained at {r.get('train_ui')} UI",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def plot_eyes(lane_dir, out):
+    lane_dir = Path(lane_dir)
+    m = json.loads((lane_dir / "measure.json").read_text())
+    data = lm.read_wrdata(lane_dir / lane.OUTFILE, lane.SAVE, t_stop=m["sim_bits"] * UI)
+    t = data["time"]
+    vdd = max(np.max(data["v(xlane.c0)"]), 0.5)
+    half = vdd / 2
+    ta, tb = m["window_s"]
+    fig, ax = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+    for i, (clk, p, n, name) in enumerate((("v(xlane.c0)", "sep", "sen", "even"),
+                                           ("v(xlane.c180)", "sop", "son", "odd"))):
+        v = data[f"v(xlane.xdfe.{p})"] - data[f"v(xlane.xdfe.{n})"]
+        tc = lm.crossings(t, data[clk], half)
+        tc = tc[(tc >= max(ta, t[0] + UI)) & (tc < min(tb, t[-1] - UI))]
+        signs = (np.interp(tc, t, v) > 0).astype(np.uint8)
+        for tk, s in zip(tc, signs):
+            sel = (t >= tk - UI) & (t <= tk + UI)
+            ax[i].plot((t[sel] - tk) / UI, v[sel] * 1e3, color="tab:blue" if s else "tab:orange", lw=0.4, alpha=0.5)
+        ax[i].axvline(0, color="k", lw=0.6)
+        h, w = m[f"eye_{name}"]
+        ax[i].set_title(f"{name} summer: {h:.1f} mV, {w:.3f} UI", fontsize=9)
+        ax[i].set_xlabel("UI from the sampling clock's crossing")
+    ax[0].set_ylabel("summer output difference (mV)")
+    fig.suptitle(f"Eyes at the summer outputs, transistors, {m['corner']} corner, {m['bits']} bits compared "
+                 f"({lane_dir})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def main(argv):
+    if len(argv) != 3 or argv[0] not in ("training", "eyes"):
+        raise SystemExit(__doc__)
+    (plot_training if argv[0] == "training" else plot_eyes)(argv[1], argv[2])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

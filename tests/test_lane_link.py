@@ -1,0 +1,97 @@
+"""Measurement and glue code of the lane and model script (benches/link.py)."""
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "benches"))
+
+import link  # noqa: E402
+
+RTL = """
+module rx_ctrl;
+    localparam logic [2:0] CTLE_C_RESET = 3'd5;
+    localparam logic [1:0] CTLE_R_RESET = 2'd2;
+endmodule
+"""
+
+
+def test_ctle_reset_code_known(tmp_path):
+    p = tmp_path / "rx_ctrl.sv"
+    p.write_text(RTL)
+    assert link.ctle_reset_code(p) == (5, 2)
+    p.write_text(RTL.replace("3'd5", "3'd2").replace("2'd2", "2'd1"))
+    assert link.ctle_reset_code(p) == (2, 1)
+
+
+def test_ctle_reset_code_of_the_rtl():
+    c, r = link.ctle_reset_code()
+    assert 0 <= c <= 7 and 0 <= r <= 3
+
+
+def test_ctle_reset_code_garbled_fails(tmp_path):
+    p = tmp_path / "rx_ctrl.sv"
+    p.write_text(RTL.replace("CTLE_R_RESET", "CTLE_X"))
+    with pytest.raises(link.LinkError):
+        link.ctle_reset_code(p)
+    p.write_text(RTL + RTL)                                  # two definitions
+    with pytest.raises(link.LinkError):
+        link.ctle_reset_code(p)
+    p.write_text(RTL.replace("3'd5", "3'd9"))                # does not fit 3 bits
+    with pytest.raises(link.LinkError):
+        link.ctle_reset_code(p)
+    with pytest.raises(FileNotFoundError):
+        link.ctle_reset_code(tmp_path / "missing.sv")
+
+
+def result(**codes):
+    c = dict(ctle_c=4, ctle_r=2, t1=9, t2=-3, t3=1, offe=-5, offo=7, th=40)
+    c.update(codes)
+    return {"codes": c, "phase": 42}
+
+
+def test_lane_codes_known():
+    codes = link.lane_codes(result())
+    assert codes == dict(ctle_c=4, ctle_r=2, t1=9, t2=-3, t3=1, offe=-5, offo=7, th=40, phase=42)
+
+
+def test_lane_codes_out_of_range_or_missing_fails():
+    with pytest.raises(ValueError):
+        link.lane_codes(result(t2=32))                       # t2 magnitude is 0..31
+    with pytest.raises(ValueError):
+        link.lane_codes(result(ctle_c=-1))
+    r = result()
+    del r["codes"]["th"]
+    with pytest.raises(link.LinkError):
+        link.lane_codes(r)
+    r = result()
+    r["phase"] = 128
+    with pytest.raises(link.LinkError):
+        link.lane_codes(r)
+
+
+def test_eye_error_pct_known_and_both_orders():
+    assert link.eye_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert link.eye_error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert link.eye_error_pct(100.0, 50.0) == pytest.approx(100.0)   # a factor of 2 shows
+    assert link.eye_error_pct(50.0, 100.0) == pytest.approx(50.0)    # the reference is the transistors'
+
+
+def test_eye_error_pct_bad_input_fails():
+    with pytest.raises(link.LinkError):
+        link.eye_error_pct(100.0, 0.0)
+    with pytest.raises(link.LinkError):
+        link.eye_error_pct(100.0, -20.0)
+    with pytest.raises(link.LinkError):
+        link.eye_error_pct(float("nan"), 100.0)
+
+
+def test_worst_train_ui_both_orders_and_unfinished():
+    assert link.worst_train_ui([{"train_ui": 5000}, {"train_ui": 90000}]) == 90000
+    assert link.worst_train_ui([{"train_ui": 90000}, {"train_ui": 5000}]) == 90000
+    assert math.isnan(link.worst_train_ui([{"train_ui": 5000}, {"train_ui": None}]))
+    assert math.isnan(link.worst_train_ui([{"train_ui": None}, {"train_ui": 5000}]))
+    with pytest.raises(link.LinkError):
+        link.worst_train_ui([])

@@ -1,0 +1,134 @@
+"""Tests of the block-simulation measurements (model/blocksim.py) on signals with known answers,
+and of their failures on missing or garbled input. No ngspice run here."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import blocksim as bs  # noqa: E402
+
+UI = bs.UI_S
+
+
+def rc_step(t, tau):
+    return np.where(t > 0, 1 - np.exp(-np.clip(t, 0, None) / tau), 0.0)
+
+
+def test_pulse_from_step_of_a_linear_system():
+    # y = sum a_k p(t - k UI) with a = -1 before the step at bit 4, +1 after: p is recovered
+    tau = 100e-12
+    t = np.arange(0, 30 * UI, 1e-12)
+    box = lambda x: rc_step(x, tau) - rc_step(x - UI, tau)          # noqa: E731  (pulse of one symbol)
+    y = sum((1.0 if k >= 4 else -1.0) * box(t - k * UI) for k in range(-40, 30))
+    p = bs.pulse_from_step(t, y)
+    want = box(t - 4 * UI)
+    sel = t > 2 * UI
+    assert np.max(np.abs(p[sel] - want[sel])) < 3e-3        # linear interpolation at the kinks (1 ps grid)
+    assert np.max(p) == pytest.approx(np.max(want), rel=1e-3)
+
+
+def test_pulse_from_response_of_an_rc():
+    # H = 1 / (1 + j f / fc): the symbol's trapezoid (0.8 V, UI, 30 ps edges) through an RC
+    fc = 2e9
+    tau = 1 / (2 * np.pi * fc)
+    f = np.arange(1, 1251) * 20e6
+    h = 1 / (1 + 1j * f / fc)
+    t = np.arange(-UI, 6 * UI, 1e-12)
+    p = bs.pulse_from_response(f, h, 1.0, t)
+    # reference: the trapezoid convolved with the RC's impulse response in the time domain
+    dt = 1e-12
+    tt = np.arange(-UI, 8 * UI, dt)
+    e = 30e-12
+    x = 0.8 * np.clip(np.minimum((tt + e / 2) / e, (UI + e / 2 - tt) / e), 0, 1)
+    g = np.exp(-np.arange(0, 20 * tau, dt) / tau) * dt / tau
+    ref = np.convolve(x, g)[:len(tt)]
+    r = np.interp(t, tt, ref)
+    assert np.max(p) == pytest.approx(np.max(r), rel=0.01)
+    assert np.max(np.abs(p - r)) < 0.01 * 0.8
+    assert t[np.argmax(p)] == pytest.approx(t[np.argmax(r)], abs=5e-12)
+
+
+def test_pulse_from_response_needs_a_uniform_grid():
+    with pytest.raises(bs.BlockSimError):
+        bs.pulse_from_response(np.array([1e6, 2e6, 4e6]), np.ones(3), 1.0, np.zeros(3))
+
+
+def test_transition_shift_picks_the_split_and_fails_when_mixed():
+    d = np.array([-30, -20, -10, 0, 10, 20, 30]) * 1e-12
+    ones = np.array([1, 1, 1, 1, 0, 0, 0])
+    assert bs.transition_shift_s(d, ones, True) == pytest.approx(5e-12)
+    assert bs.transition_shift_s(d[::-1], ones[::-1], True) == pytest.approx(5e-12)
+    assert bs.transition_shift_s(d, 1 - ones, False) == pytest.approx(5e-12)
+    with pytest.raises(bs.BlockSimError):
+        bs.transition_shift_s(d, np.array([1, 0, 1, 0, 1, 0, 1]), True)
+    with pytest.raises(bs.BlockSimError):
+        bs.transition_shift_s(d, np.ones(7, int), True)       # no transition inside the span
+
+
+def test_vernier_covers_the_span_for_both_polarities():
+    n = 80
+    s = bs.vernier_shifts_s(n)
+    lo, hi = bs.LATCH_SHIFT_S
+    for sub in (s[0::2], s[1::2]):
+        assert sub.min() == pytest.approx(lo) or sub.max() == pytest.approx(hi)
+        assert np.max(np.diff(np.sort(sub))) <= 2.1 * (hi - lo) / (n - 1)
+    assert np.max(np.abs(np.diff(s))) < 0.6 * UI - 1e-15          # neighbours stay 0.4 UI apart
+
+
+def test_zigzag_crosses_zero_where_planned():
+    tc = np.array([1.0, 1.3, 1.7, 2.0]) * 1e-9
+    pts = bs.zigzag_points(tc, 0.15)
+    t = np.array([p[0] for p in pts])
+    v = np.array([p[1] for p in pts])
+    assert np.all(np.diff(t) > 0)
+    for i, c in enumerate(tc):
+        assert np.interp(c, t, v) == pytest.approx(0.0, abs=1e-12)
+        sl = np.interp(c + 1e-12, t, v) - np.interp(c - 1e-12, t, v)
+        assert (sl > 0) == (i % 2 == 0)
+
+
+def test_printed_figures_and_missing_measures():
+    text = "a = 1.5\n  bb =  -2e-3 \nnoise_total_v = \n"
+    assert bs.printed_figures(text, ["a", "bb"]) == {"a": 1.5, "bb": -2e-3}
+    with pytest.raises(bs.BlockSimError):
+        bs.printed_figures(text, ["noise_total_v"])       # printed without a value: did not run
+    with pytest.raises(bs.BlockSimError):
+        bs.printed_figures(text, ["c"])
+
+
+def test_read_table_fails_on_missing_or_garbled(tmp_path):
+    f = tmp_path / "x.txt"
+    with pytest.raises(bs.BlockSimError):
+        bs.read_table(f, ["frequency", "psd"])
+    f.write_text(" frequency psd\n 1e6 2e-9\n 2e6 x\n")
+    with pytest.raises(bs.BlockSimError):
+        bs.read_table(f, ["frequency", "psd"])
+    f.write_text(" frequency other\n 1e6 2e-9\n 2e6 3e-9\n")
+    with pytest.raises(bs.BlockSimError):
+        bs.read_table(f, ["frequency", "psd"])
+    f.write_text(" frequency psd\n 1e6 2e-9\n 2e6 3e-9\n")
+    assert bs.read_table(f, ["frequency", "psd"])["psd"] == pytest.approx([2e-9, 3e-9])
+
+
+def test_tx_symbol_spectrum_at_dc_is_the_symbol_area():
+    assert abs(bs.tx_symbol_spectrum(np.array([0.0]))[0]) == pytest.approx(0.8 * UI)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(bs.BlockSimError):
+        bs.Env(tmp_path, tmp_path / "none.spice", tmp_path / "none2.spice", 1.2)
+
+
+def test_singular_matrix_is_fatal_unless_the_stepping_recovers():
+    ok = ["Note: Starting dynamic gmin stepping", "Warning: singular matrix:  check node x.a",
+          "Warning: Dynamic gmin stepping failed", "Note: Starting source stepping",
+          "Note: Source stepping completed", "No. of Data Rows : 10"]
+    assert bs.homotopy_warning_recovered(ok, 1)
+    bad = ["Warning: singular matrix:  check node x.a", "No. of Data Rows : 10"]
+    assert not bs.homotopy_warning_recovered(bad, 0)
+    late = ["No. of Data Rows : 10", "Warning: singular matrix:  check node x.a", "Error: aborted"]
+    assert not bs.homotopy_warning_recovered(late, 1)

@@ -7,20 +7,25 @@ page disagree, the block is wrong or this page must change with it in the same c
 ## Supplies, bias and codes
 - One supply `vdd` (1.2 V, 1.14 to 1.26 V over corners) and ground `vss`. Every resistor body
   (rppd, rsil) ties to `vss`; every NMOS bulk to `vss`, every PMOS bulk to `vdd`.
-- Reference current: the bench pushes **100 uA** from `vdd` into `iref`. `rx_bias` mirrors it into
-  the NMOS tail bias `vbn`: a diode-connected unit device **nfet W = 4 um, L = 0.5 um, ng = 2**
-  carries the 100 uA. Every CML tail in the lane is that same unit device (W = 4 um, L = 0.5 um,
-  ng = 2) with its gate on `vbn`, so a tail of N units carries N x 100 uA at its drain voltage;
-  half a unit (W = 2 um, ng = 1) is the smallest step (50 uA). rx_bias drives several `vbn`
-  branches (one per block) so that a block's tail noise and kickback stay out of the others.
+- Reference current: the bench pushes **100 uA** from `vdd` into `iref`. `rx_bias` makes two kinds
+  of NMOS tail bias, each the gate voltage of a diode-connected unit device carrying 100 uA; a tail of
+  N units of its kind carries N x 100 uA at its drain voltage (cells/rx_bias.sch gives the measured
+  currents: unit B carries 91 / 80 / 98 uA at tt / slow / fast, benches/blk_headroom.sp):
+  - unit A, **nfet W = 4 um, L = 0.5 um, ng = 2**, on `vbn3` and `vbn4`: the rx_mux flip-flops;
+  - unit B, **nfet W = 16 um, L = 0.5 um, ng = 8**, on `vbn1` (rx_ctle) and `vbn2` (rx_sum, rx_idac
+    and every rx_latch): a quarter of unit A's current density, so its saturation voltage is about
+    0.20 V at the slow corner against unit A's 0.31 V, which keeps the summer, CTLE and latch tails in
+    saturation at 1.14 V and 105 C (benches/blk_headroom.sp).
+  Each `vbn` branch has its own RC filter, so that a block's tail noise and kickback stay out of the others.
 - Code bits are CMOS levels on `vdd`: 1 = vdd, 0 = vss. Sign-magnitude: the top bit is the sign
   (1 = negative), bit 0 the LSB of the magnitude.
 
 ## Signal path and levels
 ```
  padp/padn -> rx_term -> inp/inn (CM 0.90 V from the transmitter; rx_term's centre tap is decoupled)
-   -> rx_ctle (CML, output CM about 0.95 V, linear, about 0.3 V diff peak at most)
-   -> rx_sum even / rx_sum odd (CML, linear, output CM 0.85 to 0.95 V)
+   -> rx_ctle (CML, output CM 1.00 to 1.12 V over corners, linear; CTLE code r = 2, c = 5 for the 15 dB trace)
+   -> rx_sum even / rx_sum odd (degenerated CML pair, linear: 1 dB compression at 290 to 305 mV in,
+      data level h0 105 to 117 mV at the output; output CM 0.93 to 1.03 V; benches/blk_sum_dc.sp)
    -> samplers rx_latch (pseudo-CML: CML input, CMOS clock; CML output, swing >= 0.5 Vppd)
    -> rx_mux flip-flops (CML) -> taps 2 and 3, and rx_c2c (CML to CMOS) -> rx_demux4 (CMOS)
 ```

@@ -11,7 +11,7 @@ edges after `rst_n` rises (reset synchroniser): writes in those two cycles are l
 
 | Addr | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0x04 | CTLE | [2:0] ctle_c, [5:4] ctle_r | c = 7, r = 3 | CTLE capacitor and degeneration codes (unsigned, 0 = flattest). The reset value is the localparam pair `CTLE_C_RESET` / `CTLE_R_RESET` at the top of rtl/rx_ctrl.sv, the one place where it is set. No engine changes it. |
+| 0x04 | CTLE | [2:0] ctle_c, [5:4] ctle_r | c = 5, r = 2 | CTLE capacitor and degeneration codes (unsigned, 0 = flattest); the reset value equalises the 15 dB trace and leaves boost for a lossier one. The reset value is the localparam pair `CTLE_C_RESET` / `CTLE_R_RESET` at the top of rtl/rx_ctrl.sv, the one place where it is set. No engine changes it. |
 | 0x05 | T1 | [6:0] code, [15] override | 0 | tap 1, magnitude 0..63 |
 | 0x06 | T2 | [5:0] code, [15] override | 0 | tap 2, magnitude 0..31 |
 | 0x07 | T3 | [5:0] code, [15] override | 0 | tap 3, magnitude 0..31 |
