@@ -67,12 +67,10 @@ Measurement (benches/lanemeasure.py)
 - Energy: integral of vdd x (-i(vvdd)) over the compared window, divided by its length in UI.
 - CPU: user + system time of the ngspice child (getrusage), divided by sim_bits.
 
-Codes: until the training logic supplies them, codes_for(corner) returns the table CODES of this
-script, made by the codes procedure of benches/lanecodes.py (a least-squares cursor fit of a lane
-run's summer outputs at a grid of sampling shifts; its module header states the procedure), applied
-at each corner to a run with all taps, offsets and threshold at 0 (the table's comment names the
-runs); fitting a run made with the table's codes shows the cursors left over. Command-line options
-override single entries; every run prints the codes it used (code_* and phase).
+Codes: under signoff this script is called by benches/link.py (bench `lane`), which passes the codes
+and phase that the training logic found on the link model. Standalone, --codes FILE reads them from
+a JSON file (a link run's train_A.json, or a plain dict with every code and phase), and options
+override single entries; codes not given are 0. Every run prints the codes it used (code_*, phase).
 """
 import argparse
 import json
@@ -132,39 +130,26 @@ CODE_FIELDS = {
 }
 CODE_ORDER = list(CODE_FIELDS) + ["phase"]
 
-_ZERO = dict(ctle_c=0, ctle_r=0, t1=0, t2=0, t3=0, offe=0, offo=0, th=0, phase=0)
-# Codes table of the codes procedure (benches/lanecodes.py, with its per-corner DAC steps from
-# benches/blk_dac.sp); figures are schematic (transistor) runs of 160 bits with taps, offsets and
-# threshold at 0, phase 32, CTLE r=2 c=5 (runs of the standalone script,
-# `lane.py --corner X --bits 160 --t1 0 --t2 0 --t3 0 --offe 0 --offo 0 --th 0
-# --ctle-c 5 --ctle-r 2 --phase 32`): zero-tap eyes 95 mV tt, 129 mV slow, 56 mV fast, no errors in
-# 128 compared bits at each corner.
-# CTLE: r=2 c=5 for the 15 dB trace (boost 6.7 dB at tt, 2.3 dB below the largest code r=3 c=7, left
-#   for the 18 dB trace; benches/ctle.sp); h2 and h3 come out positive at every corner. Zero-tap runs
-#   at tt of r2 c4, r3 c4 and r2 c6 predicted 186, 183 and 217 mV against 202 mV for r2 c5.
-# Fitted cursors at the chosen shift (even summer, mV): tt h0 110 h1 25 h2 6.5 h3 4.2 (+0.156 UI);
-#   slow h0 114 h1 25 h2 4.2 h3 2.4 (+0.094 UI); fast h0 105 h1 25 h2 9.1 h3 5.4 (+0.250 UI);
-#   predicted eyes with ideal taps 202, 211 and 187 mV.
-# Check (296 bits with these codes, `signoff sim signoff/lane.toml lane --corner X`, schematic): errors 0 of
-#   264 compared at tt, slow and fast; eye at the worse summer 196.7 mV 0.917 UI (tt), 197.2 mV 0.950 UI
-#   (slow), 185.7 mV 0.877 UI (fast); energy 9.45, 7.85, 11.26 pJ/bit; cursors left at the sampling
-#   instant (lanecodes.py on those runs) |h1| <= 1.9, |h2| <= 1.3, |h3| <= 0.7 mV on both summers.
-CODES = {
-    "tt": dict(ctle_c=5, ctle_r=2, t1=22, t2=11, t3=8, offe=2, offo=3, th=29, phase=42),
-    "slow": dict(ctle_c=5, ctle_r=2, t1=24, t2=7, t3=5, offe=2, offo=2, th=32, phase=38),
-    "fast": dict(ctle_c=5, ctle_r=2, t1=20, t2=15, t3=9, offe=2, offo=3, th=26, phase=48),
-}
+ZERO_CODES = dict(ctle_c=0, ctle_r=0, t1=0, t2=0, t3=0, offe=0, offo=0, th=0, phase=0)
 
 
 # The behavioural stand-in's own codes (benches/standin/rx_lane.sp: tap LSB 2 mV at the summer).
 STANDIN_CODES = dict(ctle_c=0, ctle_r=0, t1=20, t2=6, t3=3, offe=0, offo=0, th=0, phase=60)
 
 
-def codes_for(corner, channel=15):
-    """Codes and clock phase for a corner from the table CODES (the 18 dB channel uses the same)."""
-    if corner not in CODES:
-        raise ValueError(f"no codes for corner {corner}")
-    return dict(CODES[corner])
+def codes_from_file(path):
+    """Codes and phase from a JSON file: a training result of tb/train.py or benches/link.py
+    (train_A.json: {"codes": {...}, "phase": p}) or a plain {code: value, ..., "phase": p}."""
+    d = json.loads(Path(path).read_text())
+    if not isinstance(d, dict):
+        raise ValueError(f"{path}: not a JSON object")
+    src = dict(d.get("codes", d))
+    if "phase" in d:
+        src["phase"] = d["phase"]
+    missing = [k for k in CODE_ORDER if k not in src]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return {k: int(src[k]) for k in CODE_ORDER}
 
 
 def code_bits(name, value):
@@ -403,6 +388,7 @@ def parse(argv):
     ap.add_argument("--corner", choices=sorted(CORNERS), default="tt", help="standalone corner (default tt)")
     ap.add_argument("--channel", type=int, choices=[15, 18], default=15)
     ap.add_argument("--bits", type=int, default=DEFAULT_BITS, help="simulated bits, preamble included")
+    ap.add_argument("--codes", help="JSON file of codes and phase (e.g. a link run's train_A.json)")
     ap.add_argument("--phase", type=int, help="clock phase code 0..127 (1/64 UI)")
     for name in CODE_FIELDS:
         ap.add_argument("--" + name.replace("_", "-"), dest=name, type=int, help=f"{name} code override")
@@ -542,8 +528,15 @@ def print_figures(res, codes):
 def main(argv=None):
     a = parse(argv)
     signoff, run_dir, corner, vdd, env = run_context(a.corner, a.out, a.channel, a.standin, a.standin_channel)
-    codes = dict(STANDIN_CODES) if a.standin else codes_for(corner, a.channel)
-    source = "stand-in table STANDIN_CODES" if a.standin else "table CODES of the codes procedure (codes_for)"
+    if a.standin:
+        codes, source = dict(STANDIN_CODES), "stand-in table STANDIN_CODES"
+    elif a.codes:
+        try:
+            codes, source = codes_from_file(a.codes), f"file {a.codes}"
+        except (OSError, ValueError) as e:
+            fail(f"--codes: {e}")
+    else:
+        codes, source = dict(ZERO_CODES), "zero codes (no --codes file)"
     over = [k for k in CODE_ORDER if getattr(a, k) is not None]
     for k in over:
         codes[k] = getattr(a, k)

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Codes procedure of the lane bench: cursor fit of a lane run and the codes it gives.
+"""Cursor fit of a lane run and the codes it gives: a development tool, not in the lane's path.
 
-Until the training logic supplies them, the lane's codes (taps, offsets, threshold) and its clock
-phase come from this procedure, applied to a transistor run of benches/lane.py (its run folder's
-lane.txt and measure.json):
+The lane's codes and clock phase come from the training logic on the link model (benches/link.py).
+This procedure fits the cursors that a transistor run of benches/lane.py left at its summer outputs
+(its run folder's lane.txt and measure.json) and proposes codes from them; the CTLE code choice in
+the rx_ctle header was made with it (zero-tap runs at several CTLE codes):
 
 1. Samples. At every rising vdd/2 crossing of the buffered c0 (even summer) and c180 (odd summer)
    after the first 24 UI, shifted by s (a grid of UI/64 over -0.5 .. +0.5 UI), the summer outputs

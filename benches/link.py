@@ -8,11 +8,12 @@ One script serves two command benches of signoff/lane.toml:
      at the CTLE code that the logic's register resets to (rtl/rx_ctrl.sv, CTLE_C_RESET and
      CTLE_R_RESET), giving the corner's model parameters (params.json in the run folder);
   2. training run A: rx_ctrl (RTL, Icarus under cocotb, tb/train.py) from reset on the model with
-     the front end's simulated noise and 0.01 UI rms random jitter, no frequency offset and no
-     sinusoidal jitter (the transistor lane bench has neither): its final codes and phase are the
-     lane's;
-  3. training run B: the same with a 200 ppm frequency offset and 0.2 UIpp sinusoidal jitter at
-     1 MHz; its data samples' phase errors over the words after lock feed the error-rate estimate
+     the front end's simulated noise and 0.01 UI rms random jitter, no frequency offset, no
+     sinusoidal jitter and no mismatch (the transistor lane bench has none of these): its final
+     codes and phase are the lane's;
+  3. training run B: the same with a 200 ppm frequency offset, 0.2 UIpp sinusoidal jitter at 1 MHz
+     and the samplers' and data paths' mismatch offsets drawn from the seed (model/sampler.py); its
+     data samples' phase errors over the words after lock feed the error-rate estimate
      (model/ber.py), printed with its assumptions;
   4. training run C: as B with 0.4 UIpp (the stretch estimate);
   5. the model's eye at the summer outputs for run A's codes and phase (model/eye.py, the lane
@@ -54,9 +55,9 @@ RJ_UI_RMS = 0.01
 SJ_HZ = 1e6
 PPM = 200.0
 RUNS = {
-    "A": dict(ppm=0.0, sj_uipp=0.0, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0),
-    "B": dict(ppm=PPM, sj_uipp=0.2, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0),
-    "C": dict(ppm=PPM, sj_uipp=0.4, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0),
+    "A": dict(ppm=0.0, sj_uipp=0.0, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0, mismatch=False),
+    "B": dict(ppm=PPM, sj_uipp=0.2, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0, mismatch=True),
+    "C": dict(ppm=PPM, sj_uipp=0.4, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0, mismatch=True),
 }
 CODE_KEYS = ["ctle_c", "ctle_r", "t1", "t2", "t3", "offe", "offo", "th"]
 

@@ -49,7 +49,8 @@
 *   about 14.5 fF tracking, 8 fF holding: 11 fF) and, on the even summer's threshold outputs thp/thn,
 *   the error latch (11 fF) and the 10 fF wire of rx_dfe.
 * - Summer inputs: the CTLE's output, as its Thevenin equivalent: each side a source at the common
-*   mode vdd - 0.25 V (the CTLE's load drop, 282 uA x 880 ohm: 0.95 V at tt) behind 880 ohm (the
+*   mode vdd - 0.15 V (the CTLE's load drop, about 280 uA x 540 ohm: 1.05 V at tt, the CTLE's output
+*   common mode of benches/ctle.sp within 10 mV at tt, slow and fast) behind 540 ohm (the
 *   CTLE's rppd load), plus the lane's 20 fF wire on cp/cn. The differential test input x is added
 *   symmetrically: cp source cm + x/2, cn source cm - x/2. Quiet input: x = 0.
 * - Clocks: ck0 and ck180 each an EMF vdd (1 + tanh(12 sin(2 pi (t - t50) / 2 UI))) / 2 (39 ps
@@ -109,11 +110,11 @@ xbias iref vbn1 vbn2 vbn3 vbn4 vdd 0 rx_bias
 cw_vbn2 vbn2 0 40f
 cw_vbn3 vbn3 0 40f
 
-* summer inputs: the CTLE output's Thevenin equivalent, common mode vdd - 0.25 V, 880 ohm a side
-vip ipe 0 dc {vdd-0.25}
-vin ine 0 dc {vdd-0.25}
-rip ipe cp 880
-rin ine cn 880
+* summer inputs: the CTLE output's Thevenin equivalent, common mode vdd - 0.15 V, 540 ohm a side
+vip ipe 0 dc {vdd-0.15}
+vin ine 0 dc {vdd-0.15}
+rip ipe cp 540
+rin ine cn 540
 cw_cp cp 0 20f
 cw_cn cn 0 20f
 
@@ -217,7 +218,7 @@ cx_thn thn 0 21f
 .control
 * ---------------------------------------------------------------- constants
 let ui = 666.666666667e-12
-let cmv = vddv - 0.25
+let cmv = vddv - 0.15
 let tol = 0.1e-3
 let lsbnom = 1.25e-3
 let dsat = 0.2

@@ -17,14 +17,15 @@ Sizes and reasons:
  M3/M4/M6 4u/0.13u ng=2, M5 8u ng=2; M7 2u ng=2, M8 4u ng=2: equal pull-up and pull-down on o.
  MI2P/MI2N 6u/3u: drives one rx_demux4 din pin (one rx_dff d pin) and the lane's 10 fF of route.
  The tail is the resistor RT (self-biased), not a MOS device: there is no tail saturation to keep; the
- lowest voltage across RT in the lane is 344 / 291 / 403 mV (benches/clk_tails.sp, tt / slow / fast).
+ lowest voltage across RT in the lane is 348 / 293 / 407 mV (benches/clk_tails.sp, tt / slow / fast).
 Measured (schematic), tt / slow / fast:
  in the flip-flop chain (benches/clk_ffchain.sp: every output of rx_dfe into one rx_c2c and on into the
   din pin of its rx_demux4 (the retiming rx_dff) with 10 fF of route each side; the figures are of the de
-  and do converters on the two FF1 outputs): FF1 zero crossing to out at vdd/2 172-177 / 221-224 / 139-149 ps;
-  duty-cycle distortion (mean falling minus mean rising delay, high pulses longer) 5.0 / 1.7 / 8.9 ps;
-  out 20-80 rise 49 / 62 / 40 ps; current from vdd 341 / 258 / 458 uA (mean of the five converters).
- input capacitance (benches/clk_mux.sp, .ac at 100 MHz, inp at the CML high): 16.1 / 15.2 / 17.3 fF.
+  and do converters on the two FF1 outputs): FF1 zero crossing to out at vdd/2 175-180 / 223-226 / 142-152 ps;
+  duty-cycle distortion (mean falling minus mean rising delay, high pulses longer) 5.3 / 1.7 / 9.4 ps;
+  out 20-80 rise 50 / 63 / 41 ps; current from vdd 342 / 258 / 458 uA (mean of the five converters).
+ input capacitance (benches/clk_mux.sp, .ac at 100 MHz, inp at the CML high): 20.5 / 19.4 / 21.9 fF; that source also
+  feeds one rx_mux a input of the bench's load (with its neutralising dummy), so the figure is an upper bound.
  Not rerun: the first cut's figures at 20 mV latch input and with clean 1.2/0.9 V inputs (development
   benches outside the repository) are withdrawn.} -40 -540 0 0 0.3 0.3 {}
 C {ipin.sym} -200 300 0 0 {name=p1 lab=inp}

@@ -26,14 +26,17 @@ Characterised (benches/blk_latch.sp: inputs from two sources through 810 ohm at 
  vdd - 0.225 V; clock from a 750 MHz 40 ps-edge source through 50 ohm and rx_clkbuf; load on each output
  the tap-1 pairs of an rx_sum, the FF1 slave rx_mux and 20 fF; no mismatch), tt / slow / fast:
  sensitivity (decisions right and >= 0.25 V by clk + 600 ps, each after 200 mV of the other sign):
-  2 mV tt, 2 mV slow, 5 mV fast (latch_sens_mv; the FF1 slave's kick toward the previous decision).
- clk (50 %) to 50 % of the held swing, worse sign: 5 mV 371 / 371 / 326 ps, 20 mV 220 / 250 / 182 ps,
-  50 mV 124 / 155 / 106 ps (tt / slow / fast).
- nominal offset (input ramp -4 .. +4 mV, 0.25 mV a cycle, first decision 1): +1.1 / +0.6 / +1.9 mV.
- held swing |outp - outn|: 0.307 / 0.270 / 0.322 V.
- Known: with the FF1 slave rx_mux clocked by the latch's own clock, the slave's input pair kicks the
- latch outputs toward the previous decision at the edge (hysteresis; failure notes "the data latch
- favours its previous decision" and "error sampler decides above its threshold code").} -40 -840 0 0 0.3 0.3 {}
+  1 mV tt, 1 mV slow, 1 mV fast (latch_sens_mv).
+ clk (50 %) to 50 % of the held swing, worse sign: 5 mV 341 / 362 / 286 ps, 20 mV 211 / 246 / 172 ps,
+  50 mV 120 / 152 / 101 ps (tt / slow / fast).
+ nominal offset (input ramp -4 .. +4 mV, 0.25 mV a cycle, first decision 1): -0.1 / -0.1 / -0.1 mV.
+ held swing |outp - outn|: 0.304 / 0.271 / 0.318 V.
+ FF1 slave: the rx_mux that completes the latch into a flip-flop is clocked by the latch's own clock, so
+ its a pair turns on at the edge where the latch decides; its neutralising dummies (rx_mux header) cancel
+ the a pair's gate-drain kick toward the previous decision. Decision memory referred to the summer input
+ (benches/offset.sp, 10 mismatch samples, up edge minus down edge): -1.1 to -0.4 / -1.2 to +0.4 / -1.0 to
+ -0.4 mV (tt / slow / fast); it was about 9 / 10-11.5 / 6-8 mV without the dummies (failure notes "the
+ data latch favours its previous decision" and "error sampler decides above its threshold code").} -40 -840 0 0 0.3 0.3 {}
 C {ipin.sym} -200 300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 340 0 0 {name=p2 lab=inn}
 C {ipin.sym} -200 380 0 0 {name=p3 lab=clk}

@@ -13,27 +13,37 @@ Latch use: bp=outp, bn=outn makes the b pair cross-coupled: transparent while se
  low. Slave of a data latch on c0: a = latch output, sel=c0 selb=c180. FF2 master: sel=c180 selb=c0.
 Topology: tail MT (3 units of the 4u/0.5u ng=2 vbn device) feeds NMOS steering switches MSA (gate sel) to the
  a pair MA1/MA2 and MSB (gate selb) to the b pair MB1/MB2; rppd loads RLP/RLN to vdd. ap pulls outn low.
+ Neutralising dummies MNA1 (gate ap, drain and source on outp) and MNA2 (gate an, drain and source on outn)
+ carry no current.
 Sizes and reasons:
  MT 3 units: about 290 uA (mux_ua below). RL rppd w=1u l=3.9u, about 1.1 kohm: 0.30 V per side.
  MA1/MA2 8u/0.13u ng=4 and MSA/MSB 16u/0.13u ng=4: wide enough that the tail stays in saturation at slow
   while tracking (the a pair's on device has its gate at the CML high, vdd, so its source sits a Vgs below
   vdd and the switch drop comes off that); the first cut (4 units, 820 ohm, a pair 4u, switches 6u) had
   its tail 0.09 V below vdsat at slow (failure note: rx_mux tail out of saturation at the slow corner).
+ MNA1/MNA2 4u/0.13u ng=2 (half the a pair, the same 2 um fingers): their gate overlap charge, ap to outp and
+  an to outn, cancels the a pair's gate-drain charge (ap to outn, an to outp). Without them a slave whose a
+  pair turns on at the edge where its master latch decides (FF1, sel = the latch's clock) kicks the latch
+  toward the previous bit as its outputs leave the held levels: hysteresis of the data latch of about 9 / 10-11.5 /
+  6-8 mV referred to the summer input (benches/offset.sp, tt / slow / fast), -1.2 to +0.4 mV with them
+  (failure note: the data latch favours its previous decision). 4u was chosen from development runs of one
+  rx_latch with its real slave: no dummy +7.5 mV, 2u +2.5, 3u +1.5, 4u -0.5 (tt), 8u -6.5 mV.
  MB1/MB2 16u/0.13u ng=8: the hold (cross-coupled) pair, gm*R well above 1 (an estimate; the held levels
   below come from the chain bench).
 Measured (schematic), tt / slow / fast:
  tail headroom (benches/clk_tails.sp, all nine rx_mux of rx_dfe in operation): vds - vdsat of MT tracking
-  178-180 / 47-50 / 296-297 mV, holding 221-224 / 92-94 / 337-340 mV.
+  178-180 / 46-50 / 296-297 mV, holding 221-223 / 92-94 / 337-339 mV.
  selector (benches/clk_mux.sp: a and b static CML sources behind 1.1 kohm, sel/selb from rx_clkbuf at
   750 MHz; load an FF2-master rx_mux a pair, an rx_c2c and 20 fF per side): right in every half period;
-  sel edge (vdd/2) to output zero crossing 78-87 ps / 81-89 / 78-85 ps; output high 1.193 / 1.129 /
-  1.256 V, low 0.897 / 0.822 / 0.973 V; current 289 / 276 / 301 uA; pin capacitance (sel high, .ac):
-  ap 7.2 / 7.7 / 7.0 fF (a pair on), bp 14.7 / 14.1 / 15.3 fF (b pair off); sel pin 19.9 / 19.1 / 20.1 fF.
+  sel edge (vdd/2) to output zero crossing 87-94 ps / 91-96 / 87-91 ps; output high 1.193 / 1.129 /
+  1.256 V, low 0.897 / 0.823 / 0.973 V; current 289 / 276 / 301 uA; pin capacitance (sel high, .ac):
+  ap 10.5 / 10.5 / 10.7 fF (a pair on, with its dummy), bp 14.7 / 14.1 / 15.3 fF (b pair off); sel pin
+  19.8 / 19.1 / 20.0 fF.
  flip-flop chain in rx_dfe (benches/clk_ffchain.sp: rx_latch on c0 -> rx_mux slave FF1 -> rx_mux master +
   slave FF2, every load of rx_dfe, FF1 also into rx_c2c; 28 bits of PRBS7, latch input at least 97 / 90 /
-  95 mV): no wrong bit (55 FF1 and FF2 bits); c0 or c180 (vdd/2) to FF1 zero crossing 127-131 / 146-151 /
-  118-122 ps; FF2 follows FF1 by 1301-1304 / 1286-1291 / 1308-1311 ps (one clock period); FF1 held
-  levels high at least 1.195 / 1.134 / 1.256 V, low at most 0.888 / 0.808 / 0.968 V.} -40 -665 0 0 0.3 0.3 {}
+  95 mV): no wrong bit (55 FF1 and FF2 bits); c0 or c180 (vdd/2) to FF1 zero crossing 132-136 / 151-157 /
+  123-126 ps; FF2 follows FF1 by 1299-1303 / 1284-1288 / 1306-1310 ps (one clock period); FF1 held
+  levels high at least 1.195 / 1.133 / 1.256 V, low at most 0.887 / 0.807 / 0.966 V.} -40 -800 0 0 0.3 0.3 {}
 C {ipin.sym} -200 300 0 0 {name=p1 lab=ap}
 C {ipin.sym} -200 340 0 0 {name=p2 lab=an}
 C {ipin.sym} -200 380 0 0 {name=p3 lab=bp}
@@ -86,3 +96,13 @@ C {lab_pin.sym} 1940 270 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1940 330 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 300 0 0 {name=l31 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1940 300 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sym/nfet.sym} 2160 300 0 0 {name=MNA1 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {lab_pin.sym} 2180 270 0 0 {name=l33 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2180 330 0 0 {name=l34 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2140 300 0 0 {name=l35 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 2180 300 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sym/nfet.sym} 2400 300 0 0 {name=MNA2 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {lab_pin.sym} 2420 270 0 0 {name=l37 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2420 330 0 0 {name=l38 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2380 300 0 0 {name=l39 sig_type=std_logic lab=an}
+C {lab_pin.sym} 2420 300 0 0 {name=l40 sig_type=std_logic lab=vss}

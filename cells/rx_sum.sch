@@ -38,8 +38,8 @@ Figures (benches/blk_sum_dc.sp: inputs through 540 ohm at the CTLE's output CM, 
  Tails (benches/blk_headroom.sp, t1 32 t2 16 t3 16 off 8 th 40): vds - vdsat 0.28 V tt, 0.20 V slow, 0.37 V fast.
 DAC steps at the output and common-mode shifts: rx_idac header (benches/blk_dac.sp).
 Tap-one loop delay (benches/blk_loop.sp, rx_dfe, data latch clock 50 % to 90 % of the tap-1 step at the other
- summer's output, worse of both phases and directions, 40 mV inputs, t1 = 16): 315 ps (0.47 UI) tt, 439 ps (0.66 UI) slow,
- 245 ps (0.37 UI) fast.} -400 -2000 0 0 0.3 0.3 {}
+ summer's output, worse of both phases and directions, 40 mV inputs, t1 = 16): 272 ps (0.41 UI) tt, 347 ps (0.52 UI) slow,
+ 212 ps (0.32 UI) fast.} -400 -2000 0 0 0.3 0.3 {}
 C {ipin.sym} -600 300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -600 340 0 0 {name=p2 lab=inn}
 C {ipin.sym} -600 380 0 0 {name=p3 lab=t1p}

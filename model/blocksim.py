@@ -66,10 +66,10 @@ from model.params import LaneParams, save_params, UI_S  # noqa: E402
 
 
 def default_ctle_code(corner="tt"):
-    """(ctle_c, ctle_r) that the circuits use for the 15 dB trace: the lane bench's codes table
-    (benches/lane.py CODES), so that the model follows it when the circuits' code changes."""
-    c = lane.CODES.get(corner, lane.CODES["tt"])
-    return int(c["ctle_c"]), int(c["ctle_r"])
+    """(ctle_c, ctle_r) that the lane uses for the 15 dB trace: the logic's CTLE register reset value
+    (rtl/rx_ctrl.sv, read by benches/link.py), the same at every corner."""
+    import link
+    return link.ctle_reset_code()
 
 
 STEP_BIT = 4            # TX bit at which the step goes from 0 to 1
@@ -661,7 +661,7 @@ def run_block_sims(run_dir, header_path, netlist_path, channel=15, ctle_c=None, 
                    env=None, vdd=None, temp=None, command=None):
     """Run every block simulation and return the LaneParams of this corner.
 
-    ctle_c, ctle_r: the CTLE code (default: default_ctle_code(corner), the lane bench's table).
+    ctle_c, ctle_r: the CTLE code (default: default_ctle_code(corner), the logic's reset value).
     Raises BlockSimError on any ngspice error or a measure that did not run."""
     if env is None:
         if vdd is None:

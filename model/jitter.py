@@ -30,6 +30,7 @@ class Impairments:
     rj_ui_rms: float = 0.0         # random jitter, UI rms, independent per sampling instant
     noise: bool = True             # front-end noise at the summer output (simulated sigma)
     input_offset_mv: float = 0.0   # extra offset at both summer inputs (differential, mV)
+    mismatch: bool = True          # draw the samplers' and data paths' mismatch offsets (False: nominal)
 
 
 def unwrap_phase(prev_unwrapped, code):

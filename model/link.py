@@ -77,7 +77,7 @@ class LinkModel:
         self.ui = params.ui_s
         self.pulse = Pulse(params.pulse_wiener_in_v, params.pulse_t0_s, params.pulse_dt_s, self.ui)
         self.summer = Summer(params)
-        self.off = draw_offsets_v(params, self.rng)
+        self.off = draw_offsets_v(params, self.rng, self.imp.mismatch)
         self.sigma_v = params.noise_sigma_mv * 1e-3 if self.imp.noise else 0.0
         self.t_centre_s, _ = best_sampling_offset_s(self.pulse)
         dl = params.clock_delay_s

@@ -456,3 +456,29 @@ def test_deck_sources():
     assert "iiref vdd iref 0.0001" in lines and "vvdd vdd 0 {vdd}" in lines
     assert any(ln.startswith(".tran 1e-11 4.266667e-08") for ln in lines)
     assert ".temp" not in d
+
+
+def test_codes_from_file_training_result_and_plain(tmp_path):
+    p = tmp_path / "train_A.json"
+    p.write_text('{"codes": {"ctle_c": 5, "ctle_r": 2, "t1": 25, "t2": 11, "t3": 7, "offe": -5, '
+                 '"offo": 13, "th": 34}, "phase": 105, "train_ui": 29400}')
+    c = lane.codes_from_file(p)
+    assert c == dict(ctle_c=5, ctle_r=2, t1=25, t2=11, t3=7, offe=-5, offo=13, th=34, phase=105)
+    q = tmp_path / "plain.json"
+    q.write_text('{"ctle_c": 1, "ctle_r": 0, "t1": 3, "t2": 0, "t3": 0, "offe": 0, "offo": 0, "th": 2, "phase": 7}')
+    assert lane.codes_from_file(q)["phase"] == 7 and lane.codes_from_file(q)["t1"] == 3
+
+
+def test_codes_from_file_missing_or_garbled_fails(tmp_path):
+    p = tmp_path / "c.json"
+    p.write_text('{"codes": {"t1": 25}, "phase": 105}')
+    with pytest.raises(ValueError):
+        lane.codes_from_file(p)
+    p.write_text("not json")
+    with pytest.raises(ValueError):
+        lane.codes_from_file(p)
+    p.write_text("[1, 2]")
+    with pytest.raises(ValueError):
+        lane.codes_from_file(p)
+    with pytest.raises(OSError):
+        lane.codes_from_file(tmp_path / "missing.json")

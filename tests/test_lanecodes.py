@@ -72,15 +72,15 @@ def test_codes_from_signs_and_lsbs():
     run = dict(ctle_c=7, ctle_r=3, t1=0, t2=0, t3=0, offe=0, offo=0, th=0, phase=1)
     c = lc.codes_from(fit, run)
     assert c["t1"] == lc.tap1_code(25.7)
-    assert 9 <= c["t1"] <= 11                 # 25.7 mV at about 2.5 mV a step
-    assert c["t2"] == 5 and c["t3"] == -2      # 6.45 / 1.29 and -2.58 / 1.29
-    assert c["offe"] == 2 and c["offo"] == -1  # a positive offset asks for a positive code
+    assert 21 <= c["t1"] <= 24                # 25.7 mV at about 1.13 mV a step (tt)
+    assert c["t2"] == 11 and c["t3"] == -5     # 6.45 / 0.566 and -2.58 / 0.566
+    assert c["offe"] == 2 and c["offo"] == -1  # a positive offset asks for a positive code (1.134 mV)
     assert c["th"] == round(50 / lc.LSB_TH)
     assert c["phase"] == (1 - 3) % 128
     assert c["ctle_c"] == 7 and c["ctle_r"] == 3
     # residual cursors add to the run's own codes
     c2 = lc.codes_from(fit, dict(run, t2=3, t3=-1))
-    assert c2["t2"] == 8 and c2["t3"] == -3
+    assert c2["t2"] == 14 and c2["t3"] == -6
 
 
 def test_tap1_curve_round_trip():

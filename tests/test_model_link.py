@@ -334,3 +334,20 @@ def test_alexander_votes_of_known_words():
     assert alexander_votes(None, None, d, late) == -4
     # across the boundary: previous bit 1 then d[0] = 0 with the previous edge 1: early
     assert alexander_votes(1, 1, d, early) == 5
+
+
+def test_mismatch_off_gives_the_nominal_offsets_for_every_seed():
+    p = make_params(H)
+    p.latch_offset_mv = 1.5
+    p.data_path_offset_sigma_mv = p.edge_latch_offset_sigma_mv = p.error_latch_offset_sigma_mv = 18.0
+    nom = p.latch_offset_mv * 1e-3
+    for seed in (1, 2, 7):
+        m = LinkModel(p, Impairments(mismatch=False), seed=seed)
+        assert all(v == pytest.approx(nom, abs=1e-12) for v in m.off.values())
+    a = LinkModel(p, Impairments(mismatch=True), seed=1).off
+    b = LinkModel(p, Impairments(mismatch=True), seed=2).off
+    assert a["data_even"] != pytest.approx(b["data_even"], abs=1e-6)
+    # the draws are made either way: the noise stream after them is the same with and without mismatch
+    r1 = LinkModel(p, Impairments(mismatch=False), seed=3).rng.standard_normal(4)
+    r2 = LinkModel(p, Impairments(mismatch=True), seed=3).rng.standard_normal(4)
+    assert np.allclose(r1, r2)

@@ -26,7 +26,13 @@
   threshold), so it needs more input for a 1. A smaller remainder (about +1.5 to +2.5 mV at tt)
   is the DAC path's: the decision-dependent kick charge of the error latch flows through the 2.7 kohm
   threshold resistors (err_static_mv above dac_th_16_mv).
-- Fix: not made. The remedy lies in the flip-flop after the latch (rx_mux: a smaller a pair, or a slave
-  select that turns the a pair on after the latch's aperture, or a buffer between latch and slave); the
-  same change removes the data paths' hysteresis. Until then the LMS loop adapts th around the excess,
-  and the data level read from the th code is low by about 6 mV (1.5 steps).
+- Fix (cells/rx_mux.sch, the fix of failure note "the data latch favours its previous decision"): a
+  cross-coupled dummy pair carrying no current in every rx_mux (MNA1 gate ap, drain and source on outp;
+  MNA2 gate an, drain and source on outn; nfet 4u/0.13u ng=2, half the a pair) puts the a pair's
+  gate-drain charge back with the opposite sign, so the slave's turn-on no longer kicks the latch toward
+  its previous decision. benches/blk_errth.sp (th = 16), tt / slow / fast: err_flip_mv 64.7 / 58.4 /
+  67.6 mV (was 68.8 / 63.7 / 71.8), against the static 62.4 / 57.5 / 65.5 mV of benches/blk_dac.sp:
+  +2.3 / +0.9 / +2.1 mV (was +6.4 / +6.1 / +6.4); err_latch_in_mv -0.5 / -1.0 / -0.9 mV (was +3.7 /
+  +4.3 / +3.4). What is left is the DAC path's share (err_static_mv 65.2 / 59.5 / 68.4 mV, 2 to 3 mV
+  above the static threshold): the error latch's decision-dependent kick charge through the 2.7 kohm
+  threshold resistors, not addressed; the LMS loop adapts th around it (about half a th step).

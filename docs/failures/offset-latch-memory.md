@@ -25,10 +25,28 @@
   charge through Cgd, channel charge) kicks the latch outputs during the decision aperture toward
   the previous decision: positive feedback from the previous bit, i.e. hysteresis. A wider a pair
   kicks harder.
-- Fix: not made in the offset bench, which measures the circuit as it is and prints both edges, their
-  midpoint and the hysteresis. Candidates in the samplers and flip-flops: a smaller a pair in the FF1
-  slave, a slave clock that turns the a pair on after the latch's aperture, or a buffer between the
-  latch and the slave; in the logic, a search that does not rely on one latch state (for example
-  counting decisions after a preset of the opposite sign). In data mode the memory acts like a tap-2
-  term (the previous bit of the same latch), which tap 2 may absorb; in the quiet offset search
-  nothing removes it. Cause established by the isolated-latch runs above; no fix tried yet.
+- Fix (cells/rx_mux.sch): neutralisation of the a pair's gate-drain charge. Each rx_mux carries a
+  cross-coupled dummy pair carrying no current: MNA1 (gate ap) with drain and source on outp, MNA2
+  (gate an) with drain and source on outn, nfet 4u/0.13u ng=2 each, half the a pair's width (the same
+  2 um fingers). When the slave's a pair turns on at the decision edge and its outputs move from the
+  held bit toward the middle, the a pair's Cgd (ap to outn, an to outp) kicks the latch outputs toward
+  the held bit; the dummies put the same overlap charge from ap to outp and from an to outn (gate
+  overlap on both of their ends, off device), so the two kicks cancel. Development runs (one rx_latch
+  at the summer's output CM behind 810 ohm, c0 and c180 from rx_clkbuf with 150 fF each, the tap-1
+  pairs of an rx_sum and the FF1 slave as load, the slave loaded by a tap-2 pair, an FF2 master and an
+  rx_c2c; input ramp -8 to +8 mV and back in 0.5 mV steps, one decision a clock period) give the
+  hysteresis against the dummy width: none 7.5 mV (tt), 2u 2.5 mV, 3u 1.5 mV (tt, slow and fast), 4u
+  -0.5 / -1.5 / -0.5 mV (tt / slow / fast), 8u -6.5 mV (tt); the earlier 4u a pair without dummies
+  4.5 mV. The 4u dummy was kept (closest to zero in these runs at tt and fast, the a pair's finger).
+  The alternatives (a slave select delayed behind the master's edge: the latch regenerates with a time
+  constant of about 100 ps, so a delay of tens of ps removes little and costs a hold race at the
+  falling edge; a smaller a pair: the tail headroom at slow) were not taken.
+- Result, benches/offset.sp (10 mismatch samples each, tt / slow / fast): hysteresis -1.1..-0.4 /
+  -1.2..+0.4 / -1.0..-0.4 mV (was about 9 / 10-11.5 / 6-8 mV); residual after trim (worse edge,
+  the row) at most 2.08 / 2.40 / 1.57 mV (was 9.23 / 12.12 / 8.11 mV); trimmed midpoints within
+  1.85 / 2.17 / 1.38 mV (was 5.1 / 7.1 / 4.6 mV); untrimmed worse edge at most 32.6 / 36.9 / 29.8 mV
+  (was 37 / 43 / 34 mV); no cal_fail. The cost: each rx_mux output and a input carry about 3 fF more
+  (benches/clk_mux.sp: ap pin 10.5 fF against 7.2 fF at tt; sel edge to output 87-94 ps against
+  78-87 ps at tt; c0 to FF1 132-136 ps against 127-131 ps at tt, benches/clk_ffchain.sp). The latch
+  decides faster without the kick against a new bit: tap-one loop delay 272 / 347 / 212 ps (was 314 /
+  439 / 245 ps, benches/blk_loop.sp); latch_sens_mv 1 / 1 / 1 mV (was 2 / 2 / 5, benches/blk_latch.sp).
