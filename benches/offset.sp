@@ -27,16 +27,15 @@
 *   decision_min_mv (the smallest latch output read for a used decision).
 *   Nothing is printed under a figure's name unless every read of the run succeeded (see "Checks").
 *
-* Decision memory: with the rx_mux FF1 slave on its outputs, the data latch favours its previous
-*   decision by several mV at its input: the slave's input pair switches on at the same clock edge as
-*   the latch decides, while the slave's outputs still hold the previous bit (an rx_latch without the
-*   slave shows none; docs/failures/offset-latch-memory.md). The search and the figures above include
-*   it: the row's figure is the worse edge; the midpoints leave the memory out.
-*   Results (this bench, 10 mismatch samples a corner, schematic): residual_mv worst 9.2 mV tt,
-*   12.1 mV slow (one of 10 above 12 mV), 8.1 mV fast; midpoints at most 5.1 / 7.1 / 4.6 mV;
-*   untrimmed_mv up to 37 / 43 / 34 mV; codes within -33..33, no cal_fail; hysteresis about 9 /
-*   10-11.5 / 6-8 mV.
-*
+* Decision memory: a data latch whose outputs load an rx_mux FF1 slave favoured its previous decision
+*   by several mV at its input, since the slave's input pair switched on at the edge where the latch
+*   decides (docs/failures/offset-latch-memory.md); rx_mux now neutralises that pair's gate charge.
+*   The bench keeps both edges: the row's figure is the worse edge, the midpoints leave the memory out.
+*   Results (this bench under `signoff sim signoff/lane.toml offset --corner X`, 10 mismatch samples a
+*   corner, schematic, 2026-12-19): residual_mv worst 1.86 mV tt, 2.39 mV slow, 1.39 mV fast (limit
+*   12 mV); untrimmed_mv up to 31.5 / 36.0 / 29.5 mV; hysteresis of the trimmed paths -1.2 to +0.05 mV;
+*   codes within -29..31, no cal_fail.
+
 * Circuit (the level spice/rx_tap1.sp as it is, in its lane surroundings):
 * - rx_tap1: both summers with every DAC (tap codes 0, offset codes from the search) and both data
 *   latches with their cross connections (even latch -> tap 1 of the odd summer and back).
