@@ -354,27 +354,12 @@ def measure(data, vdd, sim_bits, preamble=PREAMBLE):
     tc1 = lm.crossings(t, data["v(xlane.c180)"], half)
     tc0 = tc0[(tc0 >= lo) & (tc0 < hi)]
     tc1 = tc1[(tc1 >= lo) & (tc1 < hi)]
-    if len(tc0) < 8 or len(tc1) < 8:
-        raise lm.MeasureError(f"too few buffered clock edges in the window (c0 {len(tc0)}, c180 {len(tc1)})")
-    ts = np.concatenate((tc0, tc1))
-    lab = np.concatenate((np.zeros(len(tc0), int), np.ones(len(tc1), int)))
-    order = np.argsort(ts, kind="stable")
-    ts, lab = ts[order], lab[order]
-    if np.any(lab[1:] == lab[:-1]):
-        raise lm.MeasureError("c0 and c180 rising edges do not alternate")
     ve = data["v(xlane.xdfe.sep)"] - data["v(xlane.xdfe.sen)"]
     vo = data["v(xlane.xdfe.sop)"] - data["v(xlane.xdfe.son)"]
-    x = np.where(lab == 0, np.interp(ts, t, ve), np.interp(ts, t, vo))
-    signs = (x > 0).astype(np.uint8)
-    eref = prbs7(len(signs) + PRBS7_PERIOD, PRBS7_SEED)
-    eal = lm.align(signs, eref)
-    sbits = eref[eal.offset:eal.offset + len(signs)]
-    he, we = lm.eye(t, ve, ts[lab == 0], sbits[lab == 0], UI)
-    ho, wo = lm.eye(t, vo, ts[lab == 1], sbits[lab == 1], UI)
-    h, w = lm.worse_eye((he, we), (ho, wo))
-    res.update(eye_height_mv=h, eye_width_ui=w, eye_even=[he, we], eye_odd=[ho, wo],
-               eye_offset=eal.offset, eye_sign_errors=eal.errors, eye_samples=len(signs),
-               eye_locked=bool(eal.locked))
+    ey = lm.summer_eyes(t, ve, vo, tc0, tc1, UI)
+    res.update(eye_height_mv=ey["height_mv"], eye_width_ui=ey["width_ui"], eye_even=list(ey["even"]),
+               eye_odd=list(ey["odd"]), eye_offset=ey["offset"], eye_sign_errors=ey["sign_errors"],
+               eye_samples=ey["samples"], eye_locked=ey["locked"])
     p = -vdd * data["i(vvdd)"]
     res["energy_pj_per_bit"] = lm.energy(t, p, ta, tb, (tb - ta) / UI)
     res["mean_power_mw"] = res["energy_pj_per_bit"] * 1e-12 / UI * 1e3

@@ -14,7 +14,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from prbs import prbs7, PRBS7_PERIOD  # noqa: F401  (re-exported for the bench and the tests)
+from prbs import prbs7, PRBS7_PERIOD, PRBS7_SEED  # noqa: F401  (re-exported for the bench and the tests)
 
 
 class MeasureError(ValueError):
@@ -239,6 +239,38 @@ def eye(t, v, t_samp, bits, ui, steps=64, span=0.5):
             left = shifts[k + 1] - (shifts[k + 1] - shifts[k]) * h[k + 1] / (h[k + 1] - h[k])
             break
     return h0 * 1e3, float(right - left)
+
+
+def summer_eyes(t, ve, vo, tc0, tc1, ui, seed=PRBS7_SEED):
+    """Eyes of both summers, each at its own clock's instants, and the worse of the two.
+
+    ve, vo: the even and odd summer output differences on the time grid t; tc0, tc1: the rising
+    crossings of the even and odd sampling clocks (c0, c180) to measure at. The instants of both, in
+    time order, form one stream of samples; the sent bit of each is found by aligning the stream's
+    signs to the PRBS7 from seed (sample j is sent bit (j + offset) mod 127). Returns a dict: height_mv
+    and width_ui of the worse summer (lower height, lower width, worse_eye), even and odd (each
+    summer's (height_mv, width_ui)), offset, sign_errors, samples and locked of the alignment.
+    """
+    tc0 = np.asarray(tc0, float)
+    tc1 = np.asarray(tc1, float)
+    if len(tc0) < 8 or len(tc1) < 8:
+        raise MeasureError(f"too few sampling clock edges in the window (c0 {len(tc0)}, c180 {len(tc1)})")
+    ts = np.concatenate((tc0, tc1))
+    lab = np.concatenate((np.zeros(len(tc0), int), np.ones(len(tc1), int)))
+    order = np.argsort(ts, kind="stable")
+    ts, lab = ts[order], lab[order]
+    if np.any(lab[1:] == lab[:-1]):
+        raise MeasureError("c0 and c180 rising edges do not alternate")
+    x = np.where(lab == 0, np.interp(ts, t, ve), np.interp(ts, t, vo))
+    signs = (x > 0).astype(np.uint8)
+    ref = prbs7(len(signs) + PRBS7_PERIOD, seed)
+    al = align(signs, ref)
+    sbits = ref[al.offset:al.offset + len(signs)]
+    even = eye(t, ve, ts[lab == 0], sbits[lab == 0], ui)
+    odd = eye(t, vo, ts[lab == 1], sbits[lab == 1], ui)
+    h, w = worse_eye(even, odd)
+    return dict(height_mv=h, width_ui=w, even=even, odd=odd, offset=al.offset, sign_errors=al.errors,
+                samples=len(signs), locked=bool(al.locked))
 
 
 def worse_eye(*eyes):

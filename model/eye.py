@@ -126,22 +126,9 @@ def model_eye(params, codes, phase, n_bits=SIM_BITS, measure_from_ui=MEASURE_FRO
     lo, hi = measure_from_ui * ui, t[-1] - ui
     te = tc[0][(tc[0] >= lo) & (tc[0] < hi)]
     to = tc[1][(tc[1] >= lo) & (tc[1] < hi)]
-    # the sent bit of each read instant: align the signs to the sent PRBS7 (as the lane bench)
-    from prbs import prbs7, PRBS7_SEED, PRBS7_PERIOD
-    ts_all = np.concatenate((te, to))
-    lab = np.concatenate((np.zeros(len(te), int), np.ones(len(to), int)))
-    order = np.argsort(ts_all, kind="stable")
-    ts_all, lab = ts_all[order], lab[order]
-    x = np.where(lab == 0, np.interp(ts_all, t, ve), np.interp(ts_all, t, vo))
-    signs = (x > 0).astype(np.uint8)
-    eref = prbs7(len(signs) + PRBS7_PERIOD, PRBS7_SEED)
-    al = lm.align(signs, eref)
-    sbits = eref[al.offset:al.offset + len(signs)]
-    he, we = lm.eye(t, ve, ts_all[lab == 0], sbits[lab == 0], ui)
-    ho, wo = lm.eye(t, vo, ts_all[lab == 1], sbits[lab == 1], ui)
-    h, w = lm.worse_eye((he, we), (ho, wo))
-    return dict(height_mv=h, width_ui=w, even=(he, we), odd=(ho, wo), sign_errors=al.errors,
-                samples=len(signs))
+    ey = lm.summer_eyes(t, ve, vo, te, to, ui)     # the lane bench's own measure
+    return dict(height_mv=ey["height_mv"], width_ui=ey["width_ui"], even=ey["even"], odd=ey["odd"],
+                sign_errors=ey["sign_errors"], samples=ey["samples"])
 
 
 if __name__ == "__main__":

@@ -482,3 +482,23 @@ def test_codes_from_file_missing_or_garbled_fails(tmp_path):
         lane.codes_from_file(p)
     with pytest.raises(OSError):
         lane.codes_from_file(tmp_path / "missing.json")
+
+
+def test_summer_eyes_needs_alternating_clocks_and_enough_edges():
+    data, _, _ = synthetic_lane(planted=())
+    t = data["time"]
+    ve = data["v(xlane.xdfe.sep)"] - data["v(xlane.xdfe.sen)"]
+    vo = data["v(xlane.xdfe.sop)"] - data["v(xlane.xdfe.son)"]
+    tc0 = lm.crossings(t, data["v(xlane.c0)"], 0.6)
+    tc1 = lm.crossings(t, data["v(xlane.c180)"], 0.6)
+    sel0 = tc0[(tc0 > 30 * UI) & (tc0 < 380 * UI)]
+    sel1 = tc1[(tc1 > 30 * UI) & (tc1 < 380 * UI)]
+    ey = lm.summer_eyes(t, ve, vo, sel0, sel1, UI)
+    assert ey["even"][0] == pytest.approx(400.0, abs=0.1) and ey["odd"][0] == pytest.approx(300.0, abs=0.1)
+    assert ey["height_mv"] == pytest.approx(300.0, abs=0.1)
+    ey2 = lm.summer_eyes(t, vo, ve, sel0, sel1, UI)            # summers swapped: the worse is still 300 mV
+    assert ey2["height_mv"] == pytest.approx(300.0, abs=0.1) and ey2["even"][0] == pytest.approx(300.0, abs=0.1)
+    with pytest.raises(lm.MeasureError):
+        lm.summer_eyes(t, ve, vo, sel0, np.delete(sel1, 10), UI)  # two c0 edges in a row
+    with pytest.raises(lm.MeasureError):
+        lm.summer_eyes(t, ve, vo, sel0[:5], sel1[:5], UI)      # too few instants
