@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Plots of the datasheet, each from one named run (generated PNGs; this script is their generator).
 
-    plots.py training RUN_FOLDER OUT.png   training trace (model): t1 t2 t3 th, offsets and phase against
-                                          UI from reset, from RUN_FOLDER/train_A.json of benches/link.py
-    plots.py eyes LANE_FOLDER OUT.png      eyes at both summer outputs (transistors) from a lane run folder
-                                          (lane.txt and measure.json of benches/lane.py): two UI of the
-                                          summer difference around each sampling instant of the compared
-                                          window, coloured by the sent bit
+    plots.py training RUN_FOLDER OUT.png [LABEL]   training trace (model): t1 t2 t3 th, offsets and phase
+                                          against UI from reset, from RUN_FOLDER/train_A.json of benches/link.py
+    plots.py eyes LANE_FOLDER OUT.png [LABEL]      eyes at both summer outputs (transistors) from a lane
+                                          run folder (lane.txt and measure.json of benches/lane.py): two UI
+                                          of the summer difference around each sampling instant of the
+                                          compared window, coloured by the decided bit
 
-The title of each plot names the folder it was made from; the README and datasheet name the run.
+LABEL (default: the folder) names the run in the plot's title; the README names it too.
 """
 import json
 import sys
@@ -29,7 +29,7 @@ from prbs import prbs7, PRBS7_SEED, PRBS7_PERIOD  # noqa: E402
 UI = lane.UI
 
 
-def plot_training(run_dir, out):
+def plot_training(run_dir, out, label=None):
     r = json.loads((Path(run_dir) / "train_A.json").read_text())
     cols = r["trace_columns"]
     tr = np.array(r["trace"], float)
@@ -52,20 +52,21 @@ def plot_training(run_dir, out):
     ax[2].set_ylabel("phase code (1/64 UI)")
     ax[2].set_xlabel("UI from reset")
     ax[2].legend(loc="upper left", ncol=2, fontsize=8)
-    for name_t in r.get("states", []):
+    states = r.get("states", [])
+    for name_t in states:
         for a in ax:
             a.axvline(name_t[0] * 8, color="0.8", lw=0.6)
-        ax[0].annotate(name_t[1], (name_t[0] * 8, ax[0].get_ylim()[1]), fontsize=7, rotation=90, va="top")
     if r.get("train_ui"):
         for a in ax:
             a.axvline(r["train_ui"], color="tab:red", lw=1.0, ls="--")
-    fig.suptitle(f"Training on the model (RTL in Icarus), {Path(run_dir).name}: trained at {r.get('train_ui')} UI",
-                 fontsize=9)
+    entered = ", ".join(f"{n} {k * 8}" for k, n in states)
+    fig.suptitle(f"Training on the model (RTL in Icarus), {label or run_dir}: settled and locked at "
+                 f"{r.get('train_ui')} UI (red)\nstates entered at UI: {entered}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
 
-def plot_eyes(lane_dir, out):
+def plot_eyes(lane_dir, out, label=None):
     lane_dir = Path(lane_dir)
     m = json.loads((lane_dir / "measure.json").read_text())
     data = lm.read_wrdata(lane_dir / lane.OUTFILE, lane.SAVE, t_stop=m["sim_bits"] * UI)
@@ -82,22 +83,22 @@ def plot_eyes(lane_dir, out):
         signs = (np.interp(tc, t, v) > 0).astype(np.uint8)
         for tk, s in zip(tc, signs):
             sel = (t >= tk - UI) & (t <= tk + UI)
-            ax[i].plot((t[sel] - tk) / UI, v[sel] * 1e3, color="tab:blue" if s else "tab:orange", lw=0.4, alpha=0.5)
+            ax[i].plot((t[sel] - tk) / UI, v[sel] * 1e3, color="tab:blue" if s else "tab:orange", lw=0.3, alpha=0.5)
         ax[i].axvline(0, color="k", lw=0.6)
         h, w = m[f"eye_{name}"]
         ax[i].set_title(f"{name} summer: {h:.1f} mV, {w:.3f} UI", fontsize=9)
         ax[i].set_xlabel("UI from the sampling clock's crossing")
     ax[0].set_ylabel("summer output difference (mV)")
-    fig.suptitle(f"Eyes at the summer outputs, transistors, {m['corner']} corner, {m['bits']} bits compared "
-                 f"({lane_dir})", fontsize=8)
+    fig.suptitle(f"Eyes at the summer outputs, transistors (schematic), {m['corner']} corner, {m['bits']} bits "
+                 f"compared, {label or lane_dir}", fontsize=8)
     fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    fig.savefig(out, dpi=72)
 
 
 def main(argv):
-    if len(argv) != 3 or argv[0] not in ("training", "eyes"):
+    if len(argv) not in (3, 4) or argv[0] not in ("training", "eyes"):
         raise SystemExit(__doc__)
-    (plot_training if argv[0] == "training" else plot_eyes)(argv[1], argv[2])
+    (plot_training if argv[0] == "training" else plot_eyes)(argv[1], argv[2], argv[3] if len(argv) == 4 else None)
     return 0
 
 
