@@ -26,8 +26,8 @@ One script serves two command benches of signoff/lane.toml:
   run A's codes and phase, its figures (errors, bits, eye, edges, energy) and
   model_eye_error_pct = 100 |model eye height - transistor eye height| / transistor eye height.
 
-Standalone (no SIGNOFF_DIR): `link.py model --corner tt` writes its header and netlists into
-build/link/<bench>-<corner>/ as benches/lane.py does.
+Standalone (no SIGNOFF_DIR): `link.py model --corner tt` writes the corner's header and netlists into
+build/link/<bench>-<corner>/blocks/ (model/blocksim.py standalone_env) and the lane's into .../lane/.
 Seeds: the model's random draws (noise, jitter, sampler offsets) use $SIGNOFF_SEED (default 1).
 Every failure of a step (an ngspice error, a measure that did not run, a training that did not
 finish, a code out of range) exits non-zero.
@@ -133,7 +133,7 @@ def main(argv=None):
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     t_start = time.time()
 
-    from model.blocksim import run_block_sims, standalone_env  # noqa: F401
+    from model.blocksim import run_block_sims, standalone_env
     from model.params import save_params
     from model import ber as mber
     from model.eye import model_eye
@@ -143,17 +143,12 @@ def main(argv=None):
     bdir = run_dir / "blocks"
     bdir.mkdir(parents=True, exist_ok=True)
     if signoff:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        params = run_block_sims(bdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                channel=a.channel, ctle_c=ctle_c, ctle_r=ctle_r, corner=corner)
     else:
-        header = run_dir / "header.spice"
-        header.write_text(lane.header_text(corner))
-        (run_dir / ".spiceinit").write_text(lane.SPICEINIT)
-        netlist = run_dir / "cells.spice"
-        netlist.write_text(lane.cells_text(lane.CELLS, ROOT / "build" / "netlist"))
-        os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
-        os.environ.setdefault("PDK_ROOT", lane.PDK_ROOT)
-        os.environ["PDK"] = "ihp-sg13g2"
-    params = run_block_sims(bdir, header, netlist, channel=a.channel, ctle_c=ctle_c, ctle_r=ctle_r)
+        benv = standalone_env(corner, bdir)       # the corner's header, .spiceinit and cells in bdir
+        params = run_block_sims(bdir, benv.header, benv.netlist, channel=a.channel, ctle_c=ctle_c,
+                                ctle_r=ctle_r, corner=corner, env=benv)
     pfile = run_dir / "params.json"
     save_params(params, pfile)
     t_blocks = time.time()
