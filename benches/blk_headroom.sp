@@ -172,8 +172,8 @@ end
 echo "vds_sumo_mtn = $&vds_sumo_mtn"
 echo "hr_sumo_mtn = $&hr_sumo_mtn"
 let nok = nok + 1
-let vds_dac_t1e_mc4 = v(xdfe.xtap1.xd1e0.n4)
-let vdsat_dac_t1e_mc4 = @n.xdfe.xtap1.xd1e0.xmc4.nsg13_lv_nmos[vdss]
+let vds_dac_t1e_mc4 = v(xdfe.xd1e0.n4)
+let vdsat_dac_t1e_mc4 = @n.xdfe.xd1e0.xmc4.nsg13_lv_nmos[vdss]
 let hr_dac_t1e_mc4 = vds_dac_t1e_mc4 - vdsat_dac_t1e_mc4
 if hr_dac_t1e_mc4 < hrw
   let hrw = hr_dac_t1e_mc4
@@ -181,8 +181,8 @@ end
 echo "vds_dac_t1e_mc4 = $&vds_dac_t1e_mc4"
 echo "hr_dac_t1e_mc4 = $&hr_dac_t1e_mc4"
 let nok = nok + 1
-let vds_dac_t2e_mc2 = v(xdfe.xtap1.xd2e.n2)
-let vdsat_dac_t2e_mc2 = @n.xdfe.xtap1.xd2e.xmc2.nsg13_lv_nmos[vdss]
+let vds_dac_t2e_mc2 = v(xdfe.xd2e.n2)
+let vdsat_dac_t2e_mc2 = @n.xdfe.xd2e.xmc2.nsg13_lv_nmos[vdss]
 let hr_dac_t2e_mc2 = vds_dac_t2e_mc2 - vdsat_dac_t2e_mc2
 if hr_dac_t2e_mc2 < hrw
   let hrw = hr_dac_t2e_mc2

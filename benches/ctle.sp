@@ -6,9 +6,10 @@ ctle: rx_ctle between rx_term and its real load, the largest-boost code and the 
 * Device under test: two copies of rx_term + rx_ctle: copy a at the largest boost (ctle_c 7, ctle_r 3,
 *   every bit 1), copy b at the code chosen for the 15 dB trace (ctle_c 5, ctle_r 2). Copy a's CTLE
 *   has its own supply source (vddc) for its current.
-* Load: on each CTLE output the whole rx_tap1 (both rx_sum summers with their rx_idac DACs and both
-*   data latches; codes 0, clocks low through 50 ohm, tap 2/3 data at CML levels through 530 ohm)
-*   and 20 fF of wire per output.
+* Load: on each CTLE output the whole rx_tap1 (both rx_sum summers and both data latches) with its
+*   rx_idac DACs as in rx_dfe (codes 0), clocks low through 50 ohm, tap 2/3 data at CML levels
+*   through 530 ohm, rx_dfe's wire loads around rx_tap1 (20 fF on each summer input) and 20 fF of
+*   rx_lane wire per output.
 * Analysis: one .op (printed first) and one .ac (the .op is the ac analysis's operating point).
 * Measures: boost_db (gain at 750 MHz minus gain at 1 MHz, CTLE input inp/inn to output cp/cn,
 *   copy a), dc_gain_db, gain750_db, peak_hz, peak_gain_db (copy a); boost_chosen_db and
@@ -48,15 +49,101 @@ xbterm bpadp bpadn binp binn vdd 0 rx_term
 xbctle binp binn bcp bcn vdd 0 vdd 0 vdd vbn1 vdd 0 rx_ctle
 * load
 xatap acp acn ck ck aa1 aa2 aa1 aa2 aa1 aa2 aa1 aa2
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ asep asen asop ason athp athn alep alen alop alon vbn2 vbn3 vdd 0 rx_tap1
++ ae1a ae1b ae2a ae2b ae3a ae3b ao1a ao1b ao2a ao2b ao3a ao3b
++ asep asen asop ason athp athn athop athon alep alen alop alon vbn2 vdd 0 rx_tap1
+* its tap and offset DACs as in rx_dfe (codes 0)
+xad1e0 0 0 0 0 0 0 0 ae1a ae1b vdd vbn2 vdd 0 rx_idac
+xad1e1 0 0 0 0 0 0 0 ae1a ae1b vdd vbn2 vdd 0 rx_idac
+xad1o0 0 0 0 0 0 0 0 ao1a ao1b vdd vbn2 vdd 0 rx_idac
+xad1o1 0 0 0 0 0 0 0 ao1a ao1b vdd vbn2 vdd 0 rx_idac
+xad2e 0 0 0 0 0 0 0 ae2a ae2b vdd vbn2 vdd 0 rx_idac
+xad3e 0 0 0 0 0 0 0 ae3a ae3b vdd vbn2 vdd 0 rx_idac
+xad2o 0 0 0 0 0 0 0 ao2a ao2b vdd vbn2 vdd 0 rx_idac
+xad3o 0 0 0 0 0 0 0 ao3a ao3b vdd vbn2 vdd 0 rx_idac
+xadoe0 0 0 0 0 0 0 0 asep asen vdd vbn2 vdd 0 rx_idac
+xadoe1 0 0 0 0 0 0 0 asep asen vdd vbn2 vdd 0 rx_idac
+xadoo0 0 0 0 0 0 0 0 asop ason vdd vbn2 vdd 0 rx_idac
+xadoo1 0 0 0 0 0 0 0 asop ason vdd vbn2 vdd 0 rx_idac
+xadtho0 0 0 0 0 0 0 0 athop athon asop vbn2 vdd 0 rx_idac
+xadtho1 0 0 0 0 0 0 0 athop athon asop vbn2 vdd 0 rx_idac
+xadthoc0 0 0 0 0 0 0 0 ason asop ason vbn2 vdd 0 rx_idac
+xadthoc1 0 0 0 0 0 0 0 ason asop ason vbn2 vdd 0 rx_idac
+* rx_dfe's wire loads around rx_tap1 (its header): summer inputs and outputs, latch outputs 20 fF,
+* tap tail nets and the odd threshold nets 5 fF
+cwd_acp acp 0 20f
+cwd_acn acn 0 20f
+cwd_asep asep 0 20f
+cwd_asen asen 0 20f
+cwd_asop asop 0 20f
+cwd_ason ason 0 20f
+cwd_alep alep 0 20f
+cwd_alen alen 0 20f
+cwd_alop alop 0 20f
+cwd_alon alon 0 20f
+cwd_ae1a ae1a 0 5f
+cwd_ae1b ae1b 0 5f
+cwd_ae2a ae2a 0 5f
+cwd_ae2b ae2b 0 5f
+cwd_ae3a ae3a 0 5f
+cwd_ae3b ae3b 0 5f
+cwd_ao1a ao1a 0 5f
+cwd_ao1b ao1b 0 5f
+cwd_ao2a ao2a 0 5f
+cwd_ao2b ao2b 0 5f
+cwd_ao3a ao3a 0 5f
+cwd_ao3b ao3b 0 5f
+cwd_athop athop 0 5f
+cwd_athon athon 0 5f
 Raa1 dhi aa1 530
 Raa2 dlo aa2 530
 Caw1 acp 0 20f
 Caw2 acn 0 20f
 xbtap bcp bcn ck ck ba1 ba2 ba1 ba2 ba1 ba2 ba1 ba2
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ bsep bsen bsop bson bthp bthn blep blen blop blon vbn2 vbn3 vdd 0 rx_tap1
++ be1a be1b be2a be2b be3a be3b bo1a bo1b bo2a bo2b bo3a bo3b
++ bsep bsen bsop bson bthp bthn bthop bthon blep blen blop blon vbn2 vdd 0 rx_tap1
+* its tap and offset DACs as in rx_dfe (codes 0)
+xbd1e0 0 0 0 0 0 0 0 be1a be1b vdd vbn2 vdd 0 rx_idac
+xbd1e1 0 0 0 0 0 0 0 be1a be1b vdd vbn2 vdd 0 rx_idac
+xbd1o0 0 0 0 0 0 0 0 bo1a bo1b vdd vbn2 vdd 0 rx_idac
+xbd1o1 0 0 0 0 0 0 0 bo1a bo1b vdd vbn2 vdd 0 rx_idac
+xbd2e 0 0 0 0 0 0 0 be2a be2b vdd vbn2 vdd 0 rx_idac
+xbd3e 0 0 0 0 0 0 0 be3a be3b vdd vbn2 vdd 0 rx_idac
+xbd2o 0 0 0 0 0 0 0 bo2a bo2b vdd vbn2 vdd 0 rx_idac
+xbd3o 0 0 0 0 0 0 0 bo3a bo3b vdd vbn2 vdd 0 rx_idac
+xbdoe0 0 0 0 0 0 0 0 bsep bsen vdd vbn2 vdd 0 rx_idac
+xbdoe1 0 0 0 0 0 0 0 bsep bsen vdd vbn2 vdd 0 rx_idac
+xbdoo0 0 0 0 0 0 0 0 bsop bson vdd vbn2 vdd 0 rx_idac
+xbdoo1 0 0 0 0 0 0 0 bsop bson vdd vbn2 vdd 0 rx_idac
+xbdtho0 0 0 0 0 0 0 0 bthop bthon bsop vbn2 vdd 0 rx_idac
+xbdtho1 0 0 0 0 0 0 0 bthop bthon bsop vbn2 vdd 0 rx_idac
+xbdthoc0 0 0 0 0 0 0 0 bson bsop bson vbn2 vdd 0 rx_idac
+xbdthoc1 0 0 0 0 0 0 0 bson bsop bson vbn2 vdd 0 rx_idac
+* rx_dfe's wire loads around rx_tap1 (its header): summer inputs and outputs, latch outputs 20 fF,
+* tap tail nets and the odd threshold nets 5 fF
+cwd_bcp bcp 0 20f
+cwd_bcn bcn 0 20f
+cwd_bsep bsep 0 20f
+cwd_bsen bsen 0 20f
+cwd_bsop bsop 0 20f
+cwd_bson bson 0 20f
+cwd_blep blep 0 20f
+cwd_blen blen 0 20f
+cwd_blop blop 0 20f
+cwd_blon blon 0 20f
+cwd_be1a be1a 0 5f
+cwd_be1b be1b 0 5f
+cwd_be2a be2a 0 5f
+cwd_be2b be2b 0 5f
+cwd_be3a be3a 0 5f
+cwd_be3b be3b 0 5f
+cwd_bo1a bo1a 0 5f
+cwd_bo1b bo1b 0 5f
+cwd_bo2a bo2a 0 5f
+cwd_bo2b bo2b 0 5f
+cwd_bo3a bo3a 0 5f
+cwd_bo3b bo3b 0 5f
+cwd_bthop bthop 0 5f
+cwd_bthon bthon 0 5f
 Rba1 dhi ba1 530
 Rba2 dlo ba2 530
 Cbw1 bcp 0 20f

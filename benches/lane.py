@@ -107,6 +107,21 @@ CELLS = ["rx_term", "rx_ctle", "rx_bias", "rx_sum", "rx_idac", "rx_latch", "rx_m
          "rx_dff", "rx_clkbuf"]
 LEVELS = ["spice/rx_tap1.sp", "spice/rx_dfe.sp", "spice/rx_demux4.sp", "spice/rx_clk.sp",
           "spice/rx_lane.sp"]
+# The drawn block: under signoff, $SIGNOFF_NETLIST holds its extracted netlist (signoff/lane.toml lists
+# rx_tap1 with its layout), which then stands in for the hand-written level spice/rx_tap1.sp.
+DRAWN = {"rx_tap1": "spice/rx_tap1.sp"}
+
+
+def levels(netlist_path=None):
+    """The hand-written levels to include after the cells' netlist: a drawn block's level is left out
+    where that netlist defines the block's subcircuit (its extraction)."""
+    defined = set()
+    if netlist_path is not None:
+        for ln in Path(netlist_path).read_text().splitlines():
+            w = ln.split()
+            if len(w) >= 2 and w[0].lower() == ".subckt":
+                defined.add(w[1].lower())
+    return [lv for lv in LEVELS if not any(lv == p and c in defined for c, p in DRAWN.items())]
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
@@ -452,7 +467,7 @@ def simulate_and_measure(run_dir, corner, vdd, codes, env, signoff, channel=15, 
         if standin:
             incs.append(str(HERE / "standin" / "rx_lane.sp"))
         else:
-            for lv in LEVELS:
+            for lv in levels(os.environ["SIGNOFF_NETLIST"] if signoff else None):
                 p = ROOT / lv
                 if not p.exists():
                     fail(f"{lv} missing")

@@ -37,13 +37,14 @@
 *   codes within -29..31, no cal_fail.
 
 * Circuit (the level spice/rx_tap1.sp as it is, in its lane surroundings):
-* - rx_tap1: both summers with every DAC (tap codes 0, offset codes from the search) and both data
-*   latches with their cross connections (even latch -> tap 1 of the odd summer and back).
+* - rx_tap1: both summers and both data latches with their cross connections (even latch -> tap 1
+*   of the odd summer and back); beside it every DAC of the summers as in rx_dfe (tap codes 0, offset
+*   codes from the search) and rx_dfe's wire loads around rx_tap1.
 * - Latch loads as in rx_dfe: each data latch drives its rx_mux FF1 slave; FF1 drives tap 2 of its
 *   own summer and the FF2 master; FF2 (rx_mux master + slave) drives tap 3 of the other summer.
 *   Wire loads of rx_dfe and rx_lane on the FF outputs (20 fF + 10 fF on FF1, 20 fF on the FF2 nets).
 *   The rx_c2c converters behind FF1 are left out (they load FF1 only, not the latch).
-* - Summer outputs: beside the loads inside rx_tap1, the samplers of rx_dfe that this bench leaves
+* - Summer outputs: beside rx_dfe's wire loads, the samplers of rx_dfe that this bench leaves
 *   out are represented by their input capacitance: the edge latch on each summer (rx_latch input
 *   about 14.5 fF tracking, 8 fF holding: 11 fF) and, on the even summer's threshold outputs thp/thn,
 *   the error latch (11 fF) and the 10 fF wire of rx_dfe.
@@ -177,11 +178,53 @@ rc_offo_4 bo_offo_4 offo_4 1k
 rc_offo_5 bo_offo_5 offo_5 1k
 rc_offo_6 bo_offo_6 offo_6 1k
 
-* the tap-one loop: summers, DACs, data latches (tap-2/3 data from FF1/FF2 as wired in rx_dfe)
+* the tap-one loop: summers and data latches (tap-2/3 data from FF1/FF2 as wired in rx_dfe)
 xtap1 cp cn c0 c180 dep den f2op f2on dop don f2ep f2en
-+ t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
-+ offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
-+ sep sen sop son thp thn lep len lop lon vbn2 vbn3 vdd 0 rx_tap1
++ e1a e1b e2a e2b e3a e3b o1a o1b o2a o2b o3a o3b
++ sep sen sop son thp thn thop thon lep len lop lon vbn2 vdd 0 rx_tap1
+* the summers' tap and offset DACs as in rx_dfe
+xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 e1a e1b vdd vbn2 vdd 0 rx_idac
+xd1e1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 e1a e1b vdd vbn2 vdd 0 rx_idac
+xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 o1a o1b vdd vbn2 vdd 0 rx_idac
+xd1o1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 o1a o1b vdd vbn2 vdd 0 rx_idac
+xd2e t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 e2a e2b vdd vbn2 vdd 0 rx_idac
+xd3e t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 e3a e3b vdd vbn2 vdd 0 rx_idac
+xd2o t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 o2a o2b vdd vbn2 vdd 0 rx_idac
+xd3o t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 o3a o3b vdd vbn2 vdd 0 rx_idac
+xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 sep sen vdd vbn2 vdd 0 rx_idac
+xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 sep sen vdd vbn2 vdd 0 rx_idac
+xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 sop son vdd vbn2 vdd 0 rx_idac
+xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 sop son vdd vbn2 vdd 0 rx_idac
+xdtho0 0 0 0 0 0 0 0 thop thon sop vbn2 vdd 0 rx_idac
+xdtho1 0 0 0 0 0 0 0 thop thon sop vbn2 vdd 0 rx_idac
+xdthoc0 0 0 0 0 0 0 0 son sop son vbn2 vdd 0 rx_idac
+xdthoc1 0 0 0 0 0 0 0 son sop son vbn2 vdd 0 rx_idac
+* rx_dfe's wire loads around rx_tap1 (its header): summer inputs and outputs, latch outputs 20 fF,
+* tap tail nets and the odd threshold nets 5 fF
+cwd_cp cp 0 20f
+cwd_cn cn 0 20f
+cwd_sep sep 0 20f
+cwd_sen sen 0 20f
+cwd_sop sop 0 20f
+cwd_son son 0 20f
+cwd_lep lep 0 20f
+cwd_len len 0 20f
+cwd_lop lop 0 20f
+cwd_lon lon 0 20f
+cwd_e1a e1a 0 5f
+cwd_e1b e1b 0 5f
+cwd_e2a e2a 0 5f
+cwd_e2b e2b 0 5f
+cwd_e3a e3a 0 5f
+cwd_e3b e3b 0 5f
+cwd_o1a o1a 0 5f
+cwd_o1b o1b 0 5f
+cwd_o2a o2a 0 5f
+cwd_o2b o2b 0 5f
+cwd_o3a o3a 0 5f
+cwd_o3b o3b 0 5f
+cwd_thop thop 0 5f
+cwd_thon thon 0 5f
 
 * the latches' next stages as in rx_dfe: FF1 slaves, FF2 master and slave per phase
 xff1e lep len dep den c0 c180 dep den vbn3 vdd 0 rx_mux

@@ -5,7 +5,8 @@ termination: differential return loss into padp/padn, rx_term with rx_ctle and i
 *   200 fF of pad and ESD capacitance from each pad to vss.
 * Device under test: rx_term; rx_ctle behind it at the largest boost code (its gate load does not
 *   depend on the code).
-* Load: the whole rx_tap1 on the CTLE outputs (as in benches/ctle.sp) and 20 fF of wire per output.
+* Load: the whole rx_tap1 with its DACs and rx_dfe's wire loads on the CTLE outputs (as in
+*   benches/ctle.sp) and 20 fF of rx_lane wire per output.
 * Analysis: one .ac.
 * Zdiff = v(padp,padn) / i, i = current into padp = v(tp,padp)/50; Sdd11 = (Zdiff-100)/(Zdiff+100).
 * Measures: return_loss_db, the lowest -20 log10|Sdd11| from 1 MHz to 750 MHz; zdiff_dc_ohm (at 1 MHz).
@@ -32,8 +33,51 @@ xaterm apadp apadn ainp ainn vdd 0 rx_term
 xactle ainp ainn acp acn vdd vdd vdd vdd vdd vbn1 vdd 0 rx_ctle
 * load
 xatap acp acn ck ck aa1 aa2 aa1 aa2 aa1 aa2 aa1 aa2
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ asep asen asop ason athp athn alep alen alop alon vbn2 vbn3 vdd 0 rx_tap1
++ ae1a ae1b ae2a ae2b ae3a ae3b ao1a ao1b ao2a ao2b ao3a ao3b
++ asep asen asop ason athp athn athop athon alep alen alop alon vbn2 vdd 0 rx_tap1
+* its tap and offset DACs as in rx_dfe (codes 0)
+xad1e0 0 0 0 0 0 0 0 ae1a ae1b vdd vbn2 vdd 0 rx_idac
+xad1e1 0 0 0 0 0 0 0 ae1a ae1b vdd vbn2 vdd 0 rx_idac
+xad1o0 0 0 0 0 0 0 0 ao1a ao1b vdd vbn2 vdd 0 rx_idac
+xad1o1 0 0 0 0 0 0 0 ao1a ao1b vdd vbn2 vdd 0 rx_idac
+xad2e 0 0 0 0 0 0 0 ae2a ae2b vdd vbn2 vdd 0 rx_idac
+xad3e 0 0 0 0 0 0 0 ae3a ae3b vdd vbn2 vdd 0 rx_idac
+xad2o 0 0 0 0 0 0 0 ao2a ao2b vdd vbn2 vdd 0 rx_idac
+xad3o 0 0 0 0 0 0 0 ao3a ao3b vdd vbn2 vdd 0 rx_idac
+xadoe0 0 0 0 0 0 0 0 asep asen vdd vbn2 vdd 0 rx_idac
+xadoe1 0 0 0 0 0 0 0 asep asen vdd vbn2 vdd 0 rx_idac
+xadoo0 0 0 0 0 0 0 0 asop ason vdd vbn2 vdd 0 rx_idac
+xadoo1 0 0 0 0 0 0 0 asop ason vdd vbn2 vdd 0 rx_idac
+xadtho0 0 0 0 0 0 0 0 athop athon asop vbn2 vdd 0 rx_idac
+xadtho1 0 0 0 0 0 0 0 athop athon asop vbn2 vdd 0 rx_idac
+xadthoc0 0 0 0 0 0 0 0 ason asop ason vbn2 vdd 0 rx_idac
+xadthoc1 0 0 0 0 0 0 0 ason asop ason vbn2 vdd 0 rx_idac
+* rx_dfe's wire loads around rx_tap1 (its header): summer inputs and outputs, latch outputs 20 fF,
+* tap tail nets and the odd threshold nets 5 fF
+cwd_acp acp 0 20f
+cwd_acn acn 0 20f
+cwd_asep asep 0 20f
+cwd_asen asen 0 20f
+cwd_asop asop 0 20f
+cwd_ason ason 0 20f
+cwd_alep alep 0 20f
+cwd_alen alen 0 20f
+cwd_alop alop 0 20f
+cwd_alon alon 0 20f
+cwd_ae1a ae1a 0 5f
+cwd_ae1b ae1b 0 5f
+cwd_ae2a ae2a 0 5f
+cwd_ae2b ae2b 0 5f
+cwd_ae3a ae3a 0 5f
+cwd_ae3b ae3b 0 5f
+cwd_ao1a ao1a 0 5f
+cwd_ao1b ao1b 0 5f
+cwd_ao2a ao2a 0 5f
+cwd_ao2b ao2b 0 5f
+cwd_ao3a ao3a 0 5f
+cwd_ao3b ao3b 0 5f
+cwd_athop athop 0 5f
+cwd_athon athon 0 5f
 Raa1 dhi aa1 530
 Raa2 dlo aa2 530
 Caw1 acp 0 20f

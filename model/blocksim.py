@@ -107,7 +107,7 @@ class Env:
 
     def includes(self, channel=True):
         inc = [str(self.header), str(self.netlist)]
-        for lv in lane.LEVELS:
+        for lv in lane.levels(self.netlist):
             p = ROOT / lv
             if not p.exists():
                 raise BlockSimError(f"{lv} missing")
@@ -680,7 +680,7 @@ def run_block_sims(run_dir, header_path, netlist_path, channel=15, ctle_c=None, 
         temp = float(m[-1])
     import hashlib
     h = hashlib.sha256(Path(env.netlist).read_bytes())
-    for lv in lane.LEVELS + ["channel/channel.sp"]:
+    for lv in lane.levels(env.netlist) + ["channel/channel.sp"]:
         h.update((ROOT / lv).read_bytes())
     sources = {"netlist_sha256": h.hexdigest()[:16] + " (cells netlist, levels and channel as simulated)"}
     fe = run_frontend(env, channel, ctle_c, ctle_r)

@@ -1,6 +1,15 @@
 * rx_dfe: half-rate 3-tap direct-feedback DFE with edge and error samplers (IHP SG13G2,
 * hand-written level). Holds:
-*   xtap1      rx_tap1: both summers with tap/offset DACs, both data latches (the tap-one loop)
+*   xtap1      rx_tap1: both summers and both data latches with their cross connections (the
+*              tap-one loop, the block drawn in Magic; its extracted netlist replaces the level
+*              spice/rx_tap1.sp in the lane bench)
+*   tap and offset DACs of both summers (rx_idac, moved out of the drawn block): tap 1 as two
+*              parallel instances per summer, taps 2 and 3 one instance each with the unused top
+*              magnitude bit b5 tied to vss, the offset DAC as two parallel instances straight into
+*              the summer outputs; their off current (dump) goes to vdd
+*   xdtho0 xdtho1 xdthoc0 xdthoc1  the odd summer's dummy threshold DACs at code 0 (the whole
+*              current to sop/son through thop/thon and straight), matching the even summer's
+*              threshold DACs, so that both summers carry the same constant current
 *   xff1e xff1o  rx_mux slaves completing each data latch into FF1 (transparent while its own
 *              clock is high): de = even FF1 (after c0 rises), do = odd FF1 (after c180 rises)
 *   xf2me xf2se  FF2 even: rx_mux master (transparent while c0 low) + slave (while c0 high)
@@ -31,7 +40,12 @@
 * Wire-load estimate (0.2 fF/um, plain C to vss on nets crossing blocks at this level):
 *   clocks c0 c90 c180 c270 inside rx_dfe: 150 um = 30 fF each;
 *   latch and flip-flop outputs (CML): 100 um = 20 fF each; th code nets 50 um = 10 fF each;
-*   threshold nets thp thn: 50 um = 10 fF. Nets inside rx_tap1 are loaded there.
+*   threshold nets thp thn: 50 um = 10 fF;
+*   summer outputs sep sen sop son and data latch outputs lep len lop lon, from the drawn rx_tap1 to
+*   the samplers, flip-flops and DACs around it: 100 um = 20 fF each; summer inputs inp inn (CTLE to
+*   rx_tap1): 100 um = 20 fF each; DAC-to-summer tail nets (e1a ... o3b) and the odd threshold
+*   nets thop thon: 25 um = 5 fF each; tap and offset code nets: 50 um = 10 fF each.
+*   The drawn rx_tap1 has no estimated wire loads inside: its extraction carries them.
 * Figures: benches/blk_dac.sp (threshold steps at the error latch input), benches/blk_headroom.sp
 *   (every tail's vds - vdsat, bias levels), benches/blk_loop.sp (tap-one loop delay, in the whole
 *   rx_dfe); the lane bench (benches/lane.py) runs this level in the lane.
@@ -40,9 +54,28 @@
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
 + th_0 th_1 th_2 th_3 th_4 th_5 th_6 dep den dop don eep een eop eon erp ern vbn vbs vdd vss
 xtap1 inp inn c0 c180 dep den f2op f2on dop don f2ep f2en
-+ t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
-+ offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
-+ sep sen sop son thp thn lep len lop lon vbn vbs vdd vss rx_tap1
++ e1a e1b e2a e2b e3a e3b o1a o1b o2a o2b o3a o3b
++ sep sen sop son thp thn thop thon lep len lop lon vbn vdd vss rx_tap1
+* tap-1 DACs: two instances in parallel per summer
+xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 e1a e1b vdd vbn vdd vss rx_idac
+xd1e1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 e1a e1b vdd vbn vdd vss rx_idac
+xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 o1a o1b vdd vbn vdd vss rx_idac
+xd1o1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 o1a o1b vdd vbn vdd vss rx_idac
+* tap-2 and tap-3 DACs: 5 magnitude bits, b5 tied low, sign on the cell's sign input
+xd2e t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 e2a e2b vdd vbn vdd vss rx_idac
+xd3e t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 e3a e3b vdd vbn vdd vss rx_idac
+xd2o t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 o2a o2b vdd vbn vdd vss rx_idac
+xd3o t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 o3a o3b vdd vbn vdd vss rx_idac
+* offset DACs straight into the summer outputs
+xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 sep sen vdd vbn vdd vss rx_idac
+xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 sep sen vdd vbn vdd vss rx_idac
+xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 sop son vdd vbn vdd vss rx_idac
+xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 sop son vdd vbn vdd vss rx_idac
+* odd summer: dummy threshold DACs at code 0 (all current dumped)
+xdtho0 vss vss vss vss vss vss vss thop thon sop vbn vdd vss rx_idac
+xdtho1 vss vss vss vss vss vss vss thop thon sop vbn vdd vss rx_idac
+xdthoc0 vss vss vss vss vss vss vss son sop son vbn vdd vss rx_idac
+xdthoc1 vss vss vss vss vss vss vss son sop son vbn vdd vss rx_idac
 * FF1 slaves
 xff1e lep len dep den c0 c180 dep den vbs vdd vss rx_mux
 xff1o lop lon dop don c180 c0 dop don vbs vdd vss rx_mux
@@ -102,4 +135,61 @@ cw_th_3 th_3 vss 10f
 cw_th_4 th_4 vss 10f
 cw_th_5 th_5 vss 10f
 cw_th_6 th_6 vss 10f
+cw_sep sep vss 20f
+cw_sen sen vss 20f
+cw_sop sop vss 20f
+cw_son son vss 20f
+cw_lep lep vss 20f
+cw_len len vss 20f
+cw_lop lop vss 20f
+cw_lon lon vss 20f
+cw_inp inp vss 20f
+cw_inn inn vss 20f
+cw_e1a e1a vss 5f
+cw_e1b e1b vss 5f
+cw_e2a e2a vss 5f
+cw_e2b e2b vss 5f
+cw_e3a e3a vss 5f
+cw_e3b e3b vss 5f
+cw_o1a o1a vss 5f
+cw_o1b o1b vss 5f
+cw_o2a o2a vss 5f
+cw_o2b o2b vss 5f
+cw_o3a o3a vss 5f
+cw_o3b o3b vss 5f
+cw_thop thop vss 5f
+cw_thon thon vss 5f
+cw_t1_0 t1_0 vss 10f
+cw_t1_1 t1_1 vss 10f
+cw_t1_2 t1_2 vss 10f
+cw_t1_3 t1_3 vss 10f
+cw_t1_4 t1_4 vss 10f
+cw_t1_5 t1_5 vss 10f
+cw_t1_6 t1_6 vss 10f
+cw_t2_0 t2_0 vss 10f
+cw_t2_1 t2_1 vss 10f
+cw_t2_2 t2_2 vss 10f
+cw_t2_3 t2_3 vss 10f
+cw_t2_4 t2_4 vss 10f
+cw_t2_5 t2_5 vss 10f
+cw_t3_0 t3_0 vss 10f
+cw_t3_1 t3_1 vss 10f
+cw_t3_2 t3_2 vss 10f
+cw_t3_3 t3_3 vss 10f
+cw_t3_4 t3_4 vss 10f
+cw_t3_5 t3_5 vss 10f
+cw_offe_0 offe_0 vss 10f
+cw_offe_1 offe_1 vss 10f
+cw_offe_2 offe_2 vss 10f
+cw_offe_3 offe_3 vss 10f
+cw_offe_4 offe_4 vss 10f
+cw_offe_5 offe_5 vss 10f
+cw_offe_6 offe_6 vss 10f
+cw_offo_0 offo_0 vss 10f
+cw_offo_1 offo_1 vss 10f
+cw_offo_2 offo_2 vss 10f
+cw_offo_3 offo_3 vss 10f
+cw_offo_4 offo_4 vss 10f
+cw_offo_5 offo_5 vss 10f
+cw_offo_6 offo_6 vss 10f
 .ends rx_dfe
