@@ -39,121 +39,175 @@ Figures (benches/blk_sum_dc.sp: inputs through 540 ohm at the CTLE's output CM, 
 DAC steps at the output and common-mode shifts: rx_idac header (benches/blk_dac.sp).
 Tap-one loop delay (benches/blk_loop.sp, rx_dfe, data latch clock 50 % to 90 % of the tap-1 step at the other
  summer's output, worse of both phases and directions, 40 mV inputs, t1 = 16): 272 ps (0.41 UI) tt, 347 ps (0.52 UI) slow,
- 212 ps (0.32 UI) fast.} -400 -2000 0 0 0.3 0.3 {}
-C {ipin.sym} -600 300 0 0 {name=p1 lab=inp}
-C {ipin.sym} -600 340 0 0 {name=p2 lab=inn}
-C {ipin.sym} -600 380 0 0 {name=p3 lab=t1p}
-C {ipin.sym} -600 420 0 0 {name=p4 lab=t1n}
-C {ipin.sym} -600 460 0 0 {name=p5 lab=t2p}
-C {ipin.sym} -600 500 0 0 {name=p6 lab=t2n}
-C {ipin.sym} -600 540 0 0 {name=p7 lab=t3p}
-C {ipin.sym} -600 580 0 0 {name=p8 lab=t3n}
-C {opin.sym} -600 620 0 0 {name=p9 lab=outp}
-C {opin.sym} -600 660 0 0 {name=p10 lab=outn}
-C {opin.sym} -600 700 0 0 {name=p11 lab=thp}
-C {opin.sym} -600 740 0 0 {name=p12 lab=thn}
-C {iopin.sym} -600 780 0 0 {name=p13 lab=tail0}
-C {iopin.sym} -600 820 0 0 {name=p14 lab=t1a}
-C {iopin.sym} -600 860 0 0 {name=p15 lab=t1b}
-C {iopin.sym} -600 900 0 0 {name=p16 lab=t2a}
-C {iopin.sym} -600 940 0 0 {name=p17 lab=t2b}
-C {iopin.sym} -600 980 0 0 {name=p18 lab=t3a}
-C {iopin.sym} -600 1020 0 0 {name=p19 lab=t3b}
-C {ipin.sym} -600 1060 0 0 {name=p20 lab=vbn}
-C {iopin.sym} -600 1100 0 0 {name=p21 lab=vdd}
-C {iopin.sym} -600 1140 0 0 {name=p22 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RLP w=1u l=2.86u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 0 1970 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 2030 0 0 {name=l2 sig_type=std_logic lab=outp}
-C {sg13g2_pr/rppd.sym} 240 2000 0 0 {name=RLN w=1u l=2.86u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 240 1970 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 2030 0 0 {name=l4 sig_type=std_logic lab=outn}
-C {sg13g2_pr/rppd.sym} 480 2000 0 0 {name=RSP w=0.5u l=4.94u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 480 1970 0 0 {name=l5 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 480 2030 0 0 {name=l6 sig_type=std_logic lab=thp}
-C {sg13g2_pr/rppd.sym} 720 2000 0 0 {name=RSN w=0.5u l=4.94u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 720 1970 0 0 {name=l7 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 720 2030 0 0 {name=l8 sig_type=std_logic lab=thn}
-C {sym/nfet.sym} 960 2000 0 0 {name=MI1 w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u}
-C {lab_pin.sym} 980 1970 0 0 {name=l9 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 980 2030 0 0 {name=l10 sig_type=std_logic lab=tail0}
-C {lab_pin.sym} 940 2000 0 0 {name=l11 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 980 2000 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1200 2000 0 0 {name=MI2 w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u}
-C {lab_pin.sym} 1220 1970 0 0 {name=l13 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1220 2030 0 0 {name=l14 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1180 2000 0 0 {name=l15 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1220 2000 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1440 2000 0 0 {name=RDG w=1u l=1.89u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 1440 1970 0 0 {name=l17 sig_type=std_logic lab=tail0}
-C {lab_pin.sym} 1440 2030 0 0 {name=l18 sig_type=std_logic lab=sn}
-C {sym/nfet.sym} 1680 2000 0 0 {name=MTP w=16u l=0.5u ng=8 m=2 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
-C {lab_pin.sym} 1700 1970 0 0 {name=l19 sig_type=std_logic lab=tail0}
-C {lab_pin.sym} 1700 2030 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 2000 0 0 {name=l21 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1700 2000 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1920 2000 0 0 {name=MTN w=16u l=0.5u ng=8 m=2 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
-C {lab_pin.sym} 1940 1970 0 0 {name=l23 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1940 2030 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 2000 0 0 {name=l25 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1940 2000 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 2160 2000 0 0 {name=M1A1 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 2180 1970 0 0 {name=l27 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2180 2030 0 0 {name=l28 sig_type=std_logic lab=t1a}
-C {lab_pin.sym} 2140 2000 0 0 {name=l29 sig_type=std_logic lab=t1p}
-C {lab_pin.sym} 2180 2000 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 2400 2000 0 0 {name=M1A2 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 2420 1970 0 0 {name=l31 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2420 2030 0 0 {name=l32 sig_type=std_logic lab=t1a}
-C {lab_pin.sym} 2380 2000 0 0 {name=l33 sig_type=std_logic lab=t1n}
-C {lab_pin.sym} 2420 2000 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 0 2200 0 0 {name=M1B1 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 20 2170 0 0 {name=l35 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 2230 0 0 {name=l36 sig_type=std_logic lab=t1b}
-C {lab_pin.sym} -20 2200 0 0 {name=l37 sig_type=std_logic lab=t1p}
-C {lab_pin.sym} 20 2200 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 240 2200 0 0 {name=M1B2 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 260 2170 0 0 {name=l39 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 260 2230 0 0 {name=l40 sig_type=std_logic lab=t1b}
-C {lab_pin.sym} 220 2200 0 0 {name=l41 sig_type=std_logic lab=t1n}
-C {lab_pin.sym} 260 2200 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 480 2200 0 0 {name=M2A1 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 500 2170 0 0 {name=l43 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 500 2230 0 0 {name=l44 sig_type=std_logic lab=t2a}
-C {lab_pin.sym} 460 2200 0 0 {name=l45 sig_type=std_logic lab=t2p}
-C {lab_pin.sym} 500 2200 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 720 2200 0 0 {name=M2A2 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 740 2170 0 0 {name=l47 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 740 2230 0 0 {name=l48 sig_type=std_logic lab=t2a}
-C {lab_pin.sym} 700 2200 0 0 {name=l49 sig_type=std_logic lab=t2n}
-C {lab_pin.sym} 740 2200 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 960 2200 0 0 {name=M2B1 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 980 2170 0 0 {name=l51 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 980 2230 0 0 {name=l52 sig_type=std_logic lab=t2b}
-C {lab_pin.sym} 940 2200 0 0 {name=l53 sig_type=std_logic lab=t2p}
-C {lab_pin.sym} 980 2200 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1200 2200 0 0 {name=M2B2 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 1220 2170 0 0 {name=l55 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1220 2230 0 0 {name=l56 sig_type=std_logic lab=t2b}
-C {lab_pin.sym} 1180 2200 0 0 {name=l57 sig_type=std_logic lab=t2n}
-C {lab_pin.sym} 1220 2200 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1440 2200 0 0 {name=M3A1 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 1460 2170 0 0 {name=l59 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1460 2230 0 0 {name=l60 sig_type=std_logic lab=t3a}
-C {lab_pin.sym} 1420 2200 0 0 {name=l61 sig_type=std_logic lab=t3p}
-C {lab_pin.sym} 1460 2200 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1680 2200 0 0 {name=M3A2 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 1700 2170 0 0 {name=l63 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1700 2230 0 0 {name=l64 sig_type=std_logic lab=t3a}
-C {lab_pin.sym} 1660 2200 0 0 {name=l65 sig_type=std_logic lab=t3n}
-C {lab_pin.sym} 1700 2200 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1920 2200 0 0 {name=M3B1 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 1940 2170 0 0 {name=l67 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1940 2230 0 0 {name=l68 sig_type=std_logic lab=t3b}
-C {lab_pin.sym} 1900 2200 0 0 {name=l69 sig_type=std_logic lab=t3p}
-C {lab_pin.sym} 1940 2200 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 2160 2200 0 0 {name=M3B2 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 2180 2170 0 0 {name=l71 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2180 2230 0 0 {name=l72 sig_type=std_logic lab=t3b}
-C {lab_pin.sym} 2140 2200 0 0 {name=l73 sig_type=std_logic lab=t3n}
-C {lab_pin.sym} 2180 2200 0 0 {name=l74 sig_type=std_logic lab=vss}
+ 212 ps (0.32 UI) fast.} -1340 -1240 0 0 0.3 0.3 {}
+T {tap 1, pair a (subtracts)} -440 20 0 0 0.25 0.25 {hcenter=true}
+T {tap 1, pair b (adds)} 440 20 0 0 0.25 0.25 {hcenter=true}
+T {tap 2, pair a (subtracts)} -840 20 0 0 0.25 0.25 {hcenter=true}
+T {tap 2, pair b (adds)} 840 20 0 0 0.25 0.25 {hcenter=true}
+T {tap 3, pair a (subtracts)} -1240 20 0 0 0.25 0.25 {hcenter=true}
+T {tap 3, pair b (adds)} 1240 20 0 0 0.25 0.25 {hcenter=true}
+N -220 -440 -140 -440 {lab=vdd}
+N -140 -440 140 -440 {lab=vdd}
+N -140 -380 -140 -280 {lab=outn}
+N -140 -280 -140 -210 {lab=outn}
+N 140 -380 140 -340 {lab=outp}
+N 140 -340 140 -210 {lab=outp}
+N -540 -210 -540 -340 {lab=outp}
+N -340 -210 -340 -280 {lab=outn}
+N 340 -210 340 -340 {lab=outp}
+N 540 -210 540 -280 {lab=outn}
+N -940 -210 -940 -340 {lab=outp}
+N -740 -210 -740 -280 {lab=outn}
+N 740 -210 740 -340 {lab=outp}
+N 940 -210 940 -280 {lab=outn}
+N -1340 -210 -1340 -340 {lab=outp}
+N -1140 -210 -1140 -280 {lab=outn}
+N 1140 -210 1140 -340 {lab=outp}
+N 1340 -210 1340 -280 {lab=outn}
+N -1340 -340 -1240 -340 {lab=outp}
+N -1240 -340 -940 -340 {lab=outp}
+N -940 -340 -540 -340 {lab=outp}
+N -540 -340 140 -340 {lab=outp}
+N 140 -340 340 -340 {lab=outp}
+N 340 -340 740 -340 {lab=outp}
+N 740 -340 1140 -340 {lab=outp}
+N 1140 -340 1460 -340 {lab=outp}
+N 1460 -340 1500 -340 {lab=outp}
+N -1140 -280 -1040 -280 {lab=outn}
+N -1040 -280 -740 -280 {lab=outn}
+N -740 -280 -340 -280 {lab=outn}
+N -340 -280 -140 -280 {lab=outn}
+N -140 -280 540 -280 {lab=outn}
+N 540 -280 940 -280 {lab=outn}
+N 940 -280 1340 -280 {lab=outn}
+N 1340 -280 1460 -280 {lab=outn}
+N 1460 -280 1500 -280 {lab=outn}
+N 1460 -340 1460 -400 {lab=outp}
+N 1460 -280 1460 -200 {lab=outn}
+N 1560 -340 1640 -340 {lab=thp}
+N 1560 -280 1640 -280 {lab=thn}
+N -140 -150 -140 -110 {lab=tail0}
+N -140 -110 -140 -70 {lab=tail0}
+N 140 -150 140 -110 {lab=sn}
+N 140 -110 140 -70 {lab=sn}
+N -140 -110 -30 -110 {lab=tail0}
+N 30 -110 90 -110 {lab=sn}
+N 90 -110 140 -110 {lab=sn}
+N -140 -110 -220 -110 {lab=tail0}
+N -140 -40 -140 -10 {lab=vss}
+N -140 -10 -140 30 {lab=vss}
+N 140 -40 140 -10 {lab=vss}
+N 140 -10 140 30 {lab=vss}
+N -220 30 -140 30 {lab=vss}
+N -140 30 140 30 {lab=vss}
+N -140 -180 -100 -180 {lab=vss}
+N 140 -180 100 -180 {lab=vss}
+N -540 -180 -500 -180 {lab=vss}
+N -340 -180 -380 -180 {lab=vss}
+N 540 -180 500 -180 {lab=vss}
+N 340 -180 380 -180 {lab=vss}
+N -940 -180 -900 -180 {lab=vss}
+N -740 -180 -780 -180 {lab=vss}
+N 940 -180 900 -180 {lab=vss}
+N 740 -180 780 -180 {lab=vss}
+N -1340 -180 -1300 -180 {lab=vss}
+N -1140 -180 -1180 -180 {lab=vss}
+N 1340 -180 1300 -180 {lab=vss}
+N 1140 -180 1180 -180 {lab=vss}
+N -540 -150 -540 -120 {lab=t1a}
+N -540 -120 -440 -120 {lab=t1a}
+N -440 -120 -340 -120 {lab=t1a}
+N -340 -120 -340 -150 {lab=t1a}
+N -440 -120 -440 -40 {lab=t1a}
+N 340 -150 340 -120 {lab=t1b}
+N 340 -120 440 -120 {lab=t1b}
+N 440 -120 540 -120 {lab=t1b}
+N 540 -120 540 -150 {lab=t1b}
+N 440 -120 440 -40 {lab=t1b}
+N -940 -150 -940 -120 {lab=t2a}
+N -940 -120 -840 -120 {lab=t2a}
+N -840 -120 -740 -120 {lab=t2a}
+N -740 -120 -740 -150 {lab=t2a}
+N -840 -120 -840 -40 {lab=t2a}
+N 740 -150 740 -120 {lab=t2b}
+N 740 -120 840 -120 {lab=t2b}
+N 840 -120 940 -120 {lab=t2b}
+N 940 -120 940 -150 {lab=t2b}
+N 840 -120 840 -40 {lab=t2b}
+N -1340 -150 -1340 -120 {lab=t3a}
+N -1340 -120 -1240 -120 {lab=t3a}
+N -1240 -120 -1140 -120 {lab=t3a}
+N -1140 -120 -1140 -150 {lab=t3a}
+N -1240 -120 -1240 -40 {lab=t3a}
+N 1140 -150 1140 -120 {lab=t3b}
+N 1140 -120 1240 -120 {lab=t3b}
+N 1240 -120 1340 -120 {lab=t3b}
+N 1340 -120 1340 -150 {lab=t3b}
+N 1240 -120 1240 -40 {lab=t3b}
+C {ipin.sym} -180 -180 0 0 {name=p1 lab=inp}
+C {ipin.sym} 180 -180 0 1 {name=p2 lab=inn}
+C {ipin.sym} -580 -180 0 0 {name=p3 lab=t1p}
+C {ipin.sym} 300 -180 0 0 {name=p4 lab=t1n}
+C {ipin.sym} -980 -180 0 0 {name=p5 lab=t2p}
+C {ipin.sym} 700 -180 0 0 {name=p6 lab=t2n}
+C {ipin.sym} -1380 -180 0 0 {name=p7 lab=t3p}
+C {ipin.sym} 1100 -180 0 0 {name=p8 lab=t3n}
+C {opin.sym} 1460 -400 3 0 {name=p9 lab=outp}
+C {opin.sym} 1460 -200 1 0 {name=p10 lab=outn}
+C {opin.sym} 1640 -340 0 0 {name=p11 lab=thp}
+C {opin.sym} 1640 -280 0 0 {name=p12 lab=thn}
+C {iopin.sym} -220 -110 0 1 {name=p13 lab=tail0}
+C {iopin.sym} -440 -40 1 0 {name=p14 lab=t1a}
+C {iopin.sym} 440 -40 1 0 {name=p15 lab=t1b}
+C {iopin.sym} -840 -40 1 0 {name=p16 lab=t2a}
+C {iopin.sym} 840 -40 1 0 {name=p17 lab=t2b}
+C {iopin.sym} -1240 -40 1 0 {name=p18 lab=t3a}
+C {iopin.sym} 1240 -40 1 0 {name=p19 lab=t3b}
+C {ipin.sym} -180 -40 0 0 {name=p20 lab=vbn}
+C {iopin.sym} -220 -440 0 1 {name=p21 lab=vdd}
+C {iopin.sym} -220 30 0 1 {name=p22 lab=vss}
+C {sg13g2_pr/rppd.sym} 140 -410 0 0 {name=RLP w=1u l=2.86u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -140 -410 0 1 {name=RLN w=1u l=2.86u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1530 -340 3 0 {name=RSP w=0.5u l=4.94u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1530 -280 3 1 {name=RSN w=0.5u l=4.94u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sym/nfet.sym} -160 -180 0 0 {name=MI1 w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u}
+C {sym/nfet.sym} 160 -180 0 1 {name=MI2 w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u}
+C {sg13g2_pr/rppd.sym} 0 -110 3 1 {name=RDG w=1u l=1.89u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sym/nfet.sym} -160 -40 0 0 {name=MTP w=16u l=0.5u ng=8 m=2 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+C {sym/nfet.sym} 160 -40 0 1 {name=MTN w=16u l=0.5u ng=8 m=2 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+C {sym/nfet.sym} -560 -180 0 0 {name=M1A1 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} -320 -180 0 1 {name=M1A2 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} 560 -180 0 1 {name=M1B1 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} 320 -180 0 0 {name=M1B2 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} -960 -180 0 0 {name=M2A1 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {sym/nfet.sym} -720 -180 0 1 {name=M2A2 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {sym/nfet.sym} 960 -180 0 1 {name=M2B1 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {sym/nfet.sym} 720 -180 0 0 {name=M2B2 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {sym/nfet.sym} -1360 -180 0 0 {name=M3A1 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {sym/nfet.sym} -1120 -180 0 1 {name=M3A2 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {sym/nfet.sym} 1360 -180 0 1 {name=M3B1 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {sym/nfet.sym} 1120 -180 0 0 {name=M3B2 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {lab_wire.sym} -1240 -340 0 0 {name=l1 sig_type=std_logic lab=outp}
+C {lab_wire.sym} -1040 -280 0 0 {name=l2 sig_type=std_logic lab=outn}
+C {lab_wire.sym} 90 -110 0 0 {name=l3 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 180 -40 0 1 {name=l4 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -100 -180 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 -180 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -500 -180 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 -180 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 -180 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 -180 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -900 -180 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -780 -180 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -180 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 -180 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1300 -180 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1180 -180 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 -180 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 -180 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 -180 0 1 {name=l19 sig_type=std_logic lab=t1n}
+C {lab_pin.sym} 580 -180 0 1 {name=l20 sig_type=std_logic lab=t1p}
+C {lab_pin.sym} -700 -180 0 1 {name=l21 sig_type=std_logic lab=t2n}
+C {lab_pin.sym} 980 -180 0 1 {name=l22 sig_type=std_logic lab=t2p}
+C {lab_pin.sym} -1100 -180 0 1 {name=l23 sig_type=std_logic lab=t3n}
+C {lab_pin.sym} 1380 -180 0 1 {name=l24 sig_type=std_logic lab=t3p}

@@ -32,4 +32,4 @@ B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
 B 5 17.5 -32.5 22.5 -27.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=inout}
 T {@name} 25 -20 0 0 0.2 0.2 {}
-T {@w/@l ng=@ng m=@m} 25 5 0 0 0.15 0.15 {}
+T {w=@w l=@l ng=@ng m=@m} 25 5 0 0 0.15 0.15 {}
