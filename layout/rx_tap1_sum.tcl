@@ -201,7 +201,7 @@ proc tap1_sum::draw {} {
     set hints {}
 
     if {[cellname list exists tap1_sum] ne "0"} {
-        # drawn before in this session: start again from an empty cell
+        # already drawn in this Magic process: start again from an empty cell
         load tap1_sum -silent
         box values -1000um -1000um 1000um 1000um
         select area
