@@ -317,19 +317,20 @@ def fail(msg, code=1):
 
 def run_ngspice(run_dir, env):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(run_dir / "ngspice.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "deck.cir"], cwd=run_dir, stdout=log,
-                             stderr=subprocess.STDOUT, env=env)
+    # stdout and stderr to separate files (merged, ngspice's buffered stdout and unbuffered stderr
+    # can split a line in two)
+    with open(run_dir / "ngspice.log", "w") as log, open(run_dir / "ngspice.err", "w") as err:
+        rc = subprocess.call(["ngspice", "-b", "deck.cir"], cwd=run_dir, stdout=log, stderr=err, env=env)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     (run_dir / "cpu.txt").write_text(f"{cpu:.3f}\n")
-    text = (run_dir / "ngspice.log").read_text(errors="replace")
     if rc != 0:
-        fail(f"ngspice exited with {rc} (see {run_dir / 'ngspice.log'})")
-    for ln in text.splitlines():
-        for p in LOG_ERRORS:
-            if p.search(ln):
-                fail(f"ngspice reported: {ln.strip()} (see {run_dir / 'ngspice.log'})")
+        fail(f"ngspice exited with {rc} (see {run_dir / 'ngspice.log'} and ngspice.err)")
+    for fname in ("ngspice.log", "ngspice.err"):
+        for ln in (run_dir / fname).read_text(errors="replace").splitlines():
+            for p in LOG_ERRORS:
+                if p.search(ln):
+                    fail(f"ngspice reported: {ln.strip()} (see {run_dir / fname})")
     return cpu
 
 

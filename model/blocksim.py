@@ -132,21 +132,25 @@ class Env:
         (d / f"{name}.inc").write_text("\n".join(inc_lines) + "\n")
         (d / "deck.cir").write_text(deck.read_text())
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(d / "ngspice.log", "w") as log:
-            rc = subprocess.call(["ngspice", "-b", "deck.cir"], cwd=d, stdout=log,
-                                 stderr=subprocess.STDOUT, env=self.env)
+        # stdout and stderr to separate files: ngspice's block-buffered stdout and its unbuffered
+        # notes on stderr, merged in one file, can split a printed figure in two
+        with open(d / "ngspice.log", "w") as log, open(d / "ngspice.err", "w") as err:
+            rc = subprocess.call(["ngspice", "-b", "deck.cir"], cwd=d, stdout=log, stderr=err,
+                                 env=self.env)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         text = (d / "ngspice.log").read_text(errors="replace")
+        errtext = (d / "ngspice.err").read_text(errors="replace")
         if rc != 0:
-            raise BlockSimError(f"{name}: ngspice exited with {rc} (see {d / 'ngspice.log'})")
-        lines = text.splitlines()
-        for i, ln in enumerate(lines):
-            if homotopy_warning_recovered(lines, i):
-                continue
-            for p in LOG_ERRORS:
-                if p.search(ln):
-                    raise BlockSimError(f"{name}: ngspice reported: {ln.strip()} (see {d / 'ngspice.log'})")
+            raise BlockSimError(f"{name}: ngspice exited with {rc} (see {d / 'ngspice.log'} and ngspice.err)")
+        for fname, body in (("ngspice.log", text), ("ngspice.err", errtext)):
+            lines = body.splitlines()
+            for i, ln in enumerate(lines):
+                if homotopy_warning_recovered(lines, i):
+                    continue
+                for p in LOG_ERRORS:
+                    if p.search(ln):
+                        raise BlockSimError(f"{name}: ngspice reported: {ln.strip()} (see {d / fname})")
         return d, text
 
 
@@ -513,7 +517,7 @@ LATCH_CYCLES = 20              # clock cycles of the vernier (4 sampler instants
 LATCH_AMP_V = 0.15             # zigzag peak at the summer input
 LATCH_SHIFT_S = (-50e-12, 100e-12)    # planned shifts of the summer-output crossings after the clock
 CLOCK_DELAY_PRIOR_S = dict(tt=168e-12, slow=228e-12, fast=127e-12)   # spice/rx_clk.sp header, for planning
-SUMMER_DELAY_PRIOR_S = 40e-12
+SUMMER_DELAY_PRIOR_S = 75e-12    # summer input to output crossing: 76 ps in the latch deck at slow on the extracted rx_tap1 (replanned run)
 SENSE_MIN_V = 0.25             # a decision is resolved when its flip-flop output is at least this
 # sampler i: clock, summer read for its crossing, flip-flop output of its decision
 SAMPLERS = [("c0", ("v(xdfe.sep)", "v(xdfe.sen)"), ("v(dep)", "v(den)")),
@@ -567,6 +571,30 @@ def transition_shift_s(delta, ones, ones_below):
 
 
 def run_latch(env, cm_v, corner):
+    """The samplers' aperture, sensitivity and the clock delays (one .tran; see analyse_latch).
+
+    The vernier is planned from prior clock and summer delays. When the decisions do not bracket a
+    transition (the priors are off by more than the vernier's margin, e.g. after a change of the
+    sampler's clock load), the deck runs once more, planned on the delays that the first run
+    measured."""
+    prior = CLOCK_DELAY_PRIOR_S.get(corner, CLOCK_DELAY_PRIOR_S["tt"])
+    try:
+        return _latch_pass(env, cm_v, [prior] * 4, SUMMER_DELAY_PRIOR_S)
+    except LatchPlanError as e:
+        clk, summ = e.measured
+    res = _latch_pass(env, cm_v, clk, summ)
+    res["replanned"] = dict(clock_delay_s=clk, summer_delay_s=summ)
+    return res
+
+
+class LatchPlanError(BlockSimError):
+    """The vernier did not bracket a sampler's transition; carries the delays that were measured."""
+    def __init__(self, msg, measured):
+        super().__init__(msg)
+        self.measured = measured
+
+
+def _latch_pass(env, cm_v, clk_prior, summer_delay):
     ui = UI_S
     inc = ["* written by model/blocksim.py: samplers and clock path"] + env.includes(channel=False)
     inc += [f".param cm={cm_v:.6f}"]
@@ -575,20 +603,21 @@ def run_latch(env, cm_v, corner):
     n = 4 * LATCH_CYCLES
     shifts = vernier_shifts_s(n)
     k = np.arange(n)
-    prior = CLOCK_DELAY_PRIOR_S.get(corner, CLOCK_DELAY_PRIOR_S["tt"])
-    t_clk_plan = clock_t50_s(0) + 2 * ui * (1 + k // 4) + (k % 4) * ui / 2 + prior
+    t_clk_plan = clock_t50_s(0) + 2 * ui * (1 + k // 4) + (k % 4) * ui / 2 + np.asarray(clk_prior)[k % 4]
     t_out_plan = t_clk_plan + shifts
-    t_in = t_out_plan - SUMMER_DELAY_PRIOR_S
+    t_in = t_out_plan - summer_delay
     pts = zigzag_points(t_in, LATCH_AMP_V)
     inc.append(lane.pwl_line("vd", "vd", "0", pts))
     tstop = t_clk_plan[-1] + 2.5 * ui
     inc.append(f".tran {lane.MAXSTEP:g} {tstop:.6e} 0 {lane.MAXSTEP:g}")
     d, _ = env.run("latch", inc)
-    return analyse_latch(d, env.vdd, prior, t_out_plan, tstop)
+    return analyse_latch(d, env.vdd, float(np.mean(clk_prior)), t_out_plan, tstop, t_in=t_in)
 
 
-def analyse_latch(d, vdd, prior, t_out_plan, tstop, ui=UI_S):
-    """The latch deck's figures from its latch.txt (see run_latch)."""
+def analyse_latch(d, vdd, prior, t_out_plan, tstop, ui=UI_S, t_in=None):
+    """The latch deck's figures from its latch.txt (see run_latch). With t_in (the input's planned
+    zero crossings), a vernier that brackets no transition raises LatchPlanError carrying the
+    measured clock delays (c0 c90 c180 c270) and the median summer delay (input to output crossing)."""
     n = len(t_out_plan)
     try:
         data = lm.read_wrdata(d / "latch.txt", LATCH_VECTORS, t_stop=tstop)
@@ -609,7 +638,7 @@ def analyse_latch(d, vdd, prior, t_out_plan, tstop, ui=UI_S):
         delays[c] = float(np.mean(dl[keep]))
         t_clk[c] = dict(zip(m[keep].astype(int), cr[keep]))
     # each sampler instant: actual clock crossing, actual summer-output crossing, decision
-    rows = []
+    rows, t_cross = [], []
     for j in range(n):
         cyc, i = 1 + j // 4, j % 4
         clk, (sp, sn), (fp, fn) = SAMPLERS[i]
@@ -623,6 +652,7 @@ def analyse_latch(d, vdd, prior, t_out_plan, tstop, ui=UI_S):
         if len(near) != 1:
             raise BlockSimError(f"latch: sample {j}: {len(near)} summer crossings near the planned one")
         ts = float(near[0])
+        t_cross.append(ts)
         i0 = np.searchsorted(t, ts)
         slope = float((v[min(i0 + 2, len(v) - 1)] - v[max(i0 - 2, 0)]) / (t[min(i0 + 2, len(t) - 1)] - t[max(i0 - 2, 0)]))
         q = float(np.interp(tc + 1.5 * ui, t, data[fp] - data[fn]))
@@ -638,7 +668,13 @@ def analyse_latch(d, vdd, prior, t_out_plan, tstop, ui=UI_S):
     ap = {}
     for i, (clk, _, _) in enumerate(SAMPLERS):
         sel = which == i
-        ap[clk] = transition_shift_s(dl[sel], dec[sel].astype(int), ones_below=bool(np.all(r[sel])))
+        try:
+            ap[clk] = transition_shift_s(dl[sel], dec[sel].astype(int), ones_below=bool(np.all(r[sel])))
+        except BlockSimError as e:
+            if t_in is None:
+                raise
+            summer = float(np.median(np.asarray(t_cross) - np.asarray(t_in)))
+            raise LatchPlanError(str(e), ([delays[c] for c in ("c0", "c90", "c180", "c270")], summer))
     ap_data = 0.5 * (ap["c0"] + ap["c180"])
     ap_edge = 0.5 * (ap["c90"] + ap["c270"])
     weak = mag < SENSE_MIN_V

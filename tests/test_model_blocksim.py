@@ -132,3 +132,28 @@ def test_singular_matrix_is_fatal_unless_the_stepping_recovers():
     assert not bs.homotopy_warning_recovered(bad, 0)
     late = ["No. of Data Rows : 10", "Warning: singular matrix:  check node x.a", "Error: aborted"]
     assert not bs.homotopy_warning_recovered(late, 1)
+
+
+def test_latch_deck_replans_once_on_measured_delays(monkeypatch):
+    calls = []
+
+    def fake_pass(env, cm_v, clk, summ):
+        calls.append((list(clk), summ))
+        if len(calls) == 1:
+            raise bs.LatchPlanError("no split", ([230e-12, 220e-12, 240e-12, 225e-12], 75e-12))
+        return {"aperture_s": 1e-12}
+
+    monkeypatch.setattr(bs, "_latch_pass", fake_pass)
+    r = bs.run_latch(None, 0.9, "slow")
+    assert calls[0] == ([bs.CLOCK_DELAY_PRIOR_S["slow"]] * 4, bs.SUMMER_DELAY_PRIOR_S)
+    assert calls[1] == ([230e-12, 220e-12, 240e-12, 225e-12], 75e-12)   # per phase, in c0 c90 c180 c270 order
+    assert r["replanned"]["summer_delay_s"] == 75e-12
+
+
+def test_latch_deck_fails_when_the_replanned_vernier_brackets_nothing(monkeypatch):
+    def fake_pass(env, cm_v, clk, summ):
+        raise bs.LatchPlanError("no split", ([200e-12] * 4, 60e-12))
+
+    monkeypatch.setattr(bs, "_latch_pass", fake_pass)
+    with pytest.raises(bs.BlockSimError):
+        bs.run_latch(None, 0.9, "tt")
