@@ -95,3 +95,17 @@ def test_worst_train_ui_both_orders_and_unfinished():
     assert math.isnan(link.worst_train_ui([{"train_ui": None}, {"train_ui": 5000}]))
     with pytest.raises(link.LinkError):
         link.worst_train_ui([])
+
+
+def test_drawn_level_gives_way_to_its_extraction(tmp_path):
+    import lane
+    ext = tmp_path / "cells.spice"
+    ext.write_text("* cells\n.subckt rx_sum a b\n.ends\n.SUBCKT rx_tap1 inp inn vdd vss\nX0 a b c d nmos\n.ends\n")
+    sch = tmp_path / "sch.spice"
+    sch.write_text("* cells\n.subckt rx_sum a b\n.ends\n* .subckt rx_tap1 in a comment\n")
+    assert "spice/rx_tap1.sp" not in lane.levels(ext)
+    assert lane.levels(ext) == [lv for lv in lane.LEVELS if lv != "spice/rx_tap1.sp"]
+    assert lane.levels(sch) == lane.LEVELS
+    assert lane.levels(None) == lane.LEVELS
+    with pytest.raises(FileNotFoundError):
+        lane.levels(tmp_path / "missing.spice")
