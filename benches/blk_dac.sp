@@ -274,9 +274,9 @@ xthbdc0 vdd vdd vdd vdd vdd vdd 0 thb_on thb_op thb_on vbn2 vdd 0 rx_idac
 xthbdt1 vdd vdd vdd vdd vdd vdd 0 thb_hp thb_hn thb_op vbn2 vdd 0 rx_idac
 xthbdc1 vdd vdd vdd vdd vdd vdd 0 thb_on thb_op thb_on vbn2 vdd 0 rx_idac
 * load (per copy: data, edge and error rx_latch, their rx_mux, wire)
-xrefld ref_op ref_on clk ref_a1 ref_a2 vbn2 vdd 0 rx_latch
-xrefle ref_op ref_on clk ref_b1 ref_b2 vbn2 vdd 0 rx_latch
-xreflr ref_hp ref_hn clk ref_c1 ref_c2 vbn2 vdd 0 rx_latch
+xrefld ref_op ref_on clk ref_a1 ref_a2 vdd 0 rx_latch
+xrefle ref_op ref_on clk ref_b1 ref_b2 vdd 0 rx_latch
+xreflr ref_hp ref_hn clk ref_c1 ref_c2 vdd 0 rx_latch
 Cref1 ref_op 0 20f
 Cref2 ref_on 0 20f
 Cref3 ref_hp 0 10f
@@ -290,9 +290,9 @@ Crefl6 ref_c2 0 20f
 xrefm1 ref_a1 ref_a2 ref_a3 ref_a4 clk clk ref_a3 ref_a4 vbn3 vdd 0 rx_mux
 xrefm2 ref_b1 ref_b2 ref_b3 ref_b4 clk clk ref_b3 ref_b4 vbn3 vdd 0 rx_mux
 xrefm3 ref_c1 ref_c2 ref_c3 ref_c4 clk clk ref_c3 ref_c4 vbn3 vdd 0 rx_mux
-xt1ald t1a_op t1a_on clk t1a_a1 t1a_a2 vbn2 vdd 0 rx_latch
-xt1ale t1a_op t1a_on clk t1a_b1 t1a_b2 vbn2 vdd 0 rx_latch
-xt1alr t1a_hp t1a_hn clk t1a_c1 t1a_c2 vbn2 vdd 0 rx_latch
+xt1ald t1a_op t1a_on clk t1a_a1 t1a_a2 vdd 0 rx_latch
+xt1ale t1a_op t1a_on clk t1a_b1 t1a_b2 vdd 0 rx_latch
+xt1alr t1a_hp t1a_hn clk t1a_c1 t1a_c2 vdd 0 rx_latch
 Ct1a1 t1a_op 0 20f
 Ct1a2 t1a_on 0 20f
 Ct1a3 t1a_hp 0 10f
@@ -306,9 +306,9 @@ Ct1al6 t1a_c2 0 20f
 xt1am1 t1a_a1 t1a_a2 t1a_a3 t1a_a4 clk clk t1a_a3 t1a_a4 vbn3 vdd 0 rx_mux
 xt1am2 t1a_b1 t1a_b2 t1a_b3 t1a_b4 clk clk t1a_b3 t1a_b4 vbn3 vdd 0 rx_mux
 xt1am3 t1a_c1 t1a_c2 t1a_c3 t1a_c4 clk clk t1a_c3 t1a_c4 vbn3 vdd 0 rx_mux
-xt1mld t1m_op t1m_on clk t1m_a1 t1m_a2 vbn2 vdd 0 rx_latch
-xt1mle t1m_op t1m_on clk t1m_b1 t1m_b2 vbn2 vdd 0 rx_latch
-xt1mlr t1m_hp t1m_hn clk t1m_c1 t1m_c2 vbn2 vdd 0 rx_latch
+xt1mld t1m_op t1m_on clk t1m_a1 t1m_a2 vdd 0 rx_latch
+xt1mle t1m_op t1m_on clk t1m_b1 t1m_b2 vdd 0 rx_latch
+xt1mlr t1m_hp t1m_hn clk t1m_c1 t1m_c2 vdd 0 rx_latch
 Ct1m1 t1m_op 0 20f
 Ct1m2 t1m_on 0 20f
 Ct1m3 t1m_hp 0 10f
@@ -322,9 +322,9 @@ Ct1ml6 t1m_c2 0 20f
 xt1mm1 t1m_a1 t1m_a2 t1m_a3 t1m_a4 clk clk t1m_a3 t1m_a4 vbn3 vdd 0 rx_mux
 xt1mm2 t1m_b1 t1m_b2 t1m_b3 t1m_b4 clk clk t1m_b3 t1m_b4 vbn3 vdd 0 rx_mux
 xt1mm3 t1m_c1 t1m_c2 t1m_c3 t1m_c4 clk clk t1m_c3 t1m_c4 vbn3 vdd 0 rx_mux
-xt1bld t1b_op t1b_on clk t1b_a1 t1b_a2 vbn2 vdd 0 rx_latch
-xt1ble t1b_op t1b_on clk t1b_b1 t1b_b2 vbn2 vdd 0 rx_latch
-xt1blr t1b_hp t1b_hn clk t1b_c1 t1b_c2 vbn2 vdd 0 rx_latch
+xt1bld t1b_op t1b_on clk t1b_a1 t1b_a2 vdd 0 rx_latch
+xt1ble t1b_op t1b_on clk t1b_b1 t1b_b2 vdd 0 rx_latch
+xt1blr t1b_hp t1b_hn clk t1b_c1 t1b_c2 vdd 0 rx_latch
 Ct1b1 t1b_op 0 20f
 Ct1b2 t1b_on 0 20f
 Ct1b3 t1b_hp 0 10f
@@ -338,9 +338,9 @@ Ct1bl6 t1b_c2 0 20f
 xt1bm1 t1b_a1 t1b_a2 t1b_a3 t1b_a4 clk clk t1b_a3 t1b_a4 vbn3 vdd 0 rx_mux
 xt1bm2 t1b_b1 t1b_b2 t1b_b3 t1b_b4 clk clk t1b_b3 t1b_b4 vbn3 vdd 0 rx_mux
 xt1bm3 t1b_c1 t1b_c2 t1b_c3 t1b_c4 clk clk t1b_c3 t1b_c4 vbn3 vdd 0 rx_mux
-xt2ald t2a_op t2a_on clk t2a_a1 t2a_a2 vbn2 vdd 0 rx_latch
-xt2ale t2a_op t2a_on clk t2a_b1 t2a_b2 vbn2 vdd 0 rx_latch
-xt2alr t2a_hp t2a_hn clk t2a_c1 t2a_c2 vbn2 vdd 0 rx_latch
+xt2ald t2a_op t2a_on clk t2a_a1 t2a_a2 vdd 0 rx_latch
+xt2ale t2a_op t2a_on clk t2a_b1 t2a_b2 vdd 0 rx_latch
+xt2alr t2a_hp t2a_hn clk t2a_c1 t2a_c2 vdd 0 rx_latch
 Ct2a1 t2a_op 0 20f
 Ct2a2 t2a_on 0 20f
 Ct2a3 t2a_hp 0 10f
@@ -354,9 +354,9 @@ Ct2al6 t2a_c2 0 20f
 xt2am1 t2a_a1 t2a_a2 t2a_a3 t2a_a4 clk clk t2a_a3 t2a_a4 vbn3 vdd 0 rx_mux
 xt2am2 t2a_b1 t2a_b2 t2a_b3 t2a_b4 clk clk t2a_b3 t2a_b4 vbn3 vdd 0 rx_mux
 xt2am3 t2a_c1 t2a_c2 t2a_c3 t2a_c4 clk clk t2a_c3 t2a_c4 vbn3 vdd 0 rx_mux
-xt2bld t2b_op t2b_on clk t2b_a1 t2b_a2 vbn2 vdd 0 rx_latch
-xt2ble t2b_op t2b_on clk t2b_b1 t2b_b2 vbn2 vdd 0 rx_latch
-xt2blr t2b_hp t2b_hn clk t2b_c1 t2b_c2 vbn2 vdd 0 rx_latch
+xt2bld t2b_op t2b_on clk t2b_a1 t2b_a2 vdd 0 rx_latch
+xt2ble t2b_op t2b_on clk t2b_b1 t2b_b2 vdd 0 rx_latch
+xt2blr t2b_hp t2b_hn clk t2b_c1 t2b_c2 vdd 0 rx_latch
 Ct2b1 t2b_op 0 20f
 Ct2b2 t2b_on 0 20f
 Ct2b3 t2b_hp 0 10f
@@ -370,9 +370,9 @@ Ct2bl6 t2b_c2 0 20f
 xt2bm1 t2b_a1 t2b_a2 t2b_a3 t2b_a4 clk clk t2b_a3 t2b_a4 vbn3 vdd 0 rx_mux
 xt2bm2 t2b_b1 t2b_b2 t2b_b3 t2b_b4 clk clk t2b_b3 t2b_b4 vbn3 vdd 0 rx_mux
 xt2bm3 t2b_c1 t2b_c2 t2b_c3 t2b_c4 clk clk t2b_c3 t2b_c4 vbn3 vdd 0 rx_mux
-xt3ald t3a_op t3a_on clk t3a_a1 t3a_a2 vbn2 vdd 0 rx_latch
-xt3ale t3a_op t3a_on clk t3a_b1 t3a_b2 vbn2 vdd 0 rx_latch
-xt3alr t3a_hp t3a_hn clk t3a_c1 t3a_c2 vbn2 vdd 0 rx_latch
+xt3ald t3a_op t3a_on clk t3a_a1 t3a_a2 vdd 0 rx_latch
+xt3ale t3a_op t3a_on clk t3a_b1 t3a_b2 vdd 0 rx_latch
+xt3alr t3a_hp t3a_hn clk t3a_c1 t3a_c2 vdd 0 rx_latch
 Ct3a1 t3a_op 0 20f
 Ct3a2 t3a_on 0 20f
 Ct3a3 t3a_hp 0 10f
@@ -386,9 +386,9 @@ Ct3al6 t3a_c2 0 20f
 xt3am1 t3a_a1 t3a_a2 t3a_a3 t3a_a4 clk clk t3a_a3 t3a_a4 vbn3 vdd 0 rx_mux
 xt3am2 t3a_b1 t3a_b2 t3a_b3 t3a_b4 clk clk t3a_b3 t3a_b4 vbn3 vdd 0 rx_mux
 xt3am3 t3a_c1 t3a_c2 t3a_c3 t3a_c4 clk clk t3a_c3 t3a_c4 vbn3 vdd 0 rx_mux
-xt3bld t3b_op t3b_on clk t3b_a1 t3b_a2 vbn2 vdd 0 rx_latch
-xt3ble t3b_op t3b_on clk t3b_b1 t3b_b2 vbn2 vdd 0 rx_latch
-xt3blr t3b_hp t3b_hn clk t3b_c1 t3b_c2 vbn2 vdd 0 rx_latch
+xt3bld t3b_op t3b_on clk t3b_a1 t3b_a2 vdd 0 rx_latch
+xt3ble t3b_op t3b_on clk t3b_b1 t3b_b2 vdd 0 rx_latch
+xt3blr t3b_hp t3b_hn clk t3b_c1 t3b_c2 vdd 0 rx_latch
 Ct3b1 t3b_op 0 20f
 Ct3b2 t3b_on 0 20f
 Ct3b3 t3b_hp 0 10f
@@ -402,9 +402,9 @@ Ct3bl6 t3b_c2 0 20f
 xt3bm1 t3b_a1 t3b_a2 t3b_a3 t3b_a4 clk clk t3b_a3 t3b_a4 vbn3 vdd 0 rx_mux
 xt3bm2 t3b_b1 t3b_b2 t3b_b3 t3b_b4 clk clk t3b_b3 t3b_b4 vbn3 vdd 0 rx_mux
 xt3bm3 t3b_c1 t3b_c2 t3b_c3 t3b_c4 clk clk t3b_c3 t3b_c4 vbn3 vdd 0 rx_mux
-xofald ofa_op ofa_on clk ofa_a1 ofa_a2 vbn2 vdd 0 rx_latch
-xofale ofa_op ofa_on clk ofa_b1 ofa_b2 vbn2 vdd 0 rx_latch
-xofalr ofa_hp ofa_hn clk ofa_c1 ofa_c2 vbn2 vdd 0 rx_latch
+xofald ofa_op ofa_on clk ofa_a1 ofa_a2 vdd 0 rx_latch
+xofale ofa_op ofa_on clk ofa_b1 ofa_b2 vdd 0 rx_latch
+xofalr ofa_hp ofa_hn clk ofa_c1 ofa_c2 vdd 0 rx_latch
 Cofa1 ofa_op 0 20f
 Cofa2 ofa_on 0 20f
 Cofa3 ofa_hp 0 10f
@@ -418,9 +418,9 @@ Cofal6 ofa_c2 0 20f
 xofam1 ofa_a1 ofa_a2 ofa_a3 ofa_a4 clk clk ofa_a3 ofa_a4 vbn3 vdd 0 rx_mux
 xofam2 ofa_b1 ofa_b2 ofa_b3 ofa_b4 clk clk ofa_b3 ofa_b4 vbn3 vdd 0 rx_mux
 xofam3 ofa_c1 ofa_c2 ofa_c3 ofa_c4 clk clk ofa_c3 ofa_c4 vbn3 vdd 0 rx_mux
-xofbld ofb_op ofb_on clk ofb_a1 ofb_a2 vbn2 vdd 0 rx_latch
-xofble ofb_op ofb_on clk ofb_b1 ofb_b2 vbn2 vdd 0 rx_latch
-xofblr ofb_hp ofb_hn clk ofb_c1 ofb_c2 vbn2 vdd 0 rx_latch
+xofbld ofb_op ofb_on clk ofb_a1 ofb_a2 vdd 0 rx_latch
+xofble ofb_op ofb_on clk ofb_b1 ofb_b2 vdd 0 rx_latch
+xofblr ofb_hp ofb_hn clk ofb_c1 ofb_c2 vdd 0 rx_latch
 Cofb1 ofb_op 0 20f
 Cofb2 ofb_on 0 20f
 Cofb3 ofb_hp 0 10f
@@ -434,9 +434,9 @@ Cofbl6 ofb_c2 0 20f
 xofbm1 ofb_a1 ofb_a2 ofb_a3 ofb_a4 clk clk ofb_a3 ofb_a4 vbn3 vdd 0 rx_mux
 xofbm2 ofb_b1 ofb_b2 ofb_b3 ofb_b4 clk clk ofb_b3 ofb_b4 vbn3 vdd 0 rx_mux
 xofbm3 ofb_c1 ofb_c2 ofb_c3 ofb_c4 clk clk ofb_c3 ofb_c4 vbn3 vdd 0 rx_mux
-xthald tha_op tha_on clk tha_a1 tha_a2 vbn2 vdd 0 rx_latch
-xthale tha_op tha_on clk tha_b1 tha_b2 vbn2 vdd 0 rx_latch
-xthalr tha_hp tha_hn clk tha_c1 tha_c2 vbn2 vdd 0 rx_latch
+xthald tha_op tha_on clk tha_a1 tha_a2 vdd 0 rx_latch
+xthale tha_op tha_on clk tha_b1 tha_b2 vdd 0 rx_latch
+xthalr tha_hp tha_hn clk tha_c1 tha_c2 vdd 0 rx_latch
 Ctha1 tha_op 0 20f
 Ctha2 tha_on 0 20f
 Ctha3 tha_hp 0 10f
@@ -450,9 +450,9 @@ Cthal6 tha_c2 0 20f
 xtham1 tha_a1 tha_a2 tha_a3 tha_a4 clk clk tha_a3 tha_a4 vbn3 vdd 0 rx_mux
 xtham2 tha_b1 tha_b2 tha_b3 tha_b4 clk clk tha_b3 tha_b4 vbn3 vdd 0 rx_mux
 xtham3 tha_c1 tha_c2 tha_c3 tha_c4 clk clk tha_c3 tha_c4 vbn3 vdd 0 rx_mux
-xthmld thm_op thm_on clk thm_a1 thm_a2 vbn2 vdd 0 rx_latch
-xthmle thm_op thm_on clk thm_b1 thm_b2 vbn2 vdd 0 rx_latch
-xthmlr thm_hp thm_hn clk thm_c1 thm_c2 vbn2 vdd 0 rx_latch
+xthmld thm_op thm_on clk thm_a1 thm_a2 vdd 0 rx_latch
+xthmle thm_op thm_on clk thm_b1 thm_b2 vdd 0 rx_latch
+xthmlr thm_hp thm_hn clk thm_c1 thm_c2 vdd 0 rx_latch
 Cthm1 thm_op 0 20f
 Cthm2 thm_on 0 20f
 Cthm3 thm_hp 0 10f
@@ -466,9 +466,9 @@ Cthml6 thm_c2 0 20f
 xthmm1 thm_a1 thm_a2 thm_a3 thm_a4 clk clk thm_a3 thm_a4 vbn3 vdd 0 rx_mux
 xthmm2 thm_b1 thm_b2 thm_b3 thm_b4 clk clk thm_b3 thm_b4 vbn3 vdd 0 rx_mux
 xthmm3 thm_c1 thm_c2 thm_c3 thm_c4 clk clk thm_c3 thm_c4 vbn3 vdd 0 rx_mux
-xthbld thb_op thb_on clk thb_a1 thb_a2 vbn2 vdd 0 rx_latch
-xthble thb_op thb_on clk thb_b1 thb_b2 vbn2 vdd 0 rx_latch
-xthblr thb_hp thb_hn clk thb_c1 thb_c2 vbn2 vdd 0 rx_latch
+xthbld thb_op thb_on clk thb_a1 thb_a2 vdd 0 rx_latch
+xthble thb_op thb_on clk thb_b1 thb_b2 vdd 0 rx_latch
+xthblr thb_hp thb_hn clk thb_c1 thb_c2 vdd 0 rx_latch
 Cthb1 thb_op 0 20f
 Cthb2 thb_on 0 20f
 Cthb3 thb_hp 0 10f

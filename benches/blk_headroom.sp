@@ -1,4 +1,6 @@
 blk_headroom: operating point of every CML tail of the front end, summers, DACs and samplers
+* Run with `signoff sim signoff/lane.toml blk_headroom --schematic`: it probes devices inside rx_tap1's
+*   leaves by their schematic names, which the extracted rx_tap1 does not keep.
 * Supplies: vdd from {vdd}; 100 uA pushed into rx_bias's iref (the bench's reference).
 * Stimulus: the bench transmitter at rest (two 50 ohm sources at the 0.90 V line common mode) into
 *   the pads (200 fF each), rx_term, rx_ctle; the clocks c0 c90 c180 c270 held as CMOS levels through
@@ -14,6 +16,7 @@ blk_headroom: operating point of every CML tail of the front end, summers, DACs 
 * Measures: hr_<tail> = vds - vdsat (V) of each tail device (vdsat: the PSP model's vdss), and
 *   vds_<tail>; unit_b_ua unit_a_ua (the probes' currents); vbn1 vbn2 vbn3; sum_cm_even sum_cm_odd (summer output common modes),
 *   ctle_out_cm, err_in_cm (error latch input common mode); hr_worst (the lowest hr_);
+*   (rx_latch has no tail source, pseudo-CML: no latch tail rows.)
 *   lat_hold_gmr: gm x R of the odd data latch's cross-coupled device M3 while holding (gm/Id x its load
 *   drop), at the balanced operating point (lat_hold_vout, its differential output, near 0).
 .include spice/rx_tap1.sp
@@ -208,51 +211,6 @@ end
 echo "vds_dac_thc_mc3 = $&vds_dac_thc_mc3"
 echo "hr_dac_thc_mc3 = $&hr_dac_thc_mc3"
 let nok = nok + 1
-let vds_lat_de = v(xdfe.xtap1.xlate.tail)
-let vdsat_lat_de = @n.xdfe.xtap1.xlate.xmt.nsg13_lv_nmos[vdss]
-let hr_lat_de = vds_lat_de - vdsat_lat_de
-if hr_lat_de < hrw
-  let hrw = hr_lat_de
-end
-echo "vds_lat_de = $&vds_lat_de"
-echo "hr_lat_de = $&hr_lat_de"
-let nok = nok + 1
-let vds_lat_do = v(xdfe.xtap1.xlato.tail)
-let vdsat_lat_do = @n.xdfe.xtap1.xlato.xmt.nsg13_lv_nmos[vdss]
-let hr_lat_do = vds_lat_do - vdsat_lat_do
-if hr_lat_do < hrw
-  let hrw = hr_lat_do
-end
-echo "vds_lat_do = $&vds_lat_do"
-echo "hr_lat_do = $&hr_lat_do"
-let nok = nok + 1
-let vds_lat_e90 = v(xdfe.xle90.tail)
-let vdsat_lat_e90 = @n.xdfe.xle90.xmt.nsg13_lv_nmos[vdss]
-let hr_lat_e90 = vds_lat_e90 - vdsat_lat_e90
-if hr_lat_e90 < hrw
-  let hrw = hr_lat_e90
-end
-echo "vds_lat_e90 = $&vds_lat_e90"
-echo "hr_lat_e90 = $&hr_lat_e90"
-let nok = nok + 1
-let vds_lat_e270 = v(xdfe.xle270.tail)
-let vdsat_lat_e270 = @n.xdfe.xle270.xmt.nsg13_lv_nmos[vdss]
-let hr_lat_e270 = vds_lat_e270 - vdsat_lat_e270
-if hr_lat_e270 < hrw
-  let hrw = hr_lat_e270
-end
-echo "vds_lat_e270 = $&vds_lat_e270"
-echo "hr_lat_e270 = $&hr_lat_e270"
-let nok = nok + 1
-let vds_lat_er = v(xdfe.xler.tail)
-let vdsat_lat_er = @n.xdfe.xler.xmt.nsg13_lv_nmos[vdss]
-let hr_lat_er = vds_lat_er - vdsat_lat_er
-if hr_lat_er < hrw
-  let hrw = hr_lat_er
-end
-echo "vds_lat_er = $&vds_lat_er"
-echo "hr_lat_er = $&hr_lat_er"
-let nok = nok + 1
 let gm3 = @n.xdfe.xtap1.xlato.xm3.nsg13_lv_nmos[gm]
 let id3 = @n.xdfe.xtap1.xlato.xm3.nsg13_lv_nmos[ids]
 let drop3 = v(vdd) - v(xdfe.lon)
@@ -278,7 +236,7 @@ echo "sum_cm_even = $&scme"
 echo "sum_cm_odd = $&scmo"
 echo "ctle_out_cm = $&ccm"
 echo "err_in_cm = $&ecm"
-if nok = 15
+if nok = 10
   echo "hr_worst = $&hrw"
 end
 .endc

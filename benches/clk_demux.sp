@@ -140,11 +140,11 @@ Vsp sp 0 {0.95+0.01}
 Vsn sn 0 {0.95-0.01}
 Rsp sp sep 1k
 Rsn sn sen 1k
-xlate sep sen c0 lep len vbn2 vdd 0 rx_latch
-xlato sen sep c180 lop lon vbn2 vdd 0 rx_latch
-xle90 sen sep c90 l90p l90n vbn2 vdd 0 rx_latch
-xle270 sep sen c270 l270p l270n vbn2 vdd 0 rx_latch
-xler sep sen c0 lerp lern vbn2 vdd 0 rx_latch
+xlate sep sen c0 lep len vdd 0 rx_latch
+xlato sen sep c180 lop lon vdd 0 rx_latch
+xle90 sen sep c90 l90p l90n vdd 0 rx_latch
+xle270 sep sen c270 l270p l270n vdd 0 rx_latch
+xler sep sen c0 lerp lern vdd 0 rx_latch
 xff1e lep len dep den c0 c180 dep den vbn3 vdd 0 rx_mux
 xff1o lop lon dop don c180 c0 dop don vbn3 vdd 0 rx_mux
 xf2me dep den m2ep m2en c180 c0 m2ep m2en vbn3 vdd 0 rx_mux

@@ -38,8 +38,11 @@ SIM_BITS = 296
 MEASURE_FROM_UI = 29.0     # first full ckd period about 5 UI after t = 0, then the 24-bit preamble
 GRID_S = 2e-12
 # data latch clock to output (100 mV input) and FF1 clock to output (200 mV input), from the cells'
-# headers (cells/rx_latch.sch, cells/rx_mux.sch), per corner; not simulated by model/blocksim.py
-TAP_DELAYS_S = dict(tt=(71e-12, 152e-12), slow=(102e-12, 195e-12), fast=(55e-12, 139e-12))
+# headers (cells/rx_latch.sch, cells/rx_mux.sch), per corner; not simulated by model/blocksim.py.
+# The pseudo-CML latch's 100 mV figure lies half way between its 50 mV and 200 mV figures
+# (benches/blk_latch.sp latch_ckq_50mv_ps 149 / 241 / 91 ps, latch_ckq_200mv_ps 80 / 213 / 44 ps at
+# tt / slow / fast), as regeneration takes a time in proportion to the log of the input.
+TAP_DELAYS_S = dict(tt=(115e-12, 152e-12), slow=(227e-12, 195e-12), fast=(68e-12, 139e-12))
 
 
 def lane_pattern_symbols(n_bits=SIM_BITS):

@@ -25,8 +25,9 @@
 *              onto sen. Each summer output then carries the two cells' full scale at every code: the
 *              summer's differential output and its common mode do not move with th. Sign 0: error
 *              latch decides 1 when (sep - sen) > threshold.
-* Bias: every rx_latch (data in rx_tap1, edge, error) and the summers and DACs on vbn (rx_bias vbn2,
-*   tail unit B); the rx_mux flip-flops on vbs (rx_bias vbn3, tail unit A).
+* Bias: the summers and DACs on vbn (rx_bias vbn2, tail unit B); the rx_mux flip-flops on vbs
+*   (rx_bias vbn3, tail unit A). Every rx_latch (data in rx_tap1, edge, error) is a pseudo-CML latch
+*   with no tail source: no bias.
 * Tap wiring (architecture.md): even summer: tap 1 = odd latch, tap 2 = even FF1, tap 3 = odd FF2;
 *                               odd summer:  tap 1 = even latch, tap 2 = odd FF1, tap 3 = even FF2.
 * rx_mux ports ap an bp bn sel selb outp outn vbn vdd vss: output = a while sel high; b tied to
@@ -34,8 +35,8 @@
 *
 * Ports (in order): inp inn (CTLE output), c0 c90 c180 c270 (buffered CMOS clocks),
 *   t1_0..t1_6 t2_0..t2_5 t3_0..t3_5 offe_0..6 offo_0..6 th_0..6 (codes, CMOS, top bit sign),
-*   dep den dop don eep een eop eon erp ern (CML flip-flop outputs), vbn (summers, DACs and
-*   latches), vbs (flip-flops), vdd vss.
+*   dep den dop don eep een eop eon erp ern (CML flip-flop outputs), vbn (summers and DACs),
+*   vbs (flip-flops), vdd vss.
 * Nets: sep sen (even summer output), sop son (odd summer output).
 * Wire-load estimate (0.2 fF/um, plain C to vss on nets crossing blocks at this level):
 *   clocks c0 c90 c180 c270 inside rx_dfe: 150 um = 30 fF each;
@@ -86,12 +87,12 @@ xf2se m2ep m2en f2ep f2en c0 c180 f2ep f2en vbs vdd vss rx_mux
 xf2mo dop don m2op m2on c0 c180 m2op m2on vbs vdd vss rx_mux
 xf2so m2op m2on f2op f2on c180 c0 f2op f2on vbs vdd vss rx_mux
 * edge samplers
-xle90 sop son c90 l90p l90n vbn vdd vss rx_latch
+xle90 sop son c90 l90p l90n vdd vss rx_latch
 xse90 l90p l90n eep een c90 c270 eep een vbs vdd vss rx_mux
-xle270 sep sen c270 l270p l270n vbn vdd vss rx_latch
+xle270 sep sen c270 l270p l270n vdd vss rx_latch
 xse270 l270p l270n eop eon c270 c90 eop eon vbs vdd vss rx_mux
 * error sampler with threshold DACs
-xler thp thn c0 lerp lern vbn vdd vss rx_latch
+xler thp thn c0 lerp lern vdd vss rx_latch
 xser lerp lern erp ern c0 c180 erp ern vbs vdd vss rx_mux
 xdth0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 thp thn sep vbn vdd vss rx_idac
 xdth1 th_0 th_1 th_2 th_3 th_4 th_5 th_6 thp thn sep vbn vdd vss rx_idac

@@ -4,8 +4,9 @@
 * source-degenerated CML equaliser stage), rx_clk (four clock buffers, divide-by-4 and -by-2),
 * rx_dfe (the half-rate, latch-based, direct-feedback three-tap DFE with its edge and error
 * samplers), five rx_c2c (CML to CMOS, one per sampler stream) and five rx_demux4 (1:4 each).
-* Bias branches of rx_bias: vbn1 the CTLE, vbn2 the DFE's summers, DACs and every rx_latch (both on
-* tail unit B, nfet 16u/0.5u ng=8 per 100 uA), vbn3 the DFE's rx_mux flip-flops (unit A, 4u/0.5u ng=2).
+* Bias branches of rx_bias: vbn1 the CTLE, vbn2 the DFE's summers and DACs (both on tail unit B,
+* nfet 16u/0.5u ng=8 per 100 uA), vbn3 the DFE's rx_mux flip-flops (unit A, 4u/0.5u ng=2); the
+* pseudo-CML rx_latch samplers have no tail source.
 *
 * Ports (blocks.md): padp padn (after the channel's pad capacitance), ck0 ck90 ck180 ck270 (750 MHz
 * CMOS clocks from the bench), iref (the bench pushes 100 uA from vdd into it), CTLE codes ctle_c0..2

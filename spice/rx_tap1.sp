@@ -24,9 +24,10 @@
 *   thp thn            even summer outputs through its 2.7 kohm threshold resistors (error sampler)
 *   thop thon          odd summer's threshold resistor ends (dummy threshold DACs in rx_dfe)
 *   lep len lop lon    data latch outputs (even, odd)
-*   vbn                tail bias of both summers and both data latches (rx_bias vbn2, unit B)
+*   vbn                tail bias of both summers (rx_bias vbn2, unit B); the pseudo-CML data latches
+*                      have no tail source and no bias
 *   vdd vss
-* Figures: benches/tap1.sp (tap-one loop delay and hold margin of this block, schematic and
+* Figures: benches/tap1.py (signoff/tap1.toml: tap-one loop delay and hold margin of this block, schematic and
 *   extracted), benches/blk_sum_dc.sp (summer transfer), benches/blk_loop.sp (loop delay in rx_dfe).
 .subckt rx_tap1 inp inn c0 c180 t2ep t2en t3ep t3en t2op t2on t3op t3on
 + e1a e1b e2a e2b e3a e3b o1a o1b o2a o2b o3a o3b
@@ -35,7 +36,7 @@
 xsume inp inn lop lon t2ep t2en t3ep t3en sep sen thp thn tl0e e1a e1b e2a e2b e3a e3b vbn vdd vss rx_sum
 * odd summer: tap 1 from the even latch
 xsumo inp inn lep len t2op t2on t3op t3on sop son thop thon tl0o o1a o1b o2a o2b o3a o3b vbn vdd vss rx_sum
-* data latches
-xlate sep sen c0 lep len vbn vdd vss rx_latch
-xlato sop son c180 lop lon vbn vdd vss rx_latch
+* data latches (pseudo-CML, CMOS clock)
+xlate sep sen c0 lep len vdd vss rx_latch
+xlato sop son c180 lop lon vdd vss rx_latch
 .ends rx_tap1

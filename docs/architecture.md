@@ -12,10 +12,10 @@ page disagree, the block is wrong or this page must change with it in the same c
   N units of its kind carries N x 100 uA at its drain voltage (cells/rx_bias.sch gives the measured
   currents: unit B carries 91 / 80 / 98 uA at tt / slow / fast, benches/blk_headroom.sp):
   - unit A, **nfet W = 4 um, L = 0.5 um, ng = 2**, on `vbn3` and `vbn4`: the rx_mux flip-flops;
-  - unit B, **nfet W = 16 um, L = 0.5 um, ng = 8**, on `vbn1` (rx_ctle) and `vbn2` (rx_sum, rx_idac
-    and every rx_latch): a quarter of unit A's current density, so its saturation voltage is about
-    0.20 V at the slow corner against unit A's 0.31 V, which keeps the summer, CTLE and latch tails in
-    saturation at 1.14 V and 105 C (benches/blk_headroom.sp).
+  - unit B, **nfet W = 16 um, L = 0.5 um, ng = 8**, on `vbn1` (rx_ctle) and `vbn2` (rx_sum and
+    rx_idac): a quarter of unit A's current density, so its saturation voltage is about 0.20 V at the
+    slow corner against unit A's 0.31 V, which keeps the summer and CTLE tails in saturation at
+    1.14 V and 105 C (benches/blk_headroom.sp). The pseudo-CML samplers (rx_latch) have no tail source.
   Each `vbn` branch has its own RC filter, so that a block's tail noise and kickback stay out of the others.
 - Code bits are CMOS levels on `vdd`: 1 = vdd, 0 = vss. Sign-magnitude: the top bit is the sign
   (1 = negative), bit 0 the LSB of the magnitude.
