@@ -63,7 +63,7 @@
 *   c180 160 fF (the error slave's selb pin 14 fF, wire 80 fF, clock pins of 14 rx_dff in three
 *   demultiplexers 42 fF, their spines 25 fF).
 * - Bias: rx_bias from the bench's 100 uA into iref; vbn2 to the summers and DACs, vbn3 to the
-*   latches and muxes, 40 fF of bias-line wire each (rx_lane).
+*   muxes (the pseudo-CML latches take no bias), 40 fF of bias-line wire each (rx_lane).
 * - Codes: every code pin through 1 kohm from its own source at 0 or vdd (as benches/lane.py); the
 *   offset code bits are changed during the run by `alter` of their sources.
 *
@@ -94,7 +94,8 @@
 *   0.05 mV of reltol 1e-4 with a 20 ps step (which gives the same edges as 10 ps), at tt without
 *   mismatch; with a 10 ps step at reltol 1e-3 the edges moved by up to 0.4 mV. The edges repeat
 *   within about 0.2 mV when the history of the run changes (the other path's state, the search).
-* - Checks: every read must come from the stop instant (the last time point within 40 ps after it);
+* - Checks: every read must come from the stop instant (the last time point within 40 ps after it,
+*   1 ps before it at the earliest: the stop condition takes the stop time to 6 digits);
 *   an edge search may use at most 24 evaluations and inputs within +-250 mV; a preset must give the
 *   decision it sets; the run must end within 260 reads and inside the transient's 400 ns. Any failure
 *   prints a line starting "offset.sp: VOID" and no figure. The deck uses no .meas.
@@ -304,7 +305,9 @@ let pre = 0
 while ph lt 5
   let n = length(time)
   let tl = time[n-1]
-  if (tl lt tstop) | (tl gt tstop + 40e-12)
+  * (1 ps of slack: `stop when time > $&tstop` takes tstop as printed, to 6 digits, so ngspice may
+  * stop up to 0.5 ps before the exact instant)
+  if (tl lt tstop - 1e-12) | (tl gt tstop + 40e-12)
     echo "offset.sp: VOID, read at event $&ev found the simulation at $&tl s (stop $&tstop s)"
     let bad = 1
     break
