@@ -89,7 +89,7 @@ def plot_eyes(lane_dir, out, label=None):
         ax[i].set_title(f"{name} summer: {h:.1f} mV, {w:.3f} UI", fontsize=9)
         ax[i].set_xlabel("UI from the sampling clock's crossing")
     ax[0].set_ylabel("summer output difference (mV)")
-    fig.suptitle(f"Eyes at the summer outputs, transistors (schematic), {m['corner']} corner, {m['bits']} bits "
+    fig.suptitle(f"Eyes at the summer outputs, transistors, {m['corner']} corner, {m['bits']} bits "
                  f"compared, {label or lane_dir}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=72)

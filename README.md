@@ -3,8 +3,9 @@
 island-latch is a receiver lane IP for IHP SG13G2 1.2 V CMOS: one 1.5 Gb/s NRZ lane from the pad to a
 16-bit word, for the port of a small switch or retimer chip. A 100 ohm termination feeds one
 source-degenerated CML CTLE stage; a half-rate, latch-based, direct-feedback three-tap DFE (two linear,
-degenerated CML summers with current-DAC taps and an offset DAC each, pseudo-CML latches whose outputs drive
-tap one of the other phase's summer directly, CML mux flip-flops for taps two and three) decides the bits;
+degenerated CML summers with current-DAC taps and an offset DAC each, pseudo-CML latches (CML inputs, CMOS
+clock, no tail source) whose outputs drive tap one of the other phase's summer directly, CML mux flip-flops
+for taps two and three) decides the bits;
 edge samplers and an error sampler with a threshold DAC sit on the summer outputs; CML-to-CMOS converters and
 five 1:4 CMOS demultiplexers bring data, edges and errors to 187.5 MHz words. The training logic `rx_ctrl`
 (SystemVerilog, 93.75 MHz) forms the 16-bit words, trims each data path's offset with the input quiet, adapts
@@ -15,10 +16,12 @@ clocks (four 750 MHz phases, at the phase that the CDR settles on) and the 100 u
 outside the lane.
 
 Status: the whole data path exists as transistors and carries PRBS7 through the project's channel model at
-tt, slow and fast with codes trained by the logic on the model; every row that needs neither the drawn tap-one
-loop nor the OpenROAD flow is met (schematic and model figures below). Still open, and listed in
-`signoff/pending`: the tap-one loop drawn in Magic and extracted (the eye rows are met on the schematic only),
-the logic through the OpenROAD flow, the datasheet, the circuit and layout faults, and the 18 dB run.
+tt, slow and fast with codes trained by the logic on the model. The tap-one loop (`rx_tap1`: both summers and
+both data latches with their cross connections) is drawn in Magic, signed off as a drawn block
+(`signoff/tap1.toml`: DRC, LVS, its loop-delay row and a planted layout fault), and its extracted netlist
+runs in every lane and model bench. Every row that does not need the OpenROAD flow is met (figures below).
+Still open, and listed in `signoff/pending`: the logic through the OpenROAD flow, the datasheet, the two
+circuit faults and the 18 dB run.
 
 ## Block diagram
 
@@ -50,71 +53,112 @@ cell's and level's header gives its topology and sizes.
 
 ## Results
 
-Every figure names the run that made it and where it comes from: "schematic" is a transistor simulation of
-the xschem leaf netlists and the hand-written SPICE levels with estimated wire loads; "model" is the link
-model on parameters from that corner's block simulations, with the training logic (RTL, Icarus) closed
-around it; "RTL" is the logic alone. Nothing here comes from an extracted layout yet.
+Every figure names the run that made it and where it comes from: "extracted" is a transistor simulation
+in which the drawn tap-one loop `rx_tap1` is its netlist extracted from the layout (Magic, capacitance
+only) and every other block is the xschem leaf netlists and hand-written SPICE levels with estimated wire
+loads; "model" is the link model on parameters from that corner's
+block simulations (run on the same netlists, the extracted `rx_tap1` included), with the training logic
+(RTL, Icarus) closed around it; "RTL" is the logic alone.
 
-Run: `signoff run signoff/lane.toml` of 2026-12-19 (the whole of `.ci/run` on a clean clone, 33 minutes on
-8 cores; SIGNOFF OPEN, with only the OpenROAD flow's rows open). The lane bench (`benches/link.py lane`)
-trains the RTL on the model at the corner and then simulates the whole transistor lane for 296 bits at the
-codes and phase that the RTL found, of which 264 are compared after a 24-bit preamble.
+Run: the whole of `.ci/run` on a clean clone, 2026-12-19 (49 minutes on 8 cores): `signoff run
+signoff/lane.toml` SIGNOFF OPEN, with only the OpenROAD flow's rows open, and `signoff run
+signoff/tap1.toml` SIGNOFF PASS. The lane bench (`benches/link.py lane`) trains the RTL on the model at the
+corner and then simulates the whole transistor lane for 296 bits at the codes and phase that the RTL found,
+of which 264 are compared after a 24-bit preamble.
 
 | Figure | tt | slow (ss, 1.14 V, 105 C) | fast (ff, 1.26 V, -40 C) | Specification's row | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, pads and 15 dB channel | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors, at least 254 bits | schematic |
-| eye height at the worse summer output, DFE on | 194.2 mV | 195.1 mV | 178.1 mV | at least 60 mV (slow, extracted) | schematic |
-| eye width at the worse summer output, DFE on | 0.915 UI | 0.910 UI | 0.879 UI | at least 0.35 UI (slow, extracted) | schematic |
-| model's eye height at the same codes and phase | 188.1 mV | 188.6 mV | 178.6 mV | | model |
-| model against transistors on eye height | 3.1 % | 3.3 % | 0.3 % | at most 20 % | model and schematic |
-| edge samples between equal data bits that differ from them | 0 of 132 | 0 of 132 | 0 of 132 | (printed) | schematic |
-| energy per bit from 1.2 V, clock buffers included | 9.47 pJ | 7.85 pJ | 11.25 pJ | at most 48 pJ (tt) | schematic |
-| residual offset after trim, worse path, 10 mismatch samples | 1.86 mV | 2.39 mV | 1.39 mV | at most 12 mV | schematic, mismatch |
-| untrimmed offset, worse path, 10 mismatch samples | 31.5 mV | 36.0 mV | 29.5 mV | (printed) | schematic, mismatch |
-| CTLE boost at 750 MHz over DC, largest code (r3 c7) | | 9.04 dB | | at least 5 dB (slow) | schematic |
-| differential return loss, DC to 750 MHz, pad included | 30.1 dB | 25.3 dB | 25.6 dB | at least 14 dB | schematic |
-| UI from reset to offsets, taps and threshold settled and CDR locked, worst of three runs | 28,376 | 32,472 | 29,400 | at most 150,000 | model |
-| estimated error rate, log10, 0.2 UIpp SJ at 1 MHz, 200 ppm | -205 | -245 | -165 | at most -12 | model (estimate) |
-| the same at 0.4 UIpp SJ (stretch) | -120 | -156 | -101 | (printed) | model (estimate) |
-| codes the RTL found (t1 t2 t3, offe offo, th, phase) | 24 11 6, 1 -1, 29, 104 | 26 6 4, 1 -1, 31, 99 | 24 16 8, 1 -1, 26, 108 | | RTL on the model |
-| logic bench: failed checks | 0 of 70 | | | 0 | RTL on the model |
+| PRBS7 errors / bits compared, pads and 15 dB channel | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors, at least 254 bits | extracted |
+| eye height at the worse summer output, DFE on | 174.1 mV | 162.5 mV | 166.6 mV | at least 60 mV (slow, extracted) | extracted |
+| eye width at the worse summer output, DFE on | 0.823 UI | 0.866 UI | 0.855 UI | at least 0.35 UI (slow, extracted) | extracted |
+| model's eye height at the same codes and phase | 186.9 mV | 188.9 mV | 173.9 mV | | model |
+| model against transistors on eye height | 7.3 % | 16.3 % | 4.4 % | at most 20 % | model and extracted |
+| edge samples between equal data bits that differ from them | 0 of 132 | 0 of 132 | 0 of 132 | (printed) | extracted |
+| energy per bit from 1.2 V, clock buffers included | 11.69 pJ | 9.24 pJ | 14.41 pJ | at most 48 pJ (tt) | extracted |
+| residual offset after trim, worse path, 10 mismatch samples | 3.53 mV | 6.34 mV | 1.97 mV | at most 12 mV | extracted, mismatch |
+| untrimmed offset, worse path, 10 mismatch samples | 36.6 mV | 53.4 mV | 30.1 mV | (printed) | extracted, mismatch |
+| CTLE boost at 750 MHz over DC, largest code (r3 c7) | | 8.69 dB | | at least 5 dB (slow) | extracted (load) |
+| differential return loss, DC to 750 MHz, pad included | 30.1 dB | 25.3 dB | 25.6 dB | at least 14 dB | extracted (load) |
+| UI from reset to offsets, taps and threshold settled and CDR locked, worst of three runs | 29,400 | 33,496 | 29,400 | at most 150,000 | model |
+| estimated error rate, log10, 0.2 UIpp SJ at 1 MHz, 200 ppm | -191 | -226 | -147 | at most -12 | model (estimate) |
+| the same at 0.4 UIpp SJ (stretch) | -113 | -137 | -84 | (printed) | model (estimate) |
+| codes the RTL found (t1 t2 t3, offe offo, th, phase) | 27 12 6, 1 -1, 28, 110 | 28 6 4, 1 -1, 30, 105 | 26 17 9, 1 -1, 25, 112 | | RTL on the model |
+| logic bench: failed checks | 0 of 70 | | | 0 | RTL on the model (parameters `tests/cases/model/`, from block simulations of the schematic, `make params`) |
 | reset test: outputs unknown after reset | 0 | | | 0 | RTL (Icarus) |
-| CPU seconds per simulated bit of the lane deck (benchmark, no row; varies with the load) | 3.5 | 3.5 | 4.8 | | |
+| CPU seconds per simulated bit of the lane deck (benchmark, no row; varies with the load) | 4.1 | 4.1 | 4.7 | | |
+
+The drawn tap-one loop, `signoff run signoff/tap1.toml` in the same CI run (rx_tap1 alone in its lane
+surroundings, `benches/tap1.py`; the block's extracted netlist, capacitance only):
+
+| Figure | tt | slow | fast | Specification's row | Source |
+|---|---|---|---|---|---|
+| tap-one loop delay: data latch's clock (50 %) to 90 % of the tap-one step at the other summer, worst | 0.307 UI (205 ps) | 0.530 UI (354 ps) | 0.205 UI (137 ps) | at most 0.825 UI | extracted |
+| tap-one step at the summer output (2 x the tap weight at t1 22 / 24 / 20, the codes of the lane's earlier training with the former latch; the present lane trains 27 / 28 / 26, not rerun) | 47.3 mV | 52.9 mV | 44.0 mV | (printed) | extracted |
+| hold margin: tap-one correction kept at 90 % after the sampling edge, less the latch's hold time, worst over c0-c180 skew -20 / 0 / +20 ps and duty 47 / 50 / 53 % | 224.7 ps | 99.7 ps | 193.8 ps | (printed; positive) | extracted |
+| DRC (kit's KLayout deck), LVS (Magic extraction, netgen) | | | | zero errors, a match | layout |
+| area; wiring capacitance that the extraction adds | 4,099 um2 (89.7 x 45.7 um); 447.5 fF | | | (printed) | layout |
+| planted layout fault (a via left out of each cross connection) | caught by LVS | | | caught | layout |
 
 Training runs (`benches/link.py`, each from reset, 0.01 UI rms random jitter and the front end's simulated
-noise): run A without frequency offset, sinusoidal jitter or mismatch gives the lane's codes (24,280 UI at
-tt and fast, 28,376 at slow); run B adds 200 ppm, 0.2 UIpp sinusoidal jitter at 1 MHz and sampler and
+noise): run A without frequency offset, sinusoidal jitter or mismatch gives the lane's codes (28,376 UI at
+every corner); run B adds 200 ppm, 0.2 UIpp sinusoidal jitter at 1 MHz and sampler and
 data-path mismatch offsets drawn from the seed (18 mV sigma, assumed); run C is run B at 0.4 UIpp. The
 error-rate estimate (`model/ber.py`) takes the data samples' phase errors of run B (C) over the 2,000 words
 after lock, convolves them with the 0.01 UI rms random jitter, and holds each instant's ISI (the 12 largest
-cursors enumerated, taps subtracted, summer limiting) against the front end's simulated noise (0.59 / 0.64 /
-0.53 mV rms at the summer output, `.noise` from 10 MHz to 25 GHz) and a residual offset of one offset-DAC
+cursors enumerated, taps subtracted, summer limiting) against the front end's simulated noise (0.52 / 0.56 /
+0.47 mV rms at the summer output, `.noise` from 10 MHz to 25 GHz) and a residual offset of one offset-DAC
 LSB. It leaves out the latches' own noise, and the timing noise is Gaussian to all depths: such numbers say
 that the random jitter's tail, not the amplitude noise, bounds the estimate, not that errors below 1e-100
 are real. A run of a few hundred transistor bits shows that the lane carries the pattern; it proves no error
 rate.
 
-The eye rows are met on the schematic; the specification holds them on the extracted tap-one loop, which is
-not drawn yet. The summers are degenerated pairs whose 1 dB compression (290 to 305 mV in) lies well above
-the data level (h0 about 105 to 117 mV, `benches/blk_sum_dc.sp`), so the summer eye is a linear eye. The
-CTLE code r = 2, c = 5 (the logic's reset value) equalises the 15 dB trace and leaves 2.0 to 2.5 dB of boost
-below the largest code for a lossier trace (`benches/ctle.sp`).
+The eye rows are met with the extracted tap-one loop: in every lane, model and block-bench run of
+`signoff/lane.toml`, signoff extracts `rx_tap1` from `build/layout/rx_tap1.mag` and that netlist (the
+run's `cells.spice`) replaces the level `spice/rx_tap1.sp`; the other blocks are the schematic netlists
+with their estimated wire loads (signoff's table words such rows "met on the schematic", since the other
+leaves have no layout). The summers are degenerated pairs whose 1 dB compression (290 to 305 mV in)
+lies well above the data level (h0 about 105 to 117 mV, `benches/blk_sum_dc.sp`), so the summer eye is a
+linear eye. The CTLE code r = 2, c = 5 (the logic's reset value) equalises the 15 dB trace and leaves about
+2 dB of boost below the largest code for a lossier trace (`benches/ctle.sp`).
 
-Plots (generated by `benches/plots.py` from the run above): `docs/plots/training_tt.png`, the training trace
-at tt (model, run A); `docs/plots/eyes_slow.png`, the eyes at both summers at the slow corner (schematic);
-`docs/plots/channel_loss.png`, the channel's loss (`channel/s21.py`).
+The samplers are pseudo-CML latches (after the reference design's sampling latch: CML inputs, a CMOS
+clock and no tail source; each pair's two halves share their clock switch, `cells/rx_latch.sch` gives the
+reason). A short inverter chain inside each latch delays the start of tracking by about three inverter
+delays after its clock falls, so that a data latch holds its tap-one correction past the other phase's
+sampling edge: the hold margin in the table above is that delay's effect. Open find, in `signoff/pending`: these
+latches kick back onto the summer outputs when they decide near a zero input (edge samplers at data
+crossings), which the model leaves out; the lane's eye is 7 to 16 % below the model's.
+
+Plots: `docs/plots/training_tt.png`, the training trace at tt (model, run A), and
+`docs/plots/eyes_slow.png`, the eyes at both summers at the slow corner (extracted rx_tap1), both generated
+by `benches/plots.py` from the run above; `docs/plots/channel_loss.png`, the channel's loss
+(`channel/s21.py`); `docs/plots/rx_tap1_layout.png`, the drawn tap-one loop (generated by `layout/plot.py`
+from `build/layout/rx_tap1.gds`).
+
+![rx_tap1 layout](docs/plots/rx_tap1_layout.png)
+
+The layout (`layout/rx_tap1.tcl`, Magic in batch on the kit's technology with the kit's device
+generators; `make layout` writes it under `build/layout/`): the even summer, the even latch, the odd latch
+and the odd summer side by side, the odd half the mirror image of the even; each summer's input pair
+interdigitated (ABBA) and its tail pair in common centroid; the four tap-one cross connections drawn
+25.85 um each on Metal4 and Metal5; c0 and c180 from the bottom edge between grounded tracks; Metal5
+straps for vdd, vss, vbn and the summer inputs. Its header gives the floorplan and the reasons.
 
 Block benches (`benches/blk_*.sp`, `benches/clk_*.sp`, run with `signoff sim signoff/lane.toml BENCH
 --corner X`; no row uses them, so `signoff run` does not) give the figures in the cells' and levels'
-headers: summer transfer and compression, DAC steps, threshold, latch offset, sensitivity and
-clock-to-output, tap-one loop delay (0.41 / 0.52 / 0.32 UI), tail headroom at the slow corner, clocks and
-dividers, demultiplexer timing, flip-flop and mux timing.
+headers: summer transfer and compression, DAC steps, threshold, latch sensitivity, clock-to-output, hold
+time and decision memory, the tap-one loop in the whole rx_dfe (`blk_loop`), tail headroom at the slow
+corner (`blk_headroom`, with `--schematic`), clocks and dividers, demultiplexer timing, flip-flop and mux
+timing. `blk_loop` prints a loop delay of 0.92 UI at slow on the extracted rx_tap1 from a step that its two
+copies do not isolate (listed in `signoff/pending`); the row is held by the drawn block's own bench above.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command (the sign-off tool, installed with the machine; it is not
 part of this repository). `signoff run signoff/lane.toml` runs the benches of `signoff/lane.toml` at the
-corners of the locked `signoff/lane.limits.toml` and holds each figure to its row. Only a last line of
+corners of the locked `signoff/lane.limits.toml` and holds each figure to its row; `signoff run
+signoff/tap1.toml` signs off the drawn tap-one loop against the locked `signoff/tap1.limits.toml` (DRC in
+the kit's KLayout deck, LVS, extraction, its bench and the planted layout fault). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means rows or parts are still listed in `signoff/pending`, which
 CI prints.
 
@@ -126,16 +170,17 @@ make lane     # the lane at the typical corner: block simulations, model, RTL tr
 make test     # the test suite (pytest)
 ```
 
-Also: `make model` (the same without the transistor lane), `make logic` (the logic bench), `make reset`
+Also: `make layout` (the drawn tap-one loop from `layout/rx_tap1.tcl`, with Magic), `make model` (the same
+as `make lane` without the transistor lane), `make logic` (the logic bench), `make reset`
 (the reset test), `make params` (regenerates the logic bench's parameter sets `tests/cases/model/`, which
 are generated files). They set themselves up on a fresh machine (a Python venv under `build/` with numpy,
 scipy, matplotlib, pytest and cocotb; the xschem netlists of `cells/`). They need ngspice, xschem, Icarus
-Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` builds everything,
+Verilog, Yosys, Magic and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` builds everything,
 runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
 ## Repository
 
-`cells/` xschem leaf cells · `spice/` SPICE levels · `channel/` channel model and its check · `benches/` decks,
+`cells/` xschem leaf cells · `spice/` SPICE levels · `layout/` the drawn block's Magic script and its plot · `channel/` channel model and its check · `benches/` decks,
 the lane and model script (`link.py`, `lane.py`) and the block benches · `rtl/` training logic · `tb/` cocotb and
 Icarus benches · `model/` Python link model · `signoff/` configuration, bench fragments and pending list ·
 `tests/` pytest, test cases and planted faults · `docs/` architecture, registers, plots and design failure

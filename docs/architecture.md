@@ -73,11 +73,14 @@ page disagree, the block is wrong or this page must change with it in the same c
 - rx_lane instances: `xterm` (rx_term), `xctle` (rx_ctle), `xdfe` (rx_dfe), `xclk` (rx_clk),
   `xbias` (rx_bias), `xc2c_de xc2c_do xc2c_ee xc2c_eo xc2c_er`, `xdm_de xdm_do xdm_ee xdm_eo xdm_er`.
 - rx_lane nets: `inp inn` (CTLE input), `cp cn` (CTLE output), `c0 c90 c180 c270` (buffered clocks).
-- rx_dfe holds `xtap1` (rx_tap1); the summer outputs are the rx_dfe nets `sep sen` (even) and
-  `sop son` (odd), so that a bench reads v(xlane.xdfe.sep).
+- rx_dfe holds `xtap1` (rx_tap1: both summers and both data latches, the block drawn in Magic) and the
+  current DACs around it; the summer outputs are the rx_dfe nets `sep sen` (even) and `sop son` (odd),
+  so that a bench reads v(xlane.xdfe.sep). Nets inside rx_tap1 keep their names only in the schematic:
+  the extracted rx_tap1 renumbers its devices and names inner nets by the schematic (x1/n -> x1_n).
 
 ## Wire loads
 Each level's header states its estimate once. Nets that cross a block carry a plain capacitor to vss
 of the estimated wire capacitance (0.2 fF per um of route; the level's header gives each length
-class), since extraction would give the same kind of element. Designed capacitors are the kit's
-cap_cmim.
+class), since extraction would give the same kind of element. The drawn rx_tap1 has none inside: its
+extraction gives its wiring (447.5 fF in all, `signoff run signoff/tap1.toml`). Designed capacitors are the
+kit's cap_cmim.
