@@ -128,8 +128,12 @@ EDGE_A = 12 * 2 * math.pi / T  # 1/s: tanh slope of the lane's clock EMF (39 ps 
 MAXSTEP = 10e-12
 R_CODE = 1e3
 
-# Trained codes of the lane (the lane bench's training in the sign-off run, error-free): t1 22 / 24 / 20
-# at tt / slow / fast. Copy b (the reference) has the same codes, its second tap-1 DACs at the other sign.
+# Trained codes of the lane with the former CML latches (the lane bench's training in the sign-off run
+# before the pseudo-CML latch, error-free): t1 22 / 24 / 20 at tt / slow / fast. With the pseudo-CML
+# latches the lane trains t1 27 / 28 / 26 (signoff run signoff/lane.toml, 2026-12-19); at those codes
+# the hold search at tt found decisions that do not change monotonically with the reversal's time (the
+# bench fails there; docs/failures/bench-tap1-codes-nonmonotonic.md). Copy b (the reference) has the
+# same codes, its second tap-1 DACs at the other sign.
 CODES = {
     "tt": dict(t1=22, t2=11, t3=8, offe=2, offo=3, th=29),
     "slow": dict(t1=24, t2=7, t3=5, offe=2, offo=2, th=32),

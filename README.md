@@ -93,7 +93,7 @@ surroundings, `benches/tap1.py`; the block's extracted netlist, capacitance only
 | Figure | tt | slow | fast | Specification's row | Source |
 |---|---|---|---|---|---|
 | tap-one loop delay: data latch's clock (50 %) to 90 % of the tap-one step at the other summer, worst | 0.307 UI (205 ps) | 0.530 UI (354 ps) | 0.205 UI (137 ps) | at most 0.825 UI | extracted |
-| tap-one step at the summer output (2 x the tap weight at t1 22 / 24 / 20, the codes of the lane's earlier training with the former latch; the present lane trains 27 / 28 / 26, not rerun) | 47.3 mV | 52.9 mV | 44.0 mV | (printed) | extracted |
+| tap-one step at the summer output (2 x the tap weight at t1 22 / 24 / 20, the codes of the lane's earlier training with the former latch; at the present lane's codes, t1 27 / 28 / 26, the bench fails at tt, its hold search not monotonic, and gives 0.530 / 0.195 UI and 113.4 / 196.1 ps of hold margin at slow / fast: an open find in `signoff/pending`) | 47.3 mV | 52.9 mV | 44.0 mV | (printed) | extracted |
 | hold margin: tap-one correction kept at 90 % after the sampling edge, less the latch's hold time, worst over c0-c180 skew -20 / 0 / +20 ps and duty 47 / 50 / 53 % | 224.7 ps | 99.7 ps | 193.8 ps | (printed; positive) | extracted |
 | DRC (kit's KLayout deck), LVS (Magic extraction, netgen) | | | | zero errors, a match | layout |
 | area; wiring capacitance that the extraction adds | 4,099 um2 (89.7 x 45.7 um); 447.5 fF | | | (printed) | layout |
