@@ -141,16 +141,13 @@ CODES = {
 }
 CTLE = dict(c=5, r=2)      # the CTLE code of the lane for the 15 dB trace (replica only)
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
-CORNERS = {
-    "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", temp=27, vdd=1.2),
-    "slow": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", temp=105,
-                 vdd=1.14),
-    "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", temp=-40,
-                 vdd=1.26),
-}
+sys.path.insert(0, str(HERE))
+import lane  # noqa: E402  (standalone runs: the lane bench's corner table, header and .spiceinit)
+
+PDK_ROOT = lane.PDK_ROOT
+CORNERS = lane.CORNERS
+header_text = lane.header_text
+SPICEINIT = lane.SPICEINIT
 LEAVES = ["rx_bias", "rx_idac", "rx_mux", "rx_latch", "rx_clkbuf", "rx_c2c", "rx_term", "rx_ctle"]
 LOG_ERRORS = [re.compile(p, re.I) for p in (r"^\s*error", r"\berror:", r"\bfatal\b", r"cannot recover",
                                             r"singular matrix", r"timestep too small")]
@@ -404,21 +401,6 @@ def deck_text(incs, vdd, copies, clocks, data_levels, data_times, tstop, outfile
 
 # ---------------------------------------------------------------- running
 
-def header_text(corner):
-    c = CORNERS[corner]
-    return "\n".join([f"* {corner} (standalone run of benches/tap1.py)",
-                      f".lib {MODELS}/cornerMOSlv.lib {c['mos']}",
-                      f".lib {MODELS}/cornerMOShv.lib {c['mos']}",
-                      f".lib {MODELS}/cornerRES.lib {c['res']}",
-                      f".lib {MODELS}/cornerCAP.lib {c['cap']}",
-                      f".lib {MODELS}/cornerHBT.lib {c['hbt']}",
-                      f".lib {MODELS}/cornerDIO.lib {c['dio']}",
-                      f".include {MODELS}/sg13g2_bondpad.lib",
-                      ".option seed=1", f".temp {c['temp']}", f".param vdd={c['vdd']}", ""])
-
-
-SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [
-    f"osdi {OSDI}/{n}.osdi" for n in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]) + "\n"
 
 
 class Context:

@@ -1,6 +1,6 @@
 # rx_tap1: the tap-one loop of the DFE drawn in Magic (IHP SG13G2); run by `make layout` in build/layout:
 #   cd build/layout && magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#       /work/main/layout/rx_tap1.tcl
+#       ../../layout/rx_tap1.tcl
 # Writes rx_tap1.mag (its subcells beside it) and rx_tap1.gds into the current directory. Netlist:
 # spice/rx_tap1.sp (both rx_sum, both rx_latch, their cross connections).
 #
