@@ -27,60 +27,97 @@ Known shortfall: MPD (8u/1u) needs a large Vsg at slow, which leaves MC only abo
 (0.32 V tt), so the copy, and with it unit B, falls to 80 uA at slow. A wider PMOS pair (32u/1u) gives
 100 / 95 / 107 uA but, with the present loads, takes the tracking latches out of saturation at slow.
 Measured vbn (benches/blk_headroom.sp, operating point): vbn1 = vbn2 0.407 V tt, 0.415 V slow, 0.388 V
-fast; vbn3 0.564 V tt, 0.621 V slow, 0.514 V fast.} -400 -2000 0 0 0.3 0.3 {}
-C {ipin.sym} -600 300 0 0 {name=p1 lab=iref}
-C {opin.sym} -600 340 0 0 {name=p2 lab=vbn1}
-C {opin.sym} -600 380 0 0 {name=p3 lab=vbn2}
-C {opin.sym} -600 420 0 0 {name=p4 lab=vbn3}
-C {opin.sym} -600 460 0 0 {name=p5 lab=vbn4}
-C {iopin.sym} -600 500 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -600 540 0 0 {name=p7 lab=vss}
-C {sym/nfet.sym} 0 2000 0 0 {name=MD w=4u l=0.5u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 20 1970 0 0 {name=l1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 20 2030 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 2000 0 0 {name=l3 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 20 2000 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 240 2000 0 0 {name=RF3 w=1u l=19.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 240 1970 0 0 {name=l5 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 240 2030 0 0 {name=l6 sig_type=std_logic lab=vbn3}
-C {sg13g2_pr/cap_cmim.sym} 480 2000 0 0 {name=CF3 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 480 1970 0 0 {name=l7 sig_type=std_logic lab=vbn3}
-C {lab_pin.sym} 480 2030 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 720 2000 0 0 {name=RF4 w=1u l=19.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 720 1970 0 0 {name=l9 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 720 2030 0 0 {name=l10 sig_type=std_logic lab=vbn4}
-C {sg13g2_pr/cap_cmim.sym} 960 2000 0 0 {name=CF4 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 960 1970 0 0 {name=l11 sig_type=std_logic lab=vbn4}
-C {lab_pin.sym} 960 2030 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1200 2000 0 0 {name=MC w=4u l=0.5u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 1220 1970 0 0 {name=l13 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1220 2030 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 2000 0 0 {name=l15 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1220 2000 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sym/pfet.sym} 1440 2000 0 0 {name=MPD w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
-C {lab_pin.sym} 1460 1970 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 2030 0 0 {name=l18 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1420 2000 0 0 {name=l19 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1460 2000 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sym/pfet.sym} 1680 2000 0 0 {name=MPM w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
-C {lab_pin.sym} 1700 1970 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 2030 0 0 {name=l22 sig_type=std_logic lab=nw}
-C {lab_pin.sym} 1660 2000 0 0 {name=l23 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1700 2000 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 1920 2000 0 0 {name=MDW w=16u l=0.5u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
-C {lab_pin.sym} 1940 1970 0 0 {name=l25 sig_type=std_logic lab=nw}
-C {lab_pin.sym} 1940 2030 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 2000 0 0 {name=l27 sig_type=std_logic lab=nw}
-C {lab_pin.sym} 1940 2000 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2160 2000 0 0 {name=RF1 w=1u l=19.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 2160 1970 0 0 {name=l29 sig_type=std_logic lab=nw}
-C {lab_pin.sym} 2160 2030 0 0 {name=l30 sig_type=std_logic lab=vbn1}
-C {sg13g2_pr/cap_cmim.sym} 2400 2000 0 0 {name=CF1 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 2400 1970 0 0 {name=l31 sig_type=std_logic lab=vbn1}
-C {lab_pin.sym} 2400 2030 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RF2 w=1u l=19.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 0 {name=l33 sig_type=std_logic lab=nw}
-C {lab_pin.sym} 0 2230 0 0 {name=l34 sig_type=std_logic lab=vbn2}
-C {sg13g2_pr/cap_cmim.sym} 240 2200 0 0 {name=CF2 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 240 2170 0 0 {name=l35 sig_type=std_logic lab=vbn2}
-C {lab_pin.sym} 240 2230 0 0 {name=l36 sig_type=std_logic lab=vss}
+fast; vbn3 0.564 V tt, 0.621 V slow, 0.514 V fast.} -600 -880 0 0 0.3 0.3 {}
+T {unit A (diode)} 28 205 0 0 0.2 0.2 {}
+T {unit A (copy)} 228 205 0 0 0.2 0.2 {}
+T {unit B (diode)} 468 205 0 0 0.2 0.2 {}
+N -600 -300 220 -300 {lab=vdd}
+N 220 -300 460 -300 {lab=vdd}
+N 220 -300 220 -230 {lab=vdd}
+N 460 -300 460 -230 {lab=vdd}
+N -600 300 -460 300 {lab=vss}
+N -460 300 -260 300 {lab=vss}
+N -260 300 20 300 {lab=vss}
+N 20 300 220 300 {lab=vss}
+N 220 300 460 300 {lab=vss}
+N 460 300 680 300 {lab=vss}
+N 680 300 880 300 {lab=vss}
+N 20 190 20 300 {lab=vss}
+N 220 190 220 300 {lab=vss}
+N 460 190 460 300 {lab=vss}
+N -460 260 -460 300 {lab=vss}
+N -260 260 -260 300 {lab=vss}
+N 680 260 680 300 {lab=vss}
+N 880 260 880 300 {lab=vss}
+N -20 160 20 160 {lab=vss}
+N -20 140 -20 160 {lab=vss}
+N 220 160 260 160 {lab=vss}
+N 260 140 260 160 {lab=vss}
+N 420 160 460 160 {lab=vss}
+N 420 140 420 160 {lab=vss}
+N 180 -200 220 -200 {lab=vdd}
+N 180 -220 180 -200 {lab=vdd}
+N 460 -200 500 -200 {lab=vdd}
+N 500 -220 500 -200 {lab=vdd}
+N -600 -40 -460 -40 {lab=iref}
+N -460 -40 -260 -40 {lab=iref}
+N -260 -40 20 -40 {lab=iref}
+N 20 -40 100 -40 {lab=iref}
+N 100 -40 100 160 {lab=iref}
+N 20 -40 20 130 {lab=iref}
+N 60 160 100 160 {lab=iref}
+N 100 160 180 160 {lab=iref}
+N -460 -40 -460 80 {lab=iref}
+N -260 -40 -260 -20 {lab=iref}
+N 220 -120 220 130 {lab=}
+N 220 -170 220 -120 {lab=}
+N 220 -120 300 -120 {lab=}
+N 300 -200 300 -120 {lab=}
+N 260 -200 300 -200 {lab=}
+N 300 -200 420 -200 {lab=}
+N 460 -170 460 -40 {lab=}
+N 460 -40 460 130 {lab=}
+N 460 -40 540 -40 {lab=}
+N 540 -40 540 160 {lab=}
+N 500 160 540 160 {lab=}
+N 540 -40 680 -40 {lab=}
+N 680 -40 880 -40 {lab=}
+N 680 -40 680 -20 {lab=}
+N 880 -40 880 80 {lab=}
+N -460 140 -460 180 {lab=vbn3}
+N -460 180 -460 200 {lab=vbn3}
+N -460 180 -420 180 {lab=vbn3}
+N -260 40 -260 180 {lab=vbn4}
+N -260 180 -260 200 {lab=vbn4}
+N -260 180 -220 180 {lab=vbn4}
+N 680 40 680 180 {lab=vbn1}
+N 680 180 680 200 {lab=vbn1}
+N 680 180 720 180 {lab=vbn1}
+N 880 140 880 180 {lab=vbn2}
+N 880 180 880 200 {lab=vbn2}
+N 880 180 920 180 {lab=vbn2}
+C {ipin.sym} -600 -40 0 0 {name=p1 lab=iref}
+C {opin.sym} 720 180 0 0 {name=p2 lab=vbn1}
+C {opin.sym} 920 180 0 0 {name=p3 lab=vbn2}
+C {opin.sym} -420 180 0 0 {name=p4 lab=vbn3}
+C {opin.sym} -220 180 0 0 {name=p5 lab=vbn4}
+C {iopin.sym} -600 -300 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -600 300 0 1 {name=p7 lab=vss}
+C {sym/nfet.sym} 40 160 0 1 {name=MD w=4u l=0.5u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/rppd.sym} -460 110 0 1 {name=RF3 w=1u l=19.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -460 230 0 0 {name=CF3 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -260 10 0 1 {name=RF4 w=1u l=19.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -260 230 0 1 {name=CF4 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sym/nfet.sym} 200 160 0 0 {name=MC w=4u l=0.5u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/pfet.sym} 240 -200 0 1 {name=MPD w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {sym/pfet.sym} 440 -200 0 0 {name=MPM w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {sym/nfet.sym} 480 160 0 1 {name=MDW w=16u l=0.5u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+C {sg13g2_pr/rppd.sym} 680 10 0 0 {name=RF1 w=1u l=19.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 230 0 0 {name=CF1 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 880 110 0 0 {name=RF2 w=1u l=19.07u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 230 0 1 {name=CF2 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -20 140 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 140 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 140 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 -220 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 -220 0 1 {name=l5 sig_type=std_logic lab=vdd}

@@ -17,7 +17,7 @@ Sizes and reasons:
  M3/M4/M6 4u/0.13u ng=2, M5 8u ng=2; M7 2u ng=2, M8 4u ng=2: equal pull-up and pull-down on o.
  MI2P/MI2N 6u/3u: drives one rx_demux4 din pin (one rx_dff d pin) and the lane's 10 fF of route.
  The tail is the resistor RT (self-biased), not a MOS device: there is no tail saturation to keep; the
- lowest voltage across RT in the lane is 348 / 293 / 407 mV (benches/clk_tails.sp, tt / slow / fast).
+ lowest voltage across RT in the lane is 343 / 292 / 401 mV (benches/clk_tails.sp, tt / slow / fast).
 Measured (schematic), tt / slow / fast:
  in the flip-flop chain (benches/clk_ffchain.sp: every output of rx_dfe into one rx_c2c and on into the
   din pin of its rx_demux4 (the retiming rx_dff) with 10 fF of route each side; the figures are of the de
@@ -27,62 +27,86 @@ Measured (schematic), tt / slow / fast:
  input capacitance (benches/clk_mux.sp, .ac at 100 MHz, inp at the CML high): 20.5 / 19.4 / 21.9 fF; that source also
   feeds one rx_mux a input of the bench's load (with its neutralising dummy), so the figure is an upper bound.
  Not rerun: the first cut's figures at 20 mV latch input and with clean 1.2/0.9 V inputs (development
-  benches outside the repository) are withdrawn.} -40 -540 0 0 0.3 0.3 {}
-C {ipin.sym} -200 300 0 0 {name=p1 lab=inp}
-C {ipin.sym} -200 340 0 0 {name=p2 lab=inn}
-C {opin.sym} -200 380 0 0 {name=p3 lab=out}
-C {iopin.sym} -200 420 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -200 460 0 0 {name=p5 lab=vss}
-C {sym/nfet.sym} 0 300 0 0 {name=M1 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 20 270 0 0 {name=l1 sig_type=std_logic lab=x}
-C {lab_pin.sym} 20 330 0 0 {name=l2 sig_type=std_logic lab=cs}
-C {lab_pin.sym} -20 300 0 0 {name=l3 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 20 300 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 240 300 0 0 {name=M2 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 260 270 0 0 {name=l5 sig_type=std_logic lab=y}
-C {lab_pin.sym} 260 330 0 0 {name=l6 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 220 300 0 0 {name=l7 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 260 300 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 480 300 0 0 {name=RT w=1e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 270 0 0 {name=l9 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 480 330 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sym/pfet.sym} 720 300 0 0 {name=M3 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 740 330 0 0 {name=l11 sig_type=std_logic lab=x}
-C {lab_pin.sym} 740 270 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 300 0 0 {name=l13 sig_type=std_logic lab=x}
-C {lab_pin.sym} 740 300 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {sym/pfet.sym} 960 300 0 0 {name=M4 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 980 330 0 0 {name=l15 sig_type=std_logic lab=y}
-C {lab_pin.sym} 980 270 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 300 0 0 {name=l17 sig_type=std_logic lab=y}
-C {lab_pin.sym} 980 300 0 0 {name=l18 sig_type=std_logic lab=vdd}
-C {sym/pfet.sym} 1200 300 0 0 {name=M5 w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
-C {lab_pin.sym} 1220 330 0 0 {name=l19 sig_type=std_logic lab=o}
-C {lab_pin.sym} 1220 270 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 300 0 0 {name=l21 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1220 300 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {sym/pfet.sym} 1440 300 0 0 {name=M6 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 1460 330 0 0 {name=l23 sig_type=std_logic lab=z}
-C {lab_pin.sym} 1460 270 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 300 0 0 {name=l25 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1460 300 0 0 {name=l26 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 1680 300 0 0 {name=M7 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 1700 270 0 0 {name=l27 sig_type=std_logic lab=z}
-C {lab_pin.sym} 1700 330 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 300 0 0 {name=l29 sig_type=std_logic lab=z}
-C {lab_pin.sym} 1700 300 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1920 300 0 0 {name=M8 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 1940 270 0 0 {name=l31 sig_type=std_logic lab=o}
-C {lab_pin.sym} 1940 330 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 300 0 0 {name=l33 sig_type=std_logic lab=z}
-C {lab_pin.sym} 1940 300 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sym/pfet.sym} 2160 300 0 0 {name=MI2P w=6u l=0.13u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-C {lab_pin.sym} 2180 330 0 0 {name=l35 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2180 270 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2140 300 0 0 {name=l37 sig_type=std_logic lab=o}
-C {lab_pin.sym} 2180 300 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 2400 300 0 0 {name=MI2N w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {lab_pin.sym} 2420 270 0 0 {name=l39 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2420 330 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2380 300 0 0 {name=l41 sig_type=std_logic lab=o}
-C {lab_pin.sym} 2420 300 0 0 {name=l42 sig_type=std_logic lab=vss}
+  benches outside the repository) are withdrawn.} -480 -1012 0 0 0.3 0.3 {}
+T {M6 = M4 (1:1)} -240 -262 0 0 0.2 0.2 {hcenter=true}
+T {M5 = 2 x M3} 240 -262 0 0 0.2 0.2 {hcenter=true}
+T {M8 = 2 x M7} -160 75 0 0 0.2 0.2 {hcenter=true}
+T {o: M5 up, M8 down} 440 -160 0 0 0.2 0.2 {hcenter=true}
+T {self-biased tail} 40 -5 0 0 0.2 0.2 {}
+C {ipin.sym} -180 -180 0 0 {name=p1 lab=inp}
+C {ipin.sym} 180 -180 0 1 {name=p2 lab=inn}
+C {opin.sym} 640 -130 0 0 {name=p3 lab=out}
+C {iopin.sym} -480 -420 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -480 140 0 1 {name=p5 lab=vss}
+C {sym/nfet.sym} 160 -180 0 1 {name=M1 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} -160 -180 0 0 {name=M2 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/rppd.sym} 0 -50 0 0 {name=RT w=1e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sym/pfet.sym} 160 -340 0 1 {name=M3 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/pfet.sym} -160 -340 0 0 {name=M4 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/pfet.sym} 320 -340 0 0 {name=M5 w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {sym/pfet.sym} -320 -340 0 1 {name=M6 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} -320 60 0 1 {name=M7 w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {sym/nfet.sym} 320 60 0 0 {name=M8 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/pfet.sym} 540 -340 0 0 {name=MI2P w=6u l=0.13u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+C {sym/nfet.sym} 540 60 0 0 {name=MI2N w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_wire.sym} 20 -180 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -80 -110 0 0 {name=l2 sig_type=std_logic lab=cs}
+N -480 -420 -340 -420 {lab=vdd}
+N -340 -420 -140 -420 {lab=vdd}
+N -140 -420 140 -420 {lab=vdd}
+N 140 -420 340 -420 {lab=vdd}
+N 340 -420 560 -420 {lab=vdd}
+N -340 -420 -340 -370 {lab=vdd}
+N -340 -370 -340 -340 {lab=vdd}
+N -140 -420 -140 -370 {lab=vdd}
+N -140 -370 -140 -340 {lab=vdd}
+N 140 -420 140 -370 {lab=vdd}
+N 140 -370 140 -340 {lab=vdd}
+N 340 -420 340 -370 {lab=vdd}
+N 340 -370 340 -340 {lab=vdd}
+N 560 -420 560 -370 {lab=vdd}
+N 560 -370 560 -340 {lab=vdd}
+N -480 140 -340 140 {lab=vss}
+N -340 140 0 140 {lab=vss}
+N 0 140 340 140 {lab=vss}
+N 340 140 560 140 {lab=vss}
+N -340 140 -340 90 {lab=vss}
+N -340 90 -340 60 {lab=vss}
+N 340 140 340 90 {lab=vss}
+N 340 90 340 60 {lab=vss}
+N 560 140 560 90 {lab=vss}
+N 560 90 560 60 {lab=vss}
+N -300 -340 -240 -340 {lab=}
+N -240 -340 -180 -340 {lab=}
+N -240 -340 -240 -280 {lab=}
+N -240 -280 -140 -280 {lab=}
+N -140 -310 -140 -280 {lab=}
+N -140 -280 -140 -210 {lab=}
+N 180 -340 240 -340 {lab=}
+N 240 -340 300 -340 {lab=}
+N 240 -340 240 -280 {lab=}
+N 240 -280 140 -280 {lab=}
+N 140 -310 140 -280 {lab=}
+N 140 -280 140 -210 {lab=}
+N -140 -180 20 -180 {lab=vss}
+N 20 -180 140 -180 {lab=vss}
+N -140 -150 -140 -110 {lab=cs}
+N -140 -110 -80 -110 {lab=cs}
+N -80 -110 0 -110 {lab=cs}
+N 0 -110 140 -110 {lab=cs}
+N 140 -110 140 -150 {lab=cs}
+N 0 -110 0 -80 {lab=cs}
+N 0 -20 0 140 {lab=vss}
+N -340 -310 -340 0 {lab=}
+N -340 0 -340 30 {lab=}
+N -300 60 -300 0 {lab=}
+N -300 0 -340 0 {lab=}
+N -300 60 300 60 {lab=}
+N 340 -310 340 -130 {lab=}
+N 340 -130 340 30 {lab=}
+N 340 -130 520 -130 {lab=}
+N 520 -340 520 -130 {lab=}
+N 520 -130 520 60 {lab=}
+N 560 -310 560 -130 {lab=out}
+N 560 -130 560 30 {lab=out}
+N 560 -130 640 -130 {lab=out}

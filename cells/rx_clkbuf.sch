@@ -17,52 +17,85 @@ nfet 9 um (ng=3), pfet 18 um (ng=6); inverter 4 nfet 27 um (ng=9), pfet 54 um (n
 Measured (schematic; benches/clk_clocks.sp: rx_clk with the lane loads, 750 MHz EMFs with 39 ps edges
 behind 50 ohm), tt / slow / fast:
 - delay from the source EMF (vdd/2) to the buffered phase (vdd/2), rising / falling, worst cycle:
-  c0 176/179, 240/243, 132/133 ps; c90 167/171, 228/231, 126/127 ps; c180 177/180, 242/244, 133/134 ps;
-  c270 171/172, 232/233, 128/128 ps.
-- 10-90 % rise / fall: c0 59/50, 82/69, 44/38 ps; c90 42/37, 58/52, 31/28 ps; c180 60/52, 82/72, 45/39 ps;
-  c270 46/41, 62/56, 33/31 ps (c0 and c180 carry the most sampler pins).
-- current of the whole rx_clk (six buffers, three rx_dff): 2.11 / 1.95 / 2.29 mA (clk_ma).} -600 -900 0 0 0.3 0.3 {}
-C {ipin.sym} -500 -660 0 0 {name=p1 lab=in}
-C {opin.sym} -500 -620 0 0 {name=p2 lab=out}
-C {iopin.sym} -500 -580 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -500 -540 0 0 {name=p4 lab=vss}
-C {sym/nfet.sym} 0 0 0 0 {name=MN1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=x1}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=in}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sym/pfet.sym} 200 0 0 0 {name=MP1 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 220 30 0 0 {name=l5 lab=x1}
-C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 180 0 0 0 {name=l7 lab=in}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-C {sym/nfet.sym} 400 0 0 0 {name=MN2 w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=x2}
-C {lab_pin.sym} 420 30 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 380 0 0 0 {name=l11 lab=x1}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-C {sym/pfet.sym} 600 0 0 0 {name=MP2 w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u}
-C {lab_pin.sym} 620 30 0 0 {name=l13 lab=x2}
-C {lab_pin.sym} 620 -30 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l15 lab=x1}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
-C {sym/nfet.sym} 800 0 0 0 {name=MN3 w=9u l=0.13u ng=3 m=1 as=2.16p ad=2.16p ps=13.44u pd=13.44u}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=x3}
-C {lab_pin.sym} 820 30 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 780 0 0 0 {name=l19 lab=x2}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {sym/pfet.sym} 1000 0 0 0 {name=MP3 w=18u l=0.13u ng=6 m=1 as=4.32p ad=3.42p ps=26.88u pd=20.28u}
-C {lab_pin.sym} 1020 30 0 0 {name=l21 lab=x3}
-C {lab_pin.sym} 1020 -30 0 0 {name=l22 lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l23 lab=x2}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdd}
-C {sym/nfet.sym} 1200 0 0 0 {name=MN4 w=27u l=0.13u ng=9 m=1 as=5.58p ad=5.58p ps=33.72u pd=33.72u}
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=out}
-C {lab_pin.sym} 1220 30 0 0 {name=l26 lab=vss}
-C {lab_pin.sym} 1180 0 0 0 {name=l27 lab=x3}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vss}
-C {sym/pfet.sym} 1400 0 0 0 {name=MP4 w=54u l=0.13u ng=18 m=1 as=11.16p ad=10.26p ps=67.44u pd=60.84u}
-C {lab_pin.sym} 1420 30 0 0 {name=l29 lab=out}
-C {lab_pin.sym} 1420 -30 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 1380 0 0 0 {name=l31 lab=x3}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
+  c0 175/178, 238/240, 131/132 ps; c90 167/170, 228/229, 126/126 ps; c180 178/180, 241/243, 133/133 ps;
+  c270 170/171, 231/232, 128/128 ps.
+- 10-90 % rise / fall: c0 58/49, 80/69, 42/38 ps; c90 42/37, 56/51, 31/28 ps; c180 60/52, 83/71, 43/40 ps;
+  c270 44/40, 60/55, 32/31 ps (c0 and c180 carry the most sampler pins).
+- current of the whole rx_clk (six buffers, three rx_dff): 2.07 / 1.91 / 2.24 mA (clk_ma).} -200 -560 0 0 0.3 0.3 {}
+T {inverter 1} -70 180 0 0 0.25 0.25 {}
+T {inverter 2} 190 180 0 0 0.25 0.25 {}
+T {inverter 3} 450 180 0 0 0.25 0.25 {}
+T {inverter 4} 710 180 0 0 0.25 0.25 {}
+N -200 -160 0 -160 {lab=vdd}
+N 0 -160 260 -160 {lab=vdd}
+N 260 -160 520 -160 {lab=vdd}
+N 520 -160 780 -160 {lab=vdd}
+N -200 160 0 160 {lab=vss}
+N 0 160 260 160 {lab=vss}
+N 260 160 520 160 {lab=vss}
+N 520 160 780 160 {lab=vss}
+N 0 -160 0 -110 {lab=vdd}
+N 0 110 0 160 {lab=vss}
+N 0 -50 0 0 {lab=#net1}
+N 0 0 0 50 {lab=#net1}
+N -60 -80 -40 -80 {lab=in}
+N -60 -80 -60 0 {lab=in}
+N -60 0 -60 80 {lab=in}
+N -60 80 -40 80 {lab=in}
+N 0 -80 40 -80 {lab=vdd}
+N 0 80 40 80 {lab=vss}
+N -120 0 -60 0 {lab=in}
+N 260 -160 260 -110 {lab=vdd}
+N 260 110 260 160 {lab=vss}
+N 260 -50 260 0 {lab=#net2}
+N 260 0 260 50 {lab=#net2}
+N 200 -80 220 -80 {lab=#net1}
+N 200 -80 200 0 {lab=#net1}
+N 200 0 200 80 {lab=#net1}
+N 200 80 220 80 {lab=#net1}
+N 260 -80 300 -80 {lab=vdd}
+N 260 80 300 80 {lab=vss}
+N 0 0 200 0 {lab=#net1}
+N 520 -160 520 -110 {lab=vdd}
+N 520 110 520 160 {lab=vss}
+N 520 -50 520 0 {lab=#net3}
+N 520 0 520 50 {lab=#net3}
+N 460 -80 480 -80 {lab=#net2}
+N 460 -80 460 0 {lab=#net2}
+N 460 0 460 80 {lab=#net2}
+N 460 80 480 80 {lab=#net2}
+N 520 -80 560 -80 {lab=vdd}
+N 520 80 560 80 {lab=vss}
+N 260 0 460 0 {lab=#net2}
+N 780 -160 780 -110 {lab=vdd}
+N 780 110 780 160 {lab=vss}
+N 780 -50 780 0 {lab=out}
+N 780 0 780 50 {lab=out}
+N 720 -80 740 -80 {lab=#net3}
+N 720 -80 720 0 {lab=#net3}
+N 720 0 720 80 {lab=#net3}
+N 720 80 740 80 {lab=#net3}
+N 780 -80 820 -80 {lab=vdd}
+N 780 80 820 80 {lab=vss}
+N 520 0 720 0 {lab=#net3}
+N 780 0 880 0 {lab=out}
+C {ipin.sym} -120 0 0 0 {name=p1 lab=in}
+C {opin.sym} 880 0 0 0 {name=p2 lab=out}
+C {iopin.sym} -200 -160 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -200 160 0 1 {name=p4 lab=vss}
+C {sym/nfet.sym} -20 80 0 0 {name=MN1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 40 -80 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 80 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 -80 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 80 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sym/pfet.sym} -20 -80 0 0 {name=MP1 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 560 -80 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 560 80 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -80 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 80 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sym/nfet.sym} 240 80 0 0 {name=MN2 w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sym/pfet.sym} 240 -80 0 0 {name=MP2 w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {sym/nfet.sym} 500 80 0 0 {name=MN3 w=9u l=0.13u ng=3 m=1 as=2.16p ad=2.16p ps=13.44u pd=13.44u}
+C {sym/pfet.sym} 500 -80 0 0 {name=MP3 w=18u l=0.13u ng=6 m=1 as=4.32p ad=3.42p ps=26.88u pd=20.28u}
+C {sym/nfet.sym} 760 80 0 0 {name=MN4 w=27u l=0.13u ng=9 m=1 as=5.58p ad=5.58p ps=33.72u pd=33.72u}
+C {sym/pfet.sym} 760 -80 0 0 {name=MP4 w=54u l=0.13u ng=18 m=1 as=11.16p ad=10.26p ps=67.44u pd=60.84u}

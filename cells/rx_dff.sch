@@ -51,70 +51,100 @@ Measured (schematic, transistor simulation), tt / slow (ss 1.14 V 105 C) / fast 
 - in rx_clk (benches/clk_clocks.sp): divider right over 4 ckd periods at each corner (ckd rises 411 /
   568 / 304 ps after c0, duty 0.50; ckw changes once per ckd period, 287-385 / 416-528 / 264-285 ps
   after ckd).
-- in five rx_demux4 (benches/clk_demux.sp): see spice/rx_demux4.sp.} -600 -1500 0 0 0.3 0.3 {}
-C {ipin.sym} -500 -660 0 0 {name=p1 lab=d}
-C {ipin.sym} -500 -620 0 0 {name=p2 lab=clk}
-C {opin.sym} -500 -580 0 0 {name=p3 lab=q}
-C {opin.sym} -500 -540 0 0 {name=p4 lab=qb}
-C {iopin.sym} -500 -500 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -500 -460 0 0 {name=p6 lab=vss}
-C {sym/nfet.sym} 0 0 0 0 {name=MNC w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ckb}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=clk}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sym/pfet.sym} 200 0 0 0 {name=MPC w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 220 30 0 0 {name=l5 lab=ckb}
-C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 180 0 0 0 {name=l7 lab=clk}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-C {sym/nfet.sym} 400 0 0 0 {name=MN1 w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=m}
-C {lab_pin.sym} 420 30 0 0 {name=l10 lab=d}
-C {lab_pin.sym} 380 0 0 0 {name=l11 lab=ckb}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-C {sym/pfet.sym} 600 0 0 0 {name=MP1 w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
-C {lab_pin.sym} 620 30 0 0 {name=l13 lab=m}
-C {lab_pin.sym} 620 -30 0 0 {name=l14 lab=d}
-C {lab_pin.sym} 580 0 0 0 {name=l15 lab=clk}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
-C {sym/nfet.sym} 800 0 0 0 {name=MNM w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=mb}
-C {lab_pin.sym} 820 30 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 780 0 0 0 {name=l19 lab=m}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {sym/pfet.sym} 1000 0 0 0 {name=MPM w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 1020 30 0 0 {name=l21 lab=mb}
-C {lab_pin.sym} 1020 -30 0 0 {name=l22 lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l23 lab=m}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdd}
-C {sym/nfet.sym} 0 200 0 0 {name=MN2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 20 170 0 0 {name=l25 lab=s}
-C {lab_pin.sym} 20 230 0 0 {name=l26 lab=mb}
-C {lab_pin.sym} -20 200 0 0 {name=l27 lab=clk}
-C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vss}
-C {sym/pfet.sym} 200 200 0 0 {name=MP2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 220 230 0 0 {name=l29 lab=s}
-C {lab_pin.sym} 220 170 0 0 {name=l30 lab=mb}
-C {lab_pin.sym} 180 200 0 0 {name=l31 lab=ckb}
-C {lab_pin.sym} 220 200 0 0 {name=l32 lab=vdd}
-C {sym/nfet.sym} 400 200 0 0 {name=MNS w=0.5u l=0.25u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 420 170 0 0 {name=l33 lab=q}
-C {lab_pin.sym} 420 230 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 380 200 0 0 {name=l35 lab=s}
-C {lab_pin.sym} 420 200 0 0 {name=l36 lab=vss}
-C {sym/pfet.sym} 600 200 0 0 {name=MPS w=1u l=0.25u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 620 230 0 0 {name=l37 lab=q}
-C {lab_pin.sym} 620 170 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} 580 200 0 0 {name=l39 lab=s}
-C {lab_pin.sym} 620 200 0 0 {name=l40 lab=vdd}
-C {sym/nfet.sym} 800 200 0 0 {name=MNO w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 820 170 0 0 {name=l41 lab=qb}
-C {lab_pin.sym} 820 230 0 0 {name=l42 lab=vss}
-C {lab_pin.sym} 780 200 0 0 {name=l43 lab=q}
-C {lab_pin.sym} 820 200 0 0 {name=l44 lab=vss}
-C {sym/pfet.sym} 1000 200 0 0 {name=MPO w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 1020 230 0 0 {name=l45 lab=qb}
-C {lab_pin.sym} 1020 170 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} 980 200 0 0 {name=l47 lab=q}
-C {lab_pin.sym} 1020 200 0 0 {name=l48 lab=vdd}
+- in five rx_demux4 (benches/clk_demux.sp): see spice/rx_demux4.sp.} -880 -1544 0 0 0.3 0.3 {}
+T {clock inverter} -700 90 0 0 0.2 0.2 {hcenter=true}
+T {master: open while clk is low} -340 90 0 0 0.2 0.2 {hcenter=true}
+T {slave: open while clk is high} 360 90 0 0 0.2 0.2 {hcenter=true}
+T {ckb} -630 -360 0 0 0.2 0.2 {}
+C {ipin.sym} -560 -130 0 0 {name=p1 lab=d}
+C {ipin.sym} -800 -100 0 0 {name=p2 lab=clk}
+C {opin.sym} 800 -180 0 0 {name=p3 lab=q}
+C {opin.sym} 1040 -100 0 0 {name=p4 lab=qb}
+C {iopin.sym} -880 -400 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -880 140 0 1 {name=p6 lab=vss}
+C {sym/nfet.sym} -720 40 0 0 {name=MNC w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pfet.sym} -720 -240 0 0 {name=MPC w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/nfet.sym} -480 -100 2 1 {name=MN1 w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {sym/pfet.sym} -200 -100 0 1 {name=MP1 w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+C {sym/nfet.sym} 20 40 0 0 {name=MNM w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pfet.sym} 20 -240 0 0 {name=MPM w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {sym/nfet.sym} 220 -100 2 1 {name=MN2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pfet.sym} 500 -100 0 1 {name=MP2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 700 40 0 0 {name=MNS w=0.5u l=0.25u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/pfet.sym} 700 -240 0 0 {name=MPS w=1u l=0.25u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/nfet.sym} 940 40 0 0 {name=MNO w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pfet.sym} 940 -240 0 0 {name=MPO w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_wire.sym} -100 -70 0 0 {name=l1 sig_type=std_logic lab=m}
+C {lab_wire.sym} 600 -70 0 0 {name=l2 sig_type=std_logic lab=s}
+C {lab_wire.sym} -420 -100 2 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -300 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 280 -100 2 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 400 -100 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 -100 0 1 {name=l7 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 200 -100 0 0 {name=l8 sig_type=std_logic lab=clk}
+N -880 -400 -700 -400 {lab=vdd}
+N -700 -400 40 -400 {lab=vdd}
+N 40 -400 720 -400 {lab=vdd}
+N 720 -400 960 -400 {lab=vdd}
+N -880 140 -700 140 {lab=vss}
+N -700 140 40 140 {lab=vss}
+N 40 140 720 140 {lab=vss}
+N 720 140 960 140 {lab=vss}
+N -700 -400 -700 -270 {lab=vdd}
+N -700 -270 -700 -240 {lab=vdd}
+N -700 140 -700 70 {lab=vss}
+N -700 70 -700 40 {lab=vss}
+N 40 -400 40 -270 {lab=vdd}
+N 40 -270 40 -240 {lab=vdd}
+N 40 140 40 70 {lab=vss}
+N 40 70 40 40 {lab=vss}
+N 720 -400 720 -270 {lab=vdd}
+N 720 -270 720 -240 {lab=vdd}
+N 720 140 720 70 {lab=vss}
+N 720 70 720 40 {lab=vss}
+N 960 -400 960 -270 {lab=vdd}
+N 960 -270 960 -240 {lab=vdd}
+N 960 140 960 70 {lab=vss}
+N 960 70 960 40 {lab=vss}
+N -740 -240 -740 -100 {lab=clk}
+N -740 -100 -740 40 {lab=clk}
+N -700 -210 -700 -100 {lab=}
+N -700 -100 -700 10 {lab=}
+N 0 -240 0 -70 {lab=m}
+N 0 -70 0 40 {lab=m}
+N 40 -210 40 -130 {lab=}
+N 40 -130 40 10 {lab=}
+N 680 -240 680 -70 {lab=s}
+N 680 -70 680 40 {lab=s}
+N 720 -210 720 -130 {lab=q}
+N 720 -130 720 10 {lab=q}
+N 920 -240 920 -130 {lab=q}
+N 920 -130 920 40 {lab=q}
+N 960 -210 960 -100 {lab=qb}
+N 960 -100 960 10 {lab=qb}
+N -800 -100 -740 -100 {lab=clk}
+N -700 -100 -640 -100 {lab=}
+N -640 -330 -640 -100 {lab=}
+N -640 -100 -640 0 {lab=}
+N -640 0 -500 0 {lab=}
+N -500 0 -500 -100 {lab=}
+N -640 -330 520 -330 {lab=}
+N 520 -330 520 -100 {lab=}
+N -560 -130 -460 -130 {lab=d}
+N -460 -130 -220 -130 {lab=d}
+N -460 -70 -220 -70 {lab=m}
+N -220 -70 -100 -70 {lab=m}
+N -100 -70 0 -70 {lab=m}
+N 40 -130 240 -130 {lab=}
+N 240 -130 480 -130 {lab=}
+N 240 -70 480 -70 {lab=s}
+N 480 -70 600 -70 {lab=s}
+N 600 -70 680 -70 {lab=s}
+N 720 -130 800 -130 {lab=q}
+N 800 -130 920 -130 {lab=q}
+N 800 -130 800 -180 {lab=q}
+N 960 -100 1040 -100 {lab=qb}
+N -460 -100 -420 -100 {lab=vss}
+N -220 -100 -300 -100 {lab=vdd}
+N 240 -100 280 -100 {lab=vss}
+N 480 -100 400 -100 {lab=vdd}

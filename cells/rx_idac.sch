@@ -33,187 +33,339 @@ Uses and figures (benches/blk_dac.sp, change of the summer output for one code, 
   225 / 256 mV at 63 at the error latch; the summer's own differential output moves -0.13 / -0.11 / -0.14 mV
   and its common mode +1.0 / +0.9 / +1.1 mV from code 0 to 63.
  common mode of the summer output, code 0 to 63: tap 1 -36.7 / -33.6 / -38.7 mV, offset -37.0 / -33.9 /
-  -39.1 mV (those DACs dump to vdd).} -400 -2000 0 0 0.3 0.3 {}
-C {ipin.sym} -600 300 0 0 {name=p1 lab=b0}
-C {ipin.sym} -600 340 0 0 {name=p2 lab=b1}
-C {ipin.sym} -600 380 0 0 {name=p3 lab=b2}
-C {ipin.sym} -600 420 0 0 {name=p4 lab=b3}
-C {ipin.sym} -600 460 0 0 {name=p5 lab=b4}
-C {ipin.sym} -600 500 0 0 {name=p6 lab=b5}
-C {ipin.sym} -600 540 0 0 {name=p7 lab=sign}
-C {iopin.sym} -600 580 0 0 {name=p8 lab=outp}
-C {iopin.sym} -600 620 0 0 {name=p9 lab=outn}
-C {iopin.sym} -600 660 0 0 {name=p10 lab=dump}
-C {ipin.sym} -600 700 0 0 {name=p11 lab=vbn}
-C {iopin.sym} -600 740 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -600 780 0 0 {name=p13 lab=vss}
-C {sym/pfet.sym} 0 2000 0 0 {name=MIP w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 20 1970 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2030 0 0 {name=l2 sig_type=std_logic lab=signb}
-C {lab_pin.sym} -20 2000 0 0 {name=l3 sig_type=std_logic lab=sign}
-C {lab_pin.sym} 20 2000 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 240 2000 0 0 {name=MIN w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 260 1970 0 0 {name=l5 sig_type=std_logic lab=signb}
-C {lab_pin.sym} 260 2030 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 2000 0 0 {name=l7 sig_type=std_logic lab=sign}
-C {lab_pin.sym} 260 2000 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 480 2000 0 0 {name=MC0 w=1u l=10u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 500 1970 0 0 {name=l9 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 500 2030 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 2000 0 0 {name=l11 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 500 2000 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 720 2000 0 0 {name=MB0 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 740 1970 0 0 {name=l13 sig_type=std_logic lab=com}
-C {lab_pin.sym} 740 2030 0 0 {name=l14 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 700 2000 0 0 {name=l15 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 740 2000 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 960 2000 0 0 {name=MD0 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 980 1970 0 0 {name=l17 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 980 2030 0 0 {name=l18 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 940 2000 0 0 {name=l19 sig_type=std_logic lab=bb0}
-C {lab_pin.sym} 980 2000 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sym/pfet.sym} 1200 2000 0 0 {name=MIP0 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1220 1970 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 2030 0 0 {name=l22 sig_type=std_logic lab=bb0}
-C {lab_pin.sym} 1180 2000 0 0 {name=l23 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 1220 2000 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 1440 2000 0 0 {name=MIN0 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1460 1970 0 0 {name=l25 sig_type=std_logic lab=bb0}
-C {lab_pin.sym} 1460 2030 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 2000 0 0 {name=l27 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 1460 2000 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1680 2000 0 0 {name=MC1 w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1700 1970 0 0 {name=l29 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1700 2030 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 2000 0 0 {name=l31 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1700 2000 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1920 2000 0 0 {name=MB1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1940 1970 0 0 {name=l33 sig_type=std_logic lab=com}
-C {lab_pin.sym} 1940 2030 0 0 {name=l34 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1900 2000 0 0 {name=l35 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 1940 2000 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 2160 2000 0 0 {name=MD1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2180 1970 0 0 {name=l37 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 2180 2030 0 0 {name=l38 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2140 2000 0 0 {name=l39 sig_type=std_logic lab=bb1}
-C {lab_pin.sym} 2180 2000 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sym/pfet.sym} 2400 2000 0 0 {name=MIP1 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 2420 1970 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 2030 0 0 {name=l42 sig_type=std_logic lab=bb1}
-C {lab_pin.sym} 2380 2000 0 0 {name=l43 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 2420 2000 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 0 2200 0 0 {name=MIN1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 20 2170 0 0 {name=l45 sig_type=std_logic lab=bb1}
-C {lab_pin.sym} 20 2230 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 2200 0 0 {name=l47 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 20 2200 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 240 2200 0 0 {name=MC2 w=1u l=10u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 260 2170 0 0 {name=l49 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 260 2230 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 2200 0 0 {name=l51 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 260 2200 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 480 2200 0 0 {name=MB2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 500 2170 0 0 {name=l53 sig_type=std_logic lab=com}
-C {lab_pin.sym} 500 2230 0 0 {name=l54 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 460 2200 0 0 {name=l55 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 500 2200 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 720 2200 0 0 {name=MD2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 740 2170 0 0 {name=l57 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 740 2230 0 0 {name=l58 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 700 2200 0 0 {name=l59 sig_type=std_logic lab=bb2}
-C {lab_pin.sym} 740 2200 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sym/pfet.sym} 960 2200 0 0 {name=MIP2 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 980 2170 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2230 0 0 {name=l62 sig_type=std_logic lab=bb2}
-C {lab_pin.sym} 940 2200 0 0 {name=l63 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 980 2200 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 1200 2200 0 0 {name=MIN2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1220 2170 0 0 {name=l65 sig_type=std_logic lab=bb2}
-C {lab_pin.sym} 1220 2230 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 2200 0 0 {name=l67 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 1220 2200 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1440 2200 0 0 {name=MC3 w=1u l=10u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1460 2170 0 0 {name=l69 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1460 2230 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 2200 0 0 {name=l71 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1460 2200 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1680 2200 0 0 {name=MB3 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1700 2170 0 0 {name=l73 sig_type=std_logic lab=com}
-C {lab_pin.sym} 1700 2230 0 0 {name=l74 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1660 2200 0 0 {name=l75 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 1700 2200 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1920 2200 0 0 {name=MD3 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1940 2170 0 0 {name=l77 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 1940 2230 0 0 {name=l78 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1900 2200 0 0 {name=l79 sig_type=std_logic lab=bb3}
-C {lab_pin.sym} 1940 2200 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sym/pfet.sym} 2160 2200 0 0 {name=MIP3 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 2180 2170 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2180 2230 0 0 {name=l82 sig_type=std_logic lab=bb3}
-C {lab_pin.sym} 2140 2200 0 0 {name=l83 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 2180 2200 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 2400 2200 0 0 {name=MIN3 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2420 2170 0 0 {name=l85 sig_type=std_logic lab=bb3}
-C {lab_pin.sym} 2420 2230 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2380 2200 0 0 {name=l87 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 2420 2200 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 0 2400 0 0 {name=MC4 w=1u l=10u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 2370 0 0 {name=l89 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 20 2430 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 2400 0 0 {name=l91 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 2400 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 240 2400 0 0 {name=MB4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 260 2370 0 0 {name=l93 sig_type=std_logic lab=com}
-C {lab_pin.sym} 260 2430 0 0 {name=l94 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 220 2400 0 0 {name=l95 sig_type=std_logic lab=b4}
-C {lab_pin.sym} 260 2400 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 480 2400 0 0 {name=MD4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 500 2370 0 0 {name=l97 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 500 2430 0 0 {name=l98 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 460 2400 0 0 {name=l99 sig_type=std_logic lab=bb4}
-C {lab_pin.sym} 500 2400 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sym/pfet.sym} 720 2400 0 0 {name=MIP4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 740 2370 0 0 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 2430 0 0 {name=l102 sig_type=std_logic lab=bb4}
-C {lab_pin.sym} 700 2400 0 0 {name=l103 sig_type=std_logic lab=b4}
-C {lab_pin.sym} 740 2400 0 0 {name=l104 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 960 2400 0 0 {name=MIN4 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 980 2370 0 0 {name=l105 sig_type=std_logic lab=bb4}
-C {lab_pin.sym} 980 2430 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 2400 0 0 {name=l107 sig_type=std_logic lab=b4}
-C {lab_pin.sym} 980 2400 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1200 2400 0 0 {name=MC5 w=1u l=10u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1220 2370 0 0 {name=l109 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 1220 2430 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 2400 0 0 {name=l111 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1220 2400 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1440 2400 0 0 {name=MB5 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1460 2370 0 0 {name=l113 sig_type=std_logic lab=com}
-C {lab_pin.sym} 1460 2430 0 0 {name=l114 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 1420 2400 0 0 {name=l115 sig_type=std_logic lab=b5}
-C {lab_pin.sym} 1460 2400 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1680 2400 0 0 {name=MD5 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1700 2370 0 0 {name=l117 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 1700 2430 0 0 {name=l118 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 1660 2400 0 0 {name=l119 sig_type=std_logic lab=bb5}
-C {lab_pin.sym} 1700 2400 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sym/pfet.sym} 1920 2400 0 0 {name=MIP5 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1940 2370 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1940 2430 0 0 {name=l122 sig_type=std_logic lab=bb5}
-C {lab_pin.sym} 1900 2400 0 0 {name=l123 sig_type=std_logic lab=b5}
-C {lab_pin.sym} 1940 2400 0 0 {name=l124 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 2160 2400 0 0 {name=MIN5 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2180 2370 0 0 {name=l125 sig_type=std_logic lab=bb5}
-C {lab_pin.sym} 2180 2430 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2140 2400 0 0 {name=l127 sig_type=std_logic lab=b5}
-C {lab_pin.sym} 2180 2400 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 2400 2400 0 0 {name=MSP w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 2420 2370 0 0 {name=l129 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2420 2430 0 0 {name=l130 sig_type=std_logic lab=com}
-C {lab_pin.sym} 2380 2400 0 0 {name=l131 sig_type=std_logic lab=signb}
-C {lab_pin.sym} 2420 2400 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 0 2600 0 0 {name=MSN w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
-C {lab_pin.sym} 20 2570 0 0 {name=l133 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 2630 0 0 {name=l134 sig_type=std_logic lab=com}
-C {lab_pin.sym} -20 2600 0 0 {name=l135 sig_type=std_logic lab=sign}
-C {lab_pin.sym} 20 2600 0 0 {name=l136 sig_type=std_logic lab=vss}
+  -39.1 mV (those DACs dump to vdd).} -100 -950 0 0 0.3 0.3 {}
+T {bit 0: 1 unit} 60 250 0 0 0.25 0.25 {}
+T {bit 1: 2 units} 740 250 0 0 0.25 0.25 {}
+T {bit 2: 4 units} 1420 250 0 0 0.25 0.25 {}
+T {bit 3: 8 units} 2100 250 0 0 0.25 0.25 {}
+T {bit 4: 16 units} 2780 250 0 0 0.25 0.25 {}
+T {bit 5: 32 units} 3460 250 0 0 0.25 0.25 {}
+T {sign 0: com to outp; sign 1: com to outn} 4440 -235 0 0 0.25 0.25 {}
+N -60 0 -20 0 {lab=b0}
+N 20 0 60 0 {lab=vss}
+N 60 -20 60 0 {lab=vss}
+N 240 0 280 0 {lab=vss}
+N 240 -20 240 0 {lab=vss}
+N 150 130 190 130 {lab=vss}
+N 190 110 190 130 {lab=vss}
+N 400 -60 440 -60 {lab=vdd}
+N 400 -80 400 -60 {lab=vdd}
+N 400 60 440 60 {lab=vss}
+N 400 40 400 60 {lab=vss}
+N 20 -160 20 -30 {lab=}
+N 280 -70 280 -30 {lab=dump}
+N 20 30 20 60 {lab=n0}
+N 20 60 80 60 {lab=n0}
+N 80 60 150 60 {lab=n0}
+N 150 60 280 60 {lab=n0}
+N 280 30 280 60 {lab=n0}
+N 150 60 150 100 {lab=n0}
+N 70 130 110 130 {lab=vbn}
+N 150 160 150 220 {lab=vss}
+N 440 -30 440 0 {lab=}
+N 440 0 440 30 {lab=}
+N 320 0 440 0 {lab=}
+N 480 -60 480 0 {lab=b0}
+N 480 0 480 60 {lab=b0}
+N 480 0 520 0 {lab=b0}
+N 440 -110 440 -90 {lab=vdd}
+N 440 90 440 220 {lab=vss}
+N 620 0 660 0 {lab=b1}
+N 700 0 740 0 {lab=vss}
+N 740 -20 740 0 {lab=vss}
+N 920 0 960 0 {lab=vss}
+N 920 -20 920 0 {lab=vss}
+N 830 130 870 130 {lab=vss}
+N 870 110 870 130 {lab=vss}
+N 1080 -60 1120 -60 {lab=vdd}
+N 1080 -80 1080 -60 {lab=vdd}
+N 1080 60 1120 60 {lab=vss}
+N 1080 40 1080 60 {lab=vss}
+N 700 -160 700 -30 {lab=}
+N 960 -70 960 -30 {lab=dump}
+N 700 30 700 60 {lab=n1}
+N 700 60 760 60 {lab=n1}
+N 760 60 830 60 {lab=n1}
+N 830 60 960 60 {lab=n1}
+N 960 30 960 60 {lab=n1}
+N 830 60 830 100 {lab=n1}
+N 750 130 790 130 {lab=vbn}
+N 830 160 830 220 {lab=vss}
+N 1120 -30 1120 0 {lab=}
+N 1120 0 1120 30 {lab=}
+N 1000 0 1120 0 {lab=}
+N 1160 -60 1160 0 {lab=b1}
+N 1160 0 1160 60 {lab=b1}
+N 1160 0 1200 0 {lab=b1}
+N 1120 -110 1120 -90 {lab=vdd}
+N 1120 90 1120 220 {lab=vss}
+N 1300 0 1340 0 {lab=b2}
+N 1380 0 1420 0 {lab=vss}
+N 1420 -20 1420 0 {lab=vss}
+N 1600 0 1640 0 {lab=vss}
+N 1600 -20 1600 0 {lab=vss}
+N 1510 130 1550 130 {lab=vss}
+N 1550 110 1550 130 {lab=vss}
+N 1760 -60 1800 -60 {lab=vdd}
+N 1760 -80 1760 -60 {lab=vdd}
+N 1760 60 1800 60 {lab=vss}
+N 1760 40 1760 60 {lab=vss}
+N 1380 -160 1380 -30 {lab=}
+N 1640 -70 1640 -30 {lab=dump}
+N 1380 30 1380 60 {lab=n2}
+N 1380 60 1440 60 {lab=n2}
+N 1440 60 1510 60 {lab=n2}
+N 1510 60 1640 60 {lab=n2}
+N 1640 30 1640 60 {lab=n2}
+N 1510 60 1510 100 {lab=n2}
+N 1430 130 1470 130 {lab=vbn}
+N 1510 160 1510 220 {lab=vss}
+N 1800 -30 1800 0 {lab=}
+N 1800 0 1800 30 {lab=}
+N 1680 0 1800 0 {lab=}
+N 1840 -60 1840 0 {lab=b2}
+N 1840 0 1840 60 {lab=b2}
+N 1840 0 1880 0 {lab=b2}
+N 1800 -110 1800 -90 {lab=vdd}
+N 1800 90 1800 220 {lab=vss}
+N 1980 0 2020 0 {lab=b3}
+N 2060 0 2100 0 {lab=vss}
+N 2100 -20 2100 0 {lab=vss}
+N 2280 0 2320 0 {lab=vss}
+N 2280 -20 2280 0 {lab=vss}
+N 2190 130 2230 130 {lab=vss}
+N 2230 110 2230 130 {lab=vss}
+N 2440 -60 2480 -60 {lab=vdd}
+N 2440 -80 2440 -60 {lab=vdd}
+N 2440 60 2480 60 {lab=vss}
+N 2440 40 2440 60 {lab=vss}
+N 2060 -160 2060 -30 {lab=}
+N 2320 -70 2320 -30 {lab=dump}
+N 2060 30 2060 60 {lab=n3}
+N 2060 60 2120 60 {lab=n3}
+N 2120 60 2190 60 {lab=n3}
+N 2190 60 2320 60 {lab=n3}
+N 2320 30 2320 60 {lab=n3}
+N 2190 60 2190 100 {lab=n3}
+N 2110 130 2150 130 {lab=vbn}
+N 2190 160 2190 220 {lab=vss}
+N 2480 -30 2480 0 {lab=}
+N 2480 0 2480 30 {lab=}
+N 2360 0 2480 0 {lab=}
+N 2520 -60 2520 0 {lab=b3}
+N 2520 0 2520 60 {lab=b3}
+N 2520 0 2560 0 {lab=b3}
+N 2480 -110 2480 -90 {lab=vdd}
+N 2480 90 2480 220 {lab=vss}
+N 2660 0 2700 0 {lab=b4}
+N 2740 0 2780 0 {lab=vss}
+N 2780 -20 2780 0 {lab=vss}
+N 2960 0 3000 0 {lab=vss}
+N 2960 -20 2960 0 {lab=vss}
+N 2870 130 2910 130 {lab=vss}
+N 2910 110 2910 130 {lab=vss}
+N 3120 -60 3160 -60 {lab=vdd}
+N 3120 -80 3120 -60 {lab=vdd}
+N 3120 60 3160 60 {lab=vss}
+N 3120 40 3120 60 {lab=vss}
+N 2740 -160 2740 -30 {lab=}
+N 3000 -70 3000 -30 {lab=dump}
+N 2740 30 2740 60 {lab=n4}
+N 2740 60 2800 60 {lab=n4}
+N 2800 60 2870 60 {lab=n4}
+N 2870 60 3000 60 {lab=n4}
+N 3000 30 3000 60 {lab=n4}
+N 2870 60 2870 100 {lab=n4}
+N 2790 130 2830 130 {lab=vbn}
+N 2870 160 2870 220 {lab=vss}
+N 3160 -30 3160 0 {lab=}
+N 3160 0 3160 30 {lab=}
+N 3040 0 3160 0 {lab=}
+N 3200 -60 3200 0 {lab=b4}
+N 3200 0 3200 60 {lab=b4}
+N 3200 0 3240 0 {lab=b4}
+N 3160 -110 3160 -90 {lab=vdd}
+N 3160 90 3160 220 {lab=vss}
+N 3340 0 3380 0 {lab=b5}
+N 3420 0 3460 0 {lab=vss}
+N 3460 -20 3460 0 {lab=vss}
+N 3640 0 3680 0 {lab=vss}
+N 3640 -20 3640 0 {lab=vss}
+N 3550 130 3590 130 {lab=vss}
+N 3590 110 3590 130 {lab=vss}
+N 3800 -60 3840 -60 {lab=vdd}
+N 3800 -80 3800 -60 {lab=vdd}
+N 3800 60 3840 60 {lab=vss}
+N 3800 40 3800 60 {lab=vss}
+N 3420 -160 3420 -30 {lab=}
+N 3680 -70 3680 -30 {lab=dump}
+N 3420 30 3420 60 {lab=n5}
+N 3420 60 3480 60 {lab=n5}
+N 3480 60 3550 60 {lab=n5}
+N 3550 60 3680 60 {lab=n5}
+N 3680 30 3680 60 {lab=n5}
+N 3550 60 3550 100 {lab=n5}
+N 3470 130 3510 130 {lab=vbn}
+N 3550 160 3550 220 {lab=vss}
+N 3840 -30 3840 0 {lab=}
+N 3840 0 3840 30 {lab=}
+N 3720 0 3840 0 {lab=}
+N 3880 -60 3880 0 {lab=b5}
+N 3880 0 3880 60 {lab=b5}
+N 3880 0 3920 0 {lab=b5}
+N 3840 -110 3840 -90 {lab=vdd}
+N 3840 90 3840 220 {lab=vss}
+N -60 220 150 220 {lab=vss}
+N 150 220 440 220 {lab=vss}
+N 440 220 830 220 {lab=vss}
+N 830 220 1120 220 {lab=vss}
+N 1120 220 1510 220 {lab=vss}
+N 1510 220 1800 220 {lab=vss}
+N 1800 220 2190 220 {lab=vss}
+N 2190 220 2480 220 {lab=vss}
+N 2480 220 2870 220 {lab=vss}
+N 2870 220 3160 220 {lab=vss}
+N 3160 220 3550 220 {lab=vss}
+N 3550 220 3840 220 {lab=vss}
+N 4300 -290 4300 -260 {lab=}
+N 4300 -260 4420 -260 {lab=}
+N 4420 -260 4540 -260 {lab=}
+N 4540 -290 4540 -260 {lab=}
+N 4420 -260 4420 -160 {lab=}
+N 20 -160 700 -160 {lab=}
+N 700 -160 1380 -160 {lab=}
+N 1380 -160 2060 -160 {lab=}
+N 2060 -160 2740 -160 {lab=}
+N 2740 -160 3420 -160 {lab=}
+N 3420 -160 4420 -160 {lab=}
+N 4300 -410 4300 -350 {lab=outp}
+N 4540 -410 4540 -350 {lab=outn}
+N 4300 -320 4340 -320 {lab=vss}
+N 4340 -340 4340 -320 {lab=vss}
+N 4500 -320 4540 -320 {lab=vss}
+N 4500 -340 4500 -320 {lab=vss}
+N 4580 -320 4620 -320 {lab=sign}
+N 4100 -350 4100 -320 {lab=}
+N 4100 -320 4100 -290 {lab=}
+N 4100 -320 4260 -320 {lab=}
+N 4060 -380 4060 -320 {lab=sign}
+N 4060 -320 4060 -260 {lab=sign}
+N 4020 -320 4060 -320 {lab=sign}
+N 4100 -380 4140 -380 {lab=vdd}
+N 4140 -400 4140 -380 {lab=vdd}
+N 4100 -260 4140 -260 {lab=vss}
+N 4140 -280 4140 -260 {lab=vss}
+N 3960 -450 4100 -450 {lab=vdd}
+N 4100 -450 4100 -410 {lab=vdd}
+N 4100 -230 4100 -210 {lab=vss}
+C {ipin.sym} -60 0 0 0 {name=p1 lab=b0}
+C {ipin.sym} 620 0 0 0 {name=p2 lab=b1}
+C {ipin.sym} 1300 0 0 0 {name=p3 lab=b2}
+C {ipin.sym} 1980 0 0 0 {name=p4 lab=b3}
+C {ipin.sym} 2660 0 0 0 {name=p5 lab=b4}
+C {ipin.sym} 3340 0 0 0 {name=p6 lab=b5}
+C {ipin.sym} 4020 -320 0 0 {name=p7 lab=sign}
+C {iopin.sym} 4300 -410 3 0 {name=p8 lab=outp}
+C {iopin.sym} 4540 -410 3 0 {name=p9 lab=outn}
+C {iopin.sym} 280 -70 0 0 {name=p10 lab=dump}
+C {ipin.sym} 70 130 0 0 {name=p11 lab=vbn}
+C {iopin.sym} 3960 -450 0 1 {name=p12 lab=vdd}
+C {iopin.sym} -60 220 0 1 {name=p13 lab=vss}
+C {sym/pfet.sym} 4080 -380 0 0 {name=MIP w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/nfet.sym} 4080 -260 0 0 {name=MIN w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 130 130 0 0 {name=MC0 w=1u l=10u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/nfet.sym} 0 0 0 0 {name=MB0 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 300 0 0 1 {name=MD0 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pfet.sym} 460 -60 0 1 {name=MIP0 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/nfet.sym} 460 60 0 1 {name=MIN0 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 810 130 0 0 {name=MC1 w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/nfet.sym} 680 0 0 0 {name=MB1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 980 0 0 1 {name=MD1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pfet.sym} 1140 -60 0 1 {name=MIP1 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/nfet.sym} 1140 60 0 1 {name=MIN1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 1490 130 0 0 {name=MC2 w=1u l=10u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/nfet.sym} 1360 0 0 0 {name=MB2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 1660 0 0 1 {name=MD2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pfet.sym} 1820 -60 0 1 {name=MIP2 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/nfet.sym} 1820 60 0 1 {name=MIN2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 2170 130 0 0 {name=MC3 w=1u l=10u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/nfet.sym} 2040 0 0 0 {name=MB3 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 2340 0 0 1 {name=MD3 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pfet.sym} 2500 -60 0 1 {name=MIP3 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/nfet.sym} 2500 60 0 1 {name=MIN3 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 2850 130 0 0 {name=MC4 w=1u l=10u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/nfet.sym} 2720 0 0 0 {name=MB4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/nfet.sym} 3020 0 0 1 {name=MD4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/pfet.sym} 3180 -60 0 1 {name=MIP4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/nfet.sym} 3180 60 0 1 {name=MIN4 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 3530 130 0 0 {name=MC5 w=1u l=10u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/nfet.sym} 3400 0 0 0 {name=MB5 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/nfet.sym} 3700 0 0 1 {name=MD5 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/pfet.sym} 3860 -60 0 1 {name=MIP5 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/nfet.sym} 3860 60 0 1 {name=MIN5 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nfet.sym} 4280 -320 0 0 {name=MSP w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {sym/nfet.sym} 4560 -320 0 1 {name=MSN w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
+C {lab_pin.sym} 60 -20 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 -20 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 190 110 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 -80 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 40 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 80 60 0 0 {name=l6 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 520 0 0 1 {name=l7 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 440 -110 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -20 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 -20 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 870 110 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 -80 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 40 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 -70 0 1 {name=l14 sig_type=std_logic lab=dump}
+C {lab_wire.sym} 760 60 0 0 {name=l15 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 750 130 0 0 {name=l16 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1200 0 0 1 {name=l17 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1120 -110 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 -20 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 -20 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1550 110 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1760 -80 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1760 40 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1640 -70 0 1 {name=l24 sig_type=std_logic lab=dump}
+C {lab_wire.sym} 1440 60 0 0 {name=l25 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1430 130 0 0 {name=l26 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1880 0 0 1 {name=l27 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1800 -110 0 0 {name=l28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 -20 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2280 -20 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2230 110 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2440 -80 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2440 40 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 -70 0 1 {name=l34 sig_type=std_logic lab=dump}
+C {lab_wire.sym} 2120 60 0 0 {name=l35 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2110 130 0 0 {name=l36 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2560 0 0 1 {name=l37 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 2480 -110 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 -20 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 -20 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2910 110 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 -80 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3120 40 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3000 -70 0 1 {name=l44 sig_type=std_logic lab=dump}
+C {lab_wire.sym} 2800 60 0 0 {name=l45 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2790 130 0 0 {name=l46 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3240 0 0 1 {name=l47 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 3160 -110 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3460 -20 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3640 -20 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3590 110 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 -80 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3800 40 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3680 -70 0 1 {name=l54 sig_type=std_logic lab=dump}
+C {lab_wire.sym} 3480 60 0 0 {name=l55 sig_type=std_logic lab=n5}
+C {lab_pin.sym} 3470 130 0 0 {name=l56 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3920 0 0 1 {name=l57 sig_type=std_logic lab=b5}
+C {lab_pin.sym} 3840 -110 0 0 {name=l58 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4340 -340 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4500 -340 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 -320 0 1 {name=l61 sig_type=std_logic lab=sign}
+C {lab_pin.sym} 4140 -400 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4140 -280 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4100 -210 0 0 {name=l64 sig_type=std_logic lab=vss}

@@ -32,7 +32,9 @@ Sizes and reasons:
   below come from the chain bench).
 Measured (schematic), tt / slow / fast:
  tail headroom (benches/clk_tails.sp, all nine rx_mux of rx_dfe in operation): vds - vdsat of MT tracking
-  178-180 / 46-50 / 296-297 mV, holding 221-223 / 92-94 / 337-339 mV.
+  125-130 / 33-34 / 193-204 mV in the FF1 and edge/error-sampler muxes (whose a pair follows a
+  pseudo-CML latch's output) and 176-179 / 44-49 / 294-297 mV in the FF2 muxes, holding 219-223 /
+  90-95 / 336-339 mV.
  selector (benches/clk_mux.sp: a and b static CML sources behind 1.1 kohm, sel/selb from rx_clkbuf at
   750 MHz; load an FF2-master rx_mux a pair, an rx_c2c and 20 fF per side): right in every half period;
   sel edge (vdd/2) to output zero crossing 87-94 ps / 91-96 / 87-91 ps; output high 1.193 / 1.129 /
@@ -43,66 +45,90 @@ Measured (schematic), tt / slow / fast:
   slave FF2, every load of rx_dfe, FF1 also into rx_c2c; 28 bits of PRBS7, latch input at least 97 / 90 /
   95 mV): no wrong bit (55 FF1 and FF2 bits); c0 or c180 (vdd/2) to FF1 zero crossing 132-136 / 151-157 /
   123-126 ps; FF2 follows FF1 by 1299-1303 / 1284-1288 / 1306-1310 ps (one clock period); FF1 held
-  levels high at least 1.195 / 1.133 / 1.256 V, low at most 0.887 / 0.807 / 0.966 V.} -40 -800 0 0 0.3 0.3 {}
-C {ipin.sym} -200 300 0 0 {name=p1 lab=ap}
-C {ipin.sym} -200 340 0 0 {name=p2 lab=an}
-C {ipin.sym} -200 380 0 0 {name=p3 lab=bp}
-C {ipin.sym} -200 420 0 0 {name=p4 lab=bn}
-C {ipin.sym} -200 460 0 0 {name=p5 lab=sel}
-C {ipin.sym} -200 500 0 0 {name=p6 lab=selb}
-C {opin.sym} -200 540 0 0 {name=p7 lab=outp}
-C {opin.sym} -200 580 0 0 {name=p8 lab=outn}
-C {ipin.sym} -200 620 0 0 {name=p9 lab=vbn}
-C {iopin.sym} -200 660 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -200 700 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RLP w=1e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=outp}
-C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RLN w=1e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 270 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 330 0 0 {name=l4 sig_type=std_logic lab=outn}
-C {sym/nfet.sym} 480 300 0 0 {name=MA1 w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u}
-C {lab_pin.sym} 500 270 0 0 {name=l5 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 500 330 0 0 {name=l6 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 460 300 0 0 {name=l7 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 500 300 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 720 300 0 0 {name=MA2 w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u}
-C {lab_pin.sym} 740 270 0 0 {name=l9 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 740 330 0 0 {name=l10 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 700 300 0 0 {name=l11 sig_type=std_logic lab=an}
-C {lab_pin.sym} 740 300 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 960 300 0 0 {name=MB1 w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
-C {lab_pin.sym} 980 270 0 0 {name=l13 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 980 330 0 0 {name=l14 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 940 300 0 0 {name=l15 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 980 300 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1200 300 0 0 {name=MB2 w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
-C {lab_pin.sym} 1220 270 0 0 {name=l17 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1220 330 0 0 {name=l18 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1180 300 0 0 {name=l19 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1220 300 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1440 300 0 0 {name=MSA w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
-C {lab_pin.sym} 1460 270 0 0 {name=l21 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 1460 330 0 0 {name=l22 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1420 300 0 0 {name=l23 sig_type=std_logic lab=sel}
-C {lab_pin.sym} 1460 300 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1680 300 0 0 {name=MSB w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
-C {lab_pin.sym} 1700 270 0 0 {name=l25 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1700 330 0 0 {name=l26 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1660 300 0 0 {name=l27 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 1700 300 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 1920 300 0 0 {name=MT w=4u l=0.5u ng=2 m=3 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 1940 270 0 0 {name=l29 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1940 330 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 300 0 0 {name=l31 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1940 300 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 2160 300 0 0 {name=MNA1 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 2180 270 0 0 {name=l33 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2180 330 0 0 {name=l34 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2140 300 0 0 {name=l35 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 2180 300 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 2400 300 0 0 {name=MNA2 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 2420 270 0 0 {name=l37 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2420 330 0 0 {name=l38 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2380 300 0 0 {name=l39 sig_type=std_logic lab=an}
-C {lab_pin.sym} 2420 300 0 0 {name=l40 sig_type=std_logic lab=vss}
+  levels high at least 1.195 / 1.133 / 1.256 V, low at most 0.887 / 0.807 / 0.966 V.} -880 -1480 0 0 0.3 0.3 {}
+T {neutralising dummies} -560 -305 0 0 0.25 0.25 {hcenter=true}
+T {a pair (on while sel is high)} 0 -305 0 0 0.25 0.25 {hcenter=true}
+T {b pair (on while selb is high)} 600 -305 0 0 0.25 0.25 {hcenter=true}
+T {MT: 289 uA at tt (mux_ua, benches/clk_mux.sp, schematic)} 320 40 0 0 0.2 0.2 {}
+C {ipin.sym} -180 -240 0 0 {name=p1 lab=ap}
+C {ipin.sym} 180 -240 0 1 {name=p2 lab=an}
+C {ipin.sym} 420 -240 0 0 {name=p3 lab=bp}
+C {ipin.sym} 780 -240 0 1 {name=p4 lab=bn}
+C {ipin.sym} -40 -110 0 0 {name=p5 lab=sel}
+C {ipin.sym} 640 -110 0 1 {name=p6 lab=selb}
+C {opin.sym} 900 -380 0 0 {name=p7 lab=outp}
+C {opin.sym} 900 -320 0 0 {name=p8 lab=outn}
+C {ipin.sym} 260 20 0 0 {name=p9 lab=vbn}
+C {iopin.sym} -880 -520 0 1 {name=p10 lab=vdd}
+C {iopin.sym} -880 80 0 1 {name=p11 lab=vss}
+C {sg13g2_pr/rppd.sym} 140 -460 0 0 {name=RLP w=1e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -140 -460 0 1 {name=RLN w=1e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sym/nfet.sym} -160 -240 0 0 {name=MA1 w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {sym/nfet.sym} 160 -240 0 1 {name=MA2 w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {sym/nfet.sym} 440 -240 0 0 {name=MB1 w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+C {sym/nfet.sym} 760 -240 0 1 {name=MB2 w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+C {sym/nfet.sym} -20 -110 0 0 {name=MSA w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {sym/nfet.sym} 620 -110 0 1 {name=MSB w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {sym/nfet.sym} 280 20 0 0 {name=MT w=4u l=0.5u ng=2 m=3 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} -660 -240 0 1 {name=MNA1 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sym/nfet.sym} -460 -240 0 0 {name=MNA2 w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {lab_wire.sym} -760 -240 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -360 -240 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 20 -240 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 620 -240 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 80 -110 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 520 -110 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -640 -240 0 1 {name=l7 sig_type=std_logic lab=ap}
+C {lab_pin.sym} -480 -240 0 0 {name=l8 sig_type=std_logic lab=an}
+N -880 -520 -140 -520 {lab=vdd}
+N -140 -520 140 -520 {lab=vdd}
+N -140 -490 -140 -520 {lab=vdd}
+N 140 -490 140 -520 {lab=vdd}
+N -880 80 300 80 {lab=vss}
+N 300 50 300 80 {lab=vss}
+N 300 20 300 50 {lab=vss}
+N -820 -380 -680 -380 {lab=outp}
+N -680 -380 140 -380 {lab=outp}
+N 140 -380 740 -380 {lab=outp}
+N 740 -380 900 -380 {lab=outp}
+N -680 -270 -680 -380 {lab=outp}
+N -680 -210 -680 -190 {lab=outp}
+N -680 -190 -820 -190 {lab=outp}
+N -820 -190 -820 -380 {lab=outp}
+N 140 -430 140 -380 {lab=outp}
+N 140 -380 140 -270 {lab=outp}
+N 740 -270 740 -380 {lab=outp}
+N -440 -320 -300 -320 {lab=outn}
+N -300 -320 -140 -320 {lab=outn}
+N -140 -320 460 -320 {lab=outn}
+N 460 -320 900 -320 {lab=outn}
+N -440 -270 -440 -320 {lab=outn}
+N -440 -210 -440 -190 {lab=outn}
+N -440 -190 -300 -190 {lab=outn}
+N -300 -190 -300 -320 {lab=outn}
+N -140 -430 -140 -320 {lab=outn}
+N -140 -320 -140 -270 {lab=outn}
+N 460 -270 460 -320 {lab=outn}
+N -140 -210 -140 -170 {lab=}
+N -140 -170 0 -170 {lab=}
+N 0 -170 140 -170 {lab=}
+N 140 -170 140 -210 {lab=}
+N 0 -170 0 -140 {lab=}
+N 460 -210 460 -170 {lab=}
+N 460 -170 600 -170 {lab=}
+N 600 -170 740 -170 {lab=}
+N 740 -170 740 -210 {lab=}
+N 600 -170 600 -140 {lab=}
+N 0 -80 0 -40 {lab=}
+N 0 -40 300 -40 {lab=}
+N 300 -40 600 -40 {lab=}
+N 600 -40 600 -80 {lab=}
+N 300 -40 300 -10 {lab=}
+N -680 -240 -760 -240 {lab=vss}
+N -440 -240 -360 -240 {lab=vss}
+N -140 -240 20 -240 {lab=vss}
+N 20 -240 140 -240 {lab=vss}
+N 460 -240 620 -240 {lab=vss}
+N 620 -240 740 -240 {lab=vss}
+N 0 -110 80 -110 {lab=vss}
+N 600 -110 520 -110 {lab=vss}

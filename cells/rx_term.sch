@@ -4,33 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=padp}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=padn}
-C {opin.sym} -400 80 0 0 {name=p3 lab=inp}
-C {opin.sym} -400 120 0 0 {name=p4 lab=inn}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RTP w=10u l=1.655u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=padp}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ct}
-C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RTN w=10u l=1.655u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=padn}
-C {lab_pin.sym} 100 30 0 0 {name=l4 lab=ct}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RSP w=4u l=0.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=padp}
-C {lab_pin.sym} 200 30 0 0 {name=l6 lab=inp}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RSN w=4u l=0.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=padn}
-C {lab_pin.sym} 300 30 0 0 {name=l8 lab=inn}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RDT w=0.5u l=58.1u b=0 m=3 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 400 30 0 0 {name=l10 lab=ct}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RDB w=0.5u l=58.1u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l11 lab=ct}
-C {lab_pin.sym} 500 30 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CCT w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=ct}
-C {lab_pin.sym} 600 30 0 0 {name=l14 lab=vss}
 T {rx_term: 100 ohm differential rppd termination with a decoupled centre tap.
 Ports: padp padn inp inn vdd vss.
 Topology: RTP padp-ct and RTN padn-ct, 50 ohm each (rppd w=10u l=1.655u: 260 ohm/sq x 0.165 sq + 7 ohm heads;
@@ -50,4 +23,43 @@ rx_tap1, behind):
   slow    109.0 ohm       25.3 dB   (ss, 1.14 V, 105 C, res/cap wcs)
   fast     91.5 ohm       25.6 dB   (ff, 1.26 V, -40 C, res/cap bcs)
 The worst point is at 750 MHz (pad capacitance); at least 14 dB is required.
-} -400 -476 0 0 0.3 0.3 {}
+} -520 -780 0 0 0.3 0.3 {}
+T {centre tap, 0.75 vdd} 12 -62 0 0 0.2 0.2 {}
+N -520 -340 0 -340 {lab=vdd}
+N 0 -340 0 -330 {lab=vdd}
+N -520 -240 -360 -240 {lab=padp}
+N -360 -240 -200 -240 {lab=padp}
+N -200 -240 -200 -100 {lab=padp}
+N -360 -240 -360 -190 {lab=padp}
+N 360 -240 520 -240 {lab=padn}
+N 200 -240 360 -240 {lab=padn}
+N 200 -240 200 -100 {lab=padn}
+N 360 -240 360 -190 {lab=padn}
+N -360 -130 -360 -80 {lab=inp}
+N -520 -80 -360 -80 {lab=inp}
+N 360 -130 360 -80 {lab=inn}
+N 360 -80 520 -80 {lab=inn}
+N -200 -40 -80 -40 {lab=}
+N -80 -40 0 -40 {lab=}
+N 0 -40 80 -40 {lab=}
+N 80 -40 200 -40 {lab=}
+N 0 -270 0 -40 {lab=}
+N -80 -40 -80 10 {lab=}
+N 80 -40 80 10 {lab=}
+N -520 160 -80 160 {lab=vss}
+N -80 160 80 160 {lab=vss}
+N 80 70 80 160 {lab=vss}
+N -80 70 -80 160 {lab=vss}
+C {iopin.sym} -520 -240 0 1 {name=p1 lab=padp}
+C {iopin.sym} 520 -240 0 0 {name=p2 lab=padn}
+C {opin.sym} -520 -80 0 1 {name=p3 lab=inp}
+C {opin.sym} 520 -80 0 0 {name=p4 lab=inn}
+C {iopin.sym} -520 -340 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -520 160 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/rppd.sym} -200 -70 0 1 {name=RTP w=10u l=1.655u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 -70 0 0 {name=RTN w=10u l=1.655u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -360 -160 0 1 {name=RSP w=4u l=0.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 360 -160 0 0 {name=RSN w=4u l=0.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RDT w=0.5u l=58.1u b=0 m=3 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -80 40 0 1 {name=RDB w=0.5u l=58.1u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 40 0 1 {name=CCT w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}

@@ -15,13 +15,13 @@
 * Measured (schematic; benches/clk_clocks.sp: 750 MHz clock EMFs with 39 ps edges behind 50 ohm; lane
 * loads: 50 fF of lane route and 30 fF of rx_dfe route on each phase, the real rx_latch clk and rx_mux
 * sel/selb pins of rx_dfe, the five rx_demux4, 100 fF on ckd, 70 fF on ckw), tt / slow / fast:
-*   phase delay from the source EMF (vdd/2, rising) to c0..c270: 167-177 / 228-242 / 126-133 ps
-*   (falling edges 171-180 / 231-244 / 127-134 ps; c0 and c180 carry the most sampler pins);
-*   10-90 % rise / fall of c0: 59/50, 82/69, 44/38 ps (c90: 42/37, 58/52, 31/28 ps);
-*   ckd rises 411 / 568 / 304 ps after c0, duty 0.50 / 0.50 / 0.50;
+*   phase delay from the source EMF (vdd/2, rising) to c0..c270: 167-178 / 228-241 / 126-133 ps
+*   (falling edges 170-180 / 229-243 / 126-133 ps; c0 and c180 carry the most sampler pins);
+*   10-90 % rise / fall of c0: 58/49, 80/69, 42/38 ps (c90: 42/37, 56/51, 31/28 ps);
+*   ckd rises 411 / 566 / 303 ps after c0, duty 0.50 / 0.50 / 0.50;
 *   ckw changes 287-385 / 416-528 / 264-285 ps after ckd rises, once per ckd period;
 *   divider: 0 wrong periods of 4 checked at each corner (each ckd period 4 c0 periods, ckw once);
-*   supply current of rx_clk 2.11 / 1.95 / 2.29 mA.
+*   supply current of rx_clk 2.07 / 1.91 / 2.24 mA.
 *   Not rerun: the first cut's check at 1.125 GHz (no committed bench) is withdrawn.
 * Wire loads (0.2 fF/um), internal nets only: ja, jb, jbb, jw (divider to buffer, 20 um) 4 fF each;
 * c0 spine to the divider 20 um = 4 fF; ckd spine to the ckw flip-flop 20 um = 4 fF. The routes of
