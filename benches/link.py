@@ -2,11 +2,12 @@
 """Lane and model script: block simulations, the link model, the training logic on it, and (bench
 `lane`) the whole transistor lane at the codes and phase that the logic found.
 
-One script serves two command benches of signoff/lane.toml:
+One script serves the command benches of signoff/lane.toml (`lane18` is `link.py lane --channel 18`):
 - `link.py model`: at the run's corner,
   1. block simulations (model/blocksim.py, transistors, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
-     at the CTLE code that the logic's register resets to (rtl/rx_ctrl.sv, CTLE_C_RESET and
-     CTLE_R_RESET), giving the corner's model parameters (params.json in the run folder);
+     over the channel (channel15 by default) at its CTLE code (below: over channel15 the code that the
+     logic's register resets to, rtl/rx_ctrl.sv CTLE_C_RESET and CTLE_R_RESET), giving the corner's
+     model parameters (params.json in the run folder);
   2. training run A: rx_ctrl (RTL, Icarus under cocotb, tb/train.py) from reset on the model with
      the front end's simulated noise and 0.01 UI rms random jitter, no frequency offset, no
      sinusoidal jitter and no mismatch (the transistor lane bench has none of these): its final
@@ -19,12 +20,30 @@ One script serves two command benches of signoff/lane.toml:
   5. the model's eye at the summer outputs for run A's codes and phase (model/eye.py, the lane
      bench's measure).
   Figures: train_ui (the longest of runs A, B and C, each from the release of reset to cal_done and
-  locked both high; a run that never gets there prints nan, which fails the row), ber_log10,
+  locked both high; a run that does not end trained and locked stops the bench with an error
+  before any figure is printed, so that every row of the bench fails as not measured), ber_log10,
   ber_sj04_log10, the codes and phase of run A (code_*, phase), model_eye_height_mv,
   model_eye_width_ui, and the runs' states.
 - `link.py lane`: all of the above, then the corner's whole transistor deck (benches/lane.py) with
   run A's codes and phase, its figures (errors, bits, eye, edges, energy) and
   model_eye_error_pct = 100 |model eye height - transistor eye height| / transistor eye height.
+
+CTLE code (ctle_code): the 15 dB trace (channel15, benches `model` and `lane`) uses the CTLE register's
+reset value (rtl/rx_ctrl.sv, CTLE_C_RESET and CTLE_R_RESET); no engine of the logic adapts the CTLE, and
+for a lossier trace the system writes the register (CTLE, 0x04). The 18 dB trace (`--channel 18`, bench
+`lane18`) uses CTLE_18DB = c 7, r 3, by one rule: the largest code (every bit 1, the code of the largest
+boost in benches/ctle.sp). Reason: the 18 dB trace loses 3 dB more at 750 MHz than the 15 dB trace
+(channel/channel.sp header: |Sdd21| 15.00 / 18.00 dB), and the largest code gives only 2.27 dB more
+boost than the reset code (benches/ctle.sp, transistors with the extracted rx_tap1 as load, `signoff
+sim signoff/lane.toml ctle --corner tt`: boost_db 8.62 dB at c 7 r 3, boost_chosen_db 6.35 dB at
+c 5 r 2), so even the largest code equalises the 18 dB trace less than the reset code does the 15 dB
+trace. Over channel18 the block simulations run at that code, and every training run starts with the
+register written to it: the harness (tb/harness.py) writes the parameter set's code after reset and
+restarts the training, train_ui counting from the release of reset. A written CTLE code is accepted
+only when it is the code asked for here, the parameter set (the block simulations) has that code, and
+the RTL's final code equals it (check_training_ctle); on the 15 dB trace no write is accepted at all.
+The choice is printed to stderr at each run. No other CTLE code has been run over channel18 by a
+committed bench.
 
 Standalone (no SIGNOFF_DIR): `link.py model --corner tt` writes the corner's header and netlists into
 build/link/<bench>-<corner>/blocks/ (model/blocksim.py standalone_env) and the lane's into .../lane/.
@@ -60,6 +79,10 @@ RUNS = {
     "C": dict(ppm=PPM, sj_uipp=0.4, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0, mismatch=True),
 }
 CODE_KEYS = ["ctle_c", "ctle_r", "t1", "t2", "t3", "offe", "offo", "th"]
+CTLE_18DB = (7, 3)               # (ctle_c, ctle_r) for channel18: the largest code (module header)
+CTLE_18DB_REASON = ("the largest code (most boost): the 18 dB trace loses 3 dB more at 750 MHz than the "
+                    "15 dB trace, the largest code gives about 2.3 dB more boost than the reset code "
+                    "(benches/ctle.sp, tt)")
 
 
 class LinkError(RuntimeError):
@@ -79,6 +102,44 @@ def ctle_reset_code(path=ROOT / "rtl" / "rx_ctrl.sv"):
             raise LinkError(f"{path}: {name} = {v} does not fit {width} bits")
         vals[name] = v
     return vals["CTLE_C_RESET"], vals["CTLE_R_RESET"]
+
+
+def ctle_code(channel, rtl_path=ROOT / "rtl" / "rx_ctrl.sv"):
+    """(ctle_c, ctle_r, reason) for a channel: 15 -> the RTL's reset value, 18 -> CTLE_18DB."""
+    if channel == 15:
+        c, r = ctle_reset_code(rtl_path)
+        return c, r, "the CTLE register's reset value (rtl/rx_ctrl.sv), which equalises the 15 dB trace"
+    if channel == 18:
+        return CTLE_18DB[0], CTLE_18DB[1], CTLE_18DB_REASON
+    raise LinkError(f"no CTLE code for channel {channel!r}")
+
+
+def check_training_ctle(result, asked, reset, name="?"):
+    """A training run's CTLE code against the one the block simulations were asked for.
+
+    asked: (ctle_c, ctle_r) that this script gave the block simulations; reset: the RTL's reset value.
+    Passes only when the parameter set had the asked code (result["ctle_code_params"]), a write to the
+    CTLE register happened exactly when the asked code is not the reset value, and the RTL's final code
+    (result["codes"]) is the asked one. Raises LinkError otherwise (also on a missing entry)."""
+    asked, reset = tuple(int(x) for x in asked), tuple(int(x) for x in reset)
+    if "ctle_written" not in result or "ctle_code_params" not in result:
+        raise LinkError(f"run {name}: the training result does not say which CTLE code it used")
+    pc = result["ctle_code_params"]
+    if pc is None or len(pc) != 2 or tuple(int(x) for x in pc) != asked:
+        raise LinkError(f"run {name}: the parameter set's CTLE code {pc} is not the code asked for, {list(asked)}")
+    written = result["ctle_written"]
+    if not isinstance(written, bool):
+        raise LinkError(f"run {name}: ctle_written is {written!r}, not a bool")
+    if written != (asked != reset):
+        raise LinkError(f"run {name}: the CTLE register was {'written' if written else 'not written'} "
+                        f"with the asked code {list(asked)} against the reset value {list(reset)}")
+    c = result.get("codes") or {}
+    if "ctle_c" not in c or "ctle_r" not in c:
+        raise LinkError(f"run {name}: the training result lacks the final CTLE code")
+    if (int(c["ctle_c"]), int(c["ctle_r"])) != asked:
+        raise LinkError(f"run {name}: the RTL ended at CTLE code {[c['ctle_c'], c['ctle_r']]}, "
+                        f"not at the code of the block simulations, {list(asked)}")
+    return written
 
 
 def lane_codes(train_result):
@@ -139,7 +200,11 @@ def main(argv=None):
     from model.eye import model_eye
     import train
 
-    ctle_c, ctle_r = ctle_reset_code()
+    reset = ctle_reset_code()
+    ctle_c, ctle_r, why = ctle_code(a.channel)
+    print(f"# CTLE code for channel{a.channel}: c {ctle_c}, r {ctle_r} ({why}); the RTL's reset value c {reset[0]}, "
+          f"r {reset[1]}{'' if (ctle_c, ctle_r) == reset else ', so the register is written before training'}",
+          file=sys.stderr)
     bdir = run_dir / "blocks"
     bdir.mkdir(parents=True, exist_ok=True)
     if signoff:
@@ -156,11 +221,10 @@ def main(argv=None):
     results = {}
     for name, imp in RUNS.items():
         r = train.run_training(str(pfile), dict(imp, noise=True), seed=seed, ckd_limit=TRAIN_CKD_LIMIT,
-                               out_dir=str(run_dir / "train"), post_words=POST_WORDS)
+                               out_dir=str(run_dir / "train"), post_words=POST_WORDS, ctle_code=(ctle_c, ctle_r))
         results[name] = r
         (run_dir / f"train_{name}.json").write_text(json.dumps(r, default=float) + "\n")
-        if r.get("ctle_written"):
-            raise LinkError(f"run {name}: the CTLE code of the block simulations is not the RTL's reset value")
+        check_training_ctle(r, (ctle_c, ctle_r), reset, name)
         print(f"# run {name} ({imp}): train_ui {r['train_ui']}, cal_done {r['cal_done']}, "
               f"cal_fail {r['cal_fail']}, locked {r['locked']}, prbs_err {r['prbs_err']}", file=sys.stderr)
     t_train = time.time()
@@ -171,6 +235,8 @@ def main(argv=None):
     codes = lane_codes(a_run)
     if (codes["ctle_c"], codes["ctle_r"]) != (ctle_c, ctle_r):
         raise LinkError("the RTL's CTLE code is not the one the block simulations used")
+    if params.ctle_c != ctle_c or params.ctle_r != ctle_r or params.channel != a.channel:
+        raise LinkError("the block simulations' parameter set is not at the asked channel and CTLE code")
 
     figs = {"train_ui": worst_train_ui(list(results.values()))}
     for name in RUNS:

@@ -2,7 +2,7 @@
 """Training entry of the lane scripts: rx_ctrl (RTL, Icarus under cocotb) trained from reset on the
 link model with a given parameter file and impairments.
 
-run_training(params_json, impairments, seed, ckd_limit, out_dir, post_words=2000) -> dict
+run_training(params_json, impairments, seed, ckd_limit, out_dir, post_words=2000, ctle_code=None) -> dict
   builds the RTL once into out_dir, runs the closed loop from reset for at most ckd_limit ckd periods
   (8 UI each; 18,750 periods = 150,000 UI) and returns
     train_ui          UI from the release of reset to cal_done and locked both high (None if never)
@@ -18,6 +18,10 @@ run_training(params_json, impairments, seed, ckd_limit, out_dir, post_words=2000
     states            [ckd period, state] at each state change
     ctle_written      True when the parameter set's CTLE code differs from the RTL's reset value and
                       was written to the CTLE register (training restarted after the write)
+    ctle_code_params  [ctle_c, ctle_r] of the parameter set (the code its block simulations used,
+                      and the code written to the register when ctle_written)
+  ctle_code (optional, (ctle_c, ctle_r)): the code the caller asked the block simulations for; the
+  parameter set's own code must equal it, or ValueError is raised before anything runs.
   The run continues post_words words after cal_done and locked (if they are reached within
   ckd_limit). Raises RuntimeError when the simulation fails, FileNotFoundError on a missing file.
 CLI: python tb/train.py PARAMS.json [--seed N] [--ckd-limit N] [--out DIR] [--ppm X] [--sj-uipp X]
@@ -39,10 +43,29 @@ TRACE_COLUMNS = ["ckd", "t1", "t2", "t3", "th", "offe", "offo", "phase", "locked
 _built = {}
 
 
+def params_ctle_code(params_json):
+    """(ctle_c, ctle_r) of a parameter file: the CTLE code of its block simulations."""
+    import json
+    with open(params_json) as f:
+        d = json.load(f)
+    try:
+        code = (d["ctle_c"], d["ctle_r"])
+    except (KeyError, TypeError):
+        raise ValueError(f"parameter file {params_json} has no ctle_c / ctle_r")
+    if not all(isinstance(x, int) and not isinstance(x, bool) for x in code) or \
+            not (0 <= code[0] <= 7 and 0 <= code[1] <= 3):
+        raise ValueError(f"parameter file {params_json}: CTLE code {code} is not c 0..7, r 0..3")
+    return code
+
+
 def run_training(params_json, impairments=None, seed=1, ckd_limit=18750, out_dir="build/train",
-                 post_words=2000):
+                 post_words=2000, ctle_code=None):
     if not os.path.isfile(params_json):
         raise FileNotFoundError(f"parameter file {params_json} not found")
+    p_code = params_ctle_code(params_json)
+    if ctle_code is not None and tuple(int(x) for x in ctle_code) != p_code:
+        raise ValueError(f"parameter file {params_json} was simulated at CTLE code c{p_code[0]} r{p_code[1]}, "
+                         f"not at the code asked for, c{ctle_code[0]} r{ctle_code[1]}")
     out_dir = os.path.abspath(out_dir)
     if out_dir not in _built:
         _built[out_dir] = sim.build(out_dir)
@@ -63,6 +86,7 @@ def run_training(params_json, impairments=None, seed=1, ckd_limit=18750, out_dir
         "phase_error_window": f"the {post_words} words ({16 * post_words} UI) after cal_done and locked",
         "prbs_err": res["prbs_err"], "states": res["states"], "bits_sent": res.get("bits_sent"),
         "ctle_written": res.get("ctle_written", False),
+        "ctle_code_params": list(p_code),
     }
 
 

@@ -109,3 +109,71 @@ def test_drawn_level_gives_way_to_its_extraction(tmp_path):
     assert lane.levels(None) == lane.LEVELS
     with pytest.raises(FileNotFoundError):
         lane.levels(tmp_path / "missing.spice")
+
+
+# --- the CTLE code of each channel and its check against a training result ---
+
+def test_ctle_code_of_each_channel(tmp_path):
+    p = tmp_path / "rx_ctrl.sv"
+    p.write_text(RTL.replace("3'd5", "3'd3").replace("2'd2", "2'd1"))
+    assert link.ctle_code(15, p)[:2] == (3, 1)               # the reset value read from the RTL
+    assert link.ctle_code(18, p)[:2] == (7, 3)               # the largest code, not the reset value
+    assert link.CTLE_18DB == (7, 3)
+    with pytest.raises(link.LinkError):
+        link.ctle_code(16, p)
+    with pytest.raises(FileNotFoundError):
+        link.ctle_code(15, tmp_path / "missing.sv")
+
+
+def trained(written, params_code, final_code):
+    return {"ctle_written": written, "ctle_code_params": list(params_code),
+            "codes": dict(ctle_c=final_code[0], ctle_r=final_code[1], t1=20, t2=5, t3=2, offe=0, offo=0, th=30)}
+
+
+def test_check_training_ctle_known():
+    reset, big = (5, 2), (7, 3)
+    assert link.check_training_ctle(trained(False, reset, reset), reset, reset) is False    # 15 dB: no write
+    assert link.check_training_ctle(trained(True, big, big), big, reset) is True            # 18 dB: written
+
+
+def test_check_training_ctle_fails():
+    reset, big = (5, 2), (7, 3)
+    bad = [
+        (trained(True, reset, reset), reset, reset),      # a write on the 15 dB trace
+        (trained(False, big, big), big, reset),           # no write although the asked code is not the reset
+        (trained(True, (7, 2), (7, 2)), big, reset),      # parameter set at another code than asked
+        (trained(True, (7, 3), (7, 3)), (7, 2), reset),   # the same, the other way round
+        (trained(True, big, reset), big, reset),          # the write did not land: RTL ends at the reset value
+        (trained(True, big, (3, 7)), big, reset),         # c and r swapped
+        (trained(1, big, big), big, reset),               # garbled flag
+    ]
+    for r, asked, rst in bad:
+        with pytest.raises(link.LinkError):
+            link.check_training_ctle(r, asked, rst, "t")
+    for key in ("ctle_written", "ctle_code_params", "codes"):
+        r = trained(True, big, big)
+        del r[key]
+        with pytest.raises(link.LinkError):
+            link.check_training_ctle(r, big, reset, "t")
+
+
+def test_params_ctle_code_and_mismatch(tmp_path):
+    sys.path.insert(0, str(HERE.parent / "tb"))
+    import json
+    import train
+    p = tmp_path / "params.json"
+    p.write_text(json.dumps({"ctle_c": 7, "ctle_r": 3}))
+    assert train.params_ctle_code(str(p)) == (7, 3)
+    p.write_text(json.dumps({"ctle_c": 3, "ctle_r": 1}))
+    assert train.params_ctle_code(str(p)) == (3, 1)
+    # a parameter set at another code than asked fails before any build or run
+    with pytest.raises(ValueError):
+        train.run_training(str(p), {}, 1, 10, str(tmp_path / "out"), ctle_code=(7, 3))
+    assert not (tmp_path / "out").exists()
+    for bad in ({"ctle_c": 7}, {"ctle_c": 8, "ctle_r": 3}, {"ctle_c": 7, "ctle_r": "3"}, [7, 3]):
+        p.write_text(json.dumps(bad))
+        with pytest.raises(ValueError):
+            train.params_ctle_code(str(p))
+    p.write_text("{not json")
+    with pytest.raises(ValueError):
+        train.params_ctle_code(str(p))
