@@ -45,12 +45,40 @@ at the latch's clk pin):
                  reversal time at the source (3 tests a kind and run, to a bracket of 2 ps:
                  hold_res_ps). The crossing itself jumps at the boundary (the
                  regenerating latch kicks back on its input), so the boundary is bracketed in
-                 reversal time and the crossing of the latest changing reversal is reported.
-                 Tests 4 UI apart (a summer carries the decisions of the 3 edges before its latch's
-                 own through taps 1 to 3), so that no test's surroundings hold an earlier test's
-                 outcome; hold_fuzz_ps: how far a reversal that did not change the decision lay
-                 before the latest one that did (0 on a clean boundary; the later one is taken).
+                 reversal time and the latest crossing of the reversals that changed the decision is
+                 reported (no monotonic crossing assumed). Tests 4 UI apart (a summer carries the
+                 decisions of the 3 edges before its latch's own through taps 1 to 3), and each
+                 test's 3 edges before it see its start level, the first test's too (the warm-up ends
+                 in it), so that every test has the same surroundings and none holds an earlier
+                 test's outcome; hold_fuzz_ps: how far a reversal that did not change the decision lay
+                 before the latest one that did (0 on a clean boundary; the later one is taken; more
+                 than 10 ps fails the search as not monotonic).
   hold_margin_ps min over both latches of (its keep) - (its hold time). Printed when negative too.
+  skew_limit_ps, duty_limit_pct  how far the clock inputs' c0-c180 skew and duty cycle may go before a
+                 data latch's hold margin reaches zero. The keep time is the other latch's opening (its
+                 clock's fall after the edge, which skew and duty move) plus the time the correction
+                 then stays (flip). Per latch, the opening of every keep case is fitted by least squares
+                 as a plane in skew and duty (the clocks' own timing: about +-1 ps/ps and 13.3 ps/%),
+                 and the shortest flip over every case and setting is added to it for every setting:
+                 this model margin, opening + shortest flip - hold time, lies at or below every
+                 measured margin (a keep time itself is not linear in the settings: at slow, extracted
+                 rx_tap1, the flips of this bench's run fall in two groups, 182 to 217 ps and 316 to
+                 346 ps, which group depending on the setting; not examined further), and is
+                 extrapolated to zero.
+                 skew_limit_ps: the largest |skew| with the duty anywhere in 47..53 %; duty_limit_pct:
+                 the largest |duty - 50 %| with the skew anywhere in -20..+20 ps; the worse latch of
+                 each; each side taken at the slope's magnitude, so that a side that lengthens the keep
+                 time is held to the limit of the other. These are the hold margin's bounds alone,
+                 extrapolations beyond the swept span, not simulated at the limit: the flip is assumed
+                 no shorter there than its shortest here, and the hold time and the edge samplers'
+                 clearance of the data crossings (EDGE_CLEAR) are held at skew 0 and duty 50 %; the
+                 eye's timing, the CDR's phase and the latches' regeneration time bound skew and duty
+                 elsewhere, not here.
+  skew_slope_even, skew_slope_odd  the fitted opening's slope against skew (ps/ps; the even latch's
+                 other clock is c180, which the skew moves: about +1 for the even latch, -1 for the odd).
+  duty_slope_even_ps_pct, duty_slope_odd_ps_pct  the same against duty (ps/%; the other latch's clock
+                 falls 2 UI / 100 = 13.3 ps later a %). clock_fit_rms_ps: the opening fit's rms
+                 residual, the larger latch's. flip_even_ps, flip_odd_ps: the shortest flip per latch.
   data_mv, data_small_mv  the smallest data input of copy b's latches at their edges, per input size.
   data_offset_ps where the data transitions fell at the even summer output (copy b's zero crossings)
                  against the midpoint of the two sampling edges around them (meant: EDGE_CLEAR,
@@ -91,23 +119,30 @@ come from copy a's flip-flops (so taps 2 and 3 cancel exactly in a - b; copy a's
 carry copy b's tap-2/3 gates as well, about 5 fF a net more than in the lane). a - b is the tap-one
 contribution of copy a. A reference with t1 = 0 instead gave loop delays 5 ps shorter at tt (with
 the former rx_latch, a CML latch with a tail source).
-Codes: as the lane bench's training found them in the sign-off run (benches/link.py lane, error-free
-PRBS at every corner): t1 22 / 24 / 20 at tt / slow / fast, mid codes of the 6-bit range. The loop
-delay to 90 % of the step scales out the step size and depends little on the code: with the former
-rx_latch (CML with a tail source) t1 = 12 at tt gave 181.5 ps (data of +-40 mV) and 111.9 ps
+Codes: the lane's trained codes with the pseudo-CML latches (benches/link.py lane, training run A in
+the whole sign-off run of signoff/lane.toml, 2026-12-19, RTL on the model): t1 t2 t3 offe offo th =
+27 12 6 1 -1 28 / 28 6 4 1 -1 30 / 26 17 9 1 -1 25 at tt / slow / fast (the trained CDR phase, 110 /
+105 / 112, does not enter: the bench places the data halfway between the sampling edges itself).
+The loop delay to 90 % of the step scales out the step size and depends little on the code: with the
+former rx_latch (CML with a tail source) t1 = 12 at tt gave 181.5 ps (data of +-40 mV) and 111.9 ps
 (lane-size data) against 180.0 and 110.6 ps at 22 (the two runs' data placement differed by 8 ps);
 the keep time does depend on it (12.7 against 22.0 ps worst), so the hold margin holds for the
 trained code only. Not rerun with the present rx_latch.
 Accuracy: 10 ps maximum step; against 5 ps at tt (former rx_latch) the loop delays moved by 0.15 ps
-and the keep times by at most 1.5 ps. The hold search's outcomes near the boundary scatter by a few
-ps of reversal time from test to test (hold_fuzz_ps up to 3.75 ps); cause not established (no test's
-surroundings hold an earlier test's outcome; the time step is a suspect). The later change is taken.
+and the keep times by at most 1.5 ps. The hold search's outcomes used to scatter by a few ps of
+reversal time near the boundary (hold_fuzz_ps up to 3.75 ps), and at the present codes at tt by 18.7
+ps: the first test of each run followed the warm-up, whose last bits put taps 2 and 3 of its summer
+at the other sign, so that its input crossed zero about 22 ps later than at the same reversal time in
+the search's own surroundings (docs/failures/bench-tap1-hold-warmup.md). The warm-up now ends in the
+first test's start level; a standalone --sweep run (a fixed grid of reversal times) gives the crossing
+and outcome of every test. The later change is taken.
 Any ngspice error, a decision that differs from the bit sent, or a measure that cannot be made
 fails the run (no figure is printed then).
 
 The models, temperature, seed and .param vdd come from signoff ($SIGNOFF_HEADER); never from here.
-Standalone (development): python benches/tap1.py --corner tt [--out DIR] writes its own header and
-uses build/netlist/rx_tap1.spice.
+Standalone (development): python benches/tap1.py --corner tt [--out DIR] [--netlist FILE] writes its
+own header and uses build/netlist/rx_tap1.spice (or FILE, e.g. the extracted netlist of a signoff run);
+--sweep START,STOP,STEP (ps) runs one hold deck with every kind's reversal at those times instead.
 """
 import argparse
 import math
@@ -128,16 +163,15 @@ EDGE_A = 12 * 2 * math.pi / T  # 1/s: tanh slope of the lane's clock EMF (39 ps 
 MAXSTEP = 10e-12
 R_CODE = 1e3
 
-# Trained codes of the lane with the former CML latches (the lane bench's training in the sign-off run
-# before the pseudo-CML latch, error-free): t1 22 / 24 / 20 at tt / slow / fast. With the pseudo-CML
-# latches the lane trains t1 27 / 28 / 26 (signoff run signoff/lane.toml, 2026-12-19); at those codes
-# the hold search at tt found decisions that do not change monotonically with the reversal's time (the
-# bench fails there; docs/failures/bench-tap1-codes-nonmonotonic.md). Copy b (the reference) has the
-# same codes, its second tap-1 DACs at the other sign.
+# Trained codes of the lane with the pseudo-CML latches (the lane bench's training run A in the whole
+# sign-off run of signoff/lane.toml, 2026-12-19; the module header). The codes of the earlier training
+# with the former CML latches, t1 22 / 24 / 20, are no longer used (docs/failures/
+# bench-tap1-codes-nonmonotonic.md). Copy b (the reference) has the same codes, its second tap-1 DACs at
+# the other sign.
 CODES = {
-    "tt": dict(t1=22, t2=11, t3=8, offe=2, offo=3, th=29),
-    "slow": dict(t1=24, t2=7, t3=5, offe=2, offo=2, th=32),
-    "fast": dict(t1=20, t2=15, t3=9, offe=2, offo=3, th=26),
+    "tt": dict(t1=27, t2=12, t3=6, offe=1, offo=-1, th=28),
+    "slow": dict(t1=28, t2=6, t3=4, offe=1, offo=-1, th=30),
+    "fast": dict(t1=26, t2=17, t3=9, offe=1, offo=-1, th=25),
 }
 CTLE = dict(c=5, r=2)      # the CTLE code of the lane for the 15 dB trace (replica only)
 
@@ -406,7 +440,7 @@ def deck_text(incs, vdd, copies, clocks, data_levels, data_times, tstop, outfile
 class Context:
     """Where and how the bench runs: under signoff ($SIGNOFF_*) or standalone (--corner, --out)."""
 
-    def __init__(self, corner=None, out=None):
+    def __init__(self, corner=None, out=None, netlist=None):
         self.signoff = bool(os.environ.get("SIGNOFF_DIR"))
         self.env = dict(os.environ)
         if self.signoff:
@@ -430,7 +464,7 @@ class Context:
             self.header.write_text(header_text(self.corner))
             (self.dir / ".spiceinit").write_text(SPICEINIT)
             self.env["SPICE_USERINIT_DIR"] = str(self.dir.resolve())
-            self.netlist = ROOT / "build" / "netlist" / "rx_tap1.spice"
+            self.netlist = Path(netlist).resolve() if netlist else ROOT / "build" / "netlist" / "rx_tap1.spice"
             if not self.netlist.exists():
                 fail(f"{self.netlist} missing (make netlists)")
         if self.corner not in CODES:
@@ -615,7 +649,8 @@ HOLD_FUZZ = 10e-12    # largest overlap of changed and unchanged reversal times 
 def hold_from_tests(tests):
     """Hold time of one latch and direction from reversal tests [(tau, z, changed)]: tau the
     reversal's time at the source, z the latch input's zero crossing after the edge, changed whether
-    the decision followed the reversal. Returns (z of the latest reversal that changed the decision,
+    the decision followed the reversal. Returns (the latest z of the reversals that changed the
+    decision (that of the latest one where the crossing moves with the reversal, as it should),
     tau gap from it to the next later reversal that did not, overlap: how far the earliest reversal
     that did not change lies before it, 0 on a clean boundary). Raises without a reversal of each
     outcome after the latest change, or on an overlap above HOLD_FUZZ."""
@@ -623,7 +658,8 @@ def hold_from_tests(tests):
     un = [tau for tau, z, c in tests if not c]
     if not ch:
         raise MeasureError("no bracket: no reversal changed the decision")
-    tc, zc = max(ch)
+    tc = max(tau for tau, z in ch)
+    zc = max(z for tau, z in ch)      # the latest crossing of any change: no monotonic crossing assumed
     above = [u for u in un if u > tc]
     if not above:
         raise MeasureError("no bracket: every reversal changed the decision")
@@ -765,7 +801,7 @@ def measure_main(d, vdd, periods, bits, amps, seg, combos, usable, data_times):
                                    f"for bit {bits[i]} at {te[i] * 1e9:.3f} ns")
     tap_e, tap_o = sa_e - sb_e, sa_o - sb_o
     loops = {0: {}, 1: {}}
-    loops_all, steps, keeps, data, helds = {}, [], {}, {AMP: [], AMP_SMALL: []}, []
+    loops_all, steps, keeps, opens, data, helds = {}, [], {}, {}, {AMP: [], AMP_SMALL: []}, []
     for i in range(n):
         if not usable[i]:
             continue
@@ -784,6 +820,7 @@ def measure_main(d, vdd, periods, bits, amps, seg, combos, usable, data_times):
             t_open = open_time(t, d["a_c180"] if even else d["a_c0"], vdd / 2, te[i])
             kp, held = keep_time(t, own, te[i], -(2 * bits[i - 1] - 1), t_open)
             keeps[key] = kp
+            opens[key] = t_open - te[i]
             helds.append((bits[i], amps[i], held))
     for s in loops:
         if len({k[:2] for k in loops[s]}) != 4:
@@ -806,7 +843,7 @@ def measure_main(d, vdd, periods, bits, amps, seg, combos, usable, data_times):
     if not dsum or not offs:
         raise MeasureError("no data crossing at the even summer output")
     return dict(loops_small=loops[0], loops=loops[1], loops_all=loops_all, steps=steps, keeps=keeps,
-                helds=helds,
+                opens=opens, helds=helds, settings=sorted(set(combos)),
                 data=min(data[AMP]), data_small=min(data[AMP_SMALL]), buf=buf, dsum=float(np.median(dsum)),
                 offset=float(np.mean(offs)))
 
@@ -854,12 +891,15 @@ def hold_schedule(taus, lag):
                 i += 4
         i += 1
     periods = [(0.0, 0.5)] * ((i + 1) // 2 + 1)
-    levels, times = data_transitions(WARM, lag)
+    # the warm-up ends in the first test's start level from the edge 3 before it on, as every later test
+    # finds its start level left by the test before (up and down alternate; the odd latch's first test,
+    # up, follows the even latch's last, down)
+    first = 0 if tests[0][1][1] == "up" else 1
+    levels, times = data_transitions([1 - first] + [first] * (len(WARM) - 1), lag)
     for (i, kind, tau) in tests:
         pre = -AMP if kind[1] == "up" else AMP
-        if levels[-1] != pre:               # settle the level before the other latch's edge (i - 1)
-            times.append(T0 + (i - 2) * UI + lag)
-            levels.append(pre)
+        if levels[-1] != pre:
+            raise ValueError(f"test at edge {i}: the edges before it do not all see its start level")
         times.append(edge_emf(i, periods) + tau)
         levels.append(-pre)
     return periods, levels, times, tests
@@ -935,6 +975,91 @@ def run_hold(ctx, codes, buf, dsum):
     return {k: hold_from_tests(results[k]) for k in KINDS}
 
 
+CLOCK_MIN_SKEW_SLOPE = 0.5       # ps of opening time per ps of skew: a smaller fitted slope is a failed measure
+CLOCK_MIN_DUTY_SLOPE = 6.0       # ps of opening time per % of duty (T / 100 = 13.3 ps meant): the same
+
+
+def clock_limits(keeps, opens, hold, settings):
+    """How far the c0-c180 skew and the duty cycle can go before a data latch's hold margin (its keep
+    time less its hold time) reaches zero. keeps, opens: {(latch, direction, (skew_s, duty), edge): s},
+    the keep time and the other latch's opening (its falling clock, 50 %) after the edge of each keep
+    case; hold: {latch: hold_s}; settings: [(skew_s, duty)] swept, each of which must be there, and no
+    other. Per latch: the opening is fitted by least squares as a plane o0 + ks x skew + kd x (duty - 0.5)
+    over every case (the clocks' own timing: about +-1 ps/ps and 13.3 ps/%); the keep time, less the
+    opening, is the time the correction stays after the other latch opens, and its shortest value over
+    every case and setting (flip) is taken for every setting, so that the margin model
+    o(skew, duty) + flip - hold lies at or below every measured margin (keep times that wait longer
+    than that for the other latch's input, as at slow, do not lengthen it). skew_limit: the largest
+    |skew| at which both latches' model margins stay >= 0 with the duty anywhere within the swept span
+    around 50 %; duty_limit: the largest |duty - 50 %| with the skew anywhere within the swept span (both
+    sides of each taken at the slope's magnitude). Returns ps, %: skew_limit_ps, duty_limit_pct, per
+    latch the model margin at skew 0 and duty 50 % (margin0_<latch>_ps), the opening's slopes
+    (skew_slope_<latch>: ps/ps, duty_slope_<latch>_ps_pct: ps/%), the flip (flip_<latch>_ps) and the
+    opening fit's rms residual (clock_fit_rms_ps, the larger latch's). Raises on a missing case, setting
+    or latch, or an opening slope below CLOCK_MIN_SKEW_SLOPE / CLOCK_MIN_DUTY_SLOPE (the other latch's
+    clock fall moves with both: a flat fit is a failed measure, and it would give no bound)."""
+    settings = sorted(set(settings))
+    skews = sorted({sk for sk, du in settings})
+    duties = sorted({du for sk, du in settings})
+    if len(skews) < 2 or len(duties) < 2:
+        raise MeasureError("clock limits need at least two skews and two duties")
+    s_span = max(abs(x) for x in skews)
+    d_span = max(abs(x - 0.5) for x in duties)
+    if set(keeps) != set(opens):
+        raise MeasureError("keep times and openings of different cases")
+    out, fits = {}, {}
+    for lat in ("even", "odd"):
+        if lat not in hold:
+            raise MeasureError(f"no hold time of the {lat} latch")
+        cases = [k for k in keeps if k[0] == lat]
+        have = {k[2] for k in cases}
+        missing = [c for c in settings if c not in have]
+        if missing:
+            raise MeasureError(f"no keep time of the {lat} latch at skew {missing[0][0] * 1e12:+.0f} ps, "
+                               f"duty {missing[0][1] * 100:.0f} %")
+        extra = [c for c in have if c not in settings]
+        if extra:
+            raise MeasureError(f"a keep time of the {lat} latch at an unswept setting {extra[0]}")
+        # in ps, ps and % (columns of like size)
+        A = np.array([[1.0, k[2][0] * 1e12, (k[2][1] - 0.5) * 100] for k in cases])
+        y = np.array([opens[k] * 1e12 for k in cases])
+        coef = np.linalg.lstsq(A, y, rcond=None)[0]
+        o0, ks, kd = float(coef[0]) * 1e-12, float(coef[1]), float(coef[2]) * 1e-12 / 0.01
+        rms = float(np.sqrt(np.mean((A @ coef - y) ** 2))) * 1e-12
+        if abs(ks) < CLOCK_MIN_SKEW_SLOPE:
+            raise MeasureError(f"the other latch's opening does not follow the skew at the {lat} latch "
+                               f"({ks:.3f} ps/ps fitted)")
+        if abs(kd) * 0.01 * 1e12 < CLOCK_MIN_DUTY_SLOPE:
+            raise MeasureError(f"the other latch's opening does not follow the duty at the {lat} latch "
+                               f"({kd * 0.01 * 1e12:.2f} ps/% fitted)")
+        flip = min(keeps[k] - opens[k] for k in cases)
+        m0 = o0 + flip - hold[lat]
+        fits[lat] = (m0, ks, kd)
+        out[f"margin0_{lat}_ps"] = m0 * 1e12
+        out[f"flip_{lat}_ps"] = flip * 1e12
+        out[f"skew_slope_{lat}"] = ks
+        out[f"duty_slope_{lat}_ps_pct"] = kd * 0.01 * 1e12
+        out["clock_fit_rms_ps"] = max(out.get("clock_fit_rms_ps", 0.0), rms * 1e12)
+    out["skew_limit_ps"] = min((m0 - abs(kd) * d_span) / abs(ks) for m0, ks, kd in fits.values()) * 1e12
+    out["duty_limit_pct"] = min((m0 - abs(ks) * s_span) / abs(kd) for m0, ks, kd in fits.values()) * 100
+    return out
+
+
+def run_sweep(ctx, codes, grid):
+    """Development: one hold run with every kind's reversal at each time of grid (s, after the EMF
+    edge), in the hold search's own schedule; prints each test's crossing and outcome."""
+    lag = BUF_EST[ctx.corner] + 0.5 * UI - SUM_EST[ctx.corner] + EDGE_CLEAR
+    periods, levels, times, tests = hold_schedule({k: list(grid) for k in KINDS}, lag)
+    tstop = edge_emf(tests[-1][0], periods) + 0.5e-9 + UI
+    deck = deck_text(ctx.includes(), ctx.vdd, [("a", copy_text("a", codes, ctx.latch_ports))],
+                     clock_edges(periods, T0), levels, times, tstop, "sweep.txt")
+    ctx.run("sweep", deck)
+    d = read_wrdata(ctx.dir / "sweep.txt", [f"a_{s}" for s in SAVE_COPY])
+    for (i, kind, tau), (k, z, changed, _) in zip(tests, measure_hold(d, ctx.vdd, periods, tests)):
+        print(f"sweep {k[0]} {k[1]}: edge {i} tau {tau * 1e12:.1f} ps z {z * 1e12:.1f} ps "
+              f"{'changed' if changed else 'kept'}")
+
+
 def figures(m, holds):
     """The printed figures from the main run's results m and the hold search's holds."""
     f = {}
@@ -957,6 +1082,8 @@ def figures(m, holds):
     f["hold_res_ps"] = max(holds[k][1] for k in KINDS) * 1e12
     f["hold_fuzz_ps"] = max(holds[k][2] for k in KINDS) * 1e12
     f["hold_margin_ps"] = min(f["keep_even_ps"] - f["hold_even_ps"], f["keep_odd_ps"] - f["hold_odd_ps"])
+    f.update(clock_limits(m["keeps"], m["opens"], {lat: f[f"hold_{lat}_ps"] * 1e-12 for lat in ("even", "odd")},
+                          m["settings"]))
     f["data_offset_ps"] = m["offset"] * 1e12
     f["data_mv"] = m["data"] * 1e3
     f["data_small_mv"] = m["data_small"] * 1e3
@@ -968,8 +1095,13 @@ def main(argv=None):
     ap.add_argument("--corner", choices=sorted(CORNERS), help="standalone: corner (default tt)")
     ap.add_argument("--out", help="standalone: run folder (default build/tap1/<corner>)")
     ap.add_argument("--maxstep", type=float, help="standalone: maximum time step in ps (development)")
+    ap.add_argument("--netlist", help="standalone: rx_tap1 netlist (default build/netlist/rx_tap1.spice)")
+    ap.add_argument("--sweep", help="standalone: START,STOP,STEP in ps: one hold run with every kind's "
+                    "reversal at each of these times, printed per test, and no figures (development)")
     a = ap.parse_args(argv)
-    ctx = Context(a.corner, a.out)
+    if os.environ.get("SIGNOFF_DIR") and (a.netlist or a.sweep):
+        fail("--netlist and --sweep are for standalone development runs only")
+    ctx = Context(a.corner, a.out, a.netlist)
     if a.maxstep:
         if ctx.signoff:
             fail("--maxstep is for standalone development runs only")
@@ -977,6 +1109,19 @@ def main(argv=None):
         MAXSTEP = a.maxstep * 1e-12
     codes = CODES[ctx.corner]
     print(f"tap1.py: corner {ctx.corner}, codes {codes}, rx_tap1 from {ctx.netlist}", file=sys.stderr)
+    if a.sweep:
+        try:
+            t0, t1, st = (float(x) * 1e-12 for x in a.sweep.split(","))
+            grid = list(np.arange(t0, t1 + st / 2, st))
+        except ValueError:
+            fail(f"--sweep {a.sweep!r}: START,STOP,STEP in ps expected")
+        if not grid or st <= 0:
+            fail(f"--sweep {a.sweep!r}: an empty grid")
+        try:
+            run_sweep(ctx, codes, grid)
+        except MeasureError as e:
+            fail(str(e), 2)
+        return 0
     try:
         m = run_main(ctx, codes)
         print(f"tap1.py: clock buffer {m['buf'] * 1e12:.1f} ps, summer {m['dsum'] * 1e12:.1f} ps",
@@ -996,7 +1141,10 @@ def main(argv=None):
     for k in ("loop_delay_ui", "loop_delay_ps", "loop_delay_small_ui", "loop_delay_lane_ui",
               "loop_delay_all_ui", "tap1_step_mv", "keep_ps", "keep_even_ps", "keep_odd_ps",
               "keep_nominal_ps", "hold_ps", "hold_even_ps", "hold_odd_ps", "hold_res_ps", "hold_fuzz_ps",
-              "hold_margin_ps", "data_mv", "data_small_mv", "data_offset_ps", "cpu_s"):
+              "hold_margin_ps", "skew_limit_ps", "duty_limit_pct", "skew_slope_even", "skew_slope_odd",
+              "duty_slope_even_ps_pct", "duty_slope_odd_ps_pct", "clock_fit_rms_ps", "flip_even_ps",
+              "flip_odd_ps",
+              "data_mv", "data_small_mv", "data_offset_ps", "cpu_s"):
         print(f"{k} = {f[k]:.4g}")
     return 0
 

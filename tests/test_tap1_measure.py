@@ -186,6 +186,14 @@ def test_hold_from_tests_bracket_any_order():
     assert tap1.hold_from_tests(list(reversed(tests))) == (z, gap, overlap)
 
 
+def test_hold_from_tests_latest_crossing_of_any_change():
+    # a change whose crossing lies later than that of the latest changing reversal: its crossing counts
+    tests = [(200 * PS, 15 * PS, True), (203 * PS, 12 * PS, True), (206 * PS, 21 * PS, False)]
+    for order in (tests, list(reversed(tests))):
+        z, gap, overlap = tap1.hold_from_tests(order)
+        assert z == pytest.approx(15 * PS) and gap == pytest.approx(3 * PS) and overlap == 0.0
+
+
 def test_hold_from_tests_overlap_kept_conservative():
     # a non-change at 198 ps below a change at 203 ps: the later change counts, overlap 5 ps
     tests = [(198 * PS, 8 * PS, False), (203 * PS, 12 * PS, True), (206 * PS, 21 * PS, False),
@@ -239,6 +247,11 @@ def test_hold_schedule_levels_and_kinds():
         # before the reversal the input is at its start level since before the other latch's edge
         # (1 UI earlier) and it reverses tau after the edge; the own latch 2 UI before saw settled data
         assert np.sign(level_at(e - 1.2 * tap1.UI)) == pre
+        # the 3 edges before (taps 1 to 3 of its summer) all saw the start level, the first test too
+        for k in (1, 2, 3):
+            ek = tap1.edge_emf(i - k, periods)
+            for dt in (-0.1e-9, 0.0, 0.1e-9, 0.25e-9):
+                assert np.sign(level_at(ek + dt)) == pre
         assert np.sign(level_at(e + tau - 1e-12)) == pre
         assert np.sign(level_at(e + tau + 1e-12)) == -pre
         assert min(abs(np.array(times) - (e - 2 * tap1.UI))) > 0.1e-9
@@ -289,7 +302,25 @@ def _m(keeps):
              ("even", "down", (0.0, 0.5), 10): 50 * PS, ("odd", "up", (0.0, 0.5), 7): 200 * PS}
     small = {("even", "up", (0.0, 0.5), 3): 250 * PS, ("odd", "down", (0.0, 0.5), 4): 120 * PS}
     return dict(loops=loops, loops_small=small, loops_all=dict(loops, extra=400 * PS), steps=[0.05, 0.048],
-                keeps=keeps, data=0.1, data_small=0.04, buf=0.17e-9, dsum=60 * PS, offset=-3 * PS)
+                keeps=keeps, opens=_opens(keeps), data=0.1, data_small=0.04, buf=0.17e-9, dsum=60 * PS,
+                offset=-3 * PS,
+                settings=[(sk, du) for sk in tap1.SKEWS for du in tap1.DUTIES])
+
+
+def _fill():
+    """Keep times on every swept setting, longer than those a test picks as worst (edges 1000 on)."""
+    out = {}
+    for lat, ks in (("even", 1.0), ("odd", -1.0)):
+        for j, (sk, du) in enumerate((sk, du) for sk in tap1.SKEWS for du in tap1.DUTIES):
+            v = 200 * PS + ks * sk + 13 * PS * (du - 0.5) * 100
+            out[(lat, "up", (sk, du), 1000 + 2 * j)] = v
+            out[(lat, "down", (sk, du), 1001 + 2 * j)] = v + 5 * PS
+    return out
+
+
+def _opens(keeps):
+    """The other latch's opening for each keep case, from its clock setting alone."""
+    return {k: (1 if k[0] == "even" else -1) * k[2][0] + (k[2][1] - 0.5) * tap1.T for k in keeps}
 
 
 def test_figures_worst_of_each_latch_in_both_orders():
@@ -299,6 +330,7 @@ def test_figures_worst_of_each_latch_in_both_orders():
           ("odd", "up", (0.0, 0.5), 3): 70 * PS, ("odd", "down", (2e-11, 0.47), 5): 10 * PS}
     k2 = dict(reversed(list(k1.items())))
     for keeps in (k1, k2):
+        keeps = {**_fill(), **keeps} if keeps is k1 else {**keeps, **_fill()}
         f, lk = tap1.figures(_m(keeps), holds)
         assert f["loop_delay_ps"] == pytest.approx(300)
         assert f["loop_delay_ui"] == pytest.approx(300 * PS / UI)
@@ -317,13 +349,16 @@ def test_figures_worst_of_each_latch_in_both_orders():
         assert f["hold_margin_ps"] == pytest.approx(10)
         assert f["hold_res_ps"] == pytest.approx(3)
         assert f["hold_fuzz_ps"] == pytest.approx(4)
+        c = tap1.clock_limits(keeps, _opens(keeps), {"even": 20 * PS, "odd": 0.0}, _m(keeps)["settings"])
+        for k in ("skew_limit_ps", "duty_limit_pct", "skew_slope_even", "duty_slope_odd_ps_pct", "flip_odd_ps"):
+            assert f[k] == pytest.approx(c[k])
     holds2 = dict(holds)
     holds2[("odd", "up")] = (15 * PS, 1 * PS, 0.0)          # odd latch: 10 - 15 = -5 (negative kept)
-    f, _ = tap1.figures(_m(k1), holds2)
+    f, _ = tap1.figures(_m({**_fill(), **k1}), holds2)
     assert f["hold_margin_ps"] == pytest.approx(-5)
     holds3 = dict(holds)
     holds3[("even", "down")] = (28 * PS, 1 * PS, 0.0)       # even latch: 35 - 28 = 7 (odd 10)
-    f, _ = tap1.figures(_m(k2), holds3)
+    f, _ = tap1.figures(_m({**_fill(), **k2}), holds3)
     assert f["hold_margin_ps"] == pytest.approx(7)
 
 
@@ -518,6 +553,20 @@ def test_measure_main_end_to_end():
     # placed halfway: the synthetic data cross 96 ps after the transitions, the clocks 170 ps after the EMF
     want = (tap1.BUF_EST["tt"] - 170e-12) + (96e-12 - tap1.SUM_EST["tt"]) + tap1.EDGE_CLEAR
     assert m["offset"] == pytest.approx(want, abs=1e-12)
+    # clock limits from these keep times: the other latch's clock fall moves with skew (+ for the even
+    # latch, whose other clock c180 is the skewed one; - for the odd) and with duty (T / 100 a %)
+    assert m["settings"] == sorted(set(combos))
+    assert set(m["opens"]) == set(m["keeps"])
+    for k, v in m["opens"].items():
+        assert v == pytest.approx(t_open[k[3]] - te[k[3]], abs=0.5e-12)
+    c = tap1.clock_limits(m["keeps"], m["opens"], {"even": 0.0, "odd": 0.0}, m["settings"])
+    assert c["skew_slope_even"] == pytest.approx(1.0, abs=0.02)
+    assert c["skew_slope_odd"] == pytest.approx(-1.0, abs=0.02)
+    assert c["duty_slope_even_ps_pct"] == pytest.approx(tap1.T * 1e12 / 100, abs=0.2)
+    assert c["duty_slope_odd_ps_pct"] == pytest.approx(tap1.T * 1e12 / 100, abs=0.2)
+    for lat, par in (("even", 0), ("odd", 1)):
+        want = min(K[k[3]] for k in m["keeps"] if k[0] == lat) + 2e-12
+        assert c[f"flip_{lat}_ps"] == pytest.approx(want * 1e12, abs=0.6)
 
 
 def test_measure_main_catches_a_wrong_decision():
@@ -528,3 +577,133 @@ def test_measure_main_catches_a_wrong_decision():
     d["b_lep"] = np.where(k, -d["b_lep"], d["b_lep"])
     with pytest.raises(tap1.MeasureError):
         tap1.measure_main(d, 1.2, periods, bits, amps, seg, combos, usable, times)
+
+
+# ---------------------------------------------------------------- clock limits (skew, duty)
+
+SETTINGS = [(sk, du) for sk in tap1.SKEWS for du in tap1.DUTIES]
+
+
+def _cases(lat, o0, ks, kd_pct, flip, extra=30 * PS, base=0):
+    """(keeps, opens) of one latch on every swept setting: the other latch opens o0 + ks x skew +
+    kd_pct (ps/%) x (duty - 50 %) after the edge, and the correction leaves flip after that for 'up'
+    and flip + extra for 'down'."""
+    keeps, opens = {}, {}
+    for j, (sk, du) in enumerate(SETTINGS):
+        o = o0 + ks * sk + kd_pct * PS * (du - 0.5) * 100
+        for n, (dirn, f) in enumerate((("up", flip), ("down", flip + extra))):
+            k = (lat, dirn, (sk, du), base + 2 * j + n)
+            keeps[k], opens[k] = o + f, o
+    return keeps, opens
+
+
+def _both(even, odd):
+    ke, oe = _cases("even", *even)
+    ko, oo = _cases("odd", *odd)
+    return {**ke, **ko}, {**oe, **oo}
+
+
+def test_clock_limits_known_answer_and_slopes():
+    keeps, opens = _both((0.0, 1.0, 13.0, 150 * PS), (-10 * PS, -0.9, 12.0, 150 * PS))
+    hold = {"even": 20 * PS, "odd": 30 * PS}
+    c = tap1.clock_limits(keeps, opens, hold, SETTINGS)
+    # model margins at skew 0, duty 50 %: even 0 + 150 - 20 = 130 ps, odd -10 + 150 - 30 = 110 ps
+    assert c["margin0_even_ps"] == pytest.approx(130) and c["margin0_odd_ps"] == pytest.approx(110)
+    assert c["flip_even_ps"] == pytest.approx(150) and c["flip_odd_ps"] == pytest.approx(150)
+    assert c["skew_slope_even"] == pytest.approx(1.0) and c["skew_slope_odd"] == pytest.approx(-0.9)
+    assert c["duty_slope_even_ps_pct"] == pytest.approx(13.0)
+    assert c["duty_slope_odd_ps_pct"] == pytest.approx(12.0)
+    # skew with duty within +-3 %: even (130 - 39) / 1 = 91, odd (110 - 36) / 0.9 = 82.2
+    assert c["skew_limit_ps"] == pytest.approx(74 / 0.9)
+    # duty with skew within +-20 ps: even (130 - 20) / 13 = 8.46, odd (110 - 18) / 12 = 7.67
+    assert c["duty_limit_pct"] == pytest.approx(92 / 12)
+    assert c["clock_fit_rms_ps"] == pytest.approx(0, abs=1e-6)
+
+
+def test_clock_limits_shortest_flip_counts_longer_keeps_do_not():
+    keeps, opens = _both((0.0, 1.0, 13.0, 150 * PS), (0.0, -1.0, 13.0, 150 * PS))
+    hold = {"even": 10 * PS, "odd": 10 * PS}
+    ref = tap1.clock_limits(keeps, opens, hold, SETTINGS)
+    assert ref["skew_limit_ps"] == pytest.approx(140 - 39)
+    # keeps that wait 200 ps longer at three settings (the other latch's input late): no change
+    k2 = dict(keeps)
+    for k in k2:
+        if k[0] == "even" and k[2][1] == 0.53:
+            k2[k] += 200 * PS
+    assert tap1.clock_limits(k2, opens, hold, SETTINGS) == pytest.approx(ref)
+    # one case 25 ps shorter after the opening: the whole even model drops by 25 ps
+    k3 = dict(keeps)
+    k3[("even", "up", (0.0, 0.5), 8)] -= 25 * PS
+    c = tap1.clock_limits(k3, opens, hold, SETTINGS)
+    assert c["flip_even_ps"] == pytest.approx(125)
+    assert c["skew_limit_ps"] == pytest.approx(115 - 39)
+    assert c["duty_limit_pct"] == pytest.approx((115 - 20) / 13)
+
+
+def test_clock_limits_worst_latch_in_both_orders():
+    # the even latch binds here (small margin); dict order reversed gives the same
+    keeps, opens = _both((0.0, 1.0, 13.0, 60 * PS), (0.0, -1.0, 13.0, 200 * PS))
+    hold = {"even": 10 * PS, "odd": 10 * PS}
+    a = tap1.clock_limits(keeps, opens, hold, SETTINGS)
+    rk = dict(reversed(list(keeps.items())))
+    ro = dict(reversed(list(opens.items())))
+    b = tap1.clock_limits(rk, ro, dict(reversed(list(hold.items()))), list(reversed(SETTINGS)))
+    assert a == pytest.approx(b)
+    assert a["skew_limit_ps"] == pytest.approx(50 - 39)
+    assert a["duty_limit_pct"] == pytest.approx(30 / 13)
+    # the latches' roles swapped: the odd latch binds, the same limits
+    sw = lambda d: {("odd" if k[0] == "even" else "even",) + k[1:]: v for k, v in d.items()}
+    c = tap1.clock_limits(sw(keeps), sw(opens), hold, SETTINGS)
+    assert c["skew_limit_ps"] == pytest.approx(11) and c["duty_limit_pct"] == pytest.approx(30 / 13)
+    # a longer hold time on the binding latch lowers the limits; on the other it does not
+    d = tap1.clock_limits(keeps, opens, {"even": 20 * PS, "odd": 10 * PS}, SETTINGS)
+    assert d["skew_limit_ps"] == pytest.approx(1.0)
+    e = tap1.clock_limits(keeps, opens, {"even": 10 * PS, "odd": 20 * PS}, SETTINGS)
+    assert e["skew_limit_ps"] == pytest.approx(11)
+
+
+def test_clock_limits_sign_of_the_skew_slope():
+    # an opening that moves against the skew (the odd latch's, or a swapped clock) gives a negative slope
+    keeps, opens = _both((0.0, -1.0, 13.0, 150 * PS), (0.0, 1.0, 13.0, 150 * PS))
+    c = tap1.clock_limits(keeps, opens, {"even": 0.0, "odd": 0.0}, SETTINGS)
+    assert c["skew_slope_even"] == pytest.approx(-1.0) and c["skew_slope_odd"] == pytest.approx(1.0)
+
+
+def test_clock_limits_negative_when_short_and_noisy_fit():
+    keeps, opens = _both((0.0, 1.0, 13.0, 50 * PS), (0.0, -1.0, 13.0, 200 * PS))
+    c = tap1.clock_limits(keeps, opens, {"even": 10 * PS, "odd": 10 * PS}, SETTINGS)
+    assert c["skew_limit_ps"] == pytest.approx(40 - 39)
+    c = tap1.clock_limits(keeps, opens, {"even": 20 * PS, "odd": 10 * PS}, SETTINGS)
+    assert c["skew_limit_ps"] == pytest.approx(30 - 39)          # short already at 47 % duty
+    o2 = dict(opens)
+    o2[("even", "up", (0.0, 0.5), 8)] += 9 * PS                  # one opening off the plane
+    k2 = {k: v + (9 * PS if k == ("even", "up", (0.0, 0.5), 8) else 0.0) for k, v in keeps.items()}
+    c2 = tap1.clock_limits(k2, o2, {"even": 10 * PS, "odd": 10 * PS}, SETTINGS)
+    assert c2["clock_fit_rms_ps"] > 1.0
+
+
+def test_clock_limits_fail_on_missing_or_flat_input():
+    keeps, opens = _both((0.0, 1.0, 13.0, 150 * PS), (0.0, -1.0, 13.0, 150 * PS))
+    hold = {"even": 20 * PS, "odd": 30 * PS}
+    drop = lambda d: {k: v for k, v in d.items() if not (k[0] == "odd" and k[2] == (20e-12, 0.53))}
+    with pytest.raises(tap1.MeasureError):
+        tap1.clock_limits(drop(keeps), drop(opens), hold, SETTINGS)   # one setting of one latch missing
+    with pytest.raises(tap1.MeasureError):
+        tap1.clock_limits(keeps, drop(opens), hold, SETTINGS)         # openings of fewer cases
+    with pytest.raises(tap1.MeasureError):
+        tap1.clock_limits(keeps, opens, {"even": 20 * PS}, SETTINGS)  # no hold time of the odd latch
+    ev = lambda d: {k: v for k, v in d.items() if k[0] == "even"}
+    with pytest.raises(tap1.MeasureError):
+        tap1.clock_limits(ev(keeps), ev(opens), hold, SETTINGS)       # no odd latch at all
+    with pytest.raises(tap1.MeasureError):
+        tap1.clock_limits(keeps, opens, hold, SETTINGS[:-1])          # a keep at an unswept setting
+    with pytest.raises(tap1.MeasureError):
+        tap1.clock_limits(keeps, opens, hold, [(0.0, 0.5), (0.0, 0.47)])   # one skew only
+    k, o = _both((0.0, 0.0, 13.0, 150 * PS), (0.0, -1.0, 13.0, 150 * PS))
+    with pytest.raises(tap1.MeasureError):
+        tap1.clock_limits(k, o, hold, SETTINGS)                       # opening does not follow the skew
+    k, o = _both((0.0, 1.0, 13.0, 150 * PS), (0.0, -1.0, 0.0, 150 * PS))
+    with pytest.raises(tap1.MeasureError):
+        tap1.clock_limits(k, o, hold, SETTINGS)                       # nor the duty
+    with pytest.raises(tap1.MeasureError):
+        tap1.clock_limits({}, {}, hold, SETTINGS)
