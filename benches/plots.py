@@ -8,6 +8,13 @@
                                           of the summer difference around each sampling instant of the
                                           compared window, coloured by the decided bit
 
+    plots.py bathtub MODEL_FOLDER OUT.png [LABEL]  bathtub of the error-rate estimate (model): log10 BER
+                                          against a sampling-phase offset added to the data samples'
+                                          phase errors of training run B (model/ber.py bathtub_log10),
+                                          one curve for each corner folder (tt, slow, fast) under
+                                          MODEL_FOLDER (the model bench's folder of a sign-off run,
+                                          each with params.json and train_B.json of benches/link.py)
+
 LABEL (default: the folder) names the run in the plot's title; the README names it too.
 """
 import json
@@ -21,6 +28,7 @@ import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
 
 import lane  # noqa: E402
 import lanemeasure as lm  # noqa: E402
@@ -95,10 +103,58 @@ def plot_eyes(lane_dir, out, label=None):
     fig.savefig(out, dpi=72)
 
 
+BATHTUB_RJ_UI_RMS = 0.01     # the random jitter of benches/link.py's estimates (RJ_UI_RMS)
+BATHTUB_CORNERS = ("tt", "slow", "fast")
+
+
+def bathtub_of_run(run_dir, offsets_ui=None):
+    """(offsets_ui, log10 BER) of one model-bench run folder: run B's data-sample phase errors
+    (train_B.json) shifted by each offset, at run B's codes, on the corner's parameters (params.json),
+    with the random jitter and residual offset of benches/link.py's ber_log10 figure; so the value at
+    offset 0 is that figure. Raises on a missing or unusable file."""
+    from model import ber as mber
+    from model.params import load_params
+    run_dir = Path(run_dir)
+    params = load_params(str(run_dir / "params.json"))
+    r = json.loads((run_dir / "train_B.json").read_text())
+    pe = r.get("phase_errors_ui") or []
+    if not (r.get("cal_done") and r.get("locked")) or len(pe) == 0:
+        raise ValueError(f"{run_dir}: run B did not lock, or gave no phase errors")
+    codes = {k: int(v) for k, v in r["codes"].items()}
+    d = mber.bathtub_offsets_ui() if offsets_ui is None else np.asarray(offsets_ui, float)
+    return d, mber.bathtub_log10(params, codes, pe, d, rj_ui_rms=BATHTUB_RJ_UI_RMS)
+
+
+def plot_bathtub(curves, out, label=None):
+    """curves: {corner: (offsets_ui, log10 BER)}."""
+    if not curves:
+        raise ValueError("bathtub: no curves")
+    fig, ax = plt.subplots(figsize=(6.5, 3.8))
+    for corner, (d, b) in curves.items():
+        ax.plot(d, b, marker=".", ms=3, lw=1, label=corner)
+    ax.axhline(-12, color="tab:red", lw=0.8, ls="--", label="1e-12")
+    ax.axvline(0, color="0.6", lw=0.6)
+    lo = min(float(np.min(b)) for _, b in curves.values())
+    ax.set_ylim(lo - 5, 1)
+    ax.set_xlabel("sampling-phase offset added to the trained phase (UI; > 0 later)")
+    ax.set_ylabel("log10 estimated BER")
+    ax.legend(fontsize=8, loc="center right")
+    ax.grid(lw=0.3)
+    fig.suptitle("Bathtub of the error-rate estimate (model): training run B's phase errors (200 ppm, 0.2 UIpp SJ "
+                 f"at 1 MHz)\nshifted, 0.01 UI rms RJ, simulated front-end noise; {label or ''}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
 def main(argv):
-    if len(argv) not in (3, 4) or argv[0] not in ("training", "eyes"):
+    if len(argv) not in (3, 4) or argv[0] not in ("training", "eyes", "bathtub"):
         raise SystemExit(__doc__)
-    (plot_training if argv[0] == "training" else plot_eyes)(argv[1], argv[2], argv[3] if len(argv) == 4 else None)
+    label = argv[3] if len(argv) == 4 else None
+    if argv[0] == "bathtub":
+        curves = {c: bathtub_of_run(Path(argv[1]) / c) for c in BATHTUB_CORNERS if (Path(argv[1]) / c).is_dir()}
+        plot_bathtub(curves, argv[2], label or argv[1])
+        return 0
+    (plot_training if argv[0] == "training" else plot_eyes)(argv[1], argv[2], label)
     return 0
 
 

@@ -109,6 +109,53 @@ def ber_log10(params, codes, phase_error_ui, rj_ui_rms=0.01, residual_offset_mv=
     return worst / np.log(10.0)
 
 
+def bathtub_offsets_ui(half_span_ui=0.5, step_ui=1.0 / 32):
+    """The bathtub's sampling-phase offsets (UI): -half_span .. +half_span in steps of step_ui,
+    each a multiple of the phase histogram's bin BIN_UI."""
+    n = int(round(half_span_ui / step_ui))
+    return np.arange(-n, n + 1) * step_ui
+
+
+def bathtub_log10(params, codes, phase_error_ui, offsets_ui, rj_ui_rms=0.01, residual_offset_mv=None,
+                  noise_sigma_mv=None, nsig=NSIG):
+    """Bathtub of the estimate: log10 BER (as ber_log10) with every data sample's phase error shifted
+    by each offset d of offsets_ui (UI; d > 0 samples later than the closed loop did):
+        bathtub(d) = ber_log10(params, codes, phase_error_ui + d, ...).
+    Each d must be a multiple of BIN_UI (so that the shifted histogram is the same histogram moved by
+    whole bins); the per-instant error probabilities are then computed once on a common grid and the
+    result equals ber_log10 of the shifted phase errors. Returns an array of log10 BER, one per offset.
+    Raises ValueError on empty or non-finite phase errors or offsets, or an offset off the bin grid."""
+    d = np.asarray(offsets_ui, float).ravel()
+    if d.size == 0 or not np.all(np.isfinite(d)):
+        raise ValueError("bathtub offsets: need a finite, non-empty array (UI)")
+    steps = np.round(d / BIN_UI)
+    if np.any(np.abs(steps * BIN_UI - d) > 1e-9):
+        raise ValueError(f"bathtub offsets must be multiples of {BIN_UI:g} UI")
+    steps = steps.astype(np.int64)
+    pulse = Pulse(params.pulse_wiener_in_v, params.pulse_t0_s, params.pulse_dt_s, params.ui_s)
+    tau0, _ = best_sampling_offset_s(pulse)
+    sigma = (params.noise_sigma_mv if noise_sigma_mv is None else noise_sigma_mv) * 1e-3
+    if sigma <= 0:
+        raise ValueError("noise sigma must be positive")
+    if isinstance(residual_offset_mv, dict):
+        offsets = [float(residual_offset_mv["even"]) * 1e-3, float(residual_offset_mv["odd"]) * 1e-3]
+    else:
+        res = params.offset_mv[1] if residual_offset_mv is None else float(residual_offset_mv)
+        offsets = [res * 1e-3, -res * 1e-3]
+    grid, logw = log_phase_distribution(phase_error_ui, rj_ui_rms)
+    jg = np.round(grid / BIN_UI).astype(np.int64)          # the grid's instants, in whole bins
+    need = jg[None, :] + steps[:, None]                    # the same, shifted by each offset
+    jlo = int(need.min())
+    jall = np.arange(jlo, int(need.max()) + 1)
+    out = np.full(len(d), -np.inf)
+    for off in offsets:
+        lps = np.array([log_error_probability(params, codes, tau0 + j * BIN_UI * params.ui_s, sigma, off, nsig)
+                        for j in jall])
+        for i in range(len(d)):
+            out[i] = max(out[i], float(logsumexp(lps[need[i] - jlo] + logw)))
+    return out / np.log(10.0)
+
+
 def residual_offsets_mv(params, codes, seed):
     """Residual offsets (mV, at the summer output) of the even and odd data paths of a LinkModel made
     with this seed, at the offset codes: the path's own offset less the offset DAC's step."""
