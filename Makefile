@@ -71,3 +71,33 @@ test: venv netlists
 
 clean:
 	rm -rf build
+
+# --- the logic's OpenROAD flow ---
+# rx_ctrl through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2) by
+# flow/flow.py: flow/config.mk and flow/rx_ctrl.sdc, outputs under build/flow/, figures printed
+# (route_violations, setup_slack_ns, hold_slack_ns at the worse of slow and fast, derate_pct, period_ns).
+.PHONY: flow
+flow: venv
+	$(PY) flow/flow.py
+
+# --- PRBS7 over the 18 dB trace ---
+# lane18: the lane over the 18 dB trace (channel18) at the typical corner, standalone: block simulations at
+# the CTLE code that benches/link.py sets for it, the model, the training logic with that code written,
+# then PRBS7 through channel and pads (about 30 CPU minutes; build/link/lane-tt-ch18)
+.PHONY: lane18
+lane18: venv netlists
+	$(PY) benches/link.py lane --channel 18 --corner tt
+
+# --- datasheet and plots ---
+# The datasheet docs/datasheet.md and its generated plots (docs/plots/training_tt.png, eyes_slow.png,
+# bathtub.png) from the sign-off runs of a checkout: RUN is its root, in which `signoff run
+# signoff/lane.toml` and `signoff run signoff/tap1.toml` have run (build/signoff/lane, build/signoff/tap1);
+# LABEL names the run, e.g. LABEL="`.ci/run` on a clean clone, 2026-12-19, HEAD abc1234".
+# The label reaches the script through the environment, so that quotes and backticks in it stay text.
+.PHONY: datasheet
+RUN ?= .
+datasheet: export DATASHEET_RUN = $(RUN)
+datasheet: export DATASHEET_LABEL = $(LABEL)
+datasheet: venv
+	@test -n "$$DATASHEET_LABEL" || { echo "make datasheet: give LABEL='the run name' (and RUN=checkout)"; exit 1; }
+	$(PY) docs/datasheet.py --run "$$DATASHEET_RUN" --label "$$DATASHEET_LABEL"

@@ -6,8 +6,10 @@
 // first pair is the previous word's last bit and edge with this word's first bit):
 //     d(k) != d(k+1) and e(k) == d(k)   -> clock early -> vote +1 (increase phase: sample later)
 //     d(k) != d(k+1) and e(k) == d(k+1) -> clock late  -> vote -1
-// net = early - late (-16..16).
-// Loop, once per word while en: iacc += ki * net (integral accumulator, 20-bit signed, saturating);
+// net = early - late (-16..16), registered with the word's other counts (pd_valid marks a new one).
+// Loop, once per word while en, on the registered vote (one ckw cycle after the word: the vote count
+// and the loop update do not fit one ckw cycle at the slow corner in the logic's flow, flow/):
+// iacc += ki * net (integral accumulator, 20-bit signed, saturating);
 // sum = pacc + kp * net + (iacc >>> ks) into the cyclic accumulator pacc, whose cycle is cyc (C): at
 // sum >= C the phase steps +1 and pacc = sum - C, at sum <= -C it steps -1 and pacc = sum + C; pacc is
 // then clamped into -(C-1)..C-1, so the phase steps at most once a word (1/64 UI a word, 977 ppm of
@@ -70,8 +72,8 @@ module rx_cdr (
     logic signed [12:0] c_s;
     logic signed [19:0] ishift;
 
-    assign pterm   = $signed({1'b0, kp}) * netc;
-    assign iterm_k = $signed({1'b0, ki}) * netc;
+    assign pterm   = $signed({1'b0, kp}) * net;
+    assign iterm_k = $signed({1'b0, ki}) * net;
     assign inext   = iacc + iterm_k;
     assign ishift  = iacc >>> ks;
     assign c_s     = $signed({1'b0, (cyc == 12'd0) ? 12'd1 : cyc});
@@ -94,8 +96,8 @@ module rx_cdr (
             if (clr || !en) begin
                 pacc <= '0;
                 if (clr) iacc <= '0;
-            end else if (wvalid) begin
-                // integral path, saturating
+            end else if (pd_valid) begin
+                // integral path, saturating (on the vote registered a cycle ago)
                 if (inext > 21'sd524287)       iacc <= 20'sd524287;
                 else if (inext < -21'sd524288) iacc <= -20'sd524288;
                 else                           iacc <= inext[19:0];

@@ -1,0 +1,8 @@
+# Routing tracks of rx_ctrl's floorplan (ORFS MAKE_TRACKS, flow/config.mk): pitch 0.48 um in x and
+# 0.42 um in y on Metal1 to Metal5, on the grid of the sg13g2_stdcell cells (the flow's trap for
+# ihp-sg13g2 in `signoff help closing`); TopMetal1 and TopMetal2 as the platform sets them.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0

@@ -16,12 +16,13 @@ clocks (four 750 MHz phases, at the phase that the CDR settles on) and the 100 u
 outside the lane.
 
 Status: the whole data path exists as transistors and carries PRBS7 through the project's channel model at
-tt, slow and fast with codes trained by the logic on the model. The tap-one loop (`rx_tap1`: both summers and
-both data latches with their cross connections) is drawn in Magic, signed off as a drawn block
-(`signoff/tap1.toml`: DRC, LVS, its loop-delay row and a planted layout fault), and its extracted netlist
-runs in every lane and model bench. Every row that does not need the OpenROAD flow is met (figures below).
-Still open, and listed in `signoff/pending`: the logic through the OpenROAD flow, the datasheet, the two
-circuit faults and the 18 dB run.
+tt, slow and fast with codes trained by the logic on the model, over the 15 dB trace and over its 18 dB
+variant. The tap-one loop (`rx_tap1`: both summers and both data latches with their cross connections) is
+drawn in Magic, signed off as a drawn block (`signoff/tap1.toml`: DRC, LVS, its loop-delay row and a
+planted layout fault), and its extracted netlist runs in every lane and model bench. The logic goes through
+the kit's stock OpenROAD flow (`flow/`). Four planted faults (two in circuits, one in the logic, one in the
+layout) are caught by sign-off. The datasheet is `docs/datasheet.md`, generated from the sign-off run that
+it names. What stays open is in `signoff/pending` (printed by CI).
 
 ## Block diagram
 
