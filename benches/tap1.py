@@ -120,9 +120,10 @@ carry copy b's tap-2/3 gates as well, about 5 fF a net more than in the lane). a
 contribution of copy a. A reference with t1 = 0 instead gave loop delays 5 ps shorter at tt (with
 the former rx_latch, a CML latch with a tail source).
 Codes: the lane's trained codes with the pseudo-CML latches (benches/link.py lane, training run A in
-the whole sign-off run of signoff/lane.toml, 2026-12-19, RTL on the model): t1 t2 t3 offe offo th =
-27 12 6 1 -1 28 / 28 6 4 1 -1 30 / 26 17 9 1 -1 25 at tt / slow / fast (the trained CDR phase, 110 /
-105 / 112, does not enter: the bench places the data halfway between the sampling edges itself).
+the whole sign-off run of signoff/lane.toml, 2026-12-19, RTL on the model, the CDR loop acting on the
+registered vote): t1 t2 t3 offe offo th = 27 12 6 1 -1 28 / 29 6 3 1 -1 30 / 26 15 8 1 -1 25 at tt /
+slow / fast (the trained CDR phase, 110 / 105 / 113, does not enter: the bench places the data halfway
+between the sampling edges itself).
 The loop delay to 90 % of the step scales out the step size and depends little on the code: with the
 former rx_latch (CML with a tail source) t1 = 12 at tt gave 181.5 ps (data of +-40 mV) and 111.9 ps
 (lane-size data) against 180.0 and 110.6 ps at 22 (the two runs' data placement differed by 8 ps);
@@ -164,14 +165,15 @@ MAXSTEP = 10e-12
 R_CODE = 1e3
 
 # Trained codes of the lane with the pseudo-CML latches (the lane bench's training run A in the whole
-# sign-off run of signoff/lane.toml, 2026-12-19; the module header). The codes of the earlier training
+# sign-off run of signoff/lane.toml, 2026-12-19, with the CDR loop acting on the registered vote; the
+# module header). The codes of the earlier training
 # with the former CML latches, t1 22 / 24 / 20, are no longer used (docs/failures/
 # bench-tap1-codes-nonmonotonic.md). Copy b (the reference) has the same codes, its second tap-1 DACs at
 # the other sign.
 CODES = {
     "tt": dict(t1=27, t2=12, t3=6, offe=1, offo=-1, th=28),
-    "slow": dict(t1=28, t2=6, t3=4, offe=1, offo=-1, th=30),
-    "fast": dict(t1=26, t2=17, t3=9, offe=1, offo=-1, th=25),
+    "slow": dict(t1=29, t2=6, t3=3, offe=1, offo=-1, th=30),
+    "fast": dict(t1=26, t2=15, t3=8, offe=1, offo=-1, th=25),
 }
 CTLE = dict(c=5, r=2)      # the CTLE code of the lane for the 15 dB trace (replica only)
 

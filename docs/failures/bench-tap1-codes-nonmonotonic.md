@@ -23,3 +23,7 @@
   `--sweep 45,90,3` run of benches/tap1.py at tt on the same extracted netlist (64 tests, every latch
   and direction) changed each decision once and moved every crossing by 2.8 to 3.5 ps for each 3 ps of
   reversal time.
+- Later: once the CDR's loop took the registered vote (rtl/rx_cdr.sv), the lane trained t1 t2 t3 = 29 6 3
+  at slow and 26 15 8 at fast (tt unchanged). The bench's codes follow; the whole `signoff run
+  signoff/tap1.toml` at them gave SIGNOFF PASS, loop_delay_ui 0.3055 / 0.5322 / 0.1952 and
+  hold_margin_ps 228.6 / 119.4 / 196.7 at tt / slow / fast, hold_fuzz_ps 0 at every corner.
