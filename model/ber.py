@@ -86,10 +86,10 @@ def log_error_probability(params, codes, tau_s, sigma_v, offset_v, nsig=NSIG):
     return float(logsumexp(lp) - np.log(len(lp)))
 
 
-def ber_log10(params, codes, phase_error_ui, rj_ui_rms=0.01, residual_offset_mv=None, noise_sigma_mv=None,
-              nsig=NSIG):
-    """log10 of the estimated error rate (see the module header) for phase errors in UI against the
-    model's eye centre (LinkModel.sampling_phase_error_ui)."""
+def _estimate_setup(params, residual_offset_mv, noise_sigma_mv):
+    """(tau0 in s, noise sigma in V, residual offsets in V) of the estimate: the model's eye centre of
+    the Wiener pulse, the front end's noise (or the one given), and the residual offset of both signs
+    (or the even and odd ones given as a dict)."""
     pulse = Pulse(params.pulse_wiener_in_v, params.pulse_t0_s, params.pulse_dt_s, params.ui_s)
     tau0, _ = best_sampling_offset_s(pulse)
     sigma = (params.noise_sigma_mv if noise_sigma_mv is None else noise_sigma_mv) * 1e-3
@@ -100,6 +100,14 @@ def ber_log10(params, codes, phase_error_ui, rj_ui_rms=0.01, residual_offset_mv=
     else:
         res = params.offset_mv[1] if residual_offset_mv is None else float(residual_offset_mv)
         offsets = [res * 1e-3, -res * 1e-3]
+    return tau0, sigma, offsets
+
+
+def ber_log10(params, codes, phase_error_ui, rj_ui_rms=0.01, residual_offset_mv=None, noise_sigma_mv=None,
+              nsig=NSIG):
+    """log10 of the estimated error rate (see the module header) for phase errors in UI against the
+    model's eye centre (LinkModel.sampling_phase_error_ui)."""
+    tau0, sigma, offsets = _estimate_setup(params, residual_offset_mv, noise_sigma_mv)
     grid, logw = log_phase_distribution(phase_error_ui, rj_ui_rms)
     worst = -np.inf
     for off in offsets:
@@ -132,16 +140,7 @@ def bathtub_log10(params, codes, phase_error_ui, offsets_ui, rj_ui_rms=0.01, res
     if np.any(np.abs(steps * BIN_UI - d) > 1e-9):
         raise ValueError(f"bathtub offsets must be multiples of {BIN_UI:g} UI")
     steps = steps.astype(np.int64)
-    pulse = Pulse(params.pulse_wiener_in_v, params.pulse_t0_s, params.pulse_dt_s, params.ui_s)
-    tau0, _ = best_sampling_offset_s(pulse)
-    sigma = (params.noise_sigma_mv if noise_sigma_mv is None else noise_sigma_mv) * 1e-3
-    if sigma <= 0:
-        raise ValueError("noise sigma must be positive")
-    if isinstance(residual_offset_mv, dict):
-        offsets = [float(residual_offset_mv["even"]) * 1e-3, float(residual_offset_mv["odd"]) * 1e-3]
-    else:
-        res = params.offset_mv[1] if residual_offset_mv is None else float(residual_offset_mv)
-        offsets = [res * 1e-3, -res * 1e-3]
+    tau0, sigma, offsets = _estimate_setup(params, residual_offset_mv, noise_sigma_mv)
     grid, logw = log_phase_distribution(phase_error_ui, rj_ui_rms)
     jg = np.round(grid / BIN_UI).astype(np.int64)          # the grid's instants, in whole bins
     need = jg[None, :] + steps[:, None]                    # the same, shifted by each offset
