@@ -19,6 +19,7 @@ LABEL (default: the folder) names the run in the plot's title; the README names 
 """
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -35,6 +36,11 @@ import lanemeasure as lm  # noqa: E402
 from prbs import prbs7, PRBS7_SEED, PRBS7_PERIOD  # noqa: E402
 
 UI = lane.UI
+
+
+def wrapped(text, width=95):
+    """A plot title with each of its lines wrapped to width characters (long run labels)."""
+    return "\n".join(textwrap.fill(line, width) for line in text.split("\n"))
 
 
 def plot_training(run_dir, out, label=None):
@@ -68,8 +74,8 @@ def plot_training(run_dir, out, label=None):
         for a in ax:
             a.axvline(r["train_ui"], color="tab:red", lw=1.0, ls="--")
     entered = ", ".join(f"{n} {k * 8}" for k, n in states)
-    fig.suptitle(f"Training on the model (RTL in Icarus), {label or run_dir}: settled and locked at "
-                 f"{r.get('train_ui')} UI (red)\nstates entered at UI: {entered}", fontsize=8)
+    fig.suptitle(wrapped(f"Training on the model (RTL in Icarus), {label or run_dir}: settled and locked at "
+                         f"{r.get('train_ui')} UI (red)\nstates entered at UI: {entered}"), fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
@@ -97,8 +103,8 @@ def plot_eyes(lane_dir, out, label=None):
         ax[i].set_title(f"{name} summer: {h:.1f} mV, {w:.3f} UI", fontsize=9)
         ax[i].set_xlabel("UI from the sampling clock's crossing")
     ax[0].set_ylabel("summer output difference (mV)")
-    fig.suptitle(f"Eyes at the summer outputs, transistors, {m['corner']} corner, {m['bits']} bits "
-                 f"compared, {label or lane_dir}", fontsize=8)
+    fig.suptitle(wrapped(f"Eyes at the summer outputs, transistors, {m['corner']} corner, {m['bits']} bits "
+                         f"compared, {label or lane_dir}"), fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=72)
 
@@ -140,8 +146,9 @@ def plot_bathtub(curves, out, label=None):
     ax.set_ylabel("log10 estimated BER")
     ax.legend(fontsize=8, loc="center right")
     ax.grid(lw=0.3)
-    fig.suptitle("Bathtub of the error-rate estimate (model): training run B's phase errors (200 ppm, 0.2 UIpp SJ "
-                 f"at 1 MHz)\nshifted, 0.01 UI rms RJ, simulated front-end noise; {label or ''}", fontsize=8)
+    fig.suptitle(wrapped("Bathtub of the error-rate estimate (model): training run B's phase errors (200 ppm, "
+                         f"0.2 UIpp SJ at 1 MHz)\nshifted, 0.01 UI rms RJ, simulated front-end noise; {label or ''}"),
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 

@@ -242,6 +242,33 @@ def fmt(x, unit=None):
     return s
 
 
+def fmt_against(x, row):
+    """fmt(x), with more significant digits (up to 8) where the rounded figure would read as on the other
+    side of, or equal to, the row's limit than the figure itself (10.6666 against at most 10.667 would
+    read 10.7)."""
+    s = fmt(x)
+    if x is None or (isinstance(x, float) and math.isnan(x)):
+        return s
+    x = float(x)
+    for key in ("max", "min"):
+        if key not in row:
+            continue
+        lim = float(row[key])
+
+        def ok(v):
+            return v <= lim if key == "max" else v >= lim
+
+        def reads_right(text):
+            shown = float(text.replace(",", ""))
+            return ok(shown) == ok(x) and (shown != lim or x == lim)
+
+        n = 4
+        while not reads_right(s) and n <= 8:
+            s = f"{x:.{n}g}"
+            n += 1
+    return s
+
+
 def fmt_limit(x):
     """A limit as the limits file writes it (no rounding)."""
     return f"{int(x):,}" if float(x).is_integer() else repr(float(x))
@@ -319,7 +346,7 @@ def spec_rows(run_root, report, limits_rows, corners, pending, missing):
                 if v:
                     got += v
                     w = worst_of(row, v)
-                    cells.append(fmt(w) if len(v) == 1 else f"{fmt(w)} (worst of {len(v)})")
+                    cells.append(fmt_against(w, row) if len(v) == 1 else f"{fmt_against(w, row)} (worst of {len(v)})")
                 else:
                     cells.append("not measured")
                     if not is_open and not stretch:

@@ -295,3 +295,15 @@ def test_a_whole_run_gives_the_datasheet(run, monkeypatch):
         assert f"| {c} | {ds.fmt(bers[c])} |" in text          # the bathtub at offset 0 is the row ber
     for png in ("bathtub.png", "training_tt.png", "eyes_slow.png"):
         assert 1000 < (plots / png).stat().st_size < 200_000
+
+
+def test_fmt_against_keeps_the_side_of_the_limit():
+    # 10.6666 against "at most 10.667" must not read 10.7 (over) or 10.67 (a rounding that hides it)
+    assert ds.fmt_against(10.6666, {"max": 10.667}) == "10.6666"
+    assert ds.fmt_against(10.6666, {"max": 10.667}) != ds.fmt(10.6666)
+    # a minimum: 0.04996 against at least 0.05 must not read 0.05
+    assert float(ds.fmt_against(0.049996, {"min": 0.05})) < 0.05
+    # far from the limit: the plain format, in both directions
+    assert ds.fmt_against(25.349, {"min": 14}) == ds.fmt(25.349)
+    assert ds.fmt_against(8.42, {"min": 14}) == ds.fmt(8.42)
+    assert ds.fmt_against(None, {"max": 1}) == "missing"
