@@ -578,18 +578,18 @@ def clock_limits(tap1, missing):
     if None in margins:
         return "\n".join(out)
     if min(margins) > 0:
-        out.append("**Guaranteed range** (the range that the bench swept, with a positive hold margin at every "
-                   "corner): skew of the clock inputs ck180 and ck270 against ck0 and ck90 within +-20 ps, and duty "
+        out.append("**Limits** (the range that the bench swept, with a positive hold margin at every corner, "
+                   "extracted rx_tap1, no mismatch): skew of the clock inputs ck180 and ck270 against ck0 and ck90 within +-20 ps, and duty "
                    "cycle of every clock input within 47 to 53 %. Outside it the margin was not simulated.\n")
     else:
-        out.append("**No range is guaranteed**: the hold margin is negative at a corner within the swept range "
+        out.append("**No limit is given**: the hold margin is negative at a corner within the swept range "
                    "(table above).\n")
         return "\n".join(out)
     if all(v is not None for v in lim["skew_limit_ps"] + lim["duty_limit_pct"]):
         worst_s = min(CORNERS, key=lambda c: f[c]["skew_limit_ps"])
         worst_d = min(CORNERS, key=lambda c: f[c]["duty_limit_pct"])
         fit = [f[c].get("clock_fit_rms_ps") for c in CORNERS]
-        out.append("Extrapolation, labelled as such (not simulated at the limit; no guarantee of this datasheet): "
+        out.append("Extrapolation, labelled as such (not simulated at the limit, and not a limit of this datasheet): "
                    "the bench fits each latch's keep time against skew and duty over the swept settings and "
                    "extrapolates the hold margin to zero (its figures `skew_limit_ps`, `duty_limit_pct`): "
                    f"skew up to +-{fmt(f[worst_s]['skew_limit_ps'])} ps with the duty anywhere in 47 to 53 % "

@@ -166,7 +166,7 @@ def test_clock_limits_from_the_tap1_bench(run):
     text = ds.clock_limits(rep, missing)
     assert missing == []
     assert "| slow | 140 | 120 | 20.3 | 99.7 |" in text
-    assert "**Guaranteed range**" in text and "+-20 ps" in text and "47 to 53 %" in text
+    assert "**Limits** (the range that the bench swept" in text and "+-20 ps" in text and "47 to 53 %" in text
     # extrapolation: the smallest factor 1 + margin / (keep_nominal - keep) over the corners:
     # tt 1 + 224.7/14 = 17.05, slow 1 + 99.7/20 = 5.985, fast 1 + 193.8/10 = 20.38 -> slow, 6.0
     assert "Extrapolation, labelled as such" in text and "about 6.0 times" in text
@@ -176,14 +176,14 @@ def test_clock_limits_from_the_tap1_bench(run):
         log = run / "build" / "signoff" / "tap1" / "spec" / "tap1" / c / "command.log"
         log.write_text(log.read_text() + f"skew_limit_ps = {30 if c == 'slow' else 45}\nduty_limit_pct = 4.5\n")
     text = ds.clock_limits(rep, [])
-    assert "**Guaranteed range**" in text
+    assert "**Limits** (the range that the bench swept" in text
     assert "skew up to +-30 ps with the duty anywhere in 47 to 53 % (slow corner)" in text
     assert "duty up to 50 +- 4.5 %" in text and "about 6.0 times" not in text
-    # a negative hold margin at one corner: no range is guaranteed, and no extrapolation is given
+    # a negative hold margin at one corner: no limit is given, and no extrapolation is given
     log = run / "build" / "signoff" / "tap1" / "spec" / "tap1" / "slow" / "command.log"
     log.write_text(log.read_text().replace("hold_margin_ps = 99.7", "hold_margin_ps = -4.0"))
     text = ds.clock_limits(rep, [])
-    assert "**No range is guaranteed**" in text and "Guaranteed range" not in text and "Extrapolation" not in text
+    assert "**No limit is given**" in text and "**Limits**" not in text and "Extrapolation" not in text
     # a missing figure is reported
     log = run / "build" / "signoff" / "tap1" / "spec" / "tap1" / "fast" / "command.log"
     log.write_text("keep_ps = 1\n")
@@ -286,7 +286,7 @@ def test_a_whole_run_gives_the_datasheet(run, monkeypatch):
     assert text.startswith("<!-- Generated file: written by docs/datasheet.py")
     assert "Run: test case run." in text and "{{" not in text
     assert "| `return_loss` |" in text and "| tt | 56 | 1,600 | 2,080 | 24,640 | from 28,376 |" in text
-    assert "**Guaranteed range**" in text and "| 0x0B | PHASE |" in text
+    assert "**Limits** (the range that the bench swept" in text and "| 0x0B | PHASE |" in text
     assert "slow 296 simulated, 264 compared" in text
     assert "Magic (4099.3 um2; `signoff run signoff/tap1.toml`" in text
     assert "| `tap1` | lvs | pass | rx_tap1: 82 devices and 39 ports match |" in text
