@@ -232,9 +232,7 @@ def main(argv=None):
     a_run = results["A"]
     if not (a_run["cal_done"] and a_run["locked"] and not a_run["cal_fail"]):
         raise LinkError("run A did not end trained and locked: no codes for the lane")
-    codes = lane_codes(a_run)
-    if (codes["ctle_c"], codes["ctle_r"]) != (ctle_c, ctle_r):
-        raise LinkError("the RTL's CTLE code is not the one the block simulations used")
+    codes = lane_codes(a_run)          # its CTLE code was checked against the asked one (check_training_ctle)
     if params.ctle_c != ctle_c or params.ctle_r != ctle_r or params.channel != a.channel:
         raise LinkError("the block simulations' parameter set is not at the asked channel and CTLE code")
 

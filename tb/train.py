@@ -28,6 +28,7 @@ CLI: python tb/train.py PARAMS.json [--seed N] [--ckd-limit N] [--out DIR] [--pp
      [--sj-hz X] [--rj-ui-rms X] [--input-offset-mv X] [--post-words N]; prints `name = value`.
 """
 import argparse
+import json
 import os
 import sys
 
@@ -45,7 +46,6 @@ _built = {}
 
 def params_ctle_code(params_json):
     """(ctle_c, ctle_r) of a parameter file: the CTLE code of its block simulations."""
-    import json
     with open(params_json) as f:
         d = json.load(f)
     try:
