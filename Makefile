@@ -101,3 +101,10 @@ datasheet: export DATASHEET_LABEL = $(LABEL)
 datasheet: venv
 	@test -n "$$DATASHEET_LABEL" || { echo "make datasheet: give LABEL='the run name' (and RUN=checkout)"; exit 1; }
 	$(PY) docs/datasheet.py --run "$$DATASHEET_RUN" --label "$$DATASHEET_LABEL"
+
+# --- cost table ---
+# Wall time of every bench run of the sign-off runs in a checkout (RUN, default this one), by bench and
+# corner (docs/costs.py), for the README's cost table.
+.PHONY: costs
+costs: venv
+	$(PY) docs/costs.py $(RUN)/build/signoff/lane $(RUN)/build/signoff/tap1

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Cost table of a sign-off run: the wall time of every bench run that `signoff run` made, by bench and
+corner, as a Markdown table (for the README's cost table).
+
+    build/venv/bin/python docs/costs.py build/signoff/lane [build/signoff/tap1 ...]
+    make costs RUN=checkout
+
+What it reads: signoff writes, for each run of a bench, a folder holding the command line it ran
+(`run.log.cmd` for a deck, `command.log.cmd` for a command bench), written when the run starts, and the
+run's log (`run.log` or `command.log`), written until the run ends. A run's wall time is the latest
+modification time of any other file in its folder (subfolders included) less the modification time of its
+`.cmd` file. On a machine with as many cores as parallel jobs each run has a core of its own, so its wall
+time is close to its CPU time; on a loaded machine it is longer. The table says so in its heading.
+
+Folders: spec/BENCH/CORNER[/...] are the rows' runs (a bench with samples has one folder a sample below
+its corner; they are summed, and counted); any other folder holding a `.cmd` file (for example the
+planted faults' reruns) is listed under its own path, up to the corner.
+
+A folder without any run, a run folder whose log is missing, or a time that goes backwards is an error
+(exit 1): the table is never written from part of a run.
+"""
+import argparse
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+LOGS = {"run.log.cmd": "run.log", "command.log.cmd": "command.log"}
+
+
+class CostError(RuntimeError):
+    """The run folder cannot give its costs."""
+
+
+def run_seconds(folder):
+    """Wall seconds of one run folder: latest mtime of its files less the mtime of its .cmd file."""
+    folder = Path(folder)
+    cmds = [folder / c for c in LOGS if (folder / c).exists()]
+    if len(cmds) != 1:
+        raise CostError(f"{folder}: expected one of {sorted(LOGS)}, found {len(cmds)}")
+    log = folder / LOGS[cmds[0].name]
+    if not log.exists():
+        raise CostError(f"{folder}: {log.name} missing (the run did not write its log)")
+    start = cmds[0].stat().st_mtime
+    end = max(p.stat().st_mtime for p in folder.rglob("*") if p.is_file() and p != cmds[0])
+    if end < start:
+        raise CostError(f"{folder}: its files are older than its command line")
+    return end - start
+
+
+def collect(run_root):
+    """{(group, corner): [seconds of each run]} of one sign-off output folder (build/signoff/NAME)."""
+    root = Path(run_root)
+    if not root.is_dir():
+        raise CostError(f"{root}: no such folder")
+    out = OrderedDict()
+    cmds = sorted(p for c in LOGS for p in root.rglob(c))
+    if not cmds:
+        raise CostError(f"{root}: no bench run in it")
+    for cmd in cmds:
+        rel = cmd.parent.relative_to(root).parts
+        if len(rel) >= 3 and rel[0] == "spec":
+            key = (rel[1], rel[2])
+        elif len(rel) >= 2:
+            key = ("/".join(rel[:-1]), rel[-1])
+        else:
+            key = ("/".join(rel) or ".", "")
+        out.setdefault(key, []).append(run_seconds(cmd.parent))
+    return out
+
+
+def table(costs_by_config):
+    """Markdown table: configuration, bench (or folder), corner, runs, minutes (sum), and the total."""
+    lines = ["| configuration | bench or folder | corner | runs | wall minutes |", "|---|---|---|---|---|"]
+    total = 0.0
+    for name, costs in costs_by_config.items():
+        for (group, corner), secs in costs.items():
+            total += sum(secs)
+            lines.append(f"| {name} | {group} | {corner} | {len(secs)} | {sum(secs) / 60:.1f} |")
+    lines.append(f"| all | | | | {total / 60:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="cost table of sign-off runs (see the module header)")
+    ap.add_argument("runs", nargs="+", help="sign-off output folders, e.g. build/signoff/lane")
+    a = ap.parse_args(argv)
+    try:
+        costs = OrderedDict((Path(r).name, collect(r)) for r in a.runs)
+    except CostError as e:
+        print(f"costs.py: FAIL: {e}", file=sys.stderr)
+        return 1
+    print("Wall time of each bench run (from its folder's file times; close to CPU time where every "
+          "parallel job had a core)\n")
+    print(table(costs), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
