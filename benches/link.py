@@ -24,9 +24,12 @@ One script serves the command benches of signoff/lane.toml (`lane18` is `link.py
   before any figure is printed, so that every row of the bench fails as not measured), ber_log10,
   ber_sj04_log10, the codes and phase of run A (code_*, phase), model_eye_height_mv,
   model_eye_width_ui, and the runs' states.
-- `link.py lane`: all of the above, then the corner's whole transistor deck (benches/lane.py) with
-  run A's codes and phase, its figures (errors, bits, eye, edges, energy) and
-  model_eye_error_pct = 100 |model eye height - transistor eye height| / transistor eye height.
+- `link.py lane`: steps 1, 2 and 5 of the above (block simulations, training run A alone, the model's
+  eye at its codes and phase; runs B and C give no figure of this bench and are not run), then the
+  corner's whole transistor deck (benches/lane.py) with run A's codes and phase, its figures (errors,
+  bits, eye, edges, energy), model_eye_height_mv (the model's eye at those codes) and
+  model_eye_error_pct = 100 |model eye height - transistor eye height| / transistor eye height;
+  train_ui_run_a (run A's UI from reset to trained and locked) is printed as an extra figure.
 
 CTLE code (ctle_code): the 15 dB trace (channel15, benches `model` and `lane`) uses the CTLE register's
 reset value (rtl/rx_ctrl.sv, CTLE_C_RESET and CTLE_R_RESET); no engine of the logic adapts the CTLE, and
@@ -56,6 +59,7 @@ import json
 import math
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -78,6 +82,7 @@ RUNS = {
     "B": dict(ppm=PPM, sj_uipp=0.2, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0, mismatch=True),
     "C": dict(ppm=PPM, sj_uipp=0.4, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0, mismatch=True),
 }
+RUNS_OF_BENCH = {"model": ("A", "B", "C"), "lane": ("A",)}   # the training runs that each bench needs
 CODE_KEYS = ["ctle_c", "ctle_r", "t1", "t2", "t3", "offe", "offo", "th"]
 CTLE_18DB = (7, 3)               # (ctle_c, ctle_r) for channel18: the largest code (module header)
 CTLE_18DB_REASON = ("the largest code (most boost): the 18 dB trace loses 3 dB more at 750 MHz than the "
@@ -157,6 +162,12 @@ def lane_codes(train_result):
     return codes
 
 
+def child_cpu_s():
+    """User and system CPU seconds of this process's finished children (ngspice, Icarus)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def eye_error_pct(model_mv, lane_mv):
     """Magnitude of the model's eye-height error against the transistors', in % of the latter."""
     if not (math.isfinite(model_mv) and math.isfinite(lane_mv)):
@@ -219,14 +230,18 @@ def main(argv=None):
     t_blocks = time.time()
 
     results = {}
-    for name, imp in RUNS.items():
+    for name in RUNS_OF_BENCH[a.bench]:
+        imp = RUNS[name]
+        w0, c0 = time.time(), child_cpu_s()
         r = train.run_training(str(pfile), dict(imp, noise=True), seed=seed, ckd_limit=TRAIN_CKD_LIMIT,
                                out_dir=str(run_dir / "train"), post_words=POST_WORDS, ctle_code=(ctle_c, ctle_r))
         results[name] = r
         (run_dir / f"train_{name}.json").write_text(json.dumps(r, default=float) + "\n")
         check_training_ctle(r, (ctle_c, ctle_r), reset, name)
         print(f"# run {name} ({imp}): train_ui {r['train_ui']}, cal_done {r['cal_done']}, "
-              f"cal_fail {r['cal_fail']}, locked {r['locked']}, prbs_err {r['prbs_err']}", file=sys.stderr)
+              f"cal_fail {r['cal_fail']}, locked {r['locked']}, prbs_err {r['prbs_err']}; "
+              f"wall {time.time() - w0:.1f} s, CPU {child_cpu_s() - c0:.1f} s (Icarus with the model inside)",
+              file=sys.stderr)
     t_train = time.time()
 
     a_run = results["A"]
@@ -236,21 +251,25 @@ def main(argv=None):
     if params.ctle_c != ctle_c or params.ctle_r != ctle_r or params.channel != a.channel:
         raise LinkError("the block simulations' parameter set is not at the asked channel and CTLE code")
 
-    figs = {"train_ui": worst_train_ui(list(results.values()))}
-    for name in RUNS:
+    figs = {}
+    if a.bench == "model":
+        figs["train_ui"] = worst_train_ui(list(results.values()))
+    for name in RUNS_OF_BENCH[a.bench]:
         figs[f"train_ui_run_{name.lower()}"] = results[name]["train_ui"]
-    for name, fig, label in (("B", "ber_log10", "0.2 UIpp SJ at 1 MHz, 200 ppm"),
-                             ("C", "ber_sj04_log10", "0.4 UIpp SJ at 1 MHz, 200 ppm")):
-        r = results[name]
-        pe = r.get("phase_errors_ui") or []
-        if not (r["cal_done"] and r["locked"]) or len(pe) == 0:
-            raise LinkError(f"run {name} did not lock, or gave no phase errors: no estimate")
-        rcodes = lane_codes(r)
-        figs[fig] = mber.ber_log10(params, rcodes, pe, rj_ui_rms=RJ_UI_RMS)
-        print("# " + mber.assumptions_text(params, RJ_UI_RMS, None, len(pe), label))
+    if a.bench == "model":
+        for name, fig, label in (("B", "ber_log10", "0.2 UIpp SJ at 1 MHz, 200 ppm"),
+                                 ("C", "ber_sj04_log10", "0.4 UIpp SJ at 1 MHz, 200 ppm")):
+            r = results[name]
+            pe = r.get("phase_errors_ui") or []
+            if not (r["cal_done"] and r["locked"]) or len(pe) == 0:
+                raise LinkError(f"run {name} did not lock, or gave no phase errors: no estimate")
+            rcodes = lane_codes(r)
+            figs[fig] = mber.ber_log10(params, rcodes, pe, rj_ui_rms=RJ_UI_RMS)
+            print("# " + mber.assumptions_text(params, RJ_UI_RMS, None, len(pe), label))
     eye = model_eye(params, codes, codes["phase"])
     figs["model_eye_height_mv"] = eye["height_mv"]
-    figs["model_eye_width_ui"] = eye["width_ui"]
+    if a.bench == "model":
+        figs["model_eye_width_ui"] = eye["width_ui"]
     t_model = time.time()
 
     print(f"# {a.bench} at {corner}: block simulations {t_blocks - t_start:.0f} s, training {t_train - t_blocks:.0f} s, "

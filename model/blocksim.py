@@ -5,17 +5,19 @@ written here into its run folder (corner header, cells, levels, channel, stimulu
 transients, the analysis and .meas lines). The decks, in the order they run, and what each gives:
 
 - frontend.sp  transmitter, channel with pads, rx_term, rx_ctle at the CTLE code, rx_bias, and rx_dfe
-               (both summers and every sampler) as the CTLE's load, clocks static: .op (common
-               modes), .ac from the TX differential EMF to the CTLE output cp - cn and to the summer
-               output sep - sen (1 Hz, then 20 MHz steps to 25 GHz) and .noise of v(sep, sen).
+               (both summers and every sampler) as the CTLE's load, clocks static: .ac from the TX
+               differential EMF to the CTLE output cp - cn and to the summer output sep - sen (20 MHz
+               steps from 0 Hz, the DC gains, to 25 GHz) with its operating point kept (common
+               modes) and .noise of v(sep, sen): two operating points in all.
                Pulse responses of one symbol (800 mVppd from 100 ohm, 30 ps edges, bit 0 on [0, UI])
                from the transfer functions: p(t) = 2 Re sum_n w_n H(f_n) R(f_n) exp(j 2 pi f_n t) df
                (pulse_from_response); the Wiener model's linear part is the summer-output pulse over
                the summer's own DC gain H_sum(0) / H_ctle(0). Noise: the written spectrum's integral (rms).
-- sum_dc.sp    rx_dfe driven at the CTLE output common mode: .dc of the input difference (the summer's
-               static transfer with its limiting) and operating points at offset and threshold codes.
-- taps.sp      rx_dfe in a transient: a 1 loaded into every data latch and flip-flop, the clocks
-               stopped so that they hold it, then the tap codes stepped in 4 ns windows.
+- dfe.sp       rx_dfe driven at the CTLE output common mode, one netlist for every analysis:
+               operating points at offset and threshold codes, a .dc of the input difference (the
+               summer's static transfer with its limiting), and a transient for the tap steps: a 1
+               loaded into every data latch and flip-flop, the clocks stopped so that they hold it,
+               then the tap codes stepped in 4 ns windows.
 - latch.sp     rx_clk (the bench's clock EMFs) and rx_dfe with lane-like clock loads: a vernier of
                summer-output crossings against the buffered clocks gives the latches' effective
                sampling instants (data and edge latches), the sensitivity met, and the clock-path
@@ -138,7 +140,10 @@ class Env:
             rc = subprocess.call(["ngspice", "-b", "deck.cir"], cwd=d, stdout=log, stderr=err,
                                  env=self.env)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        key, k = name, 2
+        while key in self.cpu_s:        # a deck run again (the latch vernier replanned) keeps both times
+            key, k = f"{name}_run{k}", k + 1
+        self.cpu_s[key] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         text = (d / "ngspice.log").read_text(errors="replace")
         errtext = (d / "ngspice.err").read_text(errors="replace")
         if rc != 0:
@@ -349,9 +354,13 @@ def run_frontend(env, channel, ctle_c, ctle_r):
         nz = read_table(d / "frontend_noise.txt", ["frequency", "psd"])
     except lm.MeasureError as e:
         raise BlockSimError(f"frontend: {e}")
-    f = ac["f_hz"]
-    hc = ac["hc_re"] + 1j * ac["hc_im"]
-    hs = ac["hs_re"] + 1j * ac["hs_im"]
+    # the grid's first point is 0 Hz: the DC gains printed (h_ctle_dc, h_sum_dc); the rest from 20 MHz
+    if ac["f_hz"][0] != 0.0 or abs(ac["hc_re"][0] - fig["h_ctle_dc"]) > 1e-5 * abs(fig["h_ctle_dc"]) or \
+            abs(ac["hs_re"][0] - fig["h_sum_dc"]) > 1e-5 * abs(fig["h_sum_dc"]):
+        raise BlockSimError("frontend: the ac table does not start at 0 Hz with the printed DC gains")
+    f = ac["f_hz"][1:]
+    hc = ac["hc_re"][1:] + 1j * ac["hc_im"][1:]
+    hs = ac["hs_re"][1:] + 1j * ac["hs_im"][1:]
     t = np.arange(-PRE_UI * UI_S, POST_UI * UI_S, GRID_S)
     res = dict(t_s=t, f_hz=f, h_ctle=hc, h_sum=hs, **fig)
     res["ctle"] = pulse_from_response(f, hc, fig["h_ctle_dc"], t)
@@ -384,15 +393,25 @@ CML_SWING_V = 0.31      # held CML low level below vdd (rx_latch, rx_mux headers
 TAP_DATA_MIN_V = 0.2    # a held tap datum must be at least this (p - n) to count as a 1
 
 
-def run_sum_dc(env, cm_v):
-    inc = ["* written by model/blocksim.py: summer DC transfer and DAC steps"] + env.includes(channel=False)
-    inc += [f".param cm={cm_v:.6f}"]
-    d, text = env.run("sum_dc", inc)
+def dc_code_sources():
+    """Sources of the offset and threshold code pins of the dfe deck: each pin from its own source
+    vcode_PIN (dc 0) through 1 kohm; the deck's alter lines set them for its operating points and
+    return them to 0 before its transient."""
+    lines = []
+    for pre, nb in (("offe_", 7), ("offo_", 7), ("th_", 7)):
+        for b in range(nb):
+            lines += [f"vcode_{pre}{b} s_{pre}{b} 0 dc 0", f"rcode_{pre}{b} s_{pre}{b} {pre}{b} 1k"]
+    return lines
+
+
+def analyse_dc(d, text):
+    """The dfe deck's DC figures: the summers' transfer (dfe_dc.txt) and the offset and threshold DAC
+    tables (mV, sign 0) from the operating points' printed figures."""
     names = ["zero_v", "zero_th_v"]
     for k, codes in SUM_DC_CODES.items():
         names += [f"{k}_c{c}" for c in codes]
     fig = printed_figures(text, names)
-    dc = read_table(d / "sum_dc.txt", ["v-sweep", "xe", "xo"])
+    dc = read_table(d / "dfe_dc.txt", ["v-sweep", "xe", "xo"])
     res = dict(dc_in_v=dc["v-sweep"], dc_even_v=dc["xe"], dc_odd_v=dc["xo"], figures=fig)
     # DAC tables (mV, sign 0): taps and offset lower sep - sen, the threshold raises the decision level
     for k, codes in SUM_DC_CODES.items():
@@ -458,9 +477,12 @@ def taps_windows():
     return w
 
 
-def run_taps(env, cm_v):
+def run_dfe(env, cm_v):
+    """The dfe deck (benches/model_blocks/dfe.sp): the summers' DC transfer (.dc), the offset and
+    threshold DAC steps (operating points) and the tap DAC steps (transient), one netlist. Returns
+    the DC figures (analyse_dc) and the tap figures (analyse_taps) in one dict."""
     vdd = env.vdd
-    inc = ["* written by model/blocksim.py: tap DAC steps"] + env.includes(channel=False)
+    inc = ["* written by model/blocksim.py: summer DC transfer and DAC steps"] + env.includes(channel=False)
     inc += [f".param cm={cm_v:.6f}"]
     # loading sequence (see the deck's header): c0 up at 0.3 ns, down 0.8, up 1.3, down 1.8 and
     # stays low; c180 its complement (the flip-flops' sel / selb pairs need complementary clocks);
@@ -471,7 +493,7 @@ def run_taps(env, cm_v):
     inc.append(pwl_levels("vck180", "ck180s", tk, [vdd, 0, vdd, 0, vdd], CLOCK_EDGE_S))
     inc.append("vck90 ck90s 0 dc 0")
     inc.append("vck270 ck270s 0 dc {vdd}")
-    inc.append("vd vd 0 PWL(0 0.3 2.1e-9 0.3 2.2e-9 0)")
+    inc.append("vd vd 0 dc 0 PWL(0 0.3 2.1e-9 0.3 2.2e-9 0)")
     wins = taps_windows()
     starts = list(TAPS_START_S + np.concatenate(([0.0], np.cumsum([w[2] for w in wins])[:-1])))
     tstop = starts[-1] + wins[-1][2]
@@ -481,9 +503,7 @@ def run_taps(env, cm_v):
             lv = [0.0] + [vdd if (w[0] == k and (w[1] >> b) & 1 and b < nb - 1) else 0.0 for w in wins]
             inc.append(pwl_levels(f"vcode_{pre}{b}", f"s_{pre}{b}", [0.0] + starts, lv, CODE_EDGE_S))
             inc.append(f"rcode_{pre}{b} s_{pre}{b} {pre}{b} 1k")
-    for pre, nb in (("offe_", 7), ("offo_", 7), ("th_", 7)):
-        for b in range(nb):
-            inc.append(f"rcode_{pre}{b} {pre}{b} 0 1k")
+    inc += dc_code_sources()
     inc.append(f".tran 5p {tstop:.6e} 0 50p")
     names = []
     for i, (w, t0) in enumerate(zip(wins, starts)):
@@ -494,13 +514,21 @@ def run_taps(env, cm_v):
                           tapdata_t3_v=("xdfe.f2op", "xdfe.f2on")).items():
         inc.append(f".meas tran {n} find par('v({a})-v({b})') at={tstop - 50e-12:.6e}")
         names.append(n)
-    d, text = env.run("taps", inc)
+    d, text = env.run("dfe", inc)
+    res = analyse_dc(d, text)
+    res.update(analyse_taps(text, names, wins))
+    return res
+
+
+def analyse_taps(text, names, wins):
+    """The tap DAC tables (mV, sign 0) from the dfe deck's transient measures (names: the window
+    measures in window order, then the held data's)."""
     fig = printed_figures(text, names)
     for n in ("t1", "t2", "t3"):
         if fig[f"tapdata_{n}_v"] < TAP_DATA_MIN_V:
-            raise BlockSimError(f"taps: the held {n} datum is {fig[f'tapdata_{n}_v']:.3f} V, not a 1")
+            raise BlockSimError(f"dfe: the held {n} datum is {fig[f'tapdata_{n}_v']:.3f} V, not a 1")
     vals = [fig[n] for n in names[:len(wins)]]
-    res = dict(figures=fig)
+    res = dict(tap_figures=fig)
     for k in TAP_CODES:
         # reference: the code-0 windows before and after the DAC's list (mean)
         idx = [i for i, w in enumerate(wins) if w[0] == k]
@@ -723,17 +751,17 @@ def run_block_sims(run_dir, header_path, netlist_path, channel=15, ctle_c=None, 
     sources["pulse"] = "benches/model_blocks/frontend.sp (.ac, TX symbol spectrum, inverse transform)"
     sources["noise_sigma_mv"] = ("benches/model_blocks/frontend.sp (.noise of v(sep, sen), the spectrum "
                                  "integrated from 10 MHz to 25 GHz)")
-    sd = run_sum_dc(env, fe["ctle_cm_v"])
-    sources["summer"] = "benches/model_blocks/sum_dc.sp (.dc), summer_bw_hz from frontend.sp"
-    sources["offset_threshold"] = "benches/model_blocks/sum_dc.sp (operating points)"
+    sd = run_dfe(env, fe["ctle_cm_v"])
+    tp = sd
+    sources["summer"] = "benches/model_blocks/dfe.sp (.dc of the input), summer_bw_hz from frontend.sp"
+    sources["offset_threshold"] = "benches/model_blocks/dfe.sp (operating points)"
     g0 = fe["summer_gain_ac"]
     xin, xe = sd["dc_in_v"], sd["dc_even_v"]
     i0 = int(np.argmin(np.abs(xin)))
     gain_dc = float((xe[i0 + 1] - xe[i0 - 1]) / (xin[i0 + 1] - xin[i0 - 1]))
-    tp = run_taps(env, fe["ctle_cm_v"])
     sources["checks"] = {f"t{n}_ref_drift_mv": round(tp[f"t{n}_ref_drift_mv"], 4) for n in (1, 2, 3)}
     taps = {f"tap{n}": (tp[f"t{n}_codes"], [round(x, 4) for x in tp[f"t{n}_mv"]]) for n in (1, 2, 3)}
-    sources["taps"] = "benches/model_blocks/taps.sp (tap data held by the DFE's latches and flip-flops)"
+    sources["taps"] = "benches/model_blocks/dfe.sp (.tran, tap data held by the DFE's latches and flip-flops)"
     la = run_latch(env, fe["ctle_cm_v"], corner)
     latch = dict(offset_mv=0.0, sensitivity_mv=la["sensitivity_v"] * 1e3, aperture_s=la["aperture_s"],
                  edge_aperture_s=la["edge_aperture_s"])

@@ -1,5 +1,6 @@
 """Tests of the block-simulation measurements (model/blocksim.py) on signals with known answers,
 and of their failures on missing or garbled input. No ngspice run here."""
+import re
 import sys
 from pathlib import Path
 
@@ -157,3 +158,102 @@ def test_latch_deck_fails_when_the_replanned_vernier_brackets_nothing(monkeypatc
     monkeypatch.setattr(bs, "_latch_pass", fake_pass)
     with pytest.raises(bs.BlockSimError):
         bs.run_latch(None, 0.9, "tt")
+
+
+# --- the dfe deck's figures (one netlist: operating points, .dc and the tap transient) ---
+
+def dfe_dc_log(zero=0.001, zero_th=-0.002, off_lsb=-1.1e-3, th_lsb=4.0e-3):
+    """A dfe deck log with the DC figures: the offset lowers sep - sen by off_lsb a code, the
+    threshold raises the decision level by th_lsb a code."""
+    lines = [f"zero_v = {zero}", f"zero_th_v = {zero_th}"]
+    for c in bs.SUM_DC_CODES["off"]:
+        lines.append(f"off_c{c} = {zero + off_lsb * c}")
+    for c in bs.SUM_DC_CODES["th"]:
+        lines.append(f"th_c{c} = {zero_th + th_lsb * c}")
+    return "\n".join(lines) + "\n"
+
+
+def write_dfe_dc(d, n=5):
+    x = np.linspace(-0.6, 0.6, n)
+    rows = "\n".join(f" {v:.6e} {0.5 * v:.6e} {0.4 * v:.6e}" for v in x)
+    (d / "dfe_dc.txt").write_text(" v-sweep xe xo\n" + rows + "\n")
+
+
+def test_dfe_dc_tables_known_and_signed(tmp_path):
+    write_dfe_dc(tmp_path)
+    r = bs.analyse_dc(tmp_path, dfe_dc_log())
+    assert r["off_codes"] == [0] + bs.SUM_DC_CODES["off"]
+    # offset: a larger code lowers sep - sen, the table is positive; the reference is zero_v
+    assert r["off_mv"][1] == pytest.approx(1.1) and r["off_mv"][-1] == pytest.approx(1.1 * 63)
+    # threshold: the table is positive when the decision level rises; the reference is zero_th_v
+    assert r["th_mv"][1] == pytest.approx(4.0) and r["th_mv"][4] == pytest.approx(32.0)
+    # swapped signs show as negative tables (not folded into magnitudes)
+    r2 = bs.analyse_dc(tmp_path, dfe_dc_log(off_lsb=1.1e-3, th_lsb=-4.0e-3))
+    assert r2["off_mv"][1] == pytest.approx(-1.1) and r2["th_mv"][1] == pytest.approx(-4.0)
+    assert r["dc_even_v"][-1] == pytest.approx(0.3) and r["dc_odd_v"][0] == pytest.approx(-0.24)
+
+
+def test_dfe_dc_missing_figure_or_table_fails(tmp_path):
+    with pytest.raises(bs.BlockSimError):
+        bs.analyse_dc(tmp_path, dfe_dc_log())                        # no dfe_dc.txt
+    write_dfe_dc(tmp_path)
+    text = dfe_dc_log().replace("th_c48", "th_c47")
+    with pytest.raises(bs.BlockSimError):
+        bs.analyse_dc(tmp_path, text)                                # a measure that did not print
+    (tmp_path / "dfe_dc.txt").write_text(" v-sweep xe\n 0 0\n 1 1\n")
+    with pytest.raises(bs.BlockSimError):
+        bs.analyse_dc(tmp_path, dfe_dc_log())                        # garbled table
+
+
+def taps_log(wins, lsb=(-1.0e-3, -0.3e-3, -0.25e-3), held=0.5):
+    """The dfe deck's transient measures: sep - sen 0.01 V at every reference window, lowered by
+    |lsb| a code in each DAC's windows; the held data at `held`."""
+    names, lines = [], []
+    for i, (k, c, _) in enumerate(wins):
+        n = f"w{i}_{k}_c{c}"
+        names.append(n)
+        v = 0.01 if k == "ref" else 0.01 + {"t1": lsb[0], "t2": lsb[1], "t3": lsb[2]}[k] * c
+        lines.append(f"{n} = {v}")
+    for n in ("tapdata_t1_v", "tapdata_t2_v", "tapdata_t3_v"):
+        names.append(n)
+        lines.append(f"{n} = {held}")
+    return "\n".join(lines) + "\n", names
+
+
+def test_dfe_tap_tables_known_and_held_data_checked():
+    wins = bs.taps_windows()
+    text, names = taps_log(wins)
+    r = bs.analyse_taps(text, names, wins)
+    assert r["t1_codes"] == [0] + bs.TAP_CODES["t1"]
+    assert r["t1_mv"][1] == pytest.approx(1.0) and r["t1_mv"][-1] == pytest.approx(63.0)
+    assert r["t2_mv"][-1] == pytest.approx(0.3 * 31) and r["t3_mv"][-1] == pytest.approx(0.25 * 31)
+    assert r["t1_ref_drift_mv"] == pytest.approx(0.0, abs=1e-9)
+    text, names = taps_log(wins, held=0.1)                           # a held datum that is not a 1
+    with pytest.raises(bs.BlockSimError):
+        bs.analyse_taps(text, names, wins)
+    text, names = taps_log(wins)
+    with pytest.raises(bs.BlockSimError):
+        bs.analyse_taps(text.replace("tapdata_t3_v", "tapdata_tx_v"), names, wins)
+
+
+def test_dc_code_sources_give_every_offset_and_threshold_pin_a_source():
+    lines = bs.dc_code_sources()
+    for pre in ("offe_", "offo_", "th_"):
+        for b in range(7):
+            assert f"vcode_{pre}{b} s_{pre}{b} 0 dc 0" in lines
+            assert f"rcode_{pre}{b} s_{pre}{b} {pre}{b} 1k" in lines
+    deck = (ROOT / "benches" / "model_blocks" / "dfe.sp").read_text()
+    altered = set(re.findall(r"^alter (vcode_\w+) dc", deck, re.M))
+    assert altered and altered <= {ln.split()[0] for ln in lines}    # the deck alters only sources that exist
+
+
+def test_env_keeps_the_time_of_a_deck_run_twice(tmp_path, monkeypatch):
+    h = tmp_path / "h.spice"
+    h.write_text("* h\n")
+    env = bs.Env(tmp_path, h, h, 1.2)
+    monkeypatch.setattr(bs, "DECKS", tmp_path)
+    (tmp_path / "x.sp").write_text("* x\n")
+    monkeypatch.setattr(bs.subprocess, "call", lambda *a, **k: 0)
+    env.run("x", [])
+    env.run("x", [])
+    assert set(env.cpu_s) == {"x", "x_run2"}

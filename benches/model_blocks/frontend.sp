@@ -6,13 +6,18 @@
 * and odd data instants (c0 c180 low: data and error latches tracking; c90 c270 high: edge latches
 * holding); each rx_dfe output loaded by 26 fF (an rx_c2c input, 16 fF, and 10 fF of wire).
 * Analyses (model/blocksim.py reads them):
-*   op      common modes of the CTLE output and summer outputs
-*   ac      TX differential EMF -> CTLE output cp - cn and -> even summer output sep - sen, at 1 Hz
-*           (DC) and on a linear grid; written to frontend_ac.txt
+*   ac      TX differential EMF -> CTLE output cp - cn and -> even summer output sep - sen on a
+*           linear grid from 0 Hz (the DC gains h_ctle_dc, h_sum_dc: its first point); written to
+*           frontend_ac.txt. Its operating point is kept (option keepopinfo) and gives the common
+*           modes of the CTLE output and summer outputs: one operating point for both.
 *   noise   output noise of v(sep, sen) over the same band (Sparse solver: no KLU); model/blocksim.py
 *           integrates the written spectrum (ngspice's own total is printed as a check)
+* Both operating points fail the plain Newton iteration from their start and are found by gmin
+* stepping (model/blocksim.py standalone at tt, 2026-12-20); option noopiter goes to gmin stepping
+* at once (about 100 Newton iterations fewer each, the same solutions).
 * The inc holds the header, cells, levels, channel, the channel instance and the code resistors;
-* the deck fixes the grids: ac 20 MHz steps to 25 GHz (a 50 ns time window), noise 10 MHz steps.
+* the deck fixes the grids: ac 20 MHz steps from 0 Hz to 25 GHz (a 50 ns time window), noise 10 MHz
+* steps.
 .include frontend.inc
 vvdd vdd 0 {vdd}
 iiref vdd iref 100u
@@ -46,9 +51,23 @@ cl_eop eop 0 26f
 cl_eon eon 0 26f
 cl_erp erp 0 26f
 cl_ern ern 0 26f
-.option sparse
+.option sparse keepopinfo noopiter
 .control
-op
+set wr_singlescale
+set wr_vecnames
+ac lin 1251 0 25e9
+let f_hz = real(frequency)
+let hc_re = real(v(cp)-v(cn))
+let hc_im = imag(v(cp)-v(cn))
+let hs_re = real(v(xdfe.sep)-v(xdfe.sen))
+let hs_im = imag(v(xdfe.sep)-v(xdfe.sen))
+wrdata frontend_ac.txt f_hz hc_re hc_im hs_re hs_im
+let h_ctle_dc = hc_re[0]
+let h_sum_dc = hs_re[0]
+echo "h_ctle_dc = $&h_ctle_dc"
+echo "h_sum_dc = $&h_sum_dc"
+* the ac analysis's operating point (keepopinfo)
+setplot op1
 let ctle_cm = (v(cp)+v(cn))/2
 let sum_cm = (v(xdfe.sep)+v(xdfe.sen))/2
 let ctle_dc_off = v(cp)-v(cn)
@@ -57,22 +76,6 @@ echo "ctle_cm_v = $&ctle_cm"
 echo "sum_cm_v = $&sum_cm"
 echo "ctle_offset_v = $&ctle_dc_off"
 echo "sum_offset_v = $&sum_dc_off"
-set wr_singlescale
-set wr_vecnames
-ac lin 1 1 1
-let hc_re = real(v(cp)-v(cn))
-let hc_im = imag(v(cp)-v(cn))
-let hs_re = real(v(xdfe.sep)-v(xdfe.sen))
-let hs_im = imag(v(xdfe.sep)-v(xdfe.sen))
-echo "h_ctle_dc = $&hc_re"
-echo "h_sum_dc = $&hs_re"
-ac lin 1250 20e6 25e9
-let f_hz = real(frequency)
-let hc_re = real(v(cp)-v(cn))
-let hc_im = imag(v(cp)-v(cn))
-let hs_re = real(v(xdfe.sep)-v(xdfe.sen))
-let hs_im = imag(v(xdfe.sep)-v(xdfe.sen))
-wrdata frontend_ac.txt f_hz hc_re hc_im hs_re hs_im
 noise v(xdfe.sep,xdfe.sen) vtp lin 2500 1e7 25e9
 * the current plot is the integrated noise (rms volts); the one before it the spectrum (V/sqrt(Hz))
 let sig = onoise_total

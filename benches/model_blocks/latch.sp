@@ -51,6 +51,11 @@ cl_eop eop 0 26f
 cl_eon eon 0 26f
 cl_erp erp 0 26f
 cl_ern ern 0 26f
+* Operating point: the plain Newton iteration fails and so do both gmin stepping methods (3,178
+* Newton iterations at tt, 2026-12-20); source stepping finds it. Options gminsteps=0 and noopiter
+* go to source stepping at once (250 iterations), the same operating point (model/blocksim.py
+* standalone at tt).
+.option gminsteps=0 noopiter
 .save v(c0) v(c90) v(c180) v(c270) v(ck0e) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
 + v(dep) v(den) v(dop) v(don) v(eep) v(een) v(eop) v(eon)
 .control

@@ -1,21 +1,40 @@
-* island-latch model block simulation: the summers' DC transfer and the DAC steps at the summer output
-* rx_bias and rx_dfe (both summers with their tap, offset and threshold DACs and every sampler), the
-* summer input cp/cn driven from a bench source around the CTLE output common mode (sum_dc.inc:
-* .param cm) through 100 ohm a side; clocks held static (c0 and c90 low, c180 and c270 high).
-* Each rx_dfe output carries 26 fF (an rx_c2c input, 16 fF, and 10 fF of wire).
-* Tap codes stay 0 (the tap steps need held tap data: benches/model_blocks/taps.sp).
-* Each code pin is driven from its own source vcode_PIN (0 or vdd) through 1 kohm; the lists of
-* alter lines below set one code magnitude each (sign 0).
-* Figures (model/blocksim.py reads them; mV are differential at the even summer output sep - sen):
-*   sum_dc.txt   .dc of the input difference vd -0.6..0.6 V: sep - sen and sop - son (all codes 0)
-*   zero_v zero_th_v   sep - sen and (sep - sen) - (thp - thn) at all codes 0
-*   off_cN th_cN output difference at offset code magnitude N (sign 0);
-*                the threshold figure is (sep - sen) - (thp - thn), the error latch's decision level
-.include sum_dc.inc
+* island-latch model block simulation: the summers' DC transfer and every DAC's steps at the summer
+* output, the tap data held by the DFE's own latches and flip-flops
+* rx_bias and rx_dfe (both summers, their tap, offset and threshold DACs and every sampler); the summer
+* input cp/cn from a bench source around the CTLE output common mode (dfe.inc: .param cm) through
+* 100 ohm a side; clocks c0 c90 c180 c270 from bench sources (0 / vdd, 40 ps edges) through 50 ohm,
+* which carry no DC current. Each rx_dfe output carries 26 fF (an rx_c2c input, 16 fF, and 10 fF of
+* wire). Each code pin is driven from its own source through 1 kohm.
+* dfe.inc (model/blocksim.py) holds the header, cells and levels, .param cm, the clock, input and code
+* sources, the .tran line and the .meas lines. One netlist for every analysis (model/blocksim.py
+* reads them; mV are differential at the even summer output sep - sen):
+*   op        operating points at every code 0 and at each offset and threshold code magnitude
+*             (sign 0), set by alter lines on the pins' sources (the input at 0 V, tap codes 0,
+*             the clocks at their values at t = 0: c0 and c90 low, c180 and c270 high):
+*             zero_v zero_th_v   sep - sen and (sep - sen) - (thp - thn) at every code 0
+*             off_cN th_cN       sep - sen at offset code magnitude N; (sep - sen) - (thp - thn),
+*                                the error latch's decision level, at threshold code magnitude N
+*   dc vd     the input difference vd -0.6..0.6 V at every code 0: sep - sen and sop - son (dfe_dc.txt)
+*   tran      tap DAC steps (the tap steps need held tap data). Loading: the input at +0.3 V while
+*             c0 rises, falls, rises and falls, c180 its complement, c90 low, c270 high, puts a 1
+*             into every data latch and flip-flop; the clocks then stop with c0 low and c180 high,
+*             so that the even summer's tap data hold: tap 1 the odd data latch (holding, c180
+*             high), tap 2 the even FF1 (holding, c0 low), tap 3 the odd FF2 (master holding,
+*             slave transparent). Then the tap code pins step through a list of code magnitudes
+*             (sign 0), one window each (4 ns; 14 ns for codes 1 and 2, whose units alone charge
+*             the DAC nodes; 20 ns for the code-0 reference after each DAC's list, which recovers
+*             slowly from the largest code); the .meas lines read sep - sen at the end of every
+*             window and the held data at the end (tapdata_*).
+* The input source vd has a DC value of 0 (the op and dc analyses) and its PWL for the transient,
+* whose operating point takes the PWL's value at t = 0 (+0.3 V). Every operating point of this deck
+* fails the plain Newton iteration from its start and is found by gmin stepping (model/blocksim.py
+* standalone at tt, 2026-12-20); option noopiter goes to gmin stepping at once (about 100 Newton
+* iterations fewer an operating point, the same solutions).
+.option noopiter
+.include dfe.inc
 vvdd vdd 0 {vdd}
 iiref vdd iref 100u
 vcm cm 0 dc {cm}
-vd vd 0 dc 0
 ep eps cm vd 0 0.5
 en ens cm vd 0 -0.5
 rsp eps cp 100
@@ -23,10 +42,10 @@ rsn ens cn 100
 cw_cp cp 0 20f
 cw_cn cn 0 20f
 xbias iref vbn1 vbn2 vbn3 vbn4 vdd 0 rx_bias
-vck0 c0 0 dc 0
-vck180 c180 0 dc {vdd}
-vck90 c90 0 dc 0
-vck270 c270 0 dc {vdd}
+rck0 ck0s c0 50
+rck90 ck90s c90 50
+rck180 ck180s c180 50
+rck270 ck270s c270 50
 xdfe cp cn c0 c90 c180 c270
 + t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
@@ -42,87 +61,6 @@ cl_eop eop 0 26f
 cl_eon eon 0 26f
 cl_erp erp 0 26f
 cl_ern ern 0 26f
-
-vcode_t1_0 s_t1_0 0 dc 0
-rcode_t1_0 s_t1_0 t1_0 1k
-vcode_t1_1 s_t1_1 0 dc 0
-rcode_t1_1 s_t1_1 t1_1 1k
-vcode_t1_2 s_t1_2 0 dc 0
-rcode_t1_2 s_t1_2 t1_2 1k
-vcode_t1_3 s_t1_3 0 dc 0
-rcode_t1_3 s_t1_3 t1_3 1k
-vcode_t1_4 s_t1_4 0 dc 0
-rcode_t1_4 s_t1_4 t1_4 1k
-vcode_t1_5 s_t1_5 0 dc 0
-rcode_t1_5 s_t1_5 t1_5 1k
-vcode_t1_6 s_t1_6 0 dc 0
-rcode_t1_6 s_t1_6 t1_6 1k
-vcode_t2_0 s_t2_0 0 dc 0
-rcode_t2_0 s_t2_0 t2_0 1k
-vcode_t2_1 s_t2_1 0 dc 0
-rcode_t2_1 s_t2_1 t2_1 1k
-vcode_t2_2 s_t2_2 0 dc 0
-rcode_t2_2 s_t2_2 t2_2 1k
-vcode_t2_3 s_t2_3 0 dc 0
-rcode_t2_3 s_t2_3 t2_3 1k
-vcode_t2_4 s_t2_4 0 dc 0
-rcode_t2_4 s_t2_4 t2_4 1k
-vcode_t2_5 s_t2_5 0 dc 0
-rcode_t2_5 s_t2_5 t2_5 1k
-vcode_t3_0 s_t3_0 0 dc 0
-rcode_t3_0 s_t3_0 t3_0 1k
-vcode_t3_1 s_t3_1 0 dc 0
-rcode_t3_1 s_t3_1 t3_1 1k
-vcode_t3_2 s_t3_2 0 dc 0
-rcode_t3_2 s_t3_2 t3_2 1k
-vcode_t3_3 s_t3_3 0 dc 0
-rcode_t3_3 s_t3_3 t3_3 1k
-vcode_t3_4 s_t3_4 0 dc 0
-rcode_t3_4 s_t3_4 t3_4 1k
-vcode_t3_5 s_t3_5 0 dc 0
-rcode_t3_5 s_t3_5 t3_5 1k
-vcode_offe_0 s_offe_0 0 dc 0
-rcode_offe_0 s_offe_0 offe_0 1k
-vcode_offe_1 s_offe_1 0 dc 0
-rcode_offe_1 s_offe_1 offe_1 1k
-vcode_offe_2 s_offe_2 0 dc 0
-rcode_offe_2 s_offe_2 offe_2 1k
-vcode_offe_3 s_offe_3 0 dc 0
-rcode_offe_3 s_offe_3 offe_3 1k
-vcode_offe_4 s_offe_4 0 dc 0
-rcode_offe_4 s_offe_4 offe_4 1k
-vcode_offe_5 s_offe_5 0 dc 0
-rcode_offe_5 s_offe_5 offe_5 1k
-vcode_offe_6 s_offe_6 0 dc 0
-rcode_offe_6 s_offe_6 offe_6 1k
-vcode_offo_0 s_offo_0 0 dc 0
-rcode_offo_0 s_offo_0 offo_0 1k
-vcode_offo_1 s_offo_1 0 dc 0
-rcode_offo_1 s_offo_1 offo_1 1k
-vcode_offo_2 s_offo_2 0 dc 0
-rcode_offo_2 s_offo_2 offo_2 1k
-vcode_offo_3 s_offo_3 0 dc 0
-rcode_offo_3 s_offo_3 offo_3 1k
-vcode_offo_4 s_offo_4 0 dc 0
-rcode_offo_4 s_offo_4 offo_4 1k
-vcode_offo_5 s_offo_5 0 dc 0
-rcode_offo_5 s_offo_5 offo_5 1k
-vcode_offo_6 s_offo_6 0 dc 0
-rcode_offo_6 s_offo_6 offo_6 1k
-vcode_th_0 s_th_0 0 dc 0
-rcode_th_0 s_th_0 th_0 1k
-vcode_th_1 s_th_1 0 dc 0
-rcode_th_1 s_th_1 th_1 1k
-vcode_th_2 s_th_2 0 dc 0
-rcode_th_2 s_th_2 th_2 1k
-vcode_th_3 s_th_3 0 dc 0
-rcode_th_3 s_th_3 th_3 1k
-vcode_th_4 s_th_4 0 dc 0
-rcode_th_4 s_th_4 th_4 1k
-vcode_th_5 s_th_5 0 dc 0
-rcode_th_5 s_th_5 th_5 1k
-vcode_th_6 s_th_6 0 dc 0
-rcode_th_6 s_th_6 th_6 1k
 .control
 op
 let vh = v(vdd)
@@ -287,12 +225,15 @@ alter vcode_th_2 dc = 0
 alter vcode_th_3 dc = 0
 alter vcode_th_4 dc = 0
 alter vcode_th_5 dc = 0
+* the summers' DC transfer at every code 0
 set wr_singlescale
 set wr_vecnames
 dc vd -0.6 0.6 0.01
 let xe = v(xdfe.sep)-v(xdfe.sen)
 let xo = v(xdfe.sop)-v(xdfe.son)
-wrdata sum_dc.txt xe xo
+wrdata dfe_dc.txt xe xo
+* tap DAC steps (the transient of the netlist; its .meas lines print their figures)
+run
 rusage all
 quit
 .endc

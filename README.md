@@ -104,6 +104,8 @@ there (the stretch row `prbs_18db`; printed, gates nothing):
 | codes the RTL found (t1 t2 t3, offe offo, th, phase) | 28 1 0, -1 -1, 25, 127 | 32 0 -3, -1 -1, 27, 121 | 26 6 3, -1 -1, 23, 127 | | RTL on the model |
 | UI to trained and locked, worst of three runs; error-rate estimate log10 (0.2 / 0.4 UIpp SJ) | 33,560; -189 / -87 | 29,464; -198 / -93 | 29,464; -145 / -62 | (printed) | model (estimate) |
 
+The last row is from that run; the lane18 bench now runs training run A alone (the codes of its transistor lane) and prints its `train_ui_run_a`, so runs B and C, their worst time and the estimates over the 18 dB trace are no longer made.
+
 The logic through the kit's stock OpenROAD flow (bench `flow`, `flow/flow.py` with `flow/config.mk` and
 `flow/rx_ctrl.sdc`; both corners timed and repaired in one run, each timed on its own on the routed
 layout with the flow's own extraction in the final step; in the same run, 1,980 s wall time on 2 cores
@@ -147,7 +149,7 @@ and fast (2026-12-19, SIGNOFF PASS):
 Training runs (`benches/link.py`, each from reset, 0.01 UI rms random jitter and the front end's simulated
 noise): run A without frequency offset, sinusoidal jitter or mismatch gives the lane's codes (24,280 / 28,376 / 24,280 UI at
 tt / slow / fast); run B adds 200 ppm, 0.2 UIpp sinusoidal jitter at 1 MHz and sampler and
-data-path mismatch offsets drawn from the seed (18 mV sigma, assumed); run C is run B at 0.4 UIpp. The
+data-path mismatch offsets drawn from the seed (18 mV sigma, assumed); run C is run B at 0.4 UIpp (runs B and C in the model bench only; the lane and lane18 benches run A alone). The
 error-rate estimate (`model/ber.py`) takes the data samples' phase errors of run B (C) over the 2,000 words
 after lock, convolves them with the 0.01 UI rms random jitter, and holds each instant's ISI (the 12 largest
 cursors enumerated, taps subtracted, summer limiting) against the front end's simulated noise (0.52 / 0.56 /
