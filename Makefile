@@ -23,11 +23,17 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; a
 .PHONY: all venv netlists layout lane model logic reset params test clean
 all: venv netlists layout
 
-venv: $(VENV)/.stamp
+# The venv holds requirements.txt and, by a .pth file in its site-packages naming this checkout, the
+# project's own packages lanesim and model (imported by name by every script and test).
+venv: $(VENV)/.stamp $(VENV)/.project-path
 $(VENV)/.stamp: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+$(VENV)/.project-path: $(VENV)/.stamp
+	$(PY) -c 'import site, sys; open(site.getsitepackages()[0] + "/island-latch.pth", "w").write(sys.argv[1] + "\n")' "$(CURDIR)"
+	$(PY) -c 'import lanesim, model' || { echo "the venv does not import lanesim and model"; exit 1; }
 	touch $@
 
 netlists: $(NETLISTS) build/netlist/rx_tap1.spice

@@ -11,7 +11,7 @@ clk_demux: rx_clk and five rx_demux4 as in the lane: words, transfer spacings, o
 *   rising and falling delays tdr, tdf (a probe driver with the same load) are measured in a first
 *   2.2 ns run, and each EMF edge is placed so that din changes at the intended delay after the
 *   buffered edge; the delays reached are printed (stream_dly_*).
-*   Bits (PRBS7 x^7 + x^6 + 1 of benches/prbs.py, 22 bits each, the seed given):
+*   Bits (PRBS7 x^7 + x^6 + 1 of lanesim/prbs.py, 22 bits each, the seed given):
 *     de 0x2B: 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0
 *     do 0x55: 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0
 *     ee 0x1F: 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0

@@ -8,7 +8,7 @@ clk_ffchain: rx_latch -> rx_mux FF1 -> rx_mux FF2 flip-flop chain in rx_dfe, and
 * pin of its rx_demux4 (the retiming rx_dff, on the lane's clock): the real loads of FF1 (even summer
 * tap 2, FF2 master, rx_c2c) and of rx_c2c.
 * Stimulus: the CTLE output is a differential EMF around 0.95 V behind 900 ohm a side (the CTLE's
-* load resistance), bits 0..39 of PRBS7 (x^7 + x^6 + 1, benches/prbs.py, seed 0x2B:
+* load resistance), bits 0..39 of PRBS7 (x^7 + x^6 + 1, lanesim/prbs.py, seed 0x2B:
 * 0101011111110000001000001100001010001111; the first 28 are checked), +-vd (60 mV) a side, 30 ps
 * linear edges 0-100 %; bit j is centred 85 ps after the rising EMF crossing of ck0 (even j) or ck180
 * (odd j) at t0 + j UI, i.e. about 90 ps (tt) before the buffered edge that samples it.

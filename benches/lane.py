@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Lane bench: PRBS7 through the channel and pads into rx_lane, in ngspice (transistors).
 
-Run with the project's venv python; imports only the standard library and numpy.
+Run with the project's venv python; imports numpy and the project's package lanesim (the corner
+header, leaf netlists, the sources and code pins of the deck, ngspice runs, wrdata files and the
+measures); this script keeps the lane deck itself (deck_text and its settings MAXSTEP, PREAMBLE,
+DEFAULT_BITS) and the lane's figures (measure).
 
 Modes
 - Under signoff (command bench): $SIGNOFF_HEADER (corner .lib lines, .temp, .param vdd) and
@@ -16,7 +19,7 @@ Modes
   --standin-channel). Never used by signoff.
 
 Deck (deck.cir in the run folder)
-- Transmitter: PRBS7 (benches/prbs.py: a(n) = a(n-6) xor a(n-7), generator x^7 + x^6 + 1, seed
+- Transmitter: PRBS7 (lanesim.prbs: a(n) = a(n-6) xor a(n-7), generator x^7 + x^6 + 1, seed
   0x7F, i.e. the first seven bits are ones) as two PWL sources, one per side, around a 0.90 V common
   mode. Each side's source EMF swings +-400 mV, behind 50 ohm (100 ohm differential source): into a
   matched 100 ohm load that is +-200 mV a side, 800 mVppd differential. Edges are linear ramps of
@@ -41,7 +44,7 @@ Deck (deck.cir in the run folder)
 - .tran with a 10 ps maximum step up to sim_bits UI (against a 5 ps step the summer outputs move by
   at most 1.5 mV and CMOS edges by about 3 ps); output by wrdata (text, one time column).
 
-Measurement (benches/lanemeasure.py)
+Measurement (lanesim.measure; the deck's sources and code pins are lanesim.deck's, its runs lanesim.ngspice's)
 - Words: d0..d7 are read at the middle of each ckd period (between consecutive rising crossings
   of vdd/2; the lane changes them after ckd rises), d0 earliest, and strung into one stream.
 - Preamble: the first PREAMBLE = 24 received bits (3 words from the first full ckd period, which
@@ -63,7 +66,7 @@ Measurement (benches/lanemeasure.py)
 - Edges: e0..e7 are read like the data words (the same ckd periods); e(k) lies between d(k) and
   d(k + 1), e7 between d7 and the next word's d0. Over the compared bits, an edge sample between two
   equal received data bits must equal them: edge_mismatches counts those that do not, edge_samples
-  the positions judged (lanemeasure.edge_mismatches). Edges at transitions are not judged.
+  the positions judged (lanesim.measure.edge_mismatches). Edges at transitions are not judged.
 - Energy: integral of vdd x (-i(vvdd)) over the compared window, divided by its length in UI.
 - CPU: user + system time of the ngspice child (getrusage), divided by sim_bits.
 
@@ -75,85 +78,36 @@ override single entries; codes not given are 0. Every run prints the codes it us
 import argparse
 import json
 import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from lanesim import measure as lm
+from lanesim import ngspice
+from lanesim import corners
+from lanesim.corners import CORNERS
+from lanesim.deck import (CK_K, CK_RS, CODE_FIELDS, CODE_ORDER, IREF, OUTFILE, R_CODE, SAVE,  # noqa: F401
+                          TX_CM, TX_EDGE, TX_EMF, TX_RS, UI, ZERO_CODES, clock_sources, code_bits,
+                          code_resistors, pwl_line, pwl_points)
+from lanesim.netlist import CELLS, ROOT, levels
+from lanesim.prbs import PRBS7_PERIOD, PRBS7_SEED, prbs7
+from lanesim.wrdata import read_wrdata
+
 HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent
-sys.path.insert(0, str(HERE))
 
-import lanemeasure as lm  # noqa: E402
-from prbs import prbs7, PRBS7_SEED, PRBS7_PERIOD  # noqa: E402
-
-UI = 1.0 / 1.5e9
-TX_CM = 0.90          # V, transmitter common mode
-TX_EMF = 0.40         # V, each side's EMF amplitude (+-200 mV a side into a matched load)
-TX_RS = 50.0          # ohm a side
-TX_EDGE = 30e-12      # s, 0-100 % linear
-CK_K = 12.0           # clock EMF vdd/2 (1 + tanh(CK_K sin(2 pi t / 2 UI))): 39 ps 10-90 %
-CK_RS = 50.0          # ohm
-IREF = 100e-6         # A
-R_CODE = 1e3          # ohm
+# The transmitter, clock and code sources and their constants are lanesim.deck's (shared with the block
+# simulations); the lane deck's own settings follow.
 MAXSTEP = 10e-12      # s (see the module header)
 PREAMBLE = 24         # received bits skipped
 DEFAULT_BITS = 296    # simulated bits (sim_bits): 288 received, 264 compared
-
-CELLS = ["rx_term", "rx_ctle", "rx_bias", "rx_sum", "rx_idac", "rx_latch", "rx_mux", "rx_c2c",
-         "rx_dff", "rx_clkbuf"]
-LEVELS = ["spice/rx_tap1.sp", "spice/rx_dfe.sp", "spice/rx_demux4.sp", "spice/rx_clk.sp",
-          "spice/rx_lane.sp"]
-# The drawn block: under signoff, $SIGNOFF_NETLIST holds its extracted netlist (signoff/lane.toml lists
-# rx_tap1 with its layout), which then stands in for the hand-written level spice/rx_tap1.sp.
-DRAWN = {"rx_tap1": "spice/rx_tap1.sp"}
-
-
-def levels(netlist_path=None):
-    """The hand-written levels to include after the cells' netlist: a drawn block's level is left out
-    where that netlist defines the block's subcircuit (its extraction)."""
-    defined = set()
-    if netlist_path is not None:
-        for ln in Path(netlist_path).read_text().splitlines():
-            w = ln.split()
-            if len(w) >= 2 and w[0].lower() == ".subckt":
-                defined.add(w[1].lower())
-    return [lv for lv in LEVELS if not any(lv == p and c in defined for c, p in DRAWN.items())]
-
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
-CORNERS = {
-    "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", temp=27, vdd=1.2),
-    "slow": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", temp=105, vdd=1.14),
-    "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", temp=-40, vdd=1.26),
-}
-
-# code name -> (pin prefix, bits, signed)
-CODE_FIELDS = {
-    "ctle_c": ("ctle_c", 3, False),
-    "ctle_r": ("ctle_r", 2, False),
-    "t1": ("t1_", 7, True),
-    "t2": ("t2_", 6, True),
-    "t3": ("t3_", 6, True),
-    "offe": ("offe_", 7, True),
-    "offo": ("offo_", 7, True),
-    "th": ("th_", 7, True),
-}
-CODE_ORDER = list(CODE_FIELDS) + ["phase"]
-
-ZERO_CODES = dict(ctle_c=0, ctle_r=0, t1=0, t2=0, t3=0, offe=0, offo=0, th=0, phase=0)
-
 
 # The behavioural stand-in's own codes (benches/standin/rx_lane.sp: tap LSB 2 mV at the summer).
 STANDIN_CODES = dict(ctle_c=0, ctle_r=0, t1=20, t2=6, t3=3, offe=0, offo=0, th=0, phase=60)
 
 
 def codes_from_file(path):
-    """Codes and phase from a JSON file: a training result of tb/train.py or benches/link.py
+    """Codes and phase from a JSON file: a training result of lanesim.train or benches/link.py
     (train_A.json: {"codes": {...}, "phase": p}) or a plain {code: value, ..., "phase": p}."""
     d = json.loads(Path(path).read_text())
     if not isinstance(d, dict):
@@ -167,85 +121,7 @@ def codes_from_file(path):
     return {k: int(src[k]) for k in CODE_ORDER}
 
 
-def code_bits(name, value):
-    """{pin: 0/1} of a code; sign-magnitude (top bit = sign, 1 = negative) for the signed ones."""
-    prefix, nbits, signed = CODE_FIELDS[name]
-    value = int(value)
-    mag_bits = nbits - 1 if signed else nbits
-    mag = abs(value)
-    if mag >= (1 << mag_bits) or (value < 0 and not signed):
-        raise ValueError(f"code {name} = {value} out of range")
-    pins = {f"{prefix}{i}": (mag >> i) & 1 for i in range(mag_bits)}
-    if signed:
-        pins[f"{prefix}{nbits - 1}"] = 1 if value < 0 else 0
-    return pins
-
-
 # ---------------------------------------------------------------- deck
-
-def header_text(corner):
-    c = CORNERS[corner]
-    return "\n".join([
-        f"* {corner} (written by benches/lane.py for a standalone run)",
-        f".lib {MODELS}/cornerMOSlv.lib {c['mos']}",
-        f".lib {MODELS}/cornerMOShv.lib {c['mos']}",
-        f".lib {MODELS}/cornerRES.lib {c['res']}",
-        f".lib {MODELS}/cornerCAP.lib {c['cap']}",
-        f".lib {MODELS}/cornerHBT.lib {c['hbt']}",
-        f".lib {MODELS}/cornerDIO.lib {c['dio']}",
-        f".include {MODELS}/sg13g2_bondpad.lib",
-        ".option seed=1",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
-        ""])
-
-
-SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [
-    f"osdi {OSDI}/{n}.osdi" for n in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]) + "\n"
-
-
-def cells_text(cells, netdir):
-    """The leaf cells' xschem netlists as live subcircuits (raises if one is missing)."""
-    out = ["* leaf cells from build/netlist (standalone run)"]
-    for c in cells:
-        p = netdir / f"{c}.spice"
-        if not p.exists():
-            raise FileNotFoundError(f"netlist {p} missing (make netlists)")
-        for ln in p.read_text().splitlines():
-            s = ln.strip()
-            if s.startswith("**.subckt") or s.startswith("**.ends"):
-                ln = s[2:]
-            elif s.lower() == ".end":
-                continue
-            out.append(ln)
-    return "\n".join(out) + "\n"
-
-
-def pwl_points(bits, amp, cm):
-    """PWL (t, v) of one side: cm + amp for 1 and cm - amp for 0, TX_EDGE ramps centred on k UI."""
-    lv = [cm + amp if b else cm - amp for b in bits]
-    pts = [(0.0, lv[0])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            pts.append((k * UI - TX_EDGE / 2, lv[k - 1]))
-            pts.append((k * UI + TX_EDGE / 2, lv[k]))
-    return pts
-
-
-def pwl_line(name, np_, nn, pts):
-    body = [f"{name} {np_} {nn} PWL("]
-    for i in range(0, len(pts), 4):
-        body.append("+ " + " ".join(f"{t:.6e} {v:.6f}" for t, v in pts[i:i + 4]))
-    body.append("+ )")
-    return "\n".join(body)
-
-
-SAVE = ["v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "v(d5)", "v(d6)", "v(d7)",
-        "v(e0)", "v(e1)", "v(e2)", "v(e3)", "v(e4)", "v(e5)", "v(e6)", "v(e7)", "v(ckd)",
-        "v(xlane.c0)", "v(xlane.c180)", "v(xlane.xdfe.sep)", "v(xlane.xdfe.sen)",
-        "v(xlane.xdfe.sop)", "v(xlane.xdfe.son)", "i(vvdd)"]
-OUTFILE = "lane.txt"
-
 
 def lane_ports():
     p = ["padp", "padn", "ck0", "ck90", "ck180", "ck270", "iref",
@@ -282,15 +158,9 @@ def deck_text(includes, channel, sim_bits, codes, maxstep=None):
           f"rtxp txep txp {TX_RS:g}", f"rtxn txen txn {TX_RS:g}",
           f"xch txp txn padp padn 0 channel{channel}",
           "", "* clocks: 50 % crossing of ck0's rising edge at 2 UI + phase UI/64 (+ 2 m UI)"]
-    per = 2 * UI
-    for i, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        t50 = 2 * UI + codes["phase"] * UI / 64 + i * UI / 2
-        L.append(f"b{name} {name}e 0 v={{vdd}}*(0.5+0.5*tanh({CK_K:g}*sin({2 * np.pi / per:.9e}*(time-{t50:.9e}))))")
-        L.append(f"r{name} {name}e {name} {CK_RS:g}")
+    L += clock_sources(codes["phase"])
     L += ["", "* codes: 1 kohm to vdd (1) or ground (0)"]
-    for name in CODE_FIELDS:
-        for pin, b in code_bits(name, codes[name]).items():
-            L.append(f"rc_{pin} {pin} {'vdd' if b else '0'} {R_CODE:g}")
+    L += code_resistors(codes)
     ports = lane_ports()
     L += ["", "xlane"]
     for i in range(0, len(ports), 12):
@@ -305,32 +175,19 @@ def deck_text(includes, channel, sim_bits, codes, maxstep=None):
 
 # ---------------------------------------------------------------- run
 
-LOG_ERRORS = [re.compile(p, re.I) for p in (
-    r"\berror\b", r"timestep too small", r"simulation\(s\) aborted", r"no such vector",
-    r"\bfatal\b", r"cannot recover", r"singular matrix")]
-
-
 def fail(msg, code=1):
     print(f"lane.py: FAIL: {msg}", file=sys.stderr)
     sys.exit(code)
 
 
 def run_ngspice(run_dir, env):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # stdout and stderr to separate files (merged, ngspice's buffered stdout and unbuffered stderr
-    # can split a line in two)
-    with open(run_dir / "ngspice.log", "w") as log, open(run_dir / "ngspice.err", "w") as err:
-        rc = subprocess.call(["ngspice", "-b", "deck.cir"], cwd=run_dir, stdout=log, stderr=err, env=env)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    """ngspice on run_dir/deck.cir (lanesim.ngspice.run, strict: any "singular matrix" line fails the
+    run); writes cpu.txt; fails the run on any error."""
+    try:
+        cpu = ngspice.run(run_dir, env)
+    except ngspice.NgspiceError as e:
+        fail(str(e))
     (run_dir / "cpu.txt").write_text(f"{cpu:.3f}\n")
-    if rc != 0:
-        fail(f"ngspice exited with {rc} (see {run_dir / 'ngspice.log'} and ngspice.err)")
-    for fname in ("ngspice.log", "ngspice.err"):
-        for ln in (run_dir / fname).read_text(errors="replace").splitlines():
-            for p in LOG_ERRORS:
-                if p.search(ln):
-                    fail(f"ngspice reported: {ln.strip()} (see {run_dir / fname})")
     return cpu
 
 
@@ -453,18 +310,14 @@ def simulate_and_measure(run_dir, corner, vdd, codes, env, signoff, channel=15, 
         if signoff:
             incs += [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
         else:
-            (run_dir / "header.spice").write_text(header_text(corner))
-            (run_dir / ".spiceinit").write_text(SPICEINIT)
-            env["SPICE_USERINIT_DIR"] = str(run_dir)
-            env.setdefault("PDK_ROOT", PDK_ROOT)
-            env["PDK"] = "ihp-sg13g2"
-            incs.append(str(run_dir / "header.spice"))
-            if not standin:
-                try:
-                    (run_dir / "cells.spice").write_text(cells_text(CELLS, ROOT / "build" / "netlist"))
-                except FileNotFoundError as e:
-                    fail(str(e))
-                incs.append(str(run_dir / "cells.spice"))
+            try:
+                header, cpath, senv = corners.standalone(run_dir, corner, None if standin else CELLS, env)
+            except FileNotFoundError as e:
+                fail(str(e))
+            env.update(senv)
+            incs.append(str(header))
+            if cpath is not None:
+                incs.append(str(cpath))
         if standin:
             incs.append(str(HERE / "standin" / "rx_lane.sp"))
         else:
@@ -492,7 +345,7 @@ def simulate_and_measure(run_dir, corner, vdd, codes, env, signoff, channel=15, 
             fail("--reuse: no cpu.txt in the run folder")
 
     try:
-        data = lm.read_wrdata(run_dir / OUTFILE, SAVE, t_stop=tstop)
+        data = read_wrdata(run_dir / OUTFILE, SAVE, t_stop=tstop)
         res = measure(data, vdd, sim_bits)
     except lm.MeasureError as e:
         fail(str(e), 2)

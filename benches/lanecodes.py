@@ -37,11 +37,11 @@ from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-
-import lanemeasure as lm  # noqa: E402
-from prbs import prbs7, PRBS7_SEED, PRBS7_PERIOD  # noqa: E402
+from lanesim import measure as lm
+from lanesim.corners import CORNERS
+from lanesim.deck import OUTFILE, SAVE
+from lanesim.prbs import prbs7, PRBS7_SEED, PRBS7_PERIOD
+from lanesim.wrdata import read_wrdata
 
 UI = 1.0 / 1.5e9
 PRE, POST = 1, 6
@@ -164,16 +164,15 @@ def main(argv=None):
         print(__doc__.split("\n\n")[-1], file=sys.stderr)
         return 2
     run = Path(argv[0])
-    import lane  # noqa: E402
     try:
         meta = json.loads((run / "measure.json").read_text())
     except (OSError, ValueError) as e:
         print(f"lanecodes: FAIL: no measure.json in {run}: {e}", file=sys.stderr)
         return 1
     try:
-        data = lm.read_wrdata(run / lane.OUTFILE, lane.SAVE)
+        data = read_wrdata(run / OUTFILE, SAVE)
         t = data["time"]
-        half = meta.get("vdd", lane.CORNERS[meta["corner"]]["vdd"]) / 2
+        half = meta.get("vdd", CORNERS[meta["corner"]]["vdd"]) / 2
         tc0 = lm.crossings(t, data["v(xlane.c0)"], half)
         tc1 = lm.crossings(t, data["v(xlane.c180)"], half)
         tc0 = tc0[(tc0 > SKIP_UI * UI) & (tc0 < t[-1] - UI)]

@@ -8,7 +8,7 @@ One script serves the command benches of signoff/lane.toml (`lane18` is `link.py
      over the channel (channel15 by default) at its CTLE code (below: over channel15 the code that the
      logic's register resets to, rtl/rx_ctrl.sv CTLE_C_RESET and CTLE_R_RESET), giving the corner's
      model parameters (params.json in the run folder);
-  2. training run A: rx_ctrl (RTL, Icarus under cocotb, tb/train.py) from reset on the model with
+  2. training run A: rx_ctrl (RTL, Icarus under cocotb, lanesim.train) from reset on the model with
      the front end's simulated noise and 0.01 UI rms random jitter, no frequency offset, no
      sinusoidal jitter and no mismatch (the transistor lane bench has none of these): its final
      codes and phase are the lane's;
@@ -41,7 +41,7 @@ boost than the reset code (benches/ctle.sp, transistors with the extracted rx_ta
 sim signoff/lane.toml ctle --corner tt`: boost_db 8.62 dB at c 7 r 3, boost_chosen_db 6.35 dB at
 c 5 r 2), so even the largest code equalises the 18 dB trace less than the reset code does the 15 dB
 trace. Over channel18 the block simulations run at that code, and every training run starts with the
-register written to it: the harness (tb/harness.py) writes the parameter set's code after reset and
+register written to it: the harness (lanesim.harness) writes the parameter set's code after reset and
 restarts the training, train_ui counting from the release of reset. A written CTLE code is accepted
 only when it is the code asked for here, the parameter set (the block simulations) has that code, and
 the RTL's final code equals it (check_training_ctle); on the 15 dB trace no write is accepted at all.
@@ -64,13 +64,16 @@ import sys
 import time
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tb"))
-
-import lane  # noqa: E402
+import lane  # the lane bench, benches/lane.py (this script's folder)
+from lanesim import train
+from lanesim.corners import CORNERS
+from lanesim.deck import CODE_FIELDS, code_bits
+from lanesim.netlist import ROOT
+from lanesim.rtl import RtlError, ctle_reset_code
+from model import ber as mber
+from model.blocksim import run_block_sims, standalone_env
+from model.eye import model_eye
+from model.params import save_params
 
 TRAIN_CKD_LIMIT = 18750          # ckd periods of 8 UI: the specification's 150,000 UI
 POST_WORDS = 2000                # words after lock over which runs B and C collect phase errors
@@ -92,21 +95,6 @@ CTLE_18DB_REASON = ("the largest code (most boost): the 18 dB trace loses 3 dB m
 
 class LinkError(RuntimeError):
     """A step of the script could not give its figure."""
-
-
-def ctle_reset_code(path=ROOT / "rtl" / "rx_ctrl.sv"):
-    """(ctle_c, ctle_r): the CTLE register's reset value, read from the localparams of rx_ctrl."""
-    text = Path(path).read_text()
-    vals = {}
-    for name, width in (("CTLE_C_RESET", 3), ("CTLE_R_RESET", 2)):
-        m = re.findall(rf"localparam\s+logic\s*\[\s*{width - 1}\s*:\s*0\s*\]\s*{name}\s*=\s*{width}'d(\d+)\s*;", text)
-        if len(m) != 1:
-            raise LinkError(f"{path}: expected one localparam {name} = {width}'dN, found {len(m)}")
-        v = int(m[0])
-        if v >= 1 << width:
-            raise LinkError(f"{path}: {name} = {v} does not fit {width} bits")
-        vals[name] = v
-    return vals["CTLE_C_RESET"], vals["CTLE_R_RESET"]
 
 
 def ctle_code(channel, rtl_path=ROOT / "rtl" / "rx_ctrl.sv"):
@@ -155,8 +143,8 @@ def lane_codes(train_result):
         raise LinkError(f"the training result lacks the codes {missing}")
     codes = {k: int(c[k]) for k in CODE_KEYS}
     codes["phase"] = int(train_result["phase"])
-    for k in lane.CODE_FIELDS:
-        lane.code_bits(k, codes[k])          # raises ValueError when out of range
+    for k in CODE_FIELDS:
+        code_bits(k, codes[k])               # raises ValueError when out of range
     if not 0 <= codes["phase"] <= 127:
         raise LinkError(f"phase {codes['phase']} out of 0..127")
     return codes
@@ -190,7 +178,7 @@ def worst_train_ui(results):
 def parse(argv):
     ap = argparse.ArgumentParser(description="lane and model script (see the module header)")
     ap.add_argument("bench", choices=["model", "lane"])
-    ap.add_argument("--corner", choices=sorted(lane.CORNERS), default="tt", help="standalone corner")
+    ap.add_argument("--corner", choices=sorted(CORNERS), default="tt", help="standalone corner")
     ap.add_argument("--channel", type=int, choices=[15, 18], default=15)
     ap.add_argument("--bits", type=int, default=lane.DEFAULT_BITS, help="lane: simulated bits")
     ap.add_argument("--out", help="standalone run folder (default build/link/<bench>-<corner>)")
@@ -204,12 +192,6 @@ def main(argv=None):
     signoff, run_dir, corner, vdd, env = lane.run_context(a.corner, out, a.channel)
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     t_start = time.time()
-
-    from model.blocksim import run_block_sims, standalone_env
-    from model.params import save_params
-    from model import ber as mber
-    from model.eye import model_eye
-    import train
 
     reset = ctle_reset_code()
     ctle_c, ctle_r, why = ctle_code(a.channel)
@@ -277,7 +259,7 @@ def main(argv=None):
     for k, v in figs.items():
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {'nan' if v is None else v}")
     if a.bench == "model":
-        for k in lane.CODE_FIELDS:
+        for k in CODE_FIELDS:
             print(f"code_{k} = {codes[k]}")
         print(f"phase = {codes['phase']}")
         return 0
@@ -294,6 +276,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LinkError, ValueError, RuntimeError, FileNotFoundError) as e:
+    except (LinkError, RtlError, ValueError, RuntimeError, FileNotFoundError) as e:
         print(f"link.py: FAIL: {e}", file=sys.stderr)
         sys.exit(1)

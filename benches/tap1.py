@@ -177,13 +177,7 @@ CODES = {
 }
 CTLE = dict(c=5, r=2)      # the CTLE code of the lane for the 15 dB trace (replica only)
 
-sys.path.insert(0, str(HERE))
-import lane  # noqa: E402  (standalone runs: the lane bench's corner table, header and .spiceinit)
-
-PDK_ROOT = lane.PDK_ROOT
-CORNERS = lane.CORNERS
-header_text = lane.header_text
-SPICEINIT = lane.SPICEINIT
+from lanesim.corners import CORNERS, PDK_ROOT, SPICEINIT, header_text  # noqa: E402,F401  (standalone runs)
 LEAVES = ["rx_bias", "rx_idac", "rx_mux", "rx_latch", "rx_clkbuf", "rx_c2c", "rx_term", "rx_ctle"]
 LOG_ERRORS = [re.compile(p, re.I) for p in (r"^\s*error", r"\berror:", r"\bfatal\b", r"cannot recover",
                                             r"singular matrix", r"timestep too small")]

@@ -161,8 +161,7 @@ def design():
 
 def delays(sv, n, sc):
     """Group delay at 750 MHz, and time of the single-bit pulse peak after the input pulse's centre."""
-    sys.path.insert(0, str(HERE))
-    import s21
+    import s21   # channel/s21.py, this script's folder
     df = 1e6
     ph = np.unwrap(np.angle(sdd21_model(sv, [F_REF - df, F_REF + df], n, sc)))
     gd = -(ph[1] - ph[0]) / (2 * np.pi * 2 * df)
@@ -174,8 +173,7 @@ def delays(sv, n, sc):
 
 
 def _pulse_cursors(h):
-    sys.path.insert(0, str(HERE))
-    import s21
+    import s21   # channel/s21.py, this script's folder
     f = np.arange(0, 20e9 + 5e6, 10e6)
     t, v = s21.ifft_response(f, h(np.where(f > 0, f, 1e-3)) / 2, s21.trapezoid_spectrum, f_pad=160e9)
     return s21.cursors(t, v)[1]

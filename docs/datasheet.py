@@ -765,9 +765,7 @@ def build(run_root, label, out, plots_dir, draft=False):
     if missing and not draft:
         raise DatasheetError("missing from the run: " + "; ".join(missing))
 
-    sys.path.insert(0, str(PROJECT / "benches"))
-    sys.path.insert(0, str(PROJECT))
-    import plots
+    from lanesim import plots
     curves, widths = {}, []
     ber = lane.row_values("ber")
     for c in CORNERS:

@@ -21,8 +21,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "flow"))
-import flow_report  # noqa: E402
+import flow_report  # flow/flow_report.py, this script's folder
 
 WORK_HOME = Path("build/flow")      # relative to the project's root, where make runs
 CORNERS = ("slow", "fast")

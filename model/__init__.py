@@ -14,4 +14,6 @@ One stage a file:
   eye.py        the model's eye at the summer outputs, measured as the lane bench measures
   synthetic.py  parameter sets with known answers (tests)
 Figures from the model are estimates of the model, never counts of the transistor lane.
+The simulation plumbing (decks, ngspice runs, wrdata files, the lane's measures) is the package lanesim;
+model imports nothing from the scripts under benches/.
 """

@@ -39,39 +39,35 @@ Entry points
   SIGNOFF_CORNER / SIGNOFF_VDD / SIGNOFF_TEMP or the header); raises BlockSimError on any ngspice
   error or a measure that did not run.
 - python -m model.blocksim --corner tt --out FILE [--channel 15] [--ctle-c C] [--ctle-r R] [--check-step]
-  standalone: writes the corner header, .spiceinit and cells as benches/lane.py does (its
-  header_text, SPICEINIT and cells_text) into build/model/<corner>/.
+  standalone: writes the corner header, .spiceinit and cells (lanesim.corners.standalone, as the lane
+  bench does) into build/model/<corner>/.
 """
 import argparse
 import datetime
+import hashlib
 import os
 import re
-import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-DECKS = BENCHES / "model_blocks"
-if str(BENCHES) not in sys.path:
-    sys.path.insert(0, str(BENCHES))
+from lanesim import corners, deck, ngspice, wrdata
+from lanesim import measure as lm
+from lanesim import netlist
+from lanesim.rtl import ctle_reset_code
+from model.params import LaneParams, save_params, UI_S
 
-import lane  # noqa: E402  (the lane bench: header_text, SPICEINIT, cells_text, CELLS, LEVELS, sources)
-import lanemeasure as lm  # noqa: E402
-
-from model.params import LaneParams, save_params, UI_S  # noqa: E402
-
+ROOT = netlist.ROOT
+DECKS = ROOT / "benches" / "model_blocks"
+MAXSTEP_S = 10e-12      # maximum step of the latch and lane-step transients (the lane deck's, benches/lane.py)
 
 
 def default_ctle_code(corner="tt"):
     """(ctle_c, ctle_r) that the lane uses for the 15 dB trace: the logic's CTLE register reset value
-    (rtl/rx_ctrl.sv, read by benches/link.py), the same at every corner."""
-    import link
-    return link.ctle_reset_code()
+    (rtl/rx_ctrl.sv, lanesim.rtl.ctle_reset_code), the same at every corner."""
+    return ctle_reset_code()
 
 
 STEP_BIT = 4            # TX bit at which the step goes from 0 to 1
@@ -83,11 +79,6 @@ POST_UI = 22            # UI kept after its bit
 
 class BlockSimError(RuntimeError):
     """A block simulation failed (ngspice error, a measure that did not run, a missing file)."""
-
-
-LOG_ERRORS = [re.compile(p, re.I) for p in (
-    r"\berror\b", r"timestep too small", r"simulation\(s\) aborted", r"no such vector",
-    r"\bfatal\b", r"cannot recover", r"singular matrix")]
 
 
 # ---------------------------------------------------------------- running
@@ -109,7 +100,7 @@ class Env:
 
     def includes(self, channel=True):
         inc = [str(self.header), str(self.netlist)]
-        for lv in lane.levels(self.netlist):
+        for lv in netlist.levels(self.netlist):
             p = ROOT / lv
             if not p.exists():
                 raise BlockSimError(f"{lv} missing")
@@ -124,107 +115,59 @@ class Env:
     def run(self, name, inc_lines):
         """Copy deck benches/model_blocks/NAME.sp into NAME/ of the run folder with its NAME.inc,
         run ngspice, check its log; returns (folder, log text)."""
-        deck = DECKS / f"{name}.sp"
-        if not deck.exists():
-            raise BlockSimError(f"deck {deck} missing")
+        src = DECKS / f"{name}.sp"
+        if not src.exists():
+            raise BlockSimError(f"deck {src} missing")
         d = self.run_dir / name
         d.mkdir(parents=True, exist_ok=True)
         for f in d.glob("*.txt"):
             f.unlink()
         (d / f"{name}.inc").write_text("\n".join(inc_lines) + "\n")
-        (d / "deck.cir").write_text(deck.read_text())
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        # stdout and stderr to separate files: ngspice's block-buffered stdout and its unbuffered
-        # notes on stderr, merged in one file, can split a printed figure in two
-        with open(d / "ngspice.log", "w") as log, open(d / "ngspice.err", "w") as err:
-            rc = subprocess.call(["ngspice", "-b", "deck.cir"], cwd=d, stdout=log, stderr=err,
-                                 env=self.env)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        (d / "deck.cir").write_text(src.read_text())
+        try:
+            cpu = ngspice.run(d, self.env, recovered_homotopy_ok=True)
+        except ngspice.NgspiceError as e:
+            raise BlockSimError(f"{name}: {e}")
         key, k = name, 2
         while key in self.cpu_s:        # a deck run again (the latch vernier replanned) keeps both times
             key, k = f"{name}_run{k}", k + 1
-        self.cpu_s[key] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu_s[key] = cpu
         text = (d / "ngspice.log").read_text(errors="replace")
-        errtext = (d / "ngspice.err").read_text(errors="replace")
-        if rc != 0:
-            raise BlockSimError(f"{name}: ngspice exited with {rc} (see {d / 'ngspice.log'} and ngspice.err)")
-        for fname, body in (("ngspice.log", text), ("ngspice.err", errtext)):
-            lines = body.splitlines()
-            for i, ln in enumerate(lines):
-                if homotopy_warning_recovered(lines, i):
-                    continue
-                for p in LOG_ERRORS:
-                    if p.search(ln):
-                        raise BlockSimError(f"{name}: ngspice reported: {ln.strip()} (see {d / fname})")
         return d, text
 
 
-def homotopy_warning_recovered(lines, i):
-    """True for a 'singular matrix' warning met while the operating point steps gmin or the sources,
-    when a later note says that the stepping completed (before any analysis output): the operating
-    point was then found."""
-    if "singular matrix" not in lines[i].lower() or not lines[i].lower().startswith("warning"):
-        return False
-    for ln in lines[i + 1:]:
-        low = ln.lower()
-        if "stepping completed" in low:
-            return True
-        if "no. of data rows" in low or "error" in low:
-            return False
-    return False
+homotopy_warning_recovered = ngspice.homotopy_warning_recovered
 
 
 def printed_figures(text, names):
-    """Figures printed as `name = number` in an ngspice log; raises when one is missing."""
-    out = {}
-    for n in names:
-        m = re.findall(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-        if not m:
-            raise BlockSimError(f"measure {n} did not run (not printed)")
-        out[n] = float(m[-1])
-    return out
+    """Figures printed as `name = number` in an ngspice log (lanesim.ngspice); BlockSimError when one
+    is missing."""
+    try:
+        return ngspice.printed_figures(text, names)
+    except ngspice.NgspiceError as e:
+        raise BlockSimError(str(e))
 
 
 def read_table(path, names):
-    """A wrdata file whose header names its scale itself (e.g. frequency), as a dict of arrays."""
-    path = Path(path)
-    if not path.exists():
-        raise BlockSimError(f"{path} missing")
-    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
-    if not lines or [h.lower() for h in lines[0]] != [n.lower() for n in names]:
-        raise BlockSimError(f"{path}: header {lines[0] if lines else None} is not {names}")
+    """A wrdata file whose header names its scale itself (lanesim.wrdata); BlockSimError when it is
+    missing or garbled."""
     try:
-        a = np.array([[float(x) for x in ln] for ln in lines[1:]])
-    except ValueError:
-        raise BlockSimError(f"{path}: a line is not numeric")
-    if a.ndim != 2 or a.shape[0] < 2 or a.shape[1] != len(names) or not np.all(np.isfinite(a)):
-        raise BlockSimError(f"{path}: short or malformed")
-    return {n: a[:, i] for i, n in enumerate(names)}
+        return wrdata.read_table(path, names)
+    except lm.MeasureError as e:
+        raise BlockSimError(str(e))
 
 
-def code_resistors(codes):
-    """1 kohm from each code pin to vdd (bit 1) or ground (bit 0), as the lane bench drives them."""
-    lines = []
-    for name in lane.CODE_FIELDS:
-        for pin, b in lane.code_bits(name, codes.get(name, 0)).items():
-            lines.append(f"rc_{pin} {pin} {'vdd' if b else '0'} {lane.R_CODE:g}")
-    return lines
+code_resistors = deck.code_resistors          # 1 kohm from each code pin to vdd or ground, as the lane deck
 
 
 def clock_sources(phase):
-    """The lane bench's four clock EMFs behind 50 ohm (ck0 rising 50 % at 2 UI + phase UI/64)."""
-    per = 2 * UI_S
-    out = []
-    for i, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        t50 = clock_t50_s(phase) + i * UI_S / 2
-        out.append(f"b{name} {name}e 0 v={{vdd}}*(0.5+0.5*tanh({lane.CK_K:g}*sin({2 * np.pi / per:.9e}*(time-{t50:.9e}))))")
-        out.append(f"r{name} {name}e {name} {lane.CK_RS:g}")
-    return out
+    """The lane deck's four clock EMFs behind 50 ohm (ck0 rising 50 % at 2 UI + phase UI/64)."""
+    return deck.clock_sources(phase, UI_S)
 
 
 def clock_t50_s(phase):
     """First 50 % rising crossing of the bench's ck0 source EMF: t50 = 2 UI + phase UI/64."""
-    return 2 * UI_S + phase * UI_S / 64
+    return deck.clock_t50_s(phase, UI_S)
 
 
 # ---------------------------------------------------------------- pulse response and clock delay
@@ -254,18 +197,18 @@ def run_lane_step(env, channel, ctle_c, ctle_r, phase=0):
     bits = step_bits(n_bits)
     codes = dict(ctle_c=ctle_c, ctle_r=ctle_r)
     inc = ["* written by model/blocksim.py: lane step response"] + env.includes()
-    inc += [lane.pwl_line("vtxp", "txep", "0", lane.pwl_points(bits, lane.TX_EMF, lane.TX_CM)),
-            lane.pwl_line("vtxn", "txen", "0", lane.pwl_points(1 - bits, lane.TX_EMF, lane.TX_CM)),
+    inc += [deck.pwl_line("vtxp", "txep", "0", deck.pwl_points(bits, deck.TX_EMF, deck.TX_CM)),
+            deck.pwl_line("vtxn", "txen", "0", deck.pwl_points(1 - bits, deck.TX_EMF, deck.TX_CM)),
             f"xch txp txn padp padn 0 channel{channel}"]
     inc += clock_sources(phase)
     inc += code_resistors(codes)
-    inc += [f".tran {lane.MAXSTEP:g} {tstop:.6e} 0 {lane.MAXSTEP:g}"]
+    inc += [f".tran {MAXSTEP_S:g} {tstop:.6e} 0 {MAXSTEP_S:g}"]
     d, _ = env.run("lane_step", inc)
     names = ["v(xlane.cp)", "v(xlane.cn)", "v(xlane.xdfe.sep)", "v(xlane.xdfe.sen)", "v(xlane.xdfe.sop)",
              "v(xlane.xdfe.son)", "v(xlane.c0)", "v(xlane.c90)", "v(xlane.c180)", "v(xlane.c270)",
              "v(ck0e)", "v(padp)", "v(padn)"]
     try:
-        data = lm.read_wrdata(d / "lane_step.txt", names, t_stop=tstop)
+        data = wrdata.read_wrdata(d / "lane_step.txt", names, t_stop=tstop)
     except lm.MeasureError as e:
         raise BlockSimError(f"lane_step: {e}")
     t = data["time"]
@@ -309,10 +252,10 @@ def run_lane_step(env, channel, ctle_c, ctle_r, phase=0):
 
 # ---------------------------------------------------------------- front end: ac and noise
 
-TX_SYMBOL_EMF_V = 2 * lane.TX_EMF   # differential EMF of one symbol a = +1 (each side +-400 mV)
+TX_SYMBOL_EMF_V = 2 * deck.TX_EMF   # differential EMF of one symbol a = +1 (each side +-400 mV)
 
 
-def tx_symbol_spectrum(f_hz, ui=UI_S, edge_s=lane.TX_EDGE):
+def tx_symbol_spectrum(f_hz, ui=UI_S, edge_s=deck.TX_EDGE):
     """Fourier transform (V s) of one TX symbol's differential EMF: 0.8 V on [0, UI] with linear
     edges of edge_s (0-100 %) centred on 0 and UI, i.e. a box of UI convolved with a box of edge_s:
         R(f) = 0.8 UI sinc(f UI) sinc(f edge_s) exp(-j pi f UI)."""
@@ -425,16 +368,9 @@ def analyse_dc(d, text):
 # ---------------------------------------------------------------- entry points
 
 def standalone_env(corner, run_dir):
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "header.spice").write_text(lane.header_text(corner))
-    (run_dir / ".spiceinit").write_text(lane.SPICEINIT)
-    (run_dir / "cells.spice").write_text(lane.cells_text(lane.CELLS, ROOT / "build" / "netlist"))
-    env = dict(os.environ)
-    env["SPICE_USERINIT_DIR"] = str(run_dir)
-    env.setdefault("PDK_ROOT", lane.PDK_ROOT)
-    env["PDK"] = "ihp-sg13g2"
-    return Env(run_dir, run_dir / "header.spice", run_dir / "cells.spice", lane.CORNERS[corner]["vdd"], env)
+    """A standalone run folder (lanesim.corners.standalone: the corner header, .spiceinit and cells)."""
+    header, cells, env = corners.standalone(run_dir, corner, netlist.CELLS)
+    return Env(run_dir, header, cells, corners.CORNERS[corner]["vdd"], env)
 
 
 def vdd_from_header(path):
@@ -455,15 +391,7 @@ CODE_EDGE_S = 20e-12
 CLOCK_EDGE_S = 40e-12
 
 
-def pwl_levels(name, node, times, levels, edge):
-    """PWL source from piecewise-constant levels: level[i] from times[i] (times[0] = 0) on, with
-    linear edges of `edge` starting at each change."""
-    pts = [(0.0, levels[0])]
-    for t, a, b in zip(times[1:], levels[:-1], levels[1:]):
-        if a != b:
-            pts += [(t, a), (t + edge, b)]
-    body = " ".join(f"{t:.6e} {v:.6f}" for t, v in pts)
-    return f"{name} {node} 0 PWL({body})"
+pwl_levels = deck.pwl_levels
 
 
 def taps_windows():
@@ -635,9 +563,9 @@ def _latch_pass(env, cm_v, clk_prior, summer_delay):
     t_out_plan = t_clk_plan + shifts
     t_in = t_out_plan - summer_delay
     pts = zigzag_points(t_in, LATCH_AMP_V)
-    inc.append(lane.pwl_line("vd", "vd", "0", pts))
+    inc.append(deck.pwl_line("vd", "vd", "0", pts))
     tstop = t_clk_plan[-1] + 2.5 * ui
-    inc.append(f".tran {lane.MAXSTEP:g} {tstop:.6e} 0 {lane.MAXSTEP:g}")
+    inc.append(f".tran {MAXSTEP_S:g} {tstop:.6e} 0 {MAXSTEP_S:g}")
     d, _ = env.run("latch", inc)
     return analyse_latch(d, env.vdd, float(np.mean(clk_prior)), t_out_plan, tstop, t_in=t_in)
 
@@ -648,7 +576,7 @@ def analyse_latch(d, vdd, prior, t_out_plan, tstop, ui=UI_S, t_in=None):
     measured clock delays (c0 c90 c180 c270) and the median summer delay (input to output crossing)."""
     n = len(t_out_plan)
     try:
-        data = lm.read_wrdata(d / "latch.txt", LATCH_VECTORS, t_stop=tstop)
+        data = wrdata.read_wrdata(d / "latch.txt", LATCH_VECTORS, t_stop=tstop)
     except lm.MeasureError as e:
         raise BlockSimError(f"latch: {e}")
     t = data["time"]
@@ -742,9 +670,8 @@ def run_block_sims(run_dir, header_path, netlist_path, channel=15, ctle_c=None, 
         if not m:
             raise BlockSimError(f"no .temp in {header_path}")
         temp = float(m[-1])
-    import hashlib
     h = hashlib.sha256(Path(env.netlist).read_bytes())
-    for lv in lane.levels(env.netlist) + ["channel/channel.sp"]:
+    for lv in netlist.levels(env.netlist) + ["channel/channel.sp"]:
         h.update((ROOT / lv).read_bytes())
     sources = {"netlist_sha256": h.hexdigest()[:16] + " (cells netlist, levels and channel as simulated)"}
     fe = run_frontend(env, channel, ctle_c, ctle_r)
@@ -816,11 +743,11 @@ def print_step_check(env, p):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="block simulations of the link model at one corner (standalone)")
-    ap.add_argument("--corner", choices=sorted(lane.CORNERS), default="tt")
+    ap.add_argument("--corner", choices=sorted(corners.CORNERS), default="tt")
     ap.add_argument("--out", required=True, help="parameter file (JSON) to write")
     ap.add_argument("--channel", type=int, choices=[15, 18], default=15)
-    ap.add_argument("--ctle-c", type=int, help="CTLE code c (default: benches/lane.py CODES)")
-    ap.add_argument("--ctle-r", type=int, help="CTLE code r (default: benches/lane.py CODES)")
+    ap.add_argument("--ctle-c", type=int, help="CTLE code c (default: the RTL's reset value)")
+    ap.add_argument("--ctle-r", type=int, help="CTLE code r (default: the RTL's reset value)")
     ap.add_argument("--run-dir", help="run folder (default build/model/<corner>)")
     ap.add_argument("--reanalyse-latch", action="store_true", help=argparse.SUPPRESS)
     ap.add_argument("--check-step", action="store_true",
@@ -838,7 +765,7 @@ def main(argv=None):
     t0 = time.time()
     try:
         p = run_block_sims(run_dir, env.header, env.netlist, a.channel, a.ctle_c, a.ctle_r, corner=a.corner,
-                           env=env, vdd=lane.CORNERS[a.corner]["vdd"], temp=lane.CORNERS[a.corner]["temp"],
+                           env=env, vdd=corners.CORNERS[a.corner]["vdd"], temp=corners.CORNERS[a.corner]["temp"],
                            command=f"{cmd} ({date})")
     except BlockSimError as e:
         print(f"blocksim: FAIL: {e}", file=sys.stderr)

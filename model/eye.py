@@ -16,23 +16,18 @@ through the summer's output pole (first order at summer_bw_hz). The delays are t
 figures (TAP_DELAYS_S); the latch's tracking between decisions is not modelled, so the width is
 the less certain figure. The decisions are the model's
 own (sign of v at the aperture-delayed instant, in time order).
-Measure: benches/lanemeasure.py eye() (height at the instant in mV, width in UI over shifts of
+Measure: lanesim.measure eye() (height at the instant in mV, width in UI over shifts of
 1/64 UI up to +-0.5 UI) on each summer, and worse_eye() of the two.
 """
-import sys
-from pathlib import Path
 
 import numpy as np
 
+from lanesim import measure as lm
 from model.jitter import source_t50_s
 from model.link import PRBS7
 from model.pulse import Pulse
 from model.summer import Summer
 
-ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT / "benches") not in sys.path:
-    sys.path.insert(0, str(ROOT / "benches"))
-import lanemeasure as lm  # noqa: E402
 
 SIM_BITS = 296
 MEASURE_FROM_UI = 29.0     # first full ckd period about 5 UI after t = 0, then the 24-bit preamble

@@ -23,7 +23,7 @@ d[0] is the earliest bit. The taps hold the latches' own decisions (d = +1 for 1
 Summer value: model.summer (Wiener model plus DAC currents); latches: model.sampler.
 quiet: the transmitter's symbols sent while quiet count as 0 (the input held at its common mode);
 noise, offsets and the clocks go on.
-Transmitter pattern: PRBS7 (benches/prbs.py, seed 0x7F) from TX bit 0, repeating; before t = 0
+Transmitter pattern: PRBS7 (lanesim.prbs, seed 0x7F) from TX bit 0, repeating; before t = 0
 the line holds bit 0's level (as in the lane bench).
 """
 from dataclasses import dataclass

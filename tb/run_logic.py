@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The logic bench (command bench `logic`): rx_ctrl in Icarus under cocotb, its loops closed around
-the link model (tb/harness.py). Builds the RTL once, runs the cases below, checks each result and
+the link model (lanesim.harness). Builds the RTL once, runs the cases below, checks each result and
 prints every check, `failures = N` (failed checks; a case that cannot run fails all of its checks)
 and the training figures. Exits non-zero when the bench itself cannot run (no RTL build, no model
 package) or when a case could not run.
@@ -34,13 +34,10 @@ import sys
 import time
 import traceback
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-sys.path.insert(0, HERE)
-if ROOT not in sys.path:
-    sys.path.append(ROOT)
+from lanesim import smcode
+from lanesim.netlist import ROOT
 
-import smcode  # noqa: E402
+ROOT = str(ROOT)
 
 TRAIN_UI_MAX = 150000
 CTRL, STATUS, LMS, OFSN, TOCDR = 0x01, 0x02, 0x0C, 0x15, 0x18
@@ -245,7 +242,7 @@ def main(argv):
     try:
         import model.link  # noqa: F401
         import model.params  # noqa: F401
-        import sim
+        from lanesim import rtl as sim
         out_dir = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic_bench")
         bdir = sim.build(out_dir)
     except Exception:

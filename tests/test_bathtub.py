@@ -10,8 +10,6 @@ import pytest
 from scipy.stats import norm
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
 from model import ber as mber  # noqa: E402
 from model.params import UI_S  # noqa: E402
 from model.synthetic import make_params  # noqa: E402

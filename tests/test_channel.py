@@ -9,8 +9,7 @@ import pytest
 from scipy import signal
 
 REPO = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(REPO / "channel"))
-import s21  # noqa: E402
+import s21  # channel/s21.py (pytest.ini pythonpath)
 
 
 @pytest.mark.parametrize("channel,target", [("channel15", 15.0), ("channel18", 18.0)])

@@ -10,9 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "docs"))
-
-import datasheet as ds  # noqa: E402
+import datasheet as ds  # docs/datasheet.py (pytest.ini pythonpath)
 
 CASE = ROOT / "tests" / "cases" / "datasheet" / "run"
 
@@ -235,8 +233,6 @@ def test_a_whole_run_gives_the_datasheet(run, monkeypatch):
     of benches/link.py: params.json, train_B.json and the row ber's figure from model/ber.py) and a
     short synthetic lane run folder for the eyes. Four cursors are enumerated to keep it quick."""
     import numpy as np
-    sys.path.insert(0, str(ROOT))
-    sys.path.insert(0, str(ROOT / "benches"))
     from model import ber as mber
     from model.params import save_params, UI_S
     from model.synthetic import make_params

@@ -13,9 +13,7 @@ import pytest
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "cases" / "flow"
-sys.path.insert(0, str(HERE.parent / "flow"))
-
-import flow_report as fr  # noqa: E402
+import flow_report as fr  # flow/flow_report.py (pytest.ini pythonpath)
 
 
 def text(name):

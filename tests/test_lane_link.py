@@ -1,4 +1,5 @@
-"""Measurement and glue code of the lane and model script (benches/link.py)."""
+"""Measurement and glue code of the lane and model script (benches/link.py), the RTL's CTLE reset code
+(lanesim.rtl), the levels of a drawn block (lanesim.netlist) and a training run's CTLE check (lanesim.train)."""
 import math
 import sys
 from pathlib import Path
@@ -6,9 +7,8 @@ from pathlib import Path
 import pytest
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent / "benches"))
-
-import link  # noqa: E402
+import link  # benches/link.py (pytest.ini pythonpath)
+from lanesim import netlist, rtl, train
 
 RTL = """
 module rx_ctrl;
@@ -21,29 +21,29 @@ endmodule
 def test_ctle_reset_code_known(tmp_path):
     p = tmp_path / "rx_ctrl.sv"
     p.write_text(RTL)
-    assert link.ctle_reset_code(p) == (5, 2)
+    assert rtl.ctle_reset_code(p) == (5, 2)
     p.write_text(RTL.replace("3'd5", "3'd2").replace("2'd2", "2'd1"))
-    assert link.ctle_reset_code(p) == (2, 1)
+    assert rtl.ctle_reset_code(p) == (2, 1)
 
 
 def test_ctle_reset_code_of_the_rtl():
-    c, r = link.ctle_reset_code()
+    c, r = rtl.ctle_reset_code()
     assert 0 <= c <= 7 and 0 <= r <= 3
 
 
 def test_ctle_reset_code_garbled_fails(tmp_path):
     p = tmp_path / "rx_ctrl.sv"
     p.write_text(RTL.replace("CTLE_R_RESET", "CTLE_X"))
-    with pytest.raises(link.LinkError):
-        link.ctle_reset_code(p)
+    with pytest.raises(rtl.RtlError):
+        rtl.ctle_reset_code(p)
     p.write_text(RTL + RTL)                                  # two definitions
-    with pytest.raises(link.LinkError):
-        link.ctle_reset_code(p)
+    with pytest.raises(rtl.RtlError):
+        rtl.ctle_reset_code(p)
     p.write_text(RTL.replace("3'd5", "3'd9"))                # does not fit 3 bits
-    with pytest.raises(link.LinkError):
-        link.ctle_reset_code(p)
+    with pytest.raises(rtl.RtlError):
+        rtl.ctle_reset_code(p)
     with pytest.raises(FileNotFoundError):
-        link.ctle_reset_code(tmp_path / "missing.sv")
+        rtl.ctle_reset_code(tmp_path / "missing.sv")
 
 
 def result(**codes):
@@ -98,17 +98,16 @@ def test_worst_train_ui_both_orders_and_unfinished():
 
 
 def test_drawn_level_gives_way_to_its_extraction(tmp_path):
-    import lane
     ext = tmp_path / "cells.spice"
     ext.write_text("* cells\n.subckt rx_sum a b\n.ends\n.SUBCKT rx_tap1 inp inn vdd vss\nX0 a b c d nmos\n.ends\n")
     sch = tmp_path / "sch.spice"
     sch.write_text("* cells\n.subckt rx_sum a b\n.ends\n* .subckt rx_tap1 in a comment\n")
-    assert "spice/rx_tap1.sp" not in lane.levels(ext)
-    assert lane.levels(ext) == [lv for lv in lane.LEVELS if lv != "spice/rx_tap1.sp"]
-    assert lane.levels(sch) == lane.LEVELS
-    assert lane.levels(None) == lane.LEVELS
+    assert "spice/rx_tap1.sp" not in netlist.levels(ext)
+    assert netlist.levels(ext) == [lv for lv in netlist.LEVELS if lv != "spice/rx_tap1.sp"]
+    assert netlist.levels(sch) == netlist.LEVELS
+    assert netlist.levels(None) == netlist.LEVELS
     with pytest.raises(FileNotFoundError):
-        lane.levels(tmp_path / "missing.spice")
+        netlist.levels(tmp_path / "missing.spice")
 
 
 # --- the CTLE code of each channel and its check against a training result ---
@@ -158,9 +157,7 @@ def test_check_training_ctle_fails():
 
 
 def test_params_ctle_code_and_mismatch(tmp_path):
-    sys.path.insert(0, str(HERE.parent / "tb"))
     import json
-    import train
     p = tmp_path / "params.json"
     p.write_text(json.dumps({"ctle_c": 7, "ctle_r": 3}))
     assert train.params_ctle_code(str(p)) == (7, 3)
@@ -177,3 +174,11 @@ def test_params_ctle_code_and_mismatch(tmp_path):
     p.write_text("{not json")
     with pytest.raises(ValueError):
         train.params_ctle_code(str(p))
+
+
+def test_block_transients_step_as_the_lane_deck():
+    """The block simulations' latch and lane-step transients take the lane deck's maximum step
+    (model/blocksim.py MAXSTEP_S against benches/lane.py MAXSTEP)."""
+    import lane
+    from model import blocksim
+    assert blocksim.MAXSTEP_S == lane.MAXSTEP

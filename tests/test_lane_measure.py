@@ -1,4 +1,5 @@
-"""Measurement code of the lane bench (benches/lanemeasure.py, benches/lane.py measure()).
+"""Measurement code of the lane: lanesim.measure, lanesim.wrdata, lanesim.deck code pins, and the lane
+bench benches/lane.py (measure(), its deck, its codes file).
 
 Synthetic signals with known answers: planted bit errors, shifted streams, an NRZ eye of known
 height and width, constant and pulsed supply power, broken wrdata files, and a whole synthetic lane
@@ -9,17 +10,16 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent / "benches"))
-
 import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
-import lanemeasure as lm  # noqa: E402
-import lane  # noqa: E402
-from prbs import prbs7  # noqa: E402
+from lanesim import measure as lm  # noqa: E402
+from lanesim import deck, wrdata  # noqa: E402
+import lane  # noqa: E402  (benches/lane.py, pytest.ini pythonpath)
+from lanesim.prbs import prbs7  # noqa: E402
 
 CASES = HERE / "cases"
-UI = lane.UI
+UI = deck.UI
 
 
 def flip(bits, where):
@@ -217,7 +217,7 @@ NAMES = ["v(a)", "i(vs)"]
 
 
 def test_read_wrdata_good():
-    d = lm.read_wrdata(CASES / "wrdata_good.txt", NAMES, t_stop=4e-11)
+    d = wrdata.read_wrdata(CASES / "wrdata_good.txt", NAMES, t_stop=4e-11)
     assert np.allclose(d["time"], [0, 1e-11, 2e-11, 3e-11, 4e-11])
     assert np.allclose(d["v(a)"], [0, 0.1, 0.2, 0.3, 0.4])
     assert np.allclose(d["i(vs)"], -1e-3)
@@ -227,16 +227,16 @@ def test_read_wrdata_good():
                                   "wrdata_garbled.txt", "wrdata_shortline.txt"])
 def test_read_wrdata_bad_files(case):
     with pytest.raises(lm.MeasureError):
-        lm.read_wrdata(CASES / case, NAMES)
+        wrdata.read_wrdata(CASES / case, NAMES)
 
 
 def test_read_wrdata_short_of_stop_or_wrong_names():
     with pytest.raises(lm.MeasureError):
-        lm.read_wrdata(CASES / "wrdata_good.txt", NAMES, t_stop=5e-11)
+        wrdata.read_wrdata(CASES / "wrdata_good.txt", NAMES, t_stop=5e-11)
     with pytest.raises(lm.MeasureError):
-        lm.read_wrdata(CASES / "wrdata_good.txt", ["v(a)", "i(vx)"])
+        wrdata.read_wrdata(CASES / "wrdata_good.txt", ["v(a)", "i(vx)"])
     with pytest.raises(lm.MeasureError):
-        lm.read_wrdata(CASES / "wrdata_good.txt", ["v(a)"])
+        wrdata.read_wrdata(CASES / "wrdata_good.txt", ["v(a)"])
 
 
 # ---------------------------------------------------------------- the whole measurement
@@ -379,14 +379,14 @@ def test_measure_without_words_fails():
 
 
 def test_code_bits_sign_magnitude():
-    assert lane.code_bits("t1", -5) == {"t1_0": 1, "t1_1": 0, "t1_2": 1, "t1_3": 0, "t1_4": 0,
+    assert deck.code_bits("t1", -5) == {"t1_0": 1, "t1_1": 0, "t1_2": 1, "t1_3": 0, "t1_4": 0,
                                         "t1_5": 0, "t1_6": 1}
-    assert lane.code_bits("t2", 31) == {"t2_0": 1, "t2_1": 1, "t2_2": 1, "t2_3": 1, "t2_4": 1, "t2_5": 0}
-    assert lane.code_bits("ctle_c", 6) == {"ctle_c0": 0, "ctle_c1": 1, "ctle_c2": 1}
+    assert deck.code_bits("t2", 31) == {"t2_0": 1, "t2_1": 1, "t2_2": 1, "t2_3": 1, "t2_4": 1, "t2_5": 0}
+    assert deck.code_bits("ctle_c", 6) == {"ctle_c0": 0, "ctle_c1": 1, "ctle_c2": 1}
     with pytest.raises(ValueError):
-        lane.code_bits("t2", 32)
+        deck.code_bits("t2", 32)
     with pytest.raises(ValueError):
-        lane.code_bits("ctle_r", -1)
+        deck.code_bits("ctle_r", -1)
 
 
 # ---------------------------------------------------------------- deck

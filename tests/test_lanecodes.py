@@ -5,11 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
 import lanecodes as lc  # noqa: E402
-import lanemeasure as lm  # noqa: E402
-from prbs import prbs7  # noqa: E402
+from lanesim import measure as lm  # noqa: E402
+from lanesim.prbs import prbs7  # noqa: E402
 
 UI = lc.UI
 

@@ -1,6 +1,6 @@
 """Short Icarus tests of rx_ctrl's blocks (rtl/): the final 2:1 and its ckd -> ckw crossing over a
 range of ckw delays, the offset search on known decision points (in and beyond the trim range), and
-the CDR's phase detector against the Alexander vote table of tb/smcode.py."""
+the CDR's phase detector against the Alexander vote table of lanesim/smcode.py."""
 import os
 import subprocess
 
@@ -141,12 +141,10 @@ endmodule
 
 def test_cdr_phase_detector_matches_vote_table(tmp_path):
     """rx_cdr's early-minus-late count, transitions and bad edges of random words (and of all-early,
-    all-late and constant words) equal the Alexander vote table of tb/smcode.py, across word
+    all-late and constant words) equal the Alexander vote table of lanesim/smcode.py, across word
     boundaries."""
     import random
-    import sys
-    sys.path.insert(0, os.path.join(ROOT, "tb"))
-    import smcode
+    from lanesim import smcode
     rng = random.Random(7)
     words = [(0xAAAA, 0xAAAA), (0x5555, 0xAAAA), (0xFFFF, 0xFFFF), (0x0000, 0xFFFF)]
     words += [(rng.getrandbits(16), rng.getrandbits(16)) for _ in range(60)]

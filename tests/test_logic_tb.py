@@ -1,5 +1,5 @@
-"""Tests of the logic benches' Python functions (tb/smcode.py, tb/run_reset.py, tb/run_logic.py,
-tb/train.py): sign-magnitude codes both ways, the Alexander vote table, PRBS7, the UI count, the reset
+"""Tests of the logic benches' Python functions (lanesim/smcode.py, tb/run_reset.py, tb/run_logic.py,
+lanesim/train.py): sign-magnitude codes both ways, the Alexander vote table, PRBS7, the UI count, the reset
 runner's parser, the logic bench's checks and a missing parameter file."""
 import os
 import subprocess
@@ -8,11 +8,9 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "tb"))
-
-import smcode  # noqa: E402
-import run_reset  # noqa: E402
-import run_logic  # noqa: E402
+from lanesim import smcode, train
+import run_reset  # tb/run_reset.py (pytest.ini pythonpath)
+import run_logic  # tb/run_logic.py
 
 
 # ---------------------------------------------------------------- sign-magnitude
@@ -179,7 +177,6 @@ def test_train_check_limit():
 
 
 def test_missing_parameter_file(tmp_path):
-    import train
     with pytest.raises(FileNotFoundError):
         train.run_training(str(tmp_path / "nope.json"), {}, 1, 100, str(tmp_path))
     with pytest.raises(FileNotFoundError):

@@ -8,8 +8,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
 from model import blocksim as bs  # noqa: E402
 
 UI = bs.UI_S
@@ -253,7 +251,12 @@ def test_env_keeps_the_time_of_a_deck_run_twice(tmp_path, monkeypatch):
     env = bs.Env(tmp_path, h, h, 1.2)
     monkeypatch.setattr(bs, "DECKS", tmp_path)
     (tmp_path / "x.sp").write_text("* x\n")
-    monkeypatch.setattr(bs.subprocess, "call", lambda *a, **k: 0)
+
+    def fake_run(d, env, recovered_homotopy_ok=False):
+        (d / "ngspice.log").write_text("done\n")
+        return 1.5
+
+    monkeypatch.setattr(bs.ngspice, "run", fake_run)
     env.run("x", [])
     env.run("x", [])
-    assert set(env.cpu_s) == {"x", "x_run2"}
+    assert env.cpu_s == {"x": 1.5, "x_run2": 1.5}

@@ -10,8 +10,6 @@ import pytest
 from scipy.stats import norm
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
 from model.params import load_params, save_params, ParamsError, params_to_dict, UI_S  # noqa: E402
 from model.link import LinkModel, Impairments, PRBS7  # noqa: E402
 from model.pulse import Pulse, received_v, best_sampling_offset_s  # noqa: E402

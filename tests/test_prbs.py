@@ -1,13 +1,11 @@
-"""PRBS7 of the lane bench (benches/prbs.py): period, first bits from the seed, all states."""
+"""PRBS7 of the lane bench (lanesim/prbs.py): period, first bits from the seed, all states."""
 import sys
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
-from prbs import prbs7, PRBS7_PERIOD, PRBS7_SEED  # noqa: E402
+from lanesim.prbs import prbs7, PRBS7_PERIOD, PRBS7_SEED  # noqa: E402
 
 
 def test_first_bits_from_seed():

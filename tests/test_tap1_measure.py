@@ -8,8 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import tap1  # noqa: E402
+import tap1  # benches/tap1.py (pytest.ini pythonpath)
 
 CASES = ROOT / "tests" / "cases" / "tap1"
 UI = tap1.UI

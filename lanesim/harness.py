@@ -6,24 +6,17 @@ decoded to signed ints), phase and quiet, asks the link model for the lane's nex
 lane changes them after ckd rises. ckw toggles 0.3 ns after every rising edge of ckd (ckd divided by
 two, with the divider's delay). Register writes are applied on a rising edge of ckw.
 
-One run is described by a case dict (run_case); its result is a dict written as JSON. The model
-package is imported from the repository root (model/), the link model of the lane.
+One run is described by a case dict (run_case); its result is a dict written as JSON. This module is
+the test module of lanesim.rtl.run (cocotb imports it by name inside Icarus); the link model is the
+package model.
 """
 import json
 import os
-import sys
 
 import cocotb
 from cocotb.triggers import Timer
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-if HERE not in sys.path:
-    sys.path.insert(0, HERE)
-if ROOT not in sys.path:
-    sys.path.append(ROOT)
-
-import smcode  # noqa: E402
+from lanesim import smcode
 
 CKD_PS = 5334
 CKW_DELAY_PS = 300

@@ -1,5 +1,6 @@
 """Functions of the logic benches that need no simulator: sign-magnitude codes, the Alexander vote,
-PRBS7 bits and the UI count of a run. Tested by tests/test_logic_tb.py."""
+PRBS7 bits (a streaming generator for the harness's own source) and the UI count of a run. Tested by
+tests/test_logic_tb.py."""
 
 # Code widths of rx_ctrl's outputs (bits, sign bit on top, 1 = negative) and their magnitude limits.
 WIDTHS = {"t1": 7, "t2": 6, "t3": 6, "offe": 7, "offo": 7, "th": 7}

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Training entry of the lane scripts: rx_ctrl (RTL, Icarus under cocotb) trained from reset on the
-link model with a given parameter file and impairments.
+"""A training run: rx_ctrl (RTL, Icarus under cocotb, lanesim.rtl and lanesim.harness) trained from reset
+on the link model with a given parameter file and impairments (benches/link.py runs A, B and C).
 
 run_training(params_json, impairments, seed, ckd_limit, out_dir, post_words=2000, ctle_code=None) -> dict
   builds the RTL once into out_dir, runs the closed loop from reset for at most ckd_limit ckd periods
@@ -24,7 +24,7 @@ run_training(params_json, impairments, seed, ckd_limit, out_dir, post_words=2000
   parameter set's own code must equal it, or ValueError is raised before anything runs.
   The run continues post_words words after cal_done and locked (if they are reached within
   ckd_limit). Raises RuntimeError when the simulation fails, FileNotFoundError on a missing file.
-CLI: python tb/train.py PARAMS.json [--seed N] [--ckd-limit N] [--out DIR] [--ppm X] [--sj-uipp X]
+CLI: python -m lanesim.train PARAMS.json [--seed N] [--ckd-limit N] [--out DIR] [--ppm X] [--sj-uipp X]
      [--sj-hz X] [--rj-ui-rms X] [--input-offset-mv X] [--post-words N]; prints `name = value`.
 """
 import argparse
@@ -32,13 +32,8 @@ import json
 import os
 import sys
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-sys.path.insert(0, HERE)
-if ROOT not in sys.path:
-    sys.path.append(ROOT)
-
-import sim  # noqa: E402
+from lanesim import rtl as sim
+from lanesim.netlist import ROOT
 
 TRACE_COLUMNS = ["ckd", "t1", "t2", "t3", "th", "offe", "offo", "phase", "locked"]
 _built = {}
@@ -95,7 +90,7 @@ def main(argv=None):
     ap.add_argument("params")
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--ckd-limit", type=int, default=18750)
-    ap.add_argument("--out", default=os.path.join(ROOT, "build", "train"))
+    ap.add_argument("--out", default=str(ROOT / "build" / "train"))
     ap.add_argument("--post-words", type=int, default=2000)
     ap.add_argument("--ppm", type=float, default=0.0)
     ap.add_argument("--sj-uipp", type=float, default=0.0)

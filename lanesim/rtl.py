@@ -1,11 +1,38 @@
-"""Build rx_ctrl for cocotb on Icarus and run one harness case (tb/harness.py) in it."""
+"""The training logic's RTL (rtl/*.sv): its CTLE register's reset code, and rx_ctrl built for cocotb on
+Icarus with one harness case (lanesim.harness) run in it.
+
+ctle_reset_code(path)    (ctle_c, ctle_r): the localparams CTLE_C_RESET and CTLE_R_RESET of rx_ctrl
+build(out_dir)           compiles the RTL once into out_dir/sim_build; returns that folder
+run(case, build_dir, name)  one case dict in a built simulation; returns the harness's result dict
+"""
 import glob
 import json
 import os
-import sys
+import re
+from pathlib import Path
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
+from lanesim import netlist
+
+ROOT = str(netlist.ROOT)
+
+
+class RtlError(RuntimeError):
+    """The RTL does not give what is asked of it (a localparam missing or out of range)."""
+
+
+def ctle_reset_code(path=os.path.join(ROOT, "rtl", "rx_ctrl.sv")):
+    """(ctle_c, ctle_r): the CTLE register's reset value, read from the localparams of rx_ctrl."""
+    text = Path(path).read_text()
+    vals = {}
+    for name, width in (("CTLE_C_RESET", 3), ("CTLE_R_RESET", 2)):
+        m = re.findall(rf"localparam\s+logic\s*\[\s*{width - 1}\s*:\s*0\s*\]\s*{name}\s*=\s*{width}'d(\d+)\s*;", text)
+        if len(m) != 1:
+            raise RtlError(f"{path}: expected one localparam {name} = {width}'dN, found {len(m)}")
+        v = int(m[0])
+        if v >= 1 << width:
+            raise RtlError(f"{path}: {name} = {v} does not fit {width} bits")
+        vals[name] = v
+    return vals["CTLE_C_RESET"], vals["CTLE_R_RESET"]
 
 
 def rtl_sources():
@@ -42,12 +69,9 @@ def run(case, build_dir, name):
     with open(cpath, "w") as f:
         json.dump(case, f)
     env = {"RX_CASE": cpath, "RX_RESULT": rpath}
-    # the runner hands its own sys.path to the simulator's Python: the harness lives in tb/
-    if HERE not in sys.path:
-        sys.path.insert(0, HERE)
     r = get_runner("icarus")
     xml = os.path.join(run_dir, "results.xml")
-    r.test(test_module="harness", hdl_toplevel="rx_ctrl", hdl_toplevel_lang="verilog", build_dir=build_dir, test_dir=run_dir,
+    r.test(test_module="lanesim.harness", hdl_toplevel="rx_ctrl", hdl_toplevel_lang="verilog", build_dir=build_dir, test_dir=run_dir,
            extra_env=env, results_xml=xml, log_file=os.path.join(run_dir, "sim.log"))
     if not os.path.isfile(rpath):
         raise RuntimeError(f"case {name}: the simulation wrote no result (see {run_dir}/sim.log)")

@@ -1,4 +1,5 @@
-"""Measurement functions of the lane bench (benches/lane.py): pure functions on arrays.
+"""The lane's measures (the lane bench benches/lane.py, the model's eye model/eye.py, benches/lanecodes.py):
+pure functions on arrays.
 
 python3 standard library and numpy only. Every function raises MeasureError (a ValueError) when
 its input cannot give a figure; none of them returns a default in place of a measurement.
@@ -14,7 +15,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from prbs import prbs7, PRBS7_PERIOD, PRBS7_SEED  # noqa: F401  (re-exported for the bench and the tests)
+from lanesim.prbs import prbs7, PRBS7_PERIOD, PRBS7_SEED  # noqa: F401  (the checker's reference)
 
 
 class MeasureError(ValueError):
@@ -24,66 +25,6 @@ class MeasureError(ValueError):
 Alignment = namedtuple("Alignment", "offset errors compared locked")
 
 LOCK_FRACTION = 0.10  # aligned if at most this fraction of the compared bits differ
-
-
-# ---------------------------------------------------------------- files
-
-def _norm(name):
-    """Vector name as ngspice writes it in a wrdata header, lower case, without v( )."""
-    s = name.strip().lower()
-    if s.startswith("v(") and s.endswith(")") and "," not in s:
-        s = s[2:-1]
-    return s
-
-
-def read_wrdata(path, names, t_stop=None):
-    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
-
-    names: the vectors given to wrdata, in order. Returns a dict: "time" and each name -> numpy
-    array. Raises MeasureError when the file is missing or empty, its header does not name these
-    vectors, a line is short, long or not numeric, time does not increase, or (t_stop given) the
-    data stop before t_stop.
-    """
-    try:
-        with open(path, "r", encoding="ascii", errors="strict") as f:
-            text = f.read()
-    except FileNotFoundError:
-        raise MeasureError(f"wrdata file missing: {path}")
-    except (OSError, UnicodeDecodeError) as e:
-        raise MeasureError(f"wrdata file unreadable: {path}: {e}")
-    lines = [ln for ln in text.splitlines() if ln.strip()]
-    if not lines:
-        raise MeasureError(f"wrdata file empty: {path}")
-    head = lines[0].split()
-    want = ["time"] + [_norm(n) for n in names]
-    if [_norm(h) for h in head] != want:
-        raise MeasureError(f"wrdata header {head} does not match {want}: {path}")
-    ncol = len(want)
-    if not text.endswith("\n"):
-        raise MeasureError(f"wrdata file truncated (no final newline): {path}")
-    rows = []
-    for k, ln in enumerate(lines[1:], start=2):
-        parts = ln.split()
-        if len(parts) != ncol:
-            raise MeasureError(f"wrdata line {k} has {len(parts)} fields, not {ncol}: {path}")
-        try:
-            rows.append([float(x) for x in parts])
-        except ValueError:
-            raise MeasureError(f"wrdata line {k} is not numeric: {path}")
-    if len(rows) < 2:
-        raise MeasureError(f"wrdata file has {len(rows)} data lines: {path}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"wrdata file holds a non-finite value: {path}")
-    t = data[:, 0]
-    if np.any(np.diff(t) < 0):
-        raise MeasureError(f"wrdata time goes backwards: {path}")
-    if t_stop is not None and t[-1] < t_stop * (1 - 1e-6):
-        raise MeasureError(f"wrdata stops at {t[-1]:.6g} s, before the stop time {t_stop:.6g} s: {path}")
-    out = {"time": t}
-    for i, n in enumerate(names):
-        out[n] = data[:, i + 1]
-    return out
 
 
 # ---------------------------------------------------------------- waveforms

@@ -237,8 +237,15 @@ three corners) take most of it.
 
 ## Repository
 
-`cells/` xschem leaf cells · `spice/` SPICE levels · `layout/` the drawn block's Magic script and its plot · `flow/` the logic's OpenROAD flow · `channel/` channel model and its check · `benches/` decks,
-the lane and model script (`link.py`, `lane.py`) and the block benches · `rtl/` training logic · `tb/` cocotb and
-Icarus benches · `model/` Python link model · `signoff/` configuration, bench fragments and pending list ·
-`tests/` pytest, test cases and planted faults · `docs/` architecture, registers, plots and design failure
-notes · `Makefile` · `.ci/run`.
+`cells/` xschem leaf cells · `spice/` SPICE levels · `layout/` the drawn block's Magic script and its plot · `flow/` the logic's OpenROAD flow · `channel/` channel model and its check · `benches/` decks and the
+scripts that signoff runs: the lane and model script (`link.py`, with the lane deck `lane.py`), `tap1.py`,
+the block benches, the block simulations' decks (`model_blocks/`), `plots.py` and the development tool
+`lanecodes.py` · `lanesim/` the Python package that benches, model and logic bench share (corner header
+and run folders, leaf netlists, deck sources and code pins, ngspice runs and their log checks, wrdata
+files, the lane's measures, PRBS7, the RTL's build and runs under cocotb with the harness, a training run,
+the datasheet's plots) · `model/` Python link model · `rtl/` training logic · `tb/` the logic bench and
+the reset test (`run_logic.py`, `run_reset.py`, `reset_tb.sv`) · `signoff/` configuration, bench fragments
+and pending list · `tests/` pytest, test cases and planted faults · `docs/` architecture, registers, plots and
+design failure notes · `Makefile` · `.ci/run`. `make venv` installs `lanesim` and `model` into the venv
+(a `.pth` file naming the checkout), so every script and test imports them by name; `pytest.ini` lets the
+tests import the scripts whose own functions they test.
