@@ -13,8 +13,10 @@
 *   noise   output noise of v(sep, sen) over the same band (Sparse solver: no KLU); model/blocksim.py
 *           integrates the written spectrum (ngspice's own total is printed as a check)
 * Both operating points fail the plain Newton iteration from their start and are found by gmin
-* stepping (model/blocksim.py standalone at tt, 2026-12-20); option noopiter goes to gmin stepping
-* at once (about 100 Newton iterations fewer each, the same solutions).
+* stepping. Option noopiter (straight to gmin stepping, about 100 Newton iterations fewer each, 1 to
+* 2 CPU s) is not set: on the extracted rx_tap1 (`signoff sim signoff/lane.toml model --corner tt`,
+* 2026-12-20) it moved the operating point within the solver's tolerance and the pulse response by
+* up to 5.5 uV, enough to change the training's path.
 * The inc holds the header, cells, levels, channel, the channel instance and the code resistors;
 * the deck fixes the grids: ac 20 MHz steps from 0 Hz to 25 GHz (a 50 ns time window), noise 10 MHz
 * steps.
@@ -51,7 +53,7 @@ cl_eop eop 0 26f
 cl_eon eon 0 26f
 cl_erp erp 0 26f
 cl_ern ern 0 26f
-.option sparse keepopinfo noopiter
+.option sparse keepopinfo
 .control
 set wr_singlescale
 set wr_vecnames
