@@ -233,7 +233,11 @@ the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` builds ever
 runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. It took
 84 minutes on 8 cores in the run above, against an aim of 30: the lane and lane18 benches (about 30 CPU
 minutes a corner each), the flow (about 30 minutes on 2 cores) and the planted faults (the model bench at
-three corners) take most of it.
+three corners) take most of it. The block simulations of one corner (three decks, `model/blocksim.py`) took 356 CPU s at tt on the
+extracted rx_tap1 (front end 31, dfe 171, latch 155 s; 28,305 Newton iterations, against 481 s and 33,389
+iterations in four decks before the decks were merged) and each training run 8 to 9 CPU s (`signoff sim
+signoff/lane.toml model --corner tt`, 2026-12-20, on a loaded machine); the lane and lane18 benches run
+one training, the model bench three.
 
 ## Repository
 
