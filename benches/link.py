@@ -8,7 +8,7 @@ One script serves the command benches of signoff/lane.toml (`lane18` is `link.py
      over the channel (channel15 by default) at its CTLE code (below: over channel15 the code that the
      logic's register resets to, rtl/rx_ctrl.sv CTLE_C_RESET and CTLE_R_RESET), giving the corner's
      model parameters (params.json in the run folder);
-  2. training run A: rx_ctrl (RTL, Icarus under cocotb, tb/train.py) from reset on the model with
+  2. training run A: rx_ctrl (RTL, Icarus under cocotb, lanesim.train) from reset on the model with
      the front end's simulated noise and 0.01 UI rms random jitter, no frequency offset, no
      sinusoidal jitter and no mismatch (the transistor lane bench has none of these): its final
      codes and phase are the lane's;
@@ -24,9 +24,12 @@ One script serves the command benches of signoff/lane.toml (`lane18` is `link.py
   before any figure is printed, so that every row of the bench fails as not measured), ber_log10,
   ber_sj04_log10, the codes and phase of run A (code_*, phase), model_eye_height_mv,
   model_eye_width_ui, and the runs' states.
-- `link.py lane`: all of the above, then the corner's whole transistor deck (benches/lane.py) with
-  run A's codes and phase, its figures (errors, bits, eye, edges, energy) and
-  model_eye_error_pct = 100 |model eye height - transistor eye height| / transistor eye height.
+- `link.py lane`: steps 1, 2 and 5 of the above (block simulations, training run A alone, the model's
+  eye at its codes and phase; runs B and C give no figure of this bench and are not run), then the
+  corner's whole transistor deck (benches/lane.py) with run A's codes and phase, its figures (errors,
+  bits, eye, edges, energy), model_eye_height_mv (the model's eye at those codes) and
+  model_eye_error_pct = 100 |model eye height - transistor eye height| / transistor eye height;
+  train_ui_run_a (run A's UI from reset to trained and locked) is printed as an extra figure.
 
 CTLE code (ctle_code): the 15 dB trace (channel15, benches `model` and `lane`) uses the CTLE register's
 reset value (rtl/rx_ctrl.sv, CTLE_C_RESET and CTLE_R_RESET); no engine of the logic adapts the CTLE, and
@@ -38,7 +41,7 @@ boost than the reset code (benches/ctle.sp, transistors with the extracted rx_ta
 sim signoff/lane.toml ctle --corner tt`: boost_db 8.62 dB at c 7 r 3, boost_chosen_db 6.35 dB at
 c 5 r 2), so even the largest code equalises the 18 dB trace less than the reset code does the 15 dB
 trace. Over channel18 the block simulations run at that code, and every training run starts with the
-register written to it: the harness (tb/harness.py) writes the parameter set's code after reset and
+register written to it: the harness (lanesim.harness) writes the parameter set's code after reset and
 restarts the training, train_ui counting from the release of reset. A written CTLE code is accepted
 only when it is the code asked for here, the parameter set (the block simulations) has that code, and
 the RTL's final code equals it (check_training_ctle); on the 15 dB trace no write is accepted at all.
@@ -56,17 +59,21 @@ import json
 import math
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tb"))
-
-import lane  # noqa: E402
+import lane  # the lane bench, benches/lane.py (this script's folder)
+from lanesim import train
+from lanesim.corners import CORNERS
+from lanesim.deck import CODE_FIELDS, code_bits
+from lanesim.netlist import ROOT
+from lanesim.rtl import RtlError, ctle_reset_code
+from model import ber as mber
+from model.blocksim import run_block_sims, standalone_env
+from model.eye import model_eye
+from model.params import save_params
 
 TRAIN_CKD_LIMIT = 18750          # ckd periods of 8 UI: the specification's 150,000 UI
 POST_WORDS = 2000                # words after lock over which runs B and C collect phase errors
@@ -78,6 +85,7 @@ RUNS = {
     "B": dict(ppm=PPM, sj_uipp=0.2, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0, mismatch=True),
     "C": dict(ppm=PPM, sj_uipp=0.4, sj_hz=SJ_HZ, rj_ui_rms=RJ_UI_RMS, input_offset_mv=0.0, mismatch=True),
 }
+RUNS_OF_BENCH = {"model": ("A", "B", "C"), "lane": ("A",)}   # the training runs that each bench needs
 CODE_KEYS = ["ctle_c", "ctle_r", "t1", "t2", "t3", "offe", "offo", "th"]
 CTLE_18DB = (7, 3)               # (ctle_c, ctle_r) for channel18: the largest code (module header)
 CTLE_18DB_REASON = ("the largest code (most boost): the 18 dB trace loses 3 dB more at 750 MHz than the "
@@ -87,21 +95,6 @@ CTLE_18DB_REASON = ("the largest code (most boost): the 18 dB trace loses 3 dB m
 
 class LinkError(RuntimeError):
     """A step of the script could not give its figure."""
-
-
-def ctle_reset_code(path=ROOT / "rtl" / "rx_ctrl.sv"):
-    """(ctle_c, ctle_r): the CTLE register's reset value, read from the localparams of rx_ctrl."""
-    text = Path(path).read_text()
-    vals = {}
-    for name, width in (("CTLE_C_RESET", 3), ("CTLE_R_RESET", 2)):
-        m = re.findall(rf"localparam\s+logic\s*\[\s*{width - 1}\s*:\s*0\s*\]\s*{name}\s*=\s*{width}'d(\d+)\s*;", text)
-        if len(m) != 1:
-            raise LinkError(f"{path}: expected one localparam {name} = {width}'dN, found {len(m)}")
-        v = int(m[0])
-        if v >= 1 << width:
-            raise LinkError(f"{path}: {name} = {v} does not fit {width} bits")
-        vals[name] = v
-    return vals["CTLE_C_RESET"], vals["CTLE_R_RESET"]
 
 
 def ctle_code(channel, rtl_path=ROOT / "rtl" / "rx_ctrl.sv"):
@@ -150,11 +143,17 @@ def lane_codes(train_result):
         raise LinkError(f"the training result lacks the codes {missing}")
     codes = {k: int(c[k]) for k in CODE_KEYS}
     codes["phase"] = int(train_result["phase"])
-    for k in lane.CODE_FIELDS:
-        lane.code_bits(k, codes[k])          # raises ValueError when out of range
+    for k in CODE_FIELDS:
+        code_bits(k, codes[k])               # raises ValueError when out of range
     if not 0 <= codes["phase"] <= 127:
         raise LinkError(f"phase {codes['phase']} out of 0..127")
     return codes
+
+
+def child_cpu_s():
+    """User and system CPU seconds of this process's finished children (ngspice, Icarus)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def eye_error_pct(model_mv, lane_mv):
@@ -179,7 +178,7 @@ def worst_train_ui(results):
 def parse(argv):
     ap = argparse.ArgumentParser(description="lane and model script (see the module header)")
     ap.add_argument("bench", choices=["model", "lane"])
-    ap.add_argument("--corner", choices=sorted(lane.CORNERS), default="tt", help="standalone corner")
+    ap.add_argument("--corner", choices=sorted(CORNERS), default="tt", help="standalone corner")
     ap.add_argument("--channel", type=int, choices=[15, 18], default=15)
     ap.add_argument("--bits", type=int, default=lane.DEFAULT_BITS, help="lane: simulated bits")
     ap.add_argument("--out", help="standalone run folder (default build/link/<bench>-<corner>)")
@@ -193,12 +192,6 @@ def main(argv=None):
     signoff, run_dir, corner, vdd, env = lane.run_context(a.corner, out, a.channel)
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     t_start = time.time()
-
-    from model.blocksim import run_block_sims, standalone_env
-    from model.params import save_params
-    from model import ber as mber
-    from model.eye import model_eye
-    import train
 
     reset = ctle_reset_code()
     ctle_c, ctle_r, why = ctle_code(a.channel)
@@ -219,14 +212,18 @@ def main(argv=None):
     t_blocks = time.time()
 
     results = {}
-    for name, imp in RUNS.items():
+    for name in RUNS_OF_BENCH[a.bench]:
+        imp = RUNS[name]
+        w0, c0 = time.time(), child_cpu_s()
         r = train.run_training(str(pfile), dict(imp, noise=True), seed=seed, ckd_limit=TRAIN_CKD_LIMIT,
                                out_dir=str(run_dir / "train"), post_words=POST_WORDS, ctle_code=(ctle_c, ctle_r))
         results[name] = r
         (run_dir / f"train_{name}.json").write_text(json.dumps(r, default=float) + "\n")
         check_training_ctle(r, (ctle_c, ctle_r), reset, name)
         print(f"# run {name} ({imp}): train_ui {r['train_ui']}, cal_done {r['cal_done']}, "
-              f"cal_fail {r['cal_fail']}, locked {r['locked']}, prbs_err {r['prbs_err']}", file=sys.stderr)
+              f"cal_fail {r['cal_fail']}, locked {r['locked']}, prbs_err {r['prbs_err']}; "
+              f"wall {time.time() - w0:.1f} s, CPU {child_cpu_s() - c0:.1f} s (Icarus with the model inside)",
+              file=sys.stderr)
     t_train = time.time()
 
     a_run = results["A"]
@@ -236,21 +233,25 @@ def main(argv=None):
     if params.ctle_c != ctle_c or params.ctle_r != ctle_r or params.channel != a.channel:
         raise LinkError("the block simulations' parameter set is not at the asked channel and CTLE code")
 
-    figs = {"train_ui": worst_train_ui(list(results.values()))}
-    for name in RUNS:
+    figs = {}
+    if a.bench == "model":
+        figs["train_ui"] = worst_train_ui(list(results.values()))
+    for name in RUNS_OF_BENCH[a.bench]:
         figs[f"train_ui_run_{name.lower()}"] = results[name]["train_ui"]
-    for name, fig, label in (("B", "ber_log10", "0.2 UIpp SJ at 1 MHz, 200 ppm"),
-                             ("C", "ber_sj04_log10", "0.4 UIpp SJ at 1 MHz, 200 ppm")):
-        r = results[name]
-        pe = r.get("phase_errors_ui") or []
-        if not (r["cal_done"] and r["locked"]) or len(pe) == 0:
-            raise LinkError(f"run {name} did not lock, or gave no phase errors: no estimate")
-        rcodes = lane_codes(r)
-        figs[fig] = mber.ber_log10(params, rcodes, pe, rj_ui_rms=RJ_UI_RMS)
-        print("# " + mber.assumptions_text(params, RJ_UI_RMS, None, len(pe), label))
+    if a.bench == "model":
+        for name, fig, label in (("B", "ber_log10", "0.2 UIpp SJ at 1 MHz, 200 ppm"),
+                                 ("C", "ber_sj04_log10", "0.4 UIpp SJ at 1 MHz, 200 ppm")):
+            r = results[name]
+            pe = r.get("phase_errors_ui") or []
+            if not (r["cal_done"] and r["locked"]) or len(pe) == 0:
+                raise LinkError(f"run {name} did not lock, or gave no phase errors: no estimate")
+            rcodes = lane_codes(r)
+            figs[fig] = mber.ber_log10(params, rcodes, pe, rj_ui_rms=RJ_UI_RMS)
+            print("# " + mber.assumptions_text(params, RJ_UI_RMS, None, len(pe), label))
     eye = model_eye(params, codes, codes["phase"])
     figs["model_eye_height_mv"] = eye["height_mv"]
-    figs["model_eye_width_ui"] = eye["width_ui"]
+    if a.bench == "model":
+        figs["model_eye_width_ui"] = eye["width_ui"]
     t_model = time.time()
 
     print(f"# {a.bench} at {corner}: block simulations {t_blocks - t_start:.0f} s, training {t_train - t_blocks:.0f} s, "
@@ -258,7 +259,7 @@ def main(argv=None):
     for k, v in figs.items():
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {'nan' if v is None else v}")
     if a.bench == "model":
-        for k in lane.CODE_FIELDS:
+        for k in CODE_FIELDS:
             print(f"code_{k} = {codes[k]}")
         print(f"phase = {codes['phase']}")
         return 0
@@ -275,6 +276,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LinkError, ValueError, RuntimeError, FileNotFoundError) as e:
+    except (LinkError, RtlError, ValueError, RuntimeError, FileNotFoundError) as e:
         print(f"link.py: FAIL: {e}", file=sys.stderr)
         sys.exit(1)

@@ -5,17 +5,19 @@ written here into its run folder (corner header, cells, levels, channel, stimulu
 transients, the analysis and .meas lines). The decks, in the order they run, and what each gives:
 
 - frontend.sp  transmitter, channel with pads, rx_term, rx_ctle at the CTLE code, rx_bias, and rx_dfe
-               (both summers and every sampler) as the CTLE's load, clocks static: .op (common
-               modes), .ac from the TX differential EMF to the CTLE output cp - cn and to the summer
-               output sep - sen (1 Hz, then 20 MHz steps to 25 GHz) and .noise of v(sep, sen).
+               (both summers and every sampler) as the CTLE's load, clocks static: .ac from the TX
+               differential EMF to the CTLE output cp - cn and to the summer output sep - sen (20 MHz
+               steps from 0 Hz, the DC gains, to 25 GHz) with its operating point kept (common
+               modes) and .noise of v(sep, sen): two operating points in all.
                Pulse responses of one symbol (800 mVppd from 100 ohm, 30 ps edges, bit 0 on [0, UI])
                from the transfer functions: p(t) = 2 Re sum_n w_n H(f_n) R(f_n) exp(j 2 pi f_n t) df
                (pulse_from_response); the Wiener model's linear part is the summer-output pulse over
                the summer's own DC gain H_sum(0) / H_ctle(0). Noise: the written spectrum's integral (rms).
-- sum_dc.sp    rx_dfe driven at the CTLE output common mode: .dc of the input difference (the summer's
-               static transfer with its limiting) and operating points at offset and threshold codes.
-- taps.sp      rx_dfe in a transient: a 1 loaded into every data latch and flip-flop, the clocks
-               stopped so that they hold it, then the tap codes stepped in 4 ns windows.
+- dfe.sp       rx_dfe driven at the CTLE output common mode, one netlist for every analysis:
+               operating points at offset and threshold codes, a .dc of the input difference (the
+               summer's static transfer with its limiting), and a transient for the tap steps: a 1
+               loaded into every data latch and flip-flop, the clocks stopped so that they hold it,
+               then the tap codes stepped in 4 ns windows.
 - latch.sp     rx_clk (the bench's clock EMFs) and rx_dfe with lane-like clock loads: a vernier of
                summer-output crossings against the buffered clocks gives the latches' effective
                sampling instants (data and edge latches), the sensitivity met, and the clock-path
@@ -37,39 +39,35 @@ Entry points
   SIGNOFF_CORNER / SIGNOFF_VDD / SIGNOFF_TEMP or the header); raises BlockSimError on any ngspice
   error or a measure that did not run.
 - python -m model.blocksim --corner tt --out FILE [--channel 15] [--ctle-c C] [--ctle-r R] [--check-step]
-  standalone: writes the corner header, .spiceinit and cells as benches/lane.py does (its
-  header_text, SPICEINIT and cells_text) into build/model/<corner>/.
+  standalone: writes the corner header, .spiceinit and cells (lanesim.corners.standalone, as the lane
+  bench does) into build/model/<corner>/.
 """
 import argparse
 import datetime
+import hashlib
 import os
 import re
-import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-DECKS = BENCHES / "model_blocks"
-if str(BENCHES) not in sys.path:
-    sys.path.insert(0, str(BENCHES))
+from lanesim import corners, deck, ngspice, wrdata
+from lanesim import measure as lm
+from lanesim import netlist
+from lanesim.rtl import ctle_reset_code
+from model.params import LaneParams, save_params, UI_S
 
-import lane  # noqa: E402  (the lane bench: header_text, SPICEINIT, cells_text, CELLS, LEVELS, sources)
-import lanemeasure as lm  # noqa: E402
-
-from model.params import LaneParams, save_params, UI_S  # noqa: E402
-
+ROOT = netlist.ROOT
+DECKS = ROOT / "benches" / "model_blocks"
+MAXSTEP_S = 10e-12      # maximum step of the latch and lane-step transients (the lane deck's, benches/lane.py)
 
 
 def default_ctle_code(corner="tt"):
     """(ctle_c, ctle_r) that the lane uses for the 15 dB trace: the logic's CTLE register reset value
-    (rtl/rx_ctrl.sv, read by benches/link.py), the same at every corner."""
-    import link
-    return link.ctle_reset_code()
+    (rtl/rx_ctrl.sv, lanesim.rtl.ctle_reset_code), the same at every corner."""
+    return ctle_reset_code()
 
 
 STEP_BIT = 4            # TX bit at which the step goes from 0 to 1
@@ -81,11 +79,6 @@ POST_UI = 22            # UI kept after its bit
 
 class BlockSimError(RuntimeError):
     """A block simulation failed (ngspice error, a measure that did not run, a missing file)."""
-
-
-LOG_ERRORS = [re.compile(p, re.I) for p in (
-    r"\berror\b", r"timestep too small", r"simulation\(s\) aborted", r"no such vector",
-    r"\bfatal\b", r"cannot recover", r"singular matrix")]
 
 
 # ---------------------------------------------------------------- running
@@ -107,7 +100,7 @@ class Env:
 
     def includes(self, channel=True):
         inc = [str(self.header), str(self.netlist)]
-        for lv in lane.levels(self.netlist):
+        for lv in netlist.levels(self.netlist):
             p = ROOT / lv
             if not p.exists():
                 raise BlockSimError(f"{lv} missing")
@@ -122,104 +115,59 @@ class Env:
     def run(self, name, inc_lines):
         """Copy deck benches/model_blocks/NAME.sp into NAME/ of the run folder with its NAME.inc,
         run ngspice, check its log; returns (folder, log text)."""
-        deck = DECKS / f"{name}.sp"
-        if not deck.exists():
-            raise BlockSimError(f"deck {deck} missing")
+        src = DECKS / f"{name}.sp"
+        if not src.exists():
+            raise BlockSimError(f"deck {src} missing")
         d = self.run_dir / name
         d.mkdir(parents=True, exist_ok=True)
         for f in d.glob("*.txt"):
             f.unlink()
         (d / f"{name}.inc").write_text("\n".join(inc_lines) + "\n")
-        (d / "deck.cir").write_text(deck.read_text())
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        # stdout and stderr to separate files: ngspice's block-buffered stdout and its unbuffered
-        # notes on stderr, merged in one file, can split a printed figure in two
-        with open(d / "ngspice.log", "w") as log, open(d / "ngspice.err", "w") as err:
-            rc = subprocess.call(["ngspice", "-b", "deck.cir"], cwd=d, stdout=log, stderr=err,
-                                 env=self.env)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        (d / "deck.cir").write_text(src.read_text())
+        try:
+            cpu = ngspice.run(d, self.env, recovered_homotopy_ok=True)
+        except ngspice.NgspiceError as e:
+            raise BlockSimError(f"{name}: {e}")
+        key, k = name, 2
+        while key in self.cpu_s:        # a deck run again (the latch vernier replanned) keeps both times
+            key, k = f"{name}_run{k}", k + 1
+        self.cpu_s[key] = cpu
         text = (d / "ngspice.log").read_text(errors="replace")
-        errtext = (d / "ngspice.err").read_text(errors="replace")
-        if rc != 0:
-            raise BlockSimError(f"{name}: ngspice exited with {rc} (see {d / 'ngspice.log'} and ngspice.err)")
-        for fname, body in (("ngspice.log", text), ("ngspice.err", errtext)):
-            lines = body.splitlines()
-            for i, ln in enumerate(lines):
-                if homotopy_warning_recovered(lines, i):
-                    continue
-                for p in LOG_ERRORS:
-                    if p.search(ln):
-                        raise BlockSimError(f"{name}: ngspice reported: {ln.strip()} (see {d / fname})")
         return d, text
 
 
-def homotopy_warning_recovered(lines, i):
-    """True for a 'singular matrix' warning met while the operating point steps gmin or the sources,
-    when a later note says that the stepping completed (before any analysis output): the operating
-    point was then found."""
-    if "singular matrix" not in lines[i].lower() or not lines[i].lower().startswith("warning"):
-        return False
-    for ln in lines[i + 1:]:
-        low = ln.lower()
-        if "stepping completed" in low:
-            return True
-        if "no. of data rows" in low or "error" in low:
-            return False
-    return False
+homotopy_warning_recovered = ngspice.homotopy_warning_recovered
 
 
 def printed_figures(text, names):
-    """Figures printed as `name = number` in an ngspice log; raises when one is missing."""
-    out = {}
-    for n in names:
-        m = re.findall(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-        if not m:
-            raise BlockSimError(f"measure {n} did not run (not printed)")
-        out[n] = float(m[-1])
-    return out
+    """Figures printed as `name = number` in an ngspice log (lanesim.ngspice); BlockSimError when one
+    is missing."""
+    try:
+        return ngspice.printed_figures(text, names)
+    except ngspice.NgspiceError as e:
+        raise BlockSimError(str(e))
 
 
 def read_table(path, names):
-    """A wrdata file whose header names its scale itself (e.g. frequency), as a dict of arrays."""
-    path = Path(path)
-    if not path.exists():
-        raise BlockSimError(f"{path} missing")
-    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
-    if not lines or [h.lower() for h in lines[0]] != [n.lower() for n in names]:
-        raise BlockSimError(f"{path}: header {lines[0] if lines else None} is not {names}")
+    """A wrdata file whose header names its scale itself (lanesim.wrdata); BlockSimError when it is
+    missing or garbled."""
     try:
-        a = np.array([[float(x) for x in ln] for ln in lines[1:]])
-    except ValueError:
-        raise BlockSimError(f"{path}: a line is not numeric")
-    if a.ndim != 2 or a.shape[0] < 2 or a.shape[1] != len(names) or not np.all(np.isfinite(a)):
-        raise BlockSimError(f"{path}: short or malformed")
-    return {n: a[:, i] for i, n in enumerate(names)}
+        return wrdata.read_table(path, names)
+    except lm.MeasureError as e:
+        raise BlockSimError(str(e))
 
 
-def code_resistors(codes):
-    """1 kohm from each code pin to vdd (bit 1) or ground (bit 0), as the lane bench drives them."""
-    lines = []
-    for name in lane.CODE_FIELDS:
-        for pin, b in lane.code_bits(name, codes.get(name, 0)).items():
-            lines.append(f"rc_{pin} {pin} {'vdd' if b else '0'} {lane.R_CODE:g}")
-    return lines
+code_resistors = deck.code_resistors          # 1 kohm from each code pin to vdd or ground, as the lane deck
 
 
 def clock_sources(phase):
-    """The lane bench's four clock EMFs behind 50 ohm (ck0 rising 50 % at 2 UI + phase UI/64)."""
-    per = 2 * UI_S
-    out = []
-    for i, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        t50 = clock_t50_s(phase) + i * UI_S / 2
-        out.append(f"b{name} {name}e 0 v={{vdd}}*(0.5+0.5*tanh({lane.CK_K:g}*sin({2 * np.pi / per:.9e}*(time-{t50:.9e}))))")
-        out.append(f"r{name} {name}e {name} {lane.CK_RS:g}")
-    return out
+    """The lane deck's four clock EMFs behind 50 ohm (ck0 rising 50 % at 2 UI + phase UI/64)."""
+    return deck.clock_sources(phase, UI_S)
 
 
 def clock_t50_s(phase):
     """First 50 % rising crossing of the bench's ck0 source EMF: t50 = 2 UI + phase UI/64."""
-    return 2 * UI_S + phase * UI_S / 64
+    return deck.clock_t50_s(phase, UI_S)
 
 
 # ---------------------------------------------------------------- pulse response and clock delay
@@ -249,18 +197,18 @@ def run_lane_step(env, channel, ctle_c, ctle_r, phase=0):
     bits = step_bits(n_bits)
     codes = dict(ctle_c=ctle_c, ctle_r=ctle_r)
     inc = ["* written by model/blocksim.py: lane step response"] + env.includes()
-    inc += [lane.pwl_line("vtxp", "txep", "0", lane.pwl_points(bits, lane.TX_EMF, lane.TX_CM)),
-            lane.pwl_line("vtxn", "txen", "0", lane.pwl_points(1 - bits, lane.TX_EMF, lane.TX_CM)),
+    inc += [deck.pwl_line("vtxp", "txep", "0", deck.pwl_points(bits, deck.TX_EMF, deck.TX_CM)),
+            deck.pwl_line("vtxn", "txen", "0", deck.pwl_points(1 - bits, deck.TX_EMF, deck.TX_CM)),
             f"xch txp txn padp padn 0 channel{channel}"]
     inc += clock_sources(phase)
     inc += code_resistors(codes)
-    inc += [f".tran {lane.MAXSTEP:g} {tstop:.6e} 0 {lane.MAXSTEP:g}"]
+    inc += [f".tran {MAXSTEP_S:g} {tstop:.6e} 0 {MAXSTEP_S:g}"]
     d, _ = env.run("lane_step", inc)
     names = ["v(xlane.cp)", "v(xlane.cn)", "v(xlane.xdfe.sep)", "v(xlane.xdfe.sen)", "v(xlane.xdfe.sop)",
              "v(xlane.xdfe.son)", "v(xlane.c0)", "v(xlane.c90)", "v(xlane.c180)", "v(xlane.c270)",
              "v(ck0e)", "v(padp)", "v(padn)"]
     try:
-        data = lm.read_wrdata(d / "lane_step.txt", names, t_stop=tstop)
+        data = wrdata.read_wrdata(d / "lane_step.txt", names, t_stop=tstop)
     except lm.MeasureError as e:
         raise BlockSimError(f"lane_step: {e}")
     t = data["time"]
@@ -304,10 +252,10 @@ def run_lane_step(env, channel, ctle_c, ctle_r, phase=0):
 
 # ---------------------------------------------------------------- front end: ac and noise
 
-TX_SYMBOL_EMF_V = 2 * lane.TX_EMF   # differential EMF of one symbol a = +1 (each side +-400 mV)
+TX_SYMBOL_EMF_V = 2 * deck.TX_EMF   # differential EMF of one symbol a = +1 (each side +-400 mV)
 
 
-def tx_symbol_spectrum(f_hz, ui=UI_S, edge_s=lane.TX_EDGE):
+def tx_symbol_spectrum(f_hz, ui=UI_S, edge_s=deck.TX_EDGE):
     """Fourier transform (V s) of one TX symbol's differential EMF: 0.8 V on [0, UI] with linear
     edges of edge_s (0-100 %) centred on 0 and UI, i.e. a box of UI convolved with a box of edge_s:
         R(f) = 0.8 UI sinc(f UI) sinc(f edge_s) exp(-j pi f UI)."""
@@ -349,9 +297,13 @@ def run_frontend(env, channel, ctle_c, ctle_r):
         nz = read_table(d / "frontend_noise.txt", ["frequency", "psd"])
     except lm.MeasureError as e:
         raise BlockSimError(f"frontend: {e}")
-    f = ac["f_hz"]
-    hc = ac["hc_re"] + 1j * ac["hc_im"]
-    hs = ac["hs_re"] + 1j * ac["hs_im"]
+    # the grid's first point is 0 Hz: the DC gains printed (h_ctle_dc, h_sum_dc); the rest from 20 MHz
+    if ac["f_hz"][0] != 0.0 or abs(ac["hc_re"][0] - fig["h_ctle_dc"]) > 1e-5 * abs(fig["h_ctle_dc"]) or \
+            abs(ac["hs_re"][0] - fig["h_sum_dc"]) > 1e-5 * abs(fig["h_sum_dc"]):
+        raise BlockSimError("frontend: the ac table does not start at 0 Hz with the printed DC gains")
+    f = ac["f_hz"][1:]
+    hc = ac["hc_re"][1:] + 1j * ac["hc_im"][1:]
+    hs = ac["hs_re"][1:] + 1j * ac["hs_im"][1:]
     t = np.arange(-PRE_UI * UI_S, POST_UI * UI_S, GRID_S)
     res = dict(t_s=t, f_hz=f, h_ctle=hc, h_sum=hs, **fig)
     res["ctle"] = pulse_from_response(f, hc, fig["h_ctle_dc"], t)
@@ -384,15 +336,25 @@ CML_SWING_V = 0.31      # held CML low level below vdd (rx_latch, rx_mux headers
 TAP_DATA_MIN_V = 0.2    # a held tap datum must be at least this (p - n) to count as a 1
 
 
-def run_sum_dc(env, cm_v):
-    inc = ["* written by model/blocksim.py: summer DC transfer and DAC steps"] + env.includes(channel=False)
-    inc += [f".param cm={cm_v:.6f}"]
-    d, text = env.run("sum_dc", inc)
+def dc_code_sources():
+    """Sources of the offset and threshold code pins of the dfe deck: each pin from its own source
+    vcode_PIN (dc 0) through 1 kohm; the deck's alter lines set them for its operating points and
+    return them to 0 before its transient."""
+    lines = []
+    for pre, nb in (("offe_", 7), ("offo_", 7), ("th_", 7)):
+        for b in range(nb):
+            lines += [f"vcode_{pre}{b} s_{pre}{b} 0 dc 0", f"rcode_{pre}{b} s_{pre}{b} {pre}{b} 1k"]
+    return lines
+
+
+def analyse_dc(d, text):
+    """The dfe deck's DC figures: the summers' transfer (dfe_dc.txt) and the offset and threshold DAC
+    tables (mV, sign 0) from the operating points' printed figures."""
     names = ["zero_v", "zero_th_v"]
     for k, codes in SUM_DC_CODES.items():
         names += [f"{k}_c{c}" for c in codes]
     fig = printed_figures(text, names)
-    dc = read_table(d / "sum_dc.txt", ["v-sweep", "xe", "xo"])
+    dc = read_table(d / "dfe_dc.txt", ["v-sweep", "xe", "xo"])
     res = dict(dc_in_v=dc["v-sweep"], dc_even_v=dc["xe"], dc_odd_v=dc["xo"], figures=fig)
     # DAC tables (mV, sign 0): taps and offset lower sep - sen, the threshold raises the decision level
     for k, codes in SUM_DC_CODES.items():
@@ -406,16 +368,9 @@ def run_sum_dc(env, cm_v):
 # ---------------------------------------------------------------- entry points
 
 def standalone_env(corner, run_dir):
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "header.spice").write_text(lane.header_text(corner))
-    (run_dir / ".spiceinit").write_text(lane.SPICEINIT)
-    (run_dir / "cells.spice").write_text(lane.cells_text(lane.CELLS, ROOT / "build" / "netlist"))
-    env = dict(os.environ)
-    env["SPICE_USERINIT_DIR"] = str(run_dir)
-    env.setdefault("PDK_ROOT", lane.PDK_ROOT)
-    env["PDK"] = "ihp-sg13g2"
-    return Env(run_dir, run_dir / "header.spice", run_dir / "cells.spice", lane.CORNERS[corner]["vdd"], env)
+    """A standalone run folder (lanesim.corners.standalone: the corner header, .spiceinit and cells)."""
+    header, cells, env = corners.standalone(run_dir, corner, netlist.CELLS)
+    return Env(run_dir, header, cells, corners.CORNERS[corner]["vdd"], env)
 
 
 def vdd_from_header(path):
@@ -436,15 +391,7 @@ CODE_EDGE_S = 20e-12
 CLOCK_EDGE_S = 40e-12
 
 
-def pwl_levels(name, node, times, levels, edge):
-    """PWL source from piecewise-constant levels: level[i] from times[i] (times[0] = 0) on, with
-    linear edges of `edge` starting at each change."""
-    pts = [(0.0, levels[0])]
-    for t, a, b in zip(times[1:], levels[:-1], levels[1:]):
-        if a != b:
-            pts += [(t, a), (t + edge, b)]
-    body = " ".join(f"{t:.6e} {v:.6f}" for t, v in pts)
-    return f"{name} {node} 0 PWL({body})"
+pwl_levels = deck.pwl_levels
 
 
 def taps_windows():
@@ -458,9 +405,12 @@ def taps_windows():
     return w
 
 
-def run_taps(env, cm_v):
+def run_dfe(env, cm_v):
+    """The dfe deck (benches/model_blocks/dfe.sp): the summers' DC transfer (.dc), the offset and
+    threshold DAC steps (operating points) and the tap DAC steps (transient), one netlist. Returns
+    the DC figures (analyse_dc) and the tap figures (analyse_taps) in one dict."""
     vdd = env.vdd
-    inc = ["* written by model/blocksim.py: tap DAC steps"] + env.includes(channel=False)
+    inc = ["* written by model/blocksim.py: summer DC transfer and DAC steps"] + env.includes(channel=False)
     inc += [f".param cm={cm_v:.6f}"]
     # loading sequence (see the deck's header): c0 up at 0.3 ns, down 0.8, up 1.3, down 1.8 and
     # stays low; c180 its complement (the flip-flops' sel / selb pairs need complementary clocks);
@@ -471,7 +421,7 @@ def run_taps(env, cm_v):
     inc.append(pwl_levels("vck180", "ck180s", tk, [vdd, 0, vdd, 0, vdd], CLOCK_EDGE_S))
     inc.append("vck90 ck90s 0 dc 0")
     inc.append("vck270 ck270s 0 dc {vdd}")
-    inc.append("vd vd 0 PWL(0 0.3 2.1e-9 0.3 2.2e-9 0)")
+    inc.append("vd vd 0 dc 0 PWL(0 0.3 2.1e-9 0.3 2.2e-9 0)")
     wins = taps_windows()
     starts = list(TAPS_START_S + np.concatenate(([0.0], np.cumsum([w[2] for w in wins])[:-1])))
     tstop = starts[-1] + wins[-1][2]
@@ -481,9 +431,7 @@ def run_taps(env, cm_v):
             lv = [0.0] + [vdd if (w[0] == k and (w[1] >> b) & 1 and b < nb - 1) else 0.0 for w in wins]
             inc.append(pwl_levels(f"vcode_{pre}{b}", f"s_{pre}{b}", [0.0] + starts, lv, CODE_EDGE_S))
             inc.append(f"rcode_{pre}{b} s_{pre}{b} {pre}{b} 1k")
-    for pre, nb in (("offe_", 7), ("offo_", 7), ("th_", 7)):
-        for b in range(nb):
-            inc.append(f"rcode_{pre}{b} {pre}{b} 0 1k")
+    inc += dc_code_sources()
     inc.append(f".tran 5p {tstop:.6e} 0 50p")
     names = []
     for i, (w, t0) in enumerate(zip(wins, starts)):
@@ -494,13 +442,21 @@ def run_taps(env, cm_v):
                           tapdata_t3_v=("xdfe.f2op", "xdfe.f2on")).items():
         inc.append(f".meas tran {n} find par('v({a})-v({b})') at={tstop - 50e-12:.6e}")
         names.append(n)
-    d, text = env.run("taps", inc)
+    d, text = env.run("dfe", inc)
+    res = analyse_dc(d, text)
+    res.update(analyse_taps(text, names, wins))
+    return res
+
+
+def analyse_taps(text, names, wins):
+    """The tap DAC tables (mV, sign 0) from the dfe deck's transient measures (names: the window
+    measures in window order, then the held data's)."""
     fig = printed_figures(text, names)
     for n in ("t1", "t2", "t3"):
         if fig[f"tapdata_{n}_v"] < TAP_DATA_MIN_V:
-            raise BlockSimError(f"taps: the held {n} datum is {fig[f'tapdata_{n}_v']:.3f} V, not a 1")
+            raise BlockSimError(f"dfe: the held {n} datum is {fig[f'tapdata_{n}_v']:.3f} V, not a 1")
     vals = [fig[n] for n in names[:len(wins)]]
-    res = dict(figures=fig)
+    res = dict(tap_figures=fig)
     for k in TAP_CODES:
         # reference: the code-0 windows before and after the DAC's list (mean)
         idx = [i for i, w in enumerate(wins) if w[0] == k]
@@ -607,9 +563,9 @@ def _latch_pass(env, cm_v, clk_prior, summer_delay):
     t_out_plan = t_clk_plan + shifts
     t_in = t_out_plan - summer_delay
     pts = zigzag_points(t_in, LATCH_AMP_V)
-    inc.append(lane.pwl_line("vd", "vd", "0", pts))
+    inc.append(deck.pwl_line("vd", "vd", "0", pts))
     tstop = t_clk_plan[-1] + 2.5 * ui
-    inc.append(f".tran {lane.MAXSTEP:g} {tstop:.6e} 0 {lane.MAXSTEP:g}")
+    inc.append(f".tran {MAXSTEP_S:g} {tstop:.6e} 0 {MAXSTEP_S:g}")
     d, _ = env.run("latch", inc)
     return analyse_latch(d, env.vdd, float(np.mean(clk_prior)), t_out_plan, tstop, t_in=t_in)
 
@@ -620,7 +576,7 @@ def analyse_latch(d, vdd, prior, t_out_plan, tstop, ui=UI_S, t_in=None):
     measured clock delays (c0 c90 c180 c270) and the median summer delay (input to output crossing)."""
     n = len(t_out_plan)
     try:
-        data = lm.read_wrdata(d / "latch.txt", LATCH_VECTORS, t_stop=tstop)
+        data = wrdata.read_wrdata(d / "latch.txt", LATCH_VECTORS, t_stop=tstop)
     except lm.MeasureError as e:
         raise BlockSimError(f"latch: {e}")
     t = data["time"]
@@ -714,26 +670,25 @@ def run_block_sims(run_dir, header_path, netlist_path, channel=15, ctle_c=None, 
         if not m:
             raise BlockSimError(f"no .temp in {header_path}")
         temp = float(m[-1])
-    import hashlib
     h = hashlib.sha256(Path(env.netlist).read_bytes())
-    for lv in lane.levels(env.netlist) + ["channel/channel.sp"]:
+    for lv in netlist.levels(env.netlist) + ["channel/channel.sp"]:
         h.update((ROOT / lv).read_bytes())
     sources = {"netlist_sha256": h.hexdigest()[:16] + " (cells netlist, levels and channel as simulated)"}
     fe = run_frontend(env, channel, ctle_c, ctle_r)
     sources["pulse"] = "benches/model_blocks/frontend.sp (.ac, TX symbol spectrum, inverse transform)"
     sources["noise_sigma_mv"] = ("benches/model_blocks/frontend.sp (.noise of v(sep, sen), the spectrum "
                                  "integrated from 10 MHz to 25 GHz)")
-    sd = run_sum_dc(env, fe["ctle_cm_v"])
-    sources["summer"] = "benches/model_blocks/sum_dc.sp (.dc), summer_bw_hz from frontend.sp"
-    sources["offset_threshold"] = "benches/model_blocks/sum_dc.sp (operating points)"
+    sd = run_dfe(env, fe["ctle_cm_v"])
+    tp = sd
+    sources["summer"] = "benches/model_blocks/dfe.sp (.dc of the input), summer_bw_hz from frontend.sp"
+    sources["offset_threshold"] = "benches/model_blocks/dfe.sp (operating points)"
     g0 = fe["summer_gain_ac"]
     xin, xe = sd["dc_in_v"], sd["dc_even_v"]
     i0 = int(np.argmin(np.abs(xin)))
     gain_dc = float((xe[i0 + 1] - xe[i0 - 1]) / (xin[i0 + 1] - xin[i0 - 1]))
-    tp = run_taps(env, fe["ctle_cm_v"])
     sources["checks"] = {f"t{n}_ref_drift_mv": round(tp[f"t{n}_ref_drift_mv"], 4) for n in (1, 2, 3)}
     taps = {f"tap{n}": (tp[f"t{n}_codes"], [round(x, 4) for x in tp[f"t{n}_mv"]]) for n in (1, 2, 3)}
-    sources["taps"] = "benches/model_blocks/taps.sp (tap data held by the DFE's latches and flip-flops)"
+    sources["taps"] = "benches/model_blocks/dfe.sp (.tran, tap data held by the DFE's latches and flip-flops)"
     la = run_latch(env, fe["ctle_cm_v"], corner)
     latch = dict(offset_mv=0.0, sensitivity_mv=la["sensitivity_v"] * 1e3, aperture_s=la["aperture_s"],
                  edge_aperture_s=la["edge_aperture_s"])
@@ -788,11 +743,11 @@ def print_step_check(env, p):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="block simulations of the link model at one corner (standalone)")
-    ap.add_argument("--corner", choices=sorted(lane.CORNERS), default="tt")
+    ap.add_argument("--corner", choices=sorted(corners.CORNERS), default="tt")
     ap.add_argument("--out", required=True, help="parameter file (JSON) to write")
     ap.add_argument("--channel", type=int, choices=[15, 18], default=15)
-    ap.add_argument("--ctle-c", type=int, help="CTLE code c (default: benches/lane.py CODES)")
-    ap.add_argument("--ctle-r", type=int, help="CTLE code r (default: benches/lane.py CODES)")
+    ap.add_argument("--ctle-c", type=int, help="CTLE code c (default: the RTL's reset value)")
+    ap.add_argument("--ctle-r", type=int, help="CTLE code r (default: the RTL's reset value)")
     ap.add_argument("--run-dir", help="run folder (default build/model/<corner>)")
     ap.add_argument("--reanalyse-latch", action="store_true", help=argparse.SUPPRESS)
     ap.add_argument("--check-step", action="store_true",
@@ -810,7 +765,7 @@ def main(argv=None):
     t0 = time.time()
     try:
         p = run_block_sims(run_dir, env.header, env.netlist, a.channel, a.ctle_c, a.ctle_r, corner=a.corner,
-                           env=env, vdd=lane.CORNERS[a.corner]["vdd"], temp=lane.CORNERS[a.corner]["temp"],
+                           env=env, vdd=corners.CORNERS[a.corner]["vdd"], temp=corners.CORNERS[a.corner]["temp"],
                            command=f"{cmd} ({date})")
     except BlockSimError as e:
         print(f"blocksim: FAIL: {e}", file=sys.stderr)

@@ -104,6 +104,8 @@ there (the stretch row `prbs_18db`; printed, gates nothing):
 | codes the RTL found (t1 t2 t3, offe offo, th, phase) | 28 1 0, -1 -1, 25, 127 | 32 0 -3, -1 -1, 27, 121 | 26 6 3, -1 -1, 23, 127 | | RTL on the model |
 | UI to trained and locked, worst of three runs; error-rate estimate log10 (0.2 / 0.4 UIpp SJ) | 33,560; -189 / -87 | 29,464; -198 / -93 | 29,464; -145 / -62 | (printed) | model (estimate) |
 
+The last row is from that run; the lane18 bench now runs training run A alone (the codes of its transistor lane) and prints its `train_ui_run_a`, so runs B and C, their worst time and the estimates over the 18 dB trace are no longer made.
+
 The logic through the kit's stock OpenROAD flow (bench `flow`, `flow/flow.py` with `flow/config.mk` and
 `flow/rx_ctrl.sdc`; both corners timed and repaired in one run, each timed on its own on the routed
 layout with the flow's own extraction in the final step; in the same run, 1,980 s wall time on 2 cores
@@ -147,7 +149,7 @@ and fast (2026-12-19, SIGNOFF PASS):
 Training runs (`benches/link.py`, each from reset, 0.01 UI rms random jitter and the front end's simulated
 noise): run A without frequency offset, sinusoidal jitter or mismatch gives the lane's codes (24,280 / 28,376 / 24,280 UI at
 tt / slow / fast); run B adds 200 ppm, 0.2 UIpp sinusoidal jitter at 1 MHz and sampler and
-data-path mismatch offsets drawn from the seed (18 mV sigma, assumed); run C is run B at 0.4 UIpp. The
+data-path mismatch offsets drawn from the seed (18 mV sigma, assumed); run C is run B at 0.4 UIpp (runs B and C in the model bench only; the lane and lane18 benches run A alone). The
 error-rate estimate (`model/ber.py`) takes the data samples' phase errors of run B (C) over the 2,000 words
 after lock, convolves them with the 0.01 UI rms random jitter, and holds each instant's ISI (the 12 largest
 cursors enumerated, taps subtracted, summer limiting) against the front end's simulated noise (0.52 / 0.56 /
@@ -231,12 +233,23 @@ the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` builds ever
 runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. It took
 84 minutes on 8 cores in the run above, against an aim of 30: the lane and lane18 benches (about 30 CPU
 minutes a corner each), the flow (about 30 minutes on 2 cores) and the planted faults (the model bench at
-three corners) take most of it.
+three corners) take most of it. The block simulations of one corner (three decks, `model/blocksim.py`) took 356 CPU s at tt on the
+extracted rx_tap1 (front end 31, dfe 171, latch 155 s; 28,305 Newton iterations, against 481 s and 33,389
+iterations in four decks before the decks were merged) and each training run 8 to 9 CPU s (`signoff sim
+signoff/lane.toml model --corner tt`, 2026-12-20, on a loaded machine); the lane and lane18 benches run
+one training, the model bench three.
 
 ## Repository
 
-`cells/` xschem leaf cells · `spice/` SPICE levels · `layout/` the drawn block's Magic script and its plot · `flow/` the logic's OpenROAD flow · `channel/` channel model and its check · `benches/` decks,
-the lane and model script (`link.py`, `lane.py`) and the block benches · `rtl/` training logic · `tb/` cocotb and
-Icarus benches · `model/` Python link model · `signoff/` configuration, bench fragments and pending list ·
-`tests/` pytest, test cases and planted faults · `docs/` architecture, registers, plots and design failure
-notes · `Makefile` · `.ci/run`.
+`cells/` xschem leaf cells · `spice/` SPICE levels · `layout/` the drawn block's Magic script and its plot · `flow/` the logic's OpenROAD flow · `channel/` channel model and its check · `benches/` decks and the
+scripts that signoff runs: the lane and model script (`link.py`, with the lane deck `lane.py`), `tap1.py`,
+the block benches, the block simulations' decks (`model_blocks/`), `plots.py` and the development tool
+`lanecodes.py` · `lanesim/` the Python package that benches, model and logic bench share (corner header
+and run folders, leaf netlists, deck sources and code pins, ngspice runs and their log checks, wrdata
+files, the lane's measures, PRBS7, the RTL's build and runs under cocotb with the harness, a training run,
+the datasheet's plots) · `model/` Python link model · `rtl/` training logic · `tb/` the logic bench and
+the reset test (`run_logic.py`, `run_reset.py`, `reset_tb.sv`) · `signoff/` configuration, bench fragments
+and pending list · `tests/` pytest, test cases and planted faults · `docs/` architecture, registers, plots and
+design failure notes · `Makefile` · `.ci/run`. `make venv` installs `lanesim` and `model` into the venv
+(a `.pth` file naming the checkout), so every script and test imports them by name; `pytest.ini` lets the
+tests import the scripts whose own functions they test.
