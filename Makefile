@@ -24,7 +24,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; a
 all: venv netlists layout
 
 # The venv holds requirements.txt and, by a .pth file in its site-packages naming this checkout, the
-# project's own packages lanesim and model (imported by name by every script and test).
+# project's own packages lanesim and model (imported by name by every script and test). The .pth line is
+# the checkout's path relative to site-packages (Python joins a relative .pth line to that folder), so a
+# copy of the checkout with its build/ (signoff's planted-fault copies) imports its own lanesim and model.
 venv: $(VENV)/.stamp $(VENV)/.project-path
 $(VENV)/.stamp: requirements.txt
 	python3 -m venv $(VENV)
@@ -32,7 +34,7 @@ $(VENV)/.stamp: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 $(VENV)/.project-path: $(VENV)/.stamp
-	$(PY) -c 'import site, sys; open(site.getsitepackages()[0] + "/island-latch.pth", "w").write(sys.argv[1] + "\n")' "$(CURDIR)"
+	$(PY) -c 'import os, site, sys; d = site.getsitepackages()[0]; open(d + "/island-latch.pth", "w").write(os.path.relpath(sys.argv[1], d) + "\n")' "$(CURDIR)"
 	$(PY) -c 'import lanesim, model' || { echo "the venv does not import lanesim and model"; exit 1; }
 	touch $@
 
