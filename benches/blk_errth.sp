@@ -1,26 +1,43 @@
-blk_errth: the error sampler's decision level against its threshold code, in the whole rx_dfe (.tran)
+blk_errth: the error sampler's decision level against its threshold code, in the whole rx_dfe (.op, .tran)
 * Supplies: vdd from {vdd}; 100 uA into rx_bias's iref.
 * Stimulus: the summer inputs cp cn from two sources through 540 ohm (the CTLE's output resistance)
-*   around the CTLE's output common mode (an idle rx_term + rx_ctle replica sets it); the input
-*   alternates, one value per clock period (2 UI, changed 0.5 UI after each c0 edge, 40 ps steps):
-*   -120 mV (a data 0: far below the threshold for the error latch), then 66 mV + d with d = -2 .. +14.5 mV
-*   in 1.5 mV steps (a data 1 near the threshold), as the error sampler sees in data mode (mostly large
-*   negative inputs, and the data-1 samples near its threshold). Clocks: 750 MHz CMOS pulses (40 ps
-*   edges) through 50 ohm into rx_clkbuf and 50 fF of wire, c90 c180 c270 at UI/2 steps.
-*   Codes: th = 16 (sign 0), all others 0, through 1 kohm.
+*   around the CTLE's output common mode (an idle rx_term + rx_ctle replica sets it), plus the
+*   lane's 20 fF wire a side; the differential input vid (a dc source, changed by `alter` during the
+*   run) is added symmetrically. One value per clock period (2 UI): the periods alternate between a
+*   data 0 (vid = -120 mV, far below the error latch's threshold) and a trial value of the search,
+*   as the error sampler sees in data mode (mostly large negative inputs, the data-1 samples near its
+*   threshold); every trial thus follows a 0 decision of the error latch.
+* Clocks: four 750 MHz EMFs vdd (1 + tanh(12 sin(2 pi (t - t50) / 2 UI))) / 2 (39 ps 10-90 %) behind
+*   50 ohm, as in benches/lane.py, into rx_clkbuf and 50 fF of lane wire each; c0's source rises
+*   (50 %) at t50 = 0.5 UI + 2k UI in period k, c90 c180 c270 0.5, 1 and 1.5 UI later.
+* Codes: th = 16 (sign 0), all others 0, each pin through 1 kohm.
 * Device under test: rx_dfe: the error latch (xler, on c0) reads the even summer through the threshold
 *   resistors; beside it the even data latch, the c270 edge latch and every flip-flop run as in the lane.
 * Load: each rx_dfe output through 10 fF into one rx_c2c.
-* Analysis: one .tran to 34.9 ns (5 ps maximum step).
-* Measures: at each c0 rising crossing (vdd/2) of a data-1 sample, x = v(sep) - v(sen) and h =
-*   v(thp) - v(thn), and the error latch's decision v(xdfe.lerp) - v(xdfe.lern) 600 ps later;
-*   err_flip_mv: x where the decisions change from 0 to 1 (midpoint of the last 0 and the first 1,
-*   a decision being the sign of the latch output 600 ps after the edge);
-*   err_latch_in_mv: h there (what the error latch itself needs at its input); err_static_mv: x - h
-*   there (the threshold shift of the DAC path at the instant). Compare err_flip_mv with
-*   dac_th_16_mv of benches/blk_dac.sp (the DAC's static threshold at th = 16).
+* Analysis: .op (the DAC path's static threshold), then one .tran (5 ps maximum step), paused at
+*   every read and resumed by the .control loop.
+* Search: bisection on vid over -400 .. +400 mV (the summer's output limit is about +-300 to +-320 mV,
+*   blk_sum_dc.sp, so the window holds every decision level the threshold DAC can set: 225 to
+*   256 mV at code 63, benches/blk_dac.sp), 13 trials (bracket 0.1 mV at the input). A decision is the
+*   sign of v(xdfe.lerp) - v(xdfe.lern) read 1.1 UI after c0's source edge (in the latch's hold
+*   phase); at the trial's c0 edge (buffered c0 rising through vdd/2, a .meas checked to lie inside
+*   the period) x = v(sep) - v(sen) and h = v(thp) - v(thn) are read. The first period is warm-up;
+*   every data-0 period must decide 0.
+* Figures (mV):
+*   err_th_dc_mv: x - h at the operating point (the DAC path's static threshold, I x 2.7 kohm; equal to
+*     dac_th_16_mv of benches/blk_dac.sp);
+*   err_flip_mv: x at the flip (midpoint of the x read at the highest trial deciding 0 and at the
+*     lowest deciding 1); err_excess_mv = err_flip_mv - err_th_dc_mv (the decision level's excess);
+*   err_latch_in_mv: h there (what the error latch itself needs at its input at the edge);
+*   err_static_mv: x - h there (the DAC path's threshold at the instant); err_bracket_mv: the two x
+*   reads' difference; err_read_min_mv: the smallest |latch output| read for a decision.
+* Checks: every read at its stop instant, every .meas of an edge inside its period, every data-0
+*   period deciding 0, a 0 and a 1 among the trials (the flip inside the window) with the 1 above
+*   the 0. Any failure prints "blk_errth.sp: VOID ...", no figure, and ends in a deliberately failed
+*   measure (err_void) that the next line uses, so that the run is void.
 .include spice/rx_tap1.sp
 .include spice/rx_dfe.sp
+.csparam vddv={vdd}
 * supplies
 Vsup vdd 0 {vdd}
 Iref vdd iref 100u
@@ -34,26 +51,26 @@ Cpp padp 0 200f
 Cpn padn 0 200f
 xterm padp padn rinp rinn vdd 0 rx_term
 xrep rinp rinn rcp rcn 0 0 0 0 0 vbn1 vdd 0 rx_ctle
-Vid vid 0 pwl(0 -0.12 1836.7p -0.12 1876.7p -0.12000 3170.0p -0.12000 3210.0p 0.06400 4503.3p 0.06400 4543.3p -0.12000 5836.7p -0.12000 5876.7p 0.06550 7170.0p 0.06550 7210.0p -0.12000 8503.3p -0.12000 8543.3p 0.06700 9836.7p 0.06700 9876.7p -0.12000 11170.0p -0.12000 11210.0p 0.06850 12503.3p 0.06850 12543.3p -0.12000 13836.7p -0.12000 13876.7p 0.07000 15170.0p 0.07000 15210.0p -0.12000 16503.3p -0.12000 16543.3p 0.07150 17836.7p 0.07150 17876.7p -0.12000 19170.0p -0.12000 19210.0p 0.07300 20503.3p 0.07300 20543.3p -0.12000 21836.7p -0.12000 21876.7p 0.07450 23170.0p 0.07450 23210.0p -0.12000 24503.3p -0.12000 24543.3p 0.07600 25836.7p 0.07600 25876.7p -0.12000 27170.0p -0.12000 27210.0p 0.07750 28503.3p 0.07750 28543.3p -0.12000 29836.7p -0.12000 29876.7p 0.07900 31170.0p 0.07900 31210.0p -0.12000 32503.3p -0.12000 32543.3p 0.08050)
+Vid vid 0 dc -0.12
 Esp sp 0 vol='(v(rcp)+v(rcn))/2 + v(vid)/2'
 Esn sn 0 vol='(v(rcp)+v(rcn))/2 - v(vid)/2'
 Rsp sp cp 540
 Rsn sn cn 540
 Cwcp cp 0 20f
 Cwcn cn 0 20f
-Vc0 c0s 0 pulse(0 {vdd} 2646.7p 40p 40p 626.7p 1333.33p)
+Bc0 c0s 0 v={vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-3.33333333333e-10))))
 Rc0 c0s c0i 50
 xc0b c0i c0 vdd 0 rx_clkbuf
 Cwc0 c0 0 50f
-Vc90 c90s 0 pulse(0 {vdd} 2980.0p 40p 40p 626.7p 1333.33p)
+Bc90 c90s 0 v={vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-6.66666666667e-10))))
 Rc90 c90s c90i 50
 xc90b c90i c90 vdd 0 rx_clkbuf
 Cwc90 c90 0 50f
-Vc180 c180s 0 pulse(0 {vdd} 3313.3p 40p 40p 626.7p 1333.33p)
+Bc180 c180s 0 v={vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.0e-9))))
 Rc180 c180s c180i 50
 xc180b c180i c180 vdd 0 rx_clkbuf
 Cwc180 c180 0 50f
-Vc270 c270s 0 pulse(0 {vdd} 3646.7p 40p 40p 626.7p 1333.33p)
+Bc270 c270s 0 v={vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.33333333333e-9))))
 Rc270 c270s c270i 50
 xc270b c270i c270 vdd 0 rx_clkbuf
 Cwc270 c270 0 50f
@@ -119,63 +136,136 @@ Cw7 eop 0 10f
 Cw8 eon 0 10f
 Cw9 erp 0 10f
 Cw10 ern 0 10f
-* analysis
-.tran 2p 34867p 0 5p
-* measures
+* analysis and measures
 .control
-run
-let half = {vdd}/2
-let x = v(xdfe.sep) - v(xdfe.sen)
-let h = v(xdfe.thp) - v(xdfe.thn)
-let r = v(xdfe.lerp) - v(xdfe.lern)
-let n = 12
-let xs = vector(n)
-let hs = vector(n)
-let rs = vector(n)
-let nok = 0
+let ui = 666.666666667e-12
+let half = vddv/2
+let vpre = -0.12
+let ntr = 13
+let kmax = 2*ntr + 1
+* first read: period 0, 1.1 UI after c0's source edge
+let tstop = 1.6*ui
+* the DAC path's static threshold at the operating point
+op
+let thdc = ((v(xdfe.sep) - v(xdfe.sen)) - (v(xdfe.thp) - v(xdfe.thn)))*1e3
+set thdcs = "$&thdc"
+stop when time > $&tstop
+tran 2p 40n 0 5p
+* ---------------------------------------------------------------- state (in the transient's plot)
 let k = 0
-while k < n
-  let kk = 2 * k + 2
-  let tc = -1
-  meas tran tc when v(c0)=half rise=$&kk
-  let xv = -99
-  let hv = -99
-  let rv = -99
-  if tc > 0
-    meas tran xv find x at=$&tc
-    meas tran hv find h at=$&tc
-    let tq = tc + 600e-12
-    meas tran rv find r at=$&tq
+let lo = -0.4
+let hi = 0.4
+let vt = 0
+let seen0 = 0
+let seen1 = 0
+let xlo = 0
+let xhi = 0
+let hlo = 0
+let hhi = 0
+let bad = 0
+let rmin = 10
+let ntri = 0
+while k le kmax
+  let n = length(time)
+  let tl = time[n-1]
+  if (tl lt tstop - 1e-12) | (tl gt tstop + 40e-12)
+    echo "blk_errth.sp: VOID, the read of period $&k found the simulation at $&tl s (stop $&tstop s)"
+    let bad = 1
+    break
   end
-  let xs[k] = xv
-  let hs[k] = hv
-  let rs[k] = rv
-  if rv > -98
-    let nok = nok + 1
+  let r = v(xdfe.lerp)[n-1] - v(xdfe.lern)[n-1]
+  let d = r gt 0
+  let ts = (0.5 + 2*k)*ui
+  let tfrom = ts - 0.2*ui
+  let tcx = -1
+  meas tran tcx when v(c0)=$&half rise=1 from=$&tfrom to=$&tl
+  if (tcx lt tfrom) | (tcx gt tl)
+    echo "blk_errth.sp: VOID, no c0 edge found in period $&k"
+    let bad = 1
+    break
   end
-  let k = k + 1
-end
-let flip = -1
-let k = 1
-while k < n
-  if flip < 0
-    if rs[k-1] < 0
-      if rs[k] > 0
-        let flip = k
-      end
+  let trial = (k ge 3) & ((k - 2*floor(k/2)) eq 1)
+  if k ge 1
+    if abs(r) lt rmin
+      let rmin = abs(r)
     end
   end
-  let k = k + 1
-end
-if nok = n
-  if flip > 0
-    let fx = (xs[flip] + xs[flip-1]) / 2 * 1000
-    let fh = (hs[flip] + hs[flip-1]) / 2 * 1000
-    let fs = fx - fh
-    echo "err_flip_mv = $&fx"
-    echo "err_latch_in_mv = $&fh"
-    echo "err_static_mv = $&fs"
+  if trial
+    let xw = v(xdfe.sep) - v(xdfe.sen)
+    let hw = v(xdfe.thp) - v(xdfe.thn)
+    meas tran xv find xw at=$&tcx
+    meas tran hv find hw at=$&tcx
+    let ntri = ntri + 1
+    let vtmv = vt*1e3
+    let xvmv = xv*1e3
+    let rmv = r*1e3
+    echo "blk_errth.sp: trial $&ntri input $&vtmv mV, summer $&xvmv mV at the edge, decision $&d ($&rmv mV)"
+    if d
+      let hi = vt
+      let xhi = xv
+      let hhi = hv
+      let seen1 = 1
+    else
+      let lo = vt
+      let xlo = xv
+      let hlo = hv
+      let seen0 = 1
+    end
+  else
+    if (k ge 1) & d
+      echo "blk_errth.sp: VOID, the data-0 period $&k decided 1"
+      let bad = 1
+      break
+    end
   end
+  if k eq kmax
+    break
+  end
+  * input of period k + 1
+  let kn = k + 1
+  if (kn ge 3) & ((kn - 2*floor(kn/2)) eq 1)
+    let vt = (lo + hi)/2
+    let vn = vt
+  else
+    let vn = vpre
+  end
+  alter vid dc = vn
+  let k = kn
+  let tstop = (1.6 + 2*k)*ui
+  delete all
+  stop when time > $&tstop
+  resume
+end
+if bad eq 0
+  if (seen0 eq 0) | (seen1 eq 0)
+    echo "blk_errth.sp: VOID, no flip inside the window (a 0 seen: $&seen0, a 1 seen: $&seen1)"
+    let bad = 1
+  end
+end
+if bad eq 0
+  if xhi le xlo
+    echo "blk_errth.sp: VOID, the trial deciding 1 lies below the trial deciding 0"
+    let bad = 1
+  end
+end
+if bad eq 0
+  let fx = (xlo + xhi)/2*1e3
+  let fh = (hlo + hhi)/2*1e3
+  let fs = fx - fh
+  let fe = fx - $thdcs
+  let fb = (xhi - xlo)*1e3
+  let rmn = rmin*1e3
+  echo "err_th_dc_mv = $thdcs"
+  echo "err_flip_mv = $&fx"
+  echo "err_excess_mv = $&fe"
+  echo "err_latch_in_mv = $&fh"
+  echo "err_static_mv = $&fs"
+  echo "err_bracket_mv = $&fb"
+  echo "err_read_min_mv = $&rmn"
+else
+  * void the run: a measure that cannot succeed, used by the next line
+  meas tran err_void when v(c0)=-1
+  let errv = err_void
 end
 .endc
 .end
