@@ -1,0 +1,176 @@
+"""Tests of the kick bench's post script (benches/kick.py): known answers on synthetic waveforms, the
+worse summer picked in both orders, and inputs that must fail; the deck's pattern against PRBS7."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import kick  # noqa: E402
+import lanemeasure as lm  # noqa: E402
+from prbs import prbs7  # noqa: E402
+
+UI = kick.UI
+VDD = 1.2
+NBITS = 138
+
+
+def clock(t, t50):
+    return VDD * (0.5 + 0.5 * np.tanh(12 * np.sin(np.pi / UI * (t - t50))))
+
+
+def synthetic(dips, held=False):
+    """Wrdata-like columns of one run: bit k centred at (k + 0.5) UI, c0 rising there for even k and
+    c180 for odd k (both at 0 V if held). Every summer output difference is +-100 mV at its bit
+    centres, except the samples in dips: {summer: (bit index, level in V)}.
+    """
+    t = np.arange(0, NBITS * UI + 1e-15, UI / 20)
+    bits = prbs7(NBITS)
+    tc = (np.arange(NBITS) + 0.5) * UI
+    if held:
+        d = {"time": t, "v(c0)": np.zeros_like(t), "v(c180)": np.zeros_like(t)}
+    else:
+        d = {"time": t, "v(c0)": clock(t, 0.5 * UI), "v(c180)": clock(t, 1.5 * UI)}
+    for summer, (p, n) in (("even", ("sep", "sen")), ("odd", ("sop", "son"))):
+        lev = np.where(bits == 1, 0.1, -0.1)
+        if summer in dips:
+            k, v = dips[summer]
+            lev = lev.copy()
+            lev[k] = v
+        diff = np.interp(t, tc, lev)
+        d[f"v(xdfe.{p})"] = 1.0 + diff / 2
+        d[f"v(xdfe.{n})"] = 1.0 - diff / 2
+    return d, bits
+
+
+def first_bit(bits, value, parity, start=10):
+    return next(k for k in range(start, NBITS - 4) if bits[k] == value and k % 2 == parity)
+
+
+def test_loss_pct_known_answer_and_sign():
+    assert kick.loss_pct(100.0, 79.0) == pytest.approx(21.0)
+    # the arguments are (held, clocked): swapping them changes the sign and the base
+    assert kick.loss_pct(79.0, 100.0) == pytest.approx(-26.582, abs=1e-3)
+
+
+@pytest.mark.parametrize("held", [0.0, -5.0, float("nan")])
+def test_loss_pct_fails_on_a_closed_or_bad_held_eye(held):
+    with pytest.raises(lm.MeasureError):
+        kick.loss_pct(held, 50.0)
+
+
+def test_measure_known_heights_and_worse_summer_both_orders():
+    _, bits = synthetic({})
+    ke = first_bit(bits, 1, 0)      # an even-summer 1-bit
+    ko = first_bit(bits, 0, 1)      # an odd-summer 0-bit
+    held, _ = synthetic({}, held=True)
+    # even summer loses 15 %, odd 5 %
+    clk, _ = synthetic({"even": (ke, 0.07), "odd": (ko, -0.09)})
+    r = kick.measure(clk, held, VDD)
+    assert r["eye_held_even_mv"] == pytest.approx(200.0, abs=0.01)
+    assert r["eye_held_odd_mv"] == pytest.approx(200.0, abs=0.01)
+    assert r["eye_clocked_even_mv"] == pytest.approx(170.0, abs=0.01)
+    assert r["eye_clocked_odd_mv"] == pytest.approx(190.0, abs=0.01)
+    assert r["loss_even_pct"] == pytest.approx(15.0, abs=0.01)
+    assert r["loss_odd_pct"] == pytest.approx(5.0, abs=0.01)
+    assert r["eye_loss_pct"] == pytest.approx(15.0, abs=0.01)
+    # the other order: the odd summer is worse
+    clk, _ = synthetic({"even": (ke, 0.09), "odd": (ko, -0.07)})
+    r = kick.measure(clk, held, VDD)
+    assert r["eye_loss_pct"] == pytest.approx(15.0, abs=0.01)
+    assert r["loss_even_pct"] == pytest.approx(5.0, abs=0.01)
+    # a dip in the held run makes the loss negative (the held run is the base): runs not swapped
+    clk, _ = synthetic({})
+    held2, _ = synthetic({"even": (ke, 0.05)}, held=True)
+    r = kick.measure(clk, held2, VDD)
+    assert r["loss_even_pct"] == pytest.approx(100 * (150 - 200) / 150, abs=0.01)
+    assert r["eye_loss_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_measure_uses_the_clocked_runs_instants_after_the_warm_up():
+    clk, _ = synthetic({})
+    held, _ = synthetic({}, held=True)
+    r = kick.measure(clk, held, VDD)
+    # instants from 8 UI to the end less 1 UI: bit centres 8.5 .. 136.5 UI
+    assert r["samples"] == 129
+
+
+def test_measure_fails_when_the_held_run_is_clocked():
+    clk, _ = synthetic({})
+    with pytest.raises(lm.MeasureError):
+        kick.measure(clk, clk, VDD)
+
+
+def test_measure_fails_when_a_run_does_not_align():
+    clk, _ = synthetic({})
+    held, _ = synthetic({}, held=True)
+    rng = np.random.default_rng(1)
+    t = held["time"]
+    noise = np.interp(t, (np.arange(NBITS) + 0.5) * UI, rng.choice([-0.1, 0.1], NBITS))
+    held["v(xdfe.sep)"] = 1.0 + noise / 2
+    held["v(xdfe.sen)"] = 1.0 - noise / 2
+    with pytest.raises(lm.MeasureError):
+        kick.measure(clk, held, VDD)
+
+
+def write_wrdata(path, d):
+    cols = ["time"] + kick.SAVE
+    with open(path, "w") as f:
+        f.write(" ".join(cols) + "\n")
+        for row in np.column_stack([d[c] for c in cols]):
+            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def write_runs(folder, clk, held):
+    write_wrdata(folder / kick.CLOCKED, clk)
+    write_wrdata(folder / kick.HELD, held)
+
+
+def test_main_prints_figures_and_fails_on_missing_or_garbled_input(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    clk, _ = synthetic({})
+    held, _ = synthetic({}, held=True)
+    write_runs(tmp_path, clk, held)
+    assert kick.main(["--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^eye_loss_pct = 0\.00$", out, re.M)
+    assert re.search(r"^eye_held_even_mv = 200\.00$", out, re.M)
+    # the held run's file missing
+    one = tmp_path / "one"
+    one.mkdir()
+    write_wrdata(one / kick.CLOCKED, clk)
+    assert kick.main(["--dir", str(one), "--vdd", str(VDD)]) == 2
+    # garbled
+    bad = tmp_path / "bad"
+    bad.mkdir()
+    write_runs(bad, clk, held)
+    (bad / kick.HELD).write_text((ROOT / "tests" / "cases" / "wrdata_garbled.txt").read_text())
+    assert kick.main(["--dir", str(bad), "--vdd", str(VDD)]) == 2
+    assert "eye_loss_pct" not in capsys.readouterr().out
+    # no vdd
+    assert kick.main(["--dir", str(tmp_path)]) == 2
+
+
+def test_main_fails_on_a_short_run(tmp_path):
+    clk, _ = synthetic({})
+    held, _ = synthetic({}, held=True)
+    keep = held["time"] < 100 * UI
+    write_runs(tmp_path, clk, {k: v[keep] for k, v in held.items()})
+    assert kick.main(["--dir", str(tmp_path), "--vdd", str(VDD)]) == 2
+
+
+def test_deck_pattern_is_prbs7():
+    text = (ROOT / "benches" / "kick.sp").read_text()
+    m = re.search(r"^Vpat pat 0 PWL\((.*?)\+ \)", text, re.M | re.S)
+    assert m
+    nums = re.findall(r"([0-9.]+)p (-?1)", m.group(1))
+    t = np.array([float(a) * 1e-12 for a, _ in nums])
+    v = np.array([int(b) for _, b in nums])
+    centres = (np.arange(NBITS) + 0.5) * UI
+    got = (np.interp(centres, t, v) > 0).astype(np.uint8)
+    assert np.array_equal(got, prbs7(NBITS))
+    assert kick.TSTOP == pytest.approx(NBITS * UI)
