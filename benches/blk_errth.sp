@@ -17,7 +17,7 @@ blk_errth: the error sampler's decision level against its threshold code, in the
 * Analysis: .op (the DAC path's static threshold), then one .tran (5 ps maximum step), paused at
 *   every read and resumed by the .control loop.
 * Search: bisection on vid over -400 .. +400 mV (the summer's output limit is about +-300 to +-320 mV,
-*   blk_sum_dc.sp, so the window holds every decision level the threshold DAC can set: 225 to
+*   benches/blk_sum_dc.sp, so the window holds every decision level the threshold DAC can set: 225 to
 *   256 mV at code 63, benches/blk_dac.sp), 13 trials (bracket 0.1 mV at the input). A decision is the
 *   sign of v(xdfe.lerp) - v(xdfe.lern) read 1.1 UI after c0's source edge (in the latch's hold
 *   phase); at the trial's c0 edge (buffered c0 rising through vdd/2, a .meas checked to lie inside
@@ -35,6 +35,18 @@ blk_errth: the error sampler's decision level against its threshold code, in the
 *   period deciding 0, a 0 and a 1 among the trials (the flip inside the window) with the 1 above
 *   the 0. Any failure prints "blk_errth.sp: VOID ...", no figure, and ends in a deliberately failed
 *   measure (err_void) that the next line uses, so that the run is void.
+* Results (this deck, `signoff sim signoff/lane.toml blk_errth --corner X`, rx_dfe with the extracted
+*   rx_tap1, 2026-12-20), tt / slow / fast:
+*   err_th_dc_mv 62.61 / 57.58 / 65.91 (blk_dac.sp's dac_th_16_mv: 62.4 / 57.5 / 65.5);
+*   err_flip_mv 75.62 / 63.79 / 78.71; err_excess_mv +13.01 / +6.21 / +12.80;
+*   err_latch_in_mv +0.07 / -1.92 / +1.17; err_static_mv 75.55 / 65.71 / 77.54 (12.9 / 8.1 / 11.6 mV
+*   above err_th_dc_mv); err_bracket_mv 0.086 / 0.085 / 0.086; CPU 310 / 341 / 322 s a run.
+*   The excess is the threshold path's at the sampling instant, not the error latch's (which decides
+*   within 2 mV of a zero input thp - thn): thp and thn lag sep and sen through the 2.7 kohm threshold
+*   resistors after the data 0 -> data 1 step (about +9.5 mV at tt), and the error latch's own
+*   decision-dependent kick through the same resistors has not decayed at the next edge (about
+*   +3 mV at tt); development runs and the change that would bring it to 2 mV: failure note "error
+*   sampler decides above its threshold code".
 .include spice/rx_tap1.sp
 .include spice/rx_dfe.sp
 .csparam vddv={vdd}

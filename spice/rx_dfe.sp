@@ -50,6 +50,13 @@
 * Figures: benches/blk_dac.sp (threshold steps at the error latch input), benches/blk_headroom.sp
 *   (every tail's vds - vdsat, bias levels), benches/blk_loop.sp (tap-one loop delay, in the whole
 *   rx_dfe); the lane bench (benches/lane.py) runs this level in the lane.
+* Error sampler's decision level (benches/blk_errth.sp, th = 16, each trial after a data 0; extracted
+*   rx_tap1, `signoff sim signoff/lane.toml blk_errth --corner X`, 2026-12-20): 75.6 / 63.8 / 78.7 mV
+*   at the summer output (tt / slow / fast) against the static 62.6 / 57.6 / 65.9 mV: +13.0 / +6.2 /
+*   +12.8 mV, from the threshold path (thp thn lagging sep sen through 2.7 kohm, and the error
+*   latch's own kick through it), not from the latch (failure note "error sampler decides above its
+*   threshold code").
+* Kickback onto the summer outputs: benches/kick.py (bench kick).
 .subckt rx_dfe inp inn c0 c90 c180 c270 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6
 + t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
