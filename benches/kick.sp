@@ -15,16 +15,20 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 *   and the lane's 20 fF wire a side.
 * Clocks: four 750 MHz EMFs vckon x vdd (1 + tanh(12 sin(2 pi (t - t50) / 2 UI))) / 2 (39 ps 10-90 %)
 *   behind 50 ohm, as in benches/lane.py, into rx_clkbuf and 50 fF of lane wire each; c0's source
-*   rises (50 %) at t50 = 0.3 UI + 2k UI, c90 c180 c270 0.5, 1 and 1.5 UI later, so that the buffered
-*   c0 and c180 (0.2 to 0.36 UI after their sources, rx_clkbuf header) sample bits 2k and 2k+1 near
-*   the middle of their eye at the summer outputs. vckon = 1: clocked; vckon = 0: every EMF at 0 V,
-*   every clock held low, so that every latch tracks (its input pair on: the larger of its two input
-*   loads) and never decides, and every rx_mux has both selects low.
+*   rises (50 %) at t50 = 0.65 UI + 2k UI, c90 c180 c270 0.5, 1 and 1.5 UI later, so that the
+*   buffered c0 and c180 (0.2 to 0.36 UI after their sources, rx_clkbuf header) sample bits 2k and
+*   2k+1 near the middle of their eye at the summer outputs (the summer output lags the input by
+*   about 0.4 UI; a first run at 0.3 UI sampled 0.33 UI before the held eye's widest point: failure
+*   note "a negative eye loss from sampling on the eye's rising edge"). vckon = 1: clocked;
+*   vckon = 0: every EMF at 0 V, every clock held low, so that every latch tracks (its input pair
+*   on: the larger of its two input loads) and never decides, and every rx_mux has both selects low.
 * Codes: taps t1 t2 t3 0, offsets 0, threshold th = 23 (sign 0: about 92 / 85 / 96 mV at tt / slow /
 *   fast from the 3.99 / 3.68 / 4.19 mV step of benches/blk_dac.sp), near the summers' data level,
 *   as after training: the error latch then decides near a zero input, as in the lane.
-* Analysis: two .tran to 138 UI, 10 ps maximum step (as benches/lane.py); wrdata kick_clocked.txt and
-*   kick_held.txt: the buffered c0 and c180 and both summer outputs.
+* Analysis: two .tran to 138 UI, 40 ps maximum step (at tt the eye heights lie within 0.2 mV and
+*   the loss within 0.04 % of runs at 20 and 10 ps, which cost 1.3 and 1.8 times as much, the held
+*   run's steps being set by the maximum step); wrdata kick_clocked.txt and kick_held.txt: the
+*   buffered c0 and c180 and both summer outputs.
 * Measure (benches/kick.py with benches/lanemeasure.py summer_eyes): the sampling instants are the
 *   rising crossings of vdd/2 of the clocked run's buffered c0 (even summer) and c180 (odd summer)
 *   from 8 UI (warm-up) to the end less 1 UI; both runs are measured at those same instants (the held
@@ -33,6 +37,14 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 *   eye_clocked_even_mv eye_clocked_odd_mv eye_held_even_mv eye_held_odd_mv; loss_even_pct
 *   loss_odd_pct = 100 (h_held - h_clocked) / h_held of each summer; eye_loss_pct: the worse (larger)
 *   of the two; samples; cpu_s (ngspice's analysis time of both runs, rusage).
+* Results (this deck, `signoff sim signoff/lane.toml kick --corner X`, rx_dfe with the extracted
+*   rx_tap1, schematic leaf cells, no mismatch, 2026-12-20), tt / slow / fast:
+*   eye clocked even / odd 160.33 / 166.31, 135.36 / 140.11, 168.90 / 177.14 mV;
+*   eye held    even / odd 171.98 / 178.52, 161.66 / 166.88, 176.52 / 184.24 mV;
+*   loss even / odd 6.77 / 6.84, 16.27 / 16.04, 4.31 / 3.85 %; eye_loss_pct 6.84 / 16.27 / 4.31 %
+*   against at most 3 % (row kick_loss: not met at any corner, the pseudo-CML samplers' kickback);
+*   129 / 129 / 129 samples; CPU 488 / 429 / 491 s a corner (both runs; on a machine shared with
+*   other simulations). Both summers lose about the same share.
 .include spice/rx_tap1.sp
 .include spice/rx_dfe.sp
 .param cmv={vdd-0.15}
@@ -83,10 +95,10 @@ cw_cp cp 0 20f
 cw_cn cn 0 20f
 * clocks: vckon 1 (clocked) or 0 (held low), EMFs behind 50 ohm
 vckon ckon 0 dc 1
-bck0 ck0 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-2.0e-10))))
-bck90 ck90 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-5.33333333333e-10))))
-bck180 ck180 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-8.66666666667e-10))))
-bck270 ck270 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.2e-9))))
+bck0 ck0 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-4.33333333333e-10))))
+bck90 ck90 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-7.66666666667e-10))))
+bck180 ck180 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.1e-9))))
+bck270 ck270 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.43333333333e-9))))
 * clock buffers behind 50 ohm, 50 fF of lane wire each
 rck0 ck0 c0i 50
 xb0 c0i c0 vdd 0 rx_clkbuf
@@ -168,10 +180,10 @@ cw_ern ern 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 92n 0 10p
+tran 40p 92n 0 40p
 wrdata kick_clocked.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
 alter vckon dc = 0
-tran 10p 92n 0 10p
+tran 40p 92n 0 40p
 wrdata kick_held.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
 rusage all
 .endc

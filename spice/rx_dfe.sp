@@ -56,7 +56,10 @@
 *   +12.8 mV, from the threshold path (thp thn lagging sep sen through 2.7 kohm, and the error
 *   latch's own kick through it), not from the latch (failure note "error sampler decides above its
 *   threshold code").
-* Kickback onto the summer outputs: benches/kick.py (bench kick).
+* Kickback onto the summer outputs (benches/kick.sp, bench kick: PRBS7 at +-100 mV through 540 ohm,
+*   taps 0, th = 23; extracted rx_tap1, `signoff sim signoff/lane.toml kick --corner X`, 2026-12-20):
+*   the eye at the worse summer output loses 6.84 / 16.27 / 4.31 % (tt / slow / fast) with the
+*   samplers clocked against the same circuit with their clocks held low (row kick_loss: at most 3 %).
 .subckt rx_dfe inp inn c0 c90 c180 c270 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6
 + t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
