@@ -231,7 +231,9 @@ the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` builds ever
 runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. It took
 84 minutes on 8 cores in the run above, against an aim of 30: the lane and lane18 benches (about 30 CPU
 minutes a corner each), the flow (about 30 minutes on 2 cores) and the planted faults (the model bench at
-three corners) take most of it.
+three corners) take most of it. The kick bench (`benches/kick.sp`, row kick_loss), added after that run,
+costs about 7 to 8 CPU minutes a corner (its header: 488 / 429 / 491 s at tt / slow / fast, `signoff sim`,
+2026-12-20), and the error sampler's bench `blk_errth` (no row) about 5.5.
 
 ## Repository
 
