@@ -233,7 +233,7 @@ runs `make test`, prints `signoff/pending` and runs `signoff run` on each config
 minutes a corner each), the flow (about 30 minutes on 2 cores) and the planted faults (the model bench at
 three corners) take most of it. The kick bench (`benches/kick.sp`, row kick_loss), added after that run,
 costs about 7 to 8 CPU minutes a corner (its header: 488 / 429 / 491 s at tt / slow / fast, `signoff sim`,
-2026-12-20), and the error sampler's bench `blk_errth` (no row) about 5.5.
+2026-12-20); the error sampler's bench `blk_errth` (no row, so run only by `signoff sim`) takes about 5.5.
 
 ## Repository
 
