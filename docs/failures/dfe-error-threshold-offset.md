@@ -55,8 +55,9 @@
   is the threshold path's, not the latch's offset, not the slave's hysteresis (which showed in
   err_latch_in_mv before the slave neutralisation).
 - Development runs at tt (the blk_errth deck with a fixed input: three pairs of a data 0 at -120 mV
-  and a data 1 of 75.6 mV at the input, waveforms read at each buffered c0 edge; the extracted rx_tap1 of the sign-off
-  run's netlist, 2026-12-20; development copies under build/, not committed):
+  and a data 1 of 75.6 mV at the input, waveforms read at each buffered c0 edge; the extracted
+  rx_tap1 of the sign-off run's netlist, 2026-12-20; development copies under build/, not
+  committed):
   (1) as in the bench: x - h at the edge is 75.2 mV after the 0 -> 1 transition (+12.6 over the
   static 62.6 mV), 56.4 mV after the 1 -> 0 transition (-6.2), 62.6 mV after a 0 with no transition;
   (2) the error latch's clock held low (it tracks, never decides or kicks): 72.2 mV (+9.6) after
