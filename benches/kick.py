@@ -38,7 +38,7 @@ HELD_MAX = 0.1  # of vdd: the held run's clocks must stay below this
 
 
 def loss_pct(h_held_mv, h_clocked_mv):
-    """Percent of the held eye's height lost in the clocked copy: 100 (h_held - h_clocked) / h_held.
+    """Percent of the held eye's height lost in the clocked run: 100 (h_held - h_clocked) / h_held.
 
     Raises MeasureError when the held eye is not open (h_held <= 0) or a height is not finite.
     """
