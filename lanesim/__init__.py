@@ -1,6 +1,6 @@
 """lanesim: the simulation plumbing that the lane's benches, the link model and the logic bench share.
 
-Imported by name (installed into the project's venv by `make venv`, `pip install -e .`):
+Imported by name (the project's venv finds it by a .pth file that `make venv` writes):
 
   corners   the kit's corners (corner header, .spiceinit, standalone run folders)
   netlist   the leaf cells and hand-written levels of the lane (cells_text, levels)

@@ -237,7 +237,9 @@ three corners) take most of it. The block simulations of one corner (three decks
 extracted rx_tap1 (front end 31, dfe 171, latch 155 s; 28,305 Newton iterations, against 481 s and 33,389
 iterations in four decks before the decks were merged) and each training run 8 to 9 CPU s (`signoff sim
 signoff/lane.toml model --corner tt`, 2026-12-20, on a loaded machine); the lane and lane18 benches run
-one training, the model bench three.
+one training, the model bench three. The kick bench (`benches/kick.sp`, row kick_loss), added after that run,
+costs about 7 to 8 CPU minutes a corner (its header: 488 / 429 / 491 s at tt / slow / fast, `signoff sim`,
+2026-12-20); the error sampler's bench `blk_errth` (no row, so run only by `signoff sim`) takes about 5.5.
 
 ## Repository
 
