@@ -7,7 +7,7 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 *   rx_tap1: the level spice/rx_tap1.sp, or under signoff the extracted layout listed in
 *   signoff/lane.toml) and each rx_dfe output through 10 fF into one rx_c2c. Both summers take the
 *   same input (rx_tap1), so both are measured.
-* Stimulus: PRBS7 (benches/prbs.py, seed 0x7F: a(n) = a(n-6) xor a(n-7)), 138 bits of 1/1.5 GHz,
+* Stimulus: PRBS7 (lanesim/prbs.py, seed 0x7F: a(n) = a(n-6) xor a(n-7)), 138 bits of 1/1.5 GHz,
 *   bit k on [k UI, (k+1) UI], 40 ps linear edges (0-100 %) centred on the bit boundaries, as the
 *   pattern vpat (+-1, a bench source) scaled into the summer input: the CTLE's output as its
 *   Thevenin equivalent (benches/offset.sp): each side a source at the CTLE's output common mode
@@ -29,7 +29,7 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 *   the loss within 0.04 % of runs at 20 and 10 ps, which cost 1.3 and 1.8 times as much, the held
 *   run's steps being set by the maximum step); wrdata kick_clocked.txt and kick_held.txt: the
 *   buffered c0 and c180 and both summer outputs.
-* Measure (benches/kick.py with benches/lanemeasure.py summer_eyes): the sampling instants are the
+* Measure (benches/kick.py with lanesim.measure summer_eyes): the sampling instants are the
 *   rising crossings of vdd/2 of the clocked run's buffered c0 (even summer) and c180 (odd summer)
 *   from 8 UI (warm-up) to the end less 1 UI; both runs are measured at those same instants (the held
 *   run's c0 and c180 must stay below vdd/10). Eye height of each summer = min over 1-bits - max over
