@@ -19,9 +19,16 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SDC_FILE      = $(FLOW_DIR)/rx_ctrl.sdc
 
-# ABC's target period: the ckd period (5.333 ns), the shorter of the two clocks, given here so that
-# ORFS does not pick a number out of the SDC's comments.
-export ABC_CLOCK_PERIOD_IN_PS = 5333
+# ABC's target period: the ckw period (10.666 ns, formerly the ckd period 5333 ps), given here so that
+# ORFS does not pick a number out of the SDC's comments. Nearly all of rx_ctrl's registers are on ckw;
+# on ckd are only the 2:1 deserialiser's (rtl/rx_deser.sv: ckw_hi on the falling edge of ckd, d0 e0 r0
+# and the pair register pd pe pr pv on the rising edge; 62 flip-flops) and the ckd reset synchroniser
+# u_rsd, with no logic between them but the pair register's load enable, so the ckd period asks nothing
+# of ABC. Their paths (the half-period one from ckw_hi and the crossings to and from ckw included) are
+# timed and repaired at both corners like all others. The flow's ABC script (abc_speed) uses the
+# period only for buffering and sizing: the synthesised netlist was the same at either period (14,122
+# cells, 174,833 um2; bench `flow`, 2026-12-20), so this changes no figure and no run time.
+export ABC_CLOCK_PERIOD_IN_PS = 10666
 
 # Both corners timed and repaired in one run: the platform's slow (1.08 V, 125 C) and fast (1.32 V,
 # -40 C) sg13g2_stdcell Liberty. Without CORNERS the stock flow repairs the typical corner only.
@@ -33,10 +40,20 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # clock tree; pins are placed by the flow's I/O placer.
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.62
+# One site (0.48 um) of padding on each side of every cell, in global and in detailed placement (and in
+# the legalisations of CTS and global route), so that no two cells abut. The router's pin access
+# (run twice: before global route and again in detailed route) fits the access vias of every row of
+# abutting cells together, and on rx_ctrl's 6,672 such rows that took 206 s and 195 s of wall time;
+# with no cell abutting, 21 s and 19 s. The detailed router's first pass then also ran in about half
+# the time with a third fewer violations (3,559 instead of 5,232). The padding costs wire (global route
+# 712 mm instead of 627 mm) and fits within the utilisation and density above (56 % with padding).
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Tracks on the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5) and a global-route layer
 # adjustment of 0.3: the platform's own tracks miss the cells' grid, and routing then takes about three
-# times as long on this machine (the flow's traps for ihp-sg13g2, `signoff help closing`).
+# times as long on this machine (the flow's traps for ihp-sg13g2, `signoff help closing`). Metal2 gets
+# an adjustment of 0.8 (flow/fastroute.tcl, where the reason is): that moves the vertical wire to Metal4.
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
