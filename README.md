@@ -106,16 +106,19 @@ there (the stretch row `prbs_18db`; printed, gates nothing):
 
 The logic through the kit's stock OpenROAD flow (bench `flow`, `flow/flow.py` with `flow/config.mk` and
 `flow/rx_ctrl.sdc`; both corners timed and repaired in one run, each timed on its own on the routed
-layout with the flow's own extraction in the final step; in the same run, 1,980 s wall time on 2 cores
-beside the other benches; 1,578 s alone):
+layout with the flow's own extraction in the final step). The figures below are from the bench run on
+its own (`build/venv/bin/python flow/flow.py`, as `make flow`, with the settings of commit 040631a,
+2026-12-20): 1,508 s wall time on 2 cores of a machine shared with other jobs. Before the cell padding
+and the Metal2 layer adjustment (`docs/failures/flow-route-time.md`) the bench took 1,578 s alone on an
+idle machine and 1,980 to 3,460 s beside the other benches of a CI run:
 
 | Figure | slow (1.08 V, 125 C Liberty) | fast (1.32 V, -40 C Liberty) | Specification's row | Source |
 |---|---|---|---|---|
 | violations after routing (detailed-route DRC and antenna nets) | 0 | | 0 | routed layout |
-| worst setup slack, 5 % derate early and late | +0.389 ns | +1.885 ns | at least 0 | routed layout |
-| worst hold slack, 5 % derate | +0.338 ns | +0.110 ns | at least 0 | routed layout |
+| worst setup slack, 5 % derate early and late | +0.367 ns | +1.794 ns | at least 0 | routed layout |
+| worst hold slack, 5 % derate | +0.347 ns | +0.1075 ns | at least 0 | routed layout |
 | ckw period timed (ckd 5.3333 ns) | 10.6666 ns | | at most 10.667 ns | constraints |
-| cells; core area at 45 % utilisation | 13,700; 386,235 um2 | | (printed) | routed layout |
+| cells; core area at 45 % utilisation | 13,820; 386,235 um2 | | (printed) | routed layout |
 
 The constraints take the lane's figures from its schematic benches (`clk_clocks`: ckw 264 to 528 ps after
 ckd over slow and fast; `clk_demux`: d, e and err 128 to 265 ps after ckd) and state their own budgets
@@ -221,7 +224,7 @@ make test     # the test suite (pytest)
 
 Also: `make layout` (the drawn tap-one loop from `layout/rx_tap1.tcl`, with Magic), `make model` (the same
 as `make lane` without the transistor lane), `make lane18` (the lane over the 18 dB trace at tt), `make flow`
-(the logic through the OpenROAD flow, about 30 minutes on 2 cores; build/flow), `make logic` (the logic
+(the logic through the OpenROAD flow, about 25 minutes on 2 cores; build/flow), `make logic` (the logic
 bench), `make reset` (the reset test), `make params` (regenerates the logic bench's parameter sets
 `tests/cases/model/`, which are generated files), `make datasheet RUN=checkout LABEL='run name'`
 (regenerates `docs/datasheet.md` and its plots from the sign-off runs in that checkout). They set themselves up on a fresh machine (a Python venv under `build/` with numpy,
@@ -230,7 +233,7 @@ Verilog, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (set 
 the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` builds everything,
 runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. It took
 84 minutes on 8 cores in the run above, against an aim of 30: the lane and lane18 benches (about 30 CPU
-minutes a corner each), the flow (about 30 minutes on 2 cores) and the planted faults (the model bench at
+minutes a corner each), the flow (about 25 minutes on 2 cores) and the planted faults (the model bench at
 three corners) take most of it.
 
 ## Repository
