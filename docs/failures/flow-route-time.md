@@ -33,3 +33,6 @@
     detailed router again (2 to 3 minutes; seen once, one diode, in a route-only run with the same
     settings). A second antenna repair with a 20 % margin after global routing (tried in the bench run
     above) found no net to repair, so it changes nothing and is not in the flow.
+  - Tried and not kept: a Metal3 adjustment of 0.6 on top (horizontal wire towards Metal5; bench run of
+    2026-12-20): first pass 2,329 violations instead of 2,349, but one antenna diode after detailed
+    routing and a second router run; flow_wall_s = 1512, hold slack at fast +0.0891 ns, so no gain.
