@@ -35,6 +35,10 @@
 *   corner, schematic, 2026-12-19): residual_mv worst 1.86 mV tt, 2.39 mV slow, 1.39 mV fast (limit
 *   12 mV); untrimmed_mv up to 31.5 / 36.0 / 29.5 mV; hysteresis of the trimmed paths -1.2 to +0.05 mV;
 *   codes within -29..31, no cal_fail.
+*   With trtol 14 (`signoff sim signoff/lane.toml offset --corner X --samples 3`, seeds 1-3, extracted
+*   rx_tap1, 2026-12-20): residual_mv 4.96 / 5.56 / 4.83 mV at slow (trtol 7: 4.91 / 2.70 / 4.69),
+*   2.03 / 2.47 / 2.72 mV at tt (trtol 7: 2.16 / 2.59 / 2.66); untrimmed_mv 14.91 / 53.55 / 39.00 mV
+*   at slow (14.91 / 53.42 / 39.26), 9.56 / 36.63 / 25.34 mV at tt (9.56 / 36.56 / 25.33).
 
 * Circuit (the level spice/rx_tap1.sp as it is, in its lane surroundings):
 * - rx_tap1: both summers and both data latches with their cross connections (even latch -> tap 1
@@ -94,6 +98,27 @@
 *   0.05 mV of reltol 1e-4 with a 20 ps step (which gives the same edges as 10 ps), at tt without
 *   mismatch; with a 10 ps step at reltol 1e-3 the edges moved by up to 0.4 mV. The edges repeat
 *   within about 0.2 mV when the history of the run changes (the other path's state, the search).
+* - Time-step control: trtol 14, twice the default 7. Most rejected time points were the truncation-
+*   error test's: at slow, mismatch sample 1 (seed 1), this deck ran 92.3 ns in 17,798 Newton
+*   iterations with 885 rejected time points at trtol 7 and in 13,528 with 169 at trtol 14 (about
+*   a quarter less CPU; ngspice on signoff's run deck of `signoff sim signoff/lane.toml offset
+*   --corner slow --samples 3`, extracted rx_tap1, 2026-12-20). On the same samples (seeds 1-3)
+*   trtol 14 against 7 (`signoff sim signoff/lane.toml offset --corner C --samples 3`, 2026-12-20,
+*   extracted rx_tap1): where the search ends on the same codes (slow samples 1 and 3, tt samples
+*   1-3) residual_mv within 0.14 mV, untrimmed_mv within 0.26 mV and every edge within 0.52 mV (a
+*   decision that changes at one probe changes the rest of that edge search, and the edges repeat
+*   only to a few tenths of a mV with the run's history). A search decision whose read lies within the
+*   simulator's own noise of its edge can go either way: slow sample 2, even path, step 1 (code -46)
+*   read +17.1 mV at trtol 7, +0.6 mV at trtol 10, -9.8 mV at trtol 12 and -1.2 mV at trtol 14, so
+*   the search ends on code -45 at trtol 7 and 10 and on -47 at 12 and 14 (residual_mv 2.70 against
+*   5.56 mV, that sample's even path; the other figures of that sample move by up to 0.55 mV).
+*   Not taken: trtol 28 (edges moved by up to 0.21 mV at slow sample 1), a 60 ps maximum step at
+*   trtol 14 (up to 0.42 mV), an 80 ps maximum step at trtol 7
+*   (search reads moved by up to 0.11 V, one decision changed).
+*   Not taken either: searching both paths' edges at once with the shared input switched between
+*   them each UI: each path's input then settles only 0.75-0.9 UI before its decision (1.25-1.4 UI
+*   here), and in a trial at slow the trimmed edges moved toward the other path's probes by several
+*   times the edges' repeatability.
 * - Checks: every read must come from the stop instant (the last time point within 40 ps after it,
 *   1 ps before it at the earliest: the stop condition takes the stop time to 6 digits);
 *   an edge search may use at most 24 evaluations and inputs within +-250 mV; a preset must give the
@@ -257,6 +282,9 @@ cx_thp thp 0 21f
 cx_thn thn 0 21f
 
 .save v(lep) v(len) v(lop) v(lon)
+
+* time-step control: a truncation-error tolerance twice the simulator's default (see "Accuracy")
+.option trtol=14
 
 .control
 * ---------------------------------------------------------------- constants
