@@ -9,6 +9,8 @@
 #                   (block simulations at tt, slow and fast on the present circuits)
 #   make test       the project's pytest suite (README's test command)
 #   make layout     the drawn tap-one loop rx_tap1 from layout/rx_tap1.tcl (Magic in batch): build/layout/
+#   make offset50   the offset bench with 50 mismatch samples at slow (build/offset50), then the spread of
+#                   each path's untrimmed offset against the trim range (benches/offset_range.py)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -94,6 +96,15 @@ lane18: venv netlists
 # signoff/lane.toml` and `signoff run signoff/tap1.toml` have run (build/signoff/lane, build/signoff/tap1);
 # LABEL names the run, e.g. LABEL="`.ci/run` on a clean clone, 2026-12-19, HEAD abc1234".
 # The label reaches the script through the environment, so that quotes and backticks in it stay text.
+# --- offset trim range over 50 mismatch samples ---
+# offset50: benches/offset.sp at slow with 50 mismatch samples (signoff sim, runs in build/offset50),
+# then benches/offset_range.py: sigma of each path's signed untrimmed offset, the trim range (63 codes x
+# the measured LSB) and its coverage in sigma. About 2 CPU minutes a sample.
+.PHONY: offset50
+offset50: all
+	signoff sim signoff/lane.toml offset --corner slow --samples 50 -j 1 --out build/offset50
+	$(PY) benches/offset_range.py build/offset50/spec/offset slow
+
 .PHONY: datasheet
 RUN ?= .
 datasheet: export DATASHEET_RUN = $(RUN)
