@@ -40,8 +40,9 @@
 *   2.03 / 2.47 / 2.72 mV at tt (trtol 7: 2.16 / 2.59 / 2.66); untrimmed_mv 14.91 / 53.55 / 39.00 mV
 *   at slow (14.91 / 53.42 / 39.26), 9.56 / 36.63 / 25.34 mV at tt (9.56 / 36.56 / 25.33); at fast
 *   (not run at trtol 7) residual_mv 0.91 / 1.94 / 0.97 mV, untrimmed_mv 7.13 / 30.56 / 19.88 mV;
-*   codes as at trtol 7 but for slow sample 2 (see "Time-step control"), no cal_fail; 55-74
-*   evaluations, 71-102 ns simulated; 124-138 CPU s a sample at fast beside other simulations.
+*   at slow and tt the codes of trtol 7 but for slow sample 2 (see "Time-step control"); no
+*   cal_fail; 55-74 evaluations, 71-102 ns simulated; 124-138 CPU s a sample at fast beside other
+*   simulations.
 
 * Circuit (the level spice/rx_tap1.sp as it is, in its lane surroundings):
 * - rx_tap1: both summers and both data latches with their cross connections (even latch -> tap 1
