@@ -223,7 +223,9 @@ Also: `make layout` (the drawn tap-one loop from `layout/rx_tap1.tcl`, with Magi
 as `make lane` without the transistor lane), `make lane18` (the lane over the 18 dB trace at tt), `make flow`
 (the logic through the OpenROAD flow, about 30 minutes on 2 cores; build/flow), `make logic` (the logic
 bench), `make reset` (the reset test), `make params` (regenerates the logic bench's parameter sets
-`tests/cases/model/`, which are generated files), `make datasheet RUN=checkout LABEL='run name'`
+`tests/cases/model/`, which are generated files), `make offset50` (the offset bench with 50 mismatch
+samples at slow and each path's untrimmed-offset sigma against the trim range; about 2 CPU minutes a
+sample; build/offset50), `make datasheet RUN=checkout LABEL='run name'`
 (regenerates `docs/datasheet.md` and its plots from the sign-off runs in that checkout). They set themselves up on a fresh machine (a Python venv under `build/` with numpy,
 scipy, matplotlib, pytest and cocotb; the xschem netlists of `cells/`). They need ngspice, xschem, Icarus
 Verilog, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (set on this machine to `/opt/orfs/flow`) and
