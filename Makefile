@@ -102,7 +102,7 @@ lane18: venv netlists
 # the measured LSB) and its coverage in sigma. About 2 CPU minutes a sample.
 .PHONY: offset50
 offset50: all
-	signoff sim signoff/lane.toml offset --corner slow --samples 50 -j 1 --out build/offset50
+	signoff sim signoff/lane.toml offset --corner slow --samples 50 -j 2 --out build/offset50
 	$(PY) benches/offset_range.py build/offset50/spec/offset slow
 
 .PHONY: datasheet
