@@ -8,8 +8,10 @@ in DIR/spec/offset/C_sample_K/run.log (benches/offset.sp's figures) and prints, 
                                    offset: the midpoint of its two decision edges with code 0
                                    (untrimmed_mid_<p>_mv, the offset without the decision memory)
   sigma_edge_<p>_mv                the same for the worse edge with code 0 (untrimmed_<p>_mv)
-  lsb_<p>_mv                       mean offset-DAC LSB of path p referred to the summer input
-                                   (lsb_<p>_mv of the samples whose trimmed code is not 0)
+  lsb_<p>_mv                       offset-DAC LSB of path p referred to the summer input: the
+                                   least-squares slope through 0 of the samples' midpoint shift
+                                   (trimmed - untrimmed) against their trimmed code, i.e. their
+                                   lsb_<p>_mv weighted by the code squared
   range_<p>_mv                     the trim range, 63 codes x lsb_<p>_mv
   coverage_<p>_sigma               range_<p>_mv / sigma_<p>_mv
   coverage_worst_sigma             the smaller coverage of the two paths
@@ -92,10 +94,12 @@ def figures(samples):
     for p in PATHS:
         mean, sigma = stats([s[f"untrimmed_mid_{p}"] for s in samples])
         _, sigma_edge = stats([s[f"untrimmed_{p}"] for s in samples])
-        lsbs = [s[f"lsb_{p}"] for s in samples if s[f"code_{p}"] != 0]
-        if not lsbs:
+        # least-squares slope of (trimmed - untrimmed midpoint) against the code, through 0: each
+        # sample's LSB weighted by its code squared (a small code's LSB carries the edges' noise)
+        w = sum(s[f"code_{p}"] ** 2 for s in samples)
+        if w == 0:
             raise RangeError(f"no sample of the {p} path has a trimmed code other than 0 (no LSB)")
-        lsb = sum(lsbs) / len(lsbs)
+        lsb = sum(s[f"lsb_{p}"] * s[f"code_{p}"] ** 2 for s in samples) / w
         if not lsb > 0:
             raise RangeError(f"the {p} path's mean LSB is not positive: {lsb}")
         if not sigma > 0:

@@ -88,6 +88,14 @@ def test_lsb_leaves_out_samples_trimmed_at_code_0(tmp_path):
     assert f["lsb_even_mv"] == pytest.approx(1.0)
 
 
+def test_lsb_weights_each_sample_by_its_code_squared(tmp_path):
+    folder = tmp_path / "spec" / "offset"
+    write_run(folder, "slow", 1, 10.0, 1.0, lsb_even=1.0, code_even=-10)
+    write_run(folder, "slow", 2, -10.0, -1.0, lsb_even=2.0, code_even=1)
+    f = orng.figures(orng.collect(folder, "slow"))
+    assert f["lsb_even_mv"] == pytest.approx((1.0 * 100 + 2.0 * 1) / 101, rel=1e-12)   # 1.0099, not 1.5
+
+
 def test_a_sample_without_a_figure_fails(tmp_path):
     folder = make(tmp_path, [10.0, -10.0], [1.0, -1.0])
     write_run(folder, "slow", 3, 5.0, 0.5, drop="untrimmed_mid_odd_mv")
