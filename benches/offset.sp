@@ -43,6 +43,12 @@
 *   at slow and tt the codes of trtol 7 but for slow sample 2 (see "Time-step control"); no
 *   cal_fail; 55-74 evaluations, 71-102 ns simulated; 124-138 CPU s a sample at fast beside other
 *   simulations.
+*   Trim range over 50 mismatch samples at slow (`make offset50`: this bench with trtol 14 and
+*   benches/offset_range.py, extracted rx_tap1, 2026-12-20): untrimmed midpoints sigma 16.9 mV even,
+*   17.6 mV odd (means +2.0, -0.3 mV); LSB 1.18 / 1.17 mV, range +-74.3 / +-73.7 mV: 4.39 / 4.19
+*   sigma. 5 sigma needs +-86.5 / +-88.2 mV (LSB 1.37 / 1.40 mV), or sigma at most 14.4 / 14.7 mV
+*   with the present range. residual_mv 2.16 to 6.29 mV, no cal_fail, no voided run; 89-188 CPU s a
+*   sample (mean 123 s), two at a time beside other simulations.
 
 * Circuit (the level spice/rx_tap1.sp as it is, in its lane surroundings):
 * - rx_tap1: both summers and both data latches with their cross connections (even latch -> tap 1
