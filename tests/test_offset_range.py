@@ -1,14 +1,11 @@
 """Tests of the untrimmed-offset spread against the trim range (benches/offset_range.py): known answers
 on synthetic run logs, the worse path in both orders, the signed mean, and bad input."""
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import offset_range as orng  # noqa: E402
+import offset_range as orng  # benches/offset_range.py (pytest.ini pythonpath)
 
 
 def write_run(folder, corner, k, even_mid, odd_mid, lsb_even=1.2, lsb_odd=1.1, code_even=-9, code_odd=5,
