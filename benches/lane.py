@@ -38,8 +38,34 @@ Deck (deck.cir in the run folder)
 - Supply: one source {vdd} on the vdd net. Counted power: all that this source delivers, i.e. the
   lane's vdd port (clock buffers and dividers are inside the lane), the 100 uA of iref and the code
   resistors' current. Not counted: the clock sources and the transmitter, which are the bench's.
-- .tran with a 10 ps maximum step up to sim_bits UI (against a 5 ps step the summer outputs move by
-  at most 1.5 mV and CMOS edges by about 3 ps); output by wrdata (text, one time column).
+- Analysis: DECK_OPTIONS (`.option klu noopiter gminsteps=0`), then .tran with a 10 ps step and a
+  DECK_MAXSTEP = 10 ps maximum step up to sim_bits UI; output by wrdata (text, every time point, one
+  time column). KLU replaces ngspice's default solver here (SPARSE 1.3), whose factor and solve took
+  13 % of the time; noopiter gminsteps=0 take the operating point straight to source stepping, where
+  direct Newton, dynamic and true gmin stepping all failed first (4167 against 405 iterations, the same
+  operating point within 1.2 mV at every printed node). Neither changes a tolerance or the step. The
+  10 ps cap sets 95 % of the steps (20,607 time points at tt, 3.9 Newton iterations each, no rejected
+  point); the device loads (15 to 18 ms an iteration for 1703 PSP and 60 r3_cmc instances; ngspice has
+  no bypass for OSDI models) are 83 % of the time.
+- Reference (--reference): the same deck with a 5 ps step and ngspice's default options (no option
+  line). A step or tolerance of this deck changes only where it keeps, against the reference: errors
+  and edge mismatches equal, each summer's eye height within 2 mV and width within 0.01 UI, energy per
+  bit within 0.2 %. Runs of 2026-12-20, ngspice 45, extracted rx_tap1: the deck that `signoff sim
+  signoff/lane.toml lane --corner tt` wrote (codes t1 t2 t3 27 12 6, offe offo 1 -1, th 28, phase 110,
+  ctle c5 r2), and the same deck with the fast corner's header and that corner's codes from the last
+  CI run (26 15 8, 1 -1, 25, 113; slow alike with 29 6 3, 1 -1, 30, 105, no reference run), each equal (but for its comment lines) to what this script writes,
+  run by ngspice and measured with --reuse (CPU s a simulated bit on a shared machine; even | odd
+  summer; "10 ps, defaults" is the former deck, no option line):
+      tt   reference        0 errors, 0/132 edges, 172.38 mV 0.8234 UI | 177.78 mV 0.8277 UI, 11.684 pJ, 10.01 s
+      tt   10 ps, defaults  0 errors, 0/132 edges, 174.13 mV 0.8232 UI | 177.62 mV 0.8278 UI, 11.685 pJ,  5.81 s
+      tt   trtol, reltol    0 errors, 0/132 edges, 173.75 mV 0.8192 UI | 172.38 mV 0.8208 UI, 11.679 pJ,  1.85 s
+      fast reference        0 errors, 0/132 edges, 165.32 mV 0.8384 UI | 171.04 mV 0.8463 UI, 14.413 pJ, 10.59 s
+      fast trtol, reltol    0 errors, 0/132 edges, 161.40 mV 0.8076 UI | 165.95 mV 0.8028 UI, 14.483 pJ,  2.29 s
+      slow trtol, reltol    0 errors, 0/132 edges, 156.54 mV 0.8500 UI (worse summer), 9.236 pJ,  1.79 s
+  "trtol, reltol" is DECK_OPTIONS with trtol=20 reltol=2e-3 and a 50 ps maximum step: 5,116 time points
+  at tt (6.2 iterations each). It is not used: at fast it moves the eye widths by -0.031 and -0.044 UI,
+  the heights by -3.9 and -5.1 mV and the energy by +0.5 %, at tt the odd summer's height by -5.4 mV.
+  The model's block simulations (model/blocksim.py) keep MAXSTEP = 10 ps and ngspice's defaults.
 
 Measurement (benches/lanemeasure.py)
 - Words: d0..d7 are read at the middle of each ckd period (between consecutive rising crossings
@@ -99,7 +125,11 @@ CK_K = 12.0           # clock EMF vdd/2 (1 + tanh(CK_K sin(2 pi t / 2 UI))): 39 
 CK_RS = 50.0          # ohm
 IREF = 100e-6         # A
 R_CODE = 1e3          # ohm
-MAXSTEP = 10e-12      # s (see the module header)
+MAXSTEP = 10e-12      # s, the block simulations' transient step (model/blocksim.py), not the deck's
+DECK_TSTEP = 10e-12   # s, the lane deck's .tran step (its first step; output is every time point)
+DECK_MAXSTEP = 10e-12  # s, the lane deck's maximum step (see the module header)
+DECK_OPTIONS = ".option klu noopiter gminsteps=0"   # (see the module header)
+REF_MAXSTEP = 5e-12   # s, the reference run's step (--reference: ngspice's default options)
 PREAMBLE = 24         # received bits skipped
 DEFAULT_BITS = 296    # simulated bits (sim_bits): 288 received, 264 compared
 
@@ -257,8 +287,11 @@ def lane_ports():
     return p
 
 
-def deck_text(includes, channel, sim_bits, codes, maxstep=None):
-    maxstep = maxstep or MAXSTEP
+def deck_text(includes, channel, sim_bits, codes, maxstep=None, reference=False):
+    """The lane deck; reference=True writes the reference run's analysis (REF_MAXSTEP and ngspice's
+    default options, no option line)."""
+    maxstep = maxstep or (REF_MAXSTEP if reference else DECK_MAXSTEP)
+    tstep = min(DECK_TSTEP, maxstep)
     tstop = sim_bits * UI
     bits = prbs7(sim_bits, PRBS7_SEED)
     L = [f"* island-latch lane bench deck, written by benches/lane.py: PRBS7 seed 0x{PRBS7_SEED:02X}, "
@@ -271,7 +304,8 @@ def deck_text(includes, channel, sim_bits, codes, maxstep=None):
           "*   + 2 m UI, ck90 ck180 ck270 at +UI/2 +UI +3UI/2.",
           f"* iref: {IREF * 1e6:g} uA source from the vdd net. Codes: 1 kohm to vdd or ground.",
           "* Counted supply: vvdd (the lane's vdd, iref, code resistors); clock and TX sources are not counted.",
-          f"* stop time {tstop:.6e} s ({sim_bits} UI), maximum step {maxstep:g} s."]
+          f"* stop time {tstop:.6e} s ({sim_bits} UI), maximum step {maxstep:g} s"
+          + (" (reference form)." if reference else ".")]
     L += [f".include {p}" for p in includes]
     L += ["", "* supply (counted: all that vvdd delivers, iref and code resistors included)",
           "vvdd vdd 0 {vdd}",
@@ -297,7 +331,8 @@ def deck_text(includes, channel, sim_bits, codes, maxstep=None):
         L.append("+ " + " ".join(ports[i:i + 12]))
     L.append("+ rx_lane")
     L += ["", ".save " + " ".join(SAVE),
-          f".tran {maxstep:g} {tstop:.6e} 0 {maxstep:g}",
+          *([] if reference else [DECK_OPTIONS]),
+          f".tran {tstep:g} {tstop:.6e} 0 {maxstep:g}",
           ".control", "set wr_singlescale", "set wr_vecnames", "run",
           f"wrdata {OUTFILE} " + " ".join(SAVE), "rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(L)
@@ -393,7 +428,9 @@ def parse(argv):
     ap.add_argument("--phase", type=int, help="clock phase code 0..127 (1/64 UI)")
     for name in CODE_FIELDS:
         ap.add_argument("--" + name.replace("_", "-"), dest=name, type=int, help=f"{name} code override")
-    ap.add_argument("--maxstep", type=float, help="maximum time step in ps (development; default MAXSTEP)")
+    ap.add_argument("--maxstep", type=float, help="maximum time step in ps (development; default DECK_MAXSTEP)")
+    ap.add_argument("--reference", action="store_true",
+                    help="the reference analysis: REF_MAXSTEP, ngspice's default options (see the module header)")
     ap.add_argument("--standin", action="store_true", help="behavioural development stand-in lane")
     ap.add_argument("--standin-channel", action="store_true", help="RC stand-in channel (development)")
     ap.add_argument("--out", help="run folder (standalone; default build/lane/<corner>[-ch18][-standin])")
@@ -439,7 +476,7 @@ def check_codes(codes):
 
 
 def simulate_and_measure(run_dir, corner, vdd, codes, env, signoff, channel=15, sim_bits=DEFAULT_BITS,
-                         standin=False, standin_channel=False, maxstep=None, reuse=False):
+                         standin=False, standin_channel=False, maxstep=None, reuse=False, reference=False):
     """Write the deck into run_dir, run ngspice on it and measure its output; returns the figures.
 
     Under signoff the deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST; standalone it writes the
@@ -480,7 +517,7 @@ def simulate_and_measure(run_dir, corner, vdd, codes, env, signoff, channel=15, 
         elif not ch.exists():
             fail("channel/channel.sp missing")
         incs.append(str(ch))
-        (run_dir / "deck.cir").write_text(deck_text(incs, channel, sim_bits, codes, maxstep))
+        (run_dir / "deck.cir").write_text(deck_text(incs, channel, sim_bits, codes, maxstep, reference))
         out = run_dir / OUTFILE
         if out.exists():
             out.unlink()
@@ -544,7 +581,8 @@ def main(argv=None):
     print(f"lane.py: codes from the {source}" + (f", overridden: {' '.join(over)}" if over else ""),
           file=sys.stderr)
     res = simulate_and_measure(run_dir, corner, vdd, codes, env, signoff, a.channel, a.bits, a.standin,
-                               a.standin_channel, a.maxstep * 1e-12 if a.maxstep else None, a.reuse)
+                               a.standin_channel, a.maxstep * 1e-12 if a.maxstep else None, a.reuse,
+                               a.reference)
     print_figures(res, codes)
     return 0
 

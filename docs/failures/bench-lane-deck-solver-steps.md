@@ -1,0 +1,28 @@
+# Lane bench: the whole-lane deck cost 5 to 7 CPU seconds a simulated bit
+
+**Symptom.** The lane deck (296 bits, rx_tap1 extracted) took 1720 CPU s at tt (5.8 s a simulated bit;
+2,040 to 2,290 s a corner in CI runs). `rusage all`: 20,607 time points, 95 % of them exactly at the
+10 ps maximum step, the rest after the transmitter's PWL breakpoints; 80,479 transient iterations
+(3.9 a time point), no rejected point; device loads 83 % of the transient time (about 18 ms an
+iteration); ngspice's default solver (SPARSE 1.3) 13 % in factor and solve; 4,167 iterations (about
+87 s) in the operating point, where direct Newton, dynamic gmin stepping and true gmin stepping all
+failed before source stepping converged.
+
+**Cause.** The step was set by the 10 ps cap, not by the truncation-error control; the operating
+point went through two gmin-stepping methods that cannot converge on the dynamic flip-flops' storage
+nodes (as in the clock benches' note on their operating point); and the default sparse solver is
+slower than KLU on this matrix (7,311 equations). The device count (1703 PSP, 60 r3_cmc) is the
+design's, and ngspice evaluates every OSDI instance at every iteration (no bypass).
+
+**Fix.** benches/lane.py writes `.option klu noopiter gminsteps=0` before the .tran line (step and
+tolerances unchanged): 405 operating-point iterations, the same operating point within 1.2 mV, and
+KLU's factor and solve in place of SPARSE's. Its module header holds the runs against the reference
+form (5 ps, ngspice's defaults; `--reference`) and the amounts a step or tolerance change must keep.
+The cost stays above 2 CPU s a simulated bit: the step is still the 10 ps cap.
+
+Tried and not kept: trtol=20 reltol=2e-3 with a 50 ps maximum step (5,116 time points at tt, 1.85,
+2.29 and 1.79 CPU s a bit at tt, fast and slow) moved the fast corner's eye widths by -0.031 and
+-0.044 UI and its energy by +0.5 % against the reference; the transmitter as B sources
+`v=pwl(time, ...)` (the same waveform without breakpoints) stopped with "Timestep too small" at a ramp
+corner at 88.65 ns, after about 15 Newton iterations a time point (cause not established);
+method=gear took more time points and rejections than trap; abstol=1e-9 changed the iterations by 2 %.
