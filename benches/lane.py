@@ -38,23 +38,26 @@ Deck (deck.cir in the run folder)
 - Supply: one source {vdd} on the vdd net. Counted power: all that this source delivers, i.e. the
   lane's vdd port (clock buffers and dividers are inside the lane), the 100 uA of iref and the code
   resistors' current. Not counted: the clock sources and the transmitter, which are the bench's.
-- Analysis: DECK_OPTIONS (`.option klu noopiter gminsteps=0`), then .tran with a 10 ps step and a
+- Analysis: DECK_OPTIONS (`.option noopiter gminsteps=0`), then .tran with a 10 ps step and a
   DECK_MAXSTEP = 10 ps maximum step up to sim_bits UI; output by wrdata (text, every time point, one
-  time column). KLU replaces ngspice's default solver here (SPARSE 1.3), whose factor and solve took
-  13 % of the time; noopiter gminsteps=0 take the operating point straight to source stepping, where
-  direct Newton, dynamic and true gmin stepping all failed first (4167 against 405 iterations, the same
-  operating point within 1.2 mV at every printed node). Neither changes a tolerance or the step. The
-  10 ps cap sets 95 % of the steps (20,607 time points at tt, 3.9 Newton iterations each, no rejected
-  point); the device loads (15 to 18 ms an iteration for 1703 PSP and 60 r3_cmc instances; ngspice has
-  no bypass for OSDI models) are 83 % of the time.
+  time column). noopiter gminsteps=0 take the operating point straight to source stepping, where
+  direct Newton, dynamic and true gmin stepping all failed first: 4167 -> 621 iterations at tt,
+  3945 -> 1412 at fast, the same operating point within 0.01 mV (tt) and 0.15 mV (fast) at every
+  printed node (operating-point runs of this deck, 2026-12-20). No tolerance or step changes, and the
+  transient is ngspice's as before; the whole deck was not rerun with this line. The 10 ps cap sets
+  95 % of the steps (20,607 time points at tt, 3.9 Newton iterations each, no rejected point); the
+  device loads (15 to 18 ms an iteration for 1703 PSP and 60 r3_cmc instances; ngspice has no bypass
+  for OSDI models) are 83 % of the time, SPARSE 1.3's factor and solve 13 %. KLU (`.option klu`) cut
+  those to about 1 % but printed "singular matrix" at PSP noise nodes (#NOI) in source stepping at
+  fast, which this script's log check counts as a failure: not used.
 - Reference (--reference): the same deck with a 5 ps step and ngspice's default options (no option
   line). A step or tolerance of this deck changes only where it keeps, against the reference: errors
   and edge mismatches equal, each summer's eye height within 2 mV and width within 0.01 UI, energy per
   bit within 0.2 %. Runs of 2026-12-20, ngspice 45, extracted rx_tap1: the deck that `signoff sim
   signoff/lane.toml lane --corner tt` wrote (codes t1 t2 t3 27 12 6, offe offo 1 -1, th 28, phase 110,
   ctle c5 r2), and the same deck with the fast corner's header and that corner's codes from the last
-  CI run (26 15 8, 1 -1, 25, 113; slow alike with 29 6 3, 1 -1, 30, 105, no reference run), each equal (but for its comment lines) to what this script writes,
-  run by ngspice and measured with --reuse (CPU s a simulated bit on a shared machine; even | odd
+  CI run (26 15 8, 1 -1, 25, 113; slow alike with 29 6 3, 1 -1, 30, 105, no reference run), each
+  equal (but for its comment lines) to what this script writes, run by ngspice and measured with --reuse (CPU s a simulated bit on a shared machine; even | odd
   summer; "10 ps, defaults" is the former deck, no option line):
       tt   reference        0 errors, 0/132 edges, 172.38 mV 0.8234 UI | 177.78 mV 0.8277 UI, 11.684 pJ, 10.01 s
       tt   10 ps, defaults  0 errors, 0/132 edges, 174.13 mV 0.8232 UI | 177.62 mV 0.8278 UI, 11.685 pJ,  5.81 s
@@ -62,8 +65,8 @@ Deck (deck.cir in the run folder)
       fast reference        0 errors, 0/132 edges, 165.32 mV 0.8384 UI | 171.04 mV 0.8463 UI, 14.413 pJ, 10.59 s
       fast trtol, reltol    0 errors, 0/132 edges, 161.40 mV 0.8076 UI | 165.95 mV 0.8028 UI, 14.483 pJ,  2.29 s
       slow trtol, reltol    0 errors, 0/132 edges, 156.54 mV 0.8500 UI (worse summer), 9.236 pJ,  1.79 s
-  "trtol, reltol" is DECK_OPTIONS with trtol=20 reltol=2e-3 and a 50 ps maximum step: 5,116 time points
-  at tt (6.2 iterations each). It is not used: at fast it moves the eye widths by -0.031 and -0.044 UI,
+  "trtol, reltol" is `.option klu noopiter gminsteps=0 trtol=20 reltol=2e-3` and a 50 ps maximum
+  step (the deck's other lines the same): 5,116 time points at tt (6.2 iterations each). It is not used: at fast it moves the eye widths by -0.031 and -0.044 UI,
   the heights by -3.9 and -5.1 mV and the energy by +0.5 %, at tt the odd summer's height by -5.4 mV.
   The model's block simulations (model/blocksim.py) keep MAXSTEP = 10 ps and ngspice's defaults.
 
@@ -128,7 +131,7 @@ R_CODE = 1e3          # ohm
 MAXSTEP = 10e-12      # s, the block simulations' transient step (model/blocksim.py), not the deck's
 DECK_TSTEP = 10e-12   # s, the lane deck's .tran step (its first step; output is every time point)
 DECK_MAXSTEP = 10e-12  # s, the lane deck's maximum step (see the module header)
-DECK_OPTIONS = ".option klu noopiter gminsteps=0"   # (see the module header)
+DECK_OPTIONS = ".option noopiter gminsteps=0"   # operating point by source stepping (module header)
 REF_MAXSTEP = 5e-12   # s, the reference run's step (--reference: ngspice's default options)
 PREAMBLE = 24         # received bits skipped
 DEFAULT_BITS = 296    # simulated bits (sim_bits): 288 received, 264 compared

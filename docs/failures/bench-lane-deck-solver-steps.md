@@ -14,13 +14,16 @@ nodes (as in the clock benches' note on their operating point); and the default 
 slower than KLU on this matrix (7,311 equations). The device count (1703 PSP, 60 r3_cmc) is the
 design's, and ngspice evaluates every OSDI instance at every iteration (no bypass).
 
-**Fix.** benches/lane.py writes `.option klu noopiter gminsteps=0` before the .tran line (step and
-tolerances unchanged): 405 operating-point iterations, the same operating point within 1.2 mV, and
-KLU's factor and solve in place of SPARSE's. Its module header holds the runs against the reference
-form (5 ps, ngspice's defaults; `--reference`) and the amounts a step or tolerance change must keep.
-The cost stays above 2 CPU s a simulated bit: the step is still the 10 ps cap.
+**Fix.** benches/lane.py writes `.option noopiter gminsteps=0` before the .tran line (step, solver
+and tolerances unchanged): the operating point goes straight to source stepping, 4167 -> 621 iterations
+at tt and 3945 -> 1412 at fast, the same operating point within 0.15 mV. Its module header holds the
+runs against the reference form (5 ps, ngspice's defaults; `--reference`) and the amounts a step or
+tolerance change must keep. Not fixed: the deck still costs more than 2 CPU s a simulated bit, the
+step being the 10 ps cap.
 
-Tried and not kept: trtol=20 reltol=2e-3 with a 50 ps maximum step (5,116 time points at tt, 1.85,
+Tried and not kept: KLU (`.option klu`; factor and solve from 13 % to about 1 % of the time)
+printed "singular matrix" at PSP noise nodes (#NOI) in source stepping at fast, a failure for the
+bench's log check; trtol=20 reltol=2e-3 with a 50 ps maximum step (5,116 time points at tt, 1.85,
 2.29 and 1.79 CPU s a bit at tt, fast and slow) moved the fast corner's eye widths by -0.031 and
 -0.044 UI and its energy by +0.5 % against the reference; the transmitter as B sources
 `v=pwl(time, ...)` (the same waveform without breakpoints) stopped with "Timestep too small" at a ramp
