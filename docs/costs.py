@@ -13,8 +13,9 @@ modification time of any other file in its folder (subfolders included) less the
 time is close to its CPU time; on a loaded machine it is longer. The table says so in its heading.
 
 Folders: spec/BENCH/CORNER[/...] are the rows' runs (a bench with samples has one folder a sample below
-its corner; they are summed, and counted); any other folder holding a `.cmd` file (for example the
-planted faults' reruns) is listed under its own path, up to the corner.
+its corner; they are summed, and counted); any other folder holding a `.cmd` file is listed under its
+own path, up to its last part (a planted fault, faults/NAME, is one run: the runs of its own sign-off
+inside its folder are part of it and not counted again).
 
 A folder without any run, a run folder whose log is missing, or a time that goes backwards is an error
 (exit 1): the table is never written from part of a run.
@@ -56,7 +57,10 @@ def collect(run_root):
     cmds = sorted(p for c in LOGS for p in root.rglob(c))
     if not cmds:
         raise CostError(f"{root}: no bench run in it")
+    folders = {c.parent for c in cmds}
     for cmd in cmds:
+        if any(a in folders for a in cmd.parent.parents):
+            continue                    # a run inside another run (a planted fault's own sign-off)
         rel = cmd.parent.relative_to(root).parts
         if len(rel) >= 3 and rel[0] == "spec":
             key = (rel[1], rel[2])

@@ -43,12 +43,14 @@ def test_benches_corners_samples_and_other_folders(tmp_path):
     make_run(root / "spec" / "lane" / "fast", 0.0, 600.0, deck=False)
     make_run(root / "spec" / "offset" / "tt" / "s1", 0.0, 30.0)
     make_run(root / "spec" / "offset" / "tt" / "s2", 0.0, 90.0)
-    make_run(root / "faults" / "f1" / "spec" / "ber" / "tt", 0.0, 120.0, deck=False)
+    make_run(root / "faults" / "f1", 0.0, 100.0)
+    make_run(root / "faults" / "f1" / "run" / "spec" / "ber" / "tt", 10.0, 120.0, deck=False)
     got = costs.collect(root)
     assert got[("lane", "tt")] == [pytest.approx(1200.0)]
     assert got[("lane", "fast")] == [pytest.approx(600.0)]
     assert sorted(got[("offset", "tt")]) == [pytest.approx(30.0), pytest.approx(90.0)]
-    assert got[("faults/f1/spec/ber", "tt")] == [pytest.approx(120.0)]
+    assert got[("faults", "f1")] == [pytest.approx(120.0)]      # its inner run ends it, counted once
+    assert len(got) == 5
     text = costs.table({"lane": got})
     assert "| lane | lane | tt | 1 | 20.0 |" in text
     assert "| lane | offset | tt | 2 | 2.0 |" in text
