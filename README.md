@@ -24,6 +24,16 @@ the kit's stock OpenROAD flow (`flow/`). Four planted faults (two in circuits, o
 layout) are caught by sign-off. The datasheet is `docs/datasheet.md`, generated from the sign-off run that
 it names. What stays open is in `signoff/pending` (printed by CI).
 
+Second release, under way: the margin rows (the samplers' kickback, the model's agreement within 10 %,
+energy per bit, in the locked `signoff/margins.limits.toml`), the phase interpolator and the clock
+recovery through it (`signoff/pi.limits.toml`) and the eye scan and the 0.75 Gb/s half-speed mode
+(`signoff/modes.limits.toml`) are included by `signoff/lane.toml`. Of these, the kickback row has its
+bench (`kick`, not met: the pseudo-CML samplers lose 4 to 16 % of the summer eye to it); the
+interpolator, the eye scan and the half-speed mode are not built, and every row not met or not built
+stands in `signoff/pending`. The cost of a sign-off run was cut (lane benches with one training, merged
+block simulations, the flow's routing, the offset bench's step control); the table under Commands gives
+each bench's time from the CI run.
+
 ## Block diagram
 
 ```
@@ -178,7 +188,12 @@ delays after its clock falls, so that a data latch holds its tap-one correction 
 sampling edge: the hold margin in the table above is that delay's effect. Open find, in `signoff/pending`: these
 latches kick back onto the summer outputs when they decide near a zero input (edge samplers at data
 crossings), which the model leaves out; the lane's eye is 7 to 19 % below the model's (19.2 % at slow,
-against the row's 20 %: thin).
+against the row's 20 %: thin). The kick bench (`benches/kick.sp`: the whole rx_dfe on PRBS7 at +-100 mV
+through the CTLE's output resistance, its samplers clocked against the same deck with their clocks held
+low; extracted rx_tap1, `signoff sim signoff/lane.toml kick`, 2026-12-20) puts the eye lost at the worse
+summer at 6.84 / 16.27 / 4.31 % (tt / slow / fast) against the margin row's 3 %. The error sampler
+decides 13.0 / 6.2 / 12.8 mV above its static threshold (`benches/blk_errth.sp`, same date): most of it is
+the threshold path's lag behind the summer output, the rest the latch's own kick (its header).
 
 Plots: `docs/plots/training_tt.png`, the training trace at tt (model, run A), and
 `docs/plots/eyes_slow.png`, the eyes at both summers at the slow corner (extracted rx_tap1), both generated
@@ -212,9 +227,11 @@ faults (`[[fault]]`, patches in `tests/faults/`) in copies, each of which must f
 signoff/tap1.toml` signs off the drawn tap-one loop against the locked `signoff/tap1.limits.toml` (DRC in
 the kit's KLayout deck, LVS, extraction, its bench and the planted layout fault). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means rows or parts are still listed in `signoff/pending`, which
-CI prints. At the run above both configurations end SIGNOFF PASS and `signoff/pending` lists no row or part
-of the specification, only open finds in circuits and benches (no row of the specification rests on them;
-each is written up where it names).
+CI prints. At the run above both configurations ended SIGNOFF PASS with no row or part of the
+specification in `signoff/pending`; the second release's rows (margins, interpolator, modes) are included
+since, and those not met or not built stand there, so `signoff run signoff/lane.toml` ends SIGNOFF OPEN
+until they are. The list also holds open finds in circuits and benches (no row rests on them; each is
+written up where it names).
 
 ## Commands
 
