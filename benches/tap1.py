@@ -129,8 +129,35 @@ former rx_latch (CML with a tail source) t1 = 12 at tt gave 181.5 ps (data of +-
 (lane-size data) against 180.0 and 110.6 ps at 22 (the two runs' data placement differed by 8 ps);
 the keep time does depend on it (12.7 against 22.0 ps worst), so the hold margin holds for the
 trained code only. Not rerun with the present rx_latch.
-Accuracy: 10 ps maximum step; against 5 ps at tt (former rx_latch) the loop delays moved by 0.15 ps
-and the keep times by at most 1.5 ps. The hold search's outcomes used to scatter by a few ps of
+Accuracy and cost: 20 ps maximum step and reltol 2e-3 (ngspice's default 1e-3), which about halve
+the time points and take 0.62 to 0.64 times the CPU of the former 10 ps and default reltol. Time points: in
+the first 8 ns of the main deck at tt (extracted rx_tap1), 766 of 850 steps were at the 10 ps maximum
+(3.7 Newton iterations a point, 85 % of the time in the device load); at 20 ps 488 points took 0.71
+times the transient time, 40 ps (128 of 526 points rejected) 0.56 times, and 20 ps with reltol 2e-3
+461 points and 0.48 times; KLU took 2.2 times the iterations and longer. Whole bench, extracted
+rx_tap1, `signoff sim signoff/tap1.toml tap1 --corner C`, 2026-12-20, former settings -> present
+(the same commit otherwise; figures as printed):
+  tt:   loop_delay_ui 0.3055 -> 0.3088 (+2.2 ps), tap1_step_mv 57.65 -> 57.57, keep_ps 224.8 -> 225.2,
+        hold_ps -3.638 -> -3.471, hold_margin_ps 228.6 -> 228.7, skew_limit_ps 234.8 -> 235.3,
+        duty_limit_pct 18.91 -> 18.88; time points main 5,478 -> 2,958, each hold run about 3,555 ->
+        1,875; cpu_s 1,086 -> 690.
+  slow: loop_delay_ui 0.5322 -> 0.5169 (-10.2 ps), tap1_step_mv 61.69 -> 61.46, keep_ps 131.4 ->
+        128.7, hold_ps 12.08 -> 12.37, hold_margin_ps 119.4 -> 116.3, skew_limit_ps 133.6 -> 130.2,
+        duty_limit_pct 11.44 -> 11.25; cpu_s 1,174 -> 723. The loop delays of the two cases that end after 0.5 UI (small
+        data, even up and odd down) moved by -12.8 and -10.2 ps, every other case by at most 1.2 ps:
+        there the difference a - b lies within 0.6 mV (1 % of the step) below the 90 % band from
+        about 0.47 to 0.52 UI after the edge (the edge sampler on that summer clocks at 0.5 UI), so
+        that 0.3 mV moves the entry by 10 ps; the row's figure at slow is that ill-conditioned under
+        either setting.
+  fast: loop_delay_ui 0.1952 -> 0.1943, tap1_step_mv 56.9 -> 56.82, hold_margin_ps 196.7 -> 199.1,
+        skew_limit_ps 204 -> 209.1, duty_limit_pct 16.6 -> 16.84; cpu_s 895 (the former settings
+        were not rerun at fast: former figures from the whole sign-off run of signoff/tap1.toml,
+        2026-12-19, on the same netlist and codes).
+Stated amounts of that change: loop delays within 3 ps (0.005 UI), except those that end after 0.5 UI
+at slow (within 13 ps, lower); keep and hold times within 3 ps; hold margin within 3.5 ps; skew
+limit within 5.5 ps; duty limit within 0.25 %; tap-one step within 0.3 mV. Earlier, at 10 ps
+against 5 ps at tt (former rx_latch) the loop delays moved by 0.15 ps and the keep times by at most
+1.5 ps. The hold search's outcomes used to scatter by a few ps of
 reversal time near the boundary (hold_fuzz_ps up to 3.75 ps), and at the present codes at tt by 18.7
 ps: the first test of each run followed the warm-up, whose last bits put taps 2 and 3 of its summer
 at the other sign, so that its input crossed zero about 22 ps later than at the same reversal time in
@@ -161,7 +188,8 @@ ROOT = HERE.parent
 UI = 2.0e-9 / 3.0            # s (1.5 Gb/s; clocks 750 MHz)
 T = 2 * UI
 EDGE_A = 12 * 2 * math.pi / T  # 1/s: tanh slope of the lane's clock EMF (39 ps 10-90 %)
-MAXSTEP = 10e-12
+MAXSTEP = 20e-12
+RELTOL = 2e-3              # ngspice reltol (default 1e-3); see Accuracy in the module header
 R_CODE = 1e3
 
 # Trained codes of the lane with the pseudo-CML latches (the lane bench's training run A in the whole
@@ -423,7 +451,7 @@ def deck_text(incs, vdd, copies, clocks, data_levels, data_times, tstop, outfile
     for x, text in copies:
         L.append(text)
     save = " ".join(f"v({x}_{s})" for x, _ in copies for s in SAVE_COPY)
-    L += [f".tran 1p {tstop:.6e} 0 {MAXSTEP:.3e}",
+    L += [f".options reltol={RELTOL:g}", f".tran 1p {tstop:.6e} 0 {MAXSTEP:.3e}",
           ".control", "set wr_singlescale", "set wr_vecnames", f"save {save}", "run",
           f"wrdata {outfile} {save}", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"

@@ -146,6 +146,13 @@ and fast (2026-12-19, SIGNOFF PASS):
 | area; wiring capacitance that the extraction adds | 4,099 um2 (89.7 x 45.7 um); 447.5 fF | | | (printed) | layout |
 | planted layout fault (a via left out of each cross connection) | caught by LVS | | | caught | layout |
 
+The tap1 bench integrates with a 20 ps maximum step and reltol 2e-3 since 2026-12-20 (the table's figures
+are the whole run's above, at the former 10 ps and default reltol): it took 690 / 723 / 895 CPU s at tt /
+slow / fast (`signoff sim signoff/tap1.toml tap1 --corner C`, extracted rx_tap1, on a loaded machine)
+against 1,086 / 1,174 s at tt / slow at the former settings (fast not rerun); the bench's module header lists how far each figure
+moved (the loop delay at slow by -10.2 ps, 0.5169 UI, where the tap-one difference lies within 0.6 mV
+of the 90 % band around 0.5 UI after the edge; every other loop case at tt and slow within 3 ps).
+
 Training runs (`benches/link.py`, each from reset, 0.01 UI rms random jitter and the front end's simulated
 noise): run A without frequency offset, sinusoidal jitter or mismatch gives the lane's codes (24,280 / 28,376 / 24,280 UI at
 tt / slow / fast); run B adds 200 ppm, 0.2 UIpp sinusoidal jitter at 1 MHz and sampler and
