@@ -150,9 +150,10 @@ rx_tap1, `signoff sim signoff/tap1.toml tap1 --corner C`, 2026-12-20, former set
         that 0.3 mV moves the entry by 10 ps; the row's figure at slow is that ill-conditioned under
         either setting.
   fast: loop_delay_ui 0.1952 -> 0.1943, tap1_step_mv 56.9 -> 56.82, hold_margin_ps 196.7 -> 199.1,
-        skew_limit_ps 204 -> 209.1, duty_limit_pct 16.6 -> 16.84; cpu_s 895 (the former settings
-        were not rerun at fast: former figures from the whole sign-off run of signoff/tap1.toml,
-        2026-12-19, on the same netlist and codes).
+        skew_limit_ps 204 -> 209.1, duty_limit_pct 16.6 -> 16.84; cpu_s 895 (former figures from
+        the whole sign-off run of signoff/tap1.toml, 2026-12-19, on the same netlist and codes; the
+        former settings' main deck at fast, 2026-12-20, gave the same worst loop case, 130.1 ps, and
+        every loop case moved by at most 1.5 ps; its hold runs and CPU were not waited for).
 Stated amounts of that change: loop delays within 3 ps (0.005 UI), except those that end after 0.5 UI
 at slow (within 13 ps, lower); keep and hold times within 3 ps; hold margin within 3.5 ps; skew
 limit within 5.5 ps; duty limit within 0.25 %; tap-one step within 0.3 mV. Earlier, at 10 ps

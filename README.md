@@ -151,7 +151,7 @@ are the whole run's above, at the former 10 ps and default reltol): it took 690 
 slow / fast (`signoff sim signoff/tap1.toml tap1 --corner C`, extracted rx_tap1, on a loaded machine)
 against 1,086 / 1,174 s at tt / slow at the former settings (fast not rerun); the bench's module header lists how far each figure
 moved (the loop delay at slow by -10.2 ps, 0.5169 UI, where the tap-one difference lies within 0.6 mV
-of the 90 % band around 0.5 UI after the edge; every other loop case at tt and slow within 3 ps).
+of the 90 % band around 0.5 UI after the edge; every other loop case at tt, slow and fast within 3 ps).
 
 Training runs (`benches/link.py`, each from reset, 0.01 UI rms random jitter and the front end's simulated
 noise): run A without frequency offset, sinusoidal jitter or mismatch gives the lane's codes (24,280 / 28,376 / 24,280 UI at
