@@ -17,6 +17,17 @@ def _norm(name):
     return s
 
 
+def _read_text(path):
+    """The whole file as ASCII text; MeasureError when it is missing or unreadable."""
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as f:
+            return f.read()
+    except FileNotFoundError:
+        raise MeasureError(f"wrdata file missing: {path}")
+    except (OSError, UnicodeDecodeError) as e:
+        raise MeasureError(f"wrdata file unreadable: {path}: {e}")
+
+
 def read_wrdata(path, names, t_stop=None):
     """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
 
@@ -25,13 +36,7 @@ def read_wrdata(path, names, t_stop=None):
     vectors, a line is short, long or not numeric, time does not increase, or (t_stop given) the
     data stop before t_stop.
     """
-    try:
-        with open(path, "r", encoding="ascii", errors="strict") as f:
-            text = f.read()
-    except FileNotFoundError:
-        raise MeasureError(f"wrdata file missing: {path}")
-    except (OSError, UnicodeDecodeError) as e:
-        raise MeasureError(f"wrdata file unreadable: {path}: {e}")
+    text = _read_text(path)
     lines = [ln for ln in text.splitlines() if ln.strip()]
     if not lines:
         raise MeasureError(f"wrdata file empty: {path}")
@@ -70,13 +75,7 @@ def read_wrdata(path, names, t_stop=None):
 
 def read_table(path, names):
     """A wrdata file whose header names its scale itself (e.g. frequency), as a dict of arrays."""
-    try:
-        with open(path, "r", encoding="ascii", errors="strict") as f:
-            text = f.read()
-    except FileNotFoundError:
-        raise MeasureError(f"{path} missing")
-    except (OSError, UnicodeDecodeError) as e:
-        raise MeasureError(f"{path} unreadable: {e}")
+    text = _read_text(path)
     lines = [ln.split() for ln in text.splitlines() if ln.strip()]
     if not lines or [h.lower() for h in lines[0]] != [n.lower() for n in names]:
         raise MeasureError(f"{path}: header {lines[0] if lines else None} is not {names}")
