@@ -11,6 +11,8 @@
 #   make layout     the drawn tap-one loop rx_tap1 from layout/rx_tap1.tcl (Magic in batch): build/layout/
 #   make offset50   the offset bench with 50 mismatch samples at slow (build/offset50), then the spread of
 #                   each path's untrimmed offset against the trim range (benches/offset_range.py)
+#   make energy LANE_RUN=DIR  energy by block: a lane run's deck (DIR = its spec/lane/<corner>/lane folder) rerun
+#                   with every block on a metered supply net (benches/energy_split.py, DIR/../energy_split)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -127,3 +129,11 @@ datasheet: venv
 .PHONY: costs
 costs: venv
 	$(PY) docs/costs.py $(RUN)/build/signoff/lane $(RUN)/build/signoff/tap1
+
+# --- energy by block ---
+# The deck of a lane run (LANE_RUN = its spec/lane/<corner>/lane folder, with the run's spice/ folder four
+# levels up), rerun with every block of rx_lane, rx_dfe and rx_clk on its own metered supply net.
+.PHONY: energy
+energy: venv
+	@test -n "$(LANE_RUN)" || { echo "make energy: give LANE_RUN=<lane run folder holding deck.cir>"; exit 1; }
+	$(PY) benches/energy_split.py $(LANE_RUN)
