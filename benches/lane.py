@@ -71,6 +71,14 @@ Deck (deck.cir in the run folder)
   "trtol, reltol" is `.option klu noopiter gminsteps=0 trtol=20 reltol=2e-3` and a 50 ps maximum
   step (the deck's other lines the same): 5,116 time points at tt (6.2 iterations each). It is not used: at fast it moves the eye widths by -0.031 and -0.044 UI,
   the heights by -3.9 and -5.1 mV and the energy by +0.5 %, at tt the odd summer's height by -5.4 mV.
+  A 20 ps maximum step with the deck's other lines unchanged (`.option noopiter gminsteps=0`, default
+  tolerances; the decks of `signoff sim signoff/lane.toml lane --corner tt|fast` of 2026-12-20 with only
+  the .tran line's maximum step changed, run by ngspice and measured with --reuse):
+      tt   20 ps            0 errors, 0/132 edges, 176.03 mV 0.8239 UI | 177.3 mV 0.828 UI, 11.689 pJ,  4.62 s
+      fast 20 ps            0 errors, 0/132 edges, 165.12 mV 0.8353 UI | 170.6 mV 0.843 UI, 14.430 pJ,  5.30 s
+  (13,631 time points at tt, 4.2 iterations each; 15,624 at fast): not used. At tt it moves the even
+  summer's height by +3.65 mV against the reference (the 10 ps deck +1.75 mV), beyond the 2 mV above,
+  and it saves only 9 to 20 % of the time: past 10 ps the truncation-error control sets most steps.
   The model's block simulations (model/blocksim.py) keep MAXSTEP = 10 ps and ngspice's defaults.
 
 Measurement (lanesim.measure; the deck's sources and code pins are lanesim.deck's, its runs lanesim.ngspice's)

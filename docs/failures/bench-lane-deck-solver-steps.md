@@ -29,3 +29,9 @@ bench's log check; trtol=20 reltol=2e-3 with a 50 ps maximum step (5,116 time po
 `v=pwl(time, ...)` (the same waveform without breakpoints) stopped with "Timestep too small" at a ramp
 corner at 88.65 ns, after about 15 Newton iterations a time point (cause not established);
 method=gear took more time points and rejections than trap; abstol=1e-9 changed the iterations by 2 %.
+A 20 ps maximum step with default tolerances (the same decks at tt and fast, only the maximum step
+changed): 13,631 time points at tt and 4.6 CPU s a bit (4.2 iterations a point), 5.3 s at fast on a
+machine shared with other runs; at fast within the stated amounts of the reference (heights -0.2 and
+-0.4 mV, widths -0.003 UI, energy +0.12 %), at tt the even summer's height +3.65 mV against the
+reference (beyond 2 mV): not kept. Past 10 ps the truncation-error control, not the cap, sets most
+steps, so a larger cap alone buys little.
