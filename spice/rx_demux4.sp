@@ -2,8 +2,9 @@
 * (reference paper, section IV.C, Fig. 15: shift register with parallel load).
 *
 * Ports: din ck ckr ckd q0 q1 q2 q3 vdd vss
-*   din  CMOS stream from one rx_c2c (750 Mb/s; about 0.26 to 0.38 ns after its sampler phase rises,
-*        fast to slow: c0 to FF1 plus rx_c2c in benches/clk_ffchain.sp)
+*   din  CMOS stream from one rx_c2c (data; 750 Mb/s; about 0.26 to 0.38 ns after its sampler phase
+*        rises, fast to slow: c0 to FF1 plus rx_c2c in benches/clk_ffchain.sp) or straight from one
+*        rx_sa (edge and error samplers; its clock-to-output in cells/rx_sa.sch)
 *   ck   750 MHz phase that samples din, 1 UI after din changes (retiming flip-flop xr)
 *   ckr  750 MHz phase that clocks the 4-stage shift register (xs0..xs3)
 *   ckd  187.5 MHz word clock from rx_clk (derived from c0); q0..q3 change after ckd rises

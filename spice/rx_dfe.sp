@@ -14,20 +14,27 @@
 *              clock is high): de = even FF1 (after c0 rises), do = odd FF1 (after c180 rises)
 *   xf2me xf2se  FF2 even: rx_mux master (transparent while c0 low) + slave (while c0 high)
 *   xf2mo xf2so  FF2 odd, the same on c180
-*   xle90 xse90  edge e(2k): rx_latch on c90 from the odd summer + rx_mux slave -> ee
-*   xle270 xse270 edge e(2k+1): rx_latch on c270 from the even summer + rx_mux slave -> eo
-*   xler xser  error: rx_latch on c0 reading the even summer through its threshold resistors
-*              (thp thn) + rx_mux slave -> er
+*   xle90      edge e(2k): rx_sa on c90 from the odd summer (sop son) -> ee (CMOS)
+*   xle270     edge e(2k+1): rx_sa on c270 from the even summer (sep sen) -> eo (CMOS)
+*   xler       error: rx_sa on c0 reading the even summer through its threshold resistors
+*              (thp thn) -> er (CMOS)
+*              rx_sa (cells/rx_sa.sch): StrongARM comparator with neutralising dummies on its input
+*              pair and a NOR set-reset latch; it decides at the rising edge of its clock and holds
+*              the decision for the whole period (output 1 when its first input is above its
+*              second), so its CMOS stream feeds the lane's rx_demux4 directly. It replaced the
+*              pseudo-CML rx_latch + rx_mux slave + rx_c2c of each sampler, whose kickback onto the
+*              summer outputs cost the data eye 6.84 / 16.27 / 4.31 % (bench kick, tt / slow /
+*              fast, before the change); figures of the present samplers below.
 *   xdth0 xdth1  threshold DACs (two rx_idac in parallel, code th): sink I from thp (sign 0) or thn
 *              (sign 1) through the summer's 2.7 kohm resistor, shifting the error latch's decision
 *              level by I x 2.7k; their off current (dump) goes straight onto sep.
 *   xdthc0 xdthc1 compensating DACs, same code: sink the same I from the opposite summer output, dump
 *              onto sen. Each summer output then carries the two cells' full scale at every code: the
 *              summer's differential output and its common mode do not move with th. Sign 0: error
-*              latch decides 1 when (sep - sen) > threshold.
+*              sampler decides 1 when (sep - sen) > threshold.
 * Bias: the summers and DACs on vbn (rx_bias vbn2, tail unit B); the rx_mux flip-flops on vbs
-*   (rx_bias vbn3, tail unit A). Every rx_latch (data in rx_tap1, edge, error) is a pseudo-CML latch
-*   with no tail source: no bias.
+*   (rx_bias vbn3, tail unit A). The data rx_latch (in rx_tap1) are pseudo-CML latches with no tail
+*   source and the rx_sa samplers are clocked CMOS comparators: no bias.
 * Tap wiring (architecture.md): even summer: tap 1 = odd latch, tap 2 = even FF1, tap 3 = odd FF2;
 *                               odd summer:  tap 1 = even latch, tap 2 = odd FF1, tap 3 = even FF2.
 * rx_mux ports ap an bp bn sel selb outp outn vbn vdd vss: output = a while sel high; b tied to
@@ -35,12 +42,15 @@
 *
 * Ports (in order): inp inn (CTLE output), c0 c90 c180 c270 (buffered CMOS clocks),
 *   t1_0..t1_6 t2_0..t2_5 t3_0..t3_5 offe_0..6 offo_0..6 th_0..6 (codes, CMOS, top bit sign),
-*   dep den dop don eep een eop eon erp ern (CML flip-flop outputs), vbn (summers and DACs),
+*   dep den dop don (CML flip-flop outputs), ee eo er (CMOS sampler streams, each 1 when the
+*   sampler's first input was above its second at its clock's rising edge, held for one period:
+*   ee = sop > son at c90, eo = sep > sen at c270, er = thp > thn at c0), vbn (summers and DACs),
 *   vbs (flip-flops), vdd vss.
 * Nets: sep sen (even summer output), sop son (odd summer output).
 * Wire-load estimate (0.2 fF/um, plain C to vss on nets crossing blocks at this level):
 *   clocks c0 c90 c180 c270 inside rx_dfe: 150 um = 30 fF each;
-*   latch and flip-flop outputs (CML): 100 um = 20 fF each; th code nets 50 um = 10 fF each;
+*   flip-flop outputs (CML) and sampler streams (CMOS): 100 um = 20 fF each; th code nets 50 um =
+*   10 fF each;
 *   threshold nets thp thn: 50 um = 10 fF;
 *   summer outputs sep sen sop son and data latch outputs lep len lop lon, from the drawn rx_tap1 to
 *   the samplers, flip-flops and DACs around it: 100 um = 20 fF each; summer inputs inp inn (CTLE to
@@ -63,7 +73,7 @@
 .subckt rx_dfe inp inn c0 c90 c180 c270 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6
 + t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
-+ th_0 th_1 th_2 th_3 th_4 th_5 th_6 dep den dop don eep een eop eon erp ern vbn vbs vdd vss
++ th_0 th_1 th_2 th_3 th_4 th_5 th_6 dep den dop don ee eo er vbn vbs vdd vss
 xtap1 inp inn c0 c180 dep den f2op f2on dop don f2ep f2en
 + e1a e1b e2a e2b e3a e3b o1a o1b o2a o2b o3a o3b
 + sep sen sop son thp thn thop thon lep len lop lon vbn vdd vss rx_tap1
@@ -96,14 +106,11 @@ xf2se m2ep m2en f2ep f2en c0 c180 f2ep f2en vbs vdd vss rx_mux
 * FF2 odd (on c180) -> tap 3 of the even summer
 xf2mo dop don m2op m2on c0 c180 m2op m2on vbs vdd vss rx_mux
 xf2so m2op m2on f2op f2on c180 c0 f2op f2on vbs vdd vss rx_mux
-* edge samplers
-xle90 sop son c90 l90p l90n vdd vss rx_latch
-xse90 l90p l90n eep een c90 c270 eep een vbs vdd vss rx_mux
-xle270 sep sen c270 l270p l270n vdd vss rx_latch
-xse270 l270p l270n eop eon c270 c90 eop eon vbs vdd vss rx_mux
+* edge samplers (rx_sa: CMOS output, 1 when the first input is above the second at the rising edge)
+xle90 sop son c90 ee vdd vss rx_sa
+xle270 sep sen c270 eo vdd vss rx_sa
 * error sampler with threshold DACs
-xler thp thn c0 lerp lern vdd vss rx_latch
-xser lerp lern erp ern c0 c180 erp ern vbs vdd vss rx_mux
+xler thp thn c0 er vdd vss rx_sa
 xdth0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 thp thn sep vbn vdd vss rx_idac
 xdth1 th_0 th_1 th_2 th_3 th_4 th_5 th_6 thp thn sep vbn vdd vss rx_idac
 xdthc0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 sen sep sen vbn vdd vss rx_idac
@@ -125,18 +132,9 @@ cw_f2ep f2ep vss 20f
 cw_f2en f2en vss 20f
 cw_f2op f2op vss 20f
 cw_f2on f2on vss 20f
-cw_l90p l90p vss 20f
-cw_l90n l90n vss 20f
-cw_l270p l270p vss 20f
-cw_l270n l270n vss 20f
-cw_lerp lerp vss 20f
-cw_lern lern vss 20f
-cw_eep eep vss 20f
-cw_een een vss 20f
-cw_eop eop vss 20f
-cw_eon eon vss 20f
-cw_erp erp vss 20f
-cw_ern ern vss 20f
+cw_ee ee vss 20f
+cw_eo eo vss 20f
+cw_er er vss 20f
 cw_thp thp vss 10f
 cw_thn thn vss 10f
 cw_th_0 th_0 vss 10f
