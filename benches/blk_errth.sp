@@ -11,16 +11,18 @@ blk_errth: the error sampler's decision level against its threshold code, in the
 *   50 ohm, as in benches/lane.py, into rx_clkbuf and 50 fF of lane wire each; c0's source rises
 *   (50 %) at t50 = 0.5 UI + 2k UI in period k, c90 c180 c270 0.5, 1 and 1.5 UI later.
 * Codes: th = 16 (sign 0), all others 0, each pin through 1 kohm.
-* Device under test: rx_dfe: the error latch (xler, on c0) reads the even summer through the threshold
+* Device under test: rx_dfe: the error sampler (xler, rx_sa on c0) reads the even summer through the threshold
 *   resistors; beside it the even data latch, the c270 edge latch and every flip-flop run as in the lane.
-* Load: each rx_dfe output through 10 fF into one rx_c2c.
+* Load: each data output of rx_dfe through 10 fF into one rx_c2c; each sampler stream (ee eo er,
+*   CMOS) through 10 fF into the din pin of its rx_demux4 (the retiming rx_dff on the lane's phase).
 * Analysis: .op (the DAC path's static threshold), then one .tran (5 ps maximum step), paused at
 *   every read and resumed by the .control loop.
 * Search: bisection on vid over -400 .. +400 mV (the summer's output limit is about +-300 to +-320 mV,
 *   benches/blk_sum_dc.sp, so the window holds every decision level the threshold DAC can set: 225 to
 *   256 mV at code 63, benches/blk_dac.sp), 13 trials (bracket 0.1 mV at the input). A decision is the
-*   sign of v(xdfe.lerp) - v(xdfe.lern) read 1.1 UI after c0's source edge (in the latch's hold
-*   phase); at the trial's c0 edge (buffered c0 rising through vdd/2, a .meas checked to lie inside
+*   sign of v(xdfe.xler.op) - v(xdfe.xler.on), the error sampler's (rx_sa) regenerating nodes, read
+*   1.1 UI after c0's source edge (its clock still high: the comparator holds its decision there; the
+*   CMOS output er follows through the set-reset latch); at the trial's c0 edge (buffered c0 rising through vdd/2, a .meas checked to lie inside
 *   the period) x = v(sep) - v(sen) and h = v(thp) - v(thn) are read. The first period is warm-up;
 *   every data-0 period must decide 0.
 * Figures (mV):
@@ -131,23 +133,20 @@ xdfe cp cn c0 c90 c180 c270
 + t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
 + th_0 th_1 th_2 th_3 th_4 th_5 th_6
-+ dep den dop don eep een eop eon erp ern vbn2 vbn3 vdd 0 rx_dfe
++ dep den dop don ee eo er vbn2 vbn3 vdd 0 rx_dfe
 * load
 xc2c_de dep den sde vdd 0 rx_c2c
 xc2c_do dop don sdo vdd 0 rx_c2c
-xc2c_ee eep een see vdd 0 rx_c2c
-xc2c_eo eop eon seo vdd 0 rx_c2c
-xc2c_er erp ern ser vdd 0 rx_c2c
+xr_ee ee c270 r_ee rb_ee vdd 0 rx_dff
+xr_eo eo c90 r_eo rb_eo vdd 0 rx_dff
+xr_er er c180 r_er rb_er vdd 0 rx_dff
 Cw1 dep 0 10f
 Cw2 den 0 10f
 Cw3 dop 0 10f
 Cw4 don 0 10f
-Cw5 eep 0 10f
-Cw6 een 0 10f
-Cw7 eop 0 10f
-Cw8 eon 0 10f
-Cw9 erp 0 10f
-Cw10 ern 0 10f
+Cw5 ee 0 10f
+Cw6 eo 0 10f
+Cw7 er 0 10f
 * analysis and measures
 .control
 let ui = 666.666666667e-12
@@ -185,7 +184,7 @@ while k le kmax
     let bad = 1
     break
   end
-  let r = v(xdfe.lerp)[n-1] - v(xdfe.lern)[n-1]
+  let r = v(xdfe.xler.op)[n-1] - v(xdfe.xler.on)[n-1]
   let d = r gt 0
   let ts = (0.5 + 2*k)*ui
   let tfrom = ts - 0.2*ui

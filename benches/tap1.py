@@ -94,9 +94,10 @@ Circuit: copy a and its reference copy b, each a complete lane slice on the same
   through 1 kohm from vdd or vss at the lane's trained codes (CODES below);
 - tap 2/3 data from the real rx_mux flip-flops as wired in rx_dfe (FF1 slaves behind the data
   latches, FF2 master + slave), each flip-flop output into one rx_c2c as in rx_lane;
-- samplers on the summer outputs: the edge latches (rx_latch on c90 from the odd summer, on c270 from
-  the even summer) and the error latch (rx_latch on c0 from thp thn), each with its rx_mux slave and
-  rx_c2c; the converters' outputs into 12 fF (a demultiplexer's d pin and 10 fF of route);
+- samplers on the summer outputs: the edge samplers (rx_sa on c90 from the odd summer, on c270 from
+  the even summer) and the error sampler (rx_sa on c0 from thp thn), CMOS outputs as in rx_dfe; the
+  two data converters' outputs and the three sampler streams into 12 fF each (a demultiplexer's d pin
+  and 10 fF of route);
 - wire loads of rx_dfe and rx_lane around rx_tap1 (their headers): summer inputs 20 + 20 fF, summer
   outputs and data latch outputs 20 fF, DAC tail nets and thop thon 5 fF, thp thn 10 fF, flip-flop and
   sampler outputs 20 fF (+ 10 fF in rx_lane on the five outputs), code nets 10 fF, bias lines 40 fF;
@@ -207,7 +208,7 @@ CODES = {
 CTLE = dict(c=5, r=2)      # the CTLE code of the lane for the 15 dB trace (replica only)
 
 from lanesim.corners import CORNERS, PDK_ROOT, SPICEINIT, header_text  # noqa: E402,F401  (standalone runs)
-LEAVES = ["rx_bias", "rx_idac", "rx_mux", "rx_latch", "rx_clkbuf", "rx_c2c", "rx_term", "rx_ctle"]
+LEAVES = ["rx_bias", "rx_idac", "rx_mux", "rx_latch", "rx_clkbuf", "rx_c2c", "rx_term", "rx_ctle", "rx_sa"]
 LOG_ERRORS = [re.compile(p, re.I) for p in (r"^\s*error", r"\berror:", r"\bfatal\b", r"cannot recover",
                                             r"singular matrix", r"timestep too small")]
 
@@ -395,25 +396,23 @@ def copy_text(x, codes, latch_ports, reference_of=None):
     L += [mux("ff1e", "le", None, "c0", "c180", "de"), mux("ff1o", "lo", None, "c180", "c0", "do"),
           mux("f2me", "de", None, "c180", "c0", "m2e"), mux("f2se", "m2e", None, "c0", "c180", "f2e"),
           mux("f2mo", "do", None, "c0", "c180", "m2o"), mux("f2so", "m2o", None, "c180", "c0", "f2o")]
-    # samplers: edge latches and the error latch, each with its rx_mux slave
-    def latch(nm, ip, inn, clk, op, on):
-        return latch_line(f"x{x}{nm}", latch_ports, dict(inp=n(ip), inn=n(inn), clk=n(clk), outp=n(op),
-                                                        outn=n(on), vbn=vb, vdd="vdd", vss="0"))
-    L += [latch("le90", "sop", "son", "c90", "l90p", "l90n"),
-          mux("se90", "l90", None, "c90", "c270", "ee"),
-          latch("le270", "sep", "sen", "c270", "l270p", "l270n"),
-          mux("se270", "l270", None, "c270", "c90", "eo"),
-          latch("ler", "thp", "thn", "c0", "lerp", "lern"), mux("ser", "ler", None, "c0", "c180", "er")]
-    # converters on the five outputs, each output into one rx_dff d pin and 10 fF of route
-    for s in ("de", "do", "ee", "eo", "er"):
+    # samplers: the edge samplers and the error sampler (rx_sa, CMOS output) as in rx_dfe
+    sa = lambda nm, ip, inn, clk, o: f"x{x}{nm} {n(ip)} {n(inn)} {n(clk)} {n(o)} vdd 0 rx_sa"
+    L += [sa("le90", "sop", "son", "c90", "ee"), sa("le270", "sep", "sen", "c270", "eo"),
+          sa("ler", "thp", "thn", "c0", "er")]
+    # converters on the two data outputs, each into one rx_dff d pin and 10 fF of route; the sampler
+    # streams into the same load
+    for s in ("de", "do"):
         L += [f"x{x}c2c_{s} {n(s + 'p')} {n(s + 'n')} {n('s' + s)} vdd 0 rx_c2c",
               f"C{x}s{s} {n('s' + s)} 0 12f"]
+    for s in ("ee", "eo", "er"):
+        L += [f"C{x}s{s} {n(s)} 0 12f"]
     # wire loads of rx_dfe (and rx_lane on the five outputs)
     w = {}
-    for s in ("dep", "den", "dop", "don", "eep", "een", "eop", "eon", "erp", "ern"):
+    for s in ("dep", "den", "dop", "don"):
         w[s] = 30
-    for s in ("m2ep", "m2en", "m2op", "m2on", "f2ep", "f2en", "f2op", "f2on", "l90p", "l90n", "l270p",
-              "l270n", "lerp", "lern", "sep", "sen", "sop", "son", "lep", "len", "lop", "lon"):
+    for s in ("m2ep", "m2en", "m2op", "m2on", "f2ep", "f2en", "f2op", "f2on", "ee", "eo", "er",
+              "sep", "sen", "sop", "son", "lep", "len", "lop", "lon"):
         w[s] = 20
     for s in ("thp", "thn"):
         w[s] = 10

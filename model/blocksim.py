@@ -474,15 +474,24 @@ LATCH_AMP_V = 0.15             # zigzag peak at the summer input
 LATCH_SHIFT_S = (-50e-12, 100e-12)    # planned shifts of the summer-output crossings after the clock
 CLOCK_DELAY_PRIOR_S = dict(tt=168e-12, slow=228e-12, fast=127e-12)   # spice/rx_clk.sp header, for planning
 SUMMER_DELAY_PRIOR_S = 75e-12    # summer input to output crossing: 76 ps in the latch deck at slow on the extracted rx_tap1 (replanned run)
-SENSE_MIN_V = 0.25             # a decision is resolved when its flip-flop output is at least this
-# sampler i: clock, summer read for its crossing, flip-flop output of its decision
+SENSE_MIN_V = 0.25             # a decision is resolved when its read is at least this from its threshold
+# sampler i: clock, summer read for its crossing, output of its decision: the data latches' FF1
+# flip-flop (CML, differential: (p, n)); the edge samplers' CMOS stream (rx_sa, read against vdd/2:
+# (p, None))
 SAMPLERS = [("c0", ("v(xdfe.sep)", "v(xdfe.sen)"), ("v(dep)", "v(den)")),
-            ("c90", ("v(xdfe.sop)", "v(xdfe.son)"), ("v(eep)", "v(een)")),
+            ("c90", ("v(xdfe.sop)", "v(xdfe.son)"), ("v(ee)", None)),
             ("c180", ("v(xdfe.sop)", "v(xdfe.son)"), ("v(dop)", "v(don)")),
-            ("c270", ("v(xdfe.sep)", "v(xdfe.sen)"), ("v(eop)", "v(eon)"))]
+            ("c270", ("v(xdfe.sep)", "v(xdfe.sen)"), ("v(eo)", None))]
 LATCH_VECTORS = ["v(c0)", "v(c90)", "v(c180)", "v(c270)", "v(ck0e)", "v(xdfe.sep)", "v(xdfe.sen)",
-                 "v(xdfe.sop)", "v(xdfe.son)", "v(dep)", "v(den)", "v(dop)", "v(don)", "v(eep)", "v(een)",
-                 "v(eop)", "v(eon)"]
+                 "v(xdfe.sop)", "v(xdfe.son)", "v(dep)", "v(den)", "v(dop)", "v(don)", "v(ee)", "v(eo)"]
+
+
+def decision_read_v(data, fp, fn, vdd):
+    """A sampler's decision signal: the differential flip-flop output data[fp] - data[fn], or a CMOS
+    stream against vdd/2 (fn None). Positive for a 1."""
+    if fn is None:
+        return data[fp] - vdd / 2
+    return data[fp] - data[fn]
 
 
 def vernier_shifts_s(n, lo=LATCH_SHIFT_S[0], hi=LATCH_SHIFT_S[1]):
@@ -611,7 +620,7 @@ def analyse_latch(d, vdd, prior, t_out_plan, tstop, ui=UI_S, t_in=None):
         t_cross.append(ts)
         i0 = np.searchsorted(t, ts)
         slope = float((v[min(i0 + 2, len(v) - 1)] - v[max(i0 - 2, 0)]) / (t[min(i0 + 2, len(t) - 1)] - t[max(i0 - 2, 0)]))
-        q = float(np.interp(tc + 1.5 * ui, t, data[fp] - data[fn]))
+        q = float(np.interp(tc + 1.5 * ui, t, decision_read_v(data, fp, fn, vdd)))
         rows.append((ts - tc, 1 if q > 0 else 0, abs(q), rising, abs(slope), i))
     rows = np.array(rows, dtype=float)
     dl, dec, mag, ris, sl, which = rows.T

@@ -260,3 +260,20 @@ def test_env_keeps_the_time_of_a_deck_run_twice(tmp_path, monkeypatch):
     env.run("x", [])
     env.run("x", [])
     assert env.cpu_s == {"x": 1.5, "x_run2": 1.5}
+
+
+# --- the samplers' decision read (latch deck): CML flip-flop outputs and rx_sa CMOS streams ---
+
+def test_decision_read_cml_and_cmos_streams():
+    d = {"v(dep)": np.array([0.9, 0.6]), "v(den)": np.array([0.6, 0.9]), "v(ee)": np.array([1.2, 0.0])}
+    assert np.allclose(bs.decision_read_v(d, "v(dep)", "v(den)", 1.2), [0.3, -0.3])
+    # a CMOS stream against vdd/2: high is a 1, low a 0, at the corner's supply
+    assert np.allclose(bs.decision_read_v(d, "v(ee)", None, 1.2), [0.6, -0.6])
+    assert np.allclose(bs.decision_read_v(d, "v(ee)", None, 1.14), [0.63, -0.57])
+    # the edge samplers read their CMOS streams, the data latches their flip-flop pairs
+    reads = {clk: fo for clk, _, fo in bs.SAMPLERS}
+    assert reads["c90"] == ("v(ee)", None) and reads["c270"] == ("v(eo)", None)
+    assert reads["c0"] == ("v(dep)", "v(den)") and reads["c180"] == ("v(dop)", "v(don)")
+    assert all(v in bs.LATCH_VECTORS for v in ("v(ee)", "v(eo)"))
+    with pytest.raises(KeyError):
+        bs.decision_read_v(d, "v(eo)", None, 1.2)       # a stream missing from the file

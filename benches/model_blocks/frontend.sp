@@ -4,7 +4,8 @@
 * CTLE's load, rx_dfe (both summers with their DACs and every sampler on the summer outputs) with the
 * lane's 20 fF of wire on each CTLE output; clocks held static at the levels they have at the even
 * and odd data instants (c0 c180 low: data and error latches tracking; c90 c270 high: edge latches
-* holding); each rx_dfe output loaded by 26 fF (an rx_c2c input, 16 fF, and 10 fF of wire).
+* holding); each CML output of rx_dfe loaded by 26 fF (an rx_c2c input, 16 fF, and 10 fF of wire), each CMOS
+* sampler stream (ee eo er) by 12 fF (an rx_demux4 din pin and 10 fF of wire).
 * Analyses (model/blocksim.py reads them):
 *   ac      TX differential EMF -> CTLE output cp - cn and -> even summer output sep - sen on a
 *           linear grid from 0 Hz (the DC gains h_ctle_dc, h_sum_dc: its first point); written to
@@ -42,17 +43,14 @@ xdfe cp cn c0 c90 c180 c270
 + t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
 + th_0 th_1 th_2 th_3 th_4 th_5 th_6
-+ dep den dop don eep een eop eon erp ern vbn2 vbn3 vdd 0 rx_dfe
++ dep den dop don ee eo er vbn2 vbn3 vdd 0 rx_dfe
 cl_dep dep 0 26f
 cl_den den 0 26f
 cl_dop dop 0 26f
 cl_don don 0 26f
-cl_eep eep 0 26f
-cl_een een 0 26f
-cl_eop eop 0 26f
-cl_eon eon 0 26f
-cl_erp erp 0 26f
-cl_ern ern 0 26f
+cl_ee ee 0 12f
+cl_eo eo 0 12f
+cl_er er 0 12f
 .option sparse keepopinfo
 .control
 set wr_singlescale
