@@ -94,23 +94,20 @@ xdfe cp cn c0 c90 c180 c270
 + t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
 + th_0 th_1 th_2 th_3 th_4 th_5 th_6
-+ dep den dop don eep een eop eon erp ern vbn2 vbn3 vdd 0 rx_dfe
++ dep den dop don ee eo er vbn2 vbn3 vdd 0 rx_dfe
 * load
 xc2c_de dep den sde vdd 0 rx_c2c
 xc2c_do dop don sdo vdd 0 rx_c2c
-xc2c_ee eep een see vdd 0 rx_c2c
-xc2c_eo eop eon seo vdd 0 rx_c2c
-xc2c_er erp ern ser vdd 0 rx_c2c
+xr_ee ee c270 r_ee rb_ee vdd 0 rx_dff
+xr_eo eo c90 r_eo rb_eo vdd 0 rx_dff
+xr_er er c180 r_er rb_er vdd 0 rx_dff
 Cw1 dep 0 10f
 Cw2 den 0 10f
 Cw3 dop 0 10f
 Cw4 don 0 10f
-Cw5 eep 0 10f
-Cw6 een 0 10f
-Cw7 eop 0 10f
-Cw8 eon 0 10f
-Cw9 erp 0 10f
-Cw10 ern 0 10f
+Cw5 ee 0 10f
+Cw6 eo 0 10f
+Cw7 er 0 10f
 * bias probes: one unit B on vbn2 and one unit A on vbn3, drains held at 0.4 V
 Vpb pb 0 0.4
 XPB pb vbn2 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u

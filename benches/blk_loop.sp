@@ -171,43 +171,31 @@ xadfe cp cn c0 c90 c180 c270 at1_0 at1_1 at1_2 at1_3 at1_4 at1_5 at1_6
 + at2_0 at2_1 at2_2 at2_3 at2_4 at2_5 at3_0 at3_1 at3_2 at3_3 at3_4 at3_5
 + aoffe_0 aoffe_1 aoffe_2 aoffe_3 aoffe_4 aoffe_5 aoffe_6 aoffo_0 aoffo_1 aoffo_2 aoffo_3 aoffo_4 aoffo_5 aoffo_6
 + ath_0 ath_1 ath_2 ath_3 ath_4 ath_5 ath_6
-+ adep aden adop adon aeep aeen aeop aeon aerp aern vbn2 vbn3 vdd 0 rx_dfe
++ adep aden adop adon aee aeo aer vbn2 vbn3 vdd 0 rx_dfe
 xbdfe cp cn c0 c90 c180 c270 bt1_0 bt1_1 bt1_2 bt1_3 bt1_4 bt1_5 bt1_6
 + bt2_0 bt2_1 bt2_2 bt2_3 bt2_4 bt2_5 bt3_0 bt3_1 bt3_2 bt3_3 bt3_4 bt3_5
 + boffe_0 boffe_1 boffe_2 boffe_3 boffe_4 boffe_5 boffe_6 boffo_0 boffo_1 boffo_2 boffo_3 boffo_4 boffo_5 boffo_6
 + bth_0 bth_1 bth_2 bth_3 bth_4 bth_5 bth_6
-+ bdep bden bdop bdon beep been beop beon berp bern vbn2 vbn3 vdd 0 rx_dfe
++ bdep bden bdop bdon bee beo ber vbn2 vbn3 vdd 0 rx_dfe
 * load
 Cadep adep 0 10f
 Caden aden 0 10f
 Cadop adop 0 10f
 Cadon adon 0 10f
-Caeep aeep 0 10f
-Caeen aeen 0 10f
-Caeop aeop 0 10f
-Caeon aeon 0 10f
-Caerp aerp 0 10f
-Caern aern 0 10f
+Caee aee 0 12f
+Caeo aeo 0 12f
+Caer aer 0 12f
 xac2c_de adep aden asde vdd 0 rx_c2c
 xac2c_do adop adon asdo vdd 0 rx_c2c
-xac2c_ee aeep aeen asee vdd 0 rx_c2c
-xac2c_eo aeop aeon aseo vdd 0 rx_c2c
-xac2c_er aerp aern aser vdd 0 rx_c2c
 Cbdep bdep 0 10f
 Cbden bden 0 10f
 Cbdop bdop 0 10f
 Cbdon bdon 0 10f
-Cbeep beep 0 10f
-Cbeen been 0 10f
-Cbeop beop 0 10f
-Cbeon beon 0 10f
-Cberp berp 0 10f
-Cbern bern 0 10f
+Cbee bee 0 12f
+Cbeo beo 0 12f
+Cber ber 0 12f
 xbc2c_de bdep bden bsde vdd 0 rx_c2c
 xbc2c_do bdop bdon bsdo vdd 0 rx_c2c
-xbc2c_ee beep been bsee vdd 0 rx_c2c
-xbc2c_eo beop beon bseo vdd 0 rx_c2c
-xbc2c_er berp bern bser vdd 0 rx_c2c
 * hold-time copies: two rx_latch, each on its own input with its real load, on a nominal clock pair
 Vch chs 0 pulse(0 {vdd} 2646.7p 40p 40p 626.7p 1333.3p)
 Rch chs chi 50

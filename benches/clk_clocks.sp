@@ -6,8 +6,9 @@ clk_clocks: rx_clk (four clock buffers, divide-by-4 ckd, divide-by-2 ckw) with i
 * Device under test: rx_clk (spice/rx_clk.sp).
 * Load, as in spice/rx_lane.sp and spice/rx_dfe.sp:
 *   each phase: the lane route (50 fF) and the rx_dfe route (30 fF); the real sampler clock pins, i.e.
-*   the five rx_latch clk pins and the nine rx_mux sel/selb pins of rx_dfe, wired to c0..c270 as in
-*   spice/rx_dfe.sp (latch inputs static, 20 mV, muxes chained as FF1/FF2 there; biased from rx_bias,
+*   the two data rx_latch clk pins, the three rx_sa clk pins (edge and error samplers, their CMOS
+*   outputs 12 fF each) and the six rx_mux sel/selb pins of rx_dfe, wired to c0..c270 as in
+*   spice/rx_dfe.sp (sampler inputs static, 20 mV, muxes chained as FF1/FF2 there; biased from rx_bias,
 *   latches on vbn2 and muxes on vbn3 as there); the five rx_demux4 wired as in spice/rx_lane.sp (ck
 *   and ckr pins; din held low by a CMOS inverter; q outputs 10 fF each);
 *   ckd: the five rx_demux4 ckd pins, 50 fF of lane route and 50 fF of logic input (100 fF);
@@ -55,18 +56,18 @@ Rsp sp sep 1k
 Rsn sn sen 1k
 xlate sep sen c0 lep len vdd 0 rx_latch
 xlato sen sep c180 lop lon vdd 0 rx_latch
-xle90 sen sep c90 l90p l90n vdd 0 rx_latch
-xle270 sep sen c270 l270p l270n vdd 0 rx_latch
-xler sep sen c0 lerp lern vdd 0 rx_latch
+xle90 sen sep c90 ee vdd 0 rx_sa
+xle270 sep sen c270 eo vdd 0 rx_sa
+xler sep sen c0 er vdd 0 rx_sa
+Cse ee 0 12f
+Cso eo 0 12f
+Csr er 0 12f
 xff1e lep len dep den c0 c180 dep den vbn3 vdd 0 rx_mux
 xff1o lop lon dop don c180 c0 dop don vbn3 vdd 0 rx_mux
 xf2me dep den m2ep m2en c180 c0 m2ep m2en vbn3 vdd 0 rx_mux
 xf2se m2ep m2en f2ep f2en c0 c180 f2ep f2en vbn3 vdd 0 rx_mux
 xf2mo dop don m2op m2on c0 c180 m2op m2on vbn3 vdd 0 rx_mux
 xf2so m2op m2on f2op f2on c180 c0 f2op f2on vbn3 vdd 0 rx_mux
-xse90 l90p l90n eep een c90 c270 eep een vbn3 vdd 0 rx_mux
-xse270 l270p l270n eop eon c270 c90 eop eon vbn3 vdd 0 rx_mux
-xser lerp lern erp ern c0 c180 erp ern vbn3 vdd 0 rx_mux
 Cd_c0 c0 0 30f
 Cd_c90 c90 0 30f
 Cd_c180 c180 0 30f

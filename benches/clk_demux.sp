@@ -20,7 +20,7 @@ clk_demux: rx_clk and five rx_demux4 as in the lane: words, transfer spacings, o
 * Device under test: rx_clk (spice/rx_clk.sp) and five rx_demux4 (spice/rx_demux4.sp), wired as in
 *   spice/rx_lane.sp: de (ck c180, ckr c180), do (c0, c180), ee (c270, c270), eo (c90, c270),
 *   er (c180, c180), all on ckd.
-* Load: the real sampler clock pins of rx_dfe on c0..c270 (five rx_latch, nine rx_mux wired as in
+* Load: the real sampler clock pins of rx_dfe on c0..c270 (two rx_latch, three rx_sa, six rx_mux wired as in
 *   spice/rx_dfe.sp, data static, biased from rx_bias: latches vbn2, muxes vbn3) and its 30 fF routes; the lane routes
 *   (50 fF on each phase, 100 fF on ckd with the logic input, 70 fF on ckw); 10 fF on each q output.
 * Analysis: 2.2 ns run for tb, then 32 ns.
@@ -142,18 +142,18 @@ Rsp sp sep 1k
 Rsn sn sen 1k
 xlate sep sen c0 lep len vdd 0 rx_latch
 xlato sen sep c180 lop lon vdd 0 rx_latch
-xle90 sen sep c90 l90p l90n vdd 0 rx_latch
-xle270 sep sen c270 l270p l270n vdd 0 rx_latch
-xler sep sen c0 lerp lern vdd 0 rx_latch
+xle90 sen sep c90 ee vdd 0 rx_sa
+xle270 sep sen c270 eo vdd 0 rx_sa
+xler sep sen c0 er vdd 0 rx_sa
+Cse ee 0 12f
+Cso eo 0 12f
+Csr er 0 12f
 xff1e lep len dep den c0 c180 dep den vbn3 vdd 0 rx_mux
 xff1o lop lon dop don c180 c0 dop don vbn3 vdd 0 rx_mux
 xf2me dep den m2ep m2en c180 c0 m2ep m2en vbn3 vdd 0 rx_mux
 xf2se m2ep m2en f2ep f2en c0 c180 f2ep f2en vbn3 vdd 0 rx_mux
 xf2mo dop don m2op m2on c0 c180 m2op m2on vbn3 vdd 0 rx_mux
 xf2so m2op m2on f2op f2on c180 c0 f2op f2on vbn3 vdd 0 rx_mux
-xse90 l90p l90n eep een c90 c270 eep een vbn3 vdd 0 rx_mux
-xse270 l270p l270n eop eon c270 c90 eop eon vbn3 vdd 0 rx_mux
-xser lerp lern erp ern c0 c180 erp ern vbn3 vdd 0 rx_mux
 Cd_c0 c0 0 30f
 Cd_c90 c90 0 30f
 Cd_c180 c180 0 30f

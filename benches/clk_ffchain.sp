@@ -1,12 +1,13 @@
 clk_ffchain: rx_latch -> rx_mux FF1 -> rx_mux FF2 flip-flop chain in rx_dfe, and rx_c2c into its rx_demux4 input
-* Supplies: the five rx_c2c on vddc (their current is a figure), everything else on vdd.
-* The whole of rx_dfe (both summers, taps and DACs at code 0, the five samplers, their nine rx_mux
-* flip-flop latches, its wire loads) is the device under test, clocked by rx_clk from four 750 MHz
+* Supplies: the two rx_c2c (de do) on vddc (their current is a figure), everything else on vdd.
+* The whole of rx_dfe (both summers, taps and DACs at code 0, the two data latches and their six rx_mux
+* flip-flop latches, the three rx_sa edge and error samplers, its wire loads) is the device under test, clocked by rx_clk from four 750 MHz
 * clock EMFs behind 50 ohm (vdd (1 + tanh(12 sin(2 pi f (t - t0 - n UI/2)))) / 2, 39 ps 10-90 %,
 * t0 = 1.5 ns), biased by rx_bias (100 uA into iref; vbn2 and vbn3 to rx_dfe as in spice/rx_lane.sp).
-* Each rx_dfe output goes through the lane's 10 fF route into one rx_c2c and on (10 fF) into the din
-* pin of its rx_demux4 (the retiming rx_dff, on the lane's clock): the real loads of FF1 (even summer
-* tap 2, FF2 master, rx_c2c) and of rx_c2c.
+* Each data output of rx_dfe goes through the lane's 10 fF route into one rx_c2c and on (10 fF) into
+* the din pin of its rx_demux4 (the retiming rx_dff, on the lane's clock): the real loads of FF1 (even
+* summer tap 2, FF2 master, rx_c2c) and of rx_c2c; each CMOS sampler stream (ee eo er) goes through
+* 10 fF straight into the din pin of its rx_demux4.
 * Stimulus: the CTLE output is a differential EMF around 0.95 V behind 900 ohm a side (the CTLE's
 * load resistance), bits 0..39 of PRBS7 (x^7 + x^6 + 1, lanesim/prbs.py, seed 0x2B:
 * 0101011111110000001000001100001010001111; the first 28 are checked), +-vd (60 mV) a side, 30 ps
@@ -22,7 +23,7 @@ clk_ffchain: rx_latch -> rx_mux FF1 -> rx_mux FF2 flip-flop chain in rx_dfe, and
 *   c2c_tpd_min_ps / c2c_tpd_max_ps  FF1 zero crossing to sde (sdo) at vdd/2, each edge
 *   c2c_ddc_ps       mean falling delay - mean rising delay (> 0: high pulses longer)
 *   c2c_rise_ps      sde 20-80 % rise time (first rising edge in the window)
-*   c2c_ua           supply current of one rx_c2c (mean of the five, from their own supply)
+*   c2c_ua           supply current of one rx_c2c (mean of the two, de and do, from their own supply)
 
 * --- supplies
 Vsup vdd 0 {vdd}
@@ -62,12 +63,9 @@ xdfe cp cn c0 c90 c180 c270
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0
-+ dep den dop don eep een eop eon erp ern vbn2 vbn3 vdd 0 rx_dfe
++ dep den dop don ee eo er vbn2 vbn3 vdd 0 rx_dfe
 xc2c_de dep den sde vddc 0 rx_c2c
 xc2c_do dop don sdo vddc 0 rx_c2c
-xc2c_ee eep een see vddc 0 rx_c2c
-xc2c_eo eop eon seo vddc 0 rx_c2c
-xc2c_er erp ern ser vddc 0 rx_c2c
 
 * --- load: each rx_c2c drives the din pin of its rx_demux4, which is the d pin of the retiming
 * rx_dff (xr) alone; that flip-flop is instantiated on its lane clock (ck), and the rest of the five
@@ -75,9 +73,9 @@ xc2c_er erp ern ser vddc 0 rx_c2c
 * 5 fF clock spines, from spice/rx_demux4.sp and the rx_dff header) is its clock load as capacitors.
 xr_de sde c180 r_de rb_de vdd 0 rx_dff
 xr_do sdo c0 r_do rb_do vdd 0 rx_dff
-xr_ee see c270 r_ee rb_ee vdd 0 rx_dff
-xr_eo seo c90 r_eo rb_eo vdd 0 rx_dff
-xr_er ser c180 r_er rb_er vdd 0 rx_dff
+xr_ee ee c270 r_ee rb_ee vdd 0 rx_dff
+xr_eo eo c90 r_eo rb_eo vdd 0 rx_dff
+xr_er er c180 r_er rb_er vdd 0 rx_dff
 Cr_de r_de 0 3.5f
 Cr_do r_do 0 3.5f
 Cr_ee r_ee 0 3.5f
@@ -101,17 +99,11 @@ Cw_dep dep 0 10f
 Cw_den den 0 10f
 Cw_dop dop 0 10f
 Cw_don don 0 10f
-Cw_eep eep 0 10f
-Cw_een een 0 10f
-Cw_eop eop 0 10f
-Cw_eon eon 0 10f
-Cw_erp erp 0 10f
-Cw_ern ern 0 10f
 Cw_sde sde 0 10f
 Cw_sdo sdo 0 10f
-Cw_see see 0 10f
-Cw_seo seo 0 10f
-Cw_ser ser 0 10f
+Cw_ee ee 0 10f
+Cw_eo eo 0 10f
+Cw_er er 0 10f
 Cw_vbn2 vbn2 0 40f
 Cw_vbn3 vbn3 0 40f
 
@@ -404,7 +396,7 @@ end
 let ia = 1
 meas tran ia avg i(vcc) from=2.6e-9 to=21.267e-9
 if ia < 0.5
- let icc = -1e6*ia/5
+ let icc = -1e6*ia/2
  echo "c2c_ua = $&icc"
 end
 rusage totcputime

@@ -1,19 +1,20 @@
-clk_tails: vds - vdsat of every CML tail of rx_mux (the nine in rx_dfe) and the rx_c2c tail drop, slow corner
+clk_tails: vds - vdsat of every CML tail of rx_mux (the six in rx_dfe) and the rx_c2c tail drop, slow corner
 * Circuit as benches/clk_ffchain.sp: the whole rx_dfe (codes 0) with its lane loads, clocked by rx_clk
 * from four 750 MHz clock EMFs behind 50 ohm (vdd (1 + tanh(12 sin(2 pi f (t - t0)))) / 2), biased
-* by rx_bias (100 uA into iref; vbn2 summers, vbn3 samplers), each output through 10 fF into one
-* rx_c2c and on into its demultiplexer's retiming rx_dff; data PRBS7 (seed 0x2B) at the CTLE output.
+* by rx_bias (100 uA into iref; vbn2 summers, vbn3 flip-flops), each data output through 10 fF into
+* one rx_c2c and on into its demultiplexer's retiming rx_dff, each CMOS sampler stream (ee eo er, rx_sa)
+* through 10 fF into its retiming rx_dff; data PRBS7 (seed 0x2B) at the CTLE output.
 * Operating points, from the transient (settled values, 5 clock cycles after the start):
 *   tracking: the mux's sel clock high, 0.55 ns after its rising vdd/2 crossing (a pair on);
 *   holding:  sel low, 1.20 ns after the rising crossing (b pair on, cross-coupled), just before
 *             the next rising edge.
 * Figures, in mV, the lowest over cycles 2 to 5 (each printed only when its measures ran):
 *   trk_mv_<inst>, hold_mv_<inst>   vds - vdss (PSP's drain saturation voltage) of the tail MT of
-*                                   rx_dfe's rx_mux <inst> (xff1e xff1o xf2me xf2se xf2mo xf2so
-*                                   xse90 xse270 xser)
+*                                   rx_dfe's rx_mux <inst> (xff1e xff1o xf2me xf2se xf2mo xf2so;
+*                                   the samplers, rx_sa, have no CML tail)
 *   tail_min_mv                     the lowest of all of them
 *   c2c_cs_mv                       rx_c2c has no MOS tail (its tail is the rppd RT, self-biased):
-*                                   the lowest voltage across RT (node cs) over 2 to 8 ns, all five
+*                                   the lowest voltage across RT (node cs) over 2 to 8 ns, both (de do)
 * The figures bind at the slow corner (ss, 1.14 V, 105 C); tt and fast are printed as well.
 
 * --- supplies
@@ -54,12 +55,9 @@ xdfe cp cn c0 c90 c180 c270
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0
-+ dep den dop don eep een eop eon erp ern vbn2 vbn3 vdd 0 rx_dfe
++ dep den dop don ee eo er vbn2 vbn3 vdd 0 rx_dfe
 xc2c_de dep den sde vddc 0 rx_c2c
 xc2c_do dop don sdo vddc 0 rx_c2c
-xc2c_ee eep een see vddc 0 rx_c2c
-xc2c_eo eop eon seo vddc 0 rx_c2c
-xc2c_er erp ern ser vddc 0 rx_c2c
 
 * --- load: each rx_c2c drives the din pin of its rx_demux4, which is the d pin of the retiming
 * rx_dff (xr) alone; that flip-flop is instantiated on its lane clock (ck), and the rest of the five
@@ -67,9 +65,9 @@ xc2c_er erp ern ser vddc 0 rx_c2c
 * 5 fF clock spines, from spice/rx_demux4.sp and the rx_dff header) is its clock load as capacitors.
 xr_de sde c180 r_de rb_de vdd 0 rx_dff
 xr_do sdo c0 r_do rb_do vdd 0 rx_dff
-xr_ee see c270 r_ee rb_ee vdd 0 rx_dff
-xr_eo seo c90 r_eo rb_eo vdd 0 rx_dff
-xr_er ser c180 r_er rb_er vdd 0 rx_dff
+xr_ee ee c270 r_ee rb_ee vdd 0 rx_dff
+xr_eo eo c90 r_eo rb_eo vdd 0 rx_dff
+xr_er er c180 r_er rb_er vdd 0 rx_dff
 Cr_de r_de 0 3.5f
 Cr_do r_do 0 3.5f
 Cr_ee r_ee 0 3.5f
@@ -93,17 +91,11 @@ Cw_dep dep 0 10f
 Cw_den den 0 10f
 Cw_dop dop 0 10f
 Cw_don don 0 10f
-Cw_eep eep 0 10f
-Cw_een een 0 10f
-Cw_eop eop 0 10f
-Cw_eon eon 0 10f
-Cw_erp erp 0 10f
-Cw_ern ern 0 10f
 Cw_sde sde 0 10f
 Cw_sdo sdo 0 10f
-Cw_see see 0 10f
-Cw_seo seo 0 10f
-Cw_ser ser 0 10f
+Cw_ee ee 0 10f
+Cw_eo eo 0 10f
+Cw_er er 0 10f
 Cw_vbn2 vbn2 0 40f
 Cw_vbn3 vbn3 0 40f
 
@@ -114,7 +106,7 @@ Cw_vbn3 vbn3 0 40f
 * --- measures
 .control
 save all
-foreach i xff1e xff1o xf2me xf2se xf2mo xf2so xse90 xse270 xser
+foreach i xff1e xff1o xf2me xf2se xf2mo xf2so
  save @n.xdfe.{$i}.xmt.nsg13_lv_nmos[vds] @n.xdfe.{$i}.xmt.nsg13_lv_nmos[vdss]
 end
 run
@@ -123,7 +115,7 @@ let worst = 1e6
 let nfig = 0
 * mux tails, grouped by the clock on their sel pin
 set clk = c0
-foreach i xff1e xf2se xf2mo xser
+foreach i xff1e xf2se xf2mo
  set va1 = "@n.xdfe.{$i}.xmt.nsg13_lv_nmos[vds]"
  set va2 = "@n.xdfe.{$i}.xmt.nsg13_lv_nmos[vdss]"
  let vt = 1e3*($va1 - $va2)
@@ -212,103 +204,13 @@ foreach i xff1o xf2me xf2so
   end
  end
 end
-set clk = c90
-foreach i xse90
- set va1 = "@n.xdfe.{$i}.xmt.nsg13_lv_nmos[vds]"
- set va2 = "@n.xdfe.{$i}.xmt.nsg13_lv_nmos[vdss]"
- let vt = 1e3*($va1 - $va2)
- let trk = 1e6
- let hol = 1e6
- let ok = 0
- let m = 2
- while m <= 5
-  let tr = -1
-  meas tran tr when v($clk)=$&vh rise=$&m
-  if tr > 0
-   let ta = tr + 0.55e-9
-   let tb = tr + 1.2e-9
-   let va = 1e6
-   let vb = 1e6
-   meas tran va find vt at=$&ta
-   meas tran vb find vt at=$&tb
-   if va < 1e5
-    if vb < 1e5
-     let ok = ok + 1
-     if va < trk
-      let trk = va
-     end
-     if vb < hol
-      let hol = vb
-     end
-    end
-   end
-  end
-  let m = m + 1
- end
- if ok = 4
-  echo "trk_mv_$i = $&trk"
-  echo "hold_mv_$i = $&hol"
-  let nfig = nfig + 1
-  if trk < worst
-   let worst = trk
-  end
-  if hol < worst
-   let worst = hol
-  end
- end
-end
-set clk = c270
-foreach i xse270
- set va1 = "@n.xdfe.{$i}.xmt.nsg13_lv_nmos[vds]"
- set va2 = "@n.xdfe.{$i}.xmt.nsg13_lv_nmos[vdss]"
- let vt = 1e3*($va1 - $va2)
- let trk = 1e6
- let hol = 1e6
- let ok = 0
- let m = 2
- while m <= 5
-  let tr = -1
-  meas tran tr when v($clk)=$&vh rise=$&m
-  if tr > 0
-   let ta = tr + 0.55e-9
-   let tb = tr + 1.2e-9
-   let va = 1e6
-   let vb = 1e6
-   meas tran va find vt at=$&ta
-   meas tran vb find vt at=$&tb
-   if va < 1e5
-    if vb < 1e5
-     let ok = ok + 1
-     if va < trk
-      let trk = va
-     end
-     if vb < hol
-      let hol = vb
-     end
-    end
-   end
-  end
-  let m = m + 1
- end
- if ok = 4
-  echo "trk_mv_$i = $&trk"
-  echo "hold_mv_$i = $&hol"
-  let nfig = nfig + 1
-  if trk < worst
-   let worst = trk
-  end
-  if hol < worst
-   let worst = hol
-  end
- end
-end
-if nfig = 9
+if nfig = 6
  echo "tail_min_mv = $&worst"
 end
 * rx_c2c: its tail is the rppd RT (no MOS tail); the lowest voltage across RT over 2 to 8 ns
 let csw = 1e6
 let ncc = 0
-foreach i xc2c_de xc2c_do xc2c_ee xc2c_eo xc2c_er
+foreach i xc2c_de xc2c_do
  let vcs = 1e3*v({$i}.cs)
  let csm = 1e6
  meas tran csm min vcs from=2e-9 to=8e-9
@@ -319,7 +221,7 @@ foreach i xc2c_de xc2c_do xc2c_ee xc2c_eo xc2c_er
   end
  end
 end
-if ncc = 5
+if ncc = 2
  echo "c2c_cs_mv = $&csw"
 end
 rusage totcputime
