@@ -48,11 +48,11 @@ each bench's time from the CI run.
              |                        rx_dfe (rx_tap1 = both summers + both data latches)    |
              |   rx_sum even <--- t1 (odd latch), t2 (even FF1), t3 (odd FF2), offe  (rx_idac)|
              |   rx_sum odd  <--- t1 (even latch), t2 (odd FF1), t3 (even FF2), offo (rx_idac)|
-             |   rx_latch on c0 / c180 (data), c90 / c270 (edges), c0 + th DAC (error)      |
+             |   rx_latch on c0 / c180 (data); rx_sa on c90 / c270 (edges), c0 + th DAC (error)|
              |   rx_mux slaves and FF2 master-slave pairs (CML flip-flops)                   |
              +--------------------------------------------------------------------------------+
-                  de        do        ee        eo        er      (750 Mb/s CML streams)
-                rx_c2c    rx_c2c    rx_c2c    rx_c2c    rx_c2c
+                  de        do        ee        eo        er      (750 Mb/s streams: de do CML,
+                rx_c2c    rx_c2c      |         |         |        ee eo er CMOS)
                 rx_demux4 x 5 (1:4, CMOS)  -> d0..d7  e0..e7  err0..err3 at ckd = 187.5 MHz
  ck0 ck90 ck180 ck270 (bench, 750 MHz) -> rx_clk: rx_clkbuf x 4 -> c0 c90 c180 c270; c0/4 -> ckd, /8 -> ckw
  iref (bench, 100 uA) -> rx_bias -> tail biases

@@ -26,8 +26,10 @@ page disagree, the block is wrong or this page must change with it in the same c
    -> rx_ctle (CML, output CM 1.00 to 1.12 V over corners, linear; CTLE code r = 2, c = 5 for the 15 dB trace)
    -> rx_sum even / rx_sum odd (degenerated CML pair, linear: 1 dB compression at 290 to 305 mV in,
       data level h0 105 to 117 mV at the output; output CM 0.93 to 1.03 V; benches/blk_sum_dc.sp)
-   -> samplers rx_latch (pseudo-CML: CML input, CMOS clock; CML output, swing >= 0.5 Vppd)
+   -> data samplers rx_latch (pseudo-CML: CML input, CMOS clock; CML output, swing >= 0.5 Vppd)
    -> rx_mux flip-flops (CML) -> taps 2 and 3, and rx_c2c (CML to CMOS) -> rx_demux4 (CMOS)
+   -> edge and error samplers rx_sa (StrongARM comparator + set-reset latch: CML-level input, CMOS
+      clock, CMOS output held for a clock period) -> rx_demux4 (CMOS)
 ```
 - CML logic nets between DFE cells (latch and mux outputs, tap inputs): high near vdd, low about
   vdd - 0.3 V on each side (0.6 Vppd differential), common mode about 1.05 V.
@@ -41,10 +43,13 @@ page disagree, the block is wrong or this page must change with it in the same c
   high (1 UI); it tracks while its clock is low.
   - even data latch: `c0`; odd data latch: `c180`. Bit n even is decided at the rising edge of c0,
     bit n+1 (odd) 1 UI later at the rising edge of c180.
-  - edge latches: edge e(2k), between even bit 2k and odd bit 2k+1, is taken at the rising edge of
+  - edge samplers (rx_sa): edge e(2k), between even bit 2k and odd bit 2k+1, is taken at the rising edge of
     `c90` from the **odd** summer, whose tap one already holds d(2k) from the even latch, so that the
     transition it sees is DFE-corrected; edge e(2k+1) is taken at `c270` from the **even** summer.
-  - error latch: `c0` on the even summer, threshold from the `th` DAC.
+  - error sampler (rx_sa): `c0` on the even summer, threshold from the `th` DAC.
+  - The data latches track while their clock is low; the rx_sa samplers precharge while it is low and
+    keep their last decision in their set-reset latch, so their outputs change once a period, after
+    the rising edge.
 - Tap one: the even data latch output (holding d(n) while c0 is high) drives tap 1 of the odd summer;
   the odd latch drives tap 1 of the even summer. The tap-one loop delay (clock to latch output, tap
   pair and summer settling) must stay below 1 UI.
@@ -56,10 +61,11 @@ page disagree, the block is wrong or this page must change with it in the same c
   d(n-2) = even FF1 and d(n-3) = odd FF2; the odd summer d(n-1) = even latch, d(n-2) = odd FF1 and
   d(n-3) = even FF2. The DFE subtracts: with taps of the channel's sign, the sign bit of a tap code
   is 0 for the usual positive post-cursor ISI.
-- The five sampler streams leave rx_dfe as CML flip-flop outputs, at 750 Mb/s each:
-  `de` (even data, changes after c0 rises), `do` (odd data, after c180), `ee` (edge e(2k), after c90),
-  `eo` (edge e(2k+1), after c270), `er` (error, even bits, after c0); each goes through one `rx_c2c`
-  and one `rx_demux4` (`din ck ckr ckd q0..q3`, q0 earliest). The demultiplexer retimes its stream on
+- The five sampler streams leave rx_dfe at 750 Mb/s each: `de` (even data, changes after c0 rises)
+  and `do` (odd data, after c180) as CML flip-flop outputs, each through one `rx_c2c`; `ee` (edge
+  e(2k), after c90), `eo` (edge e(2k+1), after c270) and `er` (error, even bits, after c0) as CMOS
+  streams from the rx_sa samplers (1 when sop > son, sep > sen, thp > thn at the edge). Each goes into
+  one `rx_demux4` (`din ck ckr ckd q0..q3`, q0 earliest). The demultiplexer retimes its stream on
   `ck`, the phase 1 UI after the stream's own, and shifts it on `ckr`: de ck c180 ckr c180; do ck c0
   ckr c180; ee ck c270 ckr c270; eo ck c90 ckr c270; er ck c180 ckr c180. With shift registers on
   c180 and c270 only, every transfer to ckd (divided from c0) has margin and the five words hold the
@@ -71,7 +77,8 @@ page disagree, the block is wrong or this page must change with it in the same c
 
 ## Names the benches probe
 - rx_lane instances: `xterm` (rx_term), `xctle` (rx_ctle), `xdfe` (rx_dfe), `xclk` (rx_clk),
-  `xbias` (rx_bias), `xc2c_de xc2c_do xc2c_ee xc2c_eo xc2c_er`, `xdm_de xdm_do xdm_ee xdm_eo xdm_er`.
+  `xbias` (rx_bias), `xc2c_de xc2c_do`, `xdm_de xdm_do xdm_ee xdm_eo xdm_er`; rx_dfe's samplers
+  `xle90 xle270 xler` (rx_sa) with outputs `ee eo er`.
 - rx_lane nets: `inp inn` (CTLE input), `cp cn` (CTLE output), `c0 c90 c180 c270` (buffered clocks).
 - rx_dfe holds `xtap1` (rx_tap1: both summers and both data latches, the block drawn in Magic) and the
   current DACs around it; the summer outputs are the rx_dfe nets `sep sen` (even) and `sop son` (odd),
