@@ -31,8 +31,9 @@ checks PRBS7. The four 750 MHz clock phases (at the phase that the CDR asks for 
 
 ```
  padp/padn -> rx_term (100 ohm) -> rx_ctle -> rx_sum even / odd (taps 1..3, offset DAC)
-   -> rx_latch c0 / c180 (data; tap one of the other summer), c90 / c270 (edges), c0 + th DAC (error)
-   -> rx_mux flip-flops (taps 2 and 3) and rx_c2c -> rx_demux4 x 5 -> d[7:0] e[7:0] err[3:0] at ckd
+   -> rx_latch c0 / c180 (data; tap one of the other summer) -> rx_mux flip-flops (taps 2 and 3) and rx_c2c;
+      rx_sa c90 / c270 (edges), c0 + th DAC (error), CMOS outputs
+   -> rx_demux4 x 5 -> d[7:0] e[7:0] err[3:0] at ckd
  ck0 ck90 ck180 ck270 -> rx_clk (buffers, /4 -> ckd 187.5 MHz, /8 -> ckw 93.75 MHz); iref -> rx_bias
  d e err -> rx_ctrl (ckw): 2:1 -> word[15:0]; offset search, LMS, CDR -> codes and phase to the lane
 ```
