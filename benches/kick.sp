@@ -25,9 +25,11 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 * Codes: taps t1 t2 t3 0, offsets 0, threshold th = 23 (sign 0: about 92 / 85 / 96 mV at tt / slow /
 *   fast from the 3.99 / 3.68 / 4.19 mV step of benches/blk_dac.sp), near the summers' data level,
 *   as after training: the error latch then decides near a zero input, as in the lane.
-* Analysis: two .tran to 138 UI, 40 ps maximum step (at tt the eye heights lie within 0.2 mV and
-*   the loss within 0.04 % of runs at 20 and 10 ps, which cost 1.3 and 1.8 times as much, the held
-*   run's steps being set by the maximum step); wrdata kick_clocked.txt and kick_held.txt: the
+* Analysis: two .tran to 138 UI, 20 ps maximum step (with the former samplers, at tt, a 40 ps run's
+*   eye heights lay within 0.2 mV and its loss within 0.04 % of runs at 20 and 10 ps, which cost 1.3
+*   and 1.8 times as much; with the rx_sa samplers the 40 ps run at fast stopped on "timestep too
+*   small" 52.6 ns into the clocked run: failure note "the kick deck at 40 ps stopped at fast with the
+*   rx_sa samplers"); wrdata kick_clocked.txt and kick_held.txt: the
 *   buffered c0 and c180 and both summer outputs.
 * Measure (benches/kick.py with lanesim.measure summer_eyes): the sampling instants are the
 *   rising crossings of vdd/2 of the clocked run's buffered c0 (even summer) and c180 (odd summer)
@@ -178,10 +180,10 @@ cw_er er 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 40p 92n 0 40p
+tran 40p 92n 0 20p
 wrdata kick_clocked.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
 alter vckon dc = 0
-tran 40p 92n 0 40p
+tran 40p 92n 0 20p
 wrdata kick_held.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
 rusage all
 .endc
