@@ -26,19 +26,23 @@ Isolation from the summer (the reason for the cell): a StrongARM draws no curren
  committed bench: the figures below are of the cell with them).
  No preamplifier: it would draw a static current comparable to the rx_latch it replaces.
  What stays: while the tail turns on, the pair's channel charge is drawn from the inputs, a
- common-mode dip and a differential dip in proportion to the input (sa_kick_*, below) that decays
- with the summer's output time constant well before the other phase samples (0.5 UI later).
+ common-mode dip and a differential dip in proportion to the input (sa_kick_*, below) that the
+ summer recovers from with its own time constant before the other phase samples (0.5 UI later),
+ though not fully: it scales with the pair's gate area, which therefore trades the kick against the
+ offset (failure note "rx_sa: the first cut's input pair still cost the eye 3.2 / 4.0 % (tt / slow)
+ through its channel charge").
 Sizes and reasons:
- M1/M2 6u/0.25u ng=2: offset. The kit's sigma(Vt) of 3.9 mV um / sqrt(W L) gives, for the pair
-  (W L = 1.5 um2 each), sigma(dVt) = sqrt(2) x 3.9 / sqrt(1.5) = 4.5 mV (computed from the kit's
-  mismatch figure; no mismatch run of this cell); L = 0.25 um halves the weight of the kit's drawn
-  length shift (about 2 nm an instance) against 0.13 um. The edge samplers' offset moves the CDR's
-  crossing by offset / slope; the error sampler's is trimmed out by its adapted threshold. Wider
-  pairs add gate-drain capacitance (kick) and input capacitance on the summer.
- MD1/MD2 3u/0.25u ng=1 (half the pair's width, its length): drain and source tied, so their overlap
-  on the far drain (2 x 3u) equals the pair's gate-drain overlap (6u) while the pair is saturated,
-  and their channel (3u x 0.25u, inverted once the far drain falls below the input less Vt) equals
-  the pair's triode gate-drain share (Cox W L / 2 of 6u x 0.25u).
+ M1/M2 4u/0.18u ng=2: offset against kick. The kit's sigma(Vt) of 3.9 mV um / sqrt(W L) gives,
+  for the pair (W L = 0.72 um2 each), sigma(dVt) = sqrt(2) x 3.9 / sqrt(0.72) = 6.5 mV (computed from
+  the kit's mismatch figure; no mismatch run of this cell); L = 0.18 um lowers the weight of the
+  kit's drawn length shift (about 2 nm an instance) against 0.13 um. The edge samplers' offset moves
+  the CDR's crossing by offset / slope; the error sampler's is trimmed out by its adapted threshold.
+  The first cut's 6u/0.25u (4.5 mV) missed row kick_loss at tt and slow (bench kick 3.17 / 4.04 %):
+  the kick scales with the gate area.
+ MD1/MD2 2u/0.18u ng=1 (half the pair's width, its length): drain and source tied, so their overlap
+  on the far drain (2 x 2u) equals the pair's gate-drain overlap (4u) while the pair is saturated,
+  and their channel (2u x 0.18u, inverted once the far drain falls below the input less Vt) equals
+  the pair's triode gate-drain share (Cox W L / 2 of 4u x 0.18u).
  MT 8u/0.13u ng=2: the tail pulls tl down within the clock's edge, so the pair integrates at full
   current soon after it.
  M3/M4 3u/0.13u, M5/M6 1.5u/0.13u: the regenerating inverters, NMOS twice the PMOS (the outputs fall
@@ -57,17 +61,19 @@ Characterised (benches/blk_sa.sp: inputs from two sources through 810 ohm each, 
  pulse through 50 ohm into rx_clkbuf with 50 fF; load one rx_dff d pin (an rx_demux4 din) and
  10 fF; schematic, no mismatch; `signoff sim signoff/lane.toml blk_sa --corner X`, 2026-12-20),
  tt / slow / fast:
- clk (50 %) to out (vdd/2), worse sign, each after 200 mV of the other sign: 5 mV 351 / 502 / 251 ps,
-  20 mV 308 / 437 / 222 ps, 50 mV 282 / 398 / 204 ps, 200 mV 257 / 363 / 186 ps (sa_ckq_*); the
-  stream settles 1 UI (667 ps) before its retiming edge less these.
+ clk (50 %) to out (vdd/2), worse sign, each after 200 mV of the other sign: 5 mV 347 / 497 / 248 ps,
+  20 mV 304 / 431 / 219 ps, 50 mV 278 / 391 / 201 ps, 200 mV 251 / 354 / 182 ps (sa_ckq_*); the
+  stream is settled 1 UI (667 ps) after the edge, at its retiming edge, less these: 170 ps at slow
+  and 5 mV (the retiming rx_dff needs 39 to 60 ps of setup, benches/clk_dff.sp).
  sensitivity 1 / 1 / 1 mV (sa_sens_mv: every +-1 mV trial right), 0 wrong decisions of 26 (sa_errors).
- supply current at 750 MHz, about one output change a period: 95 / 87 / 104 uA (sa_current_ua; the
+ supply current at 750 MHz, about one output change a period: 77 / 71 / 84 uA (sa_current_ua; the
   clock pin is driven by rx_clkbuf and not counted), against 1.1 + 0.29 + 0.33 mA for the former
   rx_latch, rx_mux slave and rx_c2c of one sampler.
- kick at the input pins through 810 ohm: peak differential 31.4 / 26.4 / 38.0 mV at 200 mV in, 0.90 /
-  0.72 / 1.08 mV at 5 mV in (sa_kick_peak_*); left 0.5 UI after the edge 0.080 / 0.126 / 0.097 mV
-  (200 mV) and 0.092 / 0.151 / 0.016 mV (5 mV) (sa_kick_half_ui_*); common-mode dip 164 / 122 / 211 mV
-  peak (sa_kick_cm_peak_mv), gone by 0.5 UI.
+ kick at the input pins through 810 ohm: peak differential 17.5 / 13.4 / 22.3 mV at 200 mV in, 0.51 /
+  0.41 / 0.62 mV at 5 mV in (sa_kick_peak_*); left 0.5 UI after the edge 0.007 / 0.011 / 0.005 mV
+  (200 mV) and 0.072 / 0.111 / 0.007 mV (5 mV) (sa_kick_half_ui_*); common-mode dip 113 / 83 / 147 mV
+  peak (sa_kick_cm_peak_mv), gone by 0.5 UI. (First cut, 6u/0.25u pair: 31.4 / 26.4 / 38.0 mV peak
+  at 200 mV, 164 / 122 / 211 mV common mode; same bench.)
 In rx_dfe (benches/kick.sp, bench kick: PRBS7 at +-100 mV through 540 ohm, taps 0, th = 23, extracted
  rx_tap1, `signoff sim signoff/lane.toml kick --corner X`, 2026-12-20): the eye at the worse summer
  output loses 3.17 / 4.04 / 2.49 % with the samplers clocked against held (6.84 / 16.27 / 4.31 % with
@@ -112,18 +118,18 @@ C {lab_pin.sym} 380 -310 0 0 {name=l21 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 420 -340 0 1 {name=l22 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 380 -370 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -340 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} -120 -240 0 0 {name=M1 w=6u l=0.25u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {sym/nfet.sym} -120 -240 0 0 {name=M1 w=4u l=0.18u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} -140 -240 0 0 {name=l25 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -100 -240 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 120 -240 0 1 {name=M2 w=6u l=0.25u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {sym/nfet.sym} 120 -240 0 1 {name=M2 w=4u l=0.18u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 140 -240 0 1 {name=l27 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 100 -240 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} -320 -180 0 0 {name=MD1 w=3u l=0.25u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sym/nfet.sym} -320 -180 0 0 {name=MD1 w=2u l=0.18u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} -300 -210 0 1 {name=l29 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -340 -180 0 0 {name=l30 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -300 -150 0 1 {name=l31 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -300 -180 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sym/nfet.sym} 320 -180 0 1 {name=MD2 w=3u l=0.25u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sym/nfet.sym} 320 -180 0 1 {name=MD2 w=2u l=0.18u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 300 -210 0 0 {name=l33 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 340 -180 0 1 {name=l34 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 300 -150 0 0 {name=l35 sig_type=std_logic lab=xn}
