@@ -40,13 +40,19 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 *   loss_odd_pct = 100 (h_held - h_clocked) / h_held of each summer; eye_loss_pct: the worse (larger)
 *   of the two; samples; cpu_s (ngspice's analysis time of both runs, rusage).
 * Results (this deck, `signoff sim signoff/lane.toml kick --corner X`, rx_dfe with the extracted
-*   rx_tap1, schematic leaf cells, no mismatch, 2026-12-20), tt / slow / fast:
-*   eye clocked even / odd 160.33 / 166.31, 135.36 / 140.11, 168.90 / 177.14 mV;
-*   eye held    even / odd 171.98 / 178.52, 161.66 / 166.88, 176.52 / 184.24 mV;
-*   loss even / odd 6.77 / 6.84, 16.27 / 16.04, 4.31 / 3.85 %; eye_loss_pct 6.84 / 16.27 / 4.31 %
-*   against at most 3 % (row kick_loss: not met at any corner, the pseudo-CML samplers' kickback);
-*   129 / 129 / 129 samples; CPU 488 / 429 / 491 s a corner (both runs; on a machine shared with
-*   other simulations). Both summers lose about the same share.
+*   rx_tap1, schematic leaf cells, no mismatch, 2026-12-20), tt / slow / fast, with the rx_sa edge and
+*   error samplers (20 ps maximum step):
+*   eye clocked even / odd 174.42 / 177.41, 161.27 / 164.01, 181.41 / 184.37 mV;
+*   eye held    even / odd 177.54 / 179.89, 166.02 / 168.39, 183.60 / 186.11 mV;
+*   loss even / odd 1.76 / 1.38, 2.86 / 2.60, 1.20 / 0.93 %; eye_loss_pct 1.76 / 2.86 / 1.20 %
+*   against at most 3 % (row kick_loss: met at every corner, by 0.14 % at slow); 129 / 129 / 129
+*   samples; CPU 532 / 482 / 516 s a corner (both runs; on a machine shared with other simulations).
+*   The even summer, which also carries the error sampler, loses a little more.
+*   With the former pseudo-CML edge and error samplers (rx_latch + rx_mux slave + rx_c2c; 40 ps step):
+*   eye_loss_pct 6.84 / 16.27 / 4.31 % (eye clocked even / odd 160.33 / 166.31, 135.36 / 140.11,
+*   168.90 / 177.14 mV; held 171.98 / 178.52, 161.66 / 166.88, 176.52 / 184.24 mV); CPU 488 / 429 /
+*   491 s. With every rx_sa's clock held (only the data latches and flip-flops clocked; first cut of
+*   rx_sa, slow, 40 ps, development run) the loss is 2.16 / 1.87 % (even / odd).
 .include spice/rx_tap1.sp
 .include spice/rx_dfe.sp
 .param cmv={vdd-0.15}
