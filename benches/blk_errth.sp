@@ -38,17 +38,23 @@ blk_errth: the error sampler's decision level against its threshold code, in the
 *   the 0. Any failure prints "blk_errth.sp: VOID ...", no figure, and ends in a deliberately failed
 *   measure (err_void) that the next line uses, so that the run is void.
 * Results (this deck, `signoff sim signoff/lane.toml blk_errth --corner X`, rx_dfe with the extracted
-*   rx_tap1, 2026-12-20), tt / slow / fast:
+*   rx_tap1 and the rx_sa error sampler, 2026-12-20), tt / slow / fast:
 *   err_th_dc_mv 62.61 / 57.58 / 65.91 (blk_dac.sp's dac_th_16_mv: 62.4 / 57.5 / 65.5);
-*   err_flip_mv 75.62 / 63.79 / 78.71; err_excess_mv +13.01 / +6.21 / +12.80;
-*   err_latch_in_mv +0.07 / -1.92 / +1.17; err_static_mv 75.55 / 65.71 / 77.54 (12.9 / 8.1 / 11.6 mV
-*   above err_th_dc_mv); err_bracket_mv 0.086 / 0.085 / 0.086; CPU 310 / 341 / 322 s a run.
-*   The excess is the threshold path's at the sampling instant, not the error latch's (which decides
-*   within 2 mV of a zero input thp - thn): thp and thn lag sep and sen through the 2.7 kohm threshold
-*   resistors after the data 0 -> data 1 step (about +9.5 mV at tt), and the error latch's own
-*   decision-dependent kick through the same resistors has not decayed at the next edge (about
-*   +3 mV at tt); development runs and the change that would bring it to 2 mV: failure note "error
-*   sampler decides above its threshold code".
+*   err_flip_mv 62.84 / 57.79 / 66.09; err_excess_mv +0.23 / +0.21 / +0.18;
+*   err_latch_in_mv -2.69 / -3.47 / -2.17; err_static_mv 65.53 / 61.26 / 68.26 (2.92 / 3.68 / 2.35 mV
+*   above err_th_dc_mv); err_bracket_mv 0.090 / 0.084 / 0.093; err_read_min_mv 1104 / 16 / 1260.
+*   The threshold path still lags at the edge (thp thn behind sep sen through 2.7 kohm after the data
+*   0 -> 1 step: err_static_mv about 3 mV above the static threshold), and thp - thn at the c0
+*   crossing is 2.2 to 3.5 mV below zero at the flip: the two nearly cancel. Likely (not established
+*   by a dedicated run): rx_sa decides about 30 ps after its clock crossing (its effective sampling
+*   instant in the model's latch deck, benches/model_blocks/latch.sp: +24 / +33 ps at tt for the edge
+*   samplers, the same cell), while thp - thn is still rising, so what it needs at the crossing is
+*   below zero by about that rise; its kick, which decays within 0.5 UI (benches/blk_sa.sp), no
+*   longer carries over to the next edge.
+*   With the former pseudo-CML error latch (rx_latch + rx_mux slave): err_flip_mv 75.62 / 63.79 /
+*   78.71, err_excess_mv +13.01 / +6.21 / +12.80, err_latch_in_mv +0.07 / -1.92 / +1.17,
+*   err_static_mv 75.55 / 65.71 / 77.54 (failure note "error sampler decides above its threshold
+*   code").
 .include spice/rx_tap1.sp
 .include spice/rx_dfe.sp
 .csparam vddv={vdd}
