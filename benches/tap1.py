@@ -166,6 +166,18 @@ at the other sign, so that its input crossed zero about 22 ps later than at the 
 the search's own surroundings (docs/failures/bench-tap1-hold-warmup.md). The warm-up now ends in the
 first test's start level; a standalone --sweep run (a fixed grid of reversal times) gives the crossing
 and outcome of every test. The later change is taken.
+With the rx_sa edge and error samplers in the slice (CMOS streams, no rx_mux slave or rx_c2c behind
+them; extracted rx_tap1, `signoff sim signoff/tap1.toml tap1 --corner C`, 2026-12-20), against the
+pseudo-CML samplers' figures above (present settings):
+  tt:   loop_delay_ui 0.3088 -> 0.2709, tap1_step_mv 57.57 -> 58.5, keep_ps 225.2 -> 227.4, hold_ps
+        -3.471 -> -6.577, hold_margin_ps 228.7 -> 234, skew_limit_ps 235.3 -> 234.5, duty_limit_pct
+        18.88 -> 18.93; cpu_s 647.
+  slow: loop_delay_ui 0.5169 -> 0.5331, tap1_step_mv 61.46 -> 62.1, keep_ps 128.7 -> 196.5, hold_ps
+        12.37 -> 9.72, hold_margin_ps 116.3 -> 186.9, skew_limit_ps 130.2 -> 173.5, duty_limit_pct
+        11.25 -> 14.52; cpu_s 655.
+  fast: loop_delay_ui 0.1943 -> 0.1923, tap1_step_mv 56.82 -> 58.35, hold_margin_ps 199.1 -> 199.2,
+        skew_limit_ps 209.1 -> 206.6, duty_limit_pct 16.84 -> 16.81; cpu_s 861.
+  Row tap1_loop (at most 0.825 UI) met at every corner.
 Any ngspice error, a decision that differs from the bit sent, or a measure that cannot be made
 fails the run (no figure is printed then).
 
