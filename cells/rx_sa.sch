@@ -74,10 +74,16 @@ Characterised (benches/blk_sa.sp: inputs from two sources through 810 ohm each, 
   (200 mV) and 0.072 / 0.111 / 0.007 mV (5 mV) (sa_kick_half_ui_*); common-mode dip 113 / 83 / 147 mV
   peak (sa_kick_cm_peak_mv), gone by 0.5 UI. (First cut, 6u/0.25u pair: 31.4 / 26.4 / 38.0 mV peak
   at 200 mV, 164 / 122 / 211 mV common mode; same bench.)
-In rx_dfe (benches/kick.sp, bench kick: PRBS7 at +-100 mV through 540 ohm, taps 0, th = 23, extracted
- rx_tap1, `signoff sim signoff/lane.toml kick --corner X`, 2026-12-20): the eye at the worse summer
- output loses 3.17 / 4.04 / 2.49 % with the samplers clocked against held (6.84 / 16.27 / 4.31 % with
- the former samplers); row kick_loss (at most 3 %) met at fast only; see spice/rx_dfe.sp.} -520 -2000 0 0 0.3 0.3 {}
+In rx_dfe (benches/kick.sp, bench kick: PRBS7 at +-100 mV through 540 ohm, taps 0, th = 23, 20 ps
+ maximum step, extracted rx_tap1, `signoff sim signoff/lane.toml kick --corner X`, 2026-12-20): the eye
+ at the worse summer output loses 1.76 / 2.86 / 1.20 % with the samplers clocked against held (6.84 /
+ 16.27 / 4.31 % with the former samplers; 3.17 / 4.04 / 2.49 % with this cell's first cut, 6u/0.25u
+ pair, at 40 ps); row kick_loss (at most 3 %) met at every corner, thin at slow.
+ The model's latch deck (benches/model_blocks/latch.sp, `signoff sim signoff/lane.toml model --corner
+ tt`, 2026-12-20) puts this cell's effective sampling instant 24.2 / 32.8 ps after its clock (c90 /
+ c270 edge samplers), against -9.4 / -7.3 ps for the data latches (c0 / c180): the edge samples lie
+ about 37 ps (0.055 UI) later than the data latches' at equal clocks, which the CDR's lock carries
+ into the data instant (the model runs with it: ber_log10 -134.4, train_ui 33,496 at tt).} -520 -2000 0 0 0.3 0.3 {}
 T {StrongARM comparator} -200 20 0 0 0.25 0.25 {}
 T {neutralising dummies} -420 -120 0 0 0.2 0.2 {}
 T {output inverters} 580 -20 0 0 0.25 0.25 {}

@@ -61,15 +61,25 @@
 *   (every tail's vds - vdsat, bias levels), benches/blk_loop.sp (tap-one loop delay, in the whole
 *   rx_dfe); the lane bench (benches/lane.py) runs this level in the lane.
 * Error sampler's decision level (benches/blk_errth.sp, th = 16, each trial after a data 0; extracted
-*   rx_tap1, `signoff sim signoff/lane.toml blk_errth --corner X`, 2026-12-20): 75.6 / 63.8 / 78.7 mV
-*   at the summer output (tt / slow / fast) against the static 62.6 / 57.6 / 65.9 mV: +13.0 / +6.2 /
-*   +12.8 mV, from the threshold path (thp thn lagging sep sen through 2.7 kohm, and the error
-*   latch's own kick through it), not from the latch (failure note "error sampler decides above its
-*   threshold code").
+*   rx_tap1, `signoff sim signoff/lane.toml blk_errth --corner X`, 2026-12-20): 62.8 / 57.8 / 66.1 mV
+*   at the summer output (tt / slow / fast) against the static 62.6 / 57.6 / 65.9 mV: +0.23 / +0.21 /
+*   +0.18 mV (+13.0 / +6.2 / +12.8 mV with the former pseudo-CML error latch). The threshold path still
+*   lags by about 3 mV at the c0 crossing; rx_sa's later effective sampling instant takes most of it
+*   back (the bench's header; not established by a dedicated run).
 * Kickback onto the summer outputs (benches/kick.sp, bench kick: PRBS7 at +-100 mV through 540 ohm,
-*   taps 0, th = 23; extracted rx_tap1, `signoff sim signoff/lane.toml kick --corner X`, 2026-12-20):
-*   the eye at the worse summer output loses 6.84 / 16.27 / 4.31 % (tt / slow / fast) with the
-*   samplers clocked against the same circuit with their clocks held low (row kick_loss: at most 3 %).
+*   taps 0, th = 23, 20 ps maximum step; extracted rx_tap1, schematic leaves, `signoff sim
+*   signoff/lane.toml kick --corner X`, 2026-12-20): the eye at the worse summer output loses 1.76 /
+*   2.86 / 1.20 % (tt / slow / fast; even summer, the odd one 1.38 / 2.60 / 0.93 %) with the samplers
+*   clocked against the same circuit with their clocks held low (row kick_loss: at most 3 %; met at
+*   every corner, thin at slow). The former pseudo-CML edge and error samplers lost 6.84 / 16.27 /
+*   4.31 % (40 ps step). With every rx_sa held and only the data latches and flip-flops clocked the
+*   loss at slow is 2.16 / 1.87 % (even / odd; development run of the same deck, first cut of rx_sa,
+*   failure note "rx_sa: the first cut's input pair still cost the eye 3.2 / 4.0 % (tt / slow)
+*   through its channel charge"): the rest is the data latches' own.
+* Supply current of the samplers: three rx_sa at 77 / 71 / 84 uA each (tt / slow / fast,
+*   benches/blk_sa.sp), 0.23 mA in all at tt, in place of three rx_latch (1.10 mA each at tt,
+*   benches/blk_latch.sp), three rx_mux slaves (289 uA each, benches/clk_mux.sp) and, in rx_lane,
+*   three rx_c2c (342 uA each, benches/clk_ffchain.sp): about 5 mA less at tt.
 .subckt rx_dfe inp inn c0 c90 c180 c270 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6
 + t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
