@@ -28,7 +28,8 @@ Second release, under way: the margin rows (the samplers' kickback, the model's 
 energy per bit, in the locked `signoff/margins.limits.toml`), the phase interpolator and the clock
 recovery through it (`signoff/pi.limits.toml`) and the eye scan and the 0.75 Gb/s half-speed mode
 (`signoff/modes.limits.toml`) are included by `signoff/lane.toml`. Of these, the kickback row has its
-bench (`kick`, not met: the pseudo-CML samplers lose 4 to 16 % of the summer eye to it); the
+bench (`kick`, met since the edge and error samplers are rx_sa: 1.76 / 2.86 / 1.20 % of the summer eye
+at tt / slow / fast against 3 %; the pseudo-CML samplers lost 4 to 16 %); the
 interpolator, the eye scan and the half-speed mode are not built, and every row not met or not built
 stands in `signoff/pending`. The cost of a sign-off run was cut (lane benches with one training, merged
 block simulations, the flow's routing, the offset bench's step control); the table under Commands gives
@@ -203,19 +204,22 @@ lies well above the data level (h0 about 105 to 117 mV, `benches/blk_sum_dc.sp`)
 linear eye. The CTLE code r = 2, c = 5 (the logic's reset value) equalises the 15 dB trace and leaves about
 2 dB of boost below the largest code for a lossier trace (`benches/ctle.sp`).
 
-The samplers are pseudo-CML latches (after the reference design's sampling latch: CML inputs, a CMOS
-clock and no tail source; each pair's two halves share their clock switch, `cells/rx_latch.sch` gives the
-reason). A short inverter chain inside each latch delays the start of tracking by about three inverter
+The data samplers are pseudo-CML latches (after the reference design's sampling latch: CML inputs, a
+CMOS clock and no tail source; each pair's two halves share their clock switch, `cells/rx_latch.sch` gives
+the reason). A short inverter chain inside each latch delays the start of tracking by about three inverter
 delays after its clock falls, so that a data latch holds its tap-one correction past the other phase's
-sampling edge: the hold margin in the table above is that delay's effect. Open find, in `signoff/pending`: these
-latches kick back onto the summer outputs when they decide near a zero input (edge samplers at data
-crossings), which the model leaves out; the lane's eye is 7 to 19 % below the model's (19.2 % at slow,
-against the row's 20 %: thin). The kick bench (`benches/kick.sp`: the whole rx_dfe on PRBS7 at +-100 mV
-through the CTLE's output resistance, its samplers clocked against the same deck with their clocks held
-low; extracted rx_tap1, `signoff sim signoff/lane.toml kick`, 2026-12-20) puts the eye lost at the worse
-summer at 6.84 / 16.27 / 4.31 % (tt / slow / fast) against the margin row's 3 %. The error sampler
-decides 13.0 / 6.2 / 12.8 mV above its static threshold (`benches/blk_errth.sp`, same date): most of it is
-the threshold path's lag behind the summer output, the rest the latch's own kick (its header).
+sampling edge: the hold margin in the table above is that delay's effect. The edge and error samplers
+are `rx_sa` (`cells/rx_sa.sch`): a StrongARM comparator with neutralising dummies on its input pair and
+a NOR set-reset latch, whose CMOS output goes straight to its demultiplexer (no CML slave, no
+converter), 71 to 84 uA each. The pseudo-CML edge and error latches kicked back onto the summer outputs
+(the kick bench, `benches/kick.sp`: the whole rx_dfe on PRBS7 at +-100 mV through the CTLE's output
+resistance, its samplers clocked against the same deck with their clocks held low, lost 6.84 / 16.27 /
+4.31 % of the worse summer's eye at tt / slow / fast); with rx_sa the loss is 1.76 / 2.86 / 1.20 %
+(extracted rx_tap1, `signoff sim signoff/lane.toml kick`, 2026-12-20), most of what is left the data
+latches' own. The error sampler decided 13.0 / 6.2 / 12.8 mV above its static threshold with the former
+latch (`benches/blk_errth.sp`); with rx_sa +0.23 / +0.21 / +0.18 mV
+(same bench, 2026-12-20). The lane bench (eye, model agreement, energy per
+bit) has not been run with rx_sa; its figures in this README are of the former samplers.
 
 Plots: `docs/plots/training_tt.png`, the training trace at tt (model, run A), and
 `docs/plots/eyes_slow.png`, the eyes at both summers at the slow corner (extracted rx_tap1), both generated
