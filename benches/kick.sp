@@ -25,9 +25,11 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 * Codes: taps t1 t2 t3 0, offsets 0, threshold th = 23 (sign 0: about 92 / 85 / 96 mV at tt / slow /
 *   fast from the 3.99 / 3.68 / 4.19 mV step of benches/blk_dac.sp), near the summers' data level,
 *   as after training: the error latch then decides near a zero input, as in the lane.
-* Analysis: two .tran to 138 UI, 40 ps maximum step (at tt the eye heights lie within 0.2 mV and
-*   the loss within 0.04 % of runs at 20 and 10 ps, which cost 1.3 and 1.8 times as much, the held
-*   run's steps being set by the maximum step); wrdata kick_clocked.txt and kick_held.txt: the
+* Analysis: two .tran to 138 UI, 20 ps maximum step (with the former samplers, at tt, a 40 ps run's
+*   eye heights lay within 0.2 mV and its loss within 0.04 % of runs at 20 and 10 ps, which cost 1.3
+*   and 1.8 times as much; with the rx_sa samplers the 40 ps run at fast stopped on "timestep too
+*   small" 52.6 ns into the clocked run: failure note "the kick deck at 40 ps stopped at fast with the
+*   rx_sa samplers"); wrdata kick_clocked.txt and kick_held.txt: the
 *   buffered c0 and c180 and both summer outputs.
 * Measure (benches/kick.py with lanesim.measure summer_eyes): the sampling instants are the
 *   rising crossings of vdd/2 of the clocked run's buffered c0 (even summer) and c180 (odd summer)
@@ -38,13 +40,19 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 *   loss_odd_pct = 100 (h_held - h_clocked) / h_held of each summer; eye_loss_pct: the worse (larger)
 *   of the two; samples; cpu_s (ngspice's analysis time of both runs, rusage).
 * Results (this deck, `signoff sim signoff/lane.toml kick --corner X`, rx_dfe with the extracted
-*   rx_tap1, schematic leaf cells, no mismatch, 2026-12-20), tt / slow / fast:
-*   eye clocked even / odd 160.33 / 166.31, 135.36 / 140.11, 168.90 / 177.14 mV;
-*   eye held    even / odd 171.98 / 178.52, 161.66 / 166.88, 176.52 / 184.24 mV;
-*   loss even / odd 6.77 / 6.84, 16.27 / 16.04, 4.31 / 3.85 %; eye_loss_pct 6.84 / 16.27 / 4.31 %
-*   against at most 3 % (row kick_loss: not met at any corner, the pseudo-CML samplers' kickback);
-*   129 / 129 / 129 samples; CPU 488 / 429 / 491 s a corner (both runs; on a machine shared with
-*   other simulations). Both summers lose about the same share.
+*   rx_tap1, schematic leaf cells, no mismatch, 2026-12-20), tt / slow / fast, with the rx_sa edge and
+*   error samplers (20 ps maximum step):
+*   eye clocked even / odd 174.42 / 177.41, 161.27 / 164.01, 181.41 / 184.37 mV;
+*   eye held    even / odd 177.54 / 179.89, 166.02 / 168.39, 183.60 / 186.11 mV;
+*   loss even / odd 1.76 / 1.38, 2.86 / 2.60, 1.20 / 0.93 %; eye_loss_pct 1.76 / 2.86 / 1.20 %
+*   against at most 3 % (row kick_loss: met at every corner, by 0.14 % at slow); 129 / 129 / 129
+*   samples; CPU 532 / 482 / 516 s a corner (both runs; on a machine shared with other simulations).
+*   The even summer, which also carries the error sampler, loses a little more.
+*   With the former pseudo-CML edge and error samplers (rx_latch + rx_mux slave + rx_c2c; 40 ps step):
+*   eye_loss_pct 6.84 / 16.27 / 4.31 % (eye clocked even / odd 160.33 / 166.31, 135.36 / 140.11,
+*   168.90 / 177.14 mV; held 171.98 / 178.52, 161.66 / 166.88, 176.52 / 184.24 mV); CPU 488 / 429 /
+*   491 s. With every rx_sa's clock held (only the data latches and flip-flops clocked; first cut of
+*   rx_sa, slow, 40 ps, development run) the loss is 2.16 / 1.87 % (even / odd).
 .include spice/rx_tap1.sp
 .include spice/rx_dfe.sp
 .param cmv={vdd-0.15}
@@ -158,32 +166,30 @@ xdfe cp cn c0 c90 c180 c270
 + t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
 + th_0 th_1 th_2 th_3 th_4 th_5 th_6
-+ dep den dop don eep een eop eon erp ern vbn2 vbn3 vdd 0 rx_dfe
-* load: each output through 10 fF of wire into one rx_c2c
++ dep den dop don ee eo er vbn2 vbn3 vdd 0 rx_dfe
+* load: each data output through 10 fF of wire into one rx_c2c; each sampler stream through 10 fF
+* of wire into the din pin of its rx_demux4 (the retiming rx_dff, its clock the lane's phase)
 xc2c_de dep den sde vdd 0 rx_c2c
 xc2c_do dop don sdo vdd 0 rx_c2c
-xc2c_ee eep een see vdd 0 rx_c2c
-xc2c_eo eop eon seo vdd 0 rx_c2c
-xc2c_er erp ern ser vdd 0 rx_c2c
+xr_ee ee c270 r_ee rb_ee vdd 0 rx_dff
+xr_eo eo c90 r_eo rb_eo vdd 0 rx_dff
+xr_er er c180 r_er rb_er vdd 0 rx_dff
 cw_dep dep 0 10f
 cw_den den 0 10f
 cw_dop dop 0 10f
 cw_don don 0 10f
-cw_eep eep 0 10f
-cw_een een 0 10f
-cw_eop eop 0 10f
-cw_eon eon 0 10f
-cw_erp erp 0 10f
-cw_ern ern 0 10f
+cw_ee ee 0 10f
+cw_eo eo 0 10f
+cw_er er 0 10f
 
 .save v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 40p 92n 0 40p
+tran 40p 92n 0 20p
 wrdata kick_clocked.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
 alter vckon dc = 0
-tran 40p 92n 0 40p
+tran 40p 92n 0 20p
 wrdata kick_held.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
 rusage all
 .endc
