@@ -10,7 +10,8 @@ blk_latch: rx_latch sensitivity, clock-to-output, offset, decision memory, setup
 *   whose output, with 50 fF of wire, is the latch clock.
 * Device under test: rx_latch (decides at the rising clock edge).
 * Load: its real next stage on each output: the tap-1 pairs of an rx_sum (the other summer, its
-*   tap-1 tails fed by two rx_idac at code 32), the FF1 slave rx_mux, and 20 fF of wire.
+*   tap-1 tails fed by two rx_idac at code 32, bits and complements at the rails), the FF1 slave
+*   rx_mux, and 20 fF of wire.
 * Search copy: a second rx_latch with the same input network and load on its own rx_clkbuf from the
 *   same clock source; after the main run, short runs of two clock periods search (bracketing, 9 or 10
 *   halvings) the time or level of a change at its input (source side) and read its decision
@@ -57,8 +58,8 @@ xdut inp inn clk outp outn vddl 0 rx_latch
 xls a a outp outn b b b b ls_op ls_on ls_hp ls_hn ls_tl ls_1a ls_1b ls_2a ls_2b ls_3a ls_3b vbn2 vdd 0 rx_sum
 Va a 0 1.0
 Vb b 0 {vdd}
-xld0 0 0 0 0 0 vdd 0 ls_1a ls_1b vdd vbn2 vdd 0 rx_idac
-xld1 0 0 0 0 0 vdd 0 ls_1a ls_1b vdd vbn2 vdd 0 rx_idac
+xld0 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd ls_1a ls_1b vdd vbn2 0 rx_idac
+xld1 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd ls_1a ls_1b vdd vbn2 0 rx_idac
 xmx outp outn mp mn clk clkb mp mn vbn3 vdd 0 rx_mux
 Vckb ck1 0 pulse({vdd} 0 2646.7p 40p 40p 626.7p 1333.33p)
 Rckb ck1 clkb 50
@@ -79,8 +80,8 @@ xcbs ckins sclk vdd 0 rx_clkbuf
 Cwcks sclk 0 50f
 xsdut sinp sinn sclk soutp soutn vdd 0 rx_latch
 xsls a a soutp soutn b b b b sls_op sls_on sls_hp sls_hn sls_tl sls_1a sls_1b sls_2a sls_2b sls_3a sls_3b vbn2 vdd 0 rx_sum
-xsld0 0 0 0 0 0 vdd 0 sls_1a sls_1b vdd vbn2 vdd 0 rx_idac
-xsld1 0 0 0 0 0 vdd 0 sls_1a sls_1b vdd vbn2 vdd 0 rx_idac
+xsld0 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd sls_1a sls_1b vdd vbn2 0 rx_idac
+xsld1 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd sls_1a sls_1b vdd vbn2 0 rx_idac
 xsmx soutp soutn smp smn sclk sclkb smp smn vbn3 vdd 0 rx_mux
 Rckbs ck1 sclkb 50
 Cswo1 soutp 0 20f

@@ -231,8 +231,8 @@ Chp1 hip1 0 20f
 Chn1 hin1 0 20f
 xhl1 hip1 hin1 ckh hop1 hon1 vdd 0 rx_latch
 xhs1 ha ha hop1 hon1 hb hb hb hb hs1op hs1on hs1hp hs1hn hs1tl hs11a hs11b hs12a hs12b hs13a hs13b vbn2 vdd 0 rx_sum
-xhd1a 0 0 0 0 0 vdd 0 hs11a hs11b vdd vbn2 vdd 0 rx_idac
-xhd1b 0 0 0 0 0 vdd 0 hs11a hs11b vdd vbn2 vdd 0 rx_idac
+xhd1a 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd hs11a hs11b vdd vbn2 0 rx_idac
+xhd1b 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd hs11a hs11b vdd vbn2 0 rx_idac
 xhm1 hop1 hon1 hm1p hm1n ckh ckhb hm1p hm1n vbn3 vdd 0 rx_mux
 Cho1p hop1 0 20f
 Cho1n hon1 0 20f
@@ -248,8 +248,8 @@ Chp2 hip2 0 20f
 Chn2 hin2 0 20f
 xhl2 hip2 hin2 ckh hop2 hon2 vdd 0 rx_latch
 xhs2 ha ha hop2 hon2 hb hb hb hb hs2op hs2on hs2hp hs2hn hs2tl hs21a hs21b hs22a hs22b hs23a hs23b vbn2 vdd 0 rx_sum
-xhd2a 0 0 0 0 0 vdd 0 hs21a hs21b vdd vbn2 vdd 0 rx_idac
-xhd2b 0 0 0 0 0 vdd 0 hs21a hs21b vdd vbn2 vdd 0 rx_idac
+xhd2a 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd hs21a hs21b vdd vbn2 0 rx_idac
+xhd2b 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd hs21a hs21b vdd vbn2 0 rx_idac
 xhm2 hop2 hon2 hm2p hm2n ckh ckhb hm2p hm2n vbn3 vdd 0 rx_mux
 Cho2p hop2 0 20f
 Cho2n hon2 0 20f

@@ -7,7 +7,8 @@ ctle: rx_ctle between rx_term and its real load, the largest-boost code and the 
 *   every bit 1), copy b at the code chosen for the 15 dB trace (ctle_c 5, ctle_r 2). Copy a's CTLE
 *   has its own supply source (vddc) for its current.
 * Load: on each CTLE output the whole rx_tap1 (both rx_sum summers and both data latches) with its
-*   rx_idac DACs as in rx_dfe (codes 0), clocks low through 50 ohm, tap 2/3 data at CML levels
+*   rx_idac DACs as in rx_dfe (codes 0, complements at vdd), clocks low through 50 ohm, tap 2/3 data
+*   at CML levels
 *   through 530 ohm, rx_dfe's wire loads around rx_tap1 (20 fF on each summer input) and 20 fF of
 *   rx_lane wire per output.
 * Analysis: one .op (printed first) and one .ac (the .op is the ac analysis's operating point).
@@ -52,22 +53,22 @@ xatap acp acn ck ck aa1 aa2 aa1 aa2 aa1 aa2 aa1 aa2
 + ae1a ae1b ae2a ae2b ae3a ae3b ao1a ao1b ao2a ao2b ao3a ao3b
 + asep asen asop ason athp athn athop athon alep alen alop alon vbn2 vdd 0 rx_tap1
 * its tap and offset DACs as in rx_dfe (codes 0)
-xad1e0 0 0 0 0 0 0 0 ae1a ae1b vdd vbn2 vdd 0 rx_idac
-xad1e1 0 0 0 0 0 0 0 ae1a ae1b vdd vbn2 vdd 0 rx_idac
-xad1o0 0 0 0 0 0 0 0 ao1a ao1b vdd vbn2 vdd 0 rx_idac
-xad1o1 0 0 0 0 0 0 0 ao1a ao1b vdd vbn2 vdd 0 rx_idac
-xad2e 0 0 0 0 0 0 0 ae2a ae2b vdd vbn2 vdd 0 rx_idac
-xad3e 0 0 0 0 0 0 0 ae3a ae3b vdd vbn2 vdd 0 rx_idac
-xad2o 0 0 0 0 0 0 0 ao2a ao2b vdd vbn2 vdd 0 rx_idac
-xad3o 0 0 0 0 0 0 0 ao3a ao3b vdd vbn2 vdd 0 rx_idac
-xadoe0 0 0 0 0 0 0 0 asep asen vdd vbn2 vdd 0 rx_idac
-xadoe1 0 0 0 0 0 0 0 asep asen vdd vbn2 vdd 0 rx_idac
-xadoo0 0 0 0 0 0 0 0 asop ason vdd vbn2 vdd 0 rx_idac
-xadoo1 0 0 0 0 0 0 0 asop ason vdd vbn2 vdd 0 rx_idac
-xadtho0 0 0 0 0 0 0 0 athop athon asop vbn2 vdd 0 rx_idac
-xadtho1 0 0 0 0 0 0 0 athop athon asop vbn2 vdd 0 rx_idac
-xadthoc0 0 0 0 0 0 0 0 ason asop ason vbn2 vdd 0 rx_idac
-xadthoc1 0 0 0 0 0 0 0 ason asop ason vbn2 vdd 0 rx_idac
+xad1e0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ae1a ae1b vdd vbn2 0 rx_idac
+xad1e1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ae1a ae1b vdd vbn2 0 rx_idac
+xad1o0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ao1a ao1b vdd vbn2 0 rx_idac
+xad1o1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ao1a ao1b vdd vbn2 0 rx_idac
+xad2e 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ae2a ae2b vdd vbn2 0 rx_idac
+xad3e 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ae3a ae3b vdd vbn2 0 rx_idac
+xad2o 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ao2a ao2b vdd vbn2 0 rx_idac
+xad3o 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ao3a ao3b vdd vbn2 0 rx_idac
+xadoe0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asep asen vdd vbn2 0 rx_idac
+xadoe1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asep asen vdd vbn2 0 rx_idac
+xadoo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asop ason vdd vbn2 0 rx_idac
+xadoo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asop ason vdd vbn2 0 rx_idac
+xadtho0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd athop athon asop vbn2 0 rx_idac
+xadtho1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd athop athon asop vbn2 0 rx_idac
+xadthoc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ason asop ason vbn2 0 rx_idac
+xadthoc1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ason asop ason vbn2 0 rx_idac
 * rx_dfe's wire loads around rx_tap1 (its header): summer inputs and outputs, latch outputs 20 fF,
 * tap tail nets and the odd threshold nets 5 fF
 cwd_acp acp 0 20f
@@ -102,22 +103,22 @@ xbtap bcp bcn ck ck ba1 ba2 ba1 ba2 ba1 ba2 ba1 ba2
 + be1a be1b be2a be2b be3a be3b bo1a bo1b bo2a bo2b bo3a bo3b
 + bsep bsen bsop bson bthp bthn bthop bthon blep blen blop blon vbn2 vdd 0 rx_tap1
 * its tap and offset DACs as in rx_dfe (codes 0)
-xbd1e0 0 0 0 0 0 0 0 be1a be1b vdd vbn2 vdd 0 rx_idac
-xbd1e1 0 0 0 0 0 0 0 be1a be1b vdd vbn2 vdd 0 rx_idac
-xbd1o0 0 0 0 0 0 0 0 bo1a bo1b vdd vbn2 vdd 0 rx_idac
-xbd1o1 0 0 0 0 0 0 0 bo1a bo1b vdd vbn2 vdd 0 rx_idac
-xbd2e 0 0 0 0 0 0 0 be2a be2b vdd vbn2 vdd 0 rx_idac
-xbd3e 0 0 0 0 0 0 0 be3a be3b vdd vbn2 vdd 0 rx_idac
-xbd2o 0 0 0 0 0 0 0 bo2a bo2b vdd vbn2 vdd 0 rx_idac
-xbd3o 0 0 0 0 0 0 0 bo3a bo3b vdd vbn2 vdd 0 rx_idac
-xbdoe0 0 0 0 0 0 0 0 bsep bsen vdd vbn2 vdd 0 rx_idac
-xbdoe1 0 0 0 0 0 0 0 bsep bsen vdd vbn2 vdd 0 rx_idac
-xbdoo0 0 0 0 0 0 0 0 bsop bson vdd vbn2 vdd 0 rx_idac
-xbdoo1 0 0 0 0 0 0 0 bsop bson vdd vbn2 vdd 0 rx_idac
-xbdtho0 0 0 0 0 0 0 0 bthop bthon bsop vbn2 vdd 0 rx_idac
-xbdtho1 0 0 0 0 0 0 0 bthop bthon bsop vbn2 vdd 0 rx_idac
-xbdthoc0 0 0 0 0 0 0 0 bson bsop bson vbn2 vdd 0 rx_idac
-xbdthoc1 0 0 0 0 0 0 0 bson bsop bson vbn2 vdd 0 rx_idac
+xbd1e0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd be1a be1b vdd vbn2 0 rx_idac
+xbd1e1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd be1a be1b vdd vbn2 0 rx_idac
+xbd1o0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bo1a bo1b vdd vbn2 0 rx_idac
+xbd1o1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bo1a bo1b vdd vbn2 0 rx_idac
+xbd2e 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd be2a be2b vdd vbn2 0 rx_idac
+xbd3e 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd be3a be3b vdd vbn2 0 rx_idac
+xbd2o 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bo2a bo2b vdd vbn2 0 rx_idac
+xbd3o 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bo3a bo3b vdd vbn2 0 rx_idac
+xbdoe0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bsep bsen vdd vbn2 0 rx_idac
+xbdoe1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bsep bsen vdd vbn2 0 rx_idac
+xbdoo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bsop bson vdd vbn2 0 rx_idac
+xbdoo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bsop bson vdd vbn2 0 rx_idac
+xbdtho0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bthop bthon bsop vbn2 0 rx_idac
+xbdtho1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bthop bthon bsop vbn2 0 rx_idac
+xbdthoc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bson bsop bson vbn2 0 rx_idac
+xbdthoc1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bson bsop bson vbn2 0 rx_idac
 * rx_dfe's wire loads around rx_tap1 (its header): summer inputs and outputs, latch outputs 20 fF,
 * tap tail nets and the odd threshold nets 5 fF
 cwd_bcp bcp 0 20f

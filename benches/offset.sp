@@ -53,7 +53,8 @@
 * Circuit (the level spice/rx_tap1.sp as it is, in its lane surroundings):
 * - rx_tap1: both summers and both data latches with their cross connections (even latch -> tap 1
 *   of the odd summer and back); beside it every DAC of the summers as in rx_dfe (tap codes 0, offset
-*   codes from the search) and rx_dfe's wire loads around rx_tap1.
+*   codes from the search), each code bus through its rx_codebuf (the bits' complements; the odd
+*   summer's dummy threshold DACs at code 0 with theirs at vdd), and rx_dfe's wire loads around rx_tap1.
 * - Latch loads as in rx_dfe: each data latch drives its rx_mux FF1 slave; FF1 drives tap 2 of its
 *   own summer and the FF2 master; FF2 (rx_mux master + slave) drives tap 3 of the other summer.
 *   Wire loads of rx_dfe and rx_lane on the FF outputs (20 fF + 10 fF on FF1, 20 fF on the FF2 nets).
@@ -218,23 +219,30 @@ rc_offo_6 bo_offo_6 offo_6 1k
 xtap1 cp cn c0 c180 dep den f2op f2on dop don f2ep f2en
 + e1a e1b e2a e2b e3a e3b o1a o1b o2a o2b o3a o3b
 + sep sen sop son thp thn thop thon lep len lop lon vbn2 vdd 0 rx_tap1
-* the summers' tap and offset DACs as in rx_dfe
-xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 e1a e1b vdd vbn2 vdd 0 rx_idac
-xd1e1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 e1a e1b vdd vbn2 vdd 0 rx_idac
-xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 o1a o1b vdd vbn2 vdd 0 rx_idac
-xd1o1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 o1a o1b vdd vbn2 vdd 0 rx_idac
-xd2e t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 e2a e2b vdd vbn2 vdd 0 rx_idac
-xd3e t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 e3a e3b vdd vbn2 vdd 0 rx_idac
-xd2o t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 o2a o2b vdd vbn2 vdd 0 rx_idac
-xd3o t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 o3a o3b vdd vbn2 vdd 0 rx_idac
-xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 sep sen vdd vbn2 vdd 0 rx_idac
-xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 sep sen vdd vbn2 vdd 0 rx_idac
-xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 sop son vdd vbn2 vdd 0 rx_idac
-xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 sop son vdd vbn2 vdd 0 rx_idac
-xdtho0 0 0 0 0 0 0 0 thop thon sop vbn2 vdd 0 rx_idac
-xdtho1 0 0 0 0 0 0 0 thop thon sop vbn2 vdd 0 rx_idac
-xdthoc0 0 0 0 0 0 0 0 son sop son vbn2 vdd 0 rx_idac
-xdthoc1 0 0 0 0 0 0 0 son sop son vbn2 vdd 0 rx_idac
+* the summers' tap and offset DACs as in rx_dfe, with its code buffers (one rx_codebuf a code bus)
+xcbt1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b vdd 0 rx_codebuf
+xcbt2 t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b vdd 0 rx_codebuf
+xcbt3 t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b vdd 0 rx_codebuf
+xcboe offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b
++ offe_6_b vdd 0 rx_codebuf
+xcboo offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b
++ offo_6_b vdd 0 rx_codebuf
+xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b e1a e1b vdd vbn2 0 rx_idac
+xd1e1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b e1a e1b vdd vbn2 0 rx_idac
+xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b o1a o1b vdd vbn2 0 rx_idac
+xd1o1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b o1a o1b vdd vbn2 0 rx_idac
+xd2e t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b e2a e2b vdd vbn2 0 rx_idac
+xd3e t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b e3a e3b vdd vbn2 0 rx_idac
+xd2o t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b o2a o2b vdd vbn2 0 rx_idac
+xd3o t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b o3a o3b vdd vbn2 0 rx_idac
+xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn2 0 rx_idac
+xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn2 0 rx_idac
+xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn2 0 rx_idac
+xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn2 0 rx_idac
+xdtho0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn2 0 rx_idac
+xdtho1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn2 0 rx_idac
+xdthoc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd son sop son vbn2 0 rx_idac
+xdthoc1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd son sop son vbn2 0 rx_idac
 * rx_dfe's wire loads around rx_tap1 (its header): summer inputs and outputs, latch outputs 20 fF,
 * tap tail nets and the odd threshold nets 5 fF
 cwd_cp cp 0 20f

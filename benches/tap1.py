@@ -88,7 +88,8 @@ at the latch's clk pin):
 
 Circuit: copy a and its reference copy b, each a complete lane slice on the same source EMFs:
 - rx_tap1 (the cell under test, $SIGNOFF_NETLIST: schematic or extracted);
-- its current DACs as in rx_dfe (spice/rx_dfe.sp): tap 1 two rx_idac in parallel per summer, taps 2
+- its current DACs as in rx_dfe (spice/rx_dfe.sp), each code bus through its rx_codebuf (the bits'
+  complements, 10 fF of wire each): tap 1 two rx_idac in parallel per summer, taps 2
   and 3 one each (b5 tied low), the offset DACs two in parallel into the summer outputs, the even
   summer's threshold DACs (xdth, xdthc) and the odd summer's dummy threshold DACs at code 0; codes
   through 1 kohm from vdd or vss at the lane's trained codes (CODES below);
@@ -207,7 +208,7 @@ CODES = {
 CTLE = dict(c=5, r=2)      # the CTLE code of the lane for the 15 dB trace (replica only)
 
 from lanesim.corners import CORNERS, PDK_ROOT, SPICEINIT, header_text  # noqa: E402,F401  (standalone runs)
-LEAVES = ["rx_bias", "rx_idac", "rx_mux", "rx_latch", "rx_clkbuf", "rx_c2c", "rx_term", "rx_ctle"]
+LEAVES = ["rx_bias", "rx_codebuf", "rx_idac", "rx_mux", "rx_latch", "rx_clkbuf", "rx_c2c", "rx_term", "rx_ctle"]
 LOG_ERRORS = [re.compile(p, re.I) for p in (r"^\s*error", r"\berror:", r"\bfatal\b", r"cannot recover",
                                             r"singular matrix", r"timestep too small")]
 
@@ -362,32 +363,48 @@ def copy_text(x, codes, latch_ports, reference_of=None):
           "+ " + " ".join(n(s) for s in "e1a e1b e2a e2b e3a e3b o1a o1b o2a o2b o3a o3b".split()),
           "+ " + " ".join(n(s) for s in "sep sen sop son thp thn thop thon lep len lop lon".split())
           + f" {vb} vdd 0 rx_tap1"]
-    # DACs as in rx_dfe
-    t1b = bits('t1', 7)
+    # code buffers and DACs as in rx_dfe: one rx_codebuf a code bus makes the complements (NAME_b)
+    comp = lambda nets: " ".join("vdd" if t == "0" else t + "_b" for t in nets.split())
+    def codebuf(nm, nets, outs=None):
+        outs = outs or comp(nets)
+        return [f"x{x}{nm} {nets} {outs} vdd 0 rx_codebuf"] + [f"C{x}{o} {o} 0 10f" for o in outs.split()]
+    t1 = bits('t1', 7)
+    t1r, t1rc = t1, comp(t1)
     if reference_of:
+        # the reference's second tap-1 pair at the other sign: a bus (and code buffer) of its own
         sb = code_pins(codes["t1"], 7)[6]
         L += [f"R{x}t1r_6 {n('t1r_6')} {'0' if sb else 'vdd'} {R_CODE:g}", f"C{x}t1r_6 {n('t1r_6')} 0 10f"]
-        t1b = " ".join(n(f"t1_{i}") for i in range(6)) + f" {n('t1r_6')}"
-    L += [f"x{x}d1e0 {bits('t1', 7)} {n('e1a')} {n('e1b')} vdd {vb} vdd 0 rx_idac",
-          f"x{x}d1e1 {t1b} {n('e1a')} {n('e1b')} vdd {vb} vdd 0 rx_idac",
-          f"x{x}d1o0 {bits('t1', 7)} {n('o1a')} {n('o1b')} vdd {vb} vdd 0 rx_idac",
-          f"x{x}d1o1 {t1b} {n('o1a')} {n('o1b')} vdd {vb} vdd 0 rx_idac"]
+        t1r = " ".join(n(f"t1_{i}") for i in range(6)) + f" {n('t1r_6')}"
+        t1rc = " ".join(n(f"t1r_{i}") + "_b" for i in range(7))
+        L += codebuf("cbt1r", t1r, t1rc)
+    L += codebuf("cbt1", t1)
+    # taps 2 and 3: b5 tied low, its complement (vdd) from the bus's buffer as in rx_dfe
+    tap_bits = lambda tap: " ".join(n(f"t{tap}_{i}") for i in range(5)) + f" 0 {n(f't{tap}_5')}"
+    tap_comp = lambda tap: comp(tap_bits(tap)).replace(" vdd ", f" {n(f't{tap}_top')}_b ")
     for tap in ("2", "3"):
-        pb = " ".join(n(f"t{tap}_{i}") for i in range(5)) + f" 0 {n(f't{tap}_5')}"
-        L += [f"x{x}d{tap}e {pb} {n(f'e{tap}a')} {n(f'e{tap}b')} vdd {vb} vdd 0 rx_idac",
-              f"x{x}d{tap}o {pb} {n(f'o{tap}a')} {n(f'o{tap}b')} vdd {vb} vdd 0 rx_idac"]
-    L += [f"x{x}doe0 {bits('offe', 7)} {n('sep')} {n('sen')} vdd {vb} vdd 0 rx_idac",
-          f"x{x}doe1 {bits('offe', 7)} {n('sep')} {n('sen')} vdd {vb} vdd 0 rx_idac",
-          f"x{x}doo0 {bits('offo', 7)} {n('sop')} {n('son')} vdd {vb} vdd 0 rx_idac",
-          f"x{x}doo1 {bits('offo', 7)} {n('sop')} {n('son')} vdd {vb} vdd 0 rx_idac",
-          f"x{x}dtho0 0 0 0 0 0 0 0 {n('thop')} {n('thon')} {n('sop')} {vb} vdd 0 rx_idac",
-          f"x{x}dtho1 0 0 0 0 0 0 0 {n('thop')} {n('thon')} {n('sop')} {vb} vdd 0 rx_idac",
-          f"x{x}dthoc0 0 0 0 0 0 0 0 {n('son')} {n('sop')} {n('son')} {vb} vdd 0 rx_idac",
-          f"x{x}dthoc1 0 0 0 0 0 0 0 {n('son')} {n('sop')} {n('son')} {vb} vdd 0 rx_idac",
-          f"x{x}dth0 {bits('th', 7)} {n('thp')} {n('thn')} {n('sep')} {vb} vdd 0 rx_idac",
-          f"x{x}dth1 {bits('th', 7)} {n('thp')} {n('thn')} {n('sep')} {vb} vdd 0 rx_idac",
-          f"x{x}dthc0 {bits('th', 7)} {n('sen')} {n('sep')} {n('sen')} {vb} vdd 0 rx_idac",
-          f"x{x}dthc1 {bits('th', 7)} {n('sen')} {n('sep')} {n('sen')} {vb} vdd 0 rx_idac"]
+        L += codebuf(f"cbt{tap}", tap_bits(tap), tap_comp(tap))
+    L += codebuf("cboe", bits('offe', 7)) + codebuf("cboo", bits('offo', 7)) + codebuf("cbth", bits('th', 7))
+    zero = "0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd"
+    L += [f"x{x}d1e0 {t1} {comp(t1)} {n('e1a')} {n('e1b')} vdd {vb} 0 rx_idac",
+          f"x{x}d1e1 {t1r} {t1rc} {n('e1a')} {n('e1b')} vdd {vb} 0 rx_idac",
+          f"x{x}d1o0 {t1} {comp(t1)} {n('o1a')} {n('o1b')} vdd {vb} 0 rx_idac",
+          f"x{x}d1o1 {t1r} {t1rc} {n('o1a')} {n('o1b')} vdd {vb} 0 rx_idac"]
+    for tap in ("2", "3"):
+        pb, pc = tap_bits(tap), tap_comp(tap)
+        L += [f"x{x}d{tap}e {pb} {pc} {n(f'e{tap}a')} {n(f'e{tap}b')} vdd {vb} 0 rx_idac",
+              f"x{x}d{tap}o {pb} {pc} {n(f'o{tap}a')} {n(f'o{tap}b')} vdd {vb} 0 rx_idac"]
+    L += [f"x{x}doe0 {bits('offe', 7)} {comp(bits('offe', 7))} {n('sep')} {n('sen')} vdd {vb} 0 rx_idac",
+          f"x{x}doe1 {bits('offe', 7)} {comp(bits('offe', 7))} {n('sep')} {n('sen')} vdd {vb} 0 rx_idac",
+          f"x{x}doo0 {bits('offo', 7)} {comp(bits('offo', 7))} {n('sop')} {n('son')} vdd {vb} 0 rx_idac",
+          f"x{x}doo1 {bits('offo', 7)} {comp(bits('offo', 7))} {n('sop')} {n('son')} vdd {vb} 0 rx_idac",
+          f"x{x}dtho0 {zero} {n('thop')} {n('thon')} {n('sop')} {vb} 0 rx_idac",
+          f"x{x}dtho1 {zero} {n('thop')} {n('thon')} {n('sop')} {vb} 0 rx_idac",
+          f"x{x}dthoc0 {zero} {n('son')} {n('sop')} {n('son')} {vb} 0 rx_idac",
+          f"x{x}dthoc1 {zero} {n('son')} {n('sop')} {n('son')} {vb} 0 rx_idac",
+          f"x{x}dth0 {bits('th', 7)} {comp(bits('th', 7))} {n('thp')} {n('thn')} {n('sep')} {vb} 0 rx_idac",
+          f"x{x}dth1 {bits('th', 7)} {comp(bits('th', 7))} {n('thp')} {n('thn')} {n('sep')} {vb} 0 rx_idac",
+          f"x{x}dthc0 {bits('th', 7)} {comp(bits('th', 7))} {n('sen')} {n('sep')} {n('sen')} {vb} 0 rx_idac",
+          f"x{x}dthc1 {bits('th', 7)} {comp(bits('th', 7))} {n('sen')} {n('sep')} {n('sen')} {vb} 0 rx_idac"]
     # flip-flops (rx_mux) as in rx_dfe
     vs = n("vbn3")
     mux = lambda nm, a, b, sel, selb, o: (f"x{x}{nm} {n(a + 'p')} {n(a + 'n')} {n(o + 'p')} {n(o + 'n')} "

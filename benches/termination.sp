@@ -35,23 +35,23 @@ xactle ainp ainn acp acn vdd vdd vdd vdd vdd vbn1 vdd 0 rx_ctle
 xatap acp acn ck ck aa1 aa2 aa1 aa2 aa1 aa2 aa1 aa2
 + ae1a ae1b ae2a ae2b ae3a ae3b ao1a ao1b ao2a ao2b ao3a ao3b
 + asep asen asop ason athp athn athop athon alep alen alop alon vbn2 vdd 0 rx_tap1
-* its tap and offset DACs as in rx_dfe (codes 0)
-xad1e0 0 0 0 0 0 0 0 ae1a ae1b vdd vbn2 vdd 0 rx_idac
-xad1e1 0 0 0 0 0 0 0 ae1a ae1b vdd vbn2 vdd 0 rx_idac
-xad1o0 0 0 0 0 0 0 0 ao1a ao1b vdd vbn2 vdd 0 rx_idac
-xad1o1 0 0 0 0 0 0 0 ao1a ao1b vdd vbn2 vdd 0 rx_idac
-xad2e 0 0 0 0 0 0 0 ae2a ae2b vdd vbn2 vdd 0 rx_idac
-xad3e 0 0 0 0 0 0 0 ae3a ae3b vdd vbn2 vdd 0 rx_idac
-xad2o 0 0 0 0 0 0 0 ao2a ao2b vdd vbn2 vdd 0 rx_idac
-xad3o 0 0 0 0 0 0 0 ao3a ao3b vdd vbn2 vdd 0 rx_idac
-xadoe0 0 0 0 0 0 0 0 asep asen vdd vbn2 vdd 0 rx_idac
-xadoe1 0 0 0 0 0 0 0 asep asen vdd vbn2 vdd 0 rx_idac
-xadoo0 0 0 0 0 0 0 0 asop ason vdd vbn2 vdd 0 rx_idac
-xadoo1 0 0 0 0 0 0 0 asop ason vdd vbn2 vdd 0 rx_idac
-xadtho0 0 0 0 0 0 0 0 athop athon asop vbn2 vdd 0 rx_idac
-xadtho1 0 0 0 0 0 0 0 athop athon asop vbn2 vdd 0 rx_idac
-xadthoc0 0 0 0 0 0 0 0 ason asop ason vbn2 vdd 0 rx_idac
-xadthoc1 0 0 0 0 0 0 0 ason asop ason vbn2 vdd 0 rx_idac
+* its tap and offset DACs as in rx_dfe (codes 0, complements at vdd)
+xad1e0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ae1a ae1b vdd vbn2 0 rx_idac
+xad1e1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ae1a ae1b vdd vbn2 0 rx_idac
+xad1o0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ao1a ao1b vdd vbn2 0 rx_idac
+xad1o1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ao1a ao1b vdd vbn2 0 rx_idac
+xad2e 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ae2a ae2b vdd vbn2 0 rx_idac
+xad3e 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ae3a ae3b vdd vbn2 0 rx_idac
+xad2o 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ao2a ao2b vdd vbn2 0 rx_idac
+xad3o 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ao3a ao3b vdd vbn2 0 rx_idac
+xadoe0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asep asen vdd vbn2 0 rx_idac
+xadoe1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asep asen vdd vbn2 0 rx_idac
+xadoo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asop ason vdd vbn2 0 rx_idac
+xadoo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asop ason vdd vbn2 0 rx_idac
+xadtho0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd athop athon asop vbn2 0 rx_idac
+xadtho1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd athop athon asop vbn2 0 rx_idac
+xadthoc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ason asop ason vbn2 0 rx_idac
+xadthoc1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ason asop ason vbn2 0 rx_idac
 * rx_dfe's wire loads around rx_tap1 (its header): summer inputs and outputs, latch outputs 20 fF,
 * tap tail nets and the odd threshold nets 5 fF
 cwd_acp acp 0 20f

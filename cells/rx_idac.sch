@@ -6,23 +6,31 @@ S {}
 E {}
 T {rx_idac: sign-magnitude current DAC, 6 magnitude bits (binary) + sign; each bit's current steered either
  to the output pair (bit 1) or to the dump port (bit 0), so the cell's total current never depends on its code.
-Ports: b0 b1 b2 b3 b4 b5 sign outp outn dump vbn vdd vss
+Ports: b0 b1 b2 b3 b4 b5 sign bb0 bb1 bb2 bb3 bb4 bb5 signb outp outn dump vbn vss
  b0 = LSB; sign 0 sinks the on-current from outp, sign 1 from outn; codes are CMOS levels (1 = vdd).
+ bbk and signb: the complements of bk and sign, made once per code bus by rx_codebuf (its seven
+ inverters serve every cell on the bus; spice/rx_dfe.sp); a cell held at code 0 ties them to vdd.
  dump: where the off bits' current goes. Taps and offsets tie it to vdd (their summer current then follows
  the code, as before); the threshold DACs tie it to a summer output so that the summer's load carries the
  cell's full scale at every code (spice/rx_dfe.sp). One cell serves all uses: 5-bit magnitudes (taps 2 and
  3) tie b5 to vss (its 32 units then go to dump).
 Topology: MC0..MC5 = 1, 2, 4, 8, 16, 32 parallel unit sinks (nfet 1u/10u, gate vbn), each drain nk through
- MBk (gate bk) into the common node com or through MDk (gate bbk, the bit inverted by MIPk/MINk) into dump;
- MSP (gate signb) and MSN (gate sign) steer com to outp or outn; signb from MIP/MIN.
+ MBk (gate bk) into the common node com or through MDk (gate bbk, the bit's complement port) into dump;
+ MSP (gate signb) and MSN (gate sign) steer com to outp or outn. No inverter of its own: the codes are
+ static, so a complement made once per bus (rx_codebuf) sets the same CMOS gate levels as one made in
+ each cell, and the cell's currents do not change (benches/blk_dac.sp: every figure below the same to
+ five digits at tt, 2026-12-20).
 Sizes and reasons:
  MC unit 1u/10u on vbn2 (rx_bias unit B): about 0.70 uA at tt (the tap-1 step of benches/blk_dac.sp,
   1.133 mV for two cells into the summer's 810 ohm), 0.57 mV a step per cell at the summer output; long L for matching and output resistance, and W = 1u
   (not 0.3u) so that the narrow-width effect no longer sets the step: the unit moves -9 / +7 % over the
   corners (the 0.3u/3u unit of the first cut moved +-20 %). m=2^k keeps the weights binary by construction.
- MB/MD 0.3u (b0..b3), 0.5u (b4), 1u (b5), L=0.13u; MSP/MSN 2u/0.13u ng=2; inverters pfet 0.5u, nfet 0.3u.
+ MB/MD 0.3u (b0..b3), 0.5u (b4), 1u (b5), L=0.13u; MSP/MSN 2u/0.13u ng=2 (the code inverters, pfet
+ 0.5u and nfet 0.3u, are in rx_codebuf).
  Full scale 63 units, about 44 uA at tt.
-Uses and figures (benches/blk_dac.sp, change of the summer output for one code, others 0; tt / slow / fast):
+Uses and figures (benches/blk_dac.sp, change of the summer output for one code, others 0, the code under
+ test through an rx_codebuf; `signoff sim signoff/lane.toml blk_dac --corner X`, schematic, 2026-12-20;
+ tt / slow / fast):
  tap 1 (two cells in parallel): 1.133 / 1.034 / 1.207 mV at code 1, 35.2 / 32.1 / 37.4 at 32, 68.3 / 62.2 /
   72.8 mV at 63.
  taps 2 and 3 (one cell, b5 low): 0.566 / 0.517 / 0.603 mV at code 1, 17.1 / 15.5 / 18.2 mV at 31.
@@ -48,10 +56,6 @@ N 240 0 280 0 {lab=vss}
 N 240 -20 240 0 {lab=vss}
 N 150 130 190 130 {lab=vss}
 N 190 110 190 130 {lab=vss}
-N 400 -60 440 -60 {lab=vdd}
-N 400 -80 400 -60 {lab=vdd}
-N 400 60 440 60 {lab=vss}
-N 400 40 400 60 {lab=vss}
 N 20 -160 20 -30 {lab=}
 N 280 -70 280 -30 {lab=dump}
 N 20 30 20 60 {lab=n0}
@@ -62,14 +66,6 @@ N 280 30 280 60 {lab=n0}
 N 150 60 150 100 {lab=n0}
 N 70 130 110 130 {lab=vbn}
 N 150 160 150 220 {lab=vss}
-N 440 -30 440 0 {lab=}
-N 440 0 440 30 {lab=}
-N 320 0 440 0 {lab=}
-N 480 -60 480 0 {lab=b0}
-N 480 0 480 60 {lab=b0}
-N 480 0 520 0 {lab=b0}
-N 440 -110 440 -90 {lab=vdd}
-N 440 90 440 220 {lab=vss}
 N 620 0 660 0 {lab=b1}
 N 700 0 740 0 {lab=vss}
 N 740 -20 740 0 {lab=vss}
@@ -77,10 +73,6 @@ N 920 0 960 0 {lab=vss}
 N 920 -20 920 0 {lab=vss}
 N 830 130 870 130 {lab=vss}
 N 870 110 870 130 {lab=vss}
-N 1080 -60 1120 -60 {lab=vdd}
-N 1080 -80 1080 -60 {lab=vdd}
-N 1080 60 1120 60 {lab=vss}
-N 1080 40 1080 60 {lab=vss}
 N 700 -160 700 -30 {lab=}
 N 960 -70 960 -30 {lab=dump}
 N 700 30 700 60 {lab=n1}
@@ -91,14 +83,6 @@ N 960 30 960 60 {lab=n1}
 N 830 60 830 100 {lab=n1}
 N 750 130 790 130 {lab=vbn}
 N 830 160 830 220 {lab=vss}
-N 1120 -30 1120 0 {lab=}
-N 1120 0 1120 30 {lab=}
-N 1000 0 1120 0 {lab=}
-N 1160 -60 1160 0 {lab=b1}
-N 1160 0 1160 60 {lab=b1}
-N 1160 0 1200 0 {lab=b1}
-N 1120 -110 1120 -90 {lab=vdd}
-N 1120 90 1120 220 {lab=vss}
 N 1300 0 1340 0 {lab=b2}
 N 1380 0 1420 0 {lab=vss}
 N 1420 -20 1420 0 {lab=vss}
@@ -106,10 +90,6 @@ N 1600 0 1640 0 {lab=vss}
 N 1600 -20 1600 0 {lab=vss}
 N 1510 130 1550 130 {lab=vss}
 N 1550 110 1550 130 {lab=vss}
-N 1760 -60 1800 -60 {lab=vdd}
-N 1760 -80 1760 -60 {lab=vdd}
-N 1760 60 1800 60 {lab=vss}
-N 1760 40 1760 60 {lab=vss}
 N 1380 -160 1380 -30 {lab=}
 N 1640 -70 1640 -30 {lab=dump}
 N 1380 30 1380 60 {lab=n2}
@@ -120,14 +100,6 @@ N 1640 30 1640 60 {lab=n2}
 N 1510 60 1510 100 {lab=n2}
 N 1430 130 1470 130 {lab=vbn}
 N 1510 160 1510 220 {lab=vss}
-N 1800 -30 1800 0 {lab=}
-N 1800 0 1800 30 {lab=}
-N 1680 0 1800 0 {lab=}
-N 1840 -60 1840 0 {lab=b2}
-N 1840 0 1840 60 {lab=b2}
-N 1840 0 1880 0 {lab=b2}
-N 1800 -110 1800 -90 {lab=vdd}
-N 1800 90 1800 220 {lab=vss}
 N 1980 0 2020 0 {lab=b3}
 N 2060 0 2100 0 {lab=vss}
 N 2100 -20 2100 0 {lab=vss}
@@ -135,10 +107,6 @@ N 2280 0 2320 0 {lab=vss}
 N 2280 -20 2280 0 {lab=vss}
 N 2190 130 2230 130 {lab=vss}
 N 2230 110 2230 130 {lab=vss}
-N 2440 -60 2480 -60 {lab=vdd}
-N 2440 -80 2440 -60 {lab=vdd}
-N 2440 60 2480 60 {lab=vss}
-N 2440 40 2440 60 {lab=vss}
 N 2060 -160 2060 -30 {lab=}
 N 2320 -70 2320 -30 {lab=dump}
 N 2060 30 2060 60 {lab=n3}
@@ -149,14 +117,6 @@ N 2320 30 2320 60 {lab=n3}
 N 2190 60 2190 100 {lab=n3}
 N 2110 130 2150 130 {lab=vbn}
 N 2190 160 2190 220 {lab=vss}
-N 2480 -30 2480 0 {lab=}
-N 2480 0 2480 30 {lab=}
-N 2360 0 2480 0 {lab=}
-N 2520 -60 2520 0 {lab=b3}
-N 2520 0 2520 60 {lab=b3}
-N 2520 0 2560 0 {lab=b3}
-N 2480 -110 2480 -90 {lab=vdd}
-N 2480 90 2480 220 {lab=vss}
 N 2660 0 2700 0 {lab=b4}
 N 2740 0 2780 0 {lab=vss}
 N 2780 -20 2780 0 {lab=vss}
@@ -164,10 +124,6 @@ N 2960 0 3000 0 {lab=vss}
 N 2960 -20 2960 0 {lab=vss}
 N 2870 130 2910 130 {lab=vss}
 N 2910 110 2910 130 {lab=vss}
-N 3120 -60 3160 -60 {lab=vdd}
-N 3120 -80 3120 -60 {lab=vdd}
-N 3120 60 3160 60 {lab=vss}
-N 3120 40 3120 60 {lab=vss}
 N 2740 -160 2740 -30 {lab=}
 N 3000 -70 3000 -30 {lab=dump}
 N 2740 30 2740 60 {lab=n4}
@@ -178,14 +134,6 @@ N 3000 30 3000 60 {lab=n4}
 N 2870 60 2870 100 {lab=n4}
 N 2790 130 2830 130 {lab=vbn}
 N 2870 160 2870 220 {lab=vss}
-N 3160 -30 3160 0 {lab=}
-N 3160 0 3160 30 {lab=}
-N 3040 0 3160 0 {lab=}
-N 3200 -60 3200 0 {lab=b4}
-N 3200 0 3200 60 {lab=b4}
-N 3200 0 3240 0 {lab=b4}
-N 3160 -110 3160 -90 {lab=vdd}
-N 3160 90 3160 220 {lab=vss}
 N 3340 0 3380 0 {lab=b5}
 N 3420 0 3460 0 {lab=vss}
 N 3460 -20 3460 0 {lab=vss}
@@ -193,10 +141,6 @@ N 3640 0 3680 0 {lab=vss}
 N 3640 -20 3640 0 {lab=vss}
 N 3550 130 3590 130 {lab=vss}
 N 3590 110 3590 130 {lab=vss}
-N 3800 -60 3840 -60 {lab=vdd}
-N 3800 -80 3800 -60 {lab=vdd}
-N 3800 60 3840 60 {lab=vss}
-N 3800 40 3800 60 {lab=vss}
 N 3420 -160 3420 -30 {lab=}
 N 3680 -70 3680 -30 {lab=dump}
 N 3420 30 3420 60 {lab=n5}
@@ -207,14 +151,6 @@ N 3680 30 3680 60 {lab=n5}
 N 3550 60 3550 100 {lab=n5}
 N 3470 130 3510 130 {lab=vbn}
 N 3550 160 3550 220 {lab=vss}
-N 3840 -30 3840 0 {lab=}
-N 3840 0 3840 30 {lab=}
-N 3720 0 3840 0 {lab=}
-N 3880 -60 3880 0 {lab=b5}
-N 3880 0 3880 60 {lab=b5}
-N 3880 0 3920 0 {lab=b5}
-N 3840 -110 3840 -90 {lab=vdd}
-N 3840 90 3840 220 {lab=vss}
 N -60 220 150 220 {lab=vss}
 N 150 220 440 220 {lab=vss}
 N 440 220 830 220 {lab=vss}
@@ -245,127 +181,85 @@ N 4340 -340 4340 -320 {lab=vss}
 N 4500 -320 4540 -320 {lab=vss}
 N 4500 -340 4500 -320 {lab=vss}
 N 4580 -320 4620 -320 {lab=sign}
-N 4100 -350 4100 -320 {lab=}
-N 4100 -320 4100 -290 {lab=}
-N 4100 -320 4260 -320 {lab=}
-N 4060 -380 4060 -320 {lab=sign}
-N 4060 -320 4060 -260 {lab=sign}
-N 4020 -320 4060 -320 {lab=sign}
-N 4100 -380 4140 -380 {lab=vdd}
-N 4140 -400 4140 -380 {lab=vdd}
-N 4100 -260 4140 -260 {lab=vss}
-N 4140 -280 4140 -260 {lab=vss}
-N 3960 -450 4100 -450 {lab=vdd}
-N 4100 -450 4100 -410 {lab=vdd}
-N 4100 -230 4100 -210 {lab=vss}
+N 320 0 380 0 {lab=bb0}
+N 1000 0 1060 0 {lab=bb1}
+N 1680 0 1740 0 {lab=bb2}
+N 2360 0 2420 0 {lab=bb3}
+N 3040 0 3100 0 {lab=bb4}
+N 3720 0 3780 0 {lab=bb5}
+N 4200 -320 4260 -320 {lab=signb}
 C {ipin.sym} -60 0 0 0 {name=p1 lab=b0}
 C {ipin.sym} 620 0 0 0 {name=p2 lab=b1}
 C {ipin.sym} 1300 0 0 0 {name=p3 lab=b2}
 C {ipin.sym} 1980 0 0 0 {name=p4 lab=b3}
 C {ipin.sym} 2660 0 0 0 {name=p5 lab=b4}
 C {ipin.sym} 3340 0 0 0 {name=p6 lab=b5}
-C {ipin.sym} 4020 -320 0 0 {name=p7 lab=sign}
-C {iopin.sym} 4300 -410 3 0 {name=p8 lab=outp}
-C {iopin.sym} 4540 -410 3 0 {name=p9 lab=outn}
-C {iopin.sym} 280 -70 0 0 {name=p10 lab=dump}
-C {ipin.sym} 70 130 0 0 {name=p11 lab=vbn}
-C {iopin.sym} 3960 -450 0 1 {name=p12 lab=vdd}
-C {iopin.sym} -60 220 0 1 {name=p13 lab=vss}
-C {sym/pfet.sym} 4080 -380 0 0 {name=MIP w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sym/nfet.sym} 4080 -260 0 0 {name=MIN w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {ipin.sym} 4620 -320 0 1 {name=p7 lab=sign}
+C {ipin.sym} 380 0 0 1 {name=p8 lab=bb0}
+C {ipin.sym} 1060 0 0 1 {name=p9 lab=bb1}
+C {ipin.sym} 1740 0 0 1 {name=p10 lab=bb2}
+C {ipin.sym} 2420 0 0 1 {name=p11 lab=bb3}
+C {ipin.sym} 3100 0 0 1 {name=p12 lab=bb4}
+C {ipin.sym} 3780 0 0 1 {name=p13 lab=bb5}
+C {ipin.sym} 4200 -320 0 0 {name=p14 lab=signb}
+C {iopin.sym} 4300 -410 3 0 {name=p15 lab=outp}
+C {iopin.sym} 4540 -410 3 0 {name=p16 lab=outn}
+C {iopin.sym} 280 -70 0 0 {name=p17 lab=dump}
+C {ipin.sym} 70 130 0 0 {name=p18 lab=vbn}
+C {iopin.sym} -60 220 0 1 {name=p19 lab=vss}
 C {sym/nfet.sym} 130 130 0 0 {name=MC0 w=1u l=10u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sym/nfet.sym} 0 0 0 0 {name=MB0 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 300 0 0 1 {name=MD0 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sym/pfet.sym} 460 -60 0 1 {name=MIP0 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sym/nfet.sym} 460 60 0 1 {name=MIN0 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 810 130 0 0 {name=MC1 w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sym/nfet.sym} 680 0 0 0 {name=MB1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 980 0 0 1 {name=MD1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sym/pfet.sym} 1140 -60 0 1 {name=MIP1 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sym/nfet.sym} 1140 60 0 1 {name=MIN1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 1490 130 0 0 {name=MC2 w=1u l=10u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sym/nfet.sym} 1360 0 0 0 {name=MB2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 1660 0 0 1 {name=MD2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sym/pfet.sym} 1820 -60 0 1 {name=MIP2 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sym/nfet.sym} 1820 60 0 1 {name=MIN2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 2170 130 0 0 {name=MC3 w=1u l=10u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sym/nfet.sym} 2040 0 0 0 {name=MB3 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 2340 0 0 1 {name=MD3 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sym/pfet.sym} 2500 -60 0 1 {name=MIP3 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sym/nfet.sym} 2500 60 0 1 {name=MIN3 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 2850 130 0 0 {name=MC4 w=1u l=10u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sym/nfet.sym} 2720 0 0 0 {name=MB4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {sym/nfet.sym} 3020 0 0 1 {name=MD4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sym/pfet.sym} 3180 -60 0 1 {name=MIP4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sym/nfet.sym} 3180 60 0 1 {name=MIN4 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 3530 130 0 0 {name=MC5 w=1u l=10u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sym/nfet.sym} 3400 0 0 0 {name=MB5 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sym/nfet.sym} 3700 0 0 1 {name=MD5 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {sym/pfet.sym} 3860 -60 0 1 {name=MIP5 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sym/nfet.sym} 3860 60 0 1 {name=MIN5 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 4280 -320 0 0 {name=MSP w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
 C {sym/nfet.sym} 4560 -320 0 1 {name=MSN w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
 C {lab_pin.sym} 60 -20 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 -20 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 190 110 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 -80 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 40 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 80 60 0 0 {name=l6 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 520 0 0 1 {name=l7 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 440 -110 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -20 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -20 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 870 110 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1080 -80 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1080 40 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 -70 0 1 {name=l14 sig_type=std_logic lab=dump}
 C {lab_wire.sym} 760 60 0 0 {name=l15 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 750 130 0 0 {name=l16 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1200 0 0 1 {name=l17 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 1120 -110 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -20 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1600 -20 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1550 110 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1760 -80 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1760 40 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 -70 0 1 {name=l24 sig_type=std_logic lab=dump}
 C {lab_wire.sym} 1440 60 0 0 {name=l25 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1430 130 0 0 {name=l26 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1880 0 0 1 {name=l27 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 1800 -110 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 -20 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 -20 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2230 110 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2440 -80 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2440 40 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 -70 0 1 {name=l34 sig_type=std_logic lab=dump}
 C {lab_wire.sym} 2120 60 0 0 {name=l35 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2110 130 0 0 {name=l36 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2560 0 0 1 {name=l37 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 2480 -110 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 -20 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2960 -20 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2910 110 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3120 -80 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3120 40 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 -70 0 1 {name=l44 sig_type=std_logic lab=dump}
 C {lab_wire.sym} 2800 60 0 0 {name=l45 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2790 130 0 0 {name=l46 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 3240 0 0 1 {name=l47 sig_type=std_logic lab=b4}
-C {lab_pin.sym} 3160 -110 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3460 -20 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3640 -20 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3590 110 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3800 -80 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 40 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3680 -70 0 1 {name=l54 sig_type=std_logic lab=dump}
 C {lab_wire.sym} 3480 60 0 0 {name=l55 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 3470 130 0 0 {name=l56 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 3920 0 0 1 {name=l57 sig_type=std_logic lab=b5}
-C {lab_pin.sym} 3840 -110 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4340 -340 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4500 -340 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4620 -320 0 1 {name=l61 sig_type=std_logic lab=sign}
-C {lab_pin.sym} 4140 -400 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4140 -280 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4100 -210 0 0 {name=l64 sig_type=std_logic lab=vss}

@@ -7,9 +7,16 @@
 *              parallel instances per summer, taps 2 and 3 one instance each with the unused top
 *              magnitude bit b5 tied to vss, the offset DAC as two parallel instances straight into
 *              the summer outputs; their off current (dump) goes to vdd
+*   xcbt1 xcbt2 xcbt3 xcboe xcboo xcbth  one rx_codebuf per code bus: the complements NAME_b of its
+*              seven bits, driving every rx_idac on that bus (4 on t1, 2 each on t2, t3, offe, offo,
+*              4 on th); for taps 2 and 3 its b5 input is tied to vss and its output t2_top_b /
+*              t3_top_b (at vdd) feeds the DACs' b5 complement. 6 x 14 devices in place of the 20
+*              rx_idac cells' own 7 inverters (280 devices): the level's device count 883 -> 687
+*              (counted from the netlists, schematic rx_tap1)
 *   xdtho0 xdtho1 xdthoc0 xdthoc1  the odd summer's dummy threshold DACs at code 0 (the whole
 *              current to sop/son through thop/thon and straight), matching the even summer's
-*              threshold DACs, so that both summers carry the same constant current
+*              threshold DACs, so that both summers carry the same constant current; their
+*              complement ports tied to vdd (no buffer)
 *   xff1e xff1o  rx_mux slaves completing each data latch into FF1 (transparent while its own
 *              clock is high): de = even FF1 (after c0 rises), do = odd FF1 (after c180 rises)
 *   xf2me xf2se  FF2 even: rx_mux master (transparent while c0 low) + slave (while c0 high)
@@ -45,7 +52,8 @@
 *   summer outputs sep sen sop son and data latch outputs lep len lop lon, from the drawn rx_tap1 to
 *   the samplers, flip-flops and DACs around it: 100 um = 20 fF each; summer inputs inp inn (CTLE to
 *   rx_tap1): 100 um = 20 fF each; DAC-to-summer tail nets (e1a ... o3b) and the odd threshold
-*   nets thop thon: 25 um = 5 fF each; tap and offset code nets: 50 um = 10 fF each.
+*   nets thop thon: 25 um = 5 fF each; tap and offset code nets and every code complement (NAME_b,
+*   from the code buffers to the DACs): 50 um = 10 fF each.
 *   The drawn rx_tap1 has no estimated wire loads inside: its extraction carries them.
 * Figures: benches/blk_dac.sp (threshold steps at the error latch input), benches/blk_headroom.sp
 *   (every tail's vds - vdsat, bias levels), benches/blk_loop.sp (tap-one loop delay, in the whole
@@ -67,26 +75,36 @@
 xtap1 inp inn c0 c180 dep den f2op f2on dop don f2ep f2en
 + e1a e1b e2a e2b e3a e3b o1a o1b o2a o2b o3a o3b
 + sep sen sop son thp thn thop thon lep len lop lon vbn vdd vss rx_tap1
+* code buffers: the complements of each code bus for the rx_idac cells on it (rx_codebuf, one per bus;
+* taps 2 and 3 feed their unused b5 (tied to vss) through it too, so that the DACs' b5 complement is vdd)
+xcbt1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b vdd vss rx_codebuf
+xcbt2 t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b vdd vss rx_codebuf
+xcbt3 t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b vdd vss rx_codebuf
+xcboe offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b
++ offe_6_b vdd vss rx_codebuf
+xcboo offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b
++ offo_6_b vdd vss rx_codebuf
+xcbth th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b vdd vss rx_codebuf
 * tap-1 DACs: two instances in parallel per summer
-xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 e1a e1b vdd vbn vdd vss rx_idac
-xd1e1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 e1a e1b vdd vbn vdd vss rx_idac
-xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 o1a o1b vdd vbn vdd vss rx_idac
-xd1o1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 o1a o1b vdd vbn vdd vss rx_idac
+xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b e1a e1b vdd vbn vss rx_idac
+xd1e1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b e1a e1b vdd vbn vss rx_idac
+xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b o1a o1b vdd vbn vss rx_idac
+xd1o1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b o1a o1b vdd vbn vss rx_idac
 * tap-2 and tap-3 DACs: 5 magnitude bits, b5 tied low, sign on the cell's sign input
-xd2e t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 e2a e2b vdd vbn vdd vss rx_idac
-xd3e t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 e3a e3b vdd vbn vdd vss rx_idac
-xd2o t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 o2a o2b vdd vbn vdd vss rx_idac
-xd3o t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 o3a o3b vdd vbn vdd vss rx_idac
+xd2e t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b e2a e2b vdd vbn vss rx_idac
+xd3e t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b e3a e3b vdd vbn vss rx_idac
+xd2o t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b o2a o2b vdd vbn vss rx_idac
+xd3o t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b o3a o3b vdd vbn vss rx_idac
 * offset DACs straight into the summer outputs
-xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 sep sen vdd vbn vdd vss rx_idac
-xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 sep sen vdd vbn vdd vss rx_idac
-xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 sop son vdd vbn vdd vss rx_idac
-xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 sop son vdd vbn vdd vss rx_idac
-* odd summer: dummy threshold DACs at code 0 (all current dumped)
-xdtho0 vss vss vss vss vss vss vss thop thon sop vbn vdd vss rx_idac
-xdtho1 vss vss vss vss vss vss vss thop thon sop vbn vdd vss rx_idac
-xdthoc0 vss vss vss vss vss vss vss son sop son vbn vdd vss rx_idac
-xdthoc1 vss vss vss vss vss vss vss son sop son vbn vdd vss rx_idac
+xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn vss rx_idac
+xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn vss rx_idac
+xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn vss rx_idac
+xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn vss rx_idac
+* odd summer: dummy threshold DACs at code 0 (all current dumped; complements tied to vdd)
+xdtho0 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn vss rx_idac
+xdtho1 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn vss rx_idac
+xdthoc0 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd son sop son vbn vss rx_idac
+xdthoc1 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd son sop son vbn vss rx_idac
 * FF1 slaves
 xff1e lep len dep den c0 c180 dep den vbs vdd vss rx_mux
 xff1o lop lon dop don c180 c0 dop don vbs vdd vss rx_mux
@@ -104,10 +122,10 @@ xse270 l270p l270n eop eon c270 c90 eop eon vbs vdd vss rx_mux
 * error sampler with threshold DACs
 xler thp thn c0 lerp lern vdd vss rx_latch
 xser lerp lern erp ern c0 c180 erp ern vbs vdd vss rx_mux
-xdth0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 thp thn sep vbn vdd vss rx_idac
-xdth1 th_0 th_1 th_2 th_3 th_4 th_5 th_6 thp thn sep vbn vdd vss rx_idac
-xdthc0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 sen sep sen vbn vdd vss rx_idac
-xdthc1 th_0 th_1 th_2 th_3 th_4 th_5 th_6 sen sep sen vbn vdd vss rx_idac
+xdth0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b thp thn sep vbn vss rx_idac
+xdth1 th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b thp thn sep vbn vss rx_idac
+xdthc0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b sen sep sen vbn vss rx_idac
+xdthc1 th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b sen sep sen vbn vss rx_idac
 * wire loads
 cw_c0 c0 vss 30f
 cw_c90 c90 vss 30f
@@ -203,4 +221,46 @@ cw_offo_3 offo_3 vss 10f
 cw_offo_4 offo_4 vss 10f
 cw_offo_5 offo_5 vss 10f
 cw_offo_6 offo_6 vss 10f
+cw_t1_0_b t1_0_b vss 10f
+cw_t1_1_b t1_1_b vss 10f
+cw_t1_2_b t1_2_b vss 10f
+cw_t1_3_b t1_3_b vss 10f
+cw_t1_4_b t1_4_b vss 10f
+cw_t1_5_b t1_5_b vss 10f
+cw_t1_6_b t1_6_b vss 10f
+cw_t2_0_b t2_0_b vss 10f
+cw_t2_1_b t2_1_b vss 10f
+cw_t2_2_b t2_2_b vss 10f
+cw_t2_3_b t2_3_b vss 10f
+cw_t2_4_b t2_4_b vss 10f
+cw_t2_5_b t2_5_b vss 10f
+cw_t2_top_b t2_top_b vss 10f
+cw_t3_0_b t3_0_b vss 10f
+cw_t3_1_b t3_1_b vss 10f
+cw_t3_2_b t3_2_b vss 10f
+cw_t3_3_b t3_3_b vss 10f
+cw_t3_4_b t3_4_b vss 10f
+cw_t3_5_b t3_5_b vss 10f
+cw_t3_top_b t3_top_b vss 10f
+cw_offe_0_b offe_0_b vss 10f
+cw_offe_1_b offe_1_b vss 10f
+cw_offe_2_b offe_2_b vss 10f
+cw_offe_3_b offe_3_b vss 10f
+cw_offe_4_b offe_4_b vss 10f
+cw_offe_5_b offe_5_b vss 10f
+cw_offe_6_b offe_6_b vss 10f
+cw_offo_0_b offo_0_b vss 10f
+cw_offo_1_b offo_1_b vss 10f
+cw_offo_2_b offo_2_b vss 10f
+cw_offo_3_b offo_3_b vss 10f
+cw_offo_4_b offo_4_b vss 10f
+cw_offo_5_b offo_5_b vss 10f
+cw_offo_6_b offo_6_b vss 10f
+cw_th_0_b th_0_b vss 10f
+cw_th_1_b th_1_b vss 10f
+cw_th_2_b th_2_b vss 10f
+cw_th_3_b th_3_b vss 10f
+cw_th_4_b th_4_b vss 10f
+cw_th_5_b th_5_b vss 10f
+cw_th_6_b th_6_b vss 10f
 .ends rx_dfe
