@@ -7,7 +7,7 @@ blk_dac: LSB and full scale of every current DAC at the summer output (rx_sum wi
 *   Codes as CMOS levels (vdd or ground); the code under test of each copy reaches its DACs with its
 *   complements from an rx_codebuf (as each code bus in rx_dfe), the DACs at code 0 take theirs at vdd.
 * Device under test: eleven copies of the even summer as in spice/rx_tap1.sp and spice/rx_dfe.sp:
-*   rx_sum, two tap-1 rx_idac in parallel, one tap-2 and one tap-3 rx_idac (b5 low), two offset rx_idac
+*   rx_sum, two tap-1 rx_idac in parallel, one tap-2 and one tap-3 rx_idac (b5 low), three offset rx_idac
 *   in parallel on the outputs, two threshold rx_idac into thp/thn (dump to outp) and two compensating
 *   ones on the outputs (dump to outn). Copy ref has all codes 0; each other copy sets one code:
 *   t1 1, 32 and 63, t2 1 and 31, t3 1 and 31, offset 1 and 63, th 1, 16 and 63 (sign 0).
@@ -126,6 +126,7 @@ xrefd2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_2a ref_2b vdd vbn2 0 rx_ida
 xrefd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_3a ref_3b vdd vbn2 0 rx_idac
 xrefdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_op ref_on vdd vbn2 0 rx_idac
 xrefdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_op ref_on vdd vbn2 0 rx_idac
+xrefdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_op ref_on vdd vbn2 0 rx_idac
 xrefdt0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_hp ref_hn ref_op vbn2 0 rx_idac
 xrefdc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_on ref_op ref_on vbn2 0 rx_idac
 xrefdt1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_hp ref_hn ref_op vbn2 0 rx_idac
@@ -139,6 +140,7 @@ xt1ad2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_2a t1a_2b vdd vbn2 0 rx_ida
 xt1ad3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_3a t1a_3b vdd vbn2 0 rx_idac
 xt1ado0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_op t1a_on vdd vbn2 0 rx_idac
 xt1ado1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_op t1a_on vdd vbn2 0 rx_idac
+xt1ado2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_op t1a_on vdd vbn2 0 rx_idac
 xt1adt0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_hp t1a_hn t1a_op vbn2 0 rx_idac
 xt1adc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_on t1a_op t1a_on vbn2 0 rx_idac
 xt1adt1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_hp t1a_hn t1a_op vbn2 0 rx_idac
@@ -152,6 +154,7 @@ xt1md2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_2a t1m_2b vdd vbn2 0 rx_ida
 xt1md3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_3a t1m_3b vdd vbn2 0 rx_idac
 xt1mdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_op t1m_on vdd vbn2 0 rx_idac
 xt1mdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_op t1m_on vdd vbn2 0 rx_idac
+xt1mdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_op t1m_on vdd vbn2 0 rx_idac
 xt1mdt0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_hp t1m_hn t1m_op vbn2 0 rx_idac
 xt1mdc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_on t1m_op t1m_on vbn2 0 rx_idac
 xt1mdt1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_hp t1m_hn t1m_op vbn2 0 rx_idac
@@ -165,6 +168,7 @@ xt1bd2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_2a t1b_2b vdd vbn2 0 rx_ida
 xt1bd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_3a t1b_3b vdd vbn2 0 rx_idac
 xt1bdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_op t1b_on vdd vbn2 0 rx_idac
 xt1bdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_op t1b_on vdd vbn2 0 rx_idac
+xt1bdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_op t1b_on vdd vbn2 0 rx_idac
 xt1bdt0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_hp t1b_hn t1b_op vbn2 0 rx_idac
 xt1bdc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_on t1b_op t1b_on vbn2 0 rx_idac
 xt1bdt1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_hp t1b_hn t1b_op vbn2 0 rx_idac
@@ -178,6 +182,7 @@ xt2ad2 vdd 0 0 0 0 0 0 t2a_c0b t2a_c1b t2a_c2b t2a_c3b t2a_c4b t2a_c5b t2a_c6b t
 xt2ad3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_3a t2a_3b vdd vbn2 0 rx_idac
 xt2ado0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_op t2a_on vdd vbn2 0 rx_idac
 xt2ado1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_op t2a_on vdd vbn2 0 rx_idac
+xt2ado2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_op t2a_on vdd vbn2 0 rx_idac
 xt2adt0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_hp t2a_hn t2a_op vbn2 0 rx_idac
 xt2adc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_on t2a_op t2a_on vbn2 0 rx_idac
 xt2adt1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_hp t2a_hn t2a_op vbn2 0 rx_idac
@@ -191,6 +196,7 @@ xt2bd2 vdd vdd vdd vdd vdd 0 0 t2b_c0b t2b_c1b t2b_c2b t2b_c3b t2b_c4b t2b_c5b t
 xt2bd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_3a t2b_3b vdd vbn2 0 rx_idac
 xt2bdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_op t2b_on vdd vbn2 0 rx_idac
 xt2bdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_op t2b_on vdd vbn2 0 rx_idac
+xt2bdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_op t2b_on vdd vbn2 0 rx_idac
 xt2bdt0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_hp t2b_hn t2b_op vbn2 0 rx_idac
 xt2bdc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_on t2b_op t2b_on vbn2 0 rx_idac
 xt2bdt1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_hp t2b_hn t2b_op vbn2 0 rx_idac
@@ -204,6 +210,7 @@ xt3acb vdd 0 0 0 0 0 0 t3a_c0b t3a_c1b t3a_c2b t3a_c3b t3a_c4b t3a_c5b t3a_c6b v
 xt3ad3 vdd 0 0 0 0 0 0 t3a_c0b t3a_c1b t3a_c2b t3a_c3b t3a_c4b t3a_c5b t3a_c6b t3a_3a t3a_3b vdd vbn2 0 rx_idac
 xt3ado0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_op t3a_on vdd vbn2 0 rx_idac
 xt3ado1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_op t3a_on vdd vbn2 0 rx_idac
+xt3ado2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_op t3a_on vdd vbn2 0 rx_idac
 xt3adt0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_hp t3a_hn t3a_op vbn2 0 rx_idac
 xt3adc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_on t3a_op t3a_on vbn2 0 rx_idac
 xt3adt1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_hp t3a_hn t3a_op vbn2 0 rx_idac
@@ -217,6 +224,7 @@ xt3bcb vdd vdd vdd vdd vdd 0 0 t3b_c0b t3b_c1b t3b_c2b t3b_c3b t3b_c4b t3b_c5b t
 xt3bd3 vdd vdd vdd vdd vdd 0 0 t3b_c0b t3b_c1b t3b_c2b t3b_c3b t3b_c4b t3b_c5b t3b_c6b t3b_3a t3b_3b vdd vbn2 0 rx_idac
 xt3bdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_op t3b_on vdd vbn2 0 rx_idac
 xt3bdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_op t3b_on vdd vbn2 0 rx_idac
+xt3bdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_op t3b_on vdd vbn2 0 rx_idac
 xt3bdt0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_hp t3b_hn t3b_op vbn2 0 rx_idac
 xt3bdc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_on t3b_op t3b_on vbn2 0 rx_idac
 xt3bdt1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_hp t3b_hn t3b_op vbn2 0 rx_idac
@@ -230,6 +238,7 @@ xofad3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofa_3a ofa_3b vdd vbn2 0 rx_ida
 xofacb vdd 0 0 0 0 0 0 ofa_c0b ofa_c1b ofa_c2b ofa_c3b ofa_c4b ofa_c5b ofa_c6b vdd 0 rx_codebuf
 xofado0 vdd 0 0 0 0 0 0 ofa_c0b ofa_c1b ofa_c2b ofa_c3b ofa_c4b ofa_c5b ofa_c6b ofa_op ofa_on vdd vbn2 0 rx_idac
 xofado1 vdd 0 0 0 0 0 0 ofa_c0b ofa_c1b ofa_c2b ofa_c3b ofa_c4b ofa_c5b ofa_c6b ofa_op ofa_on vdd vbn2 0 rx_idac
+xofado2 vdd 0 0 0 0 0 0 ofa_c0b ofa_c1b ofa_c2b ofa_c3b ofa_c4b ofa_c5b ofa_c6b ofa_op ofa_on vdd vbn2 0 rx_idac
 xofadt0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofa_hp ofa_hn ofa_op vbn2 0 rx_idac
 xofadc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofa_on ofa_op ofa_on vbn2 0 rx_idac
 xofadt1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofa_hp ofa_hn ofa_op vbn2 0 rx_idac
@@ -243,6 +252,7 @@ xofbd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofb_3a ofb_3b vdd vbn2 0 rx_ida
 xofbcb vdd vdd vdd vdd vdd vdd 0 ofb_c0b ofb_c1b ofb_c2b ofb_c3b ofb_c4b ofb_c5b ofb_c6b vdd 0 rx_codebuf
 xofbdo0 vdd vdd vdd vdd vdd vdd 0 ofb_c0b ofb_c1b ofb_c2b ofb_c3b ofb_c4b ofb_c5b ofb_c6b ofb_op ofb_on vdd vbn2 0 rx_idac
 xofbdo1 vdd vdd vdd vdd vdd vdd 0 ofb_c0b ofb_c1b ofb_c2b ofb_c3b ofb_c4b ofb_c5b ofb_c6b ofb_op ofb_on vdd vbn2 0 rx_idac
+xofbdo2 vdd vdd vdd vdd vdd vdd 0 ofb_c0b ofb_c1b ofb_c2b ofb_c3b ofb_c4b ofb_c5b ofb_c6b ofb_op ofb_on vdd vbn2 0 rx_idac
 xofbdt0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofb_hp ofb_hn ofb_op vbn2 0 rx_idac
 xofbdc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofb_on ofb_op ofb_on vbn2 0 rx_idac
 xofbdt1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofb_hp ofb_hn ofb_op vbn2 0 rx_idac
@@ -255,6 +265,7 @@ xthad2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_2a tha_2b vdd vbn2 0 rx_ida
 xthad3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_3a tha_3b vdd vbn2 0 rx_idac
 xthado0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_op tha_on vdd vbn2 0 rx_idac
 xthado1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_op tha_on vdd vbn2 0 rx_idac
+xthado2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_op tha_on vdd vbn2 0 rx_idac
 xthacb vdd 0 0 0 0 0 0 tha_c0b tha_c1b tha_c2b tha_c3b tha_c4b tha_c5b tha_c6b vdd 0 rx_codebuf
 xthadt0 vdd 0 0 0 0 0 0 tha_c0b tha_c1b tha_c2b tha_c3b tha_c4b tha_c5b tha_c6b tha_hp tha_hn tha_op vbn2 0 rx_idac
 xthadc0 vdd 0 0 0 0 0 0 tha_c0b tha_c1b tha_c2b tha_c3b tha_c4b tha_c5b tha_c6b tha_on tha_op tha_on vbn2 0 rx_idac
@@ -268,6 +279,7 @@ xthmd2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_2a thm_2b vdd vbn2 0 rx_ida
 xthmd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_3a thm_3b vdd vbn2 0 rx_idac
 xthmdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_op thm_on vdd vbn2 0 rx_idac
 xthmdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_op thm_on vdd vbn2 0 rx_idac
+xthmdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_op thm_on vdd vbn2 0 rx_idac
 xthmcb 0 0 0 0 vdd 0 0 thm_c0b thm_c1b thm_c2b thm_c3b thm_c4b thm_c5b thm_c6b vdd 0 rx_codebuf
 xthmdt0 0 0 0 0 vdd 0 0 thm_c0b thm_c1b thm_c2b thm_c3b thm_c4b thm_c5b thm_c6b thm_hp thm_hn thm_op vbn2 0 rx_idac
 xthmdc0 0 0 0 0 vdd 0 0 thm_c0b thm_c1b thm_c2b thm_c3b thm_c4b thm_c5b thm_c6b thm_on thm_op thm_on vbn2 0 rx_idac
@@ -281,6 +293,7 @@ xthbd2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_2a thb_2b vdd vbn2 0 rx_ida
 xthbd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_3a thb_3b vdd vbn2 0 rx_idac
 xthbdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_op thb_on vdd vbn2 0 rx_idac
 xthbdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_op thb_on vdd vbn2 0 rx_idac
+xthbdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_op thb_on vdd vbn2 0 rx_idac
 xthbcb vdd vdd vdd vdd vdd vdd 0 thb_c0b thb_c1b thb_c2b thb_c3b thb_c4b thb_c5b thb_c6b vdd 0 rx_codebuf
 xthbdt0 vdd vdd vdd vdd vdd vdd 0 thb_c0b thb_c1b thb_c2b thb_c3b thb_c4b thb_c5b thb_c6b thb_hp thb_hn thb_op vbn2 0 rx_idac
 xthbdc0 vdd vdd vdd vdd vdd vdd 0 thb_c0b thb_c1b thb_c2b thb_c3b thb_c4b thb_c5b thb_c6b thb_on thb_op thb_on vbn2 0 rx_idac

@@ -63,8 +63,10 @@ xad2o 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ao2a ao2b vdd vbn2 0 rx_idac
 xad3o 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ao3a ao3b vdd vbn2 0 rx_idac
 xadoe0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asep asen vdd vbn2 0 rx_idac
 xadoe1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asep asen vdd vbn2 0 rx_idac
+xadoe2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asep asen vdd vbn2 0 rx_idac
 xadoo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asop ason vdd vbn2 0 rx_idac
 xadoo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asop ason vdd vbn2 0 rx_idac
+xadoo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd asop ason vdd vbn2 0 rx_idac
 xadtho0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd athop athon asop vbn2 0 rx_idac
 xadtho1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd athop athon asop vbn2 0 rx_idac
 xadthoc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ason asop ason vbn2 0 rx_idac
@@ -113,8 +115,10 @@ xbd2o 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bo2a bo2b vdd vbn2 0 rx_idac
 xbd3o 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bo3a bo3b vdd vbn2 0 rx_idac
 xbdoe0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bsep bsen vdd vbn2 0 rx_idac
 xbdoe1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bsep bsen vdd vbn2 0 rx_idac
+xbdoe2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bsep bsen vdd vbn2 0 rx_idac
 xbdoo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bsop bson vdd vbn2 0 rx_idac
 xbdoo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bsop bson vdd vbn2 0 rx_idac
+xbdoo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bsop bson vdd vbn2 0 rx_idac
 xbdtho0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bthop bthon bsop vbn2 0 rx_idac
 xbdtho1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bthop bthon bsop vbn2 0 rx_idac
 xbdthoc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd bson bsop bson vbn2 0 rx_idac

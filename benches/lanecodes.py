@@ -23,7 +23,7 @@ the rx_ctle header was made with it (zero-tap runs at several CTLE codes):
    th = h(0) / LSB(th). LSBs in mV at the summer output (the threshold's at the error latch input),
    per corner, from benches/blk_dac.sp (`signoff sim signoff/lane.toml blk_dac --corner X`; table
    LSBS below): tap 1 (two rx_idac in parallel) and the threshold interpolated in (code, mV) points,
-   taps 2 and 3 and the offset (two rx_idac in parallel) one LSB each. A run of a corner not in the
+   taps 2 and 3 and the offset (three rx_idac in parallel) one LSB each. A run of a corner not in the
    table uses the tt figures. Fitting a run made with the codes shows what is left.
    The shift and phase step hold for a run with the taps at 0; with taps on, the feedback moves with
    the clock but not with the shifted read-out, so for such a run only the cursors at the sampling
@@ -46,14 +46,15 @@ from lanesim.wrdata import read_wrdata
 UI = 1.0 / 1.5e9
 PRE, POST = 1, 6
 SKIP_UI = 24
-# DAC steps at the summer output (mV), benches/blk_dac.sp at each corner (schematic): tap 1 and the
+# DAC steps at the summer output (mV), benches/blk_dac.sp at each corner (schematic; the offset's with
+# three cells, 2026-12-20): tap 1 and the
 # threshold as (codes, mV) curves, the others as one LSB.
 LSBS = {
-    "tt": dict(t1=([0, 1, 32, 63], [0.0, 1.133, 35.17, 68.32]), t23=0.566, off=1.134,
+    "tt": dict(t1=([0, 1, 32, 63], [0.0, 1.133, 35.17, 68.32]), t23=0.566, off=1.701,
                th=([0, 1, 16, 63], [0.0, 3.99, 62.41, 244.2])),
-    "slow": dict(t1=([0, 1, 32, 63], [0.0, 1.034, 32.07, 62.20]), t23=0.517, off=1.035,
+    "slow": dict(t1=([0, 1, 32, 63], [0.0, 1.034, 32.07, 62.20]), t23=0.517, off=1.553,
                  th=([0, 1, 16, 63], [0.0, 3.68, 57.51, 225.1])),
-    "fast": dict(t1=([0, 1, 32, 63], [0.0, 1.207, 37.44, 72.85]), t23=0.603, off=1.208,
+    "fast": dict(t1=([0, 1, 32, 63], [0.0, 1.207, 37.44, 72.85]), t23=0.603, off=1.811,
                  th=([0, 1, 16, 63], [0.0, 4.19, 65.49, 256.1])),
 }
 TAP1_CURVE = LSBS["tt"]["t1"]

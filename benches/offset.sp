@@ -100,7 +100,7 @@
 *   the condition does not hold, one preset period at its probe -100 mV (up) or +100 mV (down) sets
 *   the previous decision (and is checked). An edge search starts from a guess (trimmed, first path:
 *   +-1 mV; odd path, trimmed: around 0 as far apart as the even path's edges; with code 0: from the
-*   path's trimmed edges shifted by code x LSB, the nominal 1.25 mV for the even path and the even
+*   path's trimmed edges shifted by code x LSB, the nominal 1.75 mV (three rx_idac cells) for the even path and the even
 *   path's measured LSB for the odd), widens by doubling steps from 1 mV until it
 *   holds a 0 and a 1, then narrows: by bisection, or, while the latch output at both ends is still
 *   regenerating (below 200 mV at the read), by probing 0.04 mV beside the interpolated root of that
@@ -237,8 +237,10 @@ xd2o t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b
 xd3o t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b o3a o3b vdd vbn2 0 rx_idac
 xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn2 0 rx_idac
 xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn2 0 rx_idac
+xdoe2 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn2 0 rx_idac
 xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn2 0 rx_idac
 xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn2 0 rx_idac
+xdoo2 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn2 0 rx_idac
 xdtho0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn2 0 rx_idac
 xdtho1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn2 0 rx_idac
 xdthoc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd son sop son vbn2 0 rx_idac
@@ -309,7 +311,7 @@ cx_thn thn 0 21f
 let ui = 666.666666667e-12
 let cmv = vddv - 0.15
 let tol = 0.1e-3
-let lsbnom = 1.25e-3
+let lsbnom = 1.75e-3
 let dsat = 0.2
 let xpre = 0.1
 let xlim = 0.25

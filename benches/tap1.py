@@ -90,7 +90,7 @@ Circuit: copy a and its reference copy b, each a complete lane slice on the same
 - rx_tap1 (the cell under test, $SIGNOFF_NETLIST: schematic or extracted);
 - its current DACs as in rx_dfe (spice/rx_dfe.sp), each code bus through its rx_codebuf (the bits'
   complements, 10 fF of wire each): tap 1 two rx_idac in parallel per summer, taps 2
-  and 3 one each (b5 tied low), the offset DACs two in parallel into the summer outputs, the even
+  and 3 one each (b5 tied low), the offset DACs three in parallel into the summer outputs, the even
   summer's threshold DACs (xdth, xdthc) and the odd summer's dummy threshold DACs at code 0; codes
   through 1 kohm from vdd or vss at the lane's trained codes (CODES below);
 - tap 2/3 data from the real rx_mux flip-flops as wired in rx_dfe (FF1 slaves behind the data
@@ -395,8 +395,10 @@ def copy_text(x, codes, latch_ports, reference_of=None):
               f"x{x}d{tap}o {pb} {pc} {n(f'o{tap}a')} {n(f'o{tap}b')} vdd {vb} 0 rx_idac"]
     L += [f"x{x}doe0 {bits('offe', 7)} {comp(bits('offe', 7))} {n('sep')} {n('sen')} vdd {vb} 0 rx_idac",
           f"x{x}doe1 {bits('offe', 7)} {comp(bits('offe', 7))} {n('sep')} {n('sen')} vdd {vb} 0 rx_idac",
+          f"x{x}doe2 {bits('offe', 7)} {comp(bits('offe', 7))} {n('sep')} {n('sen')} vdd {vb} 0 rx_idac",
           f"x{x}doo0 {bits('offo', 7)} {comp(bits('offo', 7))} {n('sop')} {n('son')} vdd {vb} 0 rx_idac",
           f"x{x}doo1 {bits('offo', 7)} {comp(bits('offo', 7))} {n('sop')} {n('son')} vdd {vb} 0 rx_idac",
+          f"x{x}doo2 {bits('offo', 7)} {comp(bits('offo', 7))} {n('sop')} {n('son')} vdd {vb} 0 rx_idac",
           f"x{x}dtho0 {zero} {n('thop')} {n('thon')} {n('sop')} {vb} 0 rx_idac",
           f"x{x}dtho1 {zero} {n('thop')} {n('thon')} {n('sop')} {vb} 0 rx_idac",
           f"x{x}dthoc0 {zero} {n('son')} {n('sop')} {n('son')} {vb} 0 rx_idac",

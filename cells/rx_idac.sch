@@ -34,14 +34,16 @@ Uses and figures (benches/blk_dac.sp, change of the summer output for one code, 
  tap 1 (two cells in parallel): 1.133 / 1.034 / 1.207 mV at code 1, 35.2 / 32.1 / 37.4 at 32, 68.3 / 62.2 /
   72.8 mV at 63.
  taps 2 and 3 (one cell, b5 low): 0.566 / 0.517 / 0.603 mV at code 1, 17.1 / 15.5 / 18.2 mV at 31.
- offset (two cells in parallel onto the summer outputs): 1.134 / 1.035 / 1.208 mV at 1, 69.4 / 63.4 / 73.8
-  mV at 63.
+ offset (three cells in parallel onto the summer outputs): 1.701 / 1.553 / 1.811 mV at 1, 103.9 / 94.9 /
+  110.4 mV at 63 (with two cells: 1.134 / 1.035 / 1.208 and 69.4 / 63.4 / 73.8 mV). The third offset cell
+  (at code 0 in the other copies) moves the other figures by at most 0.05 %: those quoted here are from
+  the two-cell runs, within that.
  threshold (two cells into thp/thn through 2.7 kohm, dump onto outp, and two compensating cells, same code,
   on the summer outputs, dump onto outn): 3.99 / 3.68 / 4.19 mV at code 1, 62.4 / 57.5 / 65.5 at 16, 244 /
   225 / 256 mV at 63 at the error latch; the summer's own differential output moves -0.13 / -0.11 / -0.14 mV
   and its common mode +1.0 / +0.9 / +1.1 mV from code 0 to 63.
- common mode of the summer output, code 0 to 63: tap 1 -36.7 / -33.6 / -38.7 mV, offset -37.0 / -33.9 /
-  -39.1 mV (those DACs dump to vdd).} -100 -950 0 0 0.3 0.3 {}
+ common mode of the summer output, code 0 to 63: tap 1 -36.7 / -33.6 / -38.7 mV, offset -55.4 / -50.8 /
+  -58.5 mV (three cells; those DACs dump to vdd).} -100 -950 0 0 0.3 0.3 {}
 T {bit 0: 1 unit} 60 250 0 0 0.25 0.25 {}
 T {bit 1: 2 units} 740 250 0 0 0.25 0.25 {}
 T {bit 2: 4 units} 1420 250 0 0 0.25 0.25 {}

@@ -5,14 +5,17 @@
 *              spice/rx_tap1.sp in the lane bench)
 *   tap and offset DACs of both summers (rx_idac, moved out of the drawn block): tap 1 as two
 *              parallel instances per summer, taps 2 and 3 one instance each with the unused top
-*              magnitude bit b5 tied to vss, the offset DAC as two parallel instances straight into
-*              the summer outputs; their off current (dump) goes to vdd
+*              magnitude bit b5 tied to vss, the offset DAC as three parallel instances straight
+*              into the summer outputs; their off current (dump) goes to vdd. Three offset cells (two
+*              before): a trim range of about +-111 mV at the summer input at slow against an
+*              untrimmed offset sigma of about 17 mV (benches/offset.sp header, `make offset50`)
 *   xcbt1 xcbt2 xcbt3 xcboe xcboo xcbth  one rx_codebuf per code bus: the complements NAME_b of its
-*              seven bits, driving every rx_idac on that bus (4 on t1, 2 each on t2, t3, offe, offo,
-*              4 on th); for taps 2 and 3 its b5 input is tied to vss and its output t2_top_b /
-*              t3_top_b (at vdd) feeds the DACs' b5 complement. 6 x 14 devices in place of the 20
-*              rx_idac cells' own 7 inverters (280 devices): the level's device count 883 -> 687
-*              (counted from the netlists, schematic rx_tap1)
+*              seven bits, driving every rx_idac on that bus (4 on t1, 2 each on t2 and t3, 3 each on
+*              offe and offo, 4 on th); for taps 2 and 3 its b5 input is tied to vss and its output t2_top_b /
+*              t3_top_b (at vdd) feeds the DACs' b5 complement. 6 x 14 devices in place of the
+*              rx_idac cells' own 7 inverters (14 devices a cell): with the 20 cells of two offset
+*              cells a path the level's device count went 883 -> 687 (counted from the netlists,
+*              schematic rx_tap1); with three offset cells a path (22 cells) it is 727
 *   xdtho0 xdtho1 xdthoc0 xdthoc1  the odd summer's dummy threshold DACs at code 0 (the whole
 *              current to sop/son through thop/thon and straight), matching the even summer's
 *              threshold DACs, so that both summers carry the same constant current; their
@@ -98,8 +101,10 @@ xd3o t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top
 * offset DACs straight into the summer outputs
 xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn vss rx_idac
 xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn vss rx_idac
+xdoe2 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn vss rx_idac
 xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn vss rx_idac
 xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn vss rx_idac
+xdoo2 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn vss rx_idac
 * odd summer: dummy threshold DACs at code 0 (all current dumped; complements tied to vdd)
 xdtho0 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn vss rx_idac
 xdtho1 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn vss rx_idac

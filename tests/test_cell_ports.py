@@ -79,5 +79,5 @@ def test_tap1_bench_copies_match_ports():
     latch_ports = re.search(r"^\*\*\.subckt rx_latch (.*)$", latch, re.M).group(1).split()
     codes = tap1.CODES["tt"]
     text = tap1.copy_text("a", codes, latch_ports) + tap1.copy_text("b", codes, latch_ports, reference_of="a")
-    assert text.count(" rx_codebuf") == 13 and text.count(" rx_idac") == 40
+    assert text.count(" rx_codebuf") == 13 and text.count(" rx_idac") == 44
     assert instance_errors(text, ports, "tap1 copies") == []

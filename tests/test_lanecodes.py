@@ -72,7 +72,7 @@ def test_codes_from_signs_and_lsbs():
     assert c["t1"] == lc.tap1_code(25.7)
     assert 21 <= c["t1"] <= 24                # 25.7 mV at about 1.13 mV a step (tt)
     assert c["t2"] == 11 and c["t3"] == -5     # 6.45 / 0.566 and -2.58 / 0.566
-    assert c["offe"] == 2 and c["offo"] == -1  # a positive offset asks for a positive code (1.134 mV)
+    assert c["offe"] == 2 and c["offo"] == -1  # a positive offset asks for a positive code (1.701 mV)
     assert c["th"] == round(50 / lc.LSB_TH)
     assert c["phase"] == (1 - 3) % 128
     assert c["ctle_c"] == 7 and c["ctle_r"] == 3
