@@ -19,6 +19,9 @@ in DIR/spec/offset/C_sample_K/run.log (benches/offset.sp's figures) and prints, 
                                    mean's magnitude), and lsb_5sigma_<p>_mv = that / 63
   sigma_5sigma_<p>_mv              the sigma at which the present range covers 5 sigma
                                    ((range - |mean|) / 5)
+  residual_worst_mv                the largest residual offset after trim over the samples (their
+                                   residual_mv, the worse edge of the worse path)
+  cal_fail_samples                 the number of samples whose offset search failed (cal_fail 1)
 Paths p: even, odd. A missing folder, a sample without a figure or a garbled value is an error
 (exit status 1, no figures). Usage: offset_range.py DIR/spec/offset CORNER
 """
@@ -29,7 +32,7 @@ from pathlib import Path
 
 CODES = 63
 PATHS = ("even", "odd")
-NEEDED = [f"{k}_{p}" for p in PATHS for k in ("untrimmed_mid", "untrimmed", "lsb", "code")]
+NEEDED = [f"{k}_{p}" for p in PATHS for k in ("untrimmed_mid", "untrimmed", "lsb", "code")] + ["residual", "cal_fail"]
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -50,7 +53,8 @@ def read_log(path):
                 raise RangeError(f"{path}: {m.group(1)} is not a number: {m.group(2)!r}") from exc
     names = {"untrimmed_mid_even": "untrimmed_mid_even_mv", "untrimmed_mid_odd": "untrimmed_mid_odd_mv",
              "untrimmed_even": "untrimmed_even_mv", "untrimmed_odd": "untrimmed_odd_mv",
-             "lsb_even": "lsb_even_mv", "lsb_odd": "lsb_odd_mv", "code_even": "code_even", "code_odd": "code_odd"}
+             "lsb_even": "lsb_even_mv", "lsb_odd": "lsb_odd_mv", "code_even": "code_even", "code_odd": "code_odd",
+             "residual": "residual_mv", "cal_fail": "cal_fail"}
     out = {}
     for key in NEEDED:
         name = names[key]
@@ -116,6 +120,8 @@ def figures(samples):
         out[f"sigma_5sigma_{p}_mv"] = (rng - abs(mean)) / 5
         cover.append(rng / sigma)
     out["coverage_worst_sigma"] = min(cover)
+    out["residual_worst_mv"] = max(abs(s["residual"]) for s in samples)
+    out["cal_fail_samples"] = float(sum(1 for s in samples if s["cal_fail"] != 0))
     return out
 
 

@@ -9,14 +9,14 @@ import offset_range as orng  # benches/offset_range.py (pytest.ini pythonpath)
 
 
 def write_run(folder, corner, k, even_mid, odd_mid, lsb_even=1.2, lsb_odd=1.1, code_even=-9, code_odd=5,
-              drop=None, garble=None):
+              drop=None, garble=None, residual=2.0, cal_fail=0):
     d = folder / f"{corner}_sample_{k}"
     d.mkdir(parents=True)
     fig = {
         "untrimmed_mid_even_mv": even_mid, "untrimmed_mid_odd_mv": odd_mid,
         "untrimmed_even_mv": even_mid + 1.0, "untrimmed_odd_mv": odd_mid - 1.0,
         "lsb_even_mv": lsb_even, "lsb_odd_mv": lsb_odd, "code_even": code_even, "code_odd": code_odd,
-        "residual_mv": 2.0,
+        "residual_mv": residual, "cal_fail": cal_fail,
     }
     lines = ["offset.sp: search path 0 step 32 decision 1 (300 mV) next code 32"]
     for name, v in fig.items():
@@ -115,3 +115,20 @@ def test_no_folder_no_samples_or_one_sample_fails(tmp_path):
         orng.collect(folder, "tt")
     with pytest.raises(orng.RangeError):
         orng.figures(orng.collect(folder, "slow"))
+
+
+def test_residual_worst_and_failed_searches(tmp_path):
+    folder = tmp_path / "spec" / "offset"
+    for k, (res, fail) in enumerate([(2.0, 0), (7.5, 1), (3.0, 0)], start=1):
+        write_run(folder, "slow", k, 10.0 * (-1) ** k, 1.0 * k, residual=res, cal_fail=fail)
+    f = orng.figures(orng.collect(folder, "slow"))
+    assert f["residual_worst_mv"] == pytest.approx(7.5)      # the largest, not the mean 4.17 or the least
+    assert f["cal_fail_samples"] == 1
+
+
+def test_a_sample_without_residual_or_cal_fail_fails(tmp_path):
+    for name in ("residual_mv", "cal_fail"):
+        folder = make(tmp_path / name, [10.0, -10.0], [1.0, -1.0])
+        write_run(folder, "slow", 3, 5.0, 0.5, drop=name)
+        with pytest.raises(orng.RangeError):
+            orng.collect(folder, "slow")
