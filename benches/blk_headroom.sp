@@ -7,7 +7,8 @@ blk_headroom: operating point of every CML tail of the front end, summers, DACs 
 *   50 ohm: c0 and c90 low, c180 and c270 high, so the even data, error and c90 edge latches track
 *   and the odd data and c270 edge latches hold; codes through 1 kohm to vdd or ground:
 *   ctle r=2 c=5, t1 32, t2 16, t3 16, offe 8, offo 8, th 40 (summer currents and an error latch
-*   input common mode beyond those of the lane's codes table).
+*   input common mode beyond those of the lane's codes table); the offset code pins from their own
+*   sources (0 or vdd) through 1 kohm.
 * Device under test: rx_bias, rx_term, rx_ctle, rx_dfe (both summers with their DACs, the five
 *   rx_latch samplers, the rx_mux flip-flops) as in spice/rx_lane.sp.
 * Load: each rx_dfe output into one rx_c2c through 10 fF of route; bias probes: one tail unit B
@@ -19,8 +20,22 @@ blk_headroom: operating point of every CML tail of the front end, summers, DACs 
 *   (rx_latch has no tail source, pseudo-CML: no latch tail rows.)
 *   lat_hold_gmr: gm x R of the odd data latch's cross-coupled device M3 while holding (gm/Id x its load
 *   drop), at the balanced operating point (lat_hold_vout, its differential output, near 0).
+* Second operating point: both offset codes at full scale (offe = offo = 63, sign 0: all three offset
+*   cells' current on sep and on sop), the other codes as above; figures with the suffix _offfs:
+*   sum_cm_even_offfs sum_cm_odd_offfs, sep_offfs (the lower even output), err_in_cm_offfs,
+*   hr_dac_offe_mc5_offfs hr_dac_offo_mc5_offfs (the offset DACs' 32-unit sinks, now carrying current
+*   into the summer outputs), hr_worst_offfs (the lowest of those and of the summer and DAC tails
+*   above; the CTLE's tails, which the offset code does not reach, left out). Printed only when that
+*   operating point's offset code pins read high.
+* Results at full offset code (`signoff sim signoff/lane.toml blk_headroom --schematic --corner X`,
+*   three offset cells a path, 2026-12-20; tt / slow / fast): sum_cm_even_offfs 0.892 / 0.855 / 0.940 V
+*   (at the bench's codes 0.941 / 0.899 / 0.991 V), sep_offfs 0.842 / 0.809 / 0.886 V, err_in_cm_offfs
+*   0.814 / 0.783 / 0.858 V, hr_worst_offfs 0.218 / 0.122 / 0.315 V (the offset DAC's own 32-unit sink,
+*   at every corner; at slow with two offset cells, a development run: summer common mode 0.872 V, worst
+*   tail 0.137 V, the offset sink not probed then).
 .include spice/rx_tap1.sp
 .include spice/rx_dfe.sp
+.csparam vddv={vdd}
 * supplies
 Vsup vdd 0 {vdd}
 Iref vdd iref 100u
@@ -63,20 +78,34 @@ Rt3_2 t3_2 0 1k
 Rt3_3 t3_3 0 1k
 Rt3_4 t3_4 vdd 1k
 Rt3_5 t3_5 0 1k
-Roffe_0 offe_0 0 1k
-Roffe_1 offe_1 0 1k
-Roffe_2 offe_2 0 1k
-Roffe_3 offe_3 vdd 1k
-Roffe_4 offe_4 0 1k
-Roffe_5 offe_5 0 1k
-Roffe_6 offe_6 0 1k
-Roffo_0 offo_0 0 1k
-Roffo_1 offo_1 0 1k
-Roffo_2 offo_2 0 1k
-Roffo_3 offo_3 vdd 1k
-Roffo_4 offo_4 0 1k
-Roffo_5 offo_5 0 1k
-Roffo_6 offo_6 0 1k
+Roffe_0 offe_0 poffe_0 1k
+Voffe_0 poffe_0 0 dc 0
+Roffe_1 offe_1 poffe_1 1k
+Voffe_1 poffe_1 0 dc 0
+Roffe_2 offe_2 poffe_2 1k
+Voffe_2 poffe_2 0 dc 0
+Roffe_3 offe_3 poffe_3 1k
+Voffe_3 poffe_3 0 dc {vdd}
+Roffe_4 offe_4 poffe_4 1k
+Voffe_4 poffe_4 0 dc 0
+Roffe_5 offe_5 poffe_5 1k
+Voffe_5 poffe_5 0 dc 0
+Roffe_6 offe_6 poffe_6 1k
+Voffe_6 poffe_6 0 dc 0
+Roffo_0 offo_0 poffo_0 1k
+Voffo_0 poffo_0 0 dc 0
+Roffo_1 offo_1 poffo_1 1k
+Voffo_1 poffo_1 0 dc 0
+Roffo_2 offo_2 poffo_2 1k
+Voffo_2 poffo_2 0 dc 0
+Roffo_3 offo_3 poffo_3 1k
+Voffo_3 poffo_3 0 dc {vdd}
+Roffo_4 offo_4 poffo_4 1k
+Voffo_4 poffo_4 0 dc 0
+Roffo_5 offo_5 poffo_5 1k
+Voffo_5 poffo_5 0 dc 0
+Roffo_6 offo_6 poffo_6 1k
+Voffo_6 poffo_6 0 dc 0
 Rth_0 th_0 0 1k
 Rth_1 th_1 0 1k
 Rth_2 th_2 0 1k
@@ -238,6 +267,78 @@ echo "ctle_out_cm = $&ccm"
 echo "err_in_cm = $&ecm"
 if nok = 10
   echo "hr_worst = $&hrw"
+end
+* second operating point: both offset codes at full scale (63, sign 0: every offset cell's current on
+* sep and on sop), the other codes as before
+alter voffe_0 dc = $&vddv
+alter voffe_1 dc = $&vddv
+alter voffe_2 dc = $&vddv
+alter voffe_3 dc = $&vddv
+alter voffe_4 dc = $&vddv
+alter voffe_5 dc = $&vddv
+alter voffo_0 dc = $&vddv
+alter voffo_1 dc = $&vddv
+alter voffo_2 dc = $&vddv
+alter voffo_3 dc = $&vddv
+alter voffo_4 dc = $&vddv
+alter voffo_5 dc = $&vddv
+op
+* the figures only from this operating point: its offset code pins must be high
+if v(offe_0) > vddv / 2
+if v(offo_5) > vddv / 2
+let hrf = 9
+let hr = v(xdfe.xtap1.tl0e) - @n.xdfe.xtap1.xsume.xmtp.nsg13_lv_nmos[vdss]
+if hr < hrf
+  let hrf = hr
+end
+let hr = v(xdfe.xtap1.xsume.sn) - @n.xdfe.xtap1.xsume.xmtn.nsg13_lv_nmos[vdss]
+if hr < hrf
+  let hrf = hr
+end
+let hr = v(xdfe.xtap1.tl0o) - @n.xdfe.xtap1.xsumo.xmtp.nsg13_lv_nmos[vdss]
+if hr < hrf
+  let hrf = hr
+end
+let hr = v(xdfe.xtap1.xsumo.sn) - @n.xdfe.xtap1.xsumo.xmtn.nsg13_lv_nmos[vdss]
+if hr < hrf
+  let hrf = hr
+end
+let hr = v(xdfe.xd1e0.n4) - @n.xdfe.xd1e0.xmc4.nsg13_lv_nmos[vdss]
+if hr < hrf
+  let hrf = hr
+end
+let hr = v(xdfe.xd2e.n2) - @n.xdfe.xd2e.xmc2.nsg13_lv_nmos[vdss]
+if hr < hrf
+  let hrf = hr
+end
+let hr = v(xdfe.xdth0.n5) - @n.xdfe.xdth0.xmc5.nsg13_lv_nmos[vdss]
+if hr < hrf
+  let hrf = hr
+end
+let hr = v(xdfe.xdthc0.n3) - @n.xdfe.xdthc0.xmc3.nsg13_lv_nmos[vdss]
+if hr < hrf
+  let hrf = hr
+end
+let hroe = v(xdfe.xdoe0.n5) - @n.xdfe.xdoe0.xmc5.nsg13_lv_nmos[vdss]
+if hroe < hrf
+  let hrf = hroe
+end
+let hroo = v(xdfe.xdoo0.n5) - @n.xdfe.xdoo0.xmc5.nsg13_lv_nmos[vdss]
+if hroo < hrf
+  let hrf = hroo
+end
+let scmef = (v(xdfe.sep)+v(xdfe.sen))/2
+let scmof = (v(xdfe.sop)+v(xdfe.son))/2
+let sepf = v(xdfe.sep)
+let ecmf = (v(xdfe.thp)+v(xdfe.thn))/2
+echo "hr_dac_offe_mc5_offfs = $&hroe"
+echo "hr_dac_offo_mc5_offfs = $&hroo"
+echo "sum_cm_even_offfs = $&scmef"
+echo "sum_cm_odd_offfs = $&scmof"
+echo "sep_offfs = $&sepf"
+echo "err_in_cm_offfs = $&ecmf"
+echo "hr_worst_offfs = $&hrf"
+end
 end
 .endc
 .end
