@@ -43,12 +43,20 @@
 *   at slow and tt the codes of trtol 7 but for slow sample 2 (see "Time-step control"); no
 *   cal_fail; 55-74 evaluations, 71-102 ns simulated; 124-138 CPU s a sample at fast beside other
 *   simulations.
-*   Trim range over 50 mismatch samples at slow (`make offset50`: this bench with trtol 14 and
-*   benches/offset_range.py, extracted rx_tap1, 2026-12-20): untrimmed midpoints sigma 16.9 mV even,
-*   17.6 mV odd (means +2.0, -0.3 mV); LSB 1.18 / 1.17 mV, range +-74.3 / +-73.7 mV: 4.39 / 4.19
-*   sigma. 5 sigma needs +-86.5 / +-88.2 mV (LSB 1.37 / 1.40 mV), or sigma at most 14.4 / 14.7 mV
-*   with the present range. residual_mv 2.16 to 6.29 mV, no cal_fail, no voided run; 89-188 CPU s a
-*   sample (mean 123 s), two at a time beside other simulations.
+*   Trim range over 50 mismatch samples at slow, two offset cells a path (`make offset50`: this bench
+*   with trtol 14 and benches/offset_range.py, extracted rx_tap1, 2026-12-20): untrimmed midpoints
+*   sigma 16.9 mV even, 17.6 mV odd (means +2.0, -0.3 mV); LSB 1.18 / 1.17 mV, range +-74.3 / +-73.7
+*   mV: 4.39 / 4.19 sigma. 5 sigma needs +-86.5 / +-88.2 mV (LSB 1.37 / 1.40 mV), or sigma at most
+*   14.4 / 14.7 mV with that range. residual_mv 2.16 to 6.29 mV, no cal_fail, no voided run; 89-188
+*   CPU s a sample (mean 123 s), two at a time beside other simulations.
+*   With three offset cells a path (the present rx_dfe; `make offset50` on commit ff19d2b,
+*   extracted rx_tap1, the same 50 seeds, 2026-12-20): untrimmed midpoints sigma 16.98 mV even, 17.63
+*   mV odd (means +2.07, -0.30 mV; worse edge sigma 18.5 / 19.4 mV); LSB 1.769 / 1.747 mV, range
+*   +-111.5 / +-110.0 mV: 6.56 / 6.24 sigma (5 sigma needs +-87.0 / +-88.4 mV). residual_mv 3.02 to
+*   7.39 mV (worst: sample 9), no cal_fail, no voided run; 50 samples in 49 minutes of wall time, two at
+*   a time. The same bench with 3 samples (`signoff sim signoff/lane.toml offset --corner slow
+*   --samples 3`, seeds 1-3): residual_mv 3.67 / 5.43 / 6.01 mV (two cells: 4.96 / 5.56 / 4.83), codes
+*   7 / -31 / -7 even and 7 / 1 / -19 odd, 59-78 evaluations.
 
 * Circuit (the level spice/rx_tap1.sp as it is, in its lane surroundings):
 * - rx_tap1: both summers and both data latches with their cross connections (even latch -> tap 1

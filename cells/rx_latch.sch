@@ -69,8 +69,9 @@ Tap-one loop (benches/blk_loop.sp: rx_dfe with the extracted rx_tap1, both copie
   +-20 mV); the tap-one loop's row is judged on the drawn block by its own bench (tap1.loop_delay_ui).
 Offset (benches/offset.sp, 10 mismatch samples a corner, extracted rx_tap1, the CI run of d805d3d,
  2026-12-20): residual after trim at most 3.63 / 6.01 / 2.41 mV (limit 12), untrimmed up to 36.6 /
- 53.6 / 30.6 mV (tt / slow / fast); the trim range, 63 offset codes, is +-74.3 / +-73.7 mV (even / odd)
- at slow (`make offset50`, 50 samples, same date).
+ 53.6 / 30.6 mV (tt / slow / fast); the trim range, 63 offset codes, was +-74.3 / +-73.7 mV (even / odd)
+ at slow (`make offset50`, 50 samples, same date) with two offset cells a path, and is +-111.5 / +-110.0
+ mV with the present three (`make offset50` on ff19d2b, 2026-12-20; residual 3.02 to 7.39 mV).
 Lane (benches/link.py lane, slow, signoff sim): 0 errors in 264 bits, eye 162 mV by 0.87 UI at the
  summer outputs, 0 edge mismatches.
 The former CML latch with a tail source (tail on vbn, one steering switch a pair) is used nowhere now.} -440 -2400 0 0 0.3 0.3 {}
