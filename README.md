@@ -302,8 +302,9 @@ The sum of the lane configuration's bench runs is 405.8 minutes, against about 6
 the whole run still took 92 minutes of wall time, against the aim of 30: the benches start in the
 order of the locked rows, so lane18 (the 18 dB row) starts about 16 minutes in, and its three 38-minute
 runs end the spec check. The lane decks are the largest part left (6 decks of about 30 CPU minutes: 1,703
-PSP devices, 20,607 time points at the 10 ps step, 3.9 Newton iterations a point, 83 % of the time in
-device evaluation; `benches/lane.py` header); the aims of 2 CPU s a bit, 1 CPU minute an offset sample and
+PSP devices, 1,547 since then with the DACs' code inverters in one rx_codebuf a code bus and three offset
+cells a path, counted from the netlists and not yet timed; 20,607 time points at the 10 ps step, 3.9
+Newton iterations a point, 83 % of the time in device evaluation; `benches/lane.py` header); the aims of 2 CPU s a bit, 1 CPU minute an offset sample and
 10 minutes of flow are not reached (`signoff/pending`, find-sim-cost).
 
 ## Repository
