@@ -43,17 +43,26 @@
 *   at slow and tt the codes of trtol 7 but for slow sample 2 (see "Time-step control"); no
 *   cal_fail; 55-74 evaluations, 71-102 ns simulated; 124-138 CPU s a sample at fast beside other
 *   simulations.
-*   Trim range over 50 mismatch samples at slow (`make offset50`: this bench with trtol 14 and
-*   benches/offset_range.py, extracted rx_tap1, 2026-12-20): untrimmed midpoints sigma 16.9 mV even,
-*   17.6 mV odd (means +2.0, -0.3 mV); LSB 1.18 / 1.17 mV, range +-74.3 / +-73.7 mV: 4.39 / 4.19
-*   sigma. 5 sigma needs +-86.5 / +-88.2 mV (LSB 1.37 / 1.40 mV), or sigma at most 14.4 / 14.7 mV
-*   with the present range. residual_mv 2.16 to 6.29 mV, no cal_fail, no voided run; 89-188 CPU s a
-*   sample (mean 123 s), two at a time beside other simulations.
+*   Trim range over 50 mismatch samples at slow, two offset cells a path (`make offset50`: this bench
+*   with trtol 14 and benches/offset_range.py, extracted rx_tap1, 2026-12-20): untrimmed midpoints
+*   sigma 16.9 mV even, 17.6 mV odd (means +2.0, -0.3 mV); LSB 1.18 / 1.17 mV, range +-74.3 / +-73.7
+*   mV: 4.39 / 4.19 sigma. 5 sigma needs +-86.5 / +-88.2 mV (LSB 1.37 / 1.40 mV), or sigma at most
+*   14.4 / 14.7 mV with that range. residual_mv 2.16 to 6.29 mV, no cal_fail, no voided run; 89-188
+*   CPU s a sample (mean 123 s), two at a time beside other simulations.
+*   With three offset cells a path (the present rx_dfe; `make offset50` on commit ff19d2b,
+*   extracted rx_tap1, the same 50 seeds, 2026-12-20): untrimmed midpoints sigma 16.98 mV even, 17.63
+*   mV odd (means +2.07, -0.30 mV; worse edge sigma 18.5 / 19.4 mV); LSB 1.769 / 1.747 mV, range
+*   +-111.5 / +-110.0 mV: 6.56 / 6.24 sigma (5 sigma needs +-87.0 / +-88.4 mV). residual_mv 3.02 to
+*   7.39 mV (worst: sample 9), no cal_fail, no voided run; 50 samples in 49 minutes of wall time, two at
+*   a time. The same bench with 3 samples (`signoff sim signoff/lane.toml offset --corner slow
+*   --samples 3`, seeds 1-3): residual_mv 3.67 / 5.43 / 6.01 mV (two cells: 4.96 / 5.56 / 4.83), codes
+*   7 / -31 / -7 even and 7 / 1 / -19 odd, 59-78 evaluations.
 
 * Circuit (the level spice/rx_tap1.sp as it is, in its lane surroundings):
 * - rx_tap1: both summers and both data latches with their cross connections (even latch -> tap 1
 *   of the odd summer and back); beside it every DAC of the summers as in rx_dfe (tap codes 0, offset
-*   codes from the search) and rx_dfe's wire loads around rx_tap1.
+*   codes from the search), each code bus through its rx_codebuf (the bits' complements; the odd
+*   summer's dummy threshold DACs at code 0 with theirs at vdd), and rx_dfe's wire loads around rx_tap1.
 * - Latch loads as in rx_dfe: each data latch drives its rx_mux FF1 slave; FF1 drives tap 2 of its
 *   own summer and the FF2 master; FF2 (rx_mux master + slave) drives tap 3 of the other summer.
 *   Wire loads of rx_dfe and rx_lane on the FF outputs (20 fF + 10 fF on FF1, 20 fF on the FF2 nets).
@@ -99,7 +108,7 @@
 *   the condition does not hold, one preset period at its probe -100 mV (up) or +100 mV (down) sets
 *   the previous decision (and is checked). An edge search starts from a guess (trimmed, first path:
 *   +-1 mV; odd path, trimmed: around 0 as far apart as the even path's edges; with code 0: from the
-*   path's trimmed edges shifted by code x LSB, the nominal 1.25 mV for the even path and the even
+*   path's trimmed edges shifted by code x LSB, the nominal 1.75 mV (three rx_idac cells) for the even path and the even
 *   path's measured LSB for the odd), widens by doubling steps from 1 mV until it
 *   holds a 0 and a 1, then narrows: by bisection, or, while the latch output at both ends is still
 *   regenerating (below 200 mV at the read), by probing 0.04 mV beside the interpolated root of that
@@ -218,23 +227,32 @@ rc_offo_6 bo_offo_6 offo_6 1k
 xtap1 cp cn c0 c180 dep den f2op f2on dop don f2ep f2en
 + e1a e1b e2a e2b e3a e3b o1a o1b o2a o2b o3a o3b
 + sep sen sop son thp thn thop thon lep len lop lon vbn2 vdd 0 rx_tap1
-* the summers' tap and offset DACs as in rx_dfe
-xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 e1a e1b vdd vbn2 vdd 0 rx_idac
-xd1e1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 e1a e1b vdd vbn2 vdd 0 rx_idac
-xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 o1a o1b vdd vbn2 vdd 0 rx_idac
-xd1o1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 o1a o1b vdd vbn2 vdd 0 rx_idac
-xd2e t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 e2a e2b vdd vbn2 vdd 0 rx_idac
-xd3e t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 e3a e3b vdd vbn2 vdd 0 rx_idac
-xd2o t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 o2a o2b vdd vbn2 vdd 0 rx_idac
-xd3o t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 o3a o3b vdd vbn2 vdd 0 rx_idac
-xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 sep sen vdd vbn2 vdd 0 rx_idac
-xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 sep sen vdd vbn2 vdd 0 rx_idac
-xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 sop son vdd vbn2 vdd 0 rx_idac
-xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 sop son vdd vbn2 vdd 0 rx_idac
-xdtho0 0 0 0 0 0 0 0 thop thon sop vbn2 vdd 0 rx_idac
-xdtho1 0 0 0 0 0 0 0 thop thon sop vbn2 vdd 0 rx_idac
-xdthoc0 0 0 0 0 0 0 0 son sop son vbn2 vdd 0 rx_idac
-xdthoc1 0 0 0 0 0 0 0 son sop son vbn2 vdd 0 rx_idac
+* the summers' tap and offset DACs as in rx_dfe, with its code buffers (one rx_codebuf a code bus)
+xcbt1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b vdd 0 rx_codebuf
+xcbt2 t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b vdd 0 rx_codebuf
+xcbt3 t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b vdd 0 rx_codebuf
+xcboe offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b
++ offe_6_b vdd 0 rx_codebuf
+xcboo offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b
++ offo_6_b vdd 0 rx_codebuf
+xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b e1a e1b vdd vbn2 0 rx_idac
+xd1e1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b e1a e1b vdd vbn2 0 rx_idac
+xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b o1a o1b vdd vbn2 0 rx_idac
+xd1o1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b o1a o1b vdd vbn2 0 rx_idac
+xd2e t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b e2a e2b vdd vbn2 0 rx_idac
+xd3e t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b e3a e3b vdd vbn2 0 rx_idac
+xd2o t2_0 t2_1 t2_2 t2_3 t2_4 0 t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b o2a o2b vdd vbn2 0 rx_idac
+xd3o t3_0 t3_1 t3_2 t3_3 t3_4 0 t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b o3a o3b vdd vbn2 0 rx_idac
+xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn2 0 rx_idac
+xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn2 0 rx_idac
+xdoe2 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn2 0 rx_idac
+xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn2 0 rx_idac
+xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn2 0 rx_idac
+xdoo2 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn2 0 rx_idac
+xdtho0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn2 0 rx_idac
+xdtho1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn2 0 rx_idac
+xdthoc0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd son sop son vbn2 0 rx_idac
+xdthoc1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd son sop son vbn2 0 rx_idac
 * rx_dfe's wire loads around rx_tap1 (its header): summer inputs and outputs, latch outputs 20 fF,
 * tap tail nets and the odd threshold nets 5 fF
 cwd_cp cp 0 20f
@@ -301,7 +319,7 @@ cx_thn thn 0 21f
 let ui = 666.666666667e-12
 let cmv = vddv - 0.15
 let tol = 0.1e-3
-let lsbnom = 1.25e-3
+let lsbnom = 1.75e-3
 let dsat = 0.2
 let xpre = 0.1
 let xlim = 0.25
