@@ -4,18 +4,20 @@ blk_headroom: operating point of every CML tail of the front end, summers, DACs 
 * Supplies: vdd from {vdd}; 100 uA pushed into rx_bias's iref (the bench's reference).
 * Stimulus: the bench transmitter at rest (two 50 ohm sources at the 0.90 V line common mode) into
 *   the pads (200 fF each), rx_term, rx_ctle; the clocks c0 c90 c180 c270 held as CMOS levels through
-*   50 ohm: c0 and c90 low, c180 and c270 high, so the even data, error and c90 edge latches track
-*   and the odd data and c270 edge latches hold; codes through 1 kohm to vdd or ground:
+*   50 ohm: c0 and c90 low, c180 and c270 high, so the even data latch tracks and the odd one holds
+*   (the rx_sa edge and error samplers have no tail source: c0 and c90 hold the error and c90 edge
+*   samplers in precharge, c270 the other edge sampler decided); codes through 1 kohm to vdd or ground:
 *   ctle r=2 c=5, t1 32, t2 16, t3 16, offe 8, offo 8, th 40 (summer currents and an error latch
 *   input common mode beyond those of the lane's codes table).
 * Device under test: rx_bias, rx_term, rx_ctle, rx_dfe (both summers with their DACs, the five
-*   rx_latch samplers, the rx_mux flip-flops) as in spice/rx_lane.sp.
-* Load: each rx_dfe output into one rx_c2c through 10 fF of route; bias probes: one tail unit B
+*   samplers: two rx_latch and three rx_sa, the rx_mux flip-flops) as in spice/rx_lane.sp.
+* Load: each CML data output of rx_dfe into one rx_c2c through 10 fF of route, each CMOS sampler
+*   stream (ee eo er) through 10 fF into one rx_dff d pin (its demultiplexer's din); bias probes: one tail unit B
 *   (16u/0.5u ng=8) on vbn2 and one unit A (4u/0.5u ng=2) on vbn3, drains held at 0.4 V.
 * Analysis: one .op.
 * Measures: hr_<tail> = vds - vdsat (V) of each tail device (vdsat: the PSP model's vdss), and
 *   vds_<tail>; unit_b_ua unit_a_ua (the probes' currents); vbn1 vbn2 vbn3; sum_cm_even sum_cm_odd (summer output common modes),
-*   ctle_out_cm, err_in_cm (error latch input common mode); hr_worst (the lowest hr_);
+*   ctle_out_cm, err_in_cm (error sampler input common mode); hr_worst (the lowest hr_);
 *   (rx_latch has no tail source, pseudo-CML: no latch tail rows.)
 *   lat_hold_gmr: gm x R of the odd data latch's cross-coupled device M3 while holding (gm/Id x its load
 *   drop), at the balanced operating point (lat_hold_vout, its differential output, near 0).

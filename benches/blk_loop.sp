@@ -25,7 +25,8 @@ blk_loop: tap-one loop delay and tap-one hold margin in rx_dfe under clock skew 
 *   set by a trigger waveform through its own rx_clkbuf (so that it follows the clock buffer's delay):
 *   cycle j of copy c at -60 + 4 (2 (j - 1) + c - 1) ps from the clock source's edge, 22 settings in
 *   4 ps steps for the two copies.
-* Load: each rx_dfe output through 10 fF into one rx_c2c.
+* Load: each CML data output of rx_dfe through 10 fF into one rx_c2c; each CMOS sampler stream into
+*   12 fF (a demultiplexer's din pin and 10 fF of route).
 * Analysis: one .tran to 22.3 ns (5 ps maximum step).
 * Measures:
 *   loop_delay_ps, loop_delay_ui: from a data latch's rising clock (50 %) to 90 % of the tap-one step

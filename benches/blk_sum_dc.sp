@@ -7,8 +7,9 @@ blk_sum_dc: DC transfer of the even summer (rx_sum in rx_dfe), gain and 1 dB com
 *   tracking), c180 c270 high. All codes 0 (through 1 kohm to ground).
 * Device under test: rx_dfe (both summers with their DACs, the five samplers, the flip-flops); the even
 *   summer is read: vout = v(xdfe.sep) - v(xdfe.sen), vin = v(cp) - v(cn).
-* Load: the summer's own samplers inside rx_dfe (data and c270 edge latch, the error latch through the
-*   threshold resistors); rx_dfe outputs into rx_c2c through 10 fF.
+* Load: the summer's own samplers inside rx_dfe (data latch, c270 edge sampler, the error sampler
+*   through the threshold resistors); rx_dfe's data outputs into rx_c2c through 10 fF, its CMOS
+*   sampler streams through 10 fF into rx_dff d pins.
 * Analysis: one .dc sweep of vid.
 * Measures: sum_gain (dvout/dvin at vin = 0), sum_in_1db_mv and sum_out_1db_mv (the smaller |vin| at
 *   which vout falls 1 dB below gain x vin, worse of both signs, and vout there), sum_out_max_mv
