@@ -55,7 +55,7 @@ GROUPS = [
     ("code drivers", "rx_dfe.sp", r"xcb\w*$"),
     ("FF1 slaves (rx_mux)", "rx_dfe.sp", r"xff1[eo]$"),
     ("FF2 (rx_mux master + slave)", "rx_dfe.sp", r"xf2[ms][eo]$"),
-    ("edge and error samplers", "rx_dfe.sp", r"x(le90|se90|le270|se270|ler|ser)$"),
+    ("edge and error samplers (rx_sa; rx_latch + rx_mux before)", "rx_dfe.sp", r"x(le90|se90|le270|se270|ler|ser)$"),
     ("CML-to-CMOS converters (rx_c2c)", "rx_lane.sp", r"xc2c_\w+$"),
     ("demultiplexers (rx_demux4)", "rx_lane.sp", r"xdm_\w+$"),
 ]
