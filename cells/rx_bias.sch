@@ -8,8 +8,8 @@ T {rx_bias: the lane's NMOS tail biases, mirrored from the bench's 100 uA refere
 Ports: iref vbn1 vbn2 vbn3 vbn4 vdd vss.
 Two tail units (docs/architecture.md names the first):
  unit A, nfet W=4u L=0.5u ng=2 at 100 uA: vbn3, vbn4 (rx_mux flip-flops; vbn4 spare).
- unit B, nfet W=16u L=0.5u ng=8 at 100 uA: vbn1 (rx_ctle tails), vbn2 (rx_sum tails, rx_idac sinks, every
-  rx_latch). Reason: unit A needs vds 0.31 V for saturation at slow (PSP vdss; 0.25 V tt), more than the
+ unit B, nfet W=16u L=0.5u ng=8 at 100 uA: vbn1 (rx_ctle tails), vbn2 (rx_sum tails and every rx_idac
+  sink; the pseudo-CML rx_latch and the rx_sa samplers take no bias). Reason: unit A needs vds 0.31 V for saturation at slow (PSP vdss; 0.25 V tt), more than the
   CML stacks of the front end and samplers leave at 1.14 V; unit B, four times wider at the same current,
   needs 0.20 V at slow (0.165 V tt).
 Topology: iref (pushed in from vdd by the bench) into MD, the diode-connected unit A; its gate drives
@@ -18,8 +18,13 @@ Topology: iref (pushed in from vdd by the bench) into MD, the diode-connected un
  0.8 V); MPM mirrors it into MDW, the diode-connected unit B, whose gate drives vbn1/vbn2 through RF1/RF2.
  MC's drain (vdd minus MPD's Vsg) sits near MD's own drain (its Vgs), so the copy is close to 100 uA.
 Each output vbnK goes through its own RC filter: RFk rppd w=1u l=19.07u (5.0 kohm) and CFk cap_cmim
-25.8u x 25.8u (1.0 pF) to vss, a 32 MHz pole (5 ns) that keeps one block's tail kickback and noise out of
-the others; the outputs carry gate current only (no DC drop in RFk).
+25.8u x 25.8u (1.0 pF) to vss, which keeps one block's tail kickback and noise out of the others; the
+outputs carry gate current only (no DC drop in RFk). With its loads' gate capacitance each filter's pole
+(benches/blk_bias.sp, .ac from the diode's gate to the line with the lane's loads, `signoff sim
+signoff/lane.toml blk_bias --corner X`, 2026-12-20, tt / slow / fast): vbn1 23.0 / 19.6 / 27.1 MHz,
+vbn3 23.2 / 19.3 / 27.6 MHz, vbn2 297 / 278 / 315 kHz: vbn2 carries the gates of the 22 rx_idac cells'
+unit sinks (63 units of 1u x 10u each) besides the summer tails, about 100 pF, so its filter is set by
+that load and CF2 adds little.
 Current drawn: 100 uA from iref and about 200 uA from vdd (MC and MPM branches).
 Unit currents at 0.4 V drain (benches/blk_headroom.sp unit_b_ua, unit_a_ua): unit B 91 uA tt, 80 uA slow,
 98 uA fast; unit A 95 / 94 / 96 uA.
