@@ -16,7 +16,9 @@
 *              rx_idac cells' own 7 inverters (14 devices a cell): with the 20 cells of two offset
 *              cells a path the level's device count went 883 -> 687 (counted from the netlists,
 *              schematic rx_tap1); with three offset cells a path (22 cells) it is 727; the lane's
-*              transistor deck (rx_lane with the extracted rx_tap1, 190 devices) 1,703 -> 1,547
+*              transistor deck (rx_lane with the extracted rx_tap1, 190 devices) 1,703 -> 1,547, and
+*              1,517 PSP devices with the rx_sa edge and error samplers (27 devices each, in place of
+*              an rx_latch, an rx_mux slave and an rx_c2c: 37 each)
 *   xdtho0 xdtho1 xdthoc0 xdthoc1  the odd summer's dummy threshold DACs at code 0 (the whole
 *              current to sop/son through thop/thon and straight), matching the even summer's
 *              threshold DACs, so that both summers carry the same constant current; their
