@@ -318,6 +318,19 @@ once, each log printed whole when its run ends), then prints its own wall time a
 
 ### Cost of a sign-off run
 
+Run: `.ci/run` on a clean clone of c33e24f (shared/ beside it, empty HOME, 8 idle cores, both sign-off
+runs at once), 2026-12-20: 5,041 s (84 minutes) of wall time and 454 CPU minutes (bash's `times` of its
+children), exit 0, 308 tests passed; lane SIGNOFF OPEN (spec 22 of 38 items passed, every failing item
+on the pending list; faults 3 of 3 caught; spec 3,987 s, faults 944 s), tap1 SIGNOFF PASS (spec 1,116 s,
+tap1_loop worst 0.5353 UI). Its figures equal those of the bench runs in the results table (worst
+corner: eye 177.51 mV, 0.8713 UI; model agreement 5.892 %; kick 2.86 %; energy 7.73 pJ at tt; error-rate
+estimate -114.0; training 33,496 UI; offset residual 7.39 mV, 30 samples). Each bench run's wall time
+(`make costs`; with two runs sharing 8 cores a run's wall time exceeds its CPU time in the first part):
+lane 40.3 / 39.7 / 43.1 min (tt / slow / fast), lane18 37.3 / 35.6 / 39.7, model 7.1 / 6.9 / 7.0, kick
+8.9 / 8.1 / 9.8, offset 2.6 to 4.5 min a sample, flow 31.6, logic 1.8, faults 15.7 (tap-1 DAC pins),
+0.3, 3.7; tap1 16.9 / 16.0 / 18.5 min.
+
+The run before it:
 Run: `.ci/run` on a clean clone of d805d3d (shared/ beside it, empty HOME, 8 idle cores), 2026-12-20:
 5,535 s (92 minutes) of wall time on 8 cores and 463 CPU minutes (bash's `times` of its children), exit 0, 296 tests passed; lane SIGNOFF OPEN (only rows and parts listed in `signoff/pending` open; faults 3 of 3 caught), tap1 SIGNOFF PASS. `signoff run signoff/lane.toml`: spec 3,717 s, faults 888 s; `signoff run
 signoff/tap1.toml`: spec 811 s, DRC, LVS, extraction and the planted layout fault under a minute. Each bench run's wall time from its run folder (`make costs RUN=checkout`,
