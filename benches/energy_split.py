@@ -37,6 +37,7 @@ from pathlib import Path
 import numpy as np
 
 from lanesim import ngspice
+from lanesim.netlist import logical_lines
 from lanesim.wrdata import read_wrdata
 
 UI = 1 / 1.5e9
@@ -63,17 +64,6 @@ GROUPS = [
 
 class SplitError(RuntimeError):
     pass
-
-
-def logical_lines(text):
-    """SPICE lines with their '+' continuations joined (comments kept as they are)."""
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:].strip()
-        else:
-            out.append(ln)
-    return out
 
 
 def split_level(text, skip=()):

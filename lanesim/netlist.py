@@ -44,3 +44,14 @@ def cells_text(cells, netdir=NETLIST_DIR):
                 continue
             out.append(ln)
     return "\n".join(out) + "\n"
+
+
+def logical_lines(text):
+    """The lines of a SPICE text with their '+' continuation lines joined (comment lines kept)."""
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return out

@@ -29,14 +29,8 @@ def cell_ports(netdir=netlist.NETLIST_DIR, cells=netlist.CELLS):
 
 def instance_errors(text, ports, name="deck"):
     """Lines 'x... nodes CELL [params]' of a known cell whose node count is not the cell's port count."""
-    lines = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
     errors = []
-    for ln in lines:
+    for ln in netlist.logical_lines(text):
         w = [t for t in ln.split() if "=" not in t]
         if len(w) < 2 or not w[0].lower().startswith("x"):
             continue
