@@ -16,29 +16,42 @@
 #              sources drop straight onto it.
 #   y 2.8, 6.2 tails, common centroid in two rows: XMTP XMTN below XMTN XMTP (the two units of m = 2 of
 #              each, w 2 per finger, l 0.5, nf 8), so that gradients in x and y shift both alike; their
-#              gates on Metal1 vbn rails along each row's top, joined at both sides.
+#              gates on Metal1 vbn rails along each row's top, joined on the axis.
+#              A dummy (one finger, w 2 l 0.5) at each end of both rows.
 #   y 10.7     input pair, common centroid in one row: XMI1 XMI2 | XMI2 XMI1 (each device two units of
-#              two fingers, A B B A). RDG, the degeneration resistor between the two tails, stands left
-#              of it.
+#              two fingers, A B B A), a dummy unit at each end (-+5.5). RDG, the degeneration resistor
+#              between the two tails, stands left of it (x -8.3).
 #   y 17.7     tap-3 row; y 22.5 tap-2 row; y 27.8 tap-1 row, the one nearest the outputs and the loads,
 #              because tap 1 closes the loop that must settle within a bit: its drains have the shortest
 #              way to the outputs, and its gates the shortest to the right edge, where the latch cell
-#              and the other summer's cross connection meet them. Each tap row is A1 B2 | B1 A2
+#              and the other summer's cross connection meet them. Taps 2 and 3 are A1 B2 | B1 A2
 #              (XMkA1 XMkB2 | XMkB1 XMkA2): the left half drains into outp, the right half, its mirror
 #              image, into outn; pair a (which subtracts for sign 0) takes the outer places, pair b the
-#              inner ones, so that both pairs of a tap are symmetric about the axis.
-#   y 29.5-31  tap 1's tracks: t1p, its drain track, t1n (each output couples to t1p and t1n alike).
+#              inner ones, so that both pairs of a tap are symmetric about the axis. Tap 1 is
+#              A1 B2 | A2 B1: both halves have t1p's unit outside and t1n's inside, so that the two
+#              halves' wiring, mirror images, meets t1p and t1n the same way (in A1 B2 | B1 A2 outn's
+#              trunk ran beside A2's t1n stub, which coupled outn to t1n 0.13 fF more than to t1p);
+#              pairs a and b then lie 4.4 um apart each. Every tap row has a dummy unit at each end
+#              (-+5.5). The dummies are the rows' units with Metal1 only, every terminal on vss.
+#   y 29.5-31  tap 1's tracks: t1p, its drain track, t1n.
+#   y 31.6     vss shield (Metal3, onto the tie ring at the right edge) between t1n and the outputs.
 #   y 32.5, 34.3 the output tracks, 1.8 um above t1n and 1.8 um apart: a coupling between an output and
 #              a tap-1 input speeds the tap-1 step for one sign of the tap and slows it for the other, and
-#              one between outp and outn counts twice for a differential step.
+#              one between outp and outn counts twice for a differential step. Without the shield, outp
+#              (1.8 um from t1n, 3.0 um from t1p) coupled to t1n 0.4 fF more than to t1p (Magic's
+#              extraction of this cell alone, 2026-12-20: 1.109 against 0.702 fF; with the shield and
+#              tap 1's order 0.698 and 0.707 fF, outn 0.840 and 0.833 fF; tap 1 as A1 B2 | B1 A2:
+#              outn 0.802 and 0.934 fF).
 #   y 35.5-43  loads next to the vdd strap: RSP RLP | RLN RSN (RL from vdd to the output, beside the
-#              axis; RS from the output to thp/thn, outside).
+#              axis; RS from the output to thp/thn, outside); a dummy RS beyond each RS (-+8.1), both
+#              heads on its guard ring (vss).
 #   y 44.5-45.7 vdd strap (Metal3), full width.
 #   A substrate-tie ring (p+ in the substrate, Metal1, vss) runs around the cell, joined to the vss strap;
 #   each resistor also has its generator guard ring.
-# Wiring: Metal1 inside the devices (gate bars, vbn rails); Metal2 vertical (the devices' stripes, the
-#   outp and outn trunks at x = -5 and +5, tail0/sn links on the axis, the tap tail nets' drops at the
-#   sides); Metal3 horizontal (a track for each net of a row: sources below it, drain and gates above).
+# Wiring: Metal1 inside the devices (gate bars, vbn rails, the dummies' covers and ties); Metal2
+#   vertical (the devices' stripes, the outp and outn trunks at x = -5 and +5, tail0/sn links on the
+#   axis, the tap tail nets' drops at the sides); Metal3 horizontal (a track for each net of a row:
+#   sources below it, drain and gates above; the vss shield).
 #   No Metal4 or Metal5: the level above may route over the whole cell on those.
 #   outp and outn have equal output tracks (both from x = -5 to the right edge), as have thp and thn.
 # Pins (labelled with their port names and made ports in tap1_sum; um from the lower-left corner):
@@ -177,6 +190,16 @@ proc tap1_sum::mos2 {name g xc yc h yd ys yg gs} {
     return $xv
 }
 
+# A dummy device: generator cell g (Metal1 only) as instance name at (xc, yc), half size hx by hy (its
+# box), all of it covered by Metal1 so that gate, source and drain are one net, and a Metal1 bar at yc
+# from its outer side to x = xt (the substrate-tie ring or a guard ring): every terminal on vss.
+proc tap1_sum::dummy {g name xc yc hx hy xt} {
+    place $g $name $xc $yc
+    rect m1 [expr {$xc - $hx}] [expr {$yc - $hy}] [expr {$xc + $hx}] [expr {$yc + $hy}]
+    set xo [expr {$xt < $xc ? $xc - $hx : $xc + $hx}]
+    rect m1 $xo [expr {$yc - 0.2}] $xt [expr {$yc + 0.2}]
+}
+
 # Draw the cell tap1_sum; return (and set in ::tap1_sum_info) a dict with the bounding box and the pins.
 proc tap1_sum::draw {} {
     variable X0
@@ -194,6 +217,12 @@ proc tap1_sum::draw {} {
     set gI  [gen sg13_lv_nmos w 3 l 0.13 nf 2 conn_gates 1 viagate 0 doports 0 viadrn +20]
     set gK1 [gen sg13_lv_nmos w 2 l 0.13 nf 2 conn_gates 1 viagate 0 doports 0 viadrn +20]
     set gK  [gen sg13_lv_nmos w 1 l 0.13 nf 2 conn_gates 1 viagate 0 doports 0 viadrn +20]
+    # dummies at the ends of the matched rows: the row's unit (same w, l) with Metal1 only (no Via1 on
+    # its contacts), all of its terminals tied to vss (the tail rows' dummies one finger: see below)
+    set dT  [gen sg13_lv_nmos w 2 l 0.5 nf 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0 doports 0]
+    set dI  [gen sg13_lv_nmos w 3 l 0.13 nf 2 conn_gates 1 viagate 0 viasrc 0 viadrn 0 doports 0]
+    set dK1 [gen sg13_lv_nmos w 2 l 0.13 nf 2 conn_gates 1 viagate 0 viasrc 0 viadrn 0 doports 0]
+    set dK  [gen sg13_lv_nmos w 1 l 0.13 nf 2 conn_gates 1 viagate 0 viasrc 0 viadrn 0 doports 0]
     set gRL [gen rppd w 1 l 2.86 bar 0 doports 0]
     set gRS [gen rppd w 0.5 l 4.94 bar 0 doports 0]
     set gRD [gen rppd w 1 l 1.89 bar 0 doports 0]
@@ -237,7 +266,8 @@ proc tap1_sum::draw {} {
     set yTop [expr {$yRb + 10.2}]   ;# cell height
     set xTr 5.0                 ;# outp trunk at -xTr, outn trunk at +xTr
     set xU 4.47                 ;# tail units at -+xU
-    set xV 8.6                  ;# vbn Metal1 links between the two tail rails at -+xV
+    set xVr 8.2                 ;# the vbn rails end at -+xVr (the tail units' gate bars end at -+8.14)
+    set xVv -7.55               ;# vbn's Via1/Via2 on the lower rail, midway between two stripes
     # drops to the bottom edge: a nets on the left, b nets on the right
     set xDrop [dict create 1 9.2 2 9.8 3 10.4]
 
@@ -274,22 +304,22 @@ proc tap1_sum::draw {} {
         }
     }
     # vbn: Metal1 rails over both rows' top gate bars, joined at both sides; the pin on the left
+    # (joined on the axis, between the two units of each row, so that the rows' ends are free for
+    # the dummies)
     foreach yc [list $yA $yB] {
-        rect m1 [expr {-$xV - 0.15}] [expr {$yc + 1.14}] [expr {$xV + 0.15}] [expr {$yc + 1.44}]
+        rect m1 -$xVr [expr {$yc + 1.14}] $xVr [expr {$yc + 1.44}]
     }
     set yRail [expr {$yA + 1.29}]
-    foreach x [list -$xV $xV] {
-        rect m1 [expr {$x - 0.15}] [expr {$yA + 1.14}] [expr {$x + 0.15}] [expr {$yB + 1.44}]
-    }
-    via1 -$xV $yRail
-    via2 -$xV $yRail
-    rect m2 [expr {-$xV - 0.1}] [expr {$yRail - 0.4}] [expr {-$xV + 0.1}] [expr {$yRail + 0.4}]
-    hw m3 $yRail -$HW [expr {-$xV + 0.145}]
+    rect m1 -0.15 [expr {$yA + 1.14}] 0.15 [expr {$yB + 1.44}]
+    via1 $xVv $yRail
+    via2 $xVv $yRail
+    rect m2 [expr {$xVv - 0.1}] [expr {$yRail - 0.4}] [expr {$xVv + 0.1}] [expr {$yRail + 0.4}]
+    hw m3 $yRail -$HW [expr {$xVv + 0.145}]
     # tail tracks: the lower row's (split at the axis), and the shared ones
     hw m3 $yTA -7.26 -0.155
     hw m3 $yTA 0.155 7.26
     hw m3 $yT0 -8.35 7.26
-    hw m3 $ySn -7.45 1.86
+    hw m3 $ySn -8.45 1.86
     # tail0 from the bottom edge (its pin) up to both tail0 tracks, sn between the sn tracks, at the axis
     vw m2 -0.25 0 [expr {$yT0 + 0.15}]
     via2 -0.25 $yTA
@@ -311,27 +341,38 @@ proc tap1_sum::draw {} {
     hw m3 $yGn -$HW 2.3
 
     # ---- RDG (tail0 to sn), upright, left of the input pair ----
-    set xR -7.3
+    # (at -8.3, clear of the row's dummy at -5.5; its box reaches -+1.52 about its centre)
+    set xR -8.3
     place $gRD XRDG $xR $yI
     lappend hints [extblock $xR $yI 1 1.89]
-    # lower pad (sn) straight down; upper pad (tail0) over a Metal3 jog to a drop at xR - 0.9
+    # lower pad (sn) straight down; upper pad (tail0) over a Metal3 jog to a drop at xRd, between the
+    # upper tail row's drain stripes at -7.11 and -5.35 (which end at 8.95; the tap tail nets' drops
+    # pass at -9.2 and beyond)
+    set xRd -6.67
     set yl [expr {$yI - 1.185}]
     set yu [expr {$yI + 1.185}]
     vw m2 $xR [expr {$ySn - 0.15}] $yl
     via2 $xR $ySn
     via2 $xR $yu
-    hw m3 $yu [expr {$xR - 1.045}] [expr {$xR + 0.145}] 0.2
-    via2 [expr {$xR - 0.9}] $yu
-    vw m2 [expr {$xR - 0.9}] [expr {$yT0 - 0.15}] $yu
-    via2 [expr {$xR - 0.9}] $yT0
+    hw m3 $yu [expr {$xR - 0.145}] [expr {$xRd + 0.145}] 0.2
+    via2 $xRd $yu
+    vw m2 $xRd [expr {$yT0 - 0.15}] $yu
+    via2 $xRd $yT0
 
-    # ---- tap rows: A1 B2 | B1 A2 ----
+    # ---- tap rows: A1 B2 | B1 A2 (taps 2 and 3), A1 B2 | A2 B1 (tap 1) ----
+    # Tap 1: both halves carry t1p on the outer unit and t1n on the inner one (whose gate stub, the
+    # longer, crosses the drain track), so that outp's and outn's wiring meet t1p and t1n alike; in
+    # A1 B2 | B1 A2 outn met t1n on both (its trunk beside A2's stub as well), 0.13 fF more than t1p.
+    # A linear gradient then gives pairs a and b the same error (4.4 um of separation each, against
+    # 6.6 and 2.2 um).
     foreach {k yc h ya yb yd yp yn} $taps {
         set g [expr {$k == 1 ? $gK1 : $gK}]
+        set xB1 [expr {$k == 1 ? 3.3 : 1.1}]
+        set xA2 [expr {$k == 1 ? 1.1 : 3.3}]
         mos2 XM${k}A1 $g -3.3 $yc $h $yd $ya $yp -1
         mos2 XM${k}B2 $g -1.1 $yc $h $yd $yb $yn -1
-        mos2 XM${k}B1 $g 1.1 $yc $h $yd $yb $yp 1
-        mos2 XM${k}A2 $g 3.3 $yc $h $yd $ya $yn 1
+        mos2 XM${k}B1 $g $xB1 $yc $h $yd $yb $yp 1
+        mos2 XM${k}A2 $g $xA2 $yc $h $yd $ya $yn 1
         # drains: left half outp, right half outn
         hw m3 $yd [expr {-$xTr - 0.15}] -0.95
         hw m3 $yd 0.95 [expr {$xTr + 0.15}]
@@ -354,6 +395,38 @@ proc tap1_sum::draw {} {
             hw m3 $yn -$HW 4.4
         }
     }
+
+    # ---- dummies at both ends of every matched row (tails, input pair, taps) ----
+    # Each row's end units get a neighbour like the inner ones: the row's own unit (a single finger of
+    # w 2 l 0.5 for the tails, whose ends leave 1.2 um to the drops), 0.3 um (tails) or 0.68 um (the
+    # other rows, clear of the end units' gate vias) beyond the row's last diffusion, with every
+    # terminal on vss: Metal1 bars to the substrate-tie ring (to RDG's guard ring left of the input
+    # row). LVS drops them as shorted devices; in the extracted netlist they are off devices on vss.
+    set xTd 9.03                ;# tail dummies (box 8.44 to 9.62)
+    set xRing [expr {$HW - 0.8}]
+    foreach yc [list $yA $yB] k {1 2} {
+        dummy $dT XDT${k}L -$xTd $yc 0.59 1.37 -$xRing
+        dummy $dT XDT${k}R $xTd $yc 0.59 1.37 $xRing
+    }
+    dummy $dI XDIL -5.5 $yI 0.66 1.87 [expr {$xR + 1.05}]
+    dummy $dI XDIR 5.5 $yI 0.66 1.87 $xRing
+    foreach {k yc h ya yb yd yp yn} $taps {
+        set g [expr {$k == 1 ? $dK1 : $dK}]
+        set hy [expr {$k == 1 ? 1.37 : 0.87}]
+        dummy $g XD${k}L -5.5 $yc 0.66 $hy -$xRing
+        dummy $g XD${k}R 5.5 $yc 0.66 $hy $xRing
+    }
+
+    # ---- vss shield between tap 1's tracks and the output tracks ----
+    # (Metal3 at 31.6, 0.75 um from t1n and from outp, the output tracks' whole length; Via2 and Via1
+    # onto the substrate-tie ring at the right edge). Without it outp lay 1.8 um from t1n and 3.0 um
+    # from t1p, which coupled it to t1n about 0.4 fF more than to t1p.
+    set ySh 31.6
+    set xShv [expr {$HW - 0.5}]
+    hw m3 $ySh [expr {-$xTr - 0.3}] [expr {$xShv + 0.145}]
+    via2 $xShv $ySh
+    via1 $xShv $ySh
+    rect m2 [expr {$xShv - 0.1}] [expr {$ySh - 0.4}] [expr {$xShv + 0.1}] [expr {$ySh + 0.4}]
 
     # ---- outp and outn trunks, and the output tracks (both from x = -xTr to the right edge) ----
     vw m2 -$xTr [expr {$yDp - 0.15}] [expr {$yOp + 0.15}] 0.3
@@ -388,6 +461,20 @@ proc tap1_sum::draw {} {
         set yt [dict get [dict create vdd $yVdd thp $yThp thn $yThn] $top]
         vw m2 $xc [expr {$yc + $half}] [expr {$yt + 0.15}]
         via2 $xc $yt
+    }
+    # dummy loads beyond RSP and RSN (the row's pitch of 3.3 um): the RS resistor with both heads tied
+    # to its guard ring (vss) on Metal1, so that the row's end resistors have a neighbour like the
+    # inner ones
+    foreach {name sgn} {XRDL -1 XRDR 1} {
+        set xc [expr {$sgn * ($xRS + 3.3)}]
+        place $gRS $name $xc $yRS
+        lappend hints [extblock $xc $yRS 0.5 4.94]
+        foreach dy {-2.71 2.71} {
+            rect m1 $xc [expr {$yRS + $dy - 0.14}] [expr {$xc + $sgn * 0.89}] [expr {$yRS + $dy + 0.14}]
+            # (the head's Metal2 pad alone is below Metal2's minimum area)
+            set yp [expr {$yRS + $dy}]
+            rect m2 [expr {$xc - 0.18}] [expr {$yp - 0.25}] [expr {$xc + 0.18}] [expr {$yp + 0.25}]
+        }
     }
     hw m3 $yThp [expr {-$xRS - 0.15}] $HW
     hw m3 $yThn [expr {-$xRS - 0.15}] $HW
