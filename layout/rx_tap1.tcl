@@ -51,6 +51,14 @@
 #   share, C(outp,t1p) - C(outp,t1n) - C(outn,t1p) + C(outn,t1n): -0.06 fF (-0.40) on both summers.
 #   Summer outputs 23.3 / 23.0 fF of wiring each (21.9 / 22.2): the vss shields and dummies beside them.
 #   Latch outputs (cross connections) lep 22.9 len 22.7 lop 22.7 lon 23.3 fF (22.6 21.9 22.4 22.7).
+#   Wiring in all 466.4 fF (447.5).
+# tap1 bench at slow on the extracted block (`signoff sim signoff/tap1.toml tap1 --corner slow`,
+# 2026-12-20; the same run on the layout of 896fc36 in brackets): loop_delay_ui 0.5381 (0.5353), the
+# worst case the odd latch's small-data step up in both, which ends after 0.5 UI where the bench's
+# figure is ill-conditioned (benches/tap1.py header); tap1_step_mv 61.96 (62.01); keep_ps 177.0
+# (179.7); hold_margin_ps 168.3 (170.7); the data's delay from its source to the even summer's output
+# 112.5 ps (125.6) and the latches' smallest data input at their edges, data_mv, 71.97 mV (68.07):
+# the inputs' lower load.
 # Cells: tap1_sum (layout/rx_tap1_sum.tcl) and tap1_latch (layout/rx_tap1_latch.tcl), from the kit's
 # generators. Metal4 and Metal5 are used only at this level.
 
