@@ -36,29 +36,29 @@
 #   risers a strap (1.2 um); every via between them is an array (2 x 3 or 1 x 3 cuts). The current they
 #   are sized for and its sources: the supplies section below.
 # - vbn crosses the block on Metal5 at its pins' height; inp and inn cross it on Metal5 3.0 um apart with
-#   a vss line midway, on Metal4 jogs from their pins (both summers' outer edges).
+#   a vss line midway, on Metal4 jogs from their pins inside both summers; their ports on Metal5.
 # - Ports: tap data, inp/inn/vbn and supplies on the outer edges, tail nets and clocks on the bottom edge,
 #   summer outputs, threshold ends and latch outputs on the top edge (Metal4 columns).
 # Extracted (Magic, capacitance only; `signoff run signoff/tap1.toml --only drc,lvs,pex`, 2026-12-20,
 # this layout; before these changes in brackets, the same run on the layout of 896fc36):
-#   inp-inn 4.56 fF (19.46), of which about 4.4 fF inside the summers (their inp and inn gate tracks);
-#   inp 20.5 fF, inn 21.3 fF in all (30.5, 31.5); differential load a side, C to others + 2 C(inp, inn),
-#   25.0 fF (49.9); without the vss line 6.40 fF between them and 25.1 fF a side (the same run, the line
-#   left out).
+#   inp-inn 2.74 fF (19.46), of which about 2.5 fF inside the summers (their inp and inn gate tracks,
+#   1.27 fF a summer in Magic's extraction of tap1_sum alone); inp 17.6 fF, inn 17.3 fF in all (30.5,
+#   31.5); differential load a side, C to others + 2 C(inp, inn), 20.3 fF (49.9); without the vss line
+#   4.43 fF between them and 20.3 fF a side (the same run, the line left out).
 #   Summer outputs to tap-1 data, even summer (t1p = lop, t1n = lon): sep-lop 0.904 sep-lon 0.942,
 #   sen-lop 1.055 sen-lon 1.034 fF (0.953 1.474, 1.018 1.141); odd summer (t1p = lep, t1n = len):
 #   sop 0.899 / 0.949, son 1.048 / 1.033 fF (0.947 / 1.480, 1.010 / 1.140). The differential step's
 #   share, C(outp,t1p) - C(outp,t1n) - C(outn,t1p) + C(outn,t1n): -0.06 fF (-0.40) on both summers.
 #   Summer outputs 23.3 / 23.0 fF of wiring each (21.9 / 22.2): the vss shields and dummies beside them.
 #   Latch outputs (cross connections) lep 22.9 len 22.7 lop 22.7 lon 23.3 fF (22.6 21.9 22.4 22.7).
-#   Wiring in all 466.4 fF (447.5).
+#   Wiring in all 461.7 fF (447.5).
 # tap1 bench at slow on the extracted block (`signoff sim signoff/tap1.toml tap1 --corner slow`,
-# 2026-12-20; the same run on the layout of 896fc36 in brackets): loop_delay_ui 0.5381 (0.5353), the
+# 2026-12-20; the same run on the layout of 896fc36 in brackets): loop_delay_ui 0.5369 (0.5353), the
 # worst case the odd latch's small-data step up in both, which ends after 0.5 UI where the bench's
-# figure is ill-conditioned (benches/tap1.py header); tap1_step_mv 61.96 (62.01); keep_ps 177.0
-# (179.7); hold_margin_ps 168.3 (170.7); the data's delay from its source to the even summer's output
-# 112.5 ps (125.6) and the latches' smallest data input at their edges, data_mv, 71.97 mV (68.07):
-# the inputs' lower load.
+# figure is ill-conditioned (benches/tap1.py header); tap1_step_mv 61.95 (62.01); keep_ps 175.6
+# (179.7); hold_margin_ps 168.4 (170.7); the data's delay from its source to the even summer's output
+# 109.7 ps (125.6) and the latches' smallest data input at their edges, data_mv, 72.67 mV (68.07):
+# the inputs' lower load. The row tap1_loop (at most 0.825 UI) met.
 # Cells: tap1_sum (layout/rx_tap1_sum.tcl) and tap1_latch (layout/rx_tap1_latch.tcl), from the kit's
 # generators. Metal4 and Metal5 are used only at this level.
 
@@ -241,25 +241,26 @@ foreach net {vbn} {
     label_on $net m3 0 [expr {$y - 0.15}] 0.4 [expr {$y + 0.15}]
 }
 # inp and inn: 3.0 um apart with a vss line midway (Metal5, 0.3 um wide, 1.2 um between edges), each
-# rising on a Metal4 jog at both ends from its pin (inp 14.7, inn 15.3) to its track (inp 1.2 um
-# lower, inn 1.2 um higher: equal lengths). Drawn 0.3 um apart at the pins' height across the whole
-# block, the pair coupled 19.5 fF, which the input's differential signal sees doubled. The vss line
-# joins the vss columns of both gaps and the centre gap's vss tracks.
+# rising on a Metal4 jog from its pins inside both summers (inp 14.7, inn 15.3, 6.55 um from the
+# summer's outer edge) to its track (inp 1.2 um lower, inn 1.2 um higher: equal lengths); the ports on
+# Metal5 at the block's left edge. Drawn 0.3 um apart at the pins' height across the whole block (and
+# in the summers from their outer edges on), the pair coupled 19.5 fF, which the input's differential
+# signal sees doubled. The vss line joins the vss columns of both gaps and the centre gap's tracks.
 set yinm [expr {([lindex [sp inp] 1] + [lindex [sp inn] 1]) / 2.0}]
 foreach net {inp inn} dy {-1.5 1.5} {
     lassign [spin e $net] xa y
     set xb [mx o $xa]
     set yr [tl::s [expr {$yinm + $dy}]]
     set route($net) $yr
-    foreach x [list [expr {$xa + 0.35}] [expr {$xb - 0.35}]] {
+    foreach x [list $xa $xb] {
         tl::r m3 [expr {$x-0.35}] [expr {$y-0.15}] [expr {$x+0.35}] [expr {$y+0.15}]
         tl::cut 3 $x $y
         tl::vw m4 $x $y $yr 0.3
         tl::cut 4 $x $yr
         tl::r m5 [expr {$x-0.2}] [expr {$yr-0.15}] [expr {$x+0.2}] [expr {$yr+0.15}]
     }
-    tl::hw m5 $yr [expr {$xa + 0.35}] [expr {$xb - 0.35}] 0.3
-    label_on $net m3 0 [expr {$y - 0.15}] 0.4 [expr {$y + 0.15}]
+    tl::hw m5 $yr 0 $xb 0.3
+    label_on $net m5 0 [expr {$yr - 0.15}] 0.4 [expr {$yr + 0.15}]
 }
 tl::hw m5 $yinm 1.0 [expr {$Wb - 1.0}] 0.3
 foreach x [list $cv(e) $cv(o) [expr {$XC - 1.8}] $XC [expr {$XC + 1.8}]] { tl::via 4 $x $yinm }

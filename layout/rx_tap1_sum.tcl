@@ -9,6 +9,7 @@
 #                                  ;# is left in ::tap1_sum_info
 #   dict get $info bbox            ;# {0 0 23.2 45.7}: um, origin at the cell's lower-left corner
 #   dict get $info pins            ;# NAME -> {layer x y edge}: where the pin meets the cell's edge
+#                                  ;# (edge "inner" for inp and inn: the pin's centre)
 #
 # Floorplan, bottom to top (y from the bottom edge; x from the cell's vertical axis, which the two
 # halves mirror about: outp's devices and wires on the left, outn's on the right):
@@ -55,7 +56,9 @@
 #   No Metal4 or Metal5: the level above may route over the whole cell on those.
 #   outp and outn have equal output tracks (both from x = -5 to the right edge), as have thp and thn.
 # Pins (labelled with their port names and made ports in tap1_sum; um from the lower-left corner):
-#   left edge, Metal3:   vbn 4.09, inp 14.7, inn 15.3, t3p 19.5, t3n 20.1, t2p 24.3, t2n 24.9
+#   left edge, Metal3:   vbn 4.09, t3p 19.5, t3n 20.1, t2p 24.3, t2n 24.9
+#   inside, Metal3:      inp 14.7, inn 15.3 at x = 6.55, the left ends of their tracks (the level above
+#                        brings them on Metal4/5; from the left edge the two tracks coupled 2.19 fF)
 #   right edge, Metal3:  t1p 29.5, t1n 30.7, outp 32.5, outn 34.3, thp 43.1, thn 43.7 (at x = 23.2)
 #   bottom edge, Metal2: t3a 1.2, t2a 1.8, t1a 2.4, tail0 11.35, t1b 20.8, t2b 21.4, t3b 22.0
 #   vdd: Metal3 strap along the top edge; vss: Metal3 strap along the bottom edge.
@@ -337,8 +340,11 @@ proc tap1_sum::draw {} {
     mos2 XMI1_2 $gI 3.5 $yI $h $yDn $yT0 $yGp 1
     hw m3 $yDn -3.65 [expr {$xTr + 0.15}]
     hw m3 $yDp [expr {-$xTr - 0.15}] 1.35
-    hw m3 $yGp -$HW 4.6
-    hw m3 $yGn -$HW 2.3
+    # inp and inn from their pins at x = xG (the level above's vias land there) to the gates: no
+    # longer from the left edge, where the two tracks ran 0.3 um apart for another 6.3 um
+    set xG -5.05
+    hw m3 $yGp [expr {$xG - 0.2}] 4.6
+    hw m3 $yGn [expr {$xG - 0.2}] 2.3
 
     # ---- RDG (tail0 to sn), upright, left of the input pair ----
     # (at -8.3, clear of the row's dummy at -5.5; its box reaches -+1.52 about its centre)
@@ -483,7 +489,7 @@ proc tap1_sum::draw {} {
 
     # ---- pins ----
     set pins [dict create]
-    set left [list inp $yGp inn $yGn vbn $yRail]
+    set left [list vbn $yRail]
     set right [list outp $yOp outn $yOn thp $yThp thn $yThn]
     foreach {k yc h ya yb yd yp yn} $taps {
         if {$k == 1} {
@@ -499,6 +505,10 @@ proc tap1_sum::draw {} {
     foreach {name y} $right {
         pin $name m3 [expr {$HW - 0.4}] [expr {$y - 0.15}] $HW [expr {$y + 0.15}]
         dict set pins $name [list metal3 [r $W] [r $y] right]
+    }
+    foreach {name y} [list inp $yGp inn $yGn] {
+        pin $name m3 [expr {$xG - 0.2}] [expr {$y - 0.15}] [expr {$xG + 0.2}] [expr {$y + 0.15}]
+        dict set pins $name [list metal3 [r [expr {$X0 + $xG}]] [r $y] inner]
     }
     set bottom [list tail0 -0.25]
     foreach k {1 2 3} {
