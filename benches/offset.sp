@@ -57,6 +57,22 @@
 *   a time. The same bench with 3 samples (`signoff sim signoff/lane.toml offset --corner slow
 *   --samples 3`, seeds 1-3): residual_mv 3.67 / 5.43 / 6.01 mV (two cells: 4.96 / 5.56 / 4.83), codes
 *   7 / -31 / -7 even and 7 / 1 / -19 odd, 59-78 evaluations.
+*   With the KLU solver (the present deck, see "Cost"; `signoff sim signoff/lane.toml offset --corner
+*   C --samples 3`, seeds 1-3, extracted rx_tap1, 2026-12-20), against the same deck with ngspice's
+*   default solver (at slow and tt the same command that day, at fast signoff's run decks of the KLU
+*   run without the option line, run by ngspice). The codes are the same at every corner. At slow
+*   and tt every decision, evaluation count and simulated time is the same: every figure is equal
+*   to all printed digits at tt, at slow seed 1 and at fast seeds 1 and 2, and every edge is within
+*   0.0024 mV at slow seeds 2 and 3. At fast seed 3 one probe 0.03 mV from its edge decided the
+*   other way, and the searches that followed took other probes: edges within 0.18 mV, untrimmed_mv
+*   20.49 -> 20.31 mV, residual_mv the same. Figures with KLU: residual_mv 3.67 / 5.43 / 6.01 mV at
+*   slow, 2.81 / 2.41 / 4.00 mV at tt, 1.53 / 2.59 / 1.97 mV at fast; untrimmed_mv 14.68 / 53.43 /
+*   39.18, 9.06 / 36.69 / 25.72 and 7.13 / 30.44 / 20.31 mV; codes 7 / -31 / -7 even and 7 / 1 / -19
+*   odd at slow, 5 / -19 / -3 and 3 / 1 / -15 at tt, 3 / -15 / -3 and 3 / 1 / -11 at fast. The
+*   hysteresis of the trimmed paths is 3.90-4.58 mV at slow, 1.81-2.19 mV at tt and 0.94-1.31 mV
+*   at fast (the results of 2026-12-19 above: -1.2 to +0.05 mV). No cal_fail; 59-78 evaluations and
+*   1-9 presets, 76-103 ns simulated; decision_min_mv 0.13-0.40 mV at slow, about 700 mV at fast
+*   (every read fully regenerated).
 
 * Circuit (the level spice/rx_tap1.sp as it is, in its lane surroundings):
 * - rx_tap1: both summers and both data latches with their cross connections (even latch -> tap 1
@@ -116,7 +132,10 @@
 * - Accuracy: the simulator's defaults (reltol 1e-3) and a 40 ps maximum step give edges within
 *   0.05 mV of reltol 1e-4 with a 20 ps step (which gives the same edges as 10 ps), at tt without
 *   mismatch; with a 10 ps step at reltol 1e-3 the edges moved by up to 0.4 mV. The edges repeat
-*   within about 0.2 mV when the history of the run changes (the other path's state, the search).
+*   within about 0.2 mV when the history of the run changes (the other path's state, the search),
+*   but a change in the order of an edge search's probes moved code-0 edges by up to 0.82 mV at slow
+*   seed 1: the latch's memory depends on the strength of the previous decision, and probes near an
+*   edge leave weak decisions (docs/failures/bench-offset-search-history.md).
 * - Time-step control: trtol 14, twice the default 7. Most rejected time points were the truncation-
 *   error test's: at slow, mismatch sample 1 (seed 1), this deck ran 92.3 ns in 17,798 Newton
 *   iterations with 885 rejected time points at trtol 7 and in 13,528 with 169 at trtol 14 (about
@@ -138,6 +157,41 @@
 *   them each UI: each path's input then settles only 0.75-0.9 UI before its decision (1.25-1.4 UI
 *   here), and in a trial at slow the trimmed edges moved toward the other path's probes by several
 *   times the edges' repeatability.
+* - Cost: a run is one transient. It is paused at every read and resumed after the `alter` of the
+*   code and input sources, so nothing is simulated twice. Its cost is set by its length: one
+*   evaluation per clock period of the active path (the summer inputs are shared by both paths; see
+*   "Not taken either"): 59-78 evaluations (14 of them the search's, in its 7 periods) and 1-9
+*   presets, 76-103 ns at each corner (seeds 1-3). At slow, seed 1, the first 11.6 ns (the search)
+*   took 380 accepted and 43 rejected time points (an average step of 31 ps against the 40 ps
+*   maximum) and 1,779 Newton iterations; the device loads were about 84 % of the transient time and
+*   SPARSE 1.3's factor and solve about 13 %. KLU (`.option klu`) takes the factor and solve from
+*   3.5 s to 1.0 s there, with the same time points, iterations and search reads to all printed
+*   digits. Its operating point converges by dynamic gmin stepping at
+*   every corner, as with SPARSE; at fast KLU first prints a singular-matrix warning
+*   (docs/failures/bench-offset-klu-singular-warning.md). Whole runs with `rusage all` (ngspice on
+*   signoff's run decks of `signoff sim signoff/lane.toml offset --corner C --samples 3`, seed 1,
+*   2026-12-20, extracted rx_tap1, the two solvers side by side): at slow 13,434 iterations and
+*   2,966 time points with either solver, factor and solve 19.97 s with SPARSE and 6.81 s with KLU,
+*   device loads 126.4 and 128.9 s, total 156.7 and 142.8 CPU s; at fast 15,265 iterations, factor
+*   and solve 17.77 and 6.38 s, device loads 137.2 and 120.8 s, total 164.6 and 134.5 CPU s. So KLU
+*   saves about 11-13 CPU s a sample, 8-9 %. The rest of the difference between the two fast runs is
+*   the machine's load, which moves the device loads of a run by 10 % or more. Pairs without
+*   rusage, user + system CPU s with SPARSE -> KLU: slow seeds 1-3 146.4 -> 118.0, 108.9 -> 82.3,
+*   156.6 -> 146.6; tt seed 2 150.5 -> 128.4; fast seeds 1-3 151.2 -> 149.4, 158.1 -> 158.5,
+*   153.2 -> 142.5. The sign-off commands (3 samples, -j 2, at different times; user + system CPU s
+*   of the command and its children) took: slow 476 -> 363 s, tt 440 -> 355 s; fast with KLU 478 s.
+*   About 1 CPU minute a sample is not reached. At the 1.1-1.7 CPU s a simulated ns of these runs it
+*   would need 35-55 ns, i.e. 26-41 clock periods, against the present 57-77 (1 warm-up, 7 search,
+*   45-64 edge evaluations, 1-9 presets, 1 at the change of path). That leaves 17-32 periods for the
+*   8 edges, 2-4 evaluations an edge with its presets, against 6-9 now. The search cannot get there
+*   while the edges depend on the probe history (see "Accuracy").
+*   Not taken (the first 11.6 ns of slow seed 1, against the deck's settings; 1,779 iterations,
+*   search reads as the reference): method=gear (2,541 iterations, reads moved by up to 16.8 mV),
+*   reltol 2e-3 (1,587 iterations, reads moved by up to 9.4 mV), abstol 1e-10 and vntol 1e-5 (2 %
+*   and 1 % fewer iterations, reads moved by up to 0.16 and 0.002 mV), a plain transient without
+*   stops and source changes as a bound (1,544 iterations: the stops and `alter`s cost about 15 %);
+*   a shorter edge search (docs/failures/bench-offset-search-history.md: no fewer evaluations, and
+*   code-0 edges moved by up to 0.82 mV).
 * - Checks: every read must come from the stop instant (the last time point within 40 ps after it,
 *   1 ps before it at the earliest: the stop condition takes the stop time to 6 digits);
 *   an edge search may use at most 24 evaluations and inputs within +-250 mV; a preset must give the
@@ -313,6 +367,8 @@ cx_thn thn 0 21f
 
 * time-step control: a truncation-error tolerance twice the simulator's default (see "Accuracy")
 .option trtol=14
+* linear solver: KLU in place of ngspice's default SPARSE 1.3 (see "Cost")
+.option klu
 
 .control
 * ---------------------------------------------------------------- constants
