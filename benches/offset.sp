@@ -57,10 +57,11 @@
 *   a time. The same bench with 3 samples (`signoff sim signoff/lane.toml offset --corner slow
 *   --samples 3`, seeds 1-3): residual_mv 3.67 / 5.43 / 6.01 mV (two cells: 4.96 / 5.56 / 4.83), codes
 *   7 / -31 / -7 even and 7 / 1 / -19 odd, 59-78 evaluations.
-*   With the KLU solver (the present deck, see "Cost"; `signoff sim signoff/lane.toml offset --corner
-*   C --samples 3`, seeds 1-3, extracted rx_tap1, 2026-12-20), against the same deck with ngspice's
-*   default solver (at slow and tt the same command that day, at fast signoff's run decks of the KLU
-*   run without the option line, run by ngspice). The codes are the same at every corner. At slow
+*   With the KLU solver (the present deck has KLU and noopiter, see "Cost"; `signoff sim
+*   signoff/lane.toml offset --corner C --samples 3`, seeds 1-3, extracted rx_tap1, 2026-12-20),
+*   against the same deck with ngspice's default solver (at slow and tt the same command that day,
+*   at fast signoff's run decks of the KLU run without the option line, run by ngspice). The codes
+*   are the same at every corner. At slow
 *   and tt every decision, evaluation count and simulated time is the same: every figure is equal
 *   to all printed digits at tt, at slow seed 1 and at fast seeds 1 and 2, and every edge is within
 *   0.0024 mV at slow seeds 2 and 3. At fast seed 3 one probe 0.03 mV from its edge decided the
@@ -166,9 +167,13 @@
 *   maximum) and 1,779 Newton iterations; the device loads were about 84 % of the transient time and
 *   SPARSE 1.3's factor and solve about 13 %. KLU (`.option klu`) takes the factor and solve from
 *   3.5 s to 1.0 s there, with the same time points, iterations and search reads to all printed
-*   digits. Its operating point converges by dynamic gmin stepping at
-*   every corner, as with SPARSE; at fast KLU first prints a singular-matrix warning
-*   (docs/failures/bench-offset-klu-singular-warning.md). Whole runs with `rusage all` (ngspice on
+*   digits. The operating point's Newton iteration from the initial guess fails at every corner
+*   with either solver, and KLU then prints a singular-matrix warning
+*   (docs/failures/bench-offset-klu-singular-warning.md). `noopiter` takes the operating point
+*   straight to the dynamic gmin stepping that converged in every run. With it, every read and
+*   figure of `signoff sim signoff/lane.toml offset --corner C --samples 3` (seeds 1-3, 2026-12-20,
+*   slow, tt and fast) was equal to all printed digits to those of the KLU runs without it, and no
+*   warning was printed (3 fewer iterations at fast seed 1). Whole runs with `rusage all` (ngspice on
 *   signoff's run decks of `signoff sim signoff/lane.toml offset --corner C --samples 3`, seed 1,
 *   2026-12-20, extracted rx_tap1, the two solvers side by side): at slow 13,434 iterations and
 *   2,966 time points with either solver, factor and solve 19.97 s with SPARSE and 6.81 s with KLU,
@@ -367,8 +372,9 @@ cx_thn thn 0 21f
 
 * time-step control: a truncation-error tolerance twice the simulator's default (see "Accuracy")
 .option trtol=14
-* linear solver: KLU in place of ngspice's default SPARSE 1.3 (see "Cost")
-.option klu
+* linear solver: KLU in place of ngspice's default SPARSE 1.3 (see "Cost"); the operating point
+* straight to dynamic gmin stepping (its Newton iteration from the initial guess fails at every corner)
+.option klu noopiter
 
 .control
 * ---------------------------------------------------------------- constants
