@@ -179,7 +179,7 @@
 *   2,966 time points with either solver, factor and solve 19.97 s with SPARSE and 6.81 s with KLU,
 *   device loads 126.4 and 128.9 s, total 156.7 and 142.8 CPU s; at fast 15,265 iterations, factor
 *   and solve 17.77 and 6.38 s, device loads 137.2 and 120.8 s, total 164.6 and 134.5 CPU s. So KLU
-*   saves about 11-13 CPU s a sample, 8-9 %. The rest of the difference between the two fast runs is
+*   saves about 11-13 CPU s a sample, 7-8 %. The rest of the difference between the two fast runs is
 *   the machine's load, which moves the device loads of a run by 10 % or more. Pairs without
 *   rusage, user + system CPU s with SPARSE -> KLU: slow seeds 1-3 146.4 -> 118.0, 108.9 -> 82.3,
 *   156.6 -> 146.6; tt seed 2 150.5 -> 128.4; fast seeds 1-3 151.2 -> 149.4, 158.1 -> 158.5,
