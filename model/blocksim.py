@@ -389,6 +389,13 @@ TAPS_REF_WINDOW_S = 20e-9      # code-0 references after a list: the recovery fr
 TAPS_START_S = 2.5e-9
 CODE_EDGE_S = 20e-12
 CLOCK_EDGE_S = 40e-12
+TAPS_TSTEP_S = 5e-12
+# Maximum step of the dfe deck's transient. It reads settled levels (each window's end, the DAC nodes
+# settling over nanoseconds), not edges: against a 20 ps reference (the same deck, only the maximum
+# step changed; standalone runs of this function on the tt model bench's header and cells,
+# 2026-12-20) every tap table entry moved by at most 0.02 uV at 50 ps, 0.10 uV at 200 ps and 5.0 uV at
+# 500 ps (tap-1 code 1: 1.1092 mV); transient Newton iterations 22,272 / 10,142 / 3,917 / 2,699.
+TAPS_MAXSTEP_S = 200e-12
 
 
 pwl_levels = deck.pwl_levels
@@ -432,7 +439,7 @@ def run_dfe(env, cm_v):
             inc.append(pwl_levels(f"vcode_{pre}{b}", f"s_{pre}{b}", [0.0] + starts, lv, CODE_EDGE_S))
             inc.append(f"rcode_{pre}{b} s_{pre}{b} {pre}{b} 1k")
     inc += dc_code_sources()
-    inc.append(f".tran 5p {tstop:.6e} 0 50p")
+    inc.append(f".tran {TAPS_TSTEP_S:g} {tstop:.6e} 0 {TAPS_MAXSTEP_S:g}")
     names = []
     for i, (w, t0) in enumerate(zip(wins, starts)):
         n = f"w{i}_{w[0]}_c{w[1]}"

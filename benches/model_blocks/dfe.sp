@@ -25,9 +25,15 @@
 *             the DAC nodes; 20 ns for the code-0 reference after each DAC's list, which recovers
 *             slowly from the largest code); the .meas lines read sep - sen at the end of every
 *             window and the held data at the end (tapdata_*).
-* The input source vd has a DC value of 0 (the op and dc analyses) and its PWL for the transient,
-* whose operating point takes the PWL's value at t = 0 (+0.3 V). Every operating point of this deck
-* fails the plain Newton iteration from its start and is found by gmin stepping (model/blocksim.py
+*             The transient's maximum step is 200 ps (dfe.inc's .tran line, model/blocksim.py
+*             TAPS_MAXSTEP_S): the measures read settled levels, not edges. Against a 20 ps maximum
+*             step (the same deck, tt, 2026-12-20) the tap tables moved by at most 0.1 uV, for 3,917
+*             transient Newton iterations against 10,142 at the former 50 ps (22,272 at 20 ps).
+* The input source vd has a DC value of 0 (the op and dc analyses) and its PWL for the transient;
+* the transient's operating point takes the DC value as well (ngspice notes "vd: dc value used for
+* op instead of transient time=0 value" 19 times: the 17 op lines, the .dc and the transient), and
+* the PWL's +0.3 V applies from t = 0 on. Every operating point of this deck fails the plain Newton
+* iteration from its start and is found by gmin stepping (model/blocksim.py
 * standalone at tt, 2026-12-20); option noopiter goes to gmin stepping at once (about 100 Newton
 * iterations fewer an operating point, the same solutions).
 .option noopiter

@@ -35,3 +35,28 @@
   change. The train_ui figure therefore moves by some 4,000 UI with changes far below any accuracy of
   the model: it is one draw of the loop, not a margin.
 - Fix: the front-end deck finds its operating points as before (no noopiter; it saved 1 to 2 CPU s).
+- Third symptom: in a CI run the block simulations still took about 8.5 CPU minutes a corner at tt
+  (frontend 58, dfe 185, latch 264 s), and a sign-off run repeats them about 12 times. At tt
+  (`signoff sim signoff/lane.toml model --corner tt`, 2026-12-20, `rusage all`): the dfe deck's
+  transient had 4,409 time points over its 206.5 ns, about 95 % of them at its 50 ps maximum step,
+  and 10,142 of the deck's 12,089 Newton iterations; the latch deck's transient 3,635 points over
+  30.8 ns, 74 % at its 10 ps maximum step, 13,320 of its 13,570 iterations.
+- Cause: the dfe transient reads settled levels (the end of each code window, the DAC nodes settling
+  over nanoseconds), so its 50 ps cap only added points to flat stretches.
+- Fix: the dfe transient's maximum step is 200 ps (model/blocksim.py TAPS_MAXSTEP_S). The same deck
+  run alone at tt on the model bench's header and cells with only the maximum step changed: against
+  20 ps (22,272 transient iterations) every tap table entry moved by at most 0.02 uV at 50 ps
+  (10,142), 0.10 uV at 200 ps (3,917) and 5.0 uV at 500 ps (2,699; the reference windows' slow
+  recovery from codes 31 and 63 is followed less closely); the DC tables are equal. The dfe deck's
+  Newton iterations go from 12,089 to 5,864; its CPU time from 172 to 82 s in the model bench
+  at tt (both on a machine under load; 167 and 67 s alone).
+- Tried and not kept: the latch deck at a 20 ps maximum step (10,074 transient iterations against
+  13,320, 135 s against 190 s alone at tt). Against a 5 ps reference (20,708 iterations) the clock
+  delays moved by +1.4 to +1.9 ps (10 ps: +0.4 ps), the sensitivity from 2.12 to 1.59 mV
+  (10 ps: 2.04 mV), the data-latch aperture from -7.9 to -9.5 ps (10 ps: -8.4 ps) and the edge
+  aperture from 24.4 to 30.1 ps (10 ps: 28.3 ps, one c270 sample deciding the other way). The latch
+  deck keeps the lane deck's 10 ps; its vernier steps each sampler's shift by about 7.6 ps, so its
+  apertures move in such steps whenever one decision changes.
+- Tried and not kept: the front end's `.noise` on 1,250 points instead of 2,500 (the same span):
+  3.5 CPU s fewer (35.4 to 31.9 s), but the noise sigma moved by 7e-5 of its value, more than the
+  9e-6 of the second symptom above (which, with its pulse changes, gave another training).
