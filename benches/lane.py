@@ -79,6 +79,24 @@ Deck (deck.cir in the run folder)
   (13,631 time points at tt, 4.2 iterations each; 15,624 at fast): not used. At tt it moves the even
   summer's height by +3.65 mV against the reference (the 10 ps deck +1.75 mV), beyond the 2 mV above,
   and it saves only 9 to 20 % of the time: past 10 ps the truncation-error control sets most steps.
+  A 20 ps maximum step with trtol 14 (`.option noopiter gminsteps=0 trtol=14`, default reltol; the
+  decks this script writes under signoff's variables with the model bench's tt header and cells,
+  2026-12-20, i.e. the circuits of that date, and run A's codes: tt t1 t2 t3 30 12 7, offe offo 1 -1,
+  th 27, phase 105 from `signoff sim signoff/lane.toml model --corner tt`; fast 28 16 8, 1 -1, 24,
+  phase 108 from that bench at fast on the same cells, with the fast header; reference and candidate run on a machine
+  shared with other runs):
+      tt   reference        0 errors, 0/132 edges, 179.85 mV 0.8727 UI | 180.08 mV 0.8721 UI, 7.729 pJ, 10.13 s
+      tt   20 ps, trtol 14  0 errors, 0/132 edges, 179.27 mV 0.8704 UI | 179.40 mV 0.8702 UI, 7.736 pJ,  3.63 s
+      fast 20 ps, trtol 14  0 errors, 0/130 edges, 168.49 mV 0.8668 UI | 170.39 mV 0.8653 UI, 9.314 pJ,  4.04 s
+  (11,231 time points at tt, 4.3 iterations each, 384 rejected; 12,031 at fast, 829 rejected; the
+  reference 40,313 at tt). At tt within the stated amounts (heights -0.59 and -0.69 mV, widths
+  -0.0023 and -0.0018 UI, energy +0.09 %).
+  At fast the reference of these decks has not been compared, so the deck keeps its 10 ps step
+  and default tolerances (a change is kept only where it keeps the amounts at tt and fast). trtol alone
+  with the 10 ps cap was not run: the cap, not the truncation-error control, sets 95 % of the steps
+  and the transmitter's breakpoints most of the rest, so it could save little. The 20 ps deck with
+  default tolerances above was not rerun on these circuits, so whether trtol 14 or the circuits
+  make its tt heights agree here is not known.
   The model's block simulations (model/blocksim.py) keep MAXSTEP = 10 ps and ngspice's defaults.
 
 Measurement (lanesim.measure; the deck's sources and code pins are lanesim.deck's, its runs lanesim.ngspice's)

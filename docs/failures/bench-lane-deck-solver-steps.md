@@ -35,3 +35,14 @@ machine shared with other runs; at fast within the stated amounts of the referen
 -0.4 mV, widths -0.003 UI, energy +0.12 %), at tt the even summer's height +3.65 mV against the
 reference (beyond 2 mV): not kept. Past 10 ps the truncation-error control, not the cap, sets most
 steps, so a larger cap alone buys little.
+
+Tried (2026-12-20, the circuits of that date): a 20 ps maximum step with trtol 14 and default reltol
+(`.option noopiter gminsteps=0 trtol=14`), against a reference run of the same decks (5 ps, ngspice's
+defaults) at tt: 11,231 time points (384 rejected), 3.63 CPU s a bit against the reference's 10.13 on a
+shared machine; errors 0 and edge mismatches 0/132 as the reference, heights -0.59 and -0.69 mV,
+widths -0.0023 and -0.0018 UI, energy +0.09 %: within the stated amounts at tt. At fast 12,031 time
+points (829 rejected), 4.04 CPU s a bit, 0 errors, 0/130 edges, 168.49 mV 0.8668 UI | 170.39 mV 0.8653 UI,
+9.314 pJ.
+Not kept: the fast corner's reference of these decks was not compared, and a change is kept only
+where both tt and fast keep the amounts. trtol alone with the 10 ps cap was not tried: the cap sets
+95 % of the steps, the transmitter's breakpoints most of the rest.
