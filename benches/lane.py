@@ -87,12 +87,16 @@ Deck (deck.cir in the run folder)
   shared with other runs):
       tt   reference        0 errors, 0/132 edges, 179.85 mV 0.8727 UI | 180.08 mV 0.8721 UI, 7.729 pJ, 10.13 s
       tt   20 ps, trtol 14  0 errors, 0/132 edges, 179.27 mV 0.8704 UI | 179.40 mV 0.8702 UI, 7.736 pJ,  3.63 s
+      fast reference        0 errors, 0/132 edges, 169.51 mV 0.8621 UI | 170.94 mV 0.8655 UI, 9.296 pJ, 10.32 s
       fast 20 ps, trtol 14  0 errors, 0/130 edges, 168.49 mV 0.8668 UI | 170.39 mV 0.8653 UI, 9.314 pJ,  4.04 s
   (11,231 time points at tt, 4.3 iterations each, 384 rejected; 12,031 at fast, 829 rejected; the
   reference 40,313 at tt). At tt within the stated amounts (heights -0.59 and -0.69 mV, widths
   -0.0023 and -0.0018 UI, energy +0.09 %).
-  At fast the reference of these decks has not been compared, so the deck keeps its 10 ps step
-  and default tolerances (a change is kept only where it keeps the amounts at tt and fast). trtol alone
+  At fast heights -1.02 and -0.55 mV, widths +0.0047 and -0.0002 UI, energy +0.19 %, but the
+  candidate's word framing differs (alignment 18 against 16, 130 edge positions judged against
+  132, its compared window 2 UI later): the divider started in another phase, so it is not the
+  same comparison, and the energy sits at the limit. Not kept: the deck keeps its 10 ps step and
+  default tolerances. trtol alone
   with the 10 ps cap was not run: the cap, not the truncation-error control, sets 95 % of the steps
   and the transmitter's breakpoints most of the rest, so it could save little. The 20 ps deck with
   default tolerances above was not rerun on these circuits, so whether trtol 14 or the circuits

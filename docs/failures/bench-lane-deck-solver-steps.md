@@ -43,6 +43,9 @@ shared machine; errors 0 and edge mismatches 0/132 as the reference, heights -0.
 widths -0.0023 and -0.0018 UI, energy +0.09 %: within the stated amounts at tt. At fast 12,031 time
 points (829 rejected), 4.04 CPU s a bit, 0 errors, 0/130 edges, 168.49 mV 0.8668 UI | 170.39 mV 0.8653 UI,
 9.314 pJ.
-Not kept: the fast corner's reference of these decks was not compared, and a change is kept only
-where both tt and fast keep the amounts. trtol alone with the 10 ps cap was not tried: the cap sets
+The fast reference: 0 errors, 0/132 edges, 169.51 mV 0.8621 UI | 170.94 mV 0.8655 UI, 9.296 pJ,
+10.32 CPU s a bit; against it heights -1.02 and -0.55 mV, widths +0.0047 and -0.0002 UI, energy
++0.19 %, but the candidate framed its words 2 UI later (alignment 18 against 16, 130 edge positions
+against 132): the divider started in another phase. Not kept (not the same comparison, and the
+energy at its limit). trtol alone with the 10 ps cap was not tried: the cap sets
 95 % of the steps, the transmitter's breakpoints most of the rest.
