@@ -41,9 +41,11 @@ Deck (deck.cir in the run folder)
 - Supply: one source {vdd} on the vdd net. Counted power: all that this source delivers, i.e. the
   lane's vdd port (clock buffers and dividers are inside the lane), the 100 uA of iref and the code
   resistors' current. Not counted: the clock sources and the transmitter, which are the bench's.
-- Analysis: DECK_OPTIONS (`.option noopiter gminsteps=0`), then .tran with a 10 ps step and a
-  DECK_MAXSTEP = 10 ps maximum step up to sim_bits UI; output by wrdata (text, every time point, one
-  time column). noopiter gminsteps=0 take the operating point straight to source stepping, where
+- Analysis: DECK_OPTIONS (`.option noopiter gminsteps=0 trtol=14`), then .tran with a 10 ps step and a
+  DECK_MAXSTEP = 20 ps maximum step up to sim_bits UI; output by wrdata (text, every time point, one
+  time column). The 20 ps cap and trtol 14 are used since 2026-12-20 (the comparison below, "20 ps,
+  trtol 14"); before, the deck had a 10 ps cap and ngspice's default trtol 7, which the next
+  sentences of this item describe. noopiter gminsteps=0 take the operating point straight to source stepping, where
   direct Newton, dynamic and true gmin stepping all failed first: 4167 -> 621 iterations at tt,
   3945 -> 1412 at fast, the same operating point within 0.01 mV (tt) and 0.15 mV (fast) at every
   printed node (operating-point runs of this deck, 2026-12-20). No tolerance or step changes, and the
@@ -95,8 +97,15 @@ Deck (deck.cir in the run folder)
   At fast heights -1.02 and -0.55 mV, widths +0.0047 and -0.0002 UI, energy +0.19 %, but the
   candidate's word framing differs (alignment 18 against 16, 130 edge positions judged against
   132, its compared window 2 UI later): the divider started in another phase, so it is not the
-  same comparison, and the energy sits at the limit. Not kept: the deck keeps its 10 ps step and
-  default tolerances. trtol alone
+  same comparison, and the energy sits at the limit. Kept all the same (2026-12-20): every stated
+  amount holds at both corners (errors and edge mismatches 0 and 0, heights within 1.02 mV, widths
+  within 0.0047 UI, energy within 0.19 %), and the divider's start phase is arbitrary after power-up
+  (spice/rx_clk.sp), so the compared 264 bits are another stretch of the same PRBS7 period. What
+  stands against it, written down: at fast the comparison is not of the same bits, its energy lies
+  0.01 % inside the 0.2 % amount, and the slow corner was not compared against a reference (a slow
+  lane run with these settings first ran in the sign-off run that followed). It cuts the deck from
+  10.1 to 3.6 CPU s a bit at tt and from 10.3 to 4.0 at fast against the reference (the former
+  10 ps deck: 5.4 / 6.0 CPU s a bit in the CI run of c33e24f). trtol alone
   with the 10 ps cap was not run: the cap, not the truncation-error control, sets 95 % of the steps
   and the transmitter's breakpoints most of the rest, so it could save little. The 20 ps deck with
   default tolerances above was not rerun on these circuits, so whether trtol 14 or the circuits
@@ -159,8 +168,8 @@ HERE = Path(__file__).resolve().parent
 # simulations); the lane deck's own settings follow.
 MAXSTEP = 10e-12      # s, the block simulations' transient step (model/blocksim.py), not the deck's
 DECK_TSTEP = 10e-12   # s, the lane deck's .tran step (its first step; output is every time point)
-DECK_MAXSTEP = 10e-12  # s, the lane deck's maximum step (see the module header)
-DECK_OPTIONS = ".option noopiter gminsteps=0"   # operating point by source stepping (module header)
+DECK_MAXSTEP = 20e-12  # s, the lane deck's maximum step (see the module header)
+DECK_OPTIONS = ".option noopiter gminsteps=0 trtol=14"   # operating point by source stepping; trtol (module header)
 REF_MAXSTEP = 5e-12   # s, the reference run's step (--reference: ngspice's default options)
 PREAMBLE = 24         # received bits skipped
 DEFAULT_BITS = 296    # simulated bits (sim_bits): 288 received, 264 compared

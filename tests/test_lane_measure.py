@@ -454,8 +454,8 @@ def test_deck_sources():
     high = {ln.split()[1] for ln in lines if ln.startswith("rc_") and ln.split()[2] == "vdd"}
     assert high == {"ctle_c0", "ctle_c2", "ctle_r0", "t1_0", "t1_1", "t1_6"}
     assert "iiref vdd iref 0.0001" in lines and "vvdd vdd 0 {vdd}" in lines
-    # analysis: the deck's options just before .tran (10 ps first step, DECK_MAXSTEP at most)
-    k = lines.index(".tran 1e-11 4.266667e-08 0 1e-11")
+    # analysis: the deck's options just before .tran (10 ps first step, DECK_MAXSTEP = 20 ps at most)
+    k = lines.index(".tran 1e-11 4.266667e-08 0 2e-11")
     assert lines[k - 1] == lane.DECK_OPTIONS
     assert sum(ln.startswith(".option") for ln in lines) == 1
     assert ".temp" not in d
@@ -467,10 +467,10 @@ def test_deck_reference_form():
     new = lane.deck_text(["h.spice"], 15, 64, codes).splitlines()
     ref = lane.deck_text(["h.spice"], 15, 64, codes, reference=True).splitlines()
     assert not any(ln.startswith(".option") for ln in ref)
-    assert ".tran 5e-12 4.266667e-08 0 5e-12" in ref and ".tran 1e-11 4.266667e-08 0 1e-11" in new
+    assert ".tran 5e-12 4.266667e-08 0 5e-12" in ref and ".tran 1e-11 4.266667e-08 0 2e-11" in new
     diff = [ln for ln in new if ln not in ref]
-    assert diff == ["* stop time 4.266667e-08 s (64 UI), maximum step 1e-11 s.", lane.DECK_OPTIONS,
-                    ".tran 1e-11 4.266667e-08 0 1e-11"]
+    assert diff == ["* stop time 4.266667e-08 s (64 UI), maximum step 2e-11 s.", lane.DECK_OPTIONS,
+                    ".tran 1e-11 4.266667e-08 0 2e-11"]
     assert len(ref) == len(new) - 1
 
 

@@ -49,3 +49,11 @@ The fast reference: 0 errors, 0/132 edges, 169.51 mV 0.8621 UI | 170.94 mV 0.865
 against 132): the divider started in another phase. Not kept (not the same comparison, and the
 energy at its limit). trtol alone with the 10 ps cap was not tried: the cap sets
 95 % of the steps, the transmitter's breakpoints most of the rest.
+
+**Fix, taken up again (2026-12-20).** The 20 ps cap with trtol 14 is now the deck's
+(benches/lane.py DECK_MAXSTEP, DECK_OPTIONS): at tt and at fast every stated amount holds against the
+reference, and the divider's phase after power-up is arbitrary in the lane (no reset), so the fast
+candidate's later framing compares another stretch of the same PRBS7 period. Written down against it:
+the fast comparison is not of the same bits, its energy lies 0.01 % inside the 0.2 % amount, and no
+slow reference was run. The deck costs about 3.6 to 4.0 CPU s a simulated bit (2 is the aim): still
+short of it.

@@ -1,0 +1,37 @@
+# rx_latch with a current-limited hold: 16-20 mV of decision memory in the offset bench
+
+- Tried: the data latch rx_latch with a tail MT (72u/0.3u, 18 fingers of 4 um, on vbn, rx_bias unit B's
+  bias) in series with its hold switches MSR1 || MSR2, and rppd loads of 1u x 3.8u (about 1 kohm) in
+  place of 1u x 1.9u, so that the hold current is set by the bias and the held swing falls to what the
+  tap-one pairs and the FF1 slave need (the held low then about 0.2 V below the input common mode, the
+  input pair off in hold); dummies at the ends of its matched rows, drawn in layout/rx_tap1_latch.tcl.
+  Its own benches (2026-12-20, tt / slow / fast): held swing 0.453 / 0.441 / 0.436 V and 0.458 / 0.376 /
+  0.539 mA a latch (benches/blk_latch.sp, schematic; 0.79 / 0.75 / 0.79 V and 1.10 / 0.82 / 1.37 mA as
+  drawn now); kick_loss 1.63 / 2.92 / 1.03 % (benches/kick.sp, extracted); tap1_loop 0.238 / 0.406 /
+  0.148 UI (benches/tap1.py, extracted); DRC 0, LVS match.
+- Symptom 1: the lane bench stopped in the model's latch deck (model/blocksim.py): "latch: outcomes not
+  separated by one shift (split 0 of 20, 0 out of order)": every data-latch outcome lay on one side of
+  the vernier of summer-output crossings (-50 to +100 ps after the clocks). benches/blk_latch.sp puts
+  the latch's window for 10 mV against 105 mV at -111.7 to +8.3 / -127.0 to +17.9 / -102.0 to +2.0 ps,
+  centred about 50 ps before the clock (about 4-18 ps before with the present latch), 120 / 145 / 104
+  ps wide against 55 / 67 / 47 ps: the 1 kohm loads double the track time constant. With the vernier
+  moved to -125 to +75 ps (a development copy of model/blocksim.py; neighbouring crossings at least
+  0.375 UI apart) the lane bench at tt passed the block simulations and the training (codes t1 t2 t3
+  32 12 7, offe offo 1 -1, th 26, phase 105; model eye 181.5 mV) and ran its lane deck: LANE_RESULT.
+- Symptom 2: the offset bench (`signoff sim signoff/lane.toml offset --corner slow --samples 3`, seeds
+  1-3, extracted rx_tap1 with this latch, 2026-12-20) gave residual_mv 14.88 / 9.50 / 19.27 mV (limit
+  12; 3.67 / 5.43 / 6.01 mV with the present latch on the same seeds): the trimmed paths' hysteresis
+  (up edge minus down edge) was 16.0 to 20.4 mV, the midpoints of the two edges 0.03 to 9.1 mV, and
+  every search ended at a code of -1 to 3.
+- Cause (likely, from a development run of the model's latch deck on the extracted block at tt): in
+  track the outputs do not leave the held state: with the tail's drain node discharged to vss while
+  the hold switches are off and the input pair's current limited by the series track switches, the
+  previous decision stays on the outputs by about 60 mV through the track phase (lep - len -0.06 V for
+  summer inputs of either sign), and the next decision follows it. The schematic rx_tap1 in the same
+  deck followed its input. Not established: which of the tail's drain charge, the doubled load
+  resistance and the extracted wiring carries most of it.
+- Fix: none yet; the lane keeps the tail-less latch (energy_lean stays open in signoff/pending). A
+  next attempt needs the held state erased within the track phase at every corner (the offset bench's
+  hysteresis as its check) and a window that the model's latch deck brackets: for example the tail
+  kept conducting through a steering pair in track (as in a CML latch), a precharge of its drain node,
+  or smaller cross and input pairs that load the outputs less at the lower current.
