@@ -268,7 +268,16 @@ generators; `make layout` writes it under `build/layout/`): the even summer, the
 and the odd summer side by side, the odd half the mirror image of the even; each summer's input pair
 interdigitated (ABBA) and its tail pair in common centroid; the four tap-one cross connections drawn
 25.85 um each on Metal4 and Metal5; c0 and c180 from the bottom edge between grounded tracks; Metal5
-straps for vdd, vss, vbn and the summer inputs. Its header gives the floorplan and the reasons.
+straps for vdd and vss 3.0 um wide with ports at both ends (sized for 6 mA through one end against the
+kit's 2 mA/um on Metal5) and via arrays on every riser and stack (at most about 0.08 mA a cut at fast
+against 0.4 mA); the block's inp and inn 3.0 um apart with a vss line between them (2.74 fF from one to
+the other in the extraction, 19.46 fF before); the summers' gap columns t1p | t1n | vss | outp | outn,
+a vss shield between tap one's tracks and the outputs and tap one drawn A1 B2 | A2 B1, so that each
+summer output sees both tap-one nets alike (0.90 / 0.94 fF from outp to t1p / t1n, 0.95 / 1.47 fF
+before); dummies at the ends of the summers' matched rows. Its header gives the floorplan, the reasons
+and these extracted figures. Not drawn yet: dummies at the ends of the latches' rows and n-well ties at
+both ends of each latch (the data latch's redesign, which the drawn block is to follow, is not landed:
+`docs/failures/samplers-latch-current-limited-hold-memory.md`).
 
 Block benches (`benches/blk_*.sp`, `benches/clk_*.sp`, run with `signoff sim signoff/lane.toml BENCH
 --corner X`; no row uses them, so `signoff run` does not) give the figures in the cells' and levels'

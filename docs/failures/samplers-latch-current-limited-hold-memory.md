@@ -17,7 +17,10 @@
   ps wide against 55 / 67 / 47 ps: the 1 kohm loads double the track time constant. With the vernier
   moved to -125 to +75 ps (a development copy of model/blocksim.py; neighbouring crossings at least
   0.375 UI apart) the lane bench at tt passed the block simulations and the training (codes t1 t2 t3
-  32 12 7, offe offo 1 -1, th 26, phase 105; model eye 181.5 mV) and ran its lane deck: LANE_RESULT.
+  32 12 7, offe offo 1 -1, th 26, phase 105; model eye 181.5 mV) and ran its lane deck (10 ps step, default tolerances: the deck of that date): 0 errors in 264 bits, eye
+  170.2 mV by 0.935 UI at the summer outputs (179.8 mV by 0.871 UI with the present latch in the CI run
+  of c33e24f), 0 of 132 edge mismatches, model agreement 6.65 %, energy 6.693 pJ/bit (7.73 with the
+  present latch; row energy_lean at most 7). Slow and fast were not run in the lane.
 - Symptom 2: the offset bench (`signoff sim signoff/lane.toml offset --corner slow --samples 3`, seeds
   1-3, extracted rx_tap1 with this latch, 2026-12-20) gave residual_mv 14.88 / 9.50 / 19.27 mV (limit
   12; 3.67 / 5.43 / 6.01 mV with the present latch on the same seeds): the trimmed paths' hysteresis
