@@ -29,10 +29,12 @@ Second release, under way: the margin rows (the samplers' kickback, the model's 
 energy per bit, in the locked `signoff/margins.limits.toml`), the phase interpolator and the clock
 recovery through it (`signoff/pi.limits.toml`) and the eye scan and the 0.75 Gb/s half-speed mode
 (`signoff/modes.limits.toml`) are included by `signoff/lane.toml`. Of these, the kickback row is met
-since the edge and error samplers are rx_sa (bench `kick`: 1.76 / 2.86 / 1.20 % of the summer eye at
-tt / slow / fast against 3 %; the pseudo-CML samplers lost 4 to 16 %), and so is the model's agreement
-within 10 % (1.4 / 5.9 / 0.5 %, was 7.3 / 19.2 / 6.6 %); energy per bit fell from 11.69 to 7.73 pJ at
-tt, against 7 (not met: the data latches are the largest part left, table below). The
+since the edge and error samplers are rx_sa (bench `kick`: 1.80 / 2.91 / 1.21 % of the summer eye at
+tt / slow / fast against 3 %, CI run of 5f33039; the pseudo-CML samplers lost 4 to 16 %), and so is the
+model's agreement within 10 % (1.7 / 3.4 / 1.5 %, was 7.3 / 19.2 / 6.6 %); energy per bit fell from 11.69
+to 7.73 pJ at tt, against 7 (not met: the data latches are the largest part left, table below; a data
+latch with a current-limited hold reached 6.69 pJ in a lane run at tt but left 16-20 mV of decision
+memory in the offset bench at slow and is not used, `docs/failures/samplers-latch-current-limited-hold-memory.md`). The
 interpolator, the eye scan and the half-speed mode are not built, and every row not met or not built
 stands in `signoff/pending`. The cost of a sign-off run was cut (lane benches with one training, merged
 block simulations, the flow's routing, the offset bench's step control); the table under Commands gives
@@ -75,12 +77,10 @@ loads; "model" is the link model on parameters from that corner's
 block simulations (run on the same netlists, the extracted `rx_tap1` included), with the training logic
 (RTL, Icarus) closed around it; "RTL" is the logic alone.
 
-Runs: the lane, model and logic rows come from each bench run alone at each corner on the circuits of
-commit b16aa6a (the rx_sa edge and error samplers, the DACs' code buffers and three offset cells a path:
-`signoff sim signoff/lane.toml lane --corner X`, `... model --corner X` and `... logic`, extracted
-rx_tap1, 2026-12-20); the offset rows from the CI run of c33e24f (10 mismatch samples a corner, three
-offset cells a path; under Commands), the CTLE, return-loss and reset rows from the CI run of d805d3d
-(2026-12-20; those blocks did not change). The lane
+Runs: every row comes from the CI run of 5f33039 (`.ci/run` on a clean clone, 2026-12-20; under
+Commands): the rx_sa edge and error samplers, the DACs' code buffers, three offset cells a path, the
+drawn block with its repaired straps, inputs and gap columns, the lane deck at a 20 ps maximum step with
+trtol 14 (`benches/lane.py` header), extracted rx_tap1. The lane
 bench (`benches/link.py lane`) trains the RTL on the model at the corner and then simulates the whole
 transistor lane for 296 bits at the codes and phase that the RTL found, of which 264 are compared after a
 24-bit preamble. The datasheet, `docs/datasheet.md`, holds the table of every row of the specification
@@ -91,32 +91,33 @@ table.
 | Figure | tt | slow (ss, 1.14 V, 105 C) | fast (ff, 1.26 V, -40 C) | Specification's row | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared, pads and 15 dB channel | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors, at least 254 bits | extracted |
-| eye height at the worse summer output, DFE on | 179.8 mV | 177.5 mV | 169.3 mV | at least 60 mV (slow, extracted) | extracted |
-| eye width at the worse summer output, DFE on | 0.871 UI | 0.871 UI | 0.863 UI | at least 0.35 UI (slow, extracted) | extracted |
-| model's eye height at the same codes and phase | 182.3 mV | 188.0 mV | 170.1 mV | | model |
-| model against transistors on eye height | 1.4 % | 5.9 % | 0.5 % | at most 20 %; at most 10 % (margins) | model and extracted |
+| eye height at the worse summer output, DFE on | 179.3 mV | 176.9 mV | 169.1 mV | at least 60 mV (slow, extracted) | extracted |
+| eye width at the worse summer output, DFE on | 0.866 UI | 0.866 UI | 0.866 UI | at least 0.35 UI (slow, extracted) | extracted |
+| model's eye height at the same codes and phase | 182.4 mV | 182.8 mV | 171.6 mV | | model |
+| model against transistors on eye height | 1.7 % | 3.4 % | 1.5 % | at most 20 %; at most 10 % (margins) | model and extracted |
 | edge samples between equal data bits that differ from them | 0 of 132 | 0 of 132 | 0 of 132 | (printed) | extracted |
-| energy per bit from 1.2 V, clock buffers included | 7.73 pJ | 6.30 pJ | 9.30 pJ | at most 48 pJ (tt); at most 7 pJ (tt, margins: not met) | extracted |
-| eye lost to the samplers' kickback, worse summer (bench `kick`, rx_dfe on PRBS7 at +-100 mV) | 1.76 % | 2.86 % | 1.20 % | at most 3 % (margins) | extracted |
-| residual offset after trim, worse path, 10 mismatch samples | 4.00 mV | 7.39 mV | 3.78 mV | at most 12 mV | extracted, mismatch |
-| untrimmed offset, worse path, 10 mismatch samples | 36.7 mV | 53.4 mV | 30.4 mV | (printed) | extracted, mismatch |
+| energy per bit from 1.2 V, clock buffers included | 7.73 pJ | 6.30 pJ | 9.32 pJ | at most 48 pJ (tt); at most 7 pJ (tt, margins: not met) | extracted |
+| eye lost to the samplers' kickback, worse summer (bench `kick`, rx_dfe on PRBS7 at +-100 mV) | 1.80 % | 2.91 % | 1.21 % | at most 3 % (margins) | extracted |
+| residual offset after trim, worse path, 10 mismatch samples | 3.34 mV | 6.09 mV | 4.03 mV | at most 12 mV | extracted, mismatch |
+| untrimmed offset, worse path, 10 mismatch samples | 28.0 mV | 40.2 mV | 23.0 mV | (printed) | extracted, mismatch |
 | CTLE boost at 750 MHz over DC, largest code (r3 c7) | | 8.69 dB | | at least 5 dB (slow) | extracted (load) |
 | differential return loss, DC to 750 MHz, pad included | 30.1 dB | 25.3 dB | 25.6 dB | at least 14 dB | extracted (load) |
 | UI from reset to offsets, taps and threshold settled and CDR locked, worst of three runs | 29,400 | 33,496 | 33,496 | at most 150,000 | model |
-| estimated error rate, log10, 0.2 UIpp SJ at 1 MHz, 200 ppm | -139 | -171 | -114 | at most -12 | model (estimate) |
-| the same at 0.4 UIpp SJ (stretch) | -69 | -84 | -50 | (printed) | model (estimate) |
-| codes the RTL found (t1 t2 t3, offe offo, th, phase) | 30 12 7, 1 -1, 27, 105 | 32 7 4, 1 -1, 30, 102 | 28 16 8, 1 -1, 24, 108 | | RTL on the model |
+| estimated error rate, log10, 0.2 UIpp SJ at 1 MHz, 200 ppm | -141 | -161 | -118 | at most -12 | model (estimate) |
+| the same at 0.4 UIpp SJ (stretch) | -74 | -84 | -56 | (printed) | model (estimate) |
+| codes the RTL found (t1 t2 t3, offe offo, th, phase) | 30 11 7, 1 -1, 28, 103 | 32 7 3, 1 -1, 30, 99 | 28 16 8, 1 -1, 24, 107 | | RTL on the model |
 | logic bench: failed checks | 0 of 70 | | | 0 | RTL on the model (parameters `tests/cases/model/`, from block simulations of the schematic, `make params`) |
 | reset test: outputs unknown after reset | 0 | | | 0 | RTL (Icarus) |
-| CPU seconds per simulated bit of the lane deck (benchmark, no row; the lane runs above, a machine shared with other runs) | 5.41 | 5.30 | 5.99 | | |
+| CPU seconds per simulated bit of the lane deck (benchmark, no row; the lane runs above, a machine shared with other runs; 20 ps step, trtol 14) | 3.78 | 3.50 | 4.15 | | |
 
-The error-rate estimates are lower than with the former samplers (-189 / -227 / -144): the rx_sa edge
+The error-rate estimates (a rate from the model, with 0.01 UI rms of random jitter, the simulated front-end noise and the sinusoidal jitter of the row; no latch noise) are lower than with the former samplers (-189 / -227 / -144): the rx_sa edge
 samplers decide about 30 ps after their clocks and the data latches about 8 ps before theirs, so the CDR
 sets the data instants about 0.055 UI off the middle between the edge samples (`signoff/pending`,
 find-sa-edge-aperture); compensating it is not built.
 
-Energy by block at tt (`make energy LANE_RUN=...`: `benches/energy_split.py`, the tt lane run's deck above
-rerun with every block of rx_lane, rx_dfe and rx_clk on a metered supply net, averaged over 32 to 296 UI;
+Energy by block at tt (`make energy LANE_RUN=...`: `benches/energy_split.py`, the deck of the tt lane run
+`signoff sim signoff/lane.toml lane --corner tt` on the circuits of b16aa6a, 2026-12-20, 10 ps step, 7.73 pJ
+a bit as in the CI run above, rerun with every block of rx_lane, rx_dfe and rx_clk on a metered supply net, averaged over 32 to 296 UI;
 9.66 mA, 7.73 pJ a bit in all):
 
 | Block | mA | pJ/bit | share |
@@ -143,8 +144,7 @@ of 63 codes of the measured LSB (1.769 / 1.747 mV) = +-111.5 / +-110.0 mV, so it
 sigma (at least 5 needed); residual offset after trim 3.02 to 7.39 mV (limit 12), no search failed. With
 the former two cells a path the same samples gave +-74.3 / +-73.7 mV, 4.39 / 4.19 sigma.
 
-The 18 dB trace (bench `lane18`, `benches/link.py lane --channel 18`, in the whole sign-off run of 6c62a2c with
-the former samplers; not rerun alone with rx_sa): the CTLE register is
+The 18 dB trace (bench `lane18`, `benches/link.py lane --channel 18`, in the CI run of 5f33039 above): the CTLE register is
 written to its largest code (c 7, r 3) before training, the block simulations and the model run over
 channel18 at that code, and the transistor lane carries PRBS7 at the codes and phase that the RTL found
 there (the stretch row `prbs_18db`; printed, gates nothing):
@@ -152,12 +152,13 @@ there (the stretch row `prbs_18db`; printed, gates nothing):
 | Figure | tt | slow | fast | Specification's row | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared, pads and 18 dB channel | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors (stretch) | extracted |
-| eye height / width at the worse summer output | 158.7 mV / 0.823 UI | 142.1 mV / 0.852 UI | 148.1 mV / 0.916 UI | (printed) | extracted |
-| model's eye height; model against transistors | 169.6 mV; 6.9 % | 163.9 mV; 15.3 % | 155.1 mV; 4.8 % | (printed) | model and extracted |
-| codes the RTL found (t1 t2 t3, offe offo, th, phase) | 28 1 0, -1 -1, 25, 127 | 32 0 -3, -1 -1, 27, 121 | 26 6 3, -1 -1, 23, 127 | | RTL on the model |
-| UI to trained and locked, worst of three runs; error-rate estimate log10 (0.2 / 0.4 UIpp SJ) | 33,560; -189 / -87 | 29,464; -198 / -93 | 29,464; -145 / -62 | (printed) | model (estimate) |
+| eye height / width at the worse summer output | 165.0 mV / 0.877 UI | 159.5 mV / 0.855 UI | 152.2 mV / 0.883 UI | (printed) | extracted |
+| model's eye height; model against transistors | 169.4 mV; 2.7 % | 168.4 mV; 5.6 % | 156.5 mV; 2.9 % | (printed) | model and extracted |
+| energy per bit | 7.74 pJ | 6.30 pJ | 9.31 pJ | (printed) | extracted |
+| codes the RTL found (t1 t2 t3, offe offo, th, phase) | 32 2 0, -1 -1, 25, 121 | 37 1 -5, -1 -1, 27, 116 | 27 6 3, -1 -1, 23, 124 | | RTL on the model |
+| UI to trained and locked, training run A (the codes of its transistor lane) | 24,344 | 28,440 | 24,344 | (printed) | model |
 
-The last row is from that run; the lane18 bench now runs training run A alone (the codes of its transistor lane) and prints its `train_ui_run_a`, so runs B and C, their worst time and the estimates over the 18 dB trace are no longer made.
+The lane18 bench runs training run A alone, so no worst of three runs and no error-rate estimate over the 18 dB trace is made.
 
 The logic through the kit's stock OpenROAD flow (bench `flow`, `flow/flow.py` with `flow/config.mk` and
 `flow/rx_ctrl.sdc`; both corners timed and repaired in one run, each timed on its own on the routed
@@ -189,19 +190,17 @@ connection of the layout (caught by LVS).
 
 The drawn tap-one loop, `signoff run signoff/tap1.toml` (rx_tap1 alone in its lane surroundings,
 `benches/tap1.py`, at the codes that the lane's training found in the sign-off run of 6c62a2c; the block's
-extracted netlist, capacitance only), run whole after that run on the same commit but for the bench's codes
-at slow and fast (2026-12-19, SIGNOFF PASS, the former samplers; with rx_sa in the bench's slice, before the
-third offset cells, `signoff sim signoff/tap1.toml tap1 --corner X`, 2026-12-20: loop delay 0.2709 / 0.5331
-/ 0.1923 UI, hold margin 234 / 186.9 / 199.2 ps, `benches/tap1.py` header):
+extracted netlist, capacitance only) in the CI run of 5f33039 (2026-12-20, SIGNOFF PASS; the repaired
+layout, rx_sa in the bench's slice, 20 ps step and reltol 2e-3):
 
 | Figure | tt | slow | fast | Specification's row | Source |
 |---|---|---|---|---|---|
-| tap-one loop delay: data latch's clock (50 %) to 90 % of the tap-one step at the other summer, worst | 0.306 UI (204 ps) | 0.532 UI (355 ps) | 0.195 UI (130 ps) | at most 0.825 UI | extracted |
-| tap-one step at the summer output (2 x the tap weight at t1 27 / 29 / 26) | 57.7 mV | 61.7 mV | 56.9 mV | (printed) | extracted |
-| hold margin: tap-one correction kept at 90 % after the sampling edge, less the latch's hold time, worst over c0-c180 skew -20 / 0 / +20 ps and duty 47 / 50 / 53 % | 228.6 ps | 119.4 ps | 196.7 ps | (printed; positive) | extracted |
-| c0-c180 skew and duty at which that margin reaches zero (an extrapolation of the swept settings, not simulated there; it bounds the hold margin only) | 235 ps; 50 +- 18.9 % | 134 ps; 50 +- 11.4 % | 204 ps; 50 +- 16.6 % | (printed) | extracted |
+| tap-one loop delay: data latch's clock (50 %) to 90 % of the tap-one step at the other summer, worst | 0.270 UI (180 ps) | 0.537 UI (358 ps) | 0.190 UI (127 ps) | at most 0.825 UI | extracted |
+| tap-one step at the summer output (2 x the tap weight at the bench's codes) | 58.3 mV | 62.0 mV | 58.1 mV | (printed) | extracted |
+| hold margin: tap-one correction kept at 90 % after the sampling edge, less the latch's hold time, worst over c0-c180 skew -20 / 0 / +20 ps and duty 47 / 50 / 53 % | 233.4 ps | 168.4 ps | 197.0 ps | (printed; positive) | extracted |
+| c0-c180 skew and duty at which that margin reaches zero (an extrapolation of the swept settings, not simulated there; it bounds the hold margin only) | 234 ps; 50 +- 18.9 % | 159 ps; 50 +- 13.5 % | 206 ps; 50 +- 16.8 % | (printed) | extracted |
 | DRC (kit's KLayout deck), LVS (Magic extraction, netgen) | | | | zero errors, a match | layout |
-| area; wiring capacitance that the extraction adds | 4,099 um2 (89.7 x 45.7 um); 447.5 fF | | | (printed) | layout |
+| area; wiring capacitance that the extraction adds | 4,099 um2 (89.7 x 45.7 um); 461.7 fF | | | (printed) | layout |
 | planted layout fault (a via left out of each cross connection) | caught by LVS | | | caught | layout |
 
 The tap1 bench integrates with a 20 ps maximum step and reltol 2e-3 since 2026-12-20 (the table's figures
@@ -216,8 +215,8 @@ The CI run of d805d3d (2026-12-20, SIGNOFF PASS) gave at these settings loop del
 727 / 708 / 807 CPU s.
 
 Training runs (`benches/link.py`, each from reset, 0.01 UI rms random jitter and the front end's simulated
-noise): run A without frequency offset, sinusoidal jitter or mismatch gives the lane's codes (24,280 / 28,376 / 24,280 UI at
-tt / slow / fast); run B adds 200 ppm, 0.2 UIpp sinusoidal jitter at 1 MHz and sampler and
+noise): run A without frequency offset, sinusoidal jitter or mismatch gives the lane's codes (28,376 / 28,376 / 24,280 UI at
+tt / slow / fast in the CI run of 5f33039); run B adds 200 ppm, 0.2 UIpp sinusoidal jitter at 1 MHz and sampler and
 data-path mismatch offsets drawn from the seed (18 mV sigma, assumed); run C is run B at 0.4 UIpp (runs B and C in the model bench only; the lane and lane18 benches run A alone). The
 error-rate estimate (`model/ber.py`) takes the data samples' phase errors of run B (C) over the 2,000 words
 after lock, convolves them with the 0.01 UI rms random jitter, and holds each instant's ISI (the 12 largest
@@ -315,7 +314,7 @@ as `make lane` without the transistor lane), `make lane18` (the lane over the 18
 (the logic through the OpenROAD flow, about 25 minutes on 2 cores; build/flow), `make logic` (the logic
 bench), `make reset` (the reset test), `make params` (regenerates the logic bench's parameter sets
 `tests/cases/model/`, which are generated files), `make offset50` (the offset bench with 50 mismatch
-samples at slow and each path's untrimmed-offset sigma against the trim range; about 2 CPU minutes a
+samples at slow and each path's untrimmed-offset sigma against the trim range; about 2 to 3 CPU minutes a
 sample; build/offset50), `make energy LANE_RUN=DIR` (energy by block: a lane run's deck rerun with every
 block on a metered supply net; about 30 CPU minutes), `make datasheet RUN=checkout LABEL='run name'`
 (regenerates `docs/datasheet.md` and its plots from the sign-off runs in that checkout). They set themselves up on a fresh machine (a Python venv under `build/` with numpy,
@@ -327,51 +326,37 @@ once, each log printed whole when its run ends), then prints its own wall time a
 
 ### Cost of a sign-off run
 
-Run: `.ci/run` on a clean clone of c33e24f (shared/ beside it, empty HOME, 8 idle cores, both sign-off
-runs at once), 2026-12-20: 5,041 s (84 minutes) of wall time and 454 CPU minutes (bash's `times` of its
-children), exit 0, 308 tests passed; lane SIGNOFF OPEN (spec 22 of 38 items passed, every failing item
-on the pending list; faults 3 of 3 caught; spec 3,987 s, faults 944 s), tap1 SIGNOFF PASS (spec 1,116 s,
-tap1_loop worst 0.5353 UI). Its figures equal those of the bench runs in the results table (worst
-corner: eye 177.51 mV, 0.8713 UI; model agreement 5.892 %; kick 2.86 %; energy 7.73 pJ at tt; error-rate
-estimate -114.0; training 33,496 UI; offset residual 7.39 mV, 30 samples). Each bench run's wall time
-(`make costs`; with two runs sharing 8 cores a run's wall time exceeds its CPU time in the first part):
-lane 40.3 / 39.7 / 43.1 min (tt / slow / fast), lane18 37.3 / 35.6 / 39.7, model 7.1 / 6.9 / 7.0, kick
-8.9 / 8.1 / 9.8, offset 2.6 to 4.5 min a sample, flow 31.6, logic 1.8, faults 15.7 (tap-1 DAC pins),
-0.3, 3.7; tap1 16.9 / 16.0 / 18.5 min.
-
-The run before it:
-Run: `.ci/run` on a clean clone of d805d3d (shared/ beside it, empty HOME, 8 idle cores), 2026-12-20:
-5,535 s (92 minutes) of wall time on 8 cores and 463 CPU minutes (bash's `times` of its children), exit 0, 296 tests passed; lane SIGNOFF OPEN (only rows and parts listed in `signoff/pending` open; faults 3 of 3 caught), tap1 SIGNOFF PASS. `signoff run signoff/lane.toml`: spec 3,717 s, faults 888 s; `signoff run
-signoff/tap1.toml`: spec 811 s, DRC, LVS, extraction and the planted layout fault under a minute. Each bench run's wall time from its run folder (`make costs RUN=checkout`,
-`docs/costs.py`; with eight jobs on eight cores a run's wall time is close to its CPU time):
+Run: `.ci/run` on a clean clone of 5f33039 (shared/ beside it, empty HOME, 8 cores, both sign-off runs at
+once; one other lane simulation ran beside it, niced, for its first 40 minutes), 2026-12-20: 4,405 s (73
+minutes) of wall time and 385 CPU minutes (bash's `times` of its children), exit 0, 308 tests passed;
+lane SIGNOFF OPEN (spec 22 of 38 items passed, every failing item on the pending list; faults 3 of 3
+caught; spec 3,362 s, faults 926 s), tap1 SIGNOFF PASS (spec 1,185 s, tap1_loop worst 0.5369 UI). The
+run before it (c33e24f, the lane deck at a 10 ps step and default tolerances, the offset bench on
+SPARSE, the dfe block deck at a 50 ps step) took 5,041 s and 454 CPU minutes. Each bench run's wall time
+from its run folder (`make costs RUN=checkout`, `docs/costs.py`; with more jobs than cores in the first
+part a run's wall time exceeds its CPU time there):
 
 | Bench | tt | slow | fast | What it simulates |
 |---|---|---|---|---|
-| lane (block simulations, training run A, the 296-bit transistor lane) | 39.5 min | 37.0 min | 41.0 min | 7 min of block simulations, 6.30 / 5.88 / 6.63 CPU s a simulated bit |
-| lane18 (the same over the 18 dB trace) | 37.9 min | 37.0 min | 39.3 min | 5.96 / 5.85 / 6.36 CPU s a bit |
-| model (block simulations, training runs A, B, C, estimates) | 8.2 min | 8.0 min | 7.7 min | |
-| offset (10 mismatch samples a corner) | 27.8 min | 22.7 min | 25.1 min | 1.8 to 3.2 min a sample |
-| kick (rx_dfe clocked and held, 138 bits each) | 9.3 min | 8.0 min | 9.0 min | |
-| ctle, termination | | 0.3 + 0.1 min | 0.1 min | 0.1 min at tt |
+| lane (block simulations, training run A, the 296-bit transistor lane) | 30.3 min | 29.2 min | 31.7 min | 3.78 / 3.50 / 4.15 CPU s a simulated bit (20 ps step, trtol 14) |
+| lane18 (the same over the 18 dB trace) | 24.9 min | 23.2 min | 27.1 min | 3.84 / 3.45 / 4.30 CPU s a bit |
+| model (block simulations, training runs A, B, C, estimates) | 6.7 min | 6.6 min | 6.5 min | |
+| offset (10 mismatch samples a corner, KLU) | 2.9 to 3.9 min a sample | 2.4 to 3.1 | 2.6 to 3.2 | five samples at a time beside the lane runs |
+| kick (rx_dfe clocked and held, 138 bits each) | 9.0 min | 7.9 min | 9.7 min | |
+| ctle, termination | | 0.5 + 0.1 min | 0.1 min | 0.1 min at tt |
 | logic bench, reset test | 1.9 min, 0.0 min | | | |
-| flow (2 threads) | 27.7 min | | | 1,662 s in the bench's own figure |
-| faults: tap-1 DAC pins (model bench at three corners), termination legs, CDR direction | 14.7, 0.3, 3.2 min | | | |
-| tap1 (drawn block, tap1.toml) | 12.1 min | 11.8 min | 13.5 min | 20 ps step, reltol 2e-3 |
+| flow (2 threads) | 30.0 min | | | 1,800 s in the bench's own figure |
+| faults: tap-1 DAC pins (model bench at three corners), termination legs, CDR direction | 15.4, 0.2, 3.8 min | | | |
+| tap1 (drawn block, tap1.toml) | 17.7 min | 17.2 min | 19.7 min | 20 ps step, reltol 2e-3 |
 
-The sum of the lane configuration's bench runs is 405.8 minutes, against about 610 CPU minutes at 2a4e3ea;
-the whole run still took 92 minutes of wall time, against the aim of 30: the benches start in the
-order of the locked rows, so lane18 (the 18 dB row) starts about 16 minutes in, and its three 38-minute
-runs end the spec check. The lane decks are the largest part left (6 decks of about 30 CPU minutes: 1,703
-PSP devices then, 20,607 time points at the 10 ps step, 3.9 Newton iterations a point, 83 % of the time in
-device evaluation; `benches/lane.py` header). Since that run: 1,517 PSP devices in the lane deck (the
-DACs' code inverters in one rx_codebuf a code bus, the rx_sa samplers in place of three latches with
-their CML slaves and converters), 5.41 / 5.30 / 5.99 CPU s a simulated bit in the lane runs of the
-results table (each beside other simulations); a 20 ps maximum step was tried and not kept (it moved an
-eye height by 3.65 mV against the reference, `benches/lane.py` header); the kick deck integrates at a
-20 ps maximum step (its 40 ps stopped at fast with the rx_sa samplers); and `.ci/run` starts both
-configurations' sign-off runs at once, so that the tap-one block's run fills the cores that the lane's
-last part leaves idle. The aims of 2 CPU s a bit, 1 CPU minute an offset sample and 10 minutes of flow
-are not reached (`signoff/pending`, find-sim-cost).
+The bench runs add up to 416.7 minutes. The whole run took 73 minutes against the aim of 30: the benches
+start in the order of the locked rows, so the lane runs and 30 offset samples fill the cores first, lane18
+starts 20 to 26 minutes in and ends the spec check at 56 minutes, and the faults (the model bench at three
+corners for the tap-1 DAC fault) follow it. Since c33e24f: the lane deck at a 20 ps maximum step with
+trtol 14 (`benches/lane.py` header: within the stated amounts against the 5 ps reference at tt and fast),
+the offset bench on the KLU solver (7-8 % a sample), the model's dfe deck at a 200 ps maximum step
+(about 100 CPU s less in each of the 12 block-simulation runs). The aims of 2 CPU s a bit, 1 CPU minute
+an offset sample and 10 minutes of flow are not reached (`signoff/pending`, find-sim-cost).
 
 ## Repository
 
