@@ -89,5 +89,5 @@ page disagree, the block is wrong or this page must change with it in the same c
 Each level's header states its estimate once. Nets that cross a block carry a plain capacitor to vss
 of the estimated wire capacitance (0.2 fF per um of route; the level's header gives each length
 class), since extraction would give the same kind of element. The drawn rx_tap1 has none inside: its
-extraction gives its wiring (447.5 fF in all, `signoff run signoff/tap1.toml`). Designed capacitors are the
+extraction gives its wiring (461.7 fF in all, `signoff run signoff/tap1.toml` in the CI run of 5f33039). Designed capacitors are the
 kit's cap_cmim.
