@@ -38,3 +38,19 @@
   hysteresis as its check) and a window that the model's latch deck brackets: for example the tail
   kept conducting through a steering pair in track (as in a CML latch), a precharge of its drain node,
   or smaller cross and input pairs that load the outputs less at the lower current.
+- Followed up (development runs, 2026-12-20; schematic changes of that latch, not drawn: each variant's
+  devices added unwired-in to the extracted rx_tap1 of the offset decks that signoff wrote, run by
+  ngspice directly, so no signoff bench has judged them): the memory shows only with the extracted
+  wiring (the same bench on the schematic rx_tap1 gave 1.0-2.3 mV of hysteresis at slow); neither the
+  capacitance on the latch outputs nor that on its inner nodes alone carries it. The tail steered into
+  the track path (8.8-21.5 mV) and a precharge of the cross pair's source node (7.2-15.3 mV) did not
+  erase it; an equaliser across the outputs that conducts only in track (two mirrored series pairs of
+  pmos 1.5u/0.13u, one device on clk and one on the delayed clock in each, the clocked device on outp in
+  one pair and on outn in the other; a single pair gave a 5-10 mV systematic offset) gave hysteresis
+  0.5-3.2 mV and residual 3.69 / 3.75 / 3.33 mV at slow (seeds 1-3), 1.02-1.71 mV at tt and 0.80-1.67
+  mV at fast, kick 2.40 % at slow, held swing and current unchanged (blk_latch, schematic: 0.440 /
+  0.453 V, 0.379 / 0.461 mA at slow / tt), its window narrowed to 71 / 51 ps inside the model deck's
+  vernier, but a slower clock-to-output at small inputs (423 / 339 ps at 5 mV) and about 20 ps less
+  hold time for the tap-one loop (latch_hold_ps -4.7 / -9.4 ps). Still to do before it can be used:
+  the equaliser drawn, then DRC, LVS, the tap-one loop, kick at tt and fast, the offset and lane
+  benches through signoff at every corner.
