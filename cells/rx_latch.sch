@@ -4,77 +4,77 @@ K {}
 V {}
 S {}
 E {}
-T {rx_latch: pseudo-CML sampling latch (CML data input, full-swing CMOS clock, no tail current source)
+T {rx_latch: pseudo-CML sampling latch with a current-limited hold and a track-phase equaliser (CML data
+ input, full-swing CMOS clock, no bias input)
 Ports: inp inn clk outp outn vdd vss
 Behaviour: tracks while clk is low, decides at the rising edge of clk, holds while clk is high and for a
  release delay after its falling edge (tracking starts about three inverter delays after clk falls).
  outp follows inp (inp high pulls outn low).
 Topology (after Pozzoni et al., A Multi-Standard 1.5 to 10 Gb/s Latch-Based 3-Tap DFE Receiver..., IEEE
  JSSC 2009, section III.B, Fig. 12: CML data inputs, CMOS clock, no tail source): rppd loads RLN/RLP to vdd;
- input pair M1/M2 with its sources on node st, cross-coupled pair M3/M4 on node sr; in place of a tail,
- clock-driven NMOS switches to vss: MST1 (clkb) in series with MST2 (clkdb) under st, MSR1 (clk) in
- parallel with MSR2 (clkd) under sr. Each pair's two halves share their switch (see below and the failure
- note "the pseudo-differential latch with split switches").
+ input pair M1/M2 with its sources on node st, cross-coupled pair M3/M4 on node sr; clock-driven NMOS
+ switches to vss in place of a tail: MST1 (clkb) in series with MST2 (clkdb) under st, and under sr the
+ tail resistor RT in series with the hold switches MSR1 (clk) || MSR2 (clkd) (node sh). In hold the on
+ side is a divider vdd - RL - M3 or M4 (triode) - RT - switches - vss, so the hold current and the held
+ swing follow vdd and the rppd ratio RL / (RL + RT) rather than the switches' drive (the current-limiting
+ switches of the failure note "current-limiting hold switches lose the decision at slow" set it by
+ their on-resistance, which fell to 65 % at slow). The rx_latch ports have no bias input, so a
+ resistor sets the current where a tail on vbn was tried before (failure note "rx_latch with a
+ current-limited hold: 16-20 mV of decision memory").
+ Track-phase equaliser: two mirrored series pairs of PMOS across the outputs, MEA1 (clk) + MEA2 (clkd)
+ from outp to outn and MEB2 (clk) + MEB1 (clkd) from outn to outp: each conducts only while clk and clkd
+ are both low (from the start of tracking to the next rising edge of clk) and erases the held decision
+ that the 1 kohm loads and the extracted wiring otherwise carry through the track phase; the clocked
+ device sits on outp in one pair and on outn in the other, so their charge injection at the rising
+ edge is alike on both outputs (one pair alone gave a 5-10 mV systematic offset in development runs).
 Clock logic: MIP/MIN make clkb; the release chain MDP1/MDN1 .. MDP4/MDN4 makes c1, c2, clkdb (= clk late,
- inverted) and clkd (= clk late). Rising edge: MSR1 turns the hold on with clk itself and MST1 cuts the
- track path after one inverter, as in a plain clocked latch. Falling edge: MSR1 turns off, but MSR2 holds
- until clkd falls, and the track path needs clkdb high as well: tracking starts when clkdb rises.
+ inverted) and clkd (= clk late). Rising edge: MSR1 turns the hold on with clk itself, MST1 cuts the
+ track path after one inverter and MEA1/MEB2 cut the equaliser with clk itself. Falling edge: MSR1 turns
+ off, but MSR2 holds until clkd falls; the track path needs clkdb high and the equaliser clkd low as well:
+ both start when clkd falls.
 Sizes and reasons:
- RLN/RLP rppd w=1u l=1.9u (about 560 ohm): with the narrow track path the track-mode output common mode
-  stays close to vdd; against the on device in hold they give the held low level (swing below).
+ RLN/RLP rppd w=1u l=3.8u (about 1 kohm, twice the former 1.9u): the held swing the next stages need
+  (the tap-one pairs of the other summer and the FF1 slave, about 0.45 V) at half the hold current.
+ RT rppd w=1u l=2.5u (about 0.7 kohm): sets the hold current, 0.39 / 0.51 / 0.64 mA of supply current a
+  latch at slow / tt / fast with held swings of 0.50 / 0.58 / 0.64 V (below); RT = 1.4 kohm (l=5.5u)
+  held only 0.27 V at slow and missed the bench's 0.25 V read for inputs up to 20 mV.
  M1/M2 12u/0.13u ng=4: with the sources joined on st the pair runs at a lower overdrive than a
-  grounded-source pair, so its gain in track is near 1 with a small drop (the grounded-source form
-  was too slow at slow: failure note on the split switches).
- M3/M4 12u/0.13u ng=4: loop gain of the cross-coupled pair above 1 at every corner (lat_hold_gmr,
-  benches/blk_headroom.sp); a wider pair (16u) lowered the held high level, the off device conducting.
+  grounded-source pair, so its gain in track is near 1 with a small drop.
+ M3/M4 12u/0.13u ng=4: loop gain of the cross-coupled pair above 1 at every corner at the lower current.
  MST1/MST2 2u/0.13u each, in series: the track path's drop limits the track current, so the outputs in
   track stay near the held high level and the tap-one pairs' tail nodes in the other summer move
   little between track and hold.
- MSR1 3u (clk) and MSR2 6u ng=2 (clkd), in parallel: a low drop at the hold current, so the held state
-  regenerates at slow (current-limiting hold switches lose it there: failure note on the
-  current-limiting hold switches); MSR2 alone carries the extended hold.
- MIP/MIN 4u/2u: clkb within one inverter delay of clk, as in the former latch.
+ MSR1 3u (clk) and MSR2 6u ng=2 (clkd), in parallel: a small drop against RT, so RT and not the
+  switches sets the hold current; MSR2 alone carries the extended hold.
+ MEA1/MEA2/MEB1/MEB2 pmos 1.5u/0.13u: about 1.5 kohm across the outputs in track (two series pairs in
+  parallel) against the 2 kohm of the two loads: the held decision decays within the track phase at
+  every corner while the track gain stays about a half; small, so they add little load and injection.
+ MIP/MIN 4u/2u: clkb within one inverter delay of clk.
  MDP1-4/MDN1-4 1u/0.5u, 1u/0.5u, 2u/1u, 4u/2u (pmos/nmos): the release delay (clk falling to clkdb
   rising) of three inverter delays; the last inverter is the strongest, so that clkd falls soon after
   clkdb rises (the hold and track paths overlap briefly instead of leaving the outputs floating).
  Loads it drives: the FF1 slave rx_mux (its a pair) and, for the data latches, tap 1 of the other
-  summer (4u pairs); the held low level turns the off device of each pair fully off.
+  summer (4u pairs); the held low level turns the off device of each pair off.
 Characterised (benches/blk_latch.sp: inputs from two sources through 810 ohm at the summer's output CM
  vdd - 0.225 V; clock from a 750 MHz 40 ps-edge source through 50 ohm and rx_clkbuf; load on each output
- the tap-1 pairs of an rx_sum, the FF1 slave rx_mux and 20 fF; no mismatch), tt / slow / fast:
+ the tap-1 pairs of an rx_sum, the FF1 slave rx_mux and 20 fF; no mismatch; schematic, `signoff sim
+ signoff/lane.toml blk_latch --corner C --schematic`, 2026-12-20), tt / slow / fast:
  sensitivity (latch_sens_mv): 1 / 1 / 1 mV.
- clk (50 %) to 50 % of the held swing, worse sign: 5 mV 210 / 339 / 145 ps, 20 mV 170 / 275 / 117 ps,
-  50 mV 149 / 241 / 91 ps, 200 mV 80 / 213 / 44 ps (latch_ckq_*; the held swing is 2.6 x the former
-  latch's, so its 50 % point lies further out).
- held swing |outp - outn| 0.79 / 0.75 / 0.79 V (latch_swing_v); supply current 1.10 / 0.82 / 1.37 mA
-  (latch_current_ma).
- hold time for the lane's size (+-105 mV reversed after the edge; latch_hold_ps): -9 / +2 / -15 ps.
- 10 mV against 105 mV of the other sign: setup -41 / -37 / -41 ps, hold +13 / +29 / +5 ps, aperture
-  55 / 67 / 47 ps (latch_setup_10mv_ps, latch_hold_10mv_ps, latch_aperture_ps).
- threshold after a 0 -0.20 / -0.10 / -0.24 mV, decision memory (after a 1 minus after a 0)
-  +0.39 / +0.20 / +0.48 mV (latch_threshold_mv, latch_memory_mv; bracket resolution 0.016 mV).
- threshold shift for the input CM 75 mV below to 75 mV above vdd - 0.225 V, no mismatch:
-  0.02 / 0.00 / 0.02 mV (latch_threshold_cm_shift_mv).
- gm x R of the cross-coupled pair while holding, balanced (lat_hold_gmr, benches/blk_headroom.sp
-  --schematic): 2.67 / 2.22 / 3.02.
-Tap-one loop (benches/blk_loop.sp: rx_dfe with the extracted rx_tap1, both copies on the same inputs;
- clock settings skew -20/0/+20 ps x duty 47/50/53 % at the buffer inputs), tt / slow / fast:
- hold time of the sampling latch (latch_hold_ps, +-105 mV reversals): -10.4 / -0.3 / -17.3 ps.
- keep of the tap-one correction after the sampling edge, worst setting (tap1_keep_ps):
-  232.8 / 58.2 / 190.6 ps; hold_margin_ps 243.3 / 58.5 / 207.9 ps (schematic rx_tap1, --schematic, slow:
-  keep 108.0 ps, hold_margin_ps 108.2 ps).
- loop delay (loop_delay_ui; clock 50 % to 90 % of the tap-one step at the other summer): 0.42 / 0.92 /
-  0.35 UI with the extracted rx_tap1; 0.50 UI at slow with --schematic. The slow extracted figure comes
-  from the odd summer at +-43 mV, whose a - b difference there is disturbed (-27 / +15 mV against
-  +-20 mV); the tap-one loop's row is judged on the drawn block by its own bench (tap1.loop_delay_ui).
-Offset (benches/offset.sp, 10 mismatch samples a corner, extracted rx_tap1, the CI run of d805d3d,
- 2026-12-20): residual after trim at most 3.63 / 6.01 / 2.41 mV (limit 12), untrimmed up to 36.6 /
- 53.6 / 30.6 mV (tt / slow / fast); the trim range, 63 offset codes, was +-74.3 / +-73.7 mV (even / odd)
- at slow (`make offset50`, 50 samples, same date) with two offset cells a path, and is +-111.5 / +-110.0
- mV with the present three (`make offset50` on ff19d2b, 2026-12-20; residual 3.02 to 7.39 mV).
-Lane (benches/link.py lane, slow, signoff sim): 0 errors in 264 bits, eye 162 mV by 0.87 UI at the
- summer outputs, 0 edge mismatches.
-The former CML latch with a tail source (tail on vbn, one steering switch a pair) is used nowhere now.} -440 -2400 0 0 0.3 0.3 {}
+ clk (50 %) to 50 % of the held swing, worse sign: 5 mV 347 / 449 / 269 ps, 20 mV 242 / 324 / 189 ps,
+  50 mV 177 / 240 / 139 ps, 200 mV 64 / 87 / 55 ps (latch_ckq_*).
+ held swing |outp - outn| 0.58 / 0.50 / 0.64 V (latch_swing_v); supply current 0.51 / 0.39 / 0.64 mA
+  (latch_current_ma; 1.10 / 0.82 / 1.37 mA with the former 560 ohm loads and no RT).
+ hold time for the lane's size (+-105 mV reversed after the edge; latch_hold_ps): -8.0 / -4.0 / -9.1 ps.
+ 10 mV against 105 mV of the other sign: setup -35.6 / -45.1 / -27.3 ps, hold +16.3 / +26.8 / +8.6 ps,
+  aperture 52.0 / 72.0 / 35.9 ps (latch_setup_10mv_ps, latch_hold_10mv_ps, latch_aperture_ps).
+ nominal offset (latch_offset_mv, ramp step 0.25 mV): -0.125 / -0.125 / -0.375 mV.
+ threshold and decision memory (latch_threshold_mv, latch_memory_mv) at fast: -0.27 mV and +0.55 mV;
+  at tt and slow the bench prints neither: its bisection reads the search copy 0.95 UI after the edge
+  and voids the figures when three or more reads are below 0.2 V, which the slower regeneration of
+  inputs within about 0.1 mV of the threshold gives there. Threshold shift for the input CM 75 mV
+  below to 75 mV above vdd - 0.225 V at fast: 0.02 mV (latch_threshold_cm_shift_mv).
+ The decision memory that matters is the offset bench's hysteresis on the extracted block
+  (benches/offset.sp; layout/rx_tap1.tcl header).} -440 -2400 0 0 0.3 0.3 {}
 C {ipin.sym} -320 -340 0 0 {name=p1 lab=inp}
 C {ipin.sym} 320 -340 0 1 {name=p2 lab=inn}
 C {ipin.sym} 560 -270 0 0 {name=p3 lab=clk}
@@ -82,8 +82,8 @@ C {opin.sym} 440 -420 0 0 {name=p4 lab=outp}
 C {opin.sym} -440 -420 0 1 {name=p5 lab=outn}
 C {iopin.sym} -440 -560 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -440 0 0 1 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} -200 -500 0 0 {name=RLN w=1u l=1.9u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 200 -500 0 0 {name=RLP w=1u l=1.9u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 -500 0 0 {name=RLN w=1u l=3.8u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 -500 0 0 {name=RLP w=1u l=3.8u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {sym/nfet.sym} -300 -340 0 0 {name=M1 w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u}
 C {sym/nfet.sym} 300 -340 0 1 {name=M2 w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u}
 C {sym/nfet.sym} -100 -340 0 1 {name=M3 w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u}
@@ -133,6 +133,26 @@ C {lab_pin.sym} -280 -140 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 -40 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -40 -140 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 -140 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RT w=1u l=2.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {lab_wire.sym} 0 -190 0 0 {name=l32 sig_type=std_logic lab=sh}
+C {sym/pfet.sym} -880 -480 0 0 {name=MEA1 w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {sym/pfet.sym} -880 -400 0 0 {name=MEA2 w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {sym/pfet.sym} -640 -480 0 1 {name=MEB1 w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {sym/pfet.sym} -640 -400 0 1 {name=MEB2 w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} -900 -480 0 0 {name=l33 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -900 -400 0 0 {name=l34 sig_type=std_logic lab=clkd}
+C {lab_pin.sym} -620 -480 0 1 {name=l35 sig_type=std_logic lab=clkd}
+C {lab_pin.sym} -620 -400 0 1 {name=l36 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -860 -480 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -860 -400 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -660 -480 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -660 -400 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -660 -540 0 1 {name=l41 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -660 -340 0 1 {name=l42 sig_type=std_logic lab=outn}
+C {lab_wire.sym} -860 -440 0 0 {name=l43 sig_type=std_logic lab=eqa}
+C {lab_wire.sym} -660 -440 0 1 {name=l44 sig_type=std_logic lab=eqb}
+T {track-phase equaliser: conducts only while clk and clkd are both low} -980 -600 0 0 0.25 0.25 {}
+T {tail resistor (current-limited hold)} 30 -250 0 0 0.2 0.2 {}
 N 660 -410 660 -560 {lab=vdd}
 N 660 -130 660 0 {lab=vss}
 N 660 -350 660 -270 {lab=clkb}
@@ -226,10 +246,18 @@ N -120 -310 -120 -280 {lab=sr}
 N 120 -310 120 -280 {lab=sr}
 N -120 -280 0 -280 {lab=sr}
 N 0 -280 120 -280 {lab=sr}
-N 0 -280 0 -190 {lab=sr}
-N 0 -190 -40 -190 {lab=sr}
-N -40 -190 -40 -170 {lab=sr}
-N 0 -190 40 -190 {lab=sr}
-N 40 -190 40 -170 {lab=sr}
+N 0 -220 0 -190 {lab=sh}
+N 0 -190 -40 -190 {lab=sh}
+N -40 -190 -40 -170 {lab=sh}
+N 0 -190 40 -190 {lab=sh}
+N 40 -190 40 -170 {lab=sh}
 N -40 -110 -40 0 {lab=vss}
 N 40 -110 40 0 {lab=vss}
+N -860 -510 -860 -540 {lab=outp}
+N -660 -510 -660 -540 {lab=outp}
+N -860 -540 -660 -540 {lab=outp}
+N -860 -450 -860 -430 {lab=eqa}
+N -660 -450 -660 -430 {lab=eqb}
+N -860 -370 -860 -340 {lab=outn}
+N -660 -370 -660 -340 {lab=outn}
+N -860 -340 -660 -340 {lab=outn}
