@@ -5,23 +5,33 @@
 # of its summer and the odd latch mirrored, so the left edge faces the latch's summer and the right
 # edge the block's centre line):
 #   top      vdd strap (Metal3)
-#            loads RLN | RLP (rppd, bar 0), top ends on vdd
+#            dummy load | loads RLN | tail resistor RT | RLP | dummy load (rppd, bar 0); the loads' top
+#            ends on vdd, RT between sr (its lower end) and sh (its upper end)
 #            output lines (Metal3) joining each side's drains to the other side's cross gate and load
-#            cross-coupled pair M3 | M4 (gate contacts on top)
-#            input pair M1 | M2 (gate contacts at the bottom); output lines to the right edge above it
+#            cross-coupled pair M3 | M4 (gate contacts on top), a dummy at each end of the row
+#            input pair M1 | M2 (gate contacts at the bottom), a dummy at each end of the row; output
+#            lines to the right edge above it, and on them, right of the upper rows, the track-phase
+#            equaliser MEA1 MEA2 MEB2 MEB1 (pmos, abutting) in its own n-well with a tie at each end
 #            vss shield line (Metal3 over a substrate tie) between the switches and the input pair
 #            switches to vss (the input pair's tail switches left of the centre gap, the cross pair's
-#            right of it), gate contacts at the bottom
+#            hold switches right of it), gate contacts at the bottom
 #            clock lines (Metal3), one per clock net; clk comes in at the right edge
-#            clock inverters in columns: n-channel row, p-channel row above it in one n-well with its
-#            tie; vdd from the right edge
+#            clock inverters in columns: n-channel row, p-channel row above it in one n-well with a tie
+#            at each end; vdd from the right edge
 #   bottom   vss strap (Metal3 over a substrate tie)
+#   sides    a substrate tie column (p+ with Metal1) at each end of the cell from the vss strap to the
+#            loads' row; the left one under a Metal2 vss spine, a second spine (Metal2, xrs) right of
+#            the upper rows: the dummies' vss
 # The left half holds the devices that drain into outn, the right half their mirror images that drain
 # into outp; both outputs and the common sources rise on Metal2 in the centre gap, so that the two
-# outputs' wiring to the right edge differs by little. Pins (Metal3): inp, inn on the left edge at the
-# input pair's gates; outp, outn (DN apart) and clk on the right edge, the vss shield line between
-# them; vdd and vss on the straps. The clock lines stay in the lower part of the cell, below the
-# switch row and the shield line, and cross no input or output line.
+# outputs' wiring to the right edge differs by little; sh rises there too, from the hold switches to RT.
+# Pins (Metal3): inp, inn on the left edge at the input pair's gates; outp, outn (DN apart) and clk on
+# the right edge, the vss shield line between them; vdd and vss on the straps. The clock lines stay in
+# the lower part of the cell, below the switch row and the shield line; clk and clkd rise to the
+# equaliser on two Metal2 risers right of it (crossing the shield line and nothing else), so no clock
+# runs beside an input or output line. The dummies (the row's finger, Metal1 only, every terminal on
+# vss) keep the end fingers of the matched rows in the same surroundings as the inner ones; LVS drops
+# them as shorted devices.
 # Devices: the kit's generators (sg13g2::sg13_lv_nmos / sg13_lv_pmos / rppd with 'bar 0'); Magic's w is
 # the width of one finger (schematic w = 12u ng = 4 is `w 3 nf 4`; parallel fingers of equal l stand for
 # a wider schematic device). Metal1 inside devices, Metal2 vertical and Metal3 horizontal; nothing of
@@ -69,6 +79,33 @@ proc tl::ptap {x1 x2 y} {
     box [s $x1]um [s [expr {$y-0.08}]]um [s $x2]um [s [expr {$y+0.08}]]um
     sg13g2::subconn_draw
     hw m1 $y $x1 $x2 0.3
+}
+
+# substrate tie column (p+ in the p substrate) with Metal1, centred on x from y1 to y2
+proc tl::ptapv {x y1 y2} {
+    box [s [expr {$x-0.08}]]um [s $y1]um [s [expr {$x+0.08}]]um [s $y2]um
+    sg13g2::subconn_draw
+    vw m1 $x $y1 $y2 0.3 0
+}
+# n-well tie column (n+ in an n-well drawn by the caller) with Metal1, centred on x from y1 to y2
+proc tl::ntapv {x y1 y2} {
+    box [s [expr {$x-0.08}]]um [s $y1]um [s [expr {$x+0.08}]]um [s $y2]um
+    paint nsc
+    box grow c 0.07um
+    paint nsd
+    vw m1 $x [expr {$y1-0.05}] [expr {$y2+0.05}] 0.3 0
+}
+# A dummy MOSFET at the end of a matched row: the row's finger (w, l, one finger) with Metal1 only
+# (no vias on its contacts) and its whole box covered by Metal1, so that gate, source and drain are one
+# net; returns its box {x0 y0 x1 y1}. LVS drops it as a shorted device.
+proc tl::dummy {name w l x y gate} {
+    if {$gate eq "top"} { set tc 1; set bc 0 } else { set tc 0; set bc 1 }
+    box [s $x]um [s $y]um [s $x]um [s $y]um
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l nf 1 topc $tc botc $bc \
+        conn_gates 1 gate_ring 0 guard 0 viagate 0 viasrc 0 viadrn 0
+    set x1 [expr {$x + [mos_w nmos $l 1]}]; set y1 [expr {$y + [mos_h nmos $w]}]
+    r m1 $x $y $x1 $y1
+    return [list $x $y $x1 $y1]
 }
 
 # --- devices --------------------------------------------------------------------------------
@@ -173,15 +210,18 @@ proc tl::odd {nf}  { set l {}; for {set i 1} {$i <= $nf} {incr i 2} { lappend l 
 #               R right of it, each filled from the gap outwards; drains are the odd stripes
 #   inv         clock inverters {nname pname in out nsize psize}, one column each under the switch
 #               row (n-channel device below, p-channel device above it)
-# spec0 is rx_latch (cells/rx_latch.sch): loads rppd 1u x 1.9u; M1-M4 12u ng=4 (drawn as 3 um x 4
-# fingers); track switches in series MST1 (clkb) and MST2 (clkdb), 2u each; hold switches MSR1 (clk) 3u
-# and MSR2 (clkd) 6u (drawn 3 um x 2); clock inverter MIN/MIP 2u/4u and the release chain clk -> c1 ->
-# c2 -> clkdb -> clkd (MDN/MDP 0.5u/1u, 0.5u/1u, 1u/2u, 2u/4u). The chain comes first in the columns
-# so that each inverter's input lane is its left neighbour's riser.
+#   tail {w l}  RT, rppd from sr (the cross pair's sources) to sh (the hold switches' drains)
+#   eq {w l}    the equaliser's four pmos (one finger each)
+# spec0 is rx_latch (cells/rx_latch.sch): loads rppd 1u x 3.8u, RT 1u x 2.5u; M1-M4 12u ng=4 (drawn as
+# 3 um x 4 fingers); track switches in series MST1 (clkb) and MST2 (clkdb), 2u each; hold switches MSR1
+# (clk) 3u and MSR2 (clkd) 6u (drawn 3 um x 2); equaliser MEA1 MEA2 MEB1 MEB2 pmos 1.5u/0.13u; clock
+# inverter MIN/MIP 2u/4u and the release chain clk -> c1 -> c2 -> clkdb -> clkd (MDN/MDP 0.5u/1u,
+# 0.5u/1u, 1u/2u, 2u/4u). The chain comes first in the columns so that each inverter's input lane is
+# its left neighbour's riser.
 set tl::spec0 {
-    pair {3 0.13 4} cross {3 0.13 4} load {1 1.9} src1 st src2 st
+    pair {3 0.13 4} cross {3 0.13 4} load {1 3.8} tail {1 2.5} eq {1.5 0.13} src1 st src2 st
     sw {{MST1 L st sm clkb {2 0.13 1}} {MST2 L sm vss clkdb {2 0.13 1}}
-        {MSR1 R sr vss clk {3 0.13 1}} {MSR2 R sr vss clkd {3 0.13 2}}}
+        {MSR1 R sh vss clk {3 0.13 1}} {MSR2 R sh vss clkd {3 0.13 2}}}
     inv {{MDN1 MDP1 clk c1 {0.5 0.13 1} {1 0.13 1}} {MDN2 MDP2 c1 c2 {0.5 0.13 1} {1 0.13 1}}
          {MDN3 MDP3 c2 clkdb {1 0.13 1} {2 0.13 1}} {MDN4 MDP4 clkdb clkd {2 0.13 1} {4 0.13 1}}
          {MIN MIP clk clkb {2 0.13 1} {4 0.13 1}}}
@@ -195,6 +235,8 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
     lassign [dict get $spec pair] w(M1) l(M1) nf(M1)
     lassign [dict get $spec cross] w(M3) l(M3) nf(M3)
     lassign [dict get $spec load] rw rl
+    lassign [dict get $spec tail] tw tlen
+    lassign [dict get $spec eq] weq leq
     set src1 [dict get $spec src1]; set src2 [dict get $spec src2]
     set sws [dict get $spec sw]; set invs [dict get $spec inv]
     set Win [mos_w nmos $l(M1) $nf(M1)]; set Wx [mos_w nmos $l(M3) $nf(M3)]
@@ -204,7 +246,9 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
     box 0 0 0 0
 
     # x plan: column width from the widest row
-    set xtie 0.85; set xa 1.45
+    # xtie: the left substrate tie column (vss); xa: the first clock-inverter column, 1.15 um right of
+    # its n-well's left edge, where the well's left tie sits
+    set xtie 0.85; set xa 2.6
     set WL 0; set WR 0
     foreach sd $sws {
         lassign $sd name col dr so ga size
@@ -213,11 +257,28 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
         if {$col eq "L"} { set WL [expr {$WL + $wd}] } else { set WR [expr {$WR + $wd}] }
     }
     set CW [expr {max($Win, $Wx, $WL - 0.6, $WR - 0.6, $rw + 1.0)}]
-    set xcl [s [expr {$xa + $CW}]]; set xc [s [expr {$xcl + 1.65}]]; set xcr [s [expr {$xc + 1.65}]]
+    # the upper rows start 0.6 um further right than the switch row needs: room for the dummies at the
+    # left ends of the matched rows
+    set xcl [s [expr {$xa + $CW + 0.6}]]; set xc [s [expr {$xcl + 1.65}]]; set xcr [s [expr {$xc + 1.65}]]
     # centre verticals (Metal2): outn, src1, sr, src2, outp
     set xoL [s [expr {$xc - 1.2}]]; set xoR [s [expr {$xc + 1.2}]]
-    if {$src1 eq $src2} { set xv($src1) [s [expr {$xc - 0.6}]]; set xv(sr) [s [expr {$xc + 0.6}]] } else {
-        set xv($src1) [s [expr {$xc - 0.6}]]; set xv(sr) $xc; set xv($src2) [s [expr {$xc + 0.6}]] }
+    # (sh, the hold switches' drains, rises past the cross pair to the tail resistor RT at the top;
+    # sr, the cross pair's sources, rises from the cross pair to RT's lower end at xrt)
+    if {$src1 ne $src2} { error "tl::latch: the tail resistor's layout needs one common source" }
+    set xv($src1) [s [expr {$xc - 0.6}]]; set xv(sh) [s [expr {$xc + 0.6}]]
+    set xrt [s [expr {$xc - 0.3}]]
+    # right of the upper rows: the right dummies (to xcr + 3.55 for the MOS rows, xcr + 4.0 for the
+    # loads), the right vss spine xrs, the equaliser's n-well from xw0 (a tie at each end, the four
+    # pmos abutting), then the risers of clk and clkd (xr1, xr2) down to the clock lines
+    set Wd [mos_w nmos $l(M1) 1]
+    set xdr [s [expr {$xcr + max($Win, $Wx) + 0.4}]]
+    set xrs [s [expr {$xcr + 4.4}]]
+    set xw0 [s [expr {$xrs + 0.9}]]
+    set Weq [mos_w pmos $leq 1]
+    set xq [s [expr {$xw0 + 0.9}]]
+    set xntR [s [expr {$xq + 4 * $Weq + 0.35}]]
+    set xw1 [s [expr {$xntR + 0.6}]]
+    set xr1 [s [expr {$xw1 + 0.6}]]; set xr2 [s [expr {$xr1 + 0.7}]]
 
     # lower part, bottom to top: vss strap; clock inverters in columns (n-channel row, p-channel row
     # in one n-well); clock lines; switch row (gate contacts at the bottom, facing the clock lines)
@@ -348,9 +409,14 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
         lappend devs [list $d $nn $dr $so $ga $ge]
         lappend conn $ga [list [dict get $d $ge] [dict get $d yg] stub]
     }
-    set xnt [s [expr {max($xch, $xR, $xcr + $CW + 0.6) + 0.2}]]
+    # the equaliser's clock risers come down from above the shield line to their clock lines
+    set ysh [s [expr {$y0s + $wmax + 0.55 + 0.45}]]
+    lappend conn clk [list $xr1 $ysh riser] clkd [list $xr2 $ysh riser]
+    set xnt [s [expr {max($xch, $xR, $xcr + $CW + 0.6, $xr2 + 0.6) + 0.2}]]
     set xvdd [s [expr {$xnt + 0.9}]]
-    set Wc [s [expr {$xvdd + 0.5}]]
+    # the right substrate tie column between the vdd riser and the right edge
+    set xtieR [s [expr {$xvdd + 0.8}]]
+    set Wc [s [expr {$xvdd + 1.4}]]
     set xv(vss) $xtie
 
     # inverter sources: n-channel ones drop to the vss strap, p-channel ones join a Metal3 vdd bar
@@ -368,8 +434,10 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
         lassign $dv d nn
         foreach i [even $nn] { set xx [lindex [dict get $d xs] $i]; lappend xv0 $xx; cut 2 $xx $ypv }
     }
-    hw m3 $ypv [expr {[lindex $xv0 0] - 0.15}] [expr {$xvdd + 0.2}] 0.4
+    hw m3 $ypv [expr {$xa - 0.65}] [expr {$xvdd + 0.2}] 0.4
     via 2 $xvdd $ypv
+    # the n-well's left tie (drawn with the well below) onto the bar
+    via 1 [expr {$xa - 0.45}] $ypv; via 2 [expr {$xa - 0.45}] $ypv
 
     # switch-row bars (Metal3), one per net (vss included, to the tie at the left edge), each at its
     # own height where the nets' spans overlap; the nets of the centre verticals reach them
@@ -447,12 +515,14 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
         lappend drawn [list $net $xx [expr {min($y0, $yt)}] [expr {max($y0, $yt)}]]
     }
     set yck $yline(clk)
-    set ysh [s [expr {$y0s + $wmax + 0.55 + 0.45}]]
 
     # n-well over the p-channel row and its tie at the row's right end
     set hp [mos_h pmos $wp]
     set ytl [expr {$y0p + 0.5}]; set yth [expr {$y0p + $hp - 0.5}]
-    r nwell $xa $y0p [expr {$xnt + 0.6}] [expr {$y0p + $hp - 0.06}]
+    r nwell [expr {$xa - 0.9}] $y0p [expr {$xnt + 0.6}] [expr {$y0p + $hp - 0.06}]
+    # its left tie, on the p-channel sources' vdd bar (drawn below)
+    set xntL [s [expr {$xa - 0.45}]]
+    ntapv $xntL $ytl $yth
     box [s $xnt]um [s $ytl]um [s [expr {$xnt + 0.16}]]um [s $yth]um
     paint nsc
     box grow c 0.07um
@@ -480,8 +550,8 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
     hw m3 $yvdd 0 $Wc 0.6
     # shield line: Metal3 over a tie, between the clock lines and the input pair
     ptap $xa [expr {$Wc - 0.3}] $ysh
-    hw m3 $ysh $xa $Wc 0.4
-    foreach x [list [expr {$xa + 0.5}] [expr {$xcr + $CW - 0.6}] [expr {$Wc - 1.2}]] {
+    hw m3 $ysh [expr {$xtie - 0.2}] $Wc 0.4
+    foreach x [list [expr {$xa + 0.5}] [expr {$xcr + $CW - 0.6}] [expr {$xvdd - 0.7}]] {
         via 1 $x $ysh; via 2 $x $ysh
     }
     # shield to the vss strap on Metal2 at the left of the switch row
@@ -532,7 +602,7 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
     set e [even $nf(M3)]
     bar $d3 $e $ysr {} [lindex [dict get $d4 xs] end]
     foreach i $e { cut 2 [lindex [dict get $d4 xs] $i] $ysr }
-    vw m2 $xv(sr) $ybar(sr) $ysr; cut 2 $xv(sr) $ybar(sr); cut 2 $xv(sr) $ysr
+    cut 2 $xrt $ysr
     bar $d3 [odd $nf(M3)] $yd3 {} $xoL
     bar $d4 [odd $nf(M3)] $yd3 $xoR {}
     # output verticals
@@ -550,16 +620,102 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
     hw m3 $ya [expr {$xrn + $rw / 2.0 - 0.2}] [expr {$xg4 + 0.2}] 0.4
     hw m3 $yb [expr {$xg3 - 0.2}] [expr {$xrp + $rw / 2.0 + 0.2}] 0.4
 
-    # loads, mirrored: RLN over the left half, RLP over the right half
+    # loads, mirrored: RLN over the left half, RLP over the right half; the tail resistor RT between
+    # them (sr at its lower end, sh at its upper end); a dummy load (RLN's size, both heads on vss)
+    # beyond each load
     set rn [rppd RLN $rw $rl $xrn $y0r]
     set rp [rppd RLP $rw $rl $xrp $y0r]
-    extblock [list [list $xrn $y0r [dict get $rn x1] [dict get $rn y1]] \
-                   [list $xrp $y0r [dict get $rp x1] [dict get $rp y1]]]
+    set xrtl [s [expr {$xrt - $tw / 2.0}]]
+    set rt [rppd RT $tw $tlen $xrtl $y0r]
+    set xdrl [s [expr {$xrn - 0.8 - $rw}]]
+    set xdrr [s [expr {$xrp + $rw + 0.8}]]
+    set rdl [rppd XDRL $rw $rl $xdrl $y0r]
+    set rdr [rppd XDRR $rw $rl $xdrr $y0r]
+    set ext {}
+    foreach rr [list $rn $rp $rt $rdl $rdr] x0 [list $xrn $xrp $xrtl $xdrl $xdrr] {
+        lappend ext [list $x0 $y0r [dict get $rr x1] [dict get $rr y1]]
+    }
+    extblock $ext
     foreach rr [list $rn $rp] yo [list $ya $yb] {
         set xr [dict get $rr xc]
         vw m2 $xr [dict get $rr yt] $yvdd 0.4; via 2 $xr $yvdd
         vw m2 $xr $yo [dict get $rr yb] 0.4; via 2 $xr $yo
     }
+    # sr: from the cross pair's source bar up to RT's lower head
+    vw m2 $xrt $ysr [dict get $rt yb] 0.3
+    # sh: from the hold switches' bar up the centre gap, over to RT's upper head on Metal3
+    set yrt [dict get $rt yt]
+    vw m2 $xv(sh) $ybar(sh) $yrt 0.3; cut 2 $xv(sh) $ybar(sh)
+    via 2 $xv(sh) $yrt; via 2 $xrt $yrt
+    hw m3 $yrt $xrt $xv(sh) 0.4
+    # the dummy loads' heads onto the vss spines (left: xtie, right: xrs)
+    foreach rr [list $rdl $rdr] xsp [list $xtie $xrs] {
+        foreach yy [list [dict get $rr yt] [dict get $rr yb]] { hw m2 $yy [dict get $rr xc] $xsp 0.3 }
+    }
+    set ytop [dict get $rdl yt]
+
+    # dummies at both ends of the input and cross pairs' rows (one finger of the row's size, Metal1
+    # only, on vss through a Metal1 bar to the left tie column or a via to the right vss spine)
+    foreach {nm ww ll y0 g Wrow} [list XDI $w(M1) $l(M1) $y0i bot $Win XDX $w(M3) $l(M3) $y0x top $Wx] {
+        set bl [dummy ${nm}L $ww $ll [s [expr {$xcl - $Wrow - 0.4 - $Wd}]] $y0 $g]
+        set br [dummy ${nm}R $ww $ll $xdr $y0 $g]
+        set ym [s [expr {$y0 + [mos_h nmos $ww] / 2.0}]]
+        hw m1 $ym $xtie [lindex $bl 0] 0.4
+        hw m1 $ym [lindex $br 2] $xrs 0.4
+        via 1 $xrs $ym
+    }
+    # vss spines: left on the left tie column (Metal2 over it, a Via1 every 3 um), right from the
+    # shield line up to the right dummy load
+    vw m2 $xtie $ysh $ytop 0.4
+    for {set yy [expr {$ysh + 1.5}]} {$yy < $ytop - 0.5} {set yy [expr {$yy + 3.0}]} { via 1 $xtie $yy }
+    vw m2 $xrs $ysh $ytop 0.4
+    via 1 $xrs $ysh; via 2 $xrs $ysh
+
+    # substrate tie columns at both ends of the cell, from the vss strap to the loads' row
+    ptapv $xtie 0.5 $ytop
+    ptapv $xtieR 0.5 $ytop
+
+    # track-phase equaliser: MEA1 (clk) and MEA2 (clkd) in series from outp to outn, MEB2 (clk) and
+    # MEB1 (clkd) in series from outn to outp (the clocked device on outp in one pair, on outn in the
+    # other), abutting in one n-well with a tie at each end, right of the upper rows on the output
+    # lines: outn's stripes take the outn line at the stripes' top via height, outp's reach down to
+    # the outp line; eqa and eqb are Metal1 bridges between the two devices of a pair
+    set yq [s [expr {$yon - $weq - 0.02}]]
+    set dq {}
+    foreach nm {MEA1 MEA2 MEB2 MEB1} k {0 1 2 3} {
+        lappend dq [mos $nm pmos $weq $leq 1 [s [expr {$xq + $k * $Weq}]] $yq top]
+    }
+    lassign $dq da1 da2 db2 db1
+    foreach {d i} [list $da2 1 $db2 0] { cut 2 [lindex [dict get $d xs] $i] $yon }
+    foreach {d i} [list $da1 0 $db1 1] {
+        set xx [lindex [dict get $d xs] $i]
+        r m2 [expr {$xx - 0.15}] [expr {$yd2 - 0.2}] [expr {$xx + 0.15}] [expr {[dict get $d vlo] + 0.2}]
+        cut 2 $xx $yd2
+    }
+    set ymq [s [expr {([dict get $da1 db] + [dict get $da1 dt]) / 2.0}]]
+    foreach {d1q d2q} [list $da1 $da2 $db2 $db1] {
+        r m1 [lindex [dict get $d1q xs] 1] [expr {$ymq - 0.15}] [lindex [dict get $d2q xs] 0] [expr {$ymq + 0.15}]
+    }
+    # gates: clk (MEA1, MEB2) and clkd (MEA2, MEB1) on Metal3 lines above the row, then down the
+    # risers xr1, xr2 to the clock lines
+    set ygq [dict get $da1 yg]
+    set ycl [s [expr {$ygq + 0.6}]]; set ycd [s [expr {$ygq + 1.3}]]
+    foreach d [list $da1 $db2] { stub [dict get $d gf0] $ygq $ycl; via 2 [dict get $d gf0] $ycl }
+    foreach d [list $da2 $db1] { stub [dict get $d gf0] $ygq $ycd; via 2 [dict get $d gf0] $ycd }
+    hw m3 $ycl [expr {[dict get $da1 gf0] - 0.2}] [expr {$xr1 + 0.2}] 0.4
+    hw m3 $ycd [expr {[dict get $da2 gf0] - 0.2}] [expr {$xr2 + 0.2}] 0.4
+    vw m2 $xr1 $ysh $ycl 0.3; via 2 $xr1 $ycl
+    vw m2 $xr2 $ysh $ycd 0.3; via 2 $xr2 $ycd
+    # n-well, ties at both ends, joined by a Metal1 bar under the row to the vdd riser
+    set hq [mos_h pmos $weq]
+    r nwell $xw0 $yq $xw1 [expr {$yq + $hq - 0.06}]
+    set ybq [s [expr {$yq - 0.05}]]
+    foreach xt [list [s [expr {$xw0 + 0.45}]] $xntR] {
+        ntapv $xt [expr {$yq + 0.5}] [expr {$yq + $hq - 0.5}]
+        vw m1 $xt $ybq [expr {$yq + 0.5}] 0.3 0
+    }
+    hw m1 $ybq [expr {$xw0 + 0.3}] [expr {$xvdd + 0.2}] 0.2
+    via 1 $xvdd $ybq
 
     # pins (cell coordinates)
     pin inp m3 0 [expr {$yg - 0.15}] 0.3 [expr {$yg + 0.15}]
