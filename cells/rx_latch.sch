@@ -135,10 +135,10 @@ C {lab_pin.sym} -40 -140 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 -140 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RT w=1u l=2.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_wire.sym} 0 -190 0 0 {name=l32 sig_type=std_logic lab=sh}
-C {sym/pfet.sym} -880 -480 0 0 {name=MEA1 w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
-C {sym/pfet.sym} -880 -400 0 0 {name=MEA2 w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
-C {sym/pfet.sym} -640 -480 0 1 {name=MEB1 w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
-C {sym/pfet.sym} -640 -400 0 1 {name=MEB2 w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {sym/pfet.sym} -880 -480 0 0 {name=MEA1 w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sym/pfet.sym} -880 -400 0 0 {name=MEA2 w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sym/pfet.sym} -640 -480 0 1 {name=MEB1 w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sym/pfet.sym} -640 -400 0 1 {name=MEB2 w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} -900 -480 0 0 {name=l33 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -900 -400 0 0 {name=l34 sig_type=std_logic lab=clkd}
 C {lab_pin.sym} -620 -480 0 1 {name=l35 sig_type=std_logic lab=clkd}

@@ -214,12 +214,12 @@ proc tl::odd {nf}  { set l {}; for {set i 1} {$i <= $nf} {incr i 2} { lappend l 
 #   eq {w l}    the equaliser's four pmos (one finger each)
 # spec0 is rx_latch (cells/rx_latch.sch): loads rppd 1u x 3.8u, RT 1u x 2.5u; M1-M4 12u ng=4 (drawn as
 # 3 um x 4 fingers); track switches in series MST1 (clkb) and MST2 (clkdb), 2u each; hold switches MSR1
-# (clk) 3u and MSR2 (clkd) 6u (drawn 3 um x 2); equaliser MEA1 MEA2 MEB1 MEB2 pmos 1.5u/0.13u; clock
+# (clk) 3u and MSR2 (clkd) 6u (drawn 3 um x 2); equaliser MEA1 MEA2 MEB1 MEB2 pmos 3u/0.13u; clock
 # inverter MIN/MIP 2u/4u and the release chain clk -> c1 -> c2 -> clkdb -> clkd (MDN/MDP 0.5u/1u,
 # 0.5u/1u, 1u/2u, 2u/4u). The chain comes first in the columns so that each inverter's input lane is
 # its left neighbour's riser.
 set tl::spec0 {
-    pair {3 0.13 4} cross {3 0.13 4} load {1 3.8} tail {1 2.5} eq {1.5 0.13} src1 st src2 st
+    pair {3 0.13 4} cross {3 0.13 4} load {1 3.8} tail {1 2.5} eq {3 0.13} src1 st src2 st
     sw {{MST1 L st sm clkb {2 0.13 1}} {MST2 L sm vss clkdb {2 0.13 1}}
         {MSR1 R sh vss clk {3 0.13 1}} {MSR2 R sh vss clkd {3 0.13 2}}}
     inv {{MDN1 MDP1 clk c1 {0.5 0.13 1} {1 0.13 1}} {MDN2 MDP2 c1 c2 {0.5 0.13 1} {1 0.13 1}}
@@ -678,8 +678,8 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
     # track-phase equaliser: MEA1 (clk) and MEA2 (clkd) in series from outp to outn, MEB2 (clk) and
     # MEB1 (clkd) in series from outn to outp (the clocked device on outp in one pair, on outn in the
     # other), abutting in one n-well with a tie at each end, right of the upper rows on the output
-    # lines: outn's stripes take the outn line at the stripes' top via height, outp's reach down to
-    # the outp line; eqa and eqb are Metal1 bridges between the two devices of a pair
+    # lines: outn's stripes take the outn line at the stripes' top via height, outp's the outp line
+    # (reaching down to it if the stripes are shorter than the lines' spacing); eqa and eqb are Metal1 bridges between the two devices of a pair
     set yq [s [expr {$yon - $weq - 0.02}]]
     set dq {}
     foreach nm {MEA1 MEA2 MEB2 MEB1} k {0 1 2 3} {
@@ -689,7 +689,9 @@ proc tl::latch {{cell tap1_latch} {spec {}} {dn 0.7}} {
     foreach {d i} [list $da2 1 $db2 0] { cut 2 [lindex [dict get $d xs] $i] $yon }
     foreach {d i} [list $da1 0 $db1 1] {
         set xx [lindex [dict get $d xs] $i]
-        r m2 [expr {$xx - 0.15}] [expr {$yd2 - 0.2}] [expr {$xx + 0.15}] [expr {[dict get $d vlo] + 0.2}]
+        if {$yd2 < [dict get $d vlo]} {
+            r m2 [expr {$xx - 0.15}] [expr {$yd2 - 0.2}] [expr {$xx + 0.15}] [expr {[dict get $d vlo] + 0.2}]
+        }
         cut 2 $xx $yd2
     }
     set ymq [s [expr {([dict get $da1 db] + [dict get $da1 dt]) / 2.0}]]
