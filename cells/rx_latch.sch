@@ -46,9 +46,11 @@ Sizes and reasons:
   little between track and hold.
  MSR1 3u (clk) and MSR2 6u ng=2 (clkd), in parallel: a small drop against RT, so RT and not the
   switches sets the hold current; MSR2 alone carries the extended hold.
- MEA1/MEA2/MEB1/MEB2 pmos 1.5u/0.13u: about 1.5 kohm across the outputs in track (two series pairs in
-  parallel) against the 2 kohm of the two loads: the held decision decays within the track phase at
-  every corner while the track gain stays about a half; small, so they add little load and injection.
+ MEA1/MEA2/MEB1/MEB2 pmos 3u/0.13u: the held decision must decay within the track phase at slow, where
+  the pmos are weakest and the extracted block tracks for about 450 ps: with 1.5u the offset bench on
+  the extracted block kept 2.9 / 5.2 mV of hysteresis at slow (seed 1, even / odd), with 3u 0.65 /
+  0.23 mV (4.5u 0.31 / 0.07, 6u 0.04 / -0.46; development runs of that deck, 2026-12-20); 3u is the
+  smallest of these within the 2 mV aim with margin, so the track gain and the outputs' load fall least.
  MIP/MIN 4u/2u: clkb within one inverter delay of clk.
  MDP1-4/MDN1-4 1u/0.5u, 1u/0.5u, 2u/1u, 4u/2u (pmos/nmos): the release delay (clk falling to clkdb
   rising) of three inverter delays; the last inverter is the strongest, so that clkd falls soon after

@@ -285,16 +285,17 @@ foreach {side pre} {e e o o} {
 # --- supplies ----------------------------------------------------------------------------------------
 # Metal5 straps along the bottom (vss) and top (vdd) edges, Wst wide, each with a port at both ends.
 # Current (mean, from vdd; vss carries the same less the DAC currents, which leave through the DACs):
-# the two data latches 2 x 1.37 mA at fast (rx_latch header, latch_current_ma of benches/blk_latch.sp:
-# 1.10 / 0.82 / 1.37 mA tt / slow / fast), the summers' tails 2 x 2 x 197 uA at fast (182 uA tt;
+# the two data latches 2 x 0.64 mA at fast (rx_latch header, latch_current_ma of benches/blk_latch.sp:
+# 0.51 / 0.40 / 0.64 mA tt / slow / fast; 1.37 mA at fast with the former latch), the summers' tails 2 x 2 x 197 uA at fast (182 uA tt;
 # rx_sum header, from rx_bias), and the DAC currents that the summers' loads carry, at most about
 # 0.47 mA a summer at fast with every code at full scale (two tap-1 cells, one each for taps 2 and 3,
 # three offset cells, four threshold cells; 63 or 31 units of 0.75 uA at fast; rx_idac header,
-# benches/blk_dac.sp): vdd about 4.5 mA at fast (3.8 mA tt), vss 3.5 mA at fast (2.9 mA tt).
-# Sized for 6 mA through one end (a third above the fast figure: margin for a change of the latch's
-# current and for a level above that feeds one end only): Wst = 3.0 um at the 2 mA/um of Metal5 (the
+# benches/blk_dac.sp): vdd about 3.0 mA at fast (2.6 mA tt), vss 2.0 mA at fast (1.7 mA tt).
+# Sized for 6 mA through one end (for the former latch, 4.5 mA at fast, a third above it; twice the
+# present fast figure: margin for a change of the latch's current and for a level above that feeds
+# one end only): Wst = 3.0 um at the 2 mA/um of Metal5 (the
 # kit's technology LEF for its standard cells, LAYER Metal5: DCCURRENTDENSITY AVERAGE 2; Metal4 the
-# same), about 1.5 mA/um at fast through one end, about half that where both ends are fed (the former
+# same), about 1.0 mA/um at fast through one end (1.5 with the former latch), half that where both ends are fed (the former
 # 0.8 um straps, pinned at the left end only: 3.6 mA/um at tt). Via3 and Via4 carry 0.4 mA a cut (same
 # LEF, LAYER Via3 and Via4: DCCURRENTDENSITY AVERAGE 0.4): every riser and stack is an array (below;
 # the former single cuts carried 0.37 to 0.46 mA).
@@ -323,8 +324,8 @@ foreach side {e o} {
         foreach y [list $yvss_l $yvdd_l] { varr 3 $x $y 3 1; varr 4 $x $y 3 2 }
     }
     # risers (on three of the stacks, Metal4 1.2 um wide, a Via4 2 x 3 array at each end): the latch's
-    # vss strap down to the vss strap, its vdd strap up to the vdd strap; 1.37 mA at fast a latch,
-    # about 0.46 mA a riser, 0.08 mA a cut
+    # vss strap down to the vss strap, its vdd strap up to the vdd strap; 0.64 mA at fast a latch,
+    # about 0.21 mA a riser, 0.04 mA a cut
     foreach x [list [lindex $xst 0] [lindex $xst [expr {[llength $xst] / 2}]] [lindex $xst end]] {
         tl::vw m4 $x $ysv $yvss_l 1.2 0.36
         varr 4 $x $ysv 3 2
