@@ -35,12 +35,14 @@ Clock logic: MIP/MIN make clkb; the release chain MDP1/MDN1 .. MDP4/MDN4 makes c
 Sizes and reasons:
  RLN/RLP rppd w=1u l=3.8u (about 1 kohm, twice the former 1.9u): the held swing the next stages need
   (the tap-one pairs of the other summer and the FF1 slave, about 0.45 V) at half the hold current.
- RT rppd w=1u l=2.5u (about 0.7 kohm): sets the hold current, 0.39 / 0.51 / 0.64 mA of supply current a
-  latch at slow / tt / fast with held swings of 0.50 / 0.58 / 0.64 V (below); RT = 1.4 kohm (l=5.5u)
+ RT rppd w=1u l=2.5u (about 0.7 kohm): sets the hold current, 0.40 / 0.51 / 0.64 mA of supply current a
+  latch at slow / tt / fast with held swings of 0.50 / 0.57 / 0.64 V (below); RT = 1.4 kohm (l=5.5u)
   held only 0.27 V at slow and missed the bench's 0.25 V read for inputs up to 20 mV.
  M1/M2 12u/0.13u ng=4: with the sources joined on st the pair runs at a lower overdrive than a
   grounded-source pair, so its gain in track is near 1 with a small drop.
- M3/M4 12u/0.13u ng=4: loop gain of the cross-coupled pair above 1 at every corner at the lower current.
+ M3/M4 12u/0.13u ng=4: unchanged; the held state regenerates at the lower current at every corner
+  (sensitivity 1 mV and the hold times below); their gm x R at the balanced point is not re-measured
+  (benches/blk_headroom.sp reaches a decided operating point: find-headroom-latch-balance).
  MST1/MST2 2u/0.13u each, in series: the track path's drop limits the track current, so the outputs in
   track stay near the held high level and the tap-one pairs' tail nodes in the other summer move
   little between track and hold.
@@ -49,8 +51,14 @@ Sizes and reasons:
  MEA1/MEA2/MEB1/MEB2 pmos 3u/0.13u: the held decision must decay within the track phase at slow, where
   the pmos are weakest and the extracted block tracks for about 450 ps: with 1.5u the offset bench on
   the extracted block kept 2.9 / 5.2 mV of hysteresis at slow (seed 1, even / odd), with 3u 0.65 /
-  0.23 mV (4.5u 0.31 / 0.07, 6u 0.04 / -0.46; development runs of that deck, 2026-12-20); 3u is the
-  smallest of these within the 2 mV aim with margin, so the track gain and the outputs' load fall least.
+  0.23 mV (4.5u 0.31 / 0.07, 6u 0.04 / -0.46; development runs of that deck, 2026-12-20). The same
+  erase shortens the tap-one correction's keep after the other latch's edge, most at tt and fast
+  where the pmos are strong (benches/tap1.py, extracted: keep 63.7 ps and hold margin 56.2 ps at tt,
+  against about 225 ps with the former latch; layout/rx_tap1.tcl header). 3u is the smallest width
+  within the 2 mV aim with margin. A later start of the equaliser (clke, one more inverter after
+  clkdb) with a wider equaliser was tried and not kept: with a 0.26u inverter and 8u the hysteresis at
+  slow reached 2.1 mV, with a 0.13u inverter and 4.5u the keep at tt fell to -21.7 ps (failure note
+  "the equaliser's strength").
  MIP/MIN 4u/2u: clkb within one inverter delay of clk.
  MDP1-4/MDN1-4 1u/0.5u, 1u/0.5u, 2u/1u, 4u/2u (pmos/nmos): the release delay (clk falling to clkdb
   rising) of three inverter delays; the last inverter is the strongest, so that clkd falls soon after
@@ -62,21 +70,33 @@ Characterised (benches/blk_latch.sp: inputs from two sources through 810 ohm at 
  the tap-1 pairs of an rx_sum, the FF1 slave rx_mux and 20 fF; no mismatch; schematic, `signoff sim
  signoff/lane.toml blk_latch --corner C --schematic`, 2026-12-20), tt / slow / fast:
  sensitivity (latch_sens_mv): 1 / 1 / 1 mV.
- clk (50 %) to 50 % of the held swing, worse sign: 5 mV 347 / 449 / 269 ps, 20 mV 242 / 324 / 189 ps,
-  50 mV 177 / 240 / 139 ps, 200 mV 64 / 87 / 55 ps (latch_ckq_*).
- held swing |outp - outn| 0.58 / 0.50 / 0.64 V (latch_swing_v); supply current 0.51 / 0.39 / 0.64 mA
-  (latch_current_ma; 1.10 / 0.82 / 1.37 mA with the former 560 ohm loads and no RT).
- hold time for the lane's size (+-105 mV reversed after the edge; latch_hold_ps): -8.0 / -4.0 / -9.1 ps.
- 10 mV against 105 mV of the other sign: setup -35.6 / -45.1 / -27.3 ps, hold +16.3 / +26.8 / +8.6 ps,
-  aperture 52.0 / 72.0 / 35.9 ps (latch_setup_10mv_ps, latch_hold_10mv_ps, latch_aperture_ps).
+ clk (50 %) to 50 % of the held swing, worse sign: 5 mV 367 / 467 / 284 ps, 20 mV 257 / 342 / 201 ps,
+  50 mV 191 / 257 / 149 ps, 200 mV 85 / 111 / 74 ps (latch_ckq_*; 210 / 339 / 145 ps at 5 mV with the
+  former latch).
+ held swing |outp - outn| 0.575 / 0.497 / 0.636 V (latch_swing_v); supply current 0.511 / 0.396 /
+  0.643 mA (latch_current_ma; 1.10 / 0.82 / 1.37 mA with the former 560 ohm loads and no RT).
+ hold time for the lane's size (+-105 mV reversed after the edge; latch_hold_ps): -1.8 / +2.1 / -3.3 ps.
+ 10 mV against 105 mV of the other sign: setup -16.9 / -24.7 / -11.9 ps, hold +18.5 / +28.9 / +11.5 ps,
+  aperture 35.4 / 53.6 / 23.3 ps (latch_setup_10mv_ps, latch_hold_10mv_ps, latch_aperture_ps).
  nominal offset (latch_offset_mv, ramp step 0.25 mV): -0.125 / -0.125 / -0.375 mV.
- threshold and decision memory (latch_threshold_mv, latch_memory_mv) at fast: -0.27 mV and +0.55 mV;
-  at tt and slow the bench prints neither: its bisection reads the search copy 0.95 UI after the edge
-  and voids the figures when three or more reads are below 0.2 V, which the slower regeneration of
-  inputs within about 0.1 mV of the threshold gives there. Threshold shift for the input CM 75 mV
-  below to 75 mV above vdd - 0.225 V at fast: 0.02 mV (latch_threshold_cm_shift_mv).
- The decision memory that matters is the offset bench's hysteresis on the extracted block
-  (benches/offset.sp; layout/rx_tap1.tcl header).} -440 -2400 0 0 0.3 0.3 {}
+ threshold and decision memory (latch_threshold_mv, latch_memory_mv, latch_threshold_cm_*): not
+  printed at any corner: the bench's bisection reads its search copy 0.95 UI after the edge and voids
+  the figures when three or more reads are below 0.2 V, which the slower regeneration of inputs within
+  about 0.1 mV of the threshold gives (with the equaliser at 1.5u the fast run printed -0.27 mV and
+  +0.55 mV).
+ The decision memory that matters is the offset bench's hysteresis on the extracted block (below).
+Offset (benches/offset.sp, extracted rx_tap1, `signoff sim signoff/lane.toml offset --corner C --samples
+ 3`, seeds 1-3, 2026-12-20), tt / slow / fast: hysteresis of the trimmed paths (up edge minus down
+ edge) -0.38..+0.14 / +0.08..+0.71 / -0.21..-0.07 mV (1.1-5.2 mV at slow with the equaliser at 1.5u;
+ 3.9-4.6 mV with the former latch); residual_mv 0.98 / 1.24 / 1.80, 1.62 / 2.59 / 0.97, 1.65 / 2.05 /
+ 0.19 mV (limit 12); untrimmed_mv 12.42 / 8.19 / 15.20, 13.85 / 9.13 / 18.96, 11.23 / 7.72 / 13.76 mV.
+Tap-one loop (benches/tap1.py on the extracted block, `signoff run signoff/tap1.toml`, 2026-12-20):
+ layout/rx_tap1.tcl header.
+Lane (benches/link.py lane, extracted rx_tap1, `signoff sim signoff/lane.toml lane --corner tt`,
+ 2026-12-20): 0 errors in 264 bits, eye 175.9 mV by 0.925 UI at the summer outputs, 0 of 132 edge
+ mismatches, energy 6.806 pJ/bit (7.73 with the former latch), model agreement 6.83 %. The model's
+ latch deck there (model/blocksim.py, its vernier unchanged at -50 to +100 ps): data apertures c0 /
+ c180 -5.9 / -3.7 ps, edge apertures +25.4 / +25.0 ps, latch_resolution_ps 24.4.} -440 -2400 0 0 0.3 0.3 {}
 C {ipin.sym} -320 -340 0 0 {name=p1 lab=inp}
 C {ipin.sym} 320 -340 0 1 {name=p2 lab=inn}
 C {ipin.sym} 560 -270 0 0 {name=p3 lab=clk}

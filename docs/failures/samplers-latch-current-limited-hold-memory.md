@@ -54,3 +54,15 @@
   hold time for the tap-one loop (latch_hold_ps -4.7 / -9.4 ps). Still to do before it can be used:
   the equaliser drawn, then DRC, LVS, the tap-one loop, kick at tt and fast, the offset and lane
   benches through signoff at every corner.
+- How it ended (2026-12-20): the latch was rebuilt from this note and landed with two changes. rx_latch
+  has no bias port, so a kit resistor sets the hold current in place of the tail on vbn: RT (rppd 1u x
+  2.5u, about 0.7 kohm) between the cross pair's sources and the hold switches, with the 1 kohm loads
+  (a 1.4 kohm RT held too little swing at slow: docs/failures/samplers-latch-tail-resistor-swing.md).
+  The track-phase equaliser above was drawn, but at 1.5u it left 1.1-5.2 mV of hysteresis at slow in
+  the offset bench through signoff on the extracted block; at 3u/0.13u it erases the memory
+  (docs/failures/samplers-latch-equaliser-strength.md). With it, `signoff sim signoff/lane.toml offset
+  --samples 3` (seeds 1-3, extracted rx_tap1): trimmed hysteresis 0.08 to 0.71 mV at slow and -0.38 to
+  +0.14 mV at tt, residual_mv 0.97-2.59 / 0.98-1.80 mV; the model's latch deck brackets the window with
+  its vernier unchanged (-50 to +100 ps): the data apertures c0 / c180 -5.9 / -3.7 ps at tt. Further
+  figures (tap-one loop, kick, lane, energy): the rx_latch header, layout/rx_tap1.tcl and
+  signoff/pending.

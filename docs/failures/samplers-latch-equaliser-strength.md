@@ -13,4 +13,19 @@
   5.16 mV at 1.5u, 0.65 / 0.23 mV at 3u, 0.31 / 0.07 mV at 4.5u, 0.04 / -0.46 mV at 6u.
 - Fix (cells/rx_latch.sch, layout/rx_tap1_latch.tcl): the equaliser's pmos at 3u/0.13u, the smallest of
   these widths within the aim with margin (each wider step lowers the track gain and adds load and
-  charge injection). Figures with it: the rx_latch header and layout/rx_tap1.tcl.
+  charge injection). The offset bench through signoff with it (seeds 1-3, extracted rx_tap1,
+  2026-12-20): trimmed hysteresis +0.08 to +0.71 mV at slow, -0.38 to +0.14 mV at tt, -0.21 to -0.07
+  mV at fast; residual_mv at most 2.59 mV.
+- Cost, not repaired: the erase also removes the tap-one correction that the latch's held output
+  gives the other summer soon after the latch starts to track, most at tt and fast, where the pmos are
+  strong. benches/tap1.py on the extracted block (`signoff run signoff/tap1.toml`, 2026-12-20): keep
+  63.7 ps and hold margin 56.2 ps at tt, the bench's extrapolated bounds skew_limit_ps -2.9 and
+  duty_limit_pct 1.3 (the hold margin model reaches zero inside the swept skew and duty); 219 ps and
+  201 ps at slow; the former latch kept about 225 ps at tt. Tried and not kept (same benches, same
+  date): the equaliser started later on clke, one more inverter after clkdb, and made wider to erase
+  in the shorter time. With a 1u/0.26u and 0.5u/0.26u inverter and 8u (two fingers of 4u) the
+  hysteresis at slow reached 2.10 mV (seed 3, odd); with a 0.13u inverter and 4.5u it stayed within
+  1.44 mV, but the keep at tt fell to -21.7 ps (hold margin -35.8 ps): the wider equaliser flips the
+  output faster than the inverter delays its start. A start that is later by about the former keep
+  (some 150 ps at tt) with an equaliser strong enough for the shorter erase at slow is the next step;
+  until then the hold margin at tt is the figure to watch (signoff/pending, find-tap1-keep-equaliser).
