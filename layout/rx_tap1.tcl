@@ -40,25 +40,33 @@
 # - Ports: tap data, inp/inn/vbn and supplies on the outer edges, tail nets and clocks on the bottom edge,
 #   summer outputs, threshold ends and latch outputs on the top edge (Metal4 columns).
 # Extracted (Magic, capacitance only; `signoff run signoff/tap1.toml --only drc,lvs,pex`, 2026-12-20,
-# this layout; before these changes in brackets, the same run on the layout of 896fc36):
-#   inp-inn 2.74 fF (19.46), of which about 2.5 fF inside the summers (their inp and inn gate tracks,
-#   1.27 fF a summer in Magic's extraction of tap1_sum alone); inp 17.6 fF, inn 17.3 fF in all (30.5,
-#   31.5); differential load a side, C to others + 2 C(inp, inn), 20.3 fF (49.9); without the vss line
-#   4.43 fF between them and 20.3 fF a side (the same run, the line left out).
-#   Summer outputs to tap-1 data, even summer (t1p = lop, t1n = lon): sep-lop 0.904 sep-lon 0.942,
-#   sen-lop 1.055 sen-lon 1.034 fF (0.953 1.474, 1.018 1.141); odd summer (t1p = lep, t1n = len):
-#   sop 0.899 / 0.949, son 1.048 / 1.033 fF (0.947 / 1.480, 1.010 / 1.140). The differential step's
-#   share, C(outp,t1p) - C(outp,t1n) - C(outn,t1p) + C(outn,t1n): -0.06 fF (-0.40) on both summers.
-#   Summer outputs 23.3 / 23.0 fF of wiring each (21.9 / 22.2): the vss shields and dummies beside them.
-#   Latch outputs (cross connections) lep 22.9 len 22.7 lop 22.7 lon 23.3 fF (22.6 21.9 22.4 22.7).
-#   Wiring in all 461.7 fF (447.5).
-# tap1 bench at slow on the extracted block (`signoff sim signoff/tap1.toml tap1 --corner slow`,
-# 2026-12-20; the same run on the layout of 896fc36 in brackets): loop_delay_ui 0.5369 (0.5353), the
-# worst case the odd latch's small-data step up in both, which ends after 0.5 UI where the bench's
-# figure is ill-conditioned (benches/tap1.py header); tap1_step_mv 61.95 (62.01); keep_ps 175.6
-# (179.7); hold_margin_ps 168.4 (170.7); the data's delay from its source to the even summer's output
-# 109.7 ps (125.6) and the latches' smallest data input at their edges, data_mv, 72.67 mV (68.07):
-# the inputs' lower load. The row tap1_loop (at most 0.825 UI) met.
+# this layout with the lean data latch (1 kohm loads, tail resistor, track-phase equaliser, dummies and
+# ties); the sum of the extracted capacitors on each net; the former latch's figures of this header,
+# same run on the layout of 7746818, in brackets):
+#   inp-inn 2.74 fF (2.74); inp 19.3 fF, inn 19.1 fF in all (17.6, 17.3: the Metal5 tracks cross a
+#   block 22.7 um wider); differential load a side, C to others + 2 C(inp, inn), 22.1 fF (20.3).
+#   Summer outputs to tap-1 data, even summer (t1p = lop, t1n = lon): sep-lop 0.909 sep-lon 0.943,
+#   sen-lop 1.058 sen-lon 1.033 fF; odd summer (t1p = lep, t1n = len): sop 0.901 / 0.950, son 1.049 /
+#   1.033 fF (all within 0.01 fF of the former). The differential step's share, C(outp,t1p) -
+#   C(outp,t1n) - C(outn,t1p) + C(outn,t1n): -0.06 fF on both summers (-0.06).
+#   Summer outputs 23.7 / 23.4 fF of wiring each (23.3 / 23.0).
+#   Latch outputs (cross connections) lep 28.6 len 27.8 lop 28.3 lon 28.4 fF (22.9 22.7 22.7 23.3): the
+#   latch is 11.35 um wider (its equaliser, dummies, ties and vss spine), which the cross connections
+#   cross; between each latch's outputs 6.75 / 6.81 fF (even / odd: the output lines run side by side
+#   to the right edge over the equaliser). The clock couples to the latch outputs unevenly: c0-lep
+#   0.214, c0-len 0.561 fF, c180-lop 0.214, c180-lon 0.559 fF (the equaliser's gate bars and clock lines
+#   lie nearer the outn line); the offset trim takes up the difference.
+#   Wiring in all 519.4 fF.
+# tap1 bench on the extracted block (`signoff run signoff/tap1.toml`, SIGNOFF PASS, 2026-12-20),
+# tt / slow / fast: loop_delay_ui 0.3144 / 0.5000 / 0.2155 (slow: 0.5369 with the former latch; row
+# tap1_loop at most 0.825 UI, met), tap1_step_mv 67.24 / 65.12 / 68.53, the latches' smallest data
+# input at their edges (data_mv) 73.16 / 71.95 / 74.24 mV; hold_ps 7.48 / 18.42 / 3.79; keep_ps 63.65 /
+# 219.0 / 30.64 and hold_margin_ps 56.17 / 201.3 / 26.86 (slow 175.6 / 168.4 with the former latch;
+# about 225 ps of keep at tt): the equaliser erases the held output, and with it the tap-one
+# correction at the other summer, soon after the latch starts to track, most where its pmos are strong
+# (docs/failures/samplers-latch-equaliser-strength.md); the bench's extrapolated bounds skew_limit_ps
+# -2.87 / 215.5 / -11.93 and duty_limit_pct 1.30 / 17.51 / 0.63 (the measured margin stays positive over
+# the swept skew of +-20 ps and duty of 47-53 %).
 # Cells: tap1_sum (layout/rx_tap1_sum.tcl) and tap1_latch (layout/rx_tap1_latch.tcl), from the kit's
 # generators. Metal4 and Metal5 are used only at this level.
 
