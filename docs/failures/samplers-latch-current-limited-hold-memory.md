@@ -61,8 +61,10 @@
   The track-phase equaliser above was drawn, but at 1.5u it left 1.1-5.2 mV of hysteresis at slow in
   the offset bench through signoff on the extracted block; at 3u/0.13u it erases the memory
   (docs/failures/samplers-latch-equaliser-strength.md). With it, `signoff sim signoff/lane.toml offset
-  --samples 3` (seeds 1-3, extracted rx_tap1): trimmed hysteresis 0.08 to 0.71 mV at slow and -0.38 to
-  +0.14 mV at tt, residual_mv 0.97-2.59 / 0.98-1.80 mV; the model's latch deck brackets the window with
-  its vernier unchanged (-50 to +100 ps): the data apertures c0 / c180 -5.9 / -3.7 ps at tt. Further
-  figures (tap-one loop, kick, lane, energy): the rx_latch header, layout/rx_tap1.tcl and
-  signoff/pending.
+  --samples 3` (seeds 1-3, extracted rx_tap1): trimmed hysteresis +0.08 to +0.71 mV at slow, -0.38 to
+  +0.14 mV at tt and -0.21 to -0.07 mV at fast; residual_mv at most 2.59 / 1.80 / 2.05 mV. The model's
+  latch deck brackets the window with its vernier unchanged (-50 to +100 ps): data apertures c0 / c180
+  -5.9 / -3.7 ps at tt. The lane at tt: 0 errors in 264 bits, energy 6.806 pJ/bit (row energy_lean
+  met). `signoff run signoff/tap1.toml`: SIGNOFF PASS (tap1_loop 0.50 UI at slow), but the erase
+  shortens the tap-one keep (hold margin 56.2 ps at tt, 26.9 ps at fast; signoff/pending,
+  find-tap1-keep-equaliser). Further figures: the rx_latch header and layout/rx_tap1.tcl.
