@@ -1,64 +1,180 @@
 kick: eye height at the summer outputs lost to the samplers' kickback, in the whole rx_dfe (.tran)
-* One deck, two transients of the same circuit on the same input: first with the samplers clocked,
-*   then (alter vckon dc = 0) with the same samplers present and their clocks held still. Figures
-*   from the post script benches/kick.py.
-* Circuit: rx_bias from 100 uA into iref (40 fF of lane wire on vbn2 and vbn3), the input sources
-*   below, four rx_clkbuf clock buffers, every code pin through 1 kohm, rx_dfe (spice/rx_dfe.sp with
-*   rx_tap1: the level spice/rx_tap1.sp, or under signoff the extracted layout listed in
-*   signoff/lane.toml) and each rx_dfe output through 10 fF into one rx_c2c. Both summers take the
-*   same input (rx_tap1), so both are measured.
+* Kickback of the samplers onto the summer outputs: the eye of rx_dfe with its samplers clocked against a
+*   measurement reference that presents the same samplers' average input capacitance without their
+*   kick. One deck, three transients chosen by the parameter kmode (alterparam and reset between them);
+*   figures from the post script benches/kick.py.
+* Run 0 (kmode 0, 16 ns, 5 ps maximum step): the samplers' input capacitance, measured on standalone
+*   copies of rx_sa and rx_latch (schematic cells, the data latch's transistors as in the drawn
+*   rx_tap1), their inputs straight from sources at the summer output's common mode vdd - 0.225 V
+*   through 0 V sources (their currents), clocked from c0's EMF through their own rx_clkbuf (50 fF),
+*   30 fF on each output:
+*   - clocked pairs at a differential input of +60 / +70 mV and -60 / -50 mV (the second copy 5 mV
+*     further on each pin, the same decisions): the charge difference of a pin, integrated from the
+*     operating point (clock low), over 5 mV is C(t) - C(held), the pin's capacitance at time t less
+*     its held one (differential drive: what the summer's differential output charges); its mean over
+*     the 9 clock periods from the copies' clock's 2nd to 11th rising vdd/2 crossing, averaged over
+*     both pins and both signs, is the clocked cell's average input capacitance less its held one;
+*   - held copies (clk on vss: rx_sa in precharge, rx_latch tracking) on a differential ramp of
+*     7.5 mV/ns from -60 mV: held capacitance = mean pin current / the pin's ramp rate (1 to 15 ns);
+*   - one sg13_lv_nmos gate of 4 um x 1 um (drain, source and bulk on vss) on the same ramp: the
+*     reference capacitor's capacitance per um2 at this corner.
+*   Printed: c_sa_held_ff c_sa_clocked_ff c_latch_held_ff c_latch_clocked_ff (per input, fF),
+*   c_mos_ff_um2, and the reference capacitors' widths at L = 1 um, w_ref_sa_um and w_ref_latch_um
+*   = 4 um x (clocked - held) / C(4 um x 1 um) (negative where the clocked cell presents less than the
+*   held one). Limits: constant inputs (the lane's data changes sign every few bits), the copies' own
+*   output loads, and the drawn block's wiring, which stays the same in runs 1 and 2.
+*   If a held capacitance, the MOS capacitance, the rx_sa difference or the sum on sep..son is not
+*   positive, or the copies' clock has no edges, the deck prints "kick.sp: VOID" and runs neither of
+*   the next two runs (the post script then fails on the missing files).
+* Run 1 (kmode 1): rx_dfe (spice/rx_dfe.sp with rx_tap1: the level spice/rx_tap1.sp, or under
+*   signoff the extracted layout listed in signoff/lane.toml) with its samplers clocked.
+* Run 2 (kmode 2): the measurement reference rx_dfe_kref (benches/kick_ref.sp, written from
+*   spice/rx_dfe.sp by benches/kick_ref.py; never in a lane deck): the same rx_dfe with every clock
+*   held low (every EMF at 0 V: the data latches track, every rx_sa rests in precharge, every rx_mux has
+*   both selects low; nothing kicks) and one kit MOS capacitor (sg13_lv_nmos gate, L = 1 um) on each
+*   sampler input net, sized in run 0: on sep sen sop son (one data latch and one edge sampler each)
+*   w_ref_sa_um + w_ref_latch_um, on thp thn (the error sampler) w_ref_sa_um. Each net then carries
+*   the clocked samplers' average input capacitance. No ideal buffer or switch.
+*   (Before, the reference was rx_dfe itself with its clocks held: rx_sa in precharge presents 6.9 fF
+*   an input at slow against 10.6 fF on average clocked, a lighter load; failure note "kick bench: the
+*   held reference was a lighter load and was read at the other run's instants".)
+* Circuit of runs 1 and 2: rx_bias from 100 uA into iref (40 fF of lane wire on vbn2 and vbn3), the
+*   input sources below, four rx_clkbuf clock buffers, every code pin through 1 kohm, the DFE and each
+*   DFE output through 10 fF into one rx_c2c (data) or the retiming rx_dff of its rx_demux4 (sampler
+*   streams, on the lane's phase). Both summers take the same input (rx_tap1), so both are measured.
 * Stimulus: PRBS7 (lanesim/prbs.py, seed 0x7F: a(n) = a(n-6) xor a(n-7)), 138 bits of 1/1.5 GHz,
 *   bit k on [k UI, (k+1) UI], 40 ps linear edges (0-100 %) centred on the bit boundaries, as the
 *   pattern vpat (+-1, a bench source) scaled into the summer input: the CTLE's output as its
 *   Thevenin equivalent (benches/offset.sp): each side a source at the CTLE's output common mode
 *   vdd - 0.15 V plus or minus 50 mV (+-100 mV differential) behind 540 ohm (the CTLE's rppd load),
 *   and the lane's 20 fF wire a side.
-* Clocks: four 750 MHz EMFs vckon x vdd (1 + tanh(12 sin(2 pi (t - t50) / 2 UI))) / 2 (39 ps 10-90 %)
+* Clocks: four 750 MHz EMFs ckon x vdd (1 + tanh(12 sin(2 pi (t - t50) / 2 UI))) / 2 (39 ps 10-90 %)
 *   behind 50 ohm, as in benches/lane.py, into rx_clkbuf and 50 fF of lane wire each; c0's source
-*   rises (50 %) at t50 = 0.65 UI + 2k UI, c90 c180 c270 0.5, 1 and 1.5 UI later, so that the
-*   buffered c0 and c180 (0.2 to 0.36 UI after their sources, rx_clkbuf header) sample bits 2k and
-*   2k+1 near the middle of their eye at the summer outputs (the summer output lags the input by
-*   about 0.4 UI; a first run at 0.3 UI sampled 0.33 UI before the held eye's widest point: failure
-*   note "a negative eye loss from sampling on the eye's rising edge"). vckon = 1: clocked;
-*   vckon = 0: every EMF at 0 V, every clock held low, so that every latch tracks (its input pair
-*   on: the larger of its two input loads) and never decides, and every rx_mux has both selects low.
+*   rises (50 %) at t50 = 0.65 UI + 2k UI, c90 c180 c270 0.5, 1 and 1.5 UI later (failure note "a
+*   negative eye loss from sampling on the eye's rising edge"). ckon = 1 in runs 0 and 1, 0 in run 2.
 * Codes: taps t1 t2 t3 0, offsets 0, threshold th = 23 (sign 0: about 92 / 85 / 96 mV at tt / slow /
 *   fast from the 3.99 / 3.68 / 4.19 mV step of benches/blk_dac.sp), near the summers' data level,
 *   as after training: the error latch then decides near a zero input, as in the lane.
-* Analysis: two .tran to 138 UI, 20 ps maximum step (with the former samplers, at tt, a 40 ps run's
-*   eye heights lay within 0.2 mV and its loss within 0.04 % of runs at 20 and 10 ps, which cost 1.3
-*   and 1.8 times as much; with the rx_sa samplers the 40 ps run at fast stopped on "timestep too
-*   small" 52.6 ns into the clocked run: failure note "the kick deck at 40 ps stopped at fast with the
-*   rx_sa samplers"); wrdata kick_clocked.txt and kick_held.txt: the
-*   buffered c0 and c180 and both summer outputs.
-* Measure (benches/kick.py with lanesim.measure summer_eyes): the sampling instants are the
-*   rising crossings of vdd/2 of the clocked run's buffered c0 (even summer) and c180 (odd summer)
-*   from 8 UI (warm-up) to the end less 1 UI; both runs are measured at those same instants (the held
-*   run's c0 and c180 must stay below vdd/10). Eye height of each summer = min over 1-bits - max over
-*   0-bits at its instants (bits from aligning the samples' signs to PRBS7). Figures:
-*   eye_clocked_even_mv eye_clocked_odd_mv eye_held_even_mv eye_held_odd_mv; loss_even_pct
-*   loss_odd_pct = 100 (h_held - h_clocked) / h_held of each summer; eye_loss_pct: the worse (larger)
-*   of the two; samples; cpu_s (ngspice's analysis time of both runs, rusage).
-* Results (this deck, `signoff sim signoff/lane.toml kick --corner X`, rx_dfe with the extracted
-*   rx_tap1, schematic leaf cells, no mismatch, 2026-12-20), tt / slow / fast, with the rx_sa edge and
-*   error samplers (20 ps maximum step):
-*   eye clocked even / odd 174.42 / 177.41, 161.27 / 164.01, 181.41 / 184.37 mV;
-*   eye held    even / odd 177.54 / 179.89, 166.02 / 168.39, 183.60 / 186.11 mV;
-*   loss even / odd 1.76 / 1.38, 2.86 / 2.60, 1.20 / 0.93 %; eye_loss_pct 1.76 / 2.86 / 1.20 %
-*   against at most 3 % (row kick_loss: met at every corner, by 0.14 % at slow); 129 / 129 / 129
-*   samples; CPU 532 / 482 / 516 s a corner (both runs; on a machine shared with other simulations).
-*   The even summer, which also carries the error sampler, loses a little more.
-*   With the former pseudo-CML edge and error samplers (rx_latch + rx_mux slave + rx_c2c; 40 ps step):
-*   eye_loss_pct 6.84 / 16.27 / 4.31 % (eye clocked even / odd 160.33 / 166.31, 135.36 / 140.11,
-*   168.90 / 177.14 mV; held 171.98 / 178.52, 161.66 / 166.88, 176.52 / 184.24 mV); CPU 488 / 429 /
-*   491 s. With every rx_sa's clock held (only the data latches and flip-flops clocked; first cut of
-*   rx_sa, slow, 40 ps, development run) the loss is 2.16 / 1.87 % (even / odd).
+* Analysis: runs 1 and 2 to 138 UI at a 20 ps maximum step (failure note "the kick deck at 40 ps
+*   stopped at fast with the rx_sa samplers"); wrdata kick_clocked.txt and kick_ref.txt: the buffered
+*   c0 and c180 and both summer outputs.
+* Measure (benches/kick.py with lanesim.measure summer_eyes): the lane's instants are the rising
+*   crossings of vdd/2 of the clocked run's buffered c0 (even summer) and c180 (odd summer) from 8 UI
+*   (warm-up) to the end less 1 UI (the reference run's c0 and c180 must stay below vdd/10). Eye
+*   height of each summer = min over 1-bits - max over 0-bits (bits from aligning the samples' signs to
+*   PRBS7), read at the lane's instants (both runs) and at each run's own centre (the shift of all its
+*   instants within +-0.5 UI, 1 ps grid, with the largest height). Figures: eye_clocked_even_mv
+*   eye_clocked_odd_mv eye_ref_even_mv eye_ref_odd_mv (at the instants), the same with _centre and the
+*   centres' shifts centre_*_ps; loss_even_pct loss_odd_pct loss_even_centre_pct loss_odd_centre_pct =
+*   100 (h_ref - h_clocked) / h_ref; eye_loss_pct: the largest of the four; samples; ngspice_s
+*   (ngspice's elapsed time for the whole deck).
+* Results (this deck, `signoff sim signoff/lane.toml kick --corner slow`, rx_dfe with the extracted
+*   rx_tap1 of the former data latch, rx_sa with its own-driver set-reset latch, schematic leaf cells,
+*   no mismatch, 2026-12-20), slow: run 0: rx_sa 6.92 fF held, 10.63 fF clocked; rx_latch 17.90 fF
+*   tracking, 17.06 fF clocked; MOS 12.07 fF/um2; w_ref_sa_um 0.307, w_ref_latch_um -0.070;
+*   eye clocked even / odd 161.15 / 163.83 mV at the instants, 162.17 / 164.73 at their centres
+*   (-6 / -4 ps); reference 164.84 / 168.18 mV, 166.33 / 169.30 (-6 / -5 ps); loss 2.23 / 2.59 % at
+*   the instants, 2.50 / 2.70 % at the centres: eye_loss_pct 2.70 % (row kick_loss, at most 3 %);
+*   129 samples; ngspice 417 s for the three runs.
 .include spice/rx_tap1.sp
 .include spice/rx_dfe.sp
-.param cmv={vdd-0.15}
+.include benches/kick_ref.sp
+.param cmv={vdd-0.225}
+.param kmode=0
+.param wkls=1u
+.param wks=1u
+.param ckv={1-floor(kmode/2)}
 
 * supply
 vvdd vdd 0 {vdd}
+* clock EMFs (ckv = 1 in runs 0 and 1, 0 in run 2)
+vckon ckon 0 dc {ckv}
+bck0 ck0 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-4.33333333333e-10))))
+bck90 ck90 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-7.66666666667e-10))))
+bck180 ck180 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.1e-9))))
+bck270 ck270 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.43333333333e-9))))
+
+.if (kmode == 0)
+* run 0: the samplers' input capacitance. Their own clock buffer on c0's EMF; inputs straight from
+* sources at the summer output's common mode (cmv) through 0 V sources (their currents).
+rckm ck0 c0mi 50
+xbm c0mi c0m vdd 0 rx_clkbuf
+cw_c0m c0m 0 50f
+* clocked pairs: differential input +60 / +70 mV and -60 / -50 mV
+bsapa_p sapa_sp 0 v={cmv+0.030}
+bsapa_n sapa_sn 0 v={cmv-0.030}
+bsapb_p sapb_sp 0 v={cmv+0.035}
+bsapb_n sapb_sn 0 v={cmv-0.035}
+bsana_p sana_sp 0 v={cmv-0.030}
+bsana_n sana_sn 0 v={cmv+0.030}
+bsanb_p sanb_sp 0 v={cmv-0.025}
+bsanb_n sanb_sn 0 v={cmv+0.025}
+vmsapa_p sapa_sp sapa_p 0
+vmsapa_n sapa_sn sapa_n 0
+vmsapb_p sapb_sp sapb_p 0
+vmsapb_n sapb_sn sapb_n 0
+vmsana_p sana_sp sana_p 0
+vmsana_n sana_sn sana_n 0
+vmsanb_p sanb_sp sanb_p 0
+vmsanb_n sanb_sn sanb_n 0
+xsapa sapa_p sapa_n c0m sapa_o vdd 0 rx_sa
+xsapb sapb_p sapb_n c0m sapb_o vdd 0 rx_sa
+xsana sana_p sana_n c0m sana_o vdd 0 rx_sa
+xsanb sanb_p sanb_n c0m sanb_o vdd 0 rx_sa
+cw_sapa sapa_o 0 30f
+cw_sapb sapb_o 0 30f
+cw_sana sana_o 0 30f
+cw_sanb sanb_o 0 30f
+blapa_p lapa_sp 0 v={cmv+0.030}
+blapa_n lapa_sn 0 v={cmv-0.030}
+blapb_p lapb_sp 0 v={cmv+0.035}
+blapb_n lapb_sn 0 v={cmv-0.035}
+blana_p lana_sp 0 v={cmv-0.030}
+blana_n lana_sn 0 v={cmv+0.030}
+blanb_p lanb_sp 0 v={cmv-0.025}
+blanb_n lanb_sn 0 v={cmv+0.025}
+vmlapa_p lapa_sp lapa_p 0
+vmlapa_n lapa_sn lapa_n 0
+vmlapb_p lapb_sp lapb_p 0
+vmlapb_n lapb_sn lapb_n 0
+vmlana_p lana_sp lana_p 0
+vmlana_n lana_sn lana_n 0
+vmlanb_p lanb_sp lanb_p 0
+vmlanb_n lanb_sn lanb_n 0
+xlapa lapa_p lapa_n c0m lapa_op lapa_on vdd 0 rx_latch
+xlapb lapb_p lapb_n c0m lapb_op lapb_on vdd 0 rx_latch
+xlana lana_p lana_n c0m lana_op lana_on vdd 0 rx_latch
+xlanb lanb_p lanb_n c0m lanb_op lanb_on vdd 0 rx_latch
+cw_lapa_p lapa_op 0 30f
+cw_lapa_n lapa_on 0 30f
+cw_lapb_p lapb_op 0 30f
+cw_lapb_n lapb_on 0 30f
+cw_lana_p lana_op 0 30f
+cw_lana_n lana_on 0 30f
+cw_lanb_p lanb_op 0 30f
+cw_lanb_n lanb_on 0 30f
+* held copies (clk on vss: rx_sa in precharge, rx_latch tracking), differential ramp -60 -> +60 mV in 16 ns
+bsah_p sah_sp 0 v={cmv}+0.5*(-0.06+7.5e6*time)
+bsah_n sah_sn 0 v={cmv}-0.5*(-0.06+7.5e6*time)
+vmsah_p sah_sp sah_p 0
+vmsah_n sah_sn sah_n 0
+xsah sah_p sah_n 0 sah_o vdd 0 rx_sa
+cw_sah sah_o 0 30f
+blah_p lah_sp 0 v={cmv}+0.5*(-0.06+7.5e6*time)
+blah_n lah_sn 0 v={cmv}-0.5*(-0.06+7.5e6*time)
+vmlah_p lah_sp lah_p 0
+vmlah_n lah_sn lah_n 0
+xlah lah_p lah_n 0 lah_op lah_on vdd 0 rx_latch
+cw_lah_p lah_op 0 30f
+cw_lah_n lah_on 0 30f
+* the kit MOS capacitor of the reference, 4 um x 1 um, on the same ramp (one side)
+bmc_s mc_s 0 v={cmv}+0.5*(-0.06+7.5e6*time)
+vmmc mc_s mc 0
+xmc 0 mc 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+.endif
+
+.if (kmode > 0)
+* runs 1 and 2: the lane bench
 * bias
 iiref vdd iref 100u
 xbias iref vbn1 vbn2 vbn3 vbn4 vdd 0 rx_bias
@@ -95,18 +211,12 @@ Vpat pat 0 PWL(
 + 89353.33p -1
 + )
 * summer input: the CTLE output's Thevenin equivalent
-bip ipe 0 v={cmv}+0.05*v(pat)
-bin ine 0 v={cmv}-0.05*v(pat)
+bip ipe 0 v={vdd-0.15}+0.05*v(pat)
+bin ine 0 v={vdd-0.15}-0.05*v(pat)
 rip ipe cp 540
 rin ine cn 540
 cw_cp cp 0 20f
 cw_cn cn 0 20f
-* clocks: vckon 1 (clocked) or 0 (held low), EMFs behind 50 ohm
-vckon ckon 0 dc 1
-bck0 ck0 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-4.33333333333e-10))))
-bck90 ck90 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-7.66666666667e-10))))
-bck180 ck180 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.1e-9))))
-bck270 ck270 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.43333333333e-9))))
 * clock buffers behind 50 ohm, 50 fF of lane wire each
 rck0 ck0 c0i 50
 xb0 c0i c0 vdd 0 rx_clkbuf
@@ -161,12 +271,6 @@ rc_th_0 th_0 vdd 1k
 rc_th_1 th_1 vdd 1k
 rc_th_2 th_2 vdd 1k
 rc_th_4 th_4 vdd 1k
-* the DFE
-xdfe cp cn c0 c90 c180 c270
-+ t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
-+ offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
-+ th_0 th_1 th_2 th_3 th_4 th_5 th_6
-+ dep den dop don ee eo er vbn2 vbn3 vdd 0 rx_dfe
 * load: each data output through 10 fF of wire into one rx_c2c; each sampler stream through 10 fF
 * of wire into the din pin of its rx_demux4 (the retiming rx_dff, its clock the lane's phase)
 xc2c_de dep den sde vdd 0 rx_c2c
@@ -181,16 +285,140 @@ cw_don don 0 10f
 cw_ee ee 0 10f
 cw_eo eo 0 10f
 cw_er er 0 10f
+.endif
 
-.save v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
+.if (kmode == 1)
+* run 1: the DFE, its samplers clocked
+xdfe cp cn c0 c90 c180 c270
++ t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
++ offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
++ th_0 th_1 th_2 th_3 th_4 th_5 th_6
++ dep den dop don ee eo er vbn2 vbn3 vdd 0 rx_dfe
+.endif
+
+.if (kmode == 2)
+* run 2: the measurement reference, every clock held low, with the MOS capacitors sized in run 0
+xdfe cp cn c0 c90 c180 c270
++ t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
++ offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6
++ th_0 th_1 th_2 th_3 th_4 th_5 th_6
++ dep den dop don ee eo er vbn2 vbn3 vdd 0 rx_dfe_kref
+.endif
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 40p 92n 0 20p
-wrdata kick_clocked.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
-alter vckon dc = 0
-tran 40p 92n 0 20p
-wrdata kick_held.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
+* run 0: input capacitance of the samplers
+save all
+tran 5p 16n 0 5p
+let vsup = v(vdd)[0]
+let half = vsup/2
+let tm1 = -1
+let tm2 = -1
+meas tran tm1 when v(c0m)=half rise=2
+meas tran tm2 when v(c0m)=half rise=11
+let slope = 3.75e6
+let ok = 1
+if tm1 < 0
+  let ok = 0
+end
+if tm2 < tm1
+  let ok = 0
+end
+* clocked pairs: C(t) - C(held) = charge difference / 5 mV a pin (the B copy 5 mV further on each pin)
+let qa1 = integ(i(vmsapb_p) - i(vmsapa_p))/0.005
+let qa2 = integ(i(vmsapb_n) - i(vmsapa_n))/(-0.005)
+let qa3 = integ(i(vmsanb_p) - i(vmsana_p))/0.005
+let qa4 = integ(i(vmsanb_n) - i(vmsana_n))/(-0.005)
+let ql1 = integ(i(vmlapb_p) - i(vmlapa_p))/0.005
+let ql2 = integ(i(vmlapb_n) - i(vmlapa_n))/(-0.005)
+let ql3 = integ(i(vmlanb_p) - i(vmlana_p))/0.005
+let ql4 = integ(i(vmlanb_n) - i(vmlana_n))/(-0.005)
+let ia1 = i(vmsah_p)/slope
+let ia2 = i(vmsah_n)/(-slope)
+let il1 = i(vmlah_p)/slope
+let il2 = i(vmlah_n)/(-slope)
+let im = i(vmmc)/slope
+let ma1 = -1e3
+let ma2 = -1e3
+let ma3 = -1e3
+let ma4 = -1e3
+let ml1 = -1e3
+let ml2 = -1e3
+let ml3 = -1e3
+let ml4 = -1e3
+let ha1 = -1e3
+let ha2 = -1e3
+let hl1 = -1e3
+let hl2 = -1e3
+let hm = -1e3
+meas tran ma1 avg qa1 from=$&tm1 to=$&tm2
+meas tran ma2 avg qa2 from=$&tm1 to=$&tm2
+meas tran ma3 avg qa3 from=$&tm1 to=$&tm2
+meas tran ma4 avg qa4 from=$&tm1 to=$&tm2
+meas tran ml1 avg ql1 from=$&tm1 to=$&tm2
+meas tran ml2 avg ql2 from=$&tm1 to=$&tm2
+meas tran ml3 avg ql3 from=$&tm1 to=$&tm2
+meas tran ml4 avg ql4 from=$&tm1 to=$&tm2
+meas tran ha1 avg ia1 from=1n to=15n
+meas tran ha2 avg ia2 from=1n to=15n
+meas tran hl1 avg il1 from=1n to=15n
+meas tran hl2 avg il2 from=1n to=15n
+meas tran hm avg im from=1n to=15n
+let topsa = (ma1 + ma2 + ma3 + ma4)/4
+let topla = (ml1 + ml2 + ml3 + ml4)/4
+let hsa = (ha1 + ha2)/2
+let hla = (hl1 + hl2)/2
+if hm < 1e-16
+  let ok = 0
+end
+if hsa < 1e-16
+  let ok = 0
+end
+if hla < 1e-16
+  let ok = 0
+end
+if topsa < 0
+  let ok = 0
+end
+if topsa + topla < 0
+  let ok = 0
+end
+if ok = 1
+  let csah = 1e15*hsa
+  let csac = 1e15*(hsa + topsa)
+  let clah = 1e15*hla
+  let clac = 1e15*(hla + topla)
+  let cmos = 1e15*hm/4
+  let wsa = 4e-6*topsa/hm
+  let wla = 4e-6*topla/hm
+  let wls = wsa + wla
+  let wsau = 1e6*wsa
+  let wlau = 1e6*wla
+  echo "c_sa_held_ff = $&csah"
+  echo "c_sa_clocked_ff = $&csac"
+  echo "c_latch_held_ff = $&clah"
+  echo "c_latch_clocked_ff = $&clac"
+  echo "c_mos_ff_um2 = $&cmos"
+  echo "w_ref_sa_um = $&wsau"
+  echo "w_ref_latch_um = $&wlau"
+  alterparam wks = $&wsa
+  alterparam wkls = $&wls
+  * run 1: samplers clocked
+  alterparam kmode = 1
+  reset
+  save v(vdd) v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
+  tran 40p 92n 0 20p
+  wrdata kick_clocked.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
+  * run 2: the measurement reference
+  alterparam kmode = 2
+  reset
+  save v(vdd) v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
+  tran 40p 92n 0 20p
+  wrdata kick_ref.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
+else
+  echo "kick.sp: VOID: the capacitance run did not give positive capacitances"
+end
 rusage all
 .endc
 .end
