@@ -55,6 +55,11 @@ blk_errth: the error sampler's decision level against its threshold code, in the
 *   78.71, err_excess_mv +13.01 / +6.21 / +12.80, err_latch_in_mv +0.07 / -1.92 / +1.17,
 *   err_static_mv 75.55 / 65.71 / 77.54 (failure note "error sampler decides above its threshold
 *   code").
+*   With the present rx_sa (its set-reset latch with its own drivers on each node, the regenerating
+*   pair twice as wide) and the extracted rx_tap1 of the lean data latch, slow only (`signoff sim
+*   signoff/lane.toml blk_errth --corner slow`, 2026-12-20): err_th_dc_mv 57.58, err_flip_mv 57.71,
+*   err_excess_mv +0.13, err_latch_in_mv -3.15, err_static_mv 60.86, err_bracket_mv 0.082,
+*   err_read_min_mv 207; tt and fast not rerun.
 .include spice/rx_tap1.sp
 .include spice/rx_dfe.sp
 .csparam vddv={vdd}

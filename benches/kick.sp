@@ -68,14 +68,29 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 *   centres' shifts centre_*_ps; loss_even_pct loss_odd_pct loss_even_centre_pct loss_odd_centre_pct =
 *   100 (h_ref - h_clocked) / h_ref; eye_loss_pct: the largest of the four; samples; ngspice_s
 *   (ngspice's elapsed time for the whole deck).
-* Results (this deck, `signoff sim signoff/lane.toml kick --corner slow`, rx_dfe with the extracted
-*   rx_tap1 of the former data latch, rx_sa with its own-driver set-reset latch, schematic leaf cells,
-*   no mismatch, 2026-12-20), slow: run 0: rx_sa 6.92 fF held, 10.63 fF clocked; rx_latch 17.90 fF
-*   tracking, 17.06 fF clocked; MOS 12.07 fF/um2; w_ref_sa_um 0.307, w_ref_latch_um -0.070;
-*   eye clocked even / odd 161.15 / 163.83 mV at the instants, 162.17 / 164.73 at their centres
-*   (-6 / -4 ps); reference 164.84 / 168.18 mV, 166.33 / 169.30 (-6 / -5 ps); loss 2.23 / 2.59 % at
-*   the instants, 2.50 / 2.70 % at the centres: eye_loss_pct 2.70 % (row kick_loss, at most 3 %);
-*   129 samples; ngspice 417 s for the three runs.
+* Results (this deck, `signoff sim signoff/lane.toml kick --corner X`, rx_dfe with the extracted
+*   rx_tap1 of the lean data latch (current-limited hold, track equaliser), rx_sa with its own-driver
+*   set-reset latch, schematic leaf cells, no mismatch, 2026-12-20), slow / tt / fast:
+*   run 0, per input: rx_sa 6.92 / 7.15 / 7.38 fF held, 10.65 / 11.19 / 11.72 fF clocked; rx_latch
+*   16.53 / 18.48 / 20.26 fF tracking, 16.35 / 17.28 / 18.45 fF clocked; MOS 12.07 / 12.80 / 13.60
+*   fF/um2; w_ref_sa_um 0.308 / 0.316 / 0.319, w_ref_latch_um -0.015 / -0.094 / -0.133;
+*   eye clocked even / odd at the instants 161.35 / 164.14, 175.26 / 178.10, 182.43 / 185.25 mV,
+*   at their centres 162.97 / 165.37, 175.33 / 178.64, 182.55 / 185.57 mV;
+*   eye reference at the instants 164.74 / 168.07, 177.15 / 180.51, 183.70 / 187.22 mV, at their
+*   centres 166.42 / 169.40, 179.03 / 181.70, 187.08 / 189.26 mV;
+*   centres (ps from the instants; clocked even / odd, reference even / odd): -7 -6 -7 -5 at slow,
+*   -6 +52 +49 +50 at tt, -16 -15 +89 +90 at fast (the reference eye's top is flat and its largest
+*   height lies late in it at tt and fast);
+*   loss even / odd at the instants 2.06 / 2.34, 1.07 / 1.34, 0.69 / 1.05 %, at the centres 2.08 /
+*   2.38, 2.07 / 1.68, 2.42 / 1.95 %: eye_loss_pct 2.38 / 2.07 / 2.42 % (row kick_loss, at most 3 %:
+*   met at every corner; the centres' reading is the worse at every corner); 128 / 129 / 129 samples;
+*   ngspice 494 / 456 / 517 s for the three runs (on a machine shared with other simulations).
+*   With the former data latch (the rx_tap1 of 4ff58de) and the present rx_sa, slow: 2.70 % (even /
+*   odd 2.23 / 2.59 % at the instants, 2.50 / 2.70 % at the centres); rx_latch 17.90 fF tracking,
+*   17.06 fF clocked.
+*   The former deck (clocks held in rx_dfe itself, both eyes at the clocked instants) with the former
+*   rx_sa gave 1.76 / 2.86 / 1.20 %; with the former pseudo-CML edge and error samplers (rx_latch +
+*   rx_mux slave + rx_c2c; 40 ps step) 6.84 / 16.27 / 4.31 %.
 .include spice/rx_tap1.sp
 .include spice/rx_dfe.sp
 .include benches/kick_ref.sp

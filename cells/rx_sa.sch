@@ -88,9 +88,20 @@ Characterised (benches/blk_sa.sp: inputs from two sources through 810 ohm each, 
   0.54 / 0.74 mV at 5 mV in (sa_kick_peak_*); left 0.5 UI after the edge 0.010 / 0.007 / 0.006 mV
   (200 mV) and 0.26 / 0.07 / 0.008 mV (5 mV: regeneration still under way at slow) (sa_kick_half_ui_*);
   common-mode dip 77 / 106 / 141 mV peak (sa_kick_cm_peak_mv), gone by 0.5 UI.
-Offset over mismatch samples: not yet run for this cell (the input pair alone: 6.5 mV from the kit's
- figure, above).
-In rx_dfe: bench kick (benches/kick.sp) not yet rerun with this cell.} -520 -2000 0 0 0.3 0.3 {}
+Offset over mismatch samples (the same bench's offset ramps, kit mismatch of every device, 30 samples,
+ `signoff sim signoff/lane.toml blk_sa --corner tt --samples 30 -j 1`, 2026-12-20): sigma 7.73 mV,
+ mean +0.40 mV, -16 to +16 mV (2 mV resolution: about 0.6 mV rms of it is quantisation), hysteresis 0
+ at that resolution in every sample; the input pair's threshold alone accounts for 6.5 mV of it.
+ Not run at slow or fast.
+In rx_dfe (benches/kick.sp, bench kick: PRBS7 at +-100 mV through 540 ohm, taps 0, th = 23, the
+ reference presenting the clocked samplers' average input capacitance without their kick, both eyes
+ read at the lane's instants and at their own centres; extracted rx_tap1 with the lean data latch;
+ `signoff sim signoff/lane.toml kick --corner X`, 2026-12-20): eye_loss_pct 2.38 / 2.07 / 2.42 %
+ (slow / tt / fast; row kick_loss at most 3 %). The bench measures this cell's input capacitance at
+ 6.92 / 7.15 / 7.38 fF in precharge and 10.65 / 11.19 / 11.72 fF on average clocked (per input).
+ The error sampler's decision level (benches/blk_errth.sp, th = 16, `signoff sim signoff/lane.toml
+ blk_errth --corner slow`, 2026-12-20): 57.71 mV against the static 57.58 mV (+0.13 mV); tt and fast
+ not rerun with this cell. The edge samplers were not run in a lane deck with this cell.} -520 -2000 0 0 0.3 0.3 {}
 T {StrongARM comparator} -200 20 0 0 0.25 0.25 {}
 T {neutralising dummies} -420 -120 0 0 0.2 0.2 {}
 T {output inverters} 580 -20 0 0 0.25 0.25 {}
