@@ -87,7 +87,10 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 *   ngspice 494 / 456 / 517 s for the three runs (on a machine shared with other simulations).
 *   With the former data latch (the rx_tap1 of 4ff58de) and the present rx_sa, slow: 2.70 % (even /
 *   odd 2.23 / 2.59 % at the instants, 2.50 / 2.70 % at the centres); rx_latch 17.90 fF tracking,
-*   17.06 fF clocked.
+*   17.06 fF clocked. With the former rx_sa (its NOR set-reset latch, cells/rx_sa.sch of 4ff58de) and
+*   the lean data latch, slow (this deck on a copy of the tree): 2.39 % (2.07 / 2.35 % at the
+*   instants, 2.09 / 2.39 % at the centres; rx_sa 6.92 fF held, 10.64 fF clocked): the present
+*   rx_sa's wider regenerating pair and latch leave the kick where it was.
 *   The former deck (clocks held in rx_dfe itself, both eyes at the clocked instants) with the former
 *   rx_sa gave 1.76 / 2.86 / 1.20 %; with the former pseudo-CML edge and error samplers (rx_latch +
 *   rx_mux slave + rx_c2c; 40 ps step) 6.84 / 16.27 / 4.31 %.

@@ -16,6 +16,7 @@
   rx_sa and rx_latch, so that every net carries the clocked samplers' average input capacitance; no
   ideal buffer. Both runs' eyes are read at the lane's instants and at each run's own centre, and the
   largest of the four losses is eye_loss_pct. At slow: 2.70 % with the former data latch, 2.38 % with
-  the lean data latch (both with the present rx_sa; the former deck gave 2.86 % with the former rx_sa).
+  the lean data latch (both with the present rx_sa; 2.39 % with the former rx_sa and the lean latch;
+  the former deck gave 2.86 % with the former rx_sa and the former latch).
   The own-centre reading was the worse in every run so far; the centres lie 4 to 7 ps before the
   clock crossings in both runs.
