@@ -103,7 +103,8 @@ Circuit: copy a and its reference copy b, each a complete lane slice on the same
   outputs and data latch outputs 20 fF, DAC tail nets and thop thon 5 fF, thp thn 10 fF, flip-flop and
   sampler outputs 20 fF (+ 10 fF in rx_lane on the five outputs), code nets 10 fF, bias lines 40 fF;
 - clocks: each phase's EMF (edges of vdd (1 + tanh(12 sin(2 pi t / 2 UI))) / 2, 39 ps 10-90 %, as
-  benches/lane.py) behind 50 ohm into rx_clkbuf (the lane's buffer); each phase carries the real
+  benches/lane.py) behind 50 ohm into the lane's buffer of that phase (rx_clkbuf_d on c0 c180,
+  rx_clkbuf_h on c90 c270, as spice/rx_clk.sp; CLOCK_BUFFER); each phase carries the real
   clock pins of this bench, the wire of rx_dfe (30 fF) and rx_lane (50 fF), and the clock pins of the
   lane's rx_dff (demultiplexers and divider, 2.8 fF each, spice/rx_clk.sp) with their spines:
   c0 3 rx_dff + 9 fF, c90 1 + 5 fF, c180 14 + 25 fF, c270 9 + 15 fF;
@@ -221,7 +222,11 @@ CODES = {
 CTLE = dict(c=5, r=2)      # the CTLE code of the lane for the 15 dB trace (replica only)
 
 from lanesim.corners import CORNERS, PDK_ROOT, SPICEINIT, header_text  # noqa: E402,F401  (standalone runs)
-LEAVES = ["rx_bias", "rx_codebuf", "rx_idac", "rx_mux", "rx_latch", "rx_clkbuf", "rx_c2c", "rx_term", "rx_ctle", "rx_sa"]
+LEAVES = ["rx_bias", "rx_codebuf", "rx_idac", "rx_mux", "rx_latch", "rx_clkbuf_d", "rx_clkbuf_h", "rx_c2c", "rx_term",
+          "rx_ctle", "rx_sa"]
+# the clock buffer of each phase, as spice/rx_clk.sp places them: the data phases' buffer with its slower
+# second stage (the data latches' clock delay) on c0 c180, the half-width buffer on c90 c270
+CLOCK_BUFFER = {"0": "rx_clkbuf_d", "90": "rx_clkbuf_h", "180": "rx_clkbuf_d", "270": "rx_clkbuf_h"}
 LOG_ERRORS = [re.compile(p, re.I) for p in (r"^\s*error", r"\berror:", r"\bfatal\b", r"cannot recover",
                                             r"singular matrix", r"timestep too small")]
 
@@ -350,13 +355,14 @@ def copy_text(x, codes, latch_ports, reference_of=None):
     # summer inputs: the CTLE's Thevenin equivalent, 540 ohm a side, and the route
     L += [f"R{x}sp sp {n('cp')} 540", f"R{x}sn sn {n('cn')} 540",
           f"C{x}cp {n('cp')} 0 40f", f"C{x}cn {n('cn')} 0 40f"]
-    # clocks: EMF behind 50 ohm into rx_clkbuf; the lane's wire and the rx_dff clock pins
+    # clocks: EMF behind 50 ohm into the lane's buffer of each phase (CLOCK_BUFFER); the lane's wire and
+    # the rx_dff clock pins
     pins = {"c0": (3, 9), "c90": (1, 5), "c180": (14, 25), "c270": (9, 15)}
     for ph in ("0", "90", "180", "270"):
         ndff, spine = pins["c" + ph]
         cload = 30 + 50 + spine + 2.8 * ndff
         L += [f"R{x}ck{ph} ck{ph}e {n('ck' + ph)} 50",
-              f"x{x}b{ph} {n('ck' + ph)} {n('c' + ph)} vdd 0 rx_clkbuf",
+              f"x{x}b{ph} {n('ck' + ph)} {n('c' + ph)} vdd 0 {CLOCK_BUFFER[ph]}",
               f"C{x}c{ph} {n('c' + ph)} 0 {cload:.1f}f"]
     # code pins through 1 kohm from vdd or vss
     def code(name, value, nbits):
@@ -754,10 +760,13 @@ def decision(t, out, te, ui=UI, min_swing=0.1):
 # ---------------------------------------------------------------- schedules
 
 T0 = UI                     # first ck0 EMF rise
-# EMF to clock pin (rising, vdd/2) and source transition to the summer outputs' zero crossing (copy b),
-# as this bench measures them (schematic, lane-size data; the tap1.py lines "clock buffer" and
-# "summer"): data transitions are placed by them halfway between the sampling edges at the clock pins
-BUF_EST = {"tt": 0.174e-9, "slow": 0.237e-9, "fast": 0.132e-9}
+# EMF to the edge samplers' clock pins (c90 c270, rx_clkbuf_h; rising, vdd/2) and source transition to
+# the summer outputs' zero crossing (copy b), as this bench measures them (schematic, lane-size data; the
+# tap1.py lines "clock buffer" and "summer"): data transitions are placed by them at EDGE_CLEAR after the
+# edge samplers' clock edges at the pins, as the lane's CDR places them. The data latches' clocks (c0
+# c180, rx_clkbuf_d) reach their pins about 28 ps (tt) later than a quarter period before the edge
+# clocks: the data latches' clock delay (spice/rx_clk.sp).
+BUF_EST = {"tt": 0.182e-9, "slow": 0.250e-9, "fast": 0.137e-9}
 SUM_EST = {"tt": 0.092e-9, "slow": 0.097e-9, "fast": 0.087e-9}
 # The data cross zero at the summer outputs EDGE_CLEAR after the edge samplers' clock edges (c90,
 # c270, halfway between the data edges), not at them: an edge sampler that meets a crossing decides

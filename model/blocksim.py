@@ -17,7 +17,12 @@ transients, the analysis and .meas lines). The decks, in the order they run, and
                operating points at offset and threshold codes, a .dc of the input difference (the
                summer's static transfer with its limiting), and a transient for the tap steps: a 1
                loaded into every data latch and flip-flop, the clocks stopped so that they hold it,
-               then the tap codes stepped in 4 ns windows.
+               then the tap codes stepped in 4 ns windows; then the settle segment: the clocks run
+               at 750 MHz with a square-wave input that flips every data latch each clock period,
+               first at tap-one code 0, then at code SETTLE_CODE, and the difference of the two
+               gives the tap-one change at each summer output against time after the deciding
+               latch's clock (analyse_settle): the part settled at each edge sampler's instant
+               (edge_tap1_settled, with the instants from latch.sp).
 - latch.sp     rx_clk (the bench's clock EMFs) and rx_dfe with lane-like clock loads: a vernier of
                summer-output crossings against the buffered clocks gives the latches' effective
                sampling instants (data and edge latches), the sensitivity met, and the clock-path
@@ -57,6 +62,7 @@ from lanesim import corners, deck, ngspice, wrdata
 from lanesim import measure as lm
 from lanesim import netlist
 from lanesim.rtl import ctle_reset_code
+from model.link import sampling_instants
 from model.params import LaneParams, save_params, UI_S
 
 ROOT = netlist.ROOT
@@ -424,21 +430,32 @@ def run_dfe(env, cm_v):
     # c90 low, c270 high; input +0.3 V until 2.1 ns
     ns = 1e-9
     tk = [0, 0.3 * ns, 0.8 * ns, 1.3 * ns, 1.8 * ns]
-    inc.append(pwl_levels("vck0", "ck0s", tk, [0, vdd, 0, vdd, 0], CLOCK_EDGE_S))
-    inc.append(pwl_levels("vck180", "ck180s", tk, [vdd, 0, vdd, 0, vdd], CLOCK_EDGE_S))
-    inc.append("vck90 ck90s 0 dc 0")
-    inc.append("vck270 ck270s 0 dc {vdd}")
-    inc.append("vd vd 0 dc 0 PWL(0 0.3 2.1e-9 0.3 2.2e-9 0)")
     wins = taps_windows()
     starts = list(TAPS_START_S + np.concatenate(([0.0], np.cumsum([w[2] for w in wins])[:-1])))
     tstop = starts[-1] + wins[-1][2]
+    sp = settle_plan(tstop)
+    ck0_t, ck0_v = tk + sp["c0_times"], [0, vdd, 0, vdd, 0] + [vdd * x for x in sp["c0_levels"]]
+    inc.append(pwl_levels("vck0", "ck0s", ck0_t, ck0_v, CLOCK_EDGE_S))
+    inc.append(pwl_levels("vck180", "ck180s", ck0_t, [vdd - v for v in ck0_v], CLOCK_EDGE_S))
+    ck90_t, ck90_v = [0.0] + sp["c90_times"], [0.0] + [vdd * x for x in sp["c90_levels"]]
+    inc.append(pwl_levels("vck90", "ck90s", ck90_t, ck90_v, CLOCK_EDGE_S))
+    inc.append(pwl_levels("vck270", "ck270s", ck90_t, [vdd - v for v in ck90_v], CLOCK_EDGE_S))
+    inc.append(deck.pwl_line("vd", "vd", "0", [(0.0, 0.3), (2.1e-9, 0.3), (2.2e-9, 0.0)] + sp["input_pts"]))
+    inc.append(deck.pwl_line("vtick", "tick", "0", sp["tick_pts"]))
+    inc.append("rtick tick 0 1k")
     pins = {"t1": ("t1_", 7), "t2": ("t2_", 6), "t3": ("t3_", 6)}
     for k, (pre, nb) in pins.items():
         for b in range(nb):
             lv = [0.0] + [vdd if (w[0] == k and (w[1] >> b) & 1 and b < nb - 1) else 0.0 for w in wins]
-            inc.append(pwl_levels(f"vcode_{pre}{b}", f"s_{pre}{b}", [0.0] + starts, lv, CODE_EDGE_S))
+            tv = [0.0] + starts
+            if k == "t1":       # the settle segment: code 0, then SETTLE_CODE (sign 0)
+                tv += [sp["t_code_b"]]
+                lv += [vdd if (SETTLE_CODE >> b) & 1 and b < nb - 1 else 0.0]
+            inc.append(pwl_levels(f"vcode_{pre}{b}", f"s_{pre}{b}", tv, lv, CODE_EDGE_S))
             inc.append(f"rcode_{pre}{b} s_{pre}{b} {pre}{b} 1k")
     inc += dc_code_sources()
+    t_taps_end = tstop
+    tstop = sp["tstop"]
     inc.append(f".tran {TAPS_TSTEP_S:g} {tstop:.6e} 0 {TAPS_MAXSTEP_S:g}")
     names = []
     for i, (w, t0) in enumerate(zip(wins, starts)):
@@ -447,11 +464,136 @@ def run_dfe(env, cm_v):
         inc.append(f".meas tran {n} find par('v(xdfe.sep)-v(xdfe.sen)') at={t0 + w[2] - 50e-12:.6e}")
     for n, (a, b) in dict(tapdata_t1_v=("xdfe.lop", "xdfe.lon"), tapdata_t2_v=("dep", "den"),
                           tapdata_t3_v=("xdfe.f2op", "xdfe.f2on")).items():
-        inc.append(f".meas tran {n} find par('v({a})-v({b})') at={tstop - 50e-12:.6e}")
+        inc.append(f".meas tran {n} find par('v({a})-v({b})') at={t_taps_end - 50e-12:.6e}")
         names.append(n)
     d, text = env.run("dfe", inc)
     res = analyse_dc(d, text)
     res.update(analyse_taps(text, names, wins))
+    res["settle"] = analyse_settle(d / "dfe_settle.txt", vdd, sp)
+    return res
+
+
+# ---------------------------------------------------------------- tap one at the edge instants (transient)
+
+SETTLE_CODE = 32             # tap-one code of the settle segment's second part (sign 0): bit 5 alone
+SETTLE_AMP_V = 0.15          # square-wave input (differential, the latch deck's zigzag peak)
+SETTLE_LEAD_S = 1e-9         # from the end of the tap windows to the first clock rise
+SETTLE_TICK_S = 10e-12       # time-point spacing forced in the read windows (the deck's maximum step is 200 ps)
+SETTLE_GRID_S = 5e-12        # grid of the settled part against time after the deciding clock
+SETTLE_FULL_AT = 0.5         # the full change: its value this part of a clock period after the clock
+                             # (just before the deciding latch turns transparent)
+# clock periods of the segment: (tap-one code on, input pattern); pattern "c90": the odd bit opposite
+# the even bit of its period (the input crosses at c90, none at c270), "c270": the odd bit equal to the
+# even bit (crosses at c270 only); the even bit flips every period, so both latches change their
+# decisions every period
+SETTLE_PERIODS = ([(False, "c90")] * 4 + [(False, "c270")] * 4 + [(True, "c90")] * 6 + [(True, "c270")] * 4)
+SETTLE_READS = {"c90": ((2, 3), (12, 13)), "c270": ((6, 7), (16, 17))}   # (code off, code on) periods
+SETTLE_VECTORS = ["v(c0)", "v(c180)", "v(xdfe.sep)", "v(xdfe.sen)", "v(xdfe.sop)", "v(xdfe.son)"]
+
+
+def settle_plan(t_end):
+    """The settle segment after the tap windows (which end at t_end): c0 rising at t_r(m) = t_end +
+    SETTLE_LEAD_S + m T (T = 2 UI, one m for each entry of SETTLE_PERIODS), c180 its complement, c90
+    a quarter period after c0, c270 its complement. The input (+-SETTLE_AMP_V) takes the even bit of
+    period m (+ for m even) a quarter period before t_r(m), with c270, and its odd bit a quarter period
+    after, with c90, as SETTLE_PERIODS' pattern says: at each edge sampler's instant of its read periods
+    the input crosses zero, as at a transition in the lane. Tap-one code 0, then SETTLE_CODE from a
+    quarter period before the first period that has it. Read periods (SETTLE_READS): the same pattern
+    and parity with the code off and on, with time points forced every SETTLE_TICK_S. Levels of c0 and
+    c90 as fractions of vdd."""
+    T = 2 * UI_S
+    n = len(SETTLE_PERIODS)
+    tr = t_end + SETTLE_LEAD_S + T * np.arange(n)
+    c0_t, c0_v, c90_t, c90_v = [], [], [], []
+    for t in tr:
+        c0_t += [float(t), float(t + T / 2)]
+        c0_v += [1, 0]
+        c90_t += [float(t + T / 4), float(t + 3 * T / 4)]
+        c90_v += [1, 0]
+    pts, lvl = [], 0.0
+    for m, (t, (_, pat)) in enumerate(zip(tr, SETTLE_PERIODS)):
+        even = SETTLE_AMP_V if m % 2 == 0 else -SETTLE_AMP_V
+        odd = -even if pat == "c90" else even
+        for tc, new in ((float(t - T / 4), even), (float(t + T / 4), odd)):
+            if new != lvl:
+                pts += [(tc, lvl), (tc + CLOCK_EDGE_S, new)]
+                lvl = new
+    ticks = []
+    for reads in SETTLE_READS.values():
+        for m0, m1 in reads:
+            ta, tb = tr[m0] - 0.1e-9, tr[m1] + T
+            k = np.arange(0.0, tb - ta, SETTLE_TICK_S)
+            ticks += [(float(ta + x), 1e-6 * (i % 2)) for i, x in enumerate(k)]
+    ticks.sort()
+    first_on = next(m for m, (on, _) in enumerate(SETTLE_PERIODS) if on)
+    return dict(tstop=float(tr[-1] + T + 0.1e-9), c0_times=c0_t, c0_levels=c0_v, c90_times=c90_t,
+                c90_levels=c90_v, input_pts=pts, tick_pts=[(0.0, 0.0)] + ticks,
+                t_code_b=float(tr[first_on] - T / 4), t_rise=[float(x) for x in tr], period_s=T)
+
+
+def settled_part(t, y_a, y_b, t_clk_a, t_clk_b, period, grid=SETTLE_GRID_S, full_at=SETTLE_FULL_AT):
+    """The settled part s(tau) of a tap-one change at one summer output, tau after the deciding
+    latch's clock: the tap-one contribution y = y_b - y_a (the summer output with the tap-one code on,
+    minus the same period with it off), read tau after each clock crossing t_clk_b[i] (and t_clk_a[i]
+    for the reference), scaled by its own value at full_at x period (the held decision, full change):
+        s(tau) = (1 + y(tau) / y(full)) / 2,
+    averaged over the periods given (the latch flips every period, so y runs from -y(full) to +y(full)).
+    Returns (tau grid, s). Raises BlockSimError where the change is too small to read or has no sign."""
+    tau = np.arange(0.0, full_at * period + grid / 2, grid)
+    parts = []
+    for ta, tb in zip(t_clk_a, t_clk_b):
+        y = np.interp(tb + tau, t, y_b) - np.interp(ta + tau, t, y_a)
+        full = y[-1]
+        if abs(full) < 1e-3:
+            raise BlockSimError(f"settle: tap-one change {full * 1e3:.2f} mV at the end of the hold: not read")
+        parts.append(0.5 * (1.0 + y / full))
+    return tau, np.mean(parts, axis=0)
+
+
+def analyse_settle(path, vdd, plan):
+    """The settle segment's tables from dfe_settle.txt: for the odd summer (tap one from the even latch,
+    clocked by c0; read by the c90 edge sampler) and the even summer (odd latch, c180; the c270 edge
+    sampler), the settled part of a tap-one change against time after that latch's clock crossing."""
+    try:
+        data = wrdata.read_wrdata(path, SETTLE_VECTORS)
+    except lm.MeasureError as e:
+        raise BlockSimError(f"dfe settle: {e}")
+    t = data["time"]
+    T = plan["period_s"]
+    out = {}
+    for clk, (sp, sn), name in (("c0", ("v(xdfe.sop)", "v(xdfe.son)"), "c90"),
+                                ("c180", ("v(xdfe.sep)", "v(xdfe.sen)"), "c270")):
+        cr = lm.crossings(t, data[f"v({clk})"], vdd / 2, rising=True)
+        shift = 0.0 if clk == "c0" else T / 2
+        def clock_at(m):
+            want = plan["t_rise"][m] + shift
+            near = cr[np.abs(cr - want) < 0.25 * T]
+            if len(near) != 1:
+                raise BlockSimError(f"dfe settle: {len(near)} {clk} crossings near {want * 1e9:.3f} ns")
+            return float(near[0])
+        off, on = SETTLE_READS[name]
+        ta = [clock_at(m) for m in off]
+        tb = [clock_at(m) for m in on]
+        y = data[sp] - data[sn]
+        tau, s = settled_part(t, y, y, ta, tb, T)
+        out[name] = dict(tau_s=[float(x) for x in tau], settled=[float(x) for x in s])
+    return out
+
+
+def edge_settled(settle, clock_delay_s, aperture_each_s, ui=UI_S):
+    """The settled part of tap one at each edge sampler's effective instant: the c90 sampler's instant
+    lies T/4 + (c90 - c0 clock delays) + its aperture after c0 (the even latch's clock), the c270
+    sampler's T/4 + (c270 - c180) + its aperture after c180. Raises BlockSimError outside the table."""
+    q = 0.5 * ui
+    res = {}
+    for edge, data_clk in (("c90", "c0"), ("c270", "c180")):
+        tau = q + clock_delay_s[edge] - clock_delay_s[data_clk] + aperture_each_s[edge]
+        tab = settle[edge]
+        if not tab["tau_s"][0] <= tau <= tab["tau_s"][-1]:
+            raise BlockSimError(f"edge sampler {edge}: instant {tau * 1e12:.1f} ps after {data_clk} "
+                                f"outside the settle table")
+        res[edge] = float(np.clip(np.interp(tau, tab["tau_s"], tab["settled"]), 0.0, 1.0))
+        res[edge + "_tau_s"] = float(tau)
     return res
 
 
@@ -718,6 +860,20 @@ def run_block_sims(run_dir, header_path, netlist_path, channel=15, ctle_c=None, 
     sources["clock_delay_s"] = ("benches/model_blocks/latch.sp (rx_clk with rx_dfe and capacitors for the "
                                 "demultiplexers' clock pins)")
     sources["sampler_offsets"] = "edge and error latch offset sigma 18 mV (stated assumption); data path the same"
+    es = edge_settled(sd["settle"], clk, la["aperture_each_s"])
+    sources["edge_tap1_settled"] = ("benches/model_blocks/dfe.sp (settle segment: tap-one change at code "
+                                    f"{SETTLE_CODE} against time after the deciding latch's clock) at each edge "
+                                    "sampler's instant from latch.sp: "
+                                    + ", ".join(f"{k} {es[k + '_tau_s'] * 1e12:.1f} ps" for k in ("c90", "c270")))
+    inst = sampling_instants(clk, la["aperture_s"], la["aperture_each_s"])
+    sources["checks"].update(data_instant_offset_ui=round(inst["offset_ui"], 4),
+                             data_instant_offset_even_ui=round(inst["offset_even_ui"], 4),
+                             data_instant_offset_odd_ui=round(inst["offset_odd_ui"], 4))
+    print(f"# block simulations at {corner}: data instant against the midpoint of its edge instants "
+          f"(latch.sp): even {inst['offset_even_ui']:+.4f} UI, odd {inst['offset_odd_ui']:+.4f} UI "
+          f"({inst['offset_even_s'] * 1e12:+.1f} / {inst['offset_odd_s'] * 1e12:+.1f} ps); tap one settled "
+          f"at the edge instants: c90 {es['c90']:.3f}, c270 {es['c270']:.3f}")
+    print(f"data_instant_offset_ui = {inst['offset_ui']:.4f}")
     t = fe["t_s"]
     p = LaneParams(
         corner=corner, channel=channel, ctle_c=ctle_c, ctle_r=ctle_r, vdd_v=env.vdd, temp_c=temp, ui_s=UI_S,
@@ -732,6 +888,7 @@ def run_block_sims(run_dir, header_path, netlist_path, channel=15, ctle_c=None, 
         latch_offset_mv=latch["offset_mv"], latch_sensitivity_mv=latch["sensitivity_mv"],
         latch_aperture_s=latch["aperture_s"], edge_latch_aperture_s=latch["edge_aperture_s"],
         clock_delay_s=dict(clk),
+        edge_tap1_settled={k: round(es[k], 4) for k in ("c90", "c270")},
         noise_sigma_mv=fe["noise_sigma_v"] * 1e3,
         edge_latch_offset_sigma_mv=SAMPLER_OFFSET_SIGMA_MV, error_latch_offset_sigma_mv=SAMPLER_OFFSET_SIGMA_MV,
         data_path_offset_sigma_mv=SAMPLER_OFFSET_SIGMA_MV,

@@ -18,6 +18,11 @@ One word = clock cycles m .. m+3 of c0. In cycle j of the word:
   e[2j]    edge latch at c90 on the odd summer              (taps of d[2j+1]: d[2j], d[2j-1], d[2j-2])
   d[2j+1]  odd data latch at c180 on the odd summer         (taps: d[2j], d[2j-1], d[2j-2])
   e[2j+1]  edge latch at c270 on the even summer            (taps of d[2j+2]: d[2j+1], d[2j], d[2j-1])
+  Tap one of an edge sample comes from the data latch that has just decided (d[2j] for e[2j],
+  d[2j+1] for e[2j+1]); at the edge instant it has settled by the part s of its change
+  (params.edge_tap1_settled, c90 / c270, from the dfe block simulation):
+      e[2j] from  v - T1 (s d[2j] + (1 - s) d[2j-2]) - T2 d[2j-1] - T3 d[2j-2]
+  (d[2j-2] the same latch's previous decision), and the same one bit on for e[2j+1].
   err[j]   error latch at c0 on the even summer through the threshold (belongs to d[2j])
 d[0] is the earliest bit. The taps hold the latches' own decisions (d = +1 for 1, -1 for 0).
 Summer value: model.summer (Wiener model plus DAC currents); latches: model.sampler.
@@ -48,6 +53,31 @@ def prbs7_period():
 
 
 PRBS7 = prbs7_period()
+
+
+def sampling_instants(clock_delay_s, aperture_s, edge_aperture_s, ui=None):
+    """The data instants against the midpoint of the edge instants around them, as the model places
+    them (seconds after each clock's source crossing; T/4 = UI/2 between the phases at the source):
+        data even  t_d0   = d(c0) + a_d            edges  t_e90  = UI/2 + d(c90) + a_e
+        data odd   t_d180 = UI + d(c180) + a_d            t_e270 = 3 UI/2 + d(c270) + a_e
+        offset even = t_d0 - (t_e270 - 2 UI + t_e90) / 2 = d(c0) + a_d - a_e - (d(c90) + d(c270)) / 2
+        offset odd  = t_d180 - (t_e90 + t_e270) / 2     = d(c180) + a_d - a_e - (d(c90) + d(c270)) / 2
+    a_d, a_e: the data and edge latches' apertures (params.latch_aperture_s, edge_latch_aperture_s);
+    edge_aperture_s may be a dict of the two edge samplers' own apertures (c90, c270), whose mean
+    is a_e. Negative: the data instant is early. offset_ui is the larger in size of the two, signed."""
+    from model.params import UI_S
+    ui = UI_S if ui is None else ui
+    dl = clock_delay_s
+    if isinstance(edge_aperture_s, dict):
+        a_e = 0.5 * (edge_aperture_s["c90"] + edge_aperture_s["c270"])
+    else:
+        a_e = float(edge_aperture_s)
+    mid = a_e + 0.5 * (dl["c90"] + dl["c270"])
+    even = dl["c0"] + aperture_s - mid
+    odd = dl["c180"] + aperture_s - mid
+    worst = even if abs(even) >= abs(odd) else odd
+    return dict(offset_even_s=even, offset_odd_s=odd, offset_even_ui=even / ui, offset_odd_ui=odd / ui,
+                offset_ui=worst / ui)
 
 
 @dataclass
@@ -86,6 +116,7 @@ class LinkModel:
         self._t_rx = rx_clock_period_s(self.ui, self.imp.ppm)
         q = self._t_rx / 4.0
         self._lag = np.array([dl["c0"] + apd, q + dl["c90"] + ape, 2 * q + dl["c180"] + apd, 3 * q + dl["c270"] + ape])
+        self._settled = (params.edge_tap1_settled["c90"], params.edge_tap1_settled["c270"])
         self._m = 0                 # next clock cycle
         self._phase = None          # unwrapped phase code
         self._hist = [-1.0, -1.0, -1.0]   # d(i-1), d(i-2), d(i-3) as +-1
@@ -156,9 +187,11 @@ class LinkModel:
                 if half == 0:
                     err[j] = 1 if v - th + self.off["error"] > 0 else 0
                 h1, h2, h3 = (1.0 if bit else -1.0), h1, h2
-                # edge after this bit, on the other summer whose taps hold this bit and the two before
+                # edge after this bit, on the other summer whose taps hold this bit and the two before;
+                # its tap one (this latch) has settled by the part s from the latch's previous bit (h3)
                 other = off_o if half == 0 else off_e
-                ve = vin[i + 1] - T1 * h1 - T2 * h2 - T3 * h3 + other + noise[i + 1]
+                s = self._settled[half]
+                ve = vin[i + 1] - T1 * (s * h1 + (1.0 - s) * h3) - T2 * h2 - T3 * h3 + other + noise[i + 1]
                 lat = self.off["edge_c90"] if half == 0 else self.off["edge_c270"]
                 ved[2 * j + half] = ve
                 e[2 * j + half] = 1 if ve + lat > 0 else 0

@@ -15,6 +15,11 @@ Conventions
   crossing of the buffered clock (c0 c90 c180 c270).
 - latch_aperture_s, edge_latch_aperture_s: the data / edge latches' effective sampling instant after
   their clock's vdd/2 crossing (the error latch is taken as the data latch).
+- edge_tap1_settled: the part s (0..1) of a tap-one change that the edge sample sees at its effective
+  instant, per edge clock: c90 (odd summer, tap one from the even data latch decided at c0), c270
+  (even summer, from the odd data latch at c180). The edge sample's tap one is
+  T1 (s d_new + (1 - s) d_old), d_new the data latch's new decision and d_old its previous one
+  (benches/model_blocks/dfe.sp, settle segment; model/blocksim.py analyse_settle).
 
 load_params(path) fails loudly (ParamsError, or FileNotFoundError) on a missing file, a file that
 is not JSON, a missing, unknown, mistyped or non-finite entry, or tables that do not fit together.
@@ -71,6 +76,8 @@ class LaneParams:
     edge_latch_aperture_s: float   # edge latches (c90, c270)
     # clock path: bench source EMF 50 % -> buffered clock vdd/2 crossing
     clock_delay_s: dict
+    # tap one at the edge samples: the part of a tap-one change settled at each edge instant (c90 c270)
+    edge_tap1_settled: dict
     # front-end noise at the summer output (differential rms)
     noise_sigma_mv: float
     # mismatch of the samplers (sigma, drawn once per seed by the model)
@@ -125,6 +132,12 @@ def check_params(p):
         if c not in p.clock_delay_s:
             raise ParamsError(f"clock_delay_s has no {c}")
         _finite(f"clock_delay_s.{c}", p.clock_delay_s[c])
+    for c in ("c90", "c270"):
+        if c not in p.edge_tap1_settled:
+            raise ParamsError(f"edge_tap1_settled has no {c}")
+        x = _finite(f"edge_tap1_settled.{c}", p.edge_tap1_settled[c])
+        if not 0.0 <= x <= 1.0:
+            raise ParamsError(f"edge_tap1_settled.{c} = {x} outside 0..1")
     if p.noise_sigma_mv < 0:
         raise ParamsError("noise_sigma_mv is negative")
     return p

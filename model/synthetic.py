@@ -20,7 +20,8 @@ def triangle_pulse(cursors_v, tau_s, ui=UI_S, dt=UI_S / 600, pre_ui=3, post_ui=2
 
 
 def make_params(cursors_v, tau_s=0.5 * UI_S, noise_sigma_mv=0.0, lsb_mv=(1.0, 1.0, 1.0, 1.0, 1.0),
-                clock_delay_s=0.0, aperture_s=0.0, edge_aperture_s=None, corner="tt", offsets_sigma_mv=0.0):
+                clock_delay_s=0.0, aperture_s=0.0, edge_aperture_s=None, corner="tt", offsets_sigma_mv=0.0,
+                edge_tap1_settled=1.0):
     t, p = triangle_pulse(cursors_v, tau_s)
     l1, l2, l3, lo, lt = lsb_mv
     params = LaneParams(
@@ -34,6 +35,7 @@ def make_params(cursors_v, tau_s=0.5 * UI_S, noise_sigma_mv=0.0, lsb_mv=(1.0, 1.
         latch_offset_mv=0.0, latch_sensitivity_mv=0.0, latch_aperture_s=aperture_s,
         edge_latch_aperture_s=aperture_s if edge_aperture_s is None else edge_aperture_s,
         clock_delay_s=dict(c0=clock_delay_s, c90=clock_delay_s, c180=clock_delay_s, c270=clock_delay_s),
+        edge_tap1_settled=dict(c90=edge_tap1_settled, c270=edge_tap1_settled),
         noise_sigma_mv=noise_sigma_mv, edge_latch_offset_sigma_mv=offsets_sigma_mv,
         error_latch_offset_sigma_mv=offsets_sigma_mv, data_path_offset_sigma_mv=offsets_sigma_mv,
         sources={"all": "synthetic (model/synthetic.py)"}, generated_by="model/synthetic.py")

@@ -27,10 +27,10 @@
 * c0 spine to the divider 20 um = 4 fF; ckd spine to the ckw flip-flop 20 um = 4 fF. The routes of
 * c0..c270, ckd and ckw to the other blocks (about 250 um = 50 fF each) belong to the lane level.
 .subckt rx_clk ck0 ck90 ck180 ck270 c0 c90 c180 c270 ckd ckw vdd vss
-xb0   ck0   c0   vdd vss rx_clkbuf
-xb90  ck90  c90  vdd vss rx_clkbuf
-xb180 ck180 c180 vdd vss rx_clkbuf
-xb270 ck270 c270 vdd vss rx_clkbuf
+xb0   ck0   c0   vdd vss rx_clkbuf_d
+xb90  ck90  c90  vdd vss rx_clkbuf_h
+xb180 ck180 c180 vdd vss rx_clkbuf_d
+xb270 ck270 c270 vdd vss rx_clkbuf_h
 xja jbb c0 ja  jab vdd vss rx_dff
 xjb ja  c0 jb  jbb vdd vss rx_dff
 xbd ja ckd vdd vss rx_clkbuf

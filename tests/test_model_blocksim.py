@@ -277,3 +277,56 @@ def test_decision_read_cml_and_cmos_streams():
     assert all(v in bs.LATCH_VECTORS for v in ("v(ee)", "v(eo)"))
     with pytest.raises(KeyError):
         bs.decision_read_v(d, "v(eo)", None, 1.2)       # a stream missing from the file
+
+
+# ---------------------------------------------------------------- tap one at the edge instants
+
+def test_settled_part_of_an_exponential_change():
+    # tap one at a summer output from -A to +A with time constant tau0 after the clock at tc:
+    #   y = A (1 - 2 exp(-(t - tc) / tau0)), so s(tau) = 1 - exp(-tau / tau0); the reference periods
+    # (code 0) carry the same other waveform at the same phase, which the difference removes
+    T, A = 2 * UI, 0.02
+    t = np.arange(0, 10e-9, 1e-12)
+    tcs_a = [1e-9, 1e-9 + T]
+    tcs_b = [1e-9 + 3 * T, 1e-9 + 4 * T]
+    other = 0.003 * np.sin(2 * np.pi * (t - 1e-9) / T)
+
+    def part(tau0):
+        y_b = other.copy()
+        for i, tc in enumerate(tcs_b):
+            sgn = 1 if i % 2 == 0 else -1
+            sel = (t >= tc) & (t < tc + T)
+            y_b[sel] += sgn * A * (1 - 2 * np.exp(-(t[sel] - tc) / tau0))
+        return bs.settled_part(t, other, y_b, tcs_a, tcs_b, T)
+
+    tau, s = part(60e-12)
+    assert np.interp(60e-12, tau, s) == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert np.interp(180e-12, tau, s) == pytest.approx(1 - np.exp(-3), abs=0.01)
+    # twice as slow: a factor 2 in the time constant shows
+    tau, s = part(120e-12)
+    assert np.interp(60e-12, tau, s) == pytest.approx(1 - np.exp(-0.5), abs=0.01)
+
+
+def test_settled_part_without_a_change_fails():
+    T = 2 * UI
+    t = np.arange(0, 6e-9, 1e-12)
+    y = 1e-4 * np.sin(2 * np.pi * t / T)
+    with pytest.raises(bs.BlockSimError):
+        bs.settled_part(t, y, y, [1e-9], [1e-9 + 2 * T], T)
+
+
+def test_edge_settled_reads_each_edge_at_its_own_instant():
+    tau = [i * 5e-12 for i in range(135)]
+    settle = {"c90": dict(tau_s=tau, settled=[min(1.0, x / 400e-12) for x in tau]),
+              "c270": dict(tau_s=tau, settled=[min(1.0, x / 800e-12) for x in tau])}
+    ps = 1e-12
+    dl = dict(c0=200 * ps, c90=170 * ps, c180=202 * ps, c270=172 * ps)
+    ap = dict(c0=-9 * ps, c90=30 * ps, c180=-7 * ps, c270=40 * ps)
+    r = bs.edge_settled(settle, dl, ap)
+    # c90: UI/2 + (170 - 200) + 30 = UI/2 ps after c0; c270: UI/2 + (172 - 202) + 40 = UI/2 + 10 ps after c180
+    assert r["c90_tau_s"] == pytest.approx(0.5 * UI)
+    assert r["c270_tau_s"] == pytest.approx(0.5 * UI + 10 * ps)
+    assert r["c90"] == pytest.approx(0.5 * UI / 400e-12, abs=1e-3)
+    assert r["c270"] == pytest.approx((0.5 * UI + 10 * ps) / 800e-12, abs=1e-3)
+    with pytest.raises(bs.BlockSimError):
+        bs.edge_settled(settle, dict(dl, c90=600 * ps), ap)

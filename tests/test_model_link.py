@@ -349,3 +349,60 @@ def test_mismatch_off_gives_the_nominal_offsets_for_every_seed():
     r1 = LinkModel(p, Impairments(mismatch=False), seed=3).rng.standard_normal(4)
     r2 = LinkModel(p, Impairments(mismatch=True), seed=3).rng.standard_normal(4)
     assert np.allclose(r1, r2)
+
+
+# ---------------------------------------------------------------- tap one at the edge samples
+
+@pytest.mark.parametrize("s90, s270", [(0.25, 0.75), (0.75, 0.25), (1.0, 1.0)])
+def test_edge_sample_sees_the_settled_part_of_tap_one(s90, s270):
+    # no input (quiet), so an edge sample is its taps alone:
+    #   v_e = -T1 (s d_new + (1 - s) d_old) - T2 d_mid - T3 d_old
+    # with d_new the bit just decided, d_mid the bit before, d_old the same latch's previous bit;
+    # tap 2 the largest, so the data run 1 1 0 0 ... and every latch changes its decision each period
+    p = make_params({0: 0.2})
+    p.edge_tap1_settled = dict(c90=s90, c270=s270)
+    codes = dict(ZERO, t1=3, t2=20, t3=2)
+    T1, T2, T3 = 3e-3, 20e-3, 2e-3
+    m = LinkModel(p, Impairments(noise=False), seed=1)
+    bits = []
+    for _ in range(6):
+        w = m.next_word(codes, 0, True)
+        vd, ve = m.last_summer_v()[:2]
+        bits += [2 * b - 1 for b in w.d]
+        n0 = len(bits) - 8
+        for k in range(8):
+            i = n0 + k
+            if i < 2:
+                continue
+            s = s90 if k % 2 == 0 else s270
+            want = -T1 * (s * bits[i] + (1 - s) * bits[i - 2]) - T2 * bits[i - 1] - T3 * bits[i - 2]
+            assert ve[k] == pytest.approx(want, abs=1e-12)
+    # every latch changed its decision each period, so the settled part entered every edge sample
+    assert all(bits[i] == -bits[i - 2] for i in range(2, len(bits)))
+
+
+def test_settled_parts_outside_zero_to_one_fail():
+    p = make_params({0: 0.2})
+    d = params_to_dict(p)
+    for bad in ({"c90": 1.2, "c270": 0.8}, {"c90": 0.8}, {"c90": "x", "c270": 0.8}):
+        d2 = dict(d, edge_tap1_settled=bad)
+        from model.params import params_from_dict
+        with pytest.raises(ParamsError):
+            params_from_dict(d2)
+
+
+def test_sampling_instants_known_answer_and_worse_of_both():
+    from model.link import sampling_instants
+    ps = 1e-12
+    dl = dict(c0=100 * ps, c90=80 * ps, c180=104 * ps, c270=84 * ps)
+    r = sampling_instants(dl, -10 * ps, 30 * ps)
+    # midpoint of the edge instants: a_e + (d90 + d270) / 2 = 30 + 82 = 112 ps
+    assert r["offset_even_s"] == pytest.approx(-22 * ps)
+    assert r["offset_odd_s"] == pytest.approx(-18 * ps)
+    assert r["offset_ui"] == pytest.approx(-22 * ps / UI)
+    # the other order: the odd instant is now the worse one
+    r = sampling_instants(dict(dl, c0=104 * ps, c180=100 * ps), -10 * ps, dict(c90=20 * ps, c270=40 * ps))
+    assert r["offset_odd_s"] == pytest.approx(-22 * ps)
+    assert r["offset_ui"] == pytest.approx(-22 * ps / UI)
+    # late data instants are positive
+    assert sampling_instants(dl, 30 * ps, 0.0)["offset_ui"] > 0

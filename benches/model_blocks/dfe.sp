@@ -235,8 +235,10 @@ dc vd -0.6 0.6 0.01
 let xe = v(xdfe.sep)-v(xdfe.sen)
 let xo = v(xdfe.sop)-v(xdfe.son)
 wrdata dfe_dc.txt xe xo
-* tap DAC steps (the transient of the netlist; its .meas lines print their figures)
+* tap DAC steps and the settle segment (the transient of the netlist; its .meas lines print the tap
+* figures, dfe_settle.txt holds the settle segment's waveforms, read by model/blocksim.py)
 run
+wrdata dfe_settle.txt v(c0) v(c180) v(xdfe.sep) v(xdfe.sen) v(xdfe.sop) v(xdfe.son)
 rusage all
 quit
 .endc
