@@ -25,6 +25,10 @@ clk_clocks: rx_clk (four clock buffers, divide-by-4 ckd, divide-by-2 ckw) with i
 *   div_wrong                        ckd periods not 4 c0 periods long (+-1/8 period), plus ckd
 *                                    periods in which ckw does not change exactly once
 *   clk_ma                           mean current of rx_clk from vddk over two ckw periods (four ckd periods)
+*   buf_N_ua                         mean supply current of a single buffer over four periods (N = 1:
+*                                    rx_clkbuf into no load, 2: rx_clkbuf_h into no load, 3: rx_clkbuf into
+*                                    120 fF, 4: rx_clkbuf_h into 120 fF, 5: rx_clkbuf_d into 250 fF)
+*   tr_of1_ps tr_oh1_ps tr_od1_ps    10-90 % rise of rx_clkbuf / rx_clkbuf_h into 120 fF, rx_clkbuf_d into 250 fF
 
 * --- supplies
 Vsup vdd 0 {vdd}
@@ -109,6 +113,25 @@ Cw_ckd ckd 0 100f
 Cw_ckw ckw 0 70f
 Cw_vbn3 vbn3 0 40f
 Cw_vbn2 vbn2 0 40f
+
+* --- single buffers (each on its own supply, from its own copy of the ck0 EMF behind 50 ohm, so that
+* they load no phase of rx_clk): rx_clkbuf, rx_clkbuf_h (edge phases) and rx_clkbuf_d (data phases)
+* into no load (the output's own junctions only) and into 120 fF / 250 fF
+bck0s ck0se 0 v={vdd*(0.5+0.5*tanh(12*sin(2*pi*f0*(time-t0))))}
+Rck0s ck0se ck0s 50
+Vs1 vs1 0 {vdd}
+Vs2 vs2 0 {vdd}
+Vs3 vs3 0 {vdd}
+Vs4 vs4 0 {vdd}
+Vs5 vs5 0 {vdd}
+xsf0 ck0s of0 vs1 0 rx_clkbuf
+xsh0 ck0s oh0 vs2 0 rx_clkbuf_h
+xsf1 ck0s of1 vs3 0 rx_clkbuf
+xsh1 ck0s oh1 vs4 0 rx_clkbuf_h
+xsd1 ck0s od1 vs5 0 rx_clkbuf_d
+Csf1 of1 0 120f
+Csh1 oh1 0 120f
+Csd1 od1 0 250f
 
 * --- analysis
 .options method=gear gminsteps=0
@@ -270,6 +293,31 @@ if nd = 4
  if ik < 0.5
   let ima = -1e3*ik
   echo "clk_ma = $&ima"
+ end
+end
+* single buffers: mean supply current over four periods from 2.6 ns; 10-90 % rise into their loads
+let tb0 = 2.6e-9
+let tb1 = tb0 + 4*tper
+let nsb = 0
+foreach b 1 2 3 4 5
+ let ib = 1
+ meas tran ib avg i(vs{$b}) from=$&tb0 to=$&tb1
+ if ib < 0.5
+  let iua = -1e6*ib
+  echo "buf_{$b}_ua = $&iua"
+  let nsb = nsb + 1
+ end
+end
+foreach o of1 oh1 od1
+ let tra = -1
+ let trb = -1
+ meas tran tra when v({$o})=$&v1 rise=1 td=$&tb0
+ meas tran trb when v({$o})=$&v9 rise=1 td=$&tb0
+ if tra > 0
+  if trb > tra
+   let a1 = 1e12*(trb - tra)
+   echo "tr_{$o}_ps = $&a1"
+  end
  end
 end
 rusage totcputime

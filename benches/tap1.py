@@ -760,12 +760,13 @@ def decision(t, out, te, ui=UI, min_swing=0.1):
 # ---------------------------------------------------------------- schedules
 
 T0 = UI                     # first ck0 EMF rise
-# EMF to the edge samplers' clock pins (c90 c270, rx_clkbuf_h; rising, vdd/2) and source transition to
-# the summer outputs' zero crossing (copy b), as this bench measures them (schematic, lane-size data; the
-# tap1.py lines "clock buffer" and "summer"): data transitions are placed by them at EDGE_CLEAR after the
-# edge samplers' clock edges at the pins, as the lane's CDR places them. The data latches' clocks (c0
-# c180, rx_clkbuf_d) reach their pins about 28 ps (tt) later than a quarter period before the edge
-# clocks: the data latches' clock delay (spice/rx_clk.sp).
+# BUF_EST: EMF to the edge samplers' clock pins (c90 c270, rx_clkbuf_h; rising, vdd/2): 182 / 250 / 137 ps
+# from a development run of rx_clkbuf_h into one rx_sa and 90 fF (tt / slow / fast; benches/clk_clocks.sp
+# gives c90 184 / 253 ps in rx_clk at tt / slow). SUM_EST: source transition to the summer outputs' zero
+# crossing (copy b), as this bench measures it (the tap1.py line "summer"). Data transitions are placed
+# by them at EDGE_CLEAR after the edge samplers' clock edges at the pins, as the lane's CDR places them;
+# the data latches' clocks (c0 c180, rx_clkbuf_d) reach their pins 34-38 ps (tt) later than a quarter
+# period before the edge clocks: the data latches' clock delay (spice/rx_clk.sp).
 BUF_EST = {"tt": 0.182e-9, "slow": 0.250e-9, "fast": 0.137e-9}
 SUM_EST = {"tt": 0.092e-9, "slow": 0.097e-9, "fast": 0.087e-9}
 # The data cross zero at the summer outputs EDGE_CLEAR after the edge samplers' clock edges (c90,

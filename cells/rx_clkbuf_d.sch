@@ -4,7 +4,27 @@ K {}
 V {}
 S {}
 E {}
-T {rx_clkbuf_d: TITLE_D} -200 -560 0 0 0.3 0.3 {}
+T {rx_clkbuf_d: CMOS buffer of a data phase (c0, c180) with the data latches' clock delay (in out vdd vss):
+rx_clkbuf's 4 tapered inverters (even count, out in phase with in) with a slower second stage.
+Why: the data latches (rx_latch in rx_tap1, c0 c180) decide at about 0 ps after their clocks and the rx_sa
+edge samplers (c90 c270) 33-47 ps (tt) after theirs, so with equal clock buffers the data instant lay
+about 30 ps before the midpoint of its edge instants, where the bang-bang CDR puts the crossings. The
+delay sits in the data phases' buffers, so every c0 / c180 load moves with the data latches (error sampler
+xler, FF1 and FF2 rx_mux, dividers, demultiplexer clocks): their timing against each other is unchanged.
+An inverter pair after c0 into the samplers' clock pins (2 rx_latch + 1 rx_sa, about 86 fF) took 93-150 ps
+(tt), and a whole rx_clkbuf 157 ps, against 20-30 ps needed (failure note "clocks: an inverter pair as the
+data latches' clock delay"): one slower stage inside the buffer gives the fraction of a stage.
+Sizes (L = 0.13 um): inverter 1 nfet 1 um, pfet 2 um (ng=1; the input, about 4 fF, as rx_clkbuf);
+inverter 2 nfet 1 um, pfet 2 um (ng=1): the slower stage, a third of rx_clkbuf's 3/6 um, it drives
+inverter 3 at a fanout of 9 (re-sizing the delay = this stage's width: 1.5/3 um gave about 20 ps less
+at tt in a development run); inverter 3 nfet 9 um (ng=3), pfet 18 um (ng=6); inverter 4 nfet 27 um (ng=9),
+pfet 54 um (ng=18): as rx_clkbuf, so c0 and c180 keep their edges into about 250 fF.
+Load at out: c0 / c180 of the lane: 50 fF lane route, 30 fF rx_dfe route, the data latch clk, rx_mux
+sel/selb pins, xler (c0), the divider (c0) and demultiplexer clocks (rx_clk header).
+Measured (benches/clk_clocks.sp, tt / slow; see spice/rx_clk.sp): c0 222 / 301 ps after its source EMF,
+rise / fall 63 / 51, 85 / 70 ps in the lane's load (rx_clkbuf: 175 / 238 ps, 58 / 49, 80 / 69 ps with the
+former loads); alone into 250 fF 485 / 452 uA, rise 59 / 81 ps. The data instants against the midpoint of
+their edge instants (the model bench's latch deck) are in spice/rx_clk.sp.} -200 -560 0 0 0.3 0.3 {}
 T {inverter 1} -70 180 0 0 0.25 0.25 {}
 T {inverter 2} 190 180 0 0 0.25 0.25 {}
 T {inverter 3} 450 180 0 0 0.25 0.25 {}

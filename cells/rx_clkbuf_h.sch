@@ -4,7 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {rx_clkbuf_h: TITLE_H} -200 -560 0 0 0.3 0.3 {}
+T {rx_clkbuf_h: half-width CMOS buffer of an edge phase (c90, c270) (in out vdd vss): 4 tapered inverters
+(even count, out in phase with in), rx_clkbuf at half width.
+Why: c90 and c270 now drive one rx_sa clock pin each (about 24 fF, charge over swing at tt), the lane's
+demultiplexer clocks (c90 1 rx_dff pin, c270 9) and 80 fF of route: about 110-145 fF, half of a data
+phase's load. The full-width rx_clkbuf draws 266 uA at 750 MHz into no load and 377 uA into 120 fF
+(rise 37 ps); this one 136 uA and 249 uA, rising in 51 ps into 120 fF (benches/clk_clocks.sp, buf_N
+lines, tt; slow 124 / 232 uA, 71 ps; see spice/rx_clk.sp).
+Sizes (L = 0.13 um): inverter 1 nfet 0.5 um, pfet 1 um (ng=1; input about 2 fF); inverter 2 nfet 1.5 um,
+pfet 3 um (ng=1); inverter 3 nfet 4.5 um (ng=3), pfet 9 um (ng=3); inverter 4 nfet 13.5 um (ng=5), pfet
+27 um (ng=9): a stage ratio of 3 as rx_clkbuf.
+Its extra delay (about 19 ps at tt against rx_clkbuf into the same load, development run) moves the edge instants later;
+the data phases' buffer rx_clkbuf_d is sized with it (spice/rx_clk.sp).
+Measured: see spice/rx_clk.sp (benches/clk_clocks.sp).} -200 -560 0 0 0.3 0.3 {}
 T {inverter 1} -70 180 0 0 0.25 0.25 {}
 T {inverter 2} 190 180 0 0 0.25 0.25 {}
 T {inverter 3} 450 180 0 0 0.25 0.25 {}

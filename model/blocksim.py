@@ -478,7 +478,7 @@ def run_dfe(env, cm_v):
 SETTLE_CODE = 32             # tap-one code of the settle segment's second part (sign 0): bit 5 alone
 SETTLE_AMP_V = 0.15          # square-wave input (differential, the latch deck's zigzag peak)
 SETTLE_LEAD_S = 1e-9         # from the end of the tap windows to the first clock rise
-SETTLE_TICK_S = 10e-12       # time-point spacing forced in the read windows (the deck's maximum step is 200 ps)
+SETTLE_TICK_S = 20e-12       # time-point spacing forced in the read windows (the deck's maximum step is 200 ps)
 SETTLE_GRID_S = 5e-12        # grid of the settled part against time after the deciding clock
 SETTLE_FULL_AT = 0.5         # the full change: its value this part of a clock period after the clock
                              # (just before the deciding latch turns transparent)
@@ -488,6 +488,7 @@ SETTLE_FULL_AT = 0.5         # the full change: its value this part of a clock p
 # decisions every period
 SETTLE_PERIODS = ([(False, "c90")] * 4 + [(False, "c270")] * 4 + [(True, "c90")] * 6 + [(True, "c270")] * 4)
 SETTLE_READS = {"c90": ((2, 3), (12, 13)), "c270": ((6, 7), (16, 17))}   # (code off, code on) periods
+SETTLED_MAX = 1.5            # a settled part above 1 is an overshoot of the change at that instant
 SETTLE_VECTORS = ["v(c0)", "v(c180)", "v(xdfe.sep)", "v(xdfe.sen)", "v(xdfe.sop)", "v(xdfe.son)"]
 
 
@@ -499,8 +500,8 @@ def settle_plan(t_end):
     after, with c90, as SETTLE_PERIODS' pattern says: at each edge sampler's instant of its read periods
     the input crosses zero, as at a transition in the lane. Tap-one code 0, then SETTLE_CODE from a
     quarter period before the first period that has it. Read periods (SETTLE_READS): the same pattern
-    and parity with the code off and on, with time points forced every SETTLE_TICK_S. Levels of c0 and
-    c90 as fractions of vdd."""
+    and parity with the code off and on, with time points forced every SETTLE_TICK_S over the half
+    period read after the deciding latch's clock. Levels of c0 and c90 as fractions of vdd."""
     T = 2 * UI_S
     n = len(SETTLE_PERIODS)
     tr = t_end + SETTLE_LEAD_S + T * np.arange(n)
@@ -519,9 +520,10 @@ def settle_plan(t_end):
                 pts += [(tc, lvl), (tc + CLOCK_EDGE_S, new)]
                 lvl = new
     ticks = []
-    for reads in SETTLE_READS.values():
-        for m0, m1 in reads:
-            ta, tb = tr[m0] - 0.1e-9, tr[m1] + T
+    for name, reads in SETTLE_READS.items():
+        shift = 0.0 if name == "c90" else T / 2      # the deciding latch's clock: c0, or c180
+        for m in [m for pair in reads for m in pair]:
+            ta, tb = tr[m] + shift - 20e-12, tr[m] + shift + SETTLE_FULL_AT * T + 20e-12
             k = np.arange(0.0, tb - ta, SETTLE_TICK_S)
             ticks += [(float(ta + x), 1e-6 * (i % 2)) for i, x in enumerate(k)]
     ticks.sort()
@@ -592,7 +594,9 @@ def edge_settled(settle, clock_delay_s, aperture_each_s, ui=UI_S):
         if not tab["tau_s"][0] <= tau <= tab["tau_s"][-1]:
             raise BlockSimError(f"edge sampler {edge}: instant {tau * 1e12:.1f} ps after {data_clk} "
                                 f"outside the settle table")
-        res[edge] = float(np.clip(np.interp(tau, tab["tau_s"], tab["settled"]), 0.0, 1.0))
+        res[edge] = float(np.interp(tau, tab["tau_s"], tab["settled"]))
+        if not 0.0 <= res[edge] <= SETTLED_MAX:
+            raise BlockSimError(f"edge sampler {edge}: settled part {res[edge]:.3f} outside 0..{SETTLED_MAX}")
         res[edge + "_tau_s"] = float(tau)
     return res
 

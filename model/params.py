@@ -15,7 +15,7 @@ Conventions
   crossing of the buffered clock (c0 c90 c180 c270).
 - latch_aperture_s, edge_latch_aperture_s: the data / edge latches' effective sampling instant after
   their clock's vdd/2 crossing (the error latch is taken as the data latch).
-- edge_tap1_settled: the part s (0..1) of a tap-one change that the edge sample sees at its effective
+- edge_tap1_settled: the part s (0..1.5; above 1 the change overshoots at that instant) of a tap-one change that the edge sample sees at its effective
   instant, per edge clock: c90 (odd summer, tap one from the even data latch decided at c0), c270
   (even summer, from the odd data latch at c180). The edge sample's tap one is
   T1 (s d_new + (1 - s) d_old), d_new the data latch's new decision and d_old its previous one
@@ -136,8 +136,8 @@ def check_params(p):
         if c not in p.edge_tap1_settled:
             raise ParamsError(f"edge_tap1_settled has no {c}")
         x = _finite(f"edge_tap1_settled.{c}", p.edge_tap1_settled[c])
-        if not 0.0 <= x <= 1.0:
-            raise ParamsError(f"edge_tap1_settled.{c} = {x} outside 0..1")
+        if not 0.0 <= x <= 1.5:
+            raise ParamsError(f"edge_tap1_settled.{c} = {x} outside 0..1.5")
     if p.noise_sigma_mv < 0:
         raise ParamsError("noise_sigma_mv is negative")
     return p

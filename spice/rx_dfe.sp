@@ -53,6 +53,10 @@
 * rx_mux ports ap an bp bn sel selb outp outn vbn vdd vss: output = a while sel high; b tied to
 * its own output makes a latch transparent while sel is high.
 *
+* Clocks: c0 and c180 arrive from rx_clkbuf_d, whose slower stage is the data latches' clock delay,
+*   c90 and c270 from rx_clkbuf_h (spice/rx_clk.sp): the data latches, the error sampler xler and the
+*   FF1 / FF2 rx_mux all sit behind that delay, the edge samplers xle90 xle270 do not, so each data
+*   instant lies midway between its edge instants (the model's latch deck; spice/rx_clk.sp).
 * Ports (in order): inp inn (CTLE output), c0 c90 c180 c270 (buffered CMOS clocks),
 *   t1_0..t1_6 t2_0..t2_5 t3_0..t3_5 offe_0..6 offo_0..6 th_0..6 (codes, CMOS, top bit sign),
 *   dep den dop don (CML flip-flop outputs), ee eo er (CMOS sampler streams, each 1 when the

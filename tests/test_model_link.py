@@ -381,10 +381,10 @@ def test_edge_sample_sees_the_settled_part_of_tap_one(s90, s270):
     assert all(bits[i] == -bits[i - 2] for i in range(2, len(bits)))
 
 
-def test_settled_parts_outside_zero_to_one_fail():
+def test_settled_parts_out_of_range_or_missing_fail():
     p = make_params({0: 0.2})
     d = params_to_dict(p)
-    for bad in ({"c90": 1.2, "c270": 0.8}, {"c90": 0.8}, {"c90": "x", "c270": 0.8}):
+    for bad in ({"c90": 1.6, "c270": 0.8}, {"c90": 0.8, "c270": -0.1}, {"c90": 0.8}, {"c90": "x", "c270": 0.8}):
         d2 = dict(d, edge_tap1_settled=bad)
         from model.params import params_from_dict
         with pytest.raises(ParamsError):

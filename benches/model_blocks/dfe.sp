@@ -25,6 +25,15 @@
 *             the DAC nodes; 20 ns for the code-0 reference after each DAC's list, which recovers
 *             slowly from the largest code); the .meas lines read sep - sen at the end of every
 *             window and the held data at the end (tapdata_*).
+*             Then the settle segment (model/blocksim.py settle_plan, analyse_settle): the clocks
+*             run at 750 MHz (c0 c180 complementary, c90 a quarter period later, c270 its
+*             complement) for 18 periods with a +-0.15 V square-wave input that flips both data
+*             latches every period and crosses zero at c90 (periods 0-3 and 8-13) or at c270 (4-7,
+*             14-17), tap-one code 0 for periods 0-7 and 32 (sign 0) from a quarter period before
+*             period 8; the difference of each summer output between the same-pattern periods with
+*             the code on and off is the tap-one change against time after the deciding latch's
+*             clock (odd summer after c0, even summer after c180), written to dfe_settle.txt. A
+*             dummy PWL source (vtick) forces time points every 20 ps over the half periods read.
 *             The transient's maximum step is 200 ps (dfe.inc's .tran line, model/blocksim.py
 *             TAPS_MAXSTEP_S): the measures read settled levels, not edges. Against a 20 ps maximum
 *             step (the same deck, tt, 2026-12-20) the tap tables moved by at most 0.1 uV, for 3,917

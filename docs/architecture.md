@@ -37,8 +37,22 @@ page disagree, the block is wrong or this page must change with it in the same c
 
 ## Clocks and timing (UI = 666.7 ps, clock period 2 UI = 1333.3 ps)
 - The bench drives `ck0 ck90 ck180 ck270` (750 MHz, CMOS, 0 to vdd, real source impedance and edges).
-  `rx_clk` buffers each phase (`rx_clkbuf`) into `c0 c90 c180 c270`, which drive the samplers and the
+  `rx_clk` buffers each phase into `c0 c90 c180 c270`, which drive the samplers and the
   demultiplexers, and divides buffered `c0` by 4 into `ckd` (187.5 MHz) and `ckd` by 2 into `ckw`.
+  The data phases `c0 c180` have `rx_clkbuf_d` (rx_clkbuf's taper with a slower second stage: the data
+  latches' clock delay), the edge phases `c90 c270` the half-width `rx_clkbuf_h` (one rx_sa clock pin
+  each and the demultiplexers' clocks); `ckd` and `ckw` keep `rx_clkbuf`.
+- Sampling instants: the data latches decide at about their clock's edge, the rx_sa edge samplers
+  some 30-50 ps after theirs. The bang-bang CDR sets the edge instants on the data crossings, so the
+  data instants must lie midway between the edge instants around them: the data phases come later
+  from their buffers than the edge phases by about the edge samplers' extra decision delay. The model
+  bench prints the data instant against that midpoint (`data_instant_offset_ui`, the model's latch
+  deck; at most 0.02 UI at tt, slow and fast). Every load of c0 and c180 (data latches, error sampler,
+  FF1, FF2, dividers, demultiplexer clocks) sits behind the same delay, so their timing against each
+  other and the tap-one loop from the data latch's clock are unchanged.
+- Tap one at the edge samples: the edge sample at c90 reads the odd summer while its tap one (the even
+  latch, decided at c0) still settles; the model takes the part settled at each edge instant from the
+  dfe block simulation (`edge_tap1_settled`).
 - Every sampler decides on the **rising edge** of its clock and holds its decision while that clock is
   high (1 UI); it tracks while its clock is low.
   - even data latch: `c0`; odd data latch: `c180`. Bit n even is decided at the rising edge of c0,
