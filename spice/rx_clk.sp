@@ -11,8 +11,8 @@
 *   the divider on c0, demultiplexer clocks; about 250 fF): rx_clkbuf_d, rx_clkbuf's taper with a slower
 *   second stage (1/2 um in place of 3/6 um), the data latches' clock delay. c90 c270 (edge phases:
 *   one rx_sa each and the demultiplexer clocks, about 110-145 fF): rx_clkbuf_h, rx_clkbuf at half width.
-*   Why: the rx_sa edge samplers decide 33-54 ps after their clocks, the data latches (rx_latch with the
-*   current-limited hold) 0-16 ps after theirs (the model's latch deck, tt to slow); the bang-bang CDR
+*   Why: the rx_sa edge samplers decide 21-54 ps after their clocks, the data latches (rx_latch with the
+*   current-limited hold) -7 to +8 ps after theirs (the model's latch deck, fast to slow); the bang-bang CDR
 *   puts the edge instants on the data crossings, so the data phases must come later from their buffers
 *   than the edge phases, by about that difference: then each data instant lies midway between its edge
 *   instants. Equal buffers left it about 30 ps early (0.045 UI; the former latch); an inverter pair in
@@ -22,9 +22,10 @@
 *   other; the tap-one loop measured from the latch's clock is unchanged.
 *   Data instant against the midpoint of its edge instants (the model bench's latch deck,
 *   `data_instant_offset_ui`, the worse of even and odd; extracted rx_tap1 with the current-limited-hold
-*   rx_latch; `signoff sim signoff/lane.toml model --corner C` with rx_clkbuf_d and rx_clkbuf_h in its
-*   cell lists, 2026-12-20): even / odd -0.0050 / -0.0017 UI at tt, +0.0052 / +0.0100 UI at slow,
-*   -0.0001 / +0.0021 UI at fast (-3.3 / -1.1, +3.5 / +6.7, -0.1 / +1.4 ps). The vernier's sample
+*   rx_latch and the rx_sa of its set-reset drivers; `signoff sim signoff/lane.toml model --corner C`
+*   with rx_clkbuf_d and rx_clkbuf_h in its cell lists, 2026-12-20): even / odd -0.0050 / -0.0017 UI at
+*   tt, +0.0052 / +0.0099 UI at slow, -0.0054 / -0.0032 UI at fast (-3.3 / -1.1, +3.4 / +6.6, -3.6 /
+*   -2.1 ps); with them ber_log10 -184.2 / -226.1 / -150.7 (tt / slow / fast). The vernier's sample
 *   spacing at the edge samplers' transitions is 9-32 ps at tt and 24-25 ps at slow (at the data
 *   latches' 7-8 ps), so each edge aperture is known to about half of that (a find of the latch deck).
 *   Re-sizing the delay: rx_clkbuf_d's stage 2 width (1.5/3 um gave about 20 ps less at tt, development

@@ -298,7 +298,10 @@ def test_garbled_params_file_fails(tmp_path, mutate):
 def test_committed_parameter_sets_load(corner):
     p = load_params(ROOT / "tests" / "cases" / "model" / f"params_{corner}.json")
     assert p.corner == corner and "_generated_by" not in p.sources
-    assert p.generated_by.startswith("build/venv/bin/python -m model.blocksim")
+    # made by `make params` (model.blocksim standalone) or copied from a model bench's run folder (while
+    # the standalone cell list, lanesim/netlist.py CELLS, lacks rx_clkbuf_d and rx_clkbuf_h)
+    assert p.generated_by.startswith(("build/venv/bin/python -m model.blocksim",
+                                      "model.blocksim.run_block_sims in the model bench"))
 
 
 def test_codes_out_of_range_or_other_ctle_fail():

@@ -14,6 +14,7 @@
   leaves a window of only about 18-29 ps at tt for 0.02 UI at all three corners.
 - Fix: the delay is a slower second stage inside the data phases' buffers (rx_clkbuf_d on c0 and
   c180: stage 2 at 1/2 um in place of 3/6 um), with half-width buffers on the edge phases
-  (rx_clkbuf_h, whose own extra delay is counted in): the data instants lie -0.005 / +0.010 UI
-  (tt / slow, the model bench's latch deck with the current-limited-hold rx_latch) from the midpoint.
+  (rx_clkbuf_h, whose own extra delay is counted in): the data instants lie -0.0050 / +0.0099 /
+  -0.0054 UI (tt / slow / fast, the model bench's latch deck with the current-limited-hold rx_latch
+  and the new rx_sa, 2026-12-20) from the midpoint.
   All loads of c0 and c180 move with the latches.
