@@ -42,12 +42,14 @@ page disagree, the block is wrong or this page must change with it in the same c
   The data phases `c0 c180` have `rx_clkbuf_d` (rx_clkbuf's taper with a slower second stage: the data
   latches' clock delay), the edge phases `c90 c270` the half-width `rx_clkbuf_h` (one rx_sa clock pin
   each and the demultiplexers' clocks); `ckd` and `ckw` keep `rx_clkbuf`.
-- Sampling instants: the data latches decide at about their clock's edge, the rx_sa edge samplers
-  some 30-50 ps after theirs. The bang-bang CDR sets the edge instants on the data crossings, so the
+- Sampling instants: the data latches decide within about 8 ps of their clock's edge, the rx_sa edge
+  samplers 21-54 ps after theirs (the model's latch deck, fast to slow, 2026-12-20). The bang-bang CDR sets the edge instants on the data crossings, so the
   data instants must lie midway between the edge instants around them: the data phases come later
   from their buffers than the edge phases by about the edge samplers' extra decision delay. The model
   bench prints the data instant against that midpoint (`data_instant_offset_ui`, the model's latch
-  deck; at most 0.02 UI at tt, slow and fast). Every load of c0 and c180 (data latches, error sampler,
+  deck; at most 0.02 UI at tt, slow and fast; -0.0050 / +0.0099 / -0.0054 UI at tt / slow / fast from
+  the schematic leaves and the extracted rx_tap1, model bench runs of 2026-12-20 with the two new
+  buffer cells in the cell lists). Every load of c0 and c180 (data latches, error sampler,
   FF1, FF2, dividers, demultiplexer clocks) sits behind the same delay, so their timing against each
   other and the tap-one loop from the data latch's clock are unchanged.
 - Tap one at the edge samples: the edge sample at c90 reads the odd summer while its tap one (the even
