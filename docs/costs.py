@@ -17,6 +17,10 @@ its corner; they are summed, and counted); any other folder holding a `.cmd` fil
 own path, up to its last part (a planted fault, faults/NAME, is one run: the runs of its own sign-off
 inside its folder are part of it and not counted again).
 
+A second table gives, for each bench and corner (and each fault), the minutes from the earliest start of
+any run in the folders given to its first run's start and to its last run's end, in the order of the
+first starts: signoff's queue as it ran, and where a long run started late.
+
 A folder without any run, a run folder whose log is missing, or a time that goes backwards is an error
 (exit 1): the table is never written from part of a run.
 """
@@ -72,6 +76,54 @@ def collect(run_root):
     return out
 
 
+def run_span(folder):
+    """(start, end) of one run folder, as file times: its .cmd file, and the latest of its other files."""
+    secs = run_seconds(folder)
+    cmds = [Path(folder) / c for c in LOGS if (Path(folder) / c).exists()]
+    start = cmds[0].stat().st_mtime
+    return start, start + secs
+
+
+def spans(run_root):
+    """{(group, corner): (first start, last end)} of one sign-off output folder, grouped as collect()."""
+    root = Path(run_root)
+    if not root.is_dir():
+        raise CostError(f"{root}: no such folder")
+    out = OrderedDict()
+    cmds = sorted(p for c in LOGS for p in root.rglob(c))
+    if not cmds:
+        raise CostError(f"{root}: no bench run in it")
+    folders = {c.parent for c in cmds}
+    for cmd in cmds:
+        if any(a in folders for a in cmd.parent.parents):
+            continue
+        rel = cmd.parent.relative_to(root).parts
+        if len(rel) >= 3 and rel[0] == "spec":
+            key = (rel[1], rel[2])
+        elif len(rel) >= 2:
+            key = ("/".join(rel[:-1]), rel[-1])
+        else:
+            key = ("/".join(rel) or ".", "")
+        s, e = run_span(cmd.parent)
+        if key in out:
+            s, e = min(s, out[key][0]), max(e, out[key][1])
+        out[key] = (s, e)
+    return out
+
+
+def queue_table(spans_by_config):
+    """Markdown table of when each bench and corner ran: minutes from the earliest start of any run in
+    the configurations given to its first start and to its last end, in the order of the first starts."""
+    t0 = min(s for sp in spans_by_config.values() for s, _ in sp.values())
+    rows = sorted(((s - t0, e - t0, name, g, c) for name, sp in spans_by_config.items()
+                   for (g, c), (s, e) in sp.items()))
+    lines = ["| configuration | bench or folder | corner | first start (min) | last end (min) |",
+             "|---|---|---|---|---|"]
+    for s, e, name, g, c in rows:
+        lines.append(f"| {name} | {g} | {c} | {s / 60:.1f} | {e / 60:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
 def table(costs_by_config):
     """Markdown table: configuration, bench (or folder), corner, runs, minutes (sum), and the total."""
     lines = ["| configuration | bench or folder | corner | runs | wall minutes |", "|---|---|---|---|---|"]
@@ -96,6 +148,8 @@ def main(argv=None):
     print("Wall time of each bench run (from its folder's file times; close to CPU time where every "
           "parallel job had a core)\n")
     print(table(costs), end="")
+    print("\nWhen each bench and corner ran (minutes from the first run's start; the queue's order)\n")
+    print(queue_table(OrderedDict((Path(r).name, spans(r)) for r in a.runs)), end="")
     return 0
 
 

@@ -78,3 +78,23 @@ def test_an_empty_or_missing_folder_fails(tmp_path):
     with pytest.raises(costs.CostError):
         costs.collect(tmp_path / "empty")
     assert costs.main([str(tmp_path / "empty")]) == 1
+
+
+def test_queue_table_orders_by_first_start_across_configurations(tmp_path):
+    lane, tap1 = tmp_path / "lane", tmp_path / "tap1"
+    make_run(lane / "spec" / "flow" / "tt", 1000.0 + 600.0, 1000.0 + 1500.0, deck=False)
+    make_run(lane / "spec" / "offset" / "tt" / "s1", 1000.0 + 120.0, 1000.0 + 240.0)
+    make_run(lane / "spec" / "offset" / "tt" / "s2", 1000.0 + 60.0, 1000.0 + 300.0)
+    make_run(tap1 / "spec" / "tap1" / "slow", 1000.0, 1000.0 + 1200.0, deck=False)
+    sp = {"lane": costs.spans(lane), "tap1": costs.spans(tap1)}
+    assert sp["lane"][("offset", "tt")] == (pytest.approx(1060.0), pytest.approx(1300.0))
+    rows = [ln for ln in costs.queue_table(sp).splitlines() if ln.startswith("| lane") or ln.startswith("| tap1")]
+    assert rows == ["| tap1 | tap1 | slow | 0.0 | 20.0 |",
+                    "| lane | offset | tt | 1.0 | 5.0 |",
+                    "| lane | flow | tt | 10.0 | 25.0 |"]
+
+
+def test_spans_of_an_empty_folder_fail(tmp_path):
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(costs.CostError):
+        costs.spans(tmp_path / "empty")
