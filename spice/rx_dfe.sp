@@ -4,8 +4,8 @@
 *              tap-one loop, the block drawn in Magic; its extracted netlist replaces the level
 *              spice/rx_tap1.sp in the lane bench)
 *   tap and offset DACs of both summers (rx_idac, moved out of the drawn block): tap 1 as two
-*              parallel instances per summer, taps 2 and 3 one instance each with the unused top
-*              magnitude bit b5 tied to vss, the offset DAC as three parallel instances straight
+*              parallel cells per summer, taps 2 and 3 one cell each with the unused top
+*              magnitude bit b5 tied to vss, the offset DAC as three parallel cells straight
 *              into the summer outputs; their off current (dump) goes to vdd. Three offset cells (two
 *              before): a trim range of about +-111 mV at the summer input at slow against an
 *              untrimmed offset sigma of about 17 mV (benches/offset.sp header, `make offset50`)
@@ -19,7 +19,24 @@
 *              transistor deck (rx_lane with the extracted rx_tap1, 190 devices) 1,703 -> 1,547, and
 *              1,517 PSP devices with the rx_sa edge and error samplers (27 devices each, in place of
 *              an rx_latch, an rx_mux slave and an rx_c2c: 37 each)
-*   xdtho0 xdtho1 xdthoc0 xdthoc1  the odd summer's dummy threshold DACs at code 0 (the whole
+*   Parallel cells as one cell: where this level puts identical rx_idac cells on the same nodes
+*              (tap 1: two a summer, xd1e0 xd1o0; offset: three a path, xdoe0 xdoo0; threshold,
+*              compensating and the odd summer's dummies: two each, xdth0 xdthc0 xdtho0 xdthoc0),
+*              they are one rx_idac_x2 or rx_idac_x3 (cells/rx_idac_x2.sch, rx_idac_x3.sch: rx_idac
+*              with every device's m times 2 or 3), named after the first cell (the probes of
+*              benches/blk_headroom.sp name them so). The circuit is the same; ngspice evaluates every
+*              OSDI (PSP) device at every Newton iteration, once whatever its m, so the 22 cells'
+*              440 PSP instances are 12 cells' 240: this level 727 -> 527 PSP instances with the
+*              schematic rx_tap1, the lane's transistor deck 1,557 -> 1,357 (counted from the netlists).
+*              Not m=N on the rx_idac instance line: in ngspice 45 that changed the currents of every
+*              rx_idac instance of the deck (the rx_idac_x2 header). Mismatch: the kit draws it per
+*              device instance, its threshold and mobility sigma scaled by 1/sqrt(m l w) with the
+*              device's own m (the cells' average for N cells), its length and width shifts not
+*              scaled (one draw for the N cells):
+*              benches/offset.sp, the lane's one bench with mismatch samples, keeps N rx_idac
+*              instances (and its random draws in their order). No layout depends on it: the DACs are
+*              not drawn (rx_tap1 is).
+*   xdtho0 xdthoc0 (rx_idac_x2)  the odd summer's dummy threshold DACs at code 0 (the whole
 *              current to sop/son through thop/thon and straight), matching the even summer's
 *              threshold DACs, so that both summers carry the same constant current; their
 *              complement ports tied to vdd (no buffer)
@@ -38,10 +55,10 @@
 *              pseudo-CML rx_latch + rx_mux slave + rx_c2c of each sampler, whose kickback onto the
 *              summer outputs cost the data eye 6.84 / 16.27 / 4.31 % (bench kick, tt / slow /
 *              fast, before the change); figures of the present samplers below.
-*   xdth0 xdth1  threshold DACs (two rx_idac in parallel, code th): sink I from thp (sign 0) or thn
+*   xdth0 (rx_idac_x2)  threshold DACs (two rx_idac in parallel, code th): sink I from thp (sign 0) or thn
 *              (sign 1) through the summer's 2.7 kohm resistor, shifting the error latch's decision
 *              level by I x 2.7k; their off current (dump) goes straight onto sep.
-*   xdthc0 xdthc1 compensating DACs, same code: sink the same I from the opposite summer output, dump
+*   xdthc0 (rx_idac_x2) compensating DACs, same code: sink the same I from the opposite summer output, dump
 *              onto sen. Each summer output then carries the two cells' full scale at every code: the
 *              summer's differential output and its common mode do not move with th. Sign 0: error
 *              sampler decides 1 when (sep - sen) > threshold.
@@ -111,28 +128,21 @@ xcboe offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_
 xcboo offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b
 + offo_6_b vdd vss rx_codebuf
 xcbth th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b vdd vss rx_codebuf
-* tap-1 DACs: two instances in parallel per summer
-xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b e1a e1b vdd vbn vss rx_idac
-xd1e1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b e1a e1b vdd vbn vss rx_idac
-xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b o1a o1b vdd vbn vss rx_idac
-xd1o1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b o1a o1b vdd vbn vss rx_idac
+* tap-1 DACs: two cells in parallel per summer, as one rx_idac_x2 (see "Parallel cells" above)
+xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b e1a e1b vdd vbn vss rx_idac_x2
+xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b o1a o1b vdd vbn vss rx_idac_x2
 * tap-2 and tap-3 DACs: 5 magnitude bits, b5 tied low, sign on the cell's sign input
 xd2e t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b e2a e2b vdd vbn vss rx_idac
 xd3e t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b e3a e3b vdd vbn vss rx_idac
 xd2o t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b o2a o2b vdd vbn vss rx_idac
 xd3o t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b o3a o3b vdd vbn vss rx_idac
-* offset DACs straight into the summer outputs
-xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn vss rx_idac
-xdoe1 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn vss rx_idac
-xdoe2 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn vss rx_idac
-xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn vss rx_idac
-xdoo1 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn vss rx_idac
-xdoo2 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn vss rx_idac
-* odd summer: dummy threshold DACs at code 0 (all current dumped; complements tied to vdd)
-xdtho0 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn vss rx_idac
-xdtho1 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn vss rx_idac
-xdthoc0 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd son sop son vbn vss rx_idac
-xdthoc1 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd son sop son vbn vss rx_idac
+* offset DACs straight into the summer outputs: three cells in parallel a path (rx_idac_x3)
+xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn vss rx_idac_x3
+xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn vss rx_idac_x3
+* odd summer: dummy threshold DACs at code 0 (all current dumped; complements tied to vdd), two cells
+* each (rx_idac_x2)
+xdtho0 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd thop thon sop vbn vss rx_idac_x2
+xdthoc0 vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd son sop son vbn vss rx_idac_x2
 * FF1 slaves
 xff1e lep len dep den c0 c180 dep den vbs vdd vss rx_mux
 xff1o lop lon dop don c180 c0 dop don vbs vdd vss rx_mux
@@ -145,12 +155,10 @@ xf2so m2op m2on f2op f2on c180 c0 f2op f2on vbs vdd vss rx_mux
 * edge samplers (rx_sa: CMOS output, 1 when the first input is above the second at the rising edge)
 xle90 sop son c90 ee vdd vss rx_sa
 xle270 sep sen c270 eo vdd vss rx_sa
-* error sampler with threshold DACs
+* error sampler with threshold DACs (two cells each, rx_idac_x2)
 xler thp thn c0 er vdd vss rx_sa
-xdth0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b thp thn sep vbn vss rx_idac
-xdth1 th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b thp thn sep vbn vss rx_idac
-xdthc0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b sen sep sen vbn vss rx_idac
-xdthc1 th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b sen sep sen vbn vss rx_idac
+xdth0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b thp thn sep vbn vss rx_idac_x2
+xdthc0 th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5_b th_6_b sen sep sen vbn vss rx_idac_x2
 * wire loads
 cw_c0 c0 vss 30f
 cw_c90 c90 vss 30f
@@ -249,15 +257,15 @@ cw_t2_1_b t2_1_b vss 10f
 cw_t2_2_b t2_2_b vss 10f
 cw_t2_3_b t2_3_b vss 10f
 cw_t2_4_b t2_4_b vss 10f
-cw_t2_5_b t2_5_b vss 10f
 cw_t2_top_b t2_top_b vss 10f
+cw_t2_5_b t2_5_b vss 10f
 cw_t3_0_b t3_0_b vss 10f
 cw_t3_1_b t3_1_b vss 10f
 cw_t3_2_b t3_2_b vss 10f
 cw_t3_3_b t3_3_b vss 10f
 cw_t3_4_b t3_4_b vss 10f
-cw_t3_5_b t3_5_b vss 10f
 cw_t3_top_b t3_top_b vss 10f
+cw_t3_5_b t3_5_b vss 10f
 cw_offe_0_b offe_0_b vss 10f
 cw_offe_1_b offe_1_b vss 10f
 cw_offe_2_b offe_2_b vss 10f
