@@ -7,7 +7,7 @@ blk_dac: LSB and full scale of every current DAC at the summer output (rx_sum wi
 *   Codes as CMOS levels (vdd or ground); the code under test of each copy reaches its DACs with its
 *   complements from an rx_codebuf (as each code bus in rx_dfe), the DACs at code 0 take theirs at vdd.
 * Device under test: eleven copies of the even summer as in spice/rx_tap1.sp and spice/rx_dfe.sp:
-*   rx_sum, two tap-1 rx_idac in parallel, one tap-2 and one tap-3 rx_idac (b5 low), three offset rx_idac
+*   rx_sum, two tap-1 rx_idac in parallel, one tap-2 and one tap-3 rx_idac5 (5 bits), three offset rx_idac
 *   in parallel on the outputs, two threshold rx_idac into thp/thn (dump to outp) and two compensating
 *   ones on the outputs (dump to outn). Copy ref has all codes 0; each other copy sets one code:
 *   t1 1, 32 and 63, t2 1 and 31, t3 1 and 31, offset 1 and 63, th 1, 16 and 63 (sign 0).
@@ -122,8 +122,8 @@ Rthbt3n dlo thb_t3n 530
 xrefs cp cn ref_t1p ref_t1n ref_t2p ref_t2n ref_t3p ref_t3n ref_op ref_on ref_hp ref_hn ref_tl ref_1a ref_1b ref_2a ref_2b ref_3a ref_3b vbn2 vdd 0 rx_sum
 xrefd10 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_1a ref_1b vdd vbn2 0 rx_idac
 xrefd11 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_1a ref_1b vdd vbn2 0 rx_idac
-xrefd2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_2a ref_2b vdd vbn2 0 rx_idac
-xrefd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_3a ref_3b vdd vbn2 0 rx_idac
+xrefd2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd ref_2a ref_2b vdd vbn2 0 rx_idac5
+xrefd3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd ref_3a ref_3b vdd vbn2 0 rx_idac5
 xrefdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_op ref_on vdd vbn2 0 rx_idac
 xrefdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_op ref_on vdd vbn2 0 rx_idac
 xrefdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ref_op ref_on vdd vbn2 0 rx_idac
@@ -136,8 +136,8 @@ xt1as cp cn t1a_t1p t1a_t1n t1a_t2p t1a_t2n t1a_t3p t1a_t3n t1a_op t1a_on t1a_hp
 xt1acb vdd 0 0 0 0 0 0 t1a_c0b t1a_c1b t1a_c2b t1a_c3b t1a_c4b t1a_c5b t1a_c6b vdd 0 rx_codebuf
 xt1ad10 vdd 0 0 0 0 0 0 t1a_c0b t1a_c1b t1a_c2b t1a_c3b t1a_c4b t1a_c5b t1a_c6b t1a_1a t1a_1b vdd vbn2 0 rx_idac
 xt1ad11 vdd 0 0 0 0 0 0 t1a_c0b t1a_c1b t1a_c2b t1a_c3b t1a_c4b t1a_c5b t1a_c6b t1a_1a t1a_1b vdd vbn2 0 rx_idac
-xt1ad2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_2a t1a_2b vdd vbn2 0 rx_idac
-xt1ad3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_3a t1a_3b vdd vbn2 0 rx_idac
+xt1ad2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd t1a_2a t1a_2b vdd vbn2 0 rx_idac5
+xt1ad3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd t1a_3a t1a_3b vdd vbn2 0 rx_idac5
 xt1ado0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_op t1a_on vdd vbn2 0 rx_idac
 xt1ado1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_op t1a_on vdd vbn2 0 rx_idac
 xt1ado2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1a_op t1a_on vdd vbn2 0 rx_idac
@@ -150,8 +150,8 @@ xt1ms cp cn t1m_t1p t1m_t1n t1m_t2p t1m_t2n t1m_t3p t1m_t3n t1m_op t1m_on t1m_hp
 xt1mcb 0 0 0 0 0 vdd 0 t1m_c0b t1m_c1b t1m_c2b t1m_c3b t1m_c4b t1m_c5b t1m_c6b vdd 0 rx_codebuf
 xt1md10 0 0 0 0 0 vdd 0 t1m_c0b t1m_c1b t1m_c2b t1m_c3b t1m_c4b t1m_c5b t1m_c6b t1m_1a t1m_1b vdd vbn2 0 rx_idac
 xt1md11 0 0 0 0 0 vdd 0 t1m_c0b t1m_c1b t1m_c2b t1m_c3b t1m_c4b t1m_c5b t1m_c6b t1m_1a t1m_1b vdd vbn2 0 rx_idac
-xt1md2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_2a t1m_2b vdd vbn2 0 rx_idac
-xt1md3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_3a t1m_3b vdd vbn2 0 rx_idac
+xt1md2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd t1m_2a t1m_2b vdd vbn2 0 rx_idac5
+xt1md3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd t1m_3a t1m_3b vdd vbn2 0 rx_idac5
 xt1mdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_op t1m_on vdd vbn2 0 rx_idac
 xt1mdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_op t1m_on vdd vbn2 0 rx_idac
 xt1mdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1m_op t1m_on vdd vbn2 0 rx_idac
@@ -164,8 +164,8 @@ xt1bs cp cn t1b_t1p t1b_t1n t1b_t2p t1b_t2n t1b_t3p t1b_t3n t1b_op t1b_on t1b_hp
 xt1bcb vdd vdd vdd vdd vdd vdd 0 t1b_c0b t1b_c1b t1b_c2b t1b_c3b t1b_c4b t1b_c5b t1b_c6b vdd 0 rx_codebuf
 xt1bd10 vdd vdd vdd vdd vdd vdd 0 t1b_c0b t1b_c1b t1b_c2b t1b_c3b t1b_c4b t1b_c5b t1b_c6b t1b_1a t1b_1b vdd vbn2 0 rx_idac
 xt1bd11 vdd vdd vdd vdd vdd vdd 0 t1b_c0b t1b_c1b t1b_c2b t1b_c3b t1b_c4b t1b_c5b t1b_c6b t1b_1a t1b_1b vdd vbn2 0 rx_idac
-xt1bd2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_2a t1b_2b vdd vbn2 0 rx_idac
-xt1bd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_3a t1b_3b vdd vbn2 0 rx_idac
+xt1bd2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd t1b_2a t1b_2b vdd vbn2 0 rx_idac5
+xt1bd3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd t1b_3a t1b_3b vdd vbn2 0 rx_idac5
 xt1bdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_op t1b_on vdd vbn2 0 rx_idac
 xt1bdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_op t1b_on vdd vbn2 0 rx_idac
 xt1bdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t1b_op t1b_on vdd vbn2 0 rx_idac
@@ -178,8 +178,8 @@ xt2as cp cn t2a_t1p t2a_t1n t2a_t2p t2a_t2n t2a_t3p t2a_t3n t2a_op t2a_on t2a_hp
 xt2ad10 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_1a t2a_1b vdd vbn2 0 rx_idac
 xt2ad11 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_1a t2a_1b vdd vbn2 0 rx_idac
 xt2acb vdd 0 0 0 0 0 0 t2a_c0b t2a_c1b t2a_c2b t2a_c3b t2a_c4b t2a_c5b t2a_c6b vdd 0 rx_codebuf
-xt2ad2 vdd 0 0 0 0 0 0 t2a_c0b t2a_c1b t2a_c2b t2a_c3b t2a_c4b t2a_c5b t2a_c6b t2a_2a t2a_2b vdd vbn2 0 rx_idac
-xt2ad3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_3a t2a_3b vdd vbn2 0 rx_idac
+xt2ad2 vdd 0 0 0 0 0 t2a_c0b t2a_c1b t2a_c2b t2a_c3b t2a_c4b t2a_c6b t2a_2a t2a_2b vdd vbn2 0 rx_idac5
+xt2ad3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd t2a_3a t2a_3b vdd vbn2 0 rx_idac5
 xt2ado0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_op t2a_on vdd vbn2 0 rx_idac
 xt2ado1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_op t2a_on vdd vbn2 0 rx_idac
 xt2ado2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2a_op t2a_on vdd vbn2 0 rx_idac
@@ -192,8 +192,8 @@ xt2bs cp cn t2b_t1p t2b_t1n t2b_t2p t2b_t2n t2b_t3p t2b_t3n t2b_op t2b_on t2b_hp
 xt2bd10 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_1a t2b_1b vdd vbn2 0 rx_idac
 xt2bd11 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_1a t2b_1b vdd vbn2 0 rx_idac
 xt2bcb vdd vdd vdd vdd vdd 0 0 t2b_c0b t2b_c1b t2b_c2b t2b_c3b t2b_c4b t2b_c5b t2b_c6b vdd 0 rx_codebuf
-xt2bd2 vdd vdd vdd vdd vdd 0 0 t2b_c0b t2b_c1b t2b_c2b t2b_c3b t2b_c4b t2b_c5b t2b_c6b t2b_2a t2b_2b vdd vbn2 0 rx_idac
-xt2bd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_3a t2b_3b vdd vbn2 0 rx_idac
+xt2bd2 vdd vdd vdd vdd vdd 0 t2b_c0b t2b_c1b t2b_c2b t2b_c3b t2b_c4b t2b_c6b t2b_2a t2b_2b vdd vbn2 0 rx_idac5
+xt2bd3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd t2b_3a t2b_3b vdd vbn2 0 rx_idac5
 xt2bdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_op t2b_on vdd vbn2 0 rx_idac
 xt2bdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_op t2b_on vdd vbn2 0 rx_idac
 xt2bdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_op t2b_on vdd vbn2 0 rx_idac
@@ -205,9 +205,9 @@ xt2bdc1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t2b_on t2b_op t2b_on vbn2 0 rx
 xt3as cp cn t3a_t1p t3a_t1n t3a_t2p t3a_t2n t3a_t3p t3a_t3n t3a_op t3a_on t3a_hp t3a_hn t3a_tl t3a_1a t3a_1b t3a_2a t3a_2b t3a_3a t3a_3b vbn2 vdd 0 rx_sum
 xt3ad10 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_1a t3a_1b vdd vbn2 0 rx_idac
 xt3ad11 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_1a t3a_1b vdd vbn2 0 rx_idac
-xt3ad2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_2a t3a_2b vdd vbn2 0 rx_idac
+xt3ad2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd t3a_2a t3a_2b vdd vbn2 0 rx_idac5
 xt3acb vdd 0 0 0 0 0 0 t3a_c0b t3a_c1b t3a_c2b t3a_c3b t3a_c4b t3a_c5b t3a_c6b vdd 0 rx_codebuf
-xt3ad3 vdd 0 0 0 0 0 0 t3a_c0b t3a_c1b t3a_c2b t3a_c3b t3a_c4b t3a_c5b t3a_c6b t3a_3a t3a_3b vdd vbn2 0 rx_idac
+xt3ad3 vdd 0 0 0 0 0 t3a_c0b t3a_c1b t3a_c2b t3a_c3b t3a_c4b t3a_c6b t3a_3a t3a_3b vdd vbn2 0 rx_idac5
 xt3ado0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_op t3a_on vdd vbn2 0 rx_idac
 xt3ado1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_op t3a_on vdd vbn2 0 rx_idac
 xt3ado2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_op t3a_on vdd vbn2 0 rx_idac
@@ -219,9 +219,9 @@ xt3adc1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3a_on t3a_op t3a_on vbn2 0 rx
 xt3bs cp cn t3b_t1p t3b_t1n t3b_t2p t3b_t2n t3b_t3p t3b_t3n t3b_op t3b_on t3b_hp t3b_hn t3b_tl t3b_1a t3b_1b t3b_2a t3b_2b t3b_3a t3b_3b vbn2 vdd 0 rx_sum
 xt3bd10 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_1a t3b_1b vdd vbn2 0 rx_idac
 xt3bd11 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_1a t3b_1b vdd vbn2 0 rx_idac
-xt3bd2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_2a t3b_2b vdd vbn2 0 rx_idac
+xt3bd2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd t3b_2a t3b_2b vdd vbn2 0 rx_idac5
 xt3bcb vdd vdd vdd vdd vdd 0 0 t3b_c0b t3b_c1b t3b_c2b t3b_c3b t3b_c4b t3b_c5b t3b_c6b vdd 0 rx_codebuf
-xt3bd3 vdd vdd vdd vdd vdd 0 0 t3b_c0b t3b_c1b t3b_c2b t3b_c3b t3b_c4b t3b_c5b t3b_c6b t3b_3a t3b_3b vdd vbn2 0 rx_idac
+xt3bd3 vdd vdd vdd vdd vdd 0 t3b_c0b t3b_c1b t3b_c2b t3b_c3b t3b_c4b t3b_c6b t3b_3a t3b_3b vdd vbn2 0 rx_idac5
 xt3bdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_op t3b_on vdd vbn2 0 rx_idac
 xt3bdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_op t3b_on vdd vbn2 0 rx_idac
 xt3bdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_op t3b_on vdd vbn2 0 rx_idac
@@ -233,8 +233,8 @@ xt3bdc1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd t3b_on t3b_op t3b_on vbn2 0 rx
 xofas cp cn ofa_t1p ofa_t1n ofa_t2p ofa_t2n ofa_t3p ofa_t3n ofa_op ofa_on ofa_hp ofa_hn ofa_tl ofa_1a ofa_1b ofa_2a ofa_2b ofa_3a ofa_3b vbn2 vdd 0 rx_sum
 xofad10 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofa_1a ofa_1b vdd vbn2 0 rx_idac
 xofad11 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofa_1a ofa_1b vdd vbn2 0 rx_idac
-xofad2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofa_2a ofa_2b vdd vbn2 0 rx_idac
-xofad3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofa_3a ofa_3b vdd vbn2 0 rx_idac
+xofad2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd ofa_2a ofa_2b vdd vbn2 0 rx_idac5
+xofad3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd ofa_3a ofa_3b vdd vbn2 0 rx_idac5
 xofacb vdd 0 0 0 0 0 0 ofa_c0b ofa_c1b ofa_c2b ofa_c3b ofa_c4b ofa_c5b ofa_c6b vdd 0 rx_codebuf
 xofado0 vdd 0 0 0 0 0 0 ofa_c0b ofa_c1b ofa_c2b ofa_c3b ofa_c4b ofa_c5b ofa_c6b ofa_op ofa_on vdd vbn2 0 rx_idac
 xofado1 vdd 0 0 0 0 0 0 ofa_c0b ofa_c1b ofa_c2b ofa_c3b ofa_c4b ofa_c5b ofa_c6b ofa_op ofa_on vdd vbn2 0 rx_idac
@@ -247,8 +247,8 @@ xofadc1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofa_on ofa_op ofa_on vbn2 0 rx
 xofbs cp cn ofb_t1p ofb_t1n ofb_t2p ofb_t2n ofb_t3p ofb_t3n ofb_op ofb_on ofb_hp ofb_hn ofb_tl ofb_1a ofb_1b ofb_2a ofb_2b ofb_3a ofb_3b vbn2 vdd 0 rx_sum
 xofbd10 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofb_1a ofb_1b vdd vbn2 0 rx_idac
 xofbd11 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofb_1a ofb_1b vdd vbn2 0 rx_idac
-xofbd2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofb_2a ofb_2b vdd vbn2 0 rx_idac
-xofbd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofb_3a ofb_3b vdd vbn2 0 rx_idac
+xofbd2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd ofb_2a ofb_2b vdd vbn2 0 rx_idac5
+xofbd3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd ofb_3a ofb_3b vdd vbn2 0 rx_idac5
 xofbcb vdd vdd vdd vdd vdd vdd 0 ofb_c0b ofb_c1b ofb_c2b ofb_c3b ofb_c4b ofb_c5b ofb_c6b vdd 0 rx_codebuf
 xofbdo0 vdd vdd vdd vdd vdd vdd 0 ofb_c0b ofb_c1b ofb_c2b ofb_c3b ofb_c4b ofb_c5b ofb_c6b ofb_op ofb_on vdd vbn2 0 rx_idac
 xofbdo1 vdd vdd vdd vdd vdd vdd 0 ofb_c0b ofb_c1b ofb_c2b ofb_c3b ofb_c4b ofb_c5b ofb_c6b ofb_op ofb_on vdd vbn2 0 rx_idac
@@ -261,8 +261,8 @@ xofbdc1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ofb_on ofb_op ofb_on vbn2 0 rx
 xthas cp cn tha_t1p tha_t1n tha_t2p tha_t2n tha_t3p tha_t3n tha_op tha_on tha_hp tha_hn tha_tl tha_1a tha_1b tha_2a tha_2b tha_3a tha_3b vbn2 vdd 0 rx_sum
 xthad10 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_1a tha_1b vdd vbn2 0 rx_idac
 xthad11 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_1a tha_1b vdd vbn2 0 rx_idac
-xthad2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_2a tha_2b vdd vbn2 0 rx_idac
-xthad3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_3a tha_3b vdd vbn2 0 rx_idac
+xthad2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd tha_2a tha_2b vdd vbn2 0 rx_idac5
+xthad3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd tha_3a tha_3b vdd vbn2 0 rx_idac5
 xthado0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_op tha_on vdd vbn2 0 rx_idac
 xthado1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_op tha_on vdd vbn2 0 rx_idac
 xthado2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd tha_op tha_on vdd vbn2 0 rx_idac
@@ -275,8 +275,8 @@ xthadc1 vdd 0 0 0 0 0 0 tha_c0b tha_c1b tha_c2b tha_c3b tha_c4b tha_c5b tha_c6b 
 xthms cp cn thm_t1p thm_t1n thm_t2p thm_t2n thm_t3p thm_t3n thm_op thm_on thm_hp thm_hn thm_tl thm_1a thm_1b thm_2a thm_2b thm_3a thm_3b vbn2 vdd 0 rx_sum
 xthmd10 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_1a thm_1b vdd vbn2 0 rx_idac
 xthmd11 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_1a thm_1b vdd vbn2 0 rx_idac
-xthmd2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_2a thm_2b vdd vbn2 0 rx_idac
-xthmd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_3a thm_3b vdd vbn2 0 rx_idac
+xthmd2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd thm_2a thm_2b vdd vbn2 0 rx_idac5
+xthmd3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd thm_3a thm_3b vdd vbn2 0 rx_idac5
 xthmdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_op thm_on vdd vbn2 0 rx_idac
 xthmdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_op thm_on vdd vbn2 0 rx_idac
 xthmdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thm_op thm_on vdd vbn2 0 rx_idac
@@ -289,8 +289,8 @@ xthmdc1 0 0 0 0 vdd 0 0 thm_c0b thm_c1b thm_c2b thm_c3b thm_c4b thm_c5b thm_c6b 
 xthbs cp cn thb_t1p thb_t1n thb_t2p thb_t2n thb_t3p thb_t3n thb_op thb_on thb_hp thb_hn thb_tl thb_1a thb_1b thb_2a thb_2b thb_3a thb_3b vbn2 vdd 0 rx_sum
 xthbd10 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_1a thb_1b vdd vbn2 0 rx_idac
 xthbd11 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_1a thb_1b vdd vbn2 0 rx_idac
-xthbd2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_2a thb_2b vdd vbn2 0 rx_idac
-xthbd3 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_3a thb_3b vdd vbn2 0 rx_idac
+xthbd2 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd thb_2a thb_2b vdd vbn2 0 rx_idac5
+xthbd3 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd thb_3a thb_3b vdd vbn2 0 rx_idac5
 xthbdo0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_op thb_on vdd vbn2 0 rx_idac
 xthbdo1 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_op thb_on vdd vbn2 0 rx_idac
 xthbdo2 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd thb_op thb_on vdd vbn2 0 rx_idac

@@ -80,12 +80,16 @@
 *   of the odd summer and back); beside it every DAC of the summers as in rx_dfe (tap codes 0, offset
 *   codes from the search), each code bus through its rx_codebuf (the bits' complements; the odd
 *   summer's dummy threshold DACs at code 0 with theirs at vdd), and rx_dfe's wire loads around rx_tap1.
-*   One difference from rx_dfe, kept on purpose: its parallel cells (tap 1 two a summer, offset three
-*   a path, the dummy threshold DACs two each) are one rx_idac instance each, where rx_dfe has one
+*   Two differences from rx_dfe, kept on purpose: (1) its parallel cells (tap 1 two a summer, offset
+*   three a path, the dummy threshold DACs two each) are one rx_idac instance each, where rx_dfe has one
 *   rx_idac_x2 or rx_idac_x3 (rx_idac with every m times 2 or 3): the kit draws mismatch per device
 *   instance (the threshold's sigma scaled by the device's own m, the length and width shifts not
 *   scaled), so the merged cell would give one length and width draw for N cells, and the draws of
-*   every later instance would move: this bench's figures and its statistics stay those of N cells.
+*   every later instance would move: this bench's figures and its statistics stay those of N cells;
+*   (2) taps 2 and 3 are rx_idac with b5 tied low, where rx_dfe has rx_idac5 (rx_idac without its b5
+*   unit): at code 0 the b5 unit only sinks its 32 units from vdd through its dump switch and loads
+*   the bias line vbn2 with its gate (about 1.7 uV of vbn2 a cell, a finding of benches/blk_dac.sp),
+*   and leaving it keeps every mismatch draw of the deck in its place.
 * - Latch loads as in rx_dfe: each data latch drives its rx_mux FF1 slave; FF1 drives tap 2 of its
 *   own summer and the FF2 master; FF2 (rx_mux master + slave) drives tap 3 of the other summer.
 *   Wire loads of rx_dfe and rx_lane on the FF outputs (20 fF + 10 fF on FF1, 20 fF on the FF2 nets).

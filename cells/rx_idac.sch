@@ -12,8 +12,8 @@ Ports: b0 b1 b2 b3 b4 b5 sign bb0 bb1 bb2 bb3 bb4 bb5 signb outp outn dump vbn v
  inverters serve every cell on the bus; spice/rx_dfe.sp); a cell held at code 0 ties them to vdd.
  dump: where the off bits' current goes. Taps and offsets tie it to vdd (their summer current then follows
  the code, as before); the threshold DACs tie it to a summer output so that the summer's load carries the
- cell's full scale at every code (spice/rx_dfe.sp). One cell serves all uses: 5-bit magnitudes (taps 2 and
- 3) tie b5 to vss (its 32 units then go to dump).
+ cell's full scale at every code (spice/rx_dfe.sp). Taps 2 and 3 (5-bit magnitudes) use rx_idac5, this cell
+ without its b5 unit (cells/rx_idac5.sch): with b5 tied to vss its 32 units went to dump at every code.
 Topology: MC0..MC5 = 1, 2, 4, 8, 16, 32 parallel unit sinks (nfet 1u/10u, gate vbn), each drain nk through
  MBk (gate bk) into the common node com or through MDk (gate bbk, the bit's complement port) into dump;
  MSP (gate signb) and MSN (gate sign) steer com to outp or outn. No inverter of its own: the codes are
@@ -33,7 +33,8 @@ Uses and figures (benches/blk_dac.sp, change of the summer output for one code, 
  tt / slow / fast):
  tap 1 (two cells in parallel): 1.133 / 1.034 / 1.207 mV at code 1, 35.2 / 32.1 / 37.4 at 32, 68.3 / 62.2 /
   72.8 mV at 63.
- taps 2 and 3 (one cell, b5 low): 0.566 / 0.517 / 0.603 mV at code 1, 17.1 / 15.5 / 18.2 mV at 31.
+ taps 2 and 3 (one cell, b5 low; rx_idac5 since, its header: +0.04 % at tt):
+  0.566 / 0.517 / 0.603 mV at code 1, 17.1 / 15.5 / 18.2 mV at 31.
  offset (three cells in parallel onto the summer outputs): 1.701 / 1.553 / 1.811 mV at 1, 103.9 / 94.9 /
   110.4 mV at 63 (with two cells: 1.134 / 1.035 / 1.208 and 69.4 / 63.4 / 73.8 mV). The third offset cell
   (at code 0 in the other copies) moves the other figures by at most 0.05 %: those quoted here are from

@@ -4,15 +4,18 @@
 *              tap-one loop, the block drawn in Magic; its extracted netlist replaces the level
 *              spice/rx_tap1.sp in the lane bench)
 *   tap and offset DACs of both summers (rx_idac, moved out of the drawn block): tap 1 as two
-*              parallel cells per summer, taps 2 and 3 one cell each with the unused top
-*              magnitude bit b5 tied to vss, the offset DAC as three parallel cells straight
-*              into the summer outputs; their off current (dump) goes to vdd. Three offset cells (two
+*              parallel cells per summer, taps 2 and 3 one rx_idac5 each (rx_idac without the top
+*              magnitude bit b5, which their 5-bit codes never set: with rx_idac and b5 tied to vss its
+*              32 units, about 22 uA a cell at tt, went to vdd at every code, 0.09 mA for the four), the
+*              offset DAC as three parallel cells straight into the summer outputs; their off current
+*              (dump) goes to vdd. Three offset cells (two
 *              before): a trim range of about +-111 mV at the summer input at slow against an
 *              untrimmed offset sigma of about 17 mV (benches/offset.sp header, `make offset50`)
 *   xcbt1 xcbt2 xcbt3 xcboe xcboo xcbth  one rx_codebuf per code bus: the complements NAME_b of its
 *              seven bits, driving every rx_idac on that bus (4 on t1, 2 each on t2 and t3, 3 each on
-*              offe and offo, 4 on th); for taps 2 and 3 its b5 input is tied to vss and its output t2_top_b /
-*              t3_top_b (at vdd) feeds the DACs' b5 complement. 6 x 14 devices in place of the
+*              offe and offo, 4 on th); for taps 2 and 3 its b5 input is tied to vss and its output
+*              t2_top_b / t3_top_b (at vdd) drives nothing since rx_idac5 (the cell serves every
+*              bus as one block; its idle inverter draws only leakage). 6 x 14 devices in place of the
 *              rx_idac cells' own 7 inverters (14 devices a cell): with the 20 cells of two offset
 *              cells a path the level's device count went 883 -> 687 (counted from the netlists,
 *              schematic rx_tap1); with three offset cells a path (22 cells) it is 727; the lane's
@@ -26,8 +29,9 @@
 *              with every device's m times 2 or 3), named after the first cell (the probes of
 *              benches/blk_headroom.sp name them so). The circuit is the same; ngspice evaluates every
 *              OSDI (PSP) device at every Newton iteration, once whatever its m, so the 22 cells'
-*              440 PSP instances are 12 cells' 240: this level 727 -> 527 PSP instances with the
-*              schematic rx_tap1, the lane's transistor deck 1,557 -> 1,357 (counted from the netlists).
+*              440 PSP instances are 12 cells' 240 (228 with rx_idac5 for taps 2 and 3): this level
+*              727 -> 527 (515) PSP instances with the schematic rx_tap1, the lane's transistor deck
+*              1,557 -> 1,357 (1,345) (counted from the netlists).
 *              Not m=N on the rx_idac instance line: in ngspice 45 that changed the currents of every
 *              rx_idac instance of the deck (the rx_idac_x2 header). Mismatch: the kit draws it per
 *              device instance, its threshold and mobility sigma scaled by 1/sqrt(m l w) with the
@@ -119,7 +123,7 @@ xtap1 inp inn c0 c180 dep den f2op f2on dop don f2ep f2en
 + e1a e1b e2a e2b e3a e3b o1a o1b o2a o2b o3a o3b
 + sep sen sop son thp thn thop thon lep len lop lon vbn vdd vss rx_tap1
 * code buffers: the complements of each code bus for the rx_idac cells on it (rx_codebuf, one per bus;
-* taps 2 and 3 feed their unused b5 (tied to vss) through it too, so that the DACs' b5 complement is vdd)
+* taps 2 and 3 tie its b5 input to vss: rx_idac5 has no b5, so t2_top_b and t3_top_b drive nothing)
 xcbt1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b vdd vss rx_codebuf
 xcbt2 t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b vdd vss rx_codebuf
 xcbt3 t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b vdd vss rx_codebuf
@@ -131,11 +135,11 @@ xcbth th_0 th_1 th_2 th_3 th_4 th_5 th_6 th_0_b th_1_b th_2_b th_3_b th_4_b th_5
 * tap-1 DACs: two cells in parallel per summer, as one rx_idac_x2 (see "Parallel cells" above)
 xd1e0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b e1a e1b vdd vbn vss rx_idac_x2
 xd1o0 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_0_b t1_1_b t1_2_b t1_3_b t1_4_b t1_5_b t1_6_b o1a o1b vdd vbn vss rx_idac_x2
-* tap-2 and tap-3 DACs: 5 magnitude bits, b5 tied low, sign on the cell's sign input
-xd2e t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b e2a e2b vdd vbn vss rx_idac
-xd3e t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b e3a e3b vdd vbn vss rx_idac
-xd2o t2_0 t2_1 t2_2 t2_3 t2_4 vss t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_top_b t2_5_b o2a o2b vdd vbn vss rx_idac
-xd3o t3_0 t3_1 t3_2 t3_3 t3_4 vss t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_top_b t3_5_b o3a o3b vdd vbn vss rx_idac
+* tap-2 and tap-3 DACs: 5 magnitude bits (rx_idac5: rx_idac without its b5 unit), sign on the cell's sign input
+xd2e t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_5_b e2a e2b vdd vbn vss rx_idac5
+xd3e t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_5_b e3a e3b vdd vbn vss rx_idac5
+xd2o t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_0_b t2_1_b t2_2_b t2_3_b t2_4_b t2_5_b o2a o2b vdd vbn vss rx_idac5
+xd3o t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 t3_0_b t3_1_b t3_2_b t3_3_b t3_4_b t3_5_b o3a o3b vdd vbn vss rx_idac5
 * offset DACs straight into the summer outputs: three cells in parallel a path (rx_idac_x3)
 xdoe0 offe_0 offe_1 offe_2 offe_3 offe_4 offe_5 offe_6 offe_0_b offe_1_b offe_2_b offe_3_b offe_4_b offe_5_b offe_6_b sep sen vdd vbn vss rx_idac_x3
 xdoo0 offo_0 offo_1 offo_2 offo_3 offo_4 offo_5 offo_6 offo_0_b offo_1_b offo_2_b offo_3_b offo_4_b offo_5_b offo_6_b sop son vdd vbn vss rx_idac_x3
@@ -257,14 +261,12 @@ cw_t2_1_b t2_1_b vss 10f
 cw_t2_2_b t2_2_b vss 10f
 cw_t2_3_b t2_3_b vss 10f
 cw_t2_4_b t2_4_b vss 10f
-cw_t2_top_b t2_top_b vss 10f
 cw_t2_5_b t2_5_b vss 10f
 cw_t3_0_b t3_0_b vss 10f
 cw_t3_1_b t3_1_b vss 10f
 cw_t3_2_b t3_2_b vss 10f
 cw_t3_3_b t3_3_b vss 10f
 cw_t3_4_b t3_4_b vss 10f
-cw_t3_top_b t3_top_b vss 10f
 cw_t3_5_b t3_5_b vss 10f
 cw_offe_0_b offe_0_b vss 10f
 cw_offe_1_b offe_1_b vss 10f

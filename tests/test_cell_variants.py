@@ -1,5 +1,6 @@
 """The rx_idac variants are rx_idac: rx_idac_x2 / rx_idac_x3 with every device's m times 2 / 3 and
-nothing else changed. Read from the xschem netlists (build/netlist, `make netlists`)."""
+nothing else changed, rx_idac5 without the b5 unit (MC5, MB5, MD5 and the ports b5, bb5). Read from
+the xschem netlists (build/netlist, `make netlists`)."""
 import re
 
 import pytest
@@ -34,6 +35,11 @@ def scaled(devs, n):
     return out
 
 
+def without_b5(ports, devs):
+    return ([p for p in ports if p not in ("b5", "bb5")],
+            {k: v for k, v in devs.items() if k not in ("XMC5", "XMB5", "XMD5")})
+
+
 def read(cell):
     return devices((netlist.NETLIST_DIR / f"{cell}.spice").read_text(), cell)
 
@@ -44,6 +50,13 @@ def test_parallel_variants_are_rx_idac_times_n(n):
     vports, vdevs = read(f"rx_idac_x{n}")
     assert vports == ports
     assert vdevs == scaled(devs, n)
+
+
+def test_rx_idac5_is_rx_idac_without_b5():
+    ports, devs = read("rx_idac")
+    vports, vdevs = read("rx_idac5")
+    assert (vports, vdevs) == without_b5(ports, devs)
+    assert len(vdevs) == 17 and len(devs) == 20
 
 
 def test_the_checks_catch_a_changed_size_or_a_wrong_factor():
