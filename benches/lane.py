@@ -52,7 +52,12 @@ Deck (deck.cir in the run folder)
   transient is ngspice's as before; the whole deck was not rerun with this line. The 10 ps cap sets
   95 % of the steps (20,607 time points at tt, 3.9 Newton iterations each, no rejected point); the
   device loads (15 to 18 ms an iteration for 1703 PSP and 60 r3_cmc instances in that deck, 1,517 PSP
-  and 56 since the DACs' code buffers and the rx_sa samplers; ngspice has no bypass for OSDI models) are 83 % of the time, SPARSE 1.3's factor and solve 13 %. KLU (`.option klu`) cut
+  and 56 since the DACs' code buffers and the rx_sa samplers, 1,557 in the deck of 4ff58de (extracted
+  rx_tap1, counted from its netlists), 1,345 since rx_dfe's parallel DAC cells are one cell each and
+  taps 2 and 3 lost their unused b5 unit
+  (spice/rx_dfe.sp; the bench at tt 2.674 -> 2.557 CPU s a simulated bit, `signoff sim
+  signoff/lane.toml lane --corner tt`, 2026-12-20, a shared machine); ngspice has no bypass for OSDI
+  models) are 83 % of the time, SPARSE 1.3's factor and solve 13 %. KLU (`.option klu`) cut
   those to about 1 % but printed "singular matrix" at PSP noise nodes (#NOI) in source stepping at
   fast, which this script's log check counts as a failure: not used.
 - Reference (--reference): the same deck with a 5 ps step and ngspice's default options (no option
