@@ -80,10 +80,11 @@ export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_corners.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Fixed seed of the detailed router and a fixed thread count: the same inputs give the same layout.
-# Four threads: the bench alone (`build/venv/bin/python flow/flow.py`, 2026-12-20, beside other
-# simulations) took 925 s of wall time and 2,176 CPU s (user + system), the detailed route 7.2 minutes
-# of wall and 23.0 CPU minutes, against 1,800 s of wall and 48.8 CPU minutes at 2 threads in the CI
-# run of 4ff58de (a loaded machine); every figure the bench prints (slacks, violations, cells, core
-# area) was the same as at 2 threads and the same in two runs at 4 threads (see signoff/benches/flow.toml).
+# Four threads: two runs of the bench alone (`build/venv/bin/python flow/flow.py`, 2026-12-20, beside
+# other simulations) took 925 and 1,131 s of wall time and 36.3 and 43.1 CPU minutes (user + system;
+# the first's detailed route 7.2 minutes of wall, 23.0 of CPU), against 1,800 s of wall and 48.8 CPU
+# minutes at 2 threads in the CI run of 4ff58de (a loaded machine). The two runs' 6_final.def,
+# 6_final.v and 5_route.odb were byte for byte the same, and every figure the bench prints (slacks,
+# violations, cells, core area) was that of the 2-thread runs.
 export OR_SEED   = 42
 export NUM_CORES = 4
