@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST_DIR = ROOT / "build" / "netlist"
 
 CELLS = ["rx_term", "rx_ctle", "rx_bias", "rx_sum", "rx_codebuf", "rx_idac", "rx_idac_x2", "rx_idac_x3", "rx_idac5", "rx_latch", "rx_mux",
-         "rx_c2c", "rx_dff", "rx_clkbuf", "rx_sa"]
+         "rx_c2c", "rx_dff", "rx_clkbuf", "rx_clkbuf_d", "rx_clkbuf_h", "rx_sa"]
 LEVELS = ["spice/rx_tap1.sp", "spice/rx_dfe.sp", "spice/rx_demux4.sp", "spice/rx_clk.sp",
           "spice/rx_lane.sp"]
 # The drawn block: under signoff, $SIGNOFF_NETLIST holds its extracted netlist (signoff/lane.toml lists
