@@ -104,7 +104,7 @@
 *   CTLE's rppd load), plus the lane's 20 fF wire on cp/cn. The differential test input x is added
 *   symmetrically: cp source cm + x/2, cn source cm - x/2. Quiet input: x = 0.
 * - Clocks: ck0 and ck180 each an EMF vdd (1 + tanh(12 sin(2 pi (t - t50) / 2 UI))) / 2 (39 ps
-*   10-90 %) behind 50 ohm, as in benches/lane.py, into rx_clkbuf (the lane's clock buffers) to c0 and
+*   10-90 %) behind 50 ohm, as in benches/lane.py, into rx_clkbuf_d (the lane's data-phase clock buffers) to c0 and
 *   c180. ck0 rises (50 %) at 0.5 UI + 2k UI, ck180 at 1.5 UI + 2k UI, UI = 666.67 ps. c0 and c180
 *   carry the real clock pins of the latches and muxes in this bench (one rx_latch, six rx_mux
 *   sel/selb pins each), plus the rest of their lane load as an estimate: c0 130 fF (error latch clk
@@ -237,8 +237,8 @@ bck0 ck0e 0 v={vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-3.33333333333e-10
 rck0 ck0e ck0 50
 bck180 ck180e 0 v={vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.0e-9))))
 rck180 ck180e ck180 50
-xb0 ck0 c0 vdd 0 rx_clkbuf
-xb180 ck180 c180 vdd 0 rx_clkbuf
+xb0 ck0 c0 vdd 0 rx_clkbuf_d
+xb180 ck180 c180 vdd 0 rx_clkbuf_d
 cl_c0 c0 0 130f
 cl_c180 c180 0 160f
 
