@@ -26,7 +26,7 @@ clk_clocks: rx_clk (four clock buffers, divide-by-4 ckd, divide-by-2 ckw) with i
 *                                    periods in which ckw does not change exactly once
 *   clk_ma                           mean current of rx_clk from vddk over two ckw periods (four ckd periods)
 *   buf_N_ua                         mean supply current of a single buffer over four periods (N = 1:
-*                                    rx_clkbuf into no load, 2: rx_clkbuf_h into no load, 3: rx_clkbuf into
+*                                    rx_clkbuf into 5 fF, 2: rx_clkbuf_h into 5 fF, 3: rx_clkbuf into
 *                                    120 fF, 4: rx_clkbuf_h into 120 fF, 5: rx_clkbuf_d into 250 fF)
 *   tr_of1_ps tr_oh1_ps tr_od1_ps    10-90 % rise of rx_clkbuf / rx_clkbuf_h into 120 fF, rx_clkbuf_d into 250 fF
 
@@ -116,7 +116,8 @@ Cw_vbn2 vbn2 0 40f
 
 * --- single buffers (each on its own supply, from its own copy of the ck0 EMF behind 50 ohm, so that
 * they load no phase of rx_clk): rx_clkbuf, rx_clkbuf_h (edge phases) and rx_clkbuf_d (data phases)
-* into no load (the output's own junctions only) and into 120 fF / 250 fF
+* into 5 fF (their own output wire; with no capacitor the bench's operating point failed at fast, source
+* stepping included) and into 120 fF / 250 fF
 bck0s ck0se 0 v={vdd*(0.5+0.5*tanh(12*sin(2*pi*f0*(time-t0))))}
 Rck0s ck0se ck0s 50
 Vs1 vs1 0 {vdd}
@@ -129,6 +130,8 @@ xsh0 ck0s oh0 vs2 0 rx_clkbuf_h
 xsf1 ck0s of1 vs3 0 rx_clkbuf
 xsh1 ck0s oh1 vs4 0 rx_clkbuf_h
 xsd1 ck0s od1 vs5 0 rx_clkbuf_d
+Csf0 of0 0 5f
+Csh0 oh0 0 5f
 Csf1 of1 0 120f
 Csh1 oh1 0 120f
 Csd1 od1 0 250f

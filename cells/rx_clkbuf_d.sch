@@ -21,9 +21,10 @@ at tt in a development run); inverter 3 nfet 9 um (ng=3), pfet 18 um (ng=6); inv
 pfet 54 um (ng=18): as rx_clkbuf, so c0 and c180 keep their edges into about 250 fF.
 Load at out: c0 / c180 of the lane: 50 fF lane route, 30 fF rx_dfe route, the data latch clk, rx_mux
 sel/selb pins, xler (c0), the divider (c0) and demultiplexer clocks (rx_clk header).
-Measured (benches/clk_clocks.sp, tt / slow; see spice/rx_clk.sp): c0 222 / 301 ps after its source EMF,
-rise / fall 63 / 51, 85 / 70 ps in the lane's load (rx_clkbuf: 175 / 238 ps, 58 / 49, 80 / 69 ps with the
-former loads); alone into 250 fF 485 / 452 uA, rise 59 / 81 ps. The data instants against the midpoint of
+Measured (benches/clk_clocks.sp, tt / slow / fast; see spice/rx_clk.sp): c0 222 / 301 / 163 ps after its
+source EMF, rise / fall 62 / 51, 85 / 70, 46 / 39 ps in the lane's load (rx_clkbuf: 175 / 238 / 131 ps,
+58 / 49, 80 / 69, 42 / 38 ps with the former loads); alone into 250 fF 484 / 451 / 521 uA, rise
+59 / 81 / 43 ps. The data instants against the midpoint of
 their edge instants (the model bench's latch deck) are in spice/rx_clk.sp.} -200 -560 0 0 0.3 0.3 {}
 T {inverter 1} -70 180 0 0 0.25 0.25 {}
 T {inverter 2} 190 180 0 0 0.25 0.25 {}

@@ -8,9 +8,10 @@ T {rx_clkbuf_h: half-width CMOS buffer of an edge phase (c90, c270) (in out vdd 
 (even count, out in phase with in), rx_clkbuf at half width.
 Why: c90 and c270 now drive one rx_sa clock pin each (about 24 fF, charge over swing at tt), the lane's
 demultiplexer clocks (c90 1 rx_dff pin, c270 9) and 80 fF of route: about 110-145 fF, half of a data
-phase's load. The full-width rx_clkbuf draws 266 uA at 750 MHz into no load and 377 uA into 120 fF
-(rise 37 ps); this one 136 uA and 249 uA, rising in 51 ps into 120 fF (benches/clk_clocks.sp, buf_N
-lines, tt; slow 124 / 232 uA, 71 ps; see spice/rx_clk.sp).
+phase's load. The full-width rx_clkbuf draws 271 uA at 750 MHz into 5 fF and 378 uA into 120 fF
+(rise 37 ps); this one 141 uA and 249 uA, rising in 52 ps into 120 fF (benches/clk_clocks.sp, buf_N
+lines, tt; slow 129 / 232 uA, 71 ps; fast 155 / 268 uA, 37 ps; see spice/rx_clk.sp).
+In the lane's load (clk_clocks): c90 rises / falls in 52 / 46 ps at tt, c270 59 / 52 ps.
 Sizes (L = 0.13 um): inverter 1 nfet 0.5 um, pfet 1 um (ng=1; input about 2 fF); inverter 2 nfet 1.5 um,
 pfet 3 um (ng=1); inverter 3 nfet 4.5 um (ng=3), pfet 9 um (ng=3); inverter 4 nfet 13.5 um (ng=5), pfet
 27 um (ng=9): a stage ratio of 3 as rx_clkbuf.

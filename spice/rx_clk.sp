@@ -39,19 +39,24 @@
 * Measured (schematic; benches/clk_clocks.sp: 750 MHz clock EMFs with 39 ps edges behind 50 ohm; lane
 * loads: 50 fF of lane route and 30 fF of rx_dfe route on each phase, the real rx_latch clk, rx_sa clk
 * and rx_mux sel/selb pins of rx_dfe, the five rx_demux4, 100 fF on ckd, 70 fF on ckw;
-* `signoff sim signoff/lane.toml clk_clocks --corner C` with the new cells listed, 2026-12-20), tt / slow
-* (fast: the bench's operating point failed, source stepping included, not resolved):
-*   delay from the source EMF (vdd/2, rising / falling, worst cycle): c0 222 / 219, 301 / 301 ps;
-*   c180 223 / 220, 302 / 304 ps; c90 184 / 184, 253 / 247 ps; c270 189 / 187, 257 / 253 ps, so the data
-*   phases come 34-38 / 45-48 ps after the edge phases' quarter-period points at tt / slow;
-*   10-90 % rise / fall: c0 63 / 51, 85 / 70 ps; c180 62 / 56, 86 / 76 ps; c90 53 / 45, 73 / 64 ps;
-*   c270 59 / 52, 81 / 73 ps;
-*   ckd rises 412 / 567 ps after c0, duty 0.50 / 0.50; ckw changes 286-385 / 415-527 ps after ckd rises;
-*   divider: 0 wrong periods of 4 at each corner run;
-*   supply current of rx_clk 1.68 / 1.56 mA (2.07 / 1.91 mA with four full-width rx_clkbuf);
-*   single buffers (the bench's buf_N lines): rx_clkbuf 266 / 242 uA into no load, 377 / 349 uA into
-*   120 fF (rise 37 / 49 ps); rx_clkbuf_h 136 / 124 uA into no load, 249 / 232 uA into 120 fF (rise
-*   51 / 71 ps); rx_clkbuf_d 485 / 452 uA into 250 fF (rise 59 / 81 ps).
+* `signoff sim signoff/lane.toml clk_clocks --corner C` with the new cells listed, 2026-12-20), tt / slow / fast:
+*   delay from the source EMF (vdd/2, rising / falling, worst cycle): c0 222 / 220, 301 / 301, 163 / 163 ps;
+*   c180 224 / 220, 302 / 305, 163 / 165 ps; c90 184 / 184, 253 / 247, 139 / 137 ps; c270 189 / 187,
+*   258 / 253, 142 / 140 ps, so the data phases come 35-37 / 44-48 / 22-24 ps after the edge phases'
+*   quarter-period points;
+*   10-90 % rise / fall: c0 62 / 51, 85 / 70, 46 / 39 ps; c180 62 / 56, 85 / 77, 46 / 43 ps; c90 52 / 46,
+*   73 / 63, 39 / 35 ps; c270 59 / 52, 82 / 72, 44 / 38 ps;
+*   ckd rises 412 / 567 / 304 ps after c0, duty 0.50 / 0.50 / 0.50; ckw changes 286-385 / 415-528 /
+*   264-285 ps after ckd rises; divider: 0 wrong periods of 4 at each corner;
+*   supply current of rx_clk 1.68 / 1.56 / 1.83 mA (2.07 / 1.91 / 2.24 mA with four full-width rx_clkbuf
+*   and the former samplers' loads);
+*   single buffers (the bench's buf_N lines): rx_clkbuf 271 / 247 / 299 uA into 5 fF, 378 / 349 / 409 uA
+*   into 120 fF (rise 37 / 49 / 27 ps); rx_clkbuf_h 141 / 129 / 155 uA into 5 fF, 249 / 232 / 268 uA into
+*   120 fF (rise 52 / 71 / 37 ps); rx_clkbuf_d 484 / 451 / 521 uA into 250 fF (rise 59 / 81 / 43 ps).
+* The tap-one loop with these buffers (benches/tap1.py, `signoff sim signoff/tap1.toml tap1 --corner slow`,
+* extracted rx_tap1 with the current-limited-hold rx_latch, 2026-12-20): loop_delay_ui 0.489 (row
+* tap1_loop: at most 0.825), hold_margin_ps 202.8, hold_ps 18.3, keep_ps 219.1; the loop is measured from
+* the latch's clock pin, so the delay before the pin does not lengthen it.
 * The FF1 / FF2 flip-flops and the dividers stay on c0 c180 (behind the delay with the latches):
 * benches/clk_ffchain.sp at tt: 0 wrong bits of 55, FF1 141-150 ps after c0, FF2 2 UI later
 * (1287-1296 ps); benches/clk_demux.sp at tt: 0 wrong bits of 60, each stream settles at least 129 ps
