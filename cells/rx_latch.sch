@@ -94,13 +94,17 @@ Tap-one loop (benches/tap1.py on the extracted block, `signoff run signoff/tap1.
  layout/rx_tap1.tcl header.
 Lane (benches/link.py lane, extracted rx_tap1, `signoff sim signoff/lane.toml lane --corner tt`,
  2026-12-20): 0 errors in 264 bits, eye 175.9 mV by 0.925 UI at the summer outputs, 0 of 132 edge
- mismatches, energy 6.806 pJ/bit (7.73 with the former latch), model agreement 6.83 %. The model's
+ mismatches, energy 6.806 pJ/bit (7.73 with the former latch), model agreement 6.83 %; at slow
+ (`--corner slow`, same date) 0 errors in 264 bits, eye 176.9 mV by 0.893 UI, 0 edge mismatches,
+ 5.669 pJ/bit, model agreement 6.45 %; at fast 0 errors in 264 bits, eye 162.4 mV by 0.934 UI, 0 edge
+ mismatches, 8.106 pJ/bit, model agreement 6.40 % (1.7 / 3.4 / 1.5 % at tt / slow / fast with the
+ former latch, CI run of 5f33039: find-model-agreement-latch). The model's
  latch deck there (model/blocksim.py, its vernier unchanged at -50 to +100 ps): data apertures c0 /
  c180 -5.9 / -3.7 ps, edge apertures +25.4 / +25.0 ps, latch_resolution_ps 24.4 (slow: +2.8 / +5.2,
  +42.2 / +42.3, 37.3 ps; fast: -8.3 / -5.8, +22.2 / +20.9, 15.9 ps; lane benches at slow and fast).
 Kick (benches/kick.sp, extracted rx_tap1, `signoff sim signoff/lane.toml kick --corner slow`,
  2026-12-20): eye_loss_pct 2.73 % at slow (even 2.73, odd 2.47; row kick_loss at most 3 %; 2.86 %
- with the former latch).} -440 -2400 0 0 0.3 0.3 {}
+ with the former latch), 1.82 % at tt (1.76 %).} -440 -2400 0 0 0.3 0.3 {}
 C {ipin.sym} -320 -340 0 0 {name=p1 lab=inp}
 C {ipin.sym} 320 -340 0 1 {name=p2 lab=inn}
 C {ipin.sym} 560 -270 0 0 {name=p3 lab=clk}
