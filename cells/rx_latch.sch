@@ -104,7 +104,7 @@ Lane (benches/link.py lane, extracted rx_tap1, `signoff sim signoff/lane.toml la
  +42.2 / +42.3, 37.3 ps; fast: -8.3 / -5.8, +22.2 / +20.9, 15.9 ps; lane benches at slow and fast).
 Kick (benches/kick.sp, extracted rx_tap1, `signoff sim signoff/lane.toml kick --corner slow`,
  2026-12-20): eye_loss_pct 2.73 % at slow (even 2.73, odd 2.47; row kick_loss at most 3 %; 2.86 %
- with the former latch), 1.82 % at tt (1.76 %).} -440 -2400 0 0 0.3 0.3 {}
+ with the former latch), 1.82 % at tt (1.76 %), 1.43 % at fast (1.20 %).} -440 -2400 0 0 0.3 0.3 {}
 C {ipin.sym} -320 -340 0 0 {name=p1 lab=inp}
 C {ipin.sym} 320 -340 0 1 {name=p2 lab=inn}
 C {ipin.sym} 560 -270 0 0 {name=p3 lab=clk}
