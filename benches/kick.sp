@@ -107,10 +107,10 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 vvdd vdd 0 {vdd}
 * clock EMFs (ckv = 1 in runs 0 and 1, 0 in run 2)
 vckon ckon 0 dc {ckv}
-bck0 ck0 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-4.33333333333e-10))))
-bck90 ck90 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-7.66666666667e-10))))
-bck180 ck180 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.1e-9))))
-bck270 ck270 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.43333333333e-9))))
+bck0 ck0 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-3.73333333333e-10))))
+bck90 ck90 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-7.06666666667e-10))))
+bck180 ck180 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.04e-9))))
+bck270 ck270 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.37333333333e-9))))
 
 .if (kmode == 0)
 * run 0: the samplers' input capacitance. Their own clock buffer on c0's EMF; inputs straight from

@@ -52,16 +52,17 @@ def run_seconds(folder):
     return end - start
 
 
-def collect(run_root):
-    """{(group, corner): [seconds of each run]} of one sign-off output folder (build/signoff/NAME)."""
+def bench_runs(run_root):
+    """[(group, corner), run folder] of every bench run of one sign-off output folder (build/signoff/NAME),
+    leaving out the runs inside another run (a planted fault's own sign-off)."""
     root = Path(run_root)
     if not root.is_dir():
         raise CostError(f"{root}: no such folder")
-    out = OrderedDict()
     cmds = sorted(p for c in LOGS for p in root.rglob(c))
     if not cmds:
         raise CostError(f"{root}: no bench run in it")
     folders = {c.parent for c in cmds}
+    runs = []
     for cmd in cmds:
         if any(a in folders for a in cmd.parent.parents):
             continue                    # a run inside another run (a planted fault's own sign-off)
@@ -72,7 +73,15 @@ def collect(run_root):
             key = ("/".join(rel[:-1]), rel[-1])
         else:
             key = ("/".join(rel) or ".", "")
-        out.setdefault(key, []).append(run_seconds(cmd.parent))
+        runs.append((key, cmd.parent))
+    return runs
+
+
+def collect(run_root):
+    """{(group, corner): [seconds of each run]} of one sign-off output folder (build/signoff/NAME)."""
+    out = OrderedDict()
+    for key, folder in bench_runs(run_root):
+        out.setdefault(key, []).append(run_seconds(folder))
     return out
 
 
@@ -86,25 +95,9 @@ def run_span(folder):
 
 def spans(run_root):
     """{(group, corner): (first start, last end)} of one sign-off output folder, grouped as collect()."""
-    root = Path(run_root)
-    if not root.is_dir():
-        raise CostError(f"{root}: no such folder")
     out = OrderedDict()
-    cmds = sorted(p for c in LOGS for p in root.rglob(c))
-    if not cmds:
-        raise CostError(f"{root}: no bench run in it")
-    folders = {c.parent for c in cmds}
-    for cmd in cmds:
-        if any(a in folders for a in cmd.parent.parents):
-            continue
-        rel = cmd.parent.relative_to(root).parts
-        if len(rel) >= 3 and rel[0] == "spec":
-            key = (rel[1], rel[2])
-        elif len(rel) >= 2:
-            key = ("/".join(rel[:-1]), rel[-1])
-        else:
-            key = ("/".join(rel) or ".", "")
-        s, e = run_span(cmd.parent)
+    for key, folder in bench_runs(run_root):
+        s, e = run_span(folder)
         if key in out:
             s, e = min(s, out[key][0]), max(e, out[key][1])
         out[key] = (s, e)
