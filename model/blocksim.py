@@ -475,7 +475,9 @@ def run_dfe(env, cm_v):
 
 # ---------------------------------------------------------------- tap one at the edge instants (transient)
 
-SETTLE_CODE = 32             # tap-one code of the settle segment's second part (sign 0): bit 5 alone
+SETTLE_CODE = 28             # tap-one code of the settle segment's second part (sign 0): within the
+                             # trained tap-one codes (27 to 32 at tt, slow and fast), on the lower five
+                             # magnitude bits (docs/failures/model-settle-code-bit5.md)
 SETTLE_AMP_V = 0.15          # square-wave input (differential, the latch deck's zigzag peak)
 SETTLE_LEAD_S = 1e-9         # from the end of the tap windows to the first clock rise
 SETTLE_TICK_S = 20e-12       # time-point spacing forced in the read windows (the deck's maximum step is 200 ps)

@@ -29,7 +29,7 @@
 *             run at 750 MHz (c0 c180 complementary, c90 a quarter period later, c270 its
 *             complement) for 18 periods with a +-0.15 V square-wave input that flips both data
 *             latches every period and crosses zero at c90 (periods 0-3 and 8-13) or at c270 (4-7,
-*             14-17), tap-one code 0 for periods 0-7 and 32 (sign 0) from a quarter period before
+*             14-17), tap-one code 0 for periods 0-7 and 28 (sign 0) from a quarter period before
 *             period 8; the difference of each summer output between the same-pattern periods with
 *             the code on and off is the tap-one change against time after the deciding latch's
 *             clock (odd summer after c0, even summer after c180), written to dfe_settle.txt. A
