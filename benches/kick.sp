@@ -6,7 +6,7 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 * Run 0 (kmode 0, 16 ns, 5 ps maximum step): the samplers' input capacitance, measured on standalone
 *   copies of rx_sa and rx_latch (schematic cells, the data latch's transistors as in the drawn
 *   rx_tap1), their inputs straight from sources at the summer output's common mode vdd - 0.225 V
-*   through 0 V sources (their currents), clocked from c0's EMF through their own rx_clkbuf_d (50 fF; the data phases' buffer),
+*   through 0 V sources (their currents), clocked from c0's EMF through their own rx_clkbuf (50 fF),
 *   30 fF on each output:
 *   - clocked pairs at a differential input of +60 / +70 mV and -60 / -50 mV (the second copy 5 mV
 *     further on each pin, the same decisions): the charge difference of a pin, integrated from the
@@ -39,7 +39,7 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 *   an input at slow against 10.6 fF on average clocked, a lighter load; failure note "kick bench: the
 *   held reference was a lighter load and was read at the other run's instants".)
 * Circuit of runs 1 and 2: rx_bias from 100 uA into iref (40 fF of lane wire on vbn2 and vbn3), the
-*   input sources below, the lane's four clock buffers (rx_clkbuf_d on c0 c180, rx_clkbuf_h on c90 c270, as spice/rx_clk.sp), every code pin through 1 kohm, the DFE and each
+*   input sources below, four rx_clkbuf clock buffers, every code pin through 1 kohm, the DFE and each
 *   DFE output through 10 fF into one rx_c2c (data) or the retiming rx_dff of its rx_demux4 (sampler
 *   streams, on the lane's phase). Both summers take the same input (rx_tap1), so both are measured.
 * Stimulus: PRBS7 (lanesim/prbs.py, seed 0x7F: a(n) = a(n-6) xor a(n-7)), 138 bits of 1/1.5 GHz,
@@ -49,7 +49,7 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 *   vdd - 0.15 V plus or minus 50 mV (+-100 mV differential) behind 540 ohm (the CTLE's rppd load),
 *   and the lane's 20 fF wire a side.
 * Clocks: four 750 MHz EMFs ckon x vdd (1 + tanh(12 sin(2 pi (t - t50) / 2 UI))) / 2 (39 ps 10-90 %)
-*   behind 50 ohm, as in benches/lane.py, into the lane's buffer of that phase and 50 fF of lane wire each; c0's source
+*   behind 50 ohm, as in benches/lane.py, into rx_clkbuf and 50 fF of lane wire each; c0's source
 *   rises (50 %) at t50 = 0.65 UI + 2k UI, c90 c180 c270 0.5, 1 and 1.5 UI later (failure note "a
 *   negative eye loss from sampling on the eye's rising edge"). ckon = 1 in runs 0 and 1, 0 in run 2.
 * Codes: taps t1 t2 t3 0, offsets 0, threshold th = 23 (sign 0: about 92 / 85 / 96 mV at tt / slow /
@@ -107,16 +107,16 @@ kick: eye height at the summer outputs lost to the samplers' kickback, in the wh
 vvdd vdd 0 {vdd}
 * clock EMFs (ckv = 1 in runs 0 and 1, 0 in run 2)
 vckon ckon 0 dc {ckv}
-bck0 ck0 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-3.73333333333e-10))))
-bck90 ck90 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-7.06666666667e-10))))
-bck180 ck180 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.04e-9))))
-bck270 ck270 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.37333333333e-9))))
+bck0 ck0 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-4.33333333333e-10))))
+bck90 ck90 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-7.66666666667e-10))))
+bck180 ck180 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.1e-9))))
+bck270 ck270 0 v=v(ckon)*{vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.43333333333e-9))))
 
 .if (kmode == 0)
 * run 0: the samplers' input capacitance. Their own clock buffer on c0's EMF; inputs straight from
 * sources at the summer output's common mode (cmv) through 0 V sources (their currents).
 rckm ck0 c0mi 50
-xbm c0mi c0m vdd 0 rx_clkbuf_d
+xbm c0mi c0m vdd 0 rx_clkbuf
 cw_c0m c0m 0 50f
 * clocked pairs: differential input +60 / +70 mV and -60 / -50 mV
 bsapa_p sapa_sp 0 v={cmv+0.030}
@@ -237,16 +237,16 @@ cw_cp cp 0 20f
 cw_cn cn 0 20f
 * clock buffers behind 50 ohm, 50 fF of lane wire each
 rck0 ck0 c0i 50
-xb0 c0i c0 vdd 0 rx_clkbuf_d
+xb0 c0i c0 vdd 0 rx_clkbuf
 cw_c0 c0 0 50f
 rck90 ck90 c90i 50
-xb90 c90i c90 vdd 0 rx_clkbuf_h
+xb90 c90i c90 vdd 0 rx_clkbuf
 cw_c90 c90 0 50f
 rck180 ck180 c180i 50
-xb180 c180i c180 vdd 0 rx_clkbuf_d
+xb180 c180i c180 vdd 0 rx_clkbuf
 cw_c180 c180 0 50f
 rck270 ck270 c270i 50
-xb270 c270i c270 vdd 0 rx_clkbuf_h
+xb270 c270i c270 vdd 0 rx_clkbuf
 cw_c270 c270 0 50f
 * codes through 1 kohm: t1 t2 t3 offe offo 0; th = 23 (bits 0 1 2 4), sign 0
 rc_t1_0 t1_0 0 1k
