@@ -23,7 +23,9 @@
 *   words: all five streams in the same alignment (the word loaded after c0 edge K holds bits K-5..K-2),
 *   0 wrong bits of 60 / 60 / 80;
 *   each stream settles at least 159 / 151 / 161 ps before its retiming edge (and changes at least
-*   766 ps after the previous one);
+*   766 ps after the previous one); with the data phases' rx_clkbuf_d and the edge phases' rx_clkbuf_h
+*   in rx_clk the tightest stream settles 129 ps before its retiming edge at tt (the same bench,
+*   2026-12-20; slow and fast not rerun);
 *   retiming output r to the shift clock: at least 502 / 429 / 551 ps before a ckr edge, at least
 *   135 / 188 / 100 ps after one (the same-clock transfers de, ee, er);
 *   shift-register outputs s0..s3 against ckd: at least 584 / 670 / 523 ps before a ckd edge, at least

@@ -53,7 +53,8 @@
 *   xler       error: rx_sa on c0 reading the even summer through its threshold resistors
 *              (thp thn) -> er (CMOS)
 *              rx_sa (cells/rx_sa.sch): StrongARM comparator with neutralising dummies on its input
-*              pair and a NOR set-reset latch; it decides at the rising edge of its clock and holds
+*              pair and a set-reset latch with its own drivers on each node; it decides at the rising
+*              edge of its clock and holds
 *              the decision for the whole period (output 1 when its first input is above its
 *              second), so its CMOS stream feeds the lane's rx_demux4 directly. It replaced the
 *              pseudo-CML rx_latch + rx_mux slave + rx_c2c of each sampler, whose kickback onto the
@@ -102,21 +103,27 @@
 * Error sampler's decision level (benches/blk_errth.sp, th = 16, each trial after a data 0; extracted
 *   rx_tap1, `signoff sim signoff/lane.toml blk_errth --corner X`, 2026-12-20): 62.8 / 57.8 / 66.1 mV
 *   at the summer output (tt / slow / fast) against the static 62.6 / 57.6 / 65.9 mV: +0.23 / +0.21 /
-*   +0.18 mV (+13.0 / +6.2 / +12.8 mV with the former pseudo-CML error latch). The threshold path still
+*   +0.18 mV (+13.0 / +6.2 / +12.8 mV with the former pseudo-CML error latch); with rx_sa's set-reset
+*   drivers +0.13 mV at slow (tt and fast not rerun; blk_errth's header). The threshold path still
 *   lags by about 3 mV at the c0 crossing; rx_sa's later effective sampling instant takes most of it
-*   back (the bench's header; not established by a dedicated run).
+*   back (the bench's header; not established by a dedicated run). These runs clock rx_dfe through
+*   rx_clkbuf, not the data phases' rx_clkbuf_d.
 * Kickback onto the summer outputs (benches/kick.sp, bench kick: PRBS7 at +-100 mV through 540 ohm,
-*   taps 0, th = 23, 20 ps maximum step; extracted rx_tap1, schematic leaves, `signoff sim
-*   signoff/lane.toml kick --corner X`, 2026-12-20): the eye at the worse summer output loses 1.76 /
-*   2.86 / 1.20 % (tt / slow / fast; even summer, the odd one 1.38 / 2.60 / 0.93 %) with the samplers
-*   clocked against the same circuit with their clocks held low (row kick_loss: at most 3 %; met at
-*   every corner, thin at slow). The former pseudo-CML edge and error samplers lost 6.84 / 16.27 /
+*   taps 0, th = 23, 20 ps maximum step; extracted rx_tap1 with the lean data latch, schematic leaves,
+*   `signoff sim signoff/lane.toml kick --corner X`, 2026-12-20): the eye at the worse summer output
+*   loses 2.07 / 2.38 / 2.42 % (tt / slow / fast) with the samplers clocked against the reference
+*   rx_dfe_kref (clocks held, kit MOS capacitors making up the clocked samplers' input capacitance),
+*   read at the instants and at each eye's own centre, the worse (row kick_loss: at most 3 %); the
+*   bench's clocks come through rx_clkbuf (signoff/pending, find-kick-clock-buffers). The former bench
+*   (reference with its clocks held alone, one reading) gave 1.76 / 2.86 / 1.20 % with the former data
+*   latch. The former pseudo-CML edge and error samplers lost 6.84 / 16.27 /
 *   4.31 % (40 ps step). With every rx_sa held and only the data latches and flip-flops clocked the
 *   loss at slow is 2.16 / 1.87 % (even / odd; development run of the same deck, first cut of rx_sa,
 *   failure note "rx_sa: the first cut's input pair still cost the eye 3.2 / 4.0 % (tt / slow)
 *   through its channel charge"): the rest is the data latches' own.
-* Supply current of the samplers: three rx_sa at 77 / 71 / 84 uA each (tt / slow / fast,
-*   benches/blk_sa.sp), 0.23 mA in all at tt, in place of three rx_latch (1.10 mA each at tt,
+* Supply current of the samplers: three rx_sa at 96 / 89 / 104 uA each (tt / slow / fast,
+*   benches/blk_sa.sp; 77 / 71 / 84 uA with the former NOR set-reset latch), 0.29 mA in all at tt, in
+*   place of three rx_latch (1.10 mA each at tt,
 *   benches/blk_latch.sp), three rx_mux slaves (289 uA each, benches/clk_mux.sp) and, in rx_lane,
 *   three rx_c2c (342 uA each, benches/clk_ffchain.sp): about 5 mA less at tt.
 .subckt rx_dfe inp inn c0 c90 c180 c270 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6

@@ -24,8 +24,8 @@
 *   thp thn            even summer outputs through its 2.7 kohm threshold resistors (error sampler)
 *   thop thon          odd summer's threshold resistor ends (dummy threshold DACs in rx_dfe)
 *   lep len lop lon    data latch outputs (even, odd)
-*   vbn                tail bias of both summers (rx_bias vbn2, unit B); the pseudo-CML data latches
-*                      have no tail source and no bias
+*   vbn                tail bias of both summers (rx_bias vbn2, unit B); the data latches take no bias
+*                      (their hold current is set by a kit resistor under the hold switches)
 *   vdd vss
 * Figures: benches/tap1.py (signoff/tap1.toml: tap-one loop delay and hold margin of this block, schematic and
 *   extracted), benches/blk_sum_dc.sp (summer transfer), benches/blk_loop.sp (loop delay in rx_dfe).
@@ -36,7 +36,7 @@
 xsume inp inn lop lon t2ep t2en t3ep t3en sep sen thp thn tl0e e1a e1b e2a e2b e3a e3b vbn vdd vss rx_sum
 * odd summer: tap 1 from the even latch
 xsumo inp inn lep len t2op t2on t3op t3on sop son thop thon tl0o o1a o1b o2a o2b o3a o3b vbn vdd vss rx_sum
-* data latches (pseudo-CML, CMOS clock)
+* data latches (pseudo-CML with a current-limited hold and a track-phase equaliser, CMOS clock)
 xlate sep sen c0 lep len vdd vss rx_latch
 xlato sop son c180 lop lon vdd vss rx_latch
 .ends rx_tap1
