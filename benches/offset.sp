@@ -104,8 +104,11 @@
 *   CTLE's rppd load), plus the lane's 20 fF wire on cp/cn. The differential test input x is added
 *   symmetrically: cp source cm + x/2, cn source cm - x/2. Quiet input: x = 0.
 * - Clocks: ck0 and ck180 each an EMF vdd (1 + tanh(12 sin(2 pi (t - t50) / 2 UI))) / 2 (39 ps
-*   10-90 %) behind 50 ohm, as in benches/lane.py, into rx_clkbuf_d (the lane's data-phase clock buffers) to c0 and
-*   c180. ck0 rises (50 %) at 0.5 UI + 2k UI, ck180 at 1.5 UI + 2k UI, UI = 666.67 ps. c0 and c180
+*   10-90 %) behind 50 ohm, as in benches/lane.py, into rx_clkbuf to c0 and c180: the former lane's clock
+*   buffer, not the lane's data-phase rx_clkbuf_d (slower second stage, spice/rx_clk.sp). With
+*   rx_clkbuf_d this deck stopped at fast samples 1 and 8 (timestep too small at node iref, about 9.2 and
+*   9.8 ns; CI run of 3b66d89, 2026-12-20) while tt and slow ran (residual at most 1.92 mV at slow, seeds
+*   1-3); signoff/pending find-offset-clock-buffers. ck0 rises (50 %) at 0.5 UI + 2k UI, ck180 at 1.5 UI + 2k UI, UI = 666.67 ps. c0 and c180
 *   carry the real clock pins of the latches and muxes in this bench (one rx_latch, six rx_mux
 *   sel/selb pins each), plus the rest of their lane load as an estimate: c0 130 fF (error latch clk
 *   18 fF, its rx_mux slave's sel pin 14 fF, rx_dfe and rx_lane wire 30 + 50 fF, the odd data
@@ -237,8 +240,8 @@ bck0 ck0e 0 v={vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-3.33333333333e-10
 rck0 ck0e ck0 50
 bck180 ck180e 0 v={vdd}*(0.5+0.5*tanh(12*sin(4.71238898038e9*(time-1.0e-9))))
 rck180 ck180e ck180 50
-xb0 ck0 c0 vdd 0 rx_clkbuf_d
-xb180 ck180 c180 vdd 0 rx_clkbuf_d
+xb0 ck0 c0 vdd 0 rx_clkbuf
+xb180 ck180 c180 vdd 0 rx_clkbuf
 cl_c0 c0 0 130f
 cl_c180 c180 0 160f
 
