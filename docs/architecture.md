@@ -15,7 +15,7 @@ page disagree, the block is wrong or this page must change with it in the same c
   - unit B, **nfet W = 16 um, L = 0.5 um, ng = 8**, on `vbn1` (rx_ctle) and `vbn2` (rx_sum and
     rx_idac): a quarter of unit A's current density, so its saturation voltage is about 0.20 V at the
     slow corner against unit A's 0.31 V, which keeps the summer and CTLE tails in saturation at
-    1.14 V and 105 C (benches/blk_headroom.sp). The pseudo-CML samplers (rx_latch) have no tail source.
+    1.14 V and 105 C (benches/blk_headroom.sp). The pseudo-CML data latches (rx_latch) have no tail source and no bias: a kit resistor under their hold switches sets their hold current.
   Each `vbn` branch has its own RC filter, so that a block's tail noise and kickback stay out of the others.
 - Code bits are CMOS levels on `vdd`: 1 = vdd, 0 = vss. Sign-magnitude: the top bit is the sign
   (1 = negative), bit 0 the LSB of the magnitude.
@@ -26,7 +26,8 @@ page disagree, the block is wrong or this page must change with it in the same c
    -> rx_ctle (CML, output CM 1.00 to 1.12 V over corners, linear; CTLE code r = 2, c = 5 for the 15 dB trace)
    -> rx_sum even / rx_sum odd (degenerated CML pair, linear: 1 dB compression at 290 to 305 mV in,
       data level h0 105 to 117 mV at the output; output CM 0.93 to 1.03 V; benches/blk_sum_dc.sp)
-   -> data samplers rx_latch (pseudo-CML: CML input, CMOS clock; CML output, swing >= 0.5 Vppd)
+   -> data samplers rx_latch (pseudo-CML: CML input, CMOS clock; resistor-limited hold, track-phase
+      equaliser; CML output, held swing 0.50 to 0.64 Vppd over corners, benches/blk_latch.sp)
    -> rx_mux flip-flops (CML) -> taps 2 and 3, and rx_c2c (CML to CMOS) -> rx_demux4 (CMOS)
    -> edge and error samplers rx_sa (StrongARM comparator + set-reset latch: CML-level input, CMOS
       clock, CMOS output held for a clock period) -> rx_demux4 (CMOS)
