@@ -21,10 +21,12 @@ Each output vbnK goes through its own RC filter: RFk rppd w=1u l=19.07u (5.0 koh
 25.8u x 25.8u (1.0 pF) to vss, which keeps one block's tail kickback and noise out of the others; the
 outputs carry gate current only (no DC drop in RFk). With its loads' gate capacitance each filter's pole
 (benches/blk_bias.sp, .ac from the diode's gate to the line with the lane's loads, `signoff sim
-signoff/lane.toml blk_bias --corner X`, 2026-12-20, tt / slow / fast): vbn1 23.0 / 19.6 / 27.1 MHz,
-vbn3 23.2 / 19.3 / 27.6 MHz, vbn2 297 / 278 / 315 kHz: vbn2 carries the gates of the 22 rx_idac cells'
-unit sinks (63 units of 1u x 10u each) besides the summer tails, about 100 pF, so its filter is set by
-that load and CF2 adds little.
+signoff/lane.toml blk_bias --corner X`, schematic with the extracted rx_tap1, 2026-12-21, tt / slow /
+fast): vbn1 23.0 / 19.6 / 27.1 MHz, vbn3 23.3 / 19.4 / 27.7 MHz, vbn2 327 / 307 / 346 kHz: vbn2 carries
+the gates of the current DACs' unit sinks (1u x 10u each, 1,258 of them: 63 for each of the four tap-1,
+six offset and eight threshold DACs' worth of rx_idac_x2 / rx_idac_x3 units, 31 in each of the four
+rx_idac5 of taps 2 and 3) besides the summer tails, about 100 pF, so its filter is set by that load and
+CF2 adds little.
 Current drawn: 100 uA from iref and about 200 uA from vdd (MC and MPM branches).
 Unit currents at 0.4 V drain (benches/blk_headroom.sp unit_b_ua, unit_a_ua): unit B 91 uA tt, 80 uA slow,
 98 uA fast; unit A 95 / 94 / 96 uA.

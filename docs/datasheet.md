@@ -91,7 +91,14 @@ Magic (5136.7 um2, 519.4 fF of wiring capacitance in its extraction; `signoff ru
 - Clocks out: `ckd` (187.5 MHz) and `ckw` (93.75 MHz), divided from the buffered c0; `rx_ctrl` runs on
   ckw, and takes d, e and err on ckd.
 - Reset: `rst_n` low resets the logic; the ckw domain leaves reset two ckw edges after `rst_n` rises.
-  With `auto_start` set (reset value) training starts by itself.
+  With `auto_start` set (reset value) training starts by itself, beginning with the offset search, which
+  is the only trim of the offsets until the next reset or `restart` (register CTRL). Release `rst_n` (or
+  set `restart`) no earlier than about 4 us after vdd and iref reach their values: the tail bias line
+  vbn2 of the summers and every current DAC settles to 0.1 % in about seven time constants of its filter
+  pole, 3.6 us at slow (pole 327 / 307 / 346 kHz at tt / slow / fast: rx_bias with the lane's loads,
+  benches/blk_bias.sp, schematic with the extracted rx_tap1, `signoff sim signoff/lane.toml blk_bias` on
+  8230712, 2026-12-21), and a search run while it settles trims against a lower summer gain and DAC
+  step. The wait is that small-signal estimate; a power-up transient was not simulated.
 
 ## 4. Specification table
 
