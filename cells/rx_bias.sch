@@ -23,10 +23,9 @@ outputs carry gate current only (no DC drop in RFk). With its loads' gate capaci
 (benches/blk_bias.sp, .ac from the diode's gate to the line with the lane's loads, `signoff sim
 signoff/lane.toml blk_bias --corner X`, schematic with the extracted rx_tap1, 2026-12-21, tt / slow /
 fast): vbn1 23.0 / 19.6 / 27.1 MHz, vbn3 23.3 / 19.4 / 27.7 MHz, vbn2 327 / 307 / 346 kHz: vbn2 carries
-the gates of the current DACs' unit sinks (1u x 10u each, 1,258 of them: 63 for each of the four tap-1,
-six offset and eight threshold DACs' worth of rx_idac_x2 / rx_idac_x3 units, 31 in each of the four
-rx_idac5 of taps 2 and 3) besides the summer tails, about 100 pF, so its filter is set by that load and
-CF2 adds little.
+the gates of the current DACs' unit sinks (1u x 10u each, 1,258 of them: 18 DACs of 63 units for tap 1,
+the offsets and the thresholds, in rx_idac_x2 / rx_idac_x3 cells, and 4 of 31 units, rx_idac5, for taps 2
+and 3) besides the summer tails, about 100 pF, so its filter is set by that load and CF2 adds little.
 Current drawn: 100 uA from iref and about 200 uA from vdd (MC and MPM branches).
 Unit currents at 0.4 V drain (benches/blk_headroom.sp unit_b_ua, unit_a_ua): unit B 91 uA tt, 80 uA slow,
 98 uA fast; unit A 95 / 94 / 96 uA.

@@ -95,10 +95,10 @@ Magic (5136.7 um2, 519.4 fF of wiring capacitance in its extraction; `signoff ru
   is the only trim of the offsets until the next reset or `restart` (register CTRL). Release `rst_n` (or
   set `restart`) no earlier than about 4 us after vdd and iref reach their values: the tail bias line
   vbn2 of the summers and every current DAC settles to 0.1 % in about seven time constants of its filter
-  pole, 3.6 us at slow (pole 327 / 307 / 346 kHz at tt / slow / fast: rx_bias with the lane's loads,
-  benches/blk_bias.sp, schematic with the extracted rx_tap1, `signoff sim signoff/lane.toml blk_bias` on
-  8230712, 2026-12-21), and a search run while it settles trims against a lower summer gain and DAC
-  step. The wait is that small-signal estimate; a power-up transient was not simulated.
+  pole, 3.6 us at slow, its slowest corner (pole 307 kHz: rx_bias with the lane's loads, benches/blk_bias.sp,
+  schematic with the extracted rx_tap1, `signoff sim signoff/lane.toml blk_bias` on 8230712, 2026-12-21),
+  and a search run while it settles trims against a lower summer gain and DAC step. The wait is that
+  small-signal estimate; a power-up transient was not simulated.
 
 ## 4. Specification table
 
